@@ -1,0 +1,187 @@
+"""Running ngspice for the sprtx benches.
+
+One place for the three things every bench needs:
+  * the corner header (models, temperature, the locked corner parameters): $SIGNOFF_HEADER when
+    signoff runs the bench, else built from the locked limits for a corner named on the command
+    line or in $SPRTX_CORNER (tt by default), with the same .param lines signoff writes;
+  * the leaf cells: $SIGNOFF_NETLIST when signoff runs the bench, else every cells/*.sp;
+  * a run that fails loudly: a non-zero exit, an ngspice error, an abort, a missing or short
+    waveform all raise SimError, never give a number.
+
+Benches run one ngspice thread each; parallelism comes from running benches side by side.
+"""
+from __future__ import annotations
+
+import os
+import re
+import struct
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+LIMITS = ROOT / "signoff/sprtx.limits.toml"
+MODEL = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# ngspice prints these on a run that must not give a figure.
+FATAL = re.compile(
+    r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix"
+    r"|no such vector|cannot recover|unknown subckt|could not find",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimError(RuntimeError):
+    """A simulation that did not give a trustworthy result."""
+
+
+def corner_name() -> str:
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("SPRTX_CORNER") or "tt"
+
+
+def corner_params(name: str | None = None, **over) -> dict:
+    """The locked corner: process, vdd, temp and params, with overrides (wire=2, ...)."""
+    name = name or corner_name()
+    limits = tomllib.loads(LIMITS.read_text())
+    for c in limits["corner"]:
+        if c["name"] == name:
+            p = {"process": c["process"], "vdd": c["vdd"], "temp": c["temp"], **c["params"]}
+            break
+    else:
+        raise SimError(f"corner {name!r} is not in the locked limits")
+    if os.environ.get("SIGNOFF_HEADER"):
+        # signoff's own values win (an `at` may have changed wire or wire_out).
+        for k in list(p):
+            v = os.environ.get(f"SIGNOFF_{k.upper()}")
+            if v not in (None, "", "none"):
+                p[k] = v if k == "process" else float(v)
+    p.update(over)
+    return p
+
+
+def header(name: str | None = None, **over) -> str:
+    """The corner header: signoff's when it runs us (unless overridden), else built alike."""
+    hdr = os.environ.get("SIGNOFF_HEADER")
+    if hdr and not over:
+        return Path(hdr).read_text()
+    p = corner_params(name, **over)
+    lines = [f"* corner {name or corner_name()}",
+             f".include {PDK_ROOT}/asap7/models/ngspice/{MODEL[p['process']]}",
+             ".option seed=1",
+             f".temp {p['temp']}",
+             f".param vdd={p['vdd']}"]
+    for k in ("rfac", "cfac", "wire", "wire_out", "cnet", "cdfin", "cgfin", "sigvt"):
+        lines.append(f".param {k}={p[k]}")
+    return "\n".join(lines) + "\n"
+
+
+def cells() -> str:
+    """The leaf cells: signoff's netlist when it runs us, else cells/*.sp."""
+    net = os.environ.get("SIGNOFF_NETLIST")
+    if net:
+        return Path(net).read_text()
+    return "".join((f.read_text() + "\n") for f in sorted((ROOT / "cells").glob("*.sp")))
+
+
+def levels(*names: str) -> str:
+    """The levels above the leaves (lane/NAME.sp), as .include lines."""
+    return "".join(f".include {ROOT / 'lane' / (n + '.sp')}\n" for n in names)
+
+
+def workdir(sub: str) -> Path:
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs")
+    d = base / sub
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def run(deck: str, wd: Path, name: str = "run", timeout: int = 7200) -> str:
+    """Run one deck in batch mode in wd; return its log text or raise SimError."""
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")
+    (wd / f"{name}.sp").write_text(deck)
+    log = wd / f"{name}.log"
+    try:
+        p = subprocess.run(["ngspice", "-b", "-o", str(log), f"{name}.sp"], cwd=wd,
+                           stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                           timeout=timeout, env={**os.environ, "HOME": str(wd)})
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"{name}: ngspice ran past {timeout} s") from e
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += p.stdout + p.stderr
+    if p.returncode != 0:
+        raise SimError(f"{name}: ngspice exit {p.returncode}\n{text[-3000:]}")
+    bad = [m.group(0) for m in FATAL.finditer(text)
+           if "warning" not in text[max(0, m.start() - 60):m.start()].lower()]
+    if bad:
+        raise SimError(f"{name}: ngspice reported {bad[:3]}\n{text[-3000:]}")
+    return text
+
+
+def read_raw(path: Path) -> dict[str, np.ndarray]:
+    """Read an ngspice raw file (binary or ascii, real data) into {name: array}."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimError(f"{path}: no waveform file")
+    data = path.read_bytes()
+    names: list[str] = []
+    nvars = npts = 0
+    pos = 0
+    while True:
+        nl = data.index(b"\n", pos)
+        line = data[pos:nl].decode("latin-1")
+        pos = nl + 1
+        key = line.split(":")[0].strip().lower()
+        if key == "no. variables":
+            nvars = int(line.split(":")[1])
+        elif key == "no. points":
+            npts = int(line.split(":")[1])
+        elif key == "flags" and "complex" in line:
+            raise SimError(f"{path}: complex data is read elsewhere")
+        elif key == "variables":
+            for _ in range(nvars):
+                nl = data.index(b"\n", pos)
+                names.append(data[pos:nl].decode("latin-1").split()[1].lower())
+                pos = nl + 1
+        elif key == "binary":
+            n = (len(data) - pos) // (8 * nvars)
+            arr = np.frombuffer(data, dtype="<f8", count=n * nvars, offset=pos)
+            arr = arr.reshape(n, nvars)
+            break
+        elif key == "values":
+            vals = data[pos:].decode("latin-1").split()
+            rows = []
+            i = 0
+            while i + nvars < len(vals) + 1 and len(rows) < npts:
+                rows.append([float(v) for v in vals[i + 1:i + 1 + nvars]])
+                i += 1 + nvars
+            arr = np.array(rows)
+            break
+    if nvars == 0 or arr.shape[0] < 2:
+        raise SimError(f"{path}: empty waveform")
+    if npts and arr.shape[0] < npts:
+        raise SimError(f"{path}: truncated waveform ({arr.shape[0]} of {npts} points)")
+    out = {n: arr[:, i].copy() for i, n in enumerate(names)}
+    if not np.all(np.isfinite(arr)):
+        raise SimError(f"{path}: NaN or inf in the waveform")
+    return out
+
+
+def require_end(t: np.ndarray, tstop: float, what: str = "transient") -> None:
+    """A run that stopped short of its end time fails (ngspice can abort with exit 0)."""
+    if len(t) < 2 or t[-1] < tstop * (1 - 1e-6):
+        raise SimError(f"{what}: stopped at {t[-1] if len(t) else 0:.4g} s, short of {tstop:.4g} s")
+    if np.any(np.diff(t) < 0):
+        raise SimError(f"{what}: time base runs backwards")
+
+
+def figure(name: str, value: float, fmt: str = "{:.6g}") -> None:
+    """Print one figure as signoff reads it; a non-finite value is a failure, not a number."""
+    if value is None or not np.isfinite(value):
+        raise SimError(f"figure {name} is not a number ({value})")
+    print(f"{name} = " + fmt.format(value), flush=True)

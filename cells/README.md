@@ -1,0 +1,42 @@
+# sprtx leaf cells: conventions
+
+One leaf block a file, `cells/NAME.sp`, one `.subckt NAME` in it, ports in the order of the table in
+the architecture (Leaf blocks). These are the only cells listed to signoff; the levels above live in
+`lane/` and `.include` nothing themselves (the deck includes cells and levels).
+
+## Devices and loads
+- ASAP7 BSIM-CMG through OSDI: device names start with `N`, `l=20n`, size by `nfin`. NMOS bulk on
+  vss, PMOS bulk on vdd. Models `nmos_slvt|lvt|rvt`, `pmos_slvt|lvt|rvt`.
+- Beside each device, a short comment gives the reason for its size.
+- The kit's model cards carry no junction or fringe capacitance, so every net carries its wire
+  load as one capacitor to vss: `{(cnet + cdfin*D + cgfin*G)*wire}`, where D is the number of drain
+  fins and G the number of gate fins on that net. In tx_slice, tx_term and the last predriver stage
+  the factor is `wire*wire_out`.
+- Resistors `{R*rfac}`, capacitors `{C*cfac}` (the pad and ESD capacitance included).
+- The corner header gives `vdd rfac cfac wire wire_out cnet cdfin cgfin sigvt`; a cell uses no other
+  parameter except its own `.subckt` params (`m`, `unit`).
+
+## Levels
+- Supply 0.7 V nominal (0.665 at ss, 0.735 at ff). CMOS nets swing rail to rail.
+- CML nets: resistor loads to vdd, high = vdd, single-ended swing 0.3 V or more (0.6 Vppd),
+  common mode about vdd - 0.17 V. A CML input accepts CML or full CMOS levels.
+- Bias: the `bias` cell gives gate voltages `nb_*`, each that of an nmos_lvt diode carrying 10 uA a
+  fin. A tail device `nmos_lvt` of N fins on an `nb` carries about N x 10 uA in saturation. Size tails
+  by that density.
+
+## Clocks and timing (UI = 40 ps)
+- `ck12p/ck12n`: 12.5 GHz CML select clock. ck12p high selects the even slot.
+- `cml_div2` divides ck12 to 6.25 GHz CML; `cml2cmos` makes it CMOS (`ck6`, `ck6b`).
+- `clk_div2` toggles on the rising edge of its `ck`; each is clocked from the complement of the
+  faster clock, so a slower clock's edges sit on the faster clock's falling edges:
+  ck3 = div(ck6b), ck1g56 = div(ck3b), ckword = div(ck1g56b). `por` high holds q low.
+- `ser_mux2` samples `a` and `b` on the rising edge of its `ck`, then drives `y` = a while ck is high
+  and `y` = b while ck is low (`yb` its complement). `rst` high clears its state (y low). So each
+  stage's outputs change on its clock's edges, which are the next stage's falling edges, and the next
+  stage samples half its period later. The 16:8 stage takes ck = ck1g56b: d launched on ck1g56 rising
+  is sampled on its falling edge, so the stage accepts a ck1g56-to-d delay from 0 to about 250 ps.
+- `cml_latch` is transparent while `ck` is high (q follows d) and holds while ck is low.
+- `dcc_dac` code c6..c0 is two's complement; a higher code gives a higher duty of ck12p at the
+  select buffer.
+- `por` and `dp_rst` are active high. `por` sets the dividers once; `dp_rst` clears serializer and
+  retimer state and touches no clock.
