@@ -1,0 +1,35 @@
+* tx_lane: the whole sprtx transmitter lane, from d[15:0] at 1.5625 Gb/s to the pads.
+* Ports as in the architecture (Top-level ports). dcc_up comes with dcc_cmp and the duty loop (pending).
+* Each block takes vdd through its own 0 V source so that the lane bench can print every block's supply
+* current beside the budget (design review R10).
+.subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g56 ckword
++ ckin_p ckin_n iref por dp_rst
++ main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4
++ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 txp txn vdd vss
+* supply current senses, one a block
+Vck  vdd vdd_ck  0
+Vdiv vdd vdd_div 0
+Vser vdd vdd_ser 0
+Vrt  vdd vdd_rt  0
+Vout vdd vdd_out 0
+Vbia vdd vdd_bia 0
+* bias: mirrors of iref to every tail branch
+Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd_bia vss bias
+* 12.5 GHz clock: dcc, its DAC and the buffer chain to the select buffer (ck12 clocks the slices,
+* the retimer and the 12.5 -> 6.25 GHz divider from one net)
+Xck  ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n vdd_ck vss clk_front
+* dividers down to the word clock; por sets their phase once
+Xdiv ck12p ck12n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd_div vss div_chain
+* 16:2 serializer; dp_rst clears its state and touches no clock (design review R1)
+Xser d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g56 ck1g56b ck3 ck3b ck6 ck6b dp_rst
++ ep en op on vdd_ser vss ser16to2
+* retimer: capture pair and tap latches (design review R2)
+Xrt  ep en op on ck12p ck12n nb_rt main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n
++ post_e_p post_e_n post_o_p post_o_n vdd_rt vss retimer
+* output stage: predrivers, slices, tail DACs, termination
+Xout main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n post_e_p post_e_n post_o_p post_o_n
++ ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4
++ nb_pd nb_dac txp txn vdd_out vss tx_out
+* on-die decoupling
+Xdec vdd vss decap
+.ends tx_lane

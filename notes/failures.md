@@ -1,0 +1,3 @@
+# Design failures
+
+Each entry: what failed, its cause, its fix. Newest last.
