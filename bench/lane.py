@@ -36,9 +36,11 @@ RATE = 25e9
 WORD16 = 16 * UI                      # one ck1g56 period, 640 ps
 
 # Fixed tap preset (training by the logic is pending: lane_training). Chosen by the short
-# driver-and-channel sweep of bench/preset_sweep.py over the 14 dB channel's pulse response, best
-# peak-distortion eye at constant total current; see the note printed by that script.
-PRESET = {"main": 45, "pre": 2, "post": 10}
+# driver-and-channel sweep `python3 bench/preset_sweep.py ch14` (ideal current driver, pads, channel
+# and far end in ngspice; every code scored by peak distortion with the tail current <= 10.5 mA).
+# Its run of 2026-12-19 ranked main 43 / pre 5 / post 25 first: 52.7 mV worst-case eye at 10.48 mA,
+# from 1 mA pulse cursors -1: 0.85, 0: 9.78, +1: 4.41, +2: 1.98, +3: 1.16 mV.
+PRESET = {"main": 43, "pre": 5, "post": 25}
 DCC_CODE = 0                          # fixed duty code until the duty loop exists (pending)
 LAUNCH_PS = 120                       # ck1g56 rising to d, inside the 16:8 stage's window
 CKIN_DUTY = 0.45                      # the bench's clock duty (the specification's 45 % input)
@@ -217,7 +219,7 @@ def main() -> int:
     dlines = "".join(
         pwl_logic(f"d{i}", f"d{i}", launch, [(w >> i) & 1 for w in words16], vdd) for i in range(16))
     t_data_end = launch[-1] + per
-    tstop = t_data_end + 2.0e-9
+    tstop = t_data_end + 2.5e-9
     stim = (supplies(vdd) + clock_source(CKIN_DUTY) + code_lines(PRESET) + dlines
             + f"Vpor por vss pwl(0 {vdd} {POR_END:.4e} {vdd} {POR_END + 10e-12:.4e} 0)\n"
             + f"Vdprst dp_rst vss pwl(0 {vdd} {DPRST_END:.4e} {vdd} {DPRST_END + 10e-12:.4e} 0)\n")
@@ -246,8 +248,8 @@ Rfn rxn vterm 50
 
     # 4. figures: bits decided at the far end against the transmitted sequence (R6)
     vd = w["v(rxp)"] - w["v(rxn)"]
-    t0 = t_first + 2.0e-9            # decisions start inside the serializer and channel latency
-    n = int((t_data_end + 1.5e-9 - t0) / UI)
+    t0 = t_first + 0.5e-9            # decisions start inside the serializer and channel latency
+    n = int((t_data_end + 2.0e-9 - t0) / UI)
     phase, chk = measure.find_phase(t, vd, UI, t0, n, sent, tstop=tstop)
     spice.figure("bit_errors", chk.errors, "{:d}")
     spice.figure("bits_checked", chk.bits_checked, "{:d}")

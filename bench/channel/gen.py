@@ -1,0 +1,470 @@
+#!/usr/bin/env python3
+"""Generator of the sprtx channel subcircuits: bench/channel/ch14.sp and bench/channel/ch17.sp.
+
+    python3 bench/channel/gen.py           write both files next to this script
+    python3 bench/channel/gen.py --check   recompute and compare with the files on disk (exit 1 if they differ)
+
+One side of the differential channel (the lane instantiates one per pad, uncoupled), from the
+near-end die bump to the far-end die bump:
+
+    in - package ladder - T - line-card ladder - T - T - package ladder - out
+         (near-end package)   (line card: loss, then its delay)   (far-end package, mirrored)
+
+Pads (150 fF each end) and the far-end 50 ohm are not inside: the near-end pad is in tx_term, the
+far-end pad and termination are in the lane bench.
+
+The physical line, per unit length of a 50 ohm stripline:
+  series  Z'(w) = R_dc' + j w L' + rough (ret / 2 w_trace) sqrt(mu0 / sigma) sqrt(j w)   (skin effect)
+  shunt   Y'(w) = j w C_vac' eps(w),
+          eps(w) = eps_inf + d_eps / (m2 - m1) log10((w2 + j w) / (w1 + j w))          (Djordjevic-Sarkar)
+  gamma = sqrt(Z' Y'); S21 of a length l between matched ports is exp(-gamma l).
+
+Fit with the delay taken out: an ideal lossless 50 ohm T line (rel=10) carries td of the delay, and
+the ladder carries the rest of gamma l, all the loss and its dispersion:
+  series arm of the whole ladder  z(w) = Z0 (gamma(w) l - j w td) ~ R0 + j w L0 + sum_k R_k || L_k,
+fitted by non-negative least squares on fixed poles p_k = R_k / L_k (parallel R-L branches: the
+skin effect's rising resistance and falling internal inductance, and the dielectric's loss). The
+shunt arm is its dual, y = z / Z0^2: a conductance, a capacitor and series G-C branches with
+R/G = L/C = Z0^2 branch by branch (Heaviside's condition). The ladder then stays 50 ohm at every
+frequency however little delay it keeps, and its propagation is z / Z0 = gamma l - j w td: skin and
+dielectric loss are each shared half and half between the R-L branches of the series arm and the
+G-C branches of the shunt arm. (The physical split, skin only in the series arm and dielectric only
+in the shunt arm, left a ladder keeping a tenth of the line's delay at 55 ohm: the skin effect's
+internal inductance then weighs ten times more against the inductance the ladder keeps.)
+
+The ladder is cut into T-sections of 2.5 ps; every branch is passive, so the channel is passive and
+causal, and every branch's resistance (conductance) rises with frequency, so the loss rises
+monotonically (checked here from 10 MHz to 25 GHz). The line-card length is solved so that |S21| of
+the whole subcircuit between 50 ohm ports at 12.5 GHz is the target, computed from the ladder exactly
+as netlisted (ABCD matrices, element values rounded as written); channel.py measures the same figure
+with ngspice.
+
+The channel and its packages are board and package parts, not die parts: they take no rfac or cfac.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import nnls
+
+HERE = Path(__file__).resolve().parent
+C0 = 299_792_458.0          # m/s
+MU0 = 4e-7 * np.pi          # H/m
+SIGMA_CU = 5.8e7            # S/m, copper
+Z0 = 50.0                   # ohm, each side of the 100 ohm differential pair, uncoupled
+F_SPEC = 12.5e9             # Hz, the specification's loss frequency (Nyquist of 25 Gb/s)
+SIG = 5                     # significant digits of every written element value
+
+# Poles of the R-L and G-C branches, 0.75 decade apart from 10 MHz to 316 GHz: the loss fit holds
+# within about 1 % from 30 MHz to 40 GHz (printed by gen.py and kept in each file's header).
+POLES_HZ = 10.0 ** np.arange(7.0, 11.6, 0.75)
+FIT_BAND = (30e6, 40e9)
+
+# Djordjevic-Sarkar bounds (rad/s), the customary 1e4 .. 1e12.
+DS_M1, DS_M2 = 4.0, 12.0
+
+# The line card: a 3 mil stripline in a standard FR-4 class laminate, half-ounce rough copper.
+LINE = dict(
+    er=4.0,            # eps' at 1 GHz, FR-4 class
+    tand=0.020,        # loss tangent at 1 GHz, FR-4 class
+    w=75e-6,           # trace width, 3 mil: the narrow routing of a dense line card
+    t=17.5e-6,         # half-ounce copper
+    rough=1.5,         # loss factor of standard (not low-profile) foil over smooth copper
+    ret=2.0,           # strip current on both faces (R_s / 2w) plus as much again in the two planes
+)
+# The package: a build-up substrate trace from bump to ball, via and ball taken into the 50 ohm line.
+PKG = dict(
+    er=3.3,            # build-up film
+    tand=0.006,        # build-up film, low loss
+    w=25e-6,           # package routing width
+    t=15e-6,           # plated copper
+    rough=1.1,         # smooth plated copper
+    ret=2.0,           # as for the line
+)
+PKG_LEN = 10e-3        # m, bump to ball: about 60 ps
+SEC_DELAY = 2.5e-12    # s, delay of one T-section: cut-off 127 GHz, loss within 0.5 % of the line's at 12.5 GHz
+LINE_LADDER_DELAY = 40e-12   # s, the part of the line card's delay left in its ladder
+PKG_LADDER_DELAY = 20e-12    # s, the part of each package's delay left in its ladder
+
+TARGETS = {"ch14": 14.2, "ch17": 17.2}   # dB at 12.5 GHz, packages included (>= 14 with margin; stretch 17)
+
+
+def rnd(x: float) -> float:
+    """An element value as written in the netlist."""
+    return float(f"{x:.{SIG - 1}e}")
+
+
+# --------------------------------------------------------------------------- per unit length
+def ds_eps(med: dict, f: np.ndarray) -> np.ndarray:
+    """Djordjevic-Sarkar permittivity (eps' - j eps''), eps' and tan delta fixed at 1 GHz."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    w1, w2 = 10 ** DS_M1, 10 ** DS_M2
+    x1 = np.log10((w2 + 1j * 2 * np.pi * 1e9) / (w1 + 1j * 2 * np.pi * 1e9)) / (DS_M2 - DS_M1)
+    d_eps = -med["tand"] * med["er"] / x1.imag
+    e_inf = med["er"] - d_eps * x1.real
+    return e_inf + d_eps * np.log10((w2 + 1j * w) / (w1 + 1j * w)) / (DS_M2 - DS_M1)
+
+
+def geometry(med: dict) -> tuple[float, float]:
+    """L' and C_vac' of a stripline that is 50 ohm at 12.5 GHz."""
+    e12 = ds_eps(med, F_SPEC).real
+    lp = Z0 * np.sqrt(e12) / C0
+    cvac = 1.0 / (C0 * Z0 * np.sqrt(e12))
+    return lp, cvac
+
+
+def skin_coef(med: dict) -> float:
+    """A in Z_skin' = A sqrt(j w), per metre: surface impedance sqrt(j w mu0 / sigma) over width
+    2 w / ret (both faces of the strip, and the planes' share), times the roughness factor."""
+    return med["rough"] * med["ret"] / (2.0 * med["w"]) * np.sqrt(MU0 / SIGMA_CU)
+
+
+def rdc(med: dict) -> float:
+    return 1.0 / (SIGMA_CU * med["w"] * med["t"])
+
+
+def zy_exact(med: dict, f: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Z' and Y' of the physical line (the reference the ladder is checked against)."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    lp, cvac = geometry(med)
+    z = rdc(med) + 1j * w * lp + skin_coef(med) * np.sqrt(1j * w)
+    y = 1j * w * cvac * ds_eps(med, f)
+    return z, y
+
+
+# --------------------------------------------------------------------------- the fit
+def gamma(med: dict, f) -> np.ndarray:
+    z, y = zy_exact(med, f)
+    return np.sqrt(z * y)
+
+
+def fit_grid() -> np.ndarray:
+    return np.logspace(np.log10(FIT_BAND[0]), np.log10(FIT_BAND[1]), 400)
+
+
+def fit_arm(med: dict, length: float, td: float) -> dict:
+    """Series arm of the whole ladder: Z0 (gamma length - j w td) ~ R0 + s L + sum R_k || L_k.
+
+    Non-negative least squares on the fixed poles, real part weighted by the loss and imaginary part
+    by the remaining phase, so both are fitted to a relative error. td is the delay taken out.
+    """
+    f = fit_grid()
+    s = 2j * np.pi * f
+    p = 2 * np.pi * POLES_HZ
+    t = Z0 * (gamma(med, f) * length - s * td)
+    if np.any(t.imag <= 0):
+        raise ValueError("the delay taken out exceeds the line's own phase delay")
+    a = np.array([np.ones_like(s), s] + [s / (s + pk) for pk in p]).T
+    wr, wi = 1.0 / t.real, 1.0 / t.imag
+    m = np.vstack([a.real * wr[:, None], a.imag * wi[:, None]])
+    x, _ = nnls(m, np.concatenate([t.real * wr, t.imag * wi]))
+    z = a @ x
+    return {"r0": x[0], "l": x[1], "rk": x[2:], "lk": x[2:] / p,
+            "loss_err_db": float(np.max(np.abs(z.real - t.real)) / Z0 * 20 / np.log(10)),
+            "loss_err_rel": float(np.max(np.abs(z.real / t.real - 1))),
+            "delay_err_ps": float(np.max(np.abs(z.imag - t.imag) / (Z0 * 2 * np.pi * f)) * 1e12)}
+
+
+def section(arm: dict, n: int) -> dict:
+    """One of n equal sections: the series arm over n, and the shunt arm its dual (y = z / Z0^2).
+
+    R/G = L/C = Z0^2 in every branch (Heaviside's condition), so the ladder is 50 ohm at every
+    frequency even with its delay taken out; each arm carries half the line's loss.
+    """
+    z02 = Z0 * Z0
+    sec = {"r0": rnd(arm["r0"] / n), "l": rnd(arm["l"] / n), "rl": [], "gc": []}
+    sec["g0r"] = rnd(z02 / sec["r0"]) if sec["r0"] > 0 else None
+    sec["c"] = rnd(sec["l"] / z02)
+    for rk, lk, fp in zip(arm["rk"], arm["lk"], POLES_HZ):
+        if rk / n > 1e-6:
+            r, l = rnd(rk / n), rnd(lk / n)
+            sec["rl"].append((r, l, fp))
+            sec["gc"].append((rnd(z02 / r), rnd(l / z02), fp))
+    sec["half"] = {"r0": rnd(sec["r0"] / 2), "l": rnd(sec["l"] / 2),
+                   "rl": [(rnd(r / 2), rnd(l / 2), fp) for r, l, fp in sec["rl"]]}
+    return sec
+
+
+def arm_z(sec: dict, s: np.ndarray) -> np.ndarray:
+    z = sec["r0"] + s * sec["l"]
+    for r, l, _ in sec["rl"]:
+        z = z + r * s * l / (r + s * l)
+    return z
+
+
+def arm_y(sec: dict, s: np.ndarray) -> np.ndarray:
+    y = s * sec["c"] + (1.0 / sec["g0r"] if sec["g0r"] else 0.0)
+    for r, c, _ in sec["gc"]:
+        y = y + s * c / (1.0 + s * r * c)
+    return y
+
+
+def abcd_series(z):
+    o, n = np.ones_like(z), np.zeros_like(z)
+    return np.array([[o, z], [n, o]])
+
+
+def abcd_shunt(y):
+    o, n = np.ones_like(y), np.zeros_like(y)
+    return np.array([[o, n], [y, o]])
+
+
+def abcd_tline(td, f):
+    th = 2 * np.pi * np.asarray(f) * td
+    return np.array([[np.cos(th), 1j * Z0 * np.sin(th)], [1j * np.sin(th) / Z0, np.cos(th)]])
+
+
+def mul(a, b):
+    return np.einsum("ijf,jkf->ikf", a, b)
+
+
+def s_params(m):
+    a, b, c, d = m[0, 0], m[0, 1], m[1, 0], m[1, 1]
+    den = a + b / Z0 + c * Z0 + d
+    return 2.0 / den, (a + b / Z0 - c * Z0 - d) / den
+
+
+# --------------------------------------------------------------------------- the channel
+def phase_delay(med: dict, length: float, f: float = F_SPEC) -> float:
+    return float(gamma(med, f).imag * length / (2 * np.pi * f))
+
+
+def part(med: dict, length: float, keep: float) -> dict:
+    """One lossy line: a ladder keeping `keep` seconds of delay, and the T line carrying the rest."""
+    tau = phase_delay(med, length)
+    td = rnd(tau - keep)
+    n = int(round(keep / SEC_DELAY))
+    fit = fit_arm(med, length, td)
+    return {"len": length, "tau": tau, "td": td, "n": n, "fit": fit, "sec": section(fit, n)}
+
+
+def design(line_len: float) -> dict:
+    return {"line": part(LINE, line_len, LINE_LADDER_DELAY), "pkg": part(PKG, PKG_LEN, PKG_LADDER_DELAY)}
+
+
+def ladder(sec: dict, n: int, s: np.ndarray) -> np.ndarray:
+    """n T-sections: half series arm, then (shunt, series) n-1 times, shunt, half series arm."""
+    zh = abcd_series(arm_z(sec["half"], s))
+    ys, zs = abcd_shunt(arm_y(sec, s)), abcd_series(arm_z(sec, s))
+    m = mul(zh, ys)
+    for _ in range(n - 1):
+        m = mul(mul(m, zs), ys)
+    return mul(m, zh)
+
+
+def chain(d: dict, f) -> np.ndarray:
+    """ABCD of the channel exactly as netlisted: package, line, T line, T line, package."""
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    s = 2j * np.pi * f
+    pk, ln = d["pkg"], d["line"]
+    lp = ladder(pk["sec"], pk["n"], s)
+    m = mul(lp, abcd_tline(pk["td"], f))
+    m = mul(m, ladder(ln["sec"], ln["n"], s))
+    m = mul(m, abcd_tline(ln["td"], f))
+    m = mul(m, abcd_tline(pk["td"], f))
+    return mul(m, lp)
+
+
+def loss_db(d: dict, f) -> np.ndarray:
+    return -20 * np.log10(np.abs(s_params(chain(d, f))[0]))
+
+
+def reference_loss_db(line_len: float, f) -> np.ndarray:
+    """The distributed lines (packages and line card), physical Zc, no ladder: what the file stands for."""
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+
+    def line(med, length):
+        z, y = zy_exact(med, f)
+        g, zc = np.sqrt(z * y), np.sqrt(z / y)
+        ch, sh = np.cosh(g * length), np.sinh(g * length)
+        return np.array([[ch, zc * sh], [sh / zc, ch]])
+    m = mul(mul(line(PKG, PKG_LEN), line(LINE, line_len)), line(PKG, PKG_LEN))
+    return -20 * np.log10(np.abs(s_params(m)[0]))
+
+
+def solve(target_db: float) -> dict:
+    """Bisect the line-card length for the target loss at 12.5 GHz."""
+    lo, hi = 0.03, 0.30
+    if not (loss_db(design(lo), F_SPEC)[0] < target_db < loss_db(design(hi), F_SPEC)[0]):
+        raise ValueError(f"target {target_db} dB outside the length range")
+    for _ in range(40):
+        mid = 0.5 * (lo + hi)
+        if loss_db(design(mid), F_SPEC)[0] < target_db:
+            lo = mid
+        else:
+            hi = mid
+    return design(round(0.5 * (lo + hi), 7))
+
+
+def checks(d: dict) -> dict:
+    """Figures the file header records; raises if the loss is not monotonic."""
+    f = np.linspace(10e6, 25e9, 2500)
+    il = loss_db(d, f)
+    if np.any(np.diff(il) <= 0):
+        raise ValueError("loss is not monotonic from 10 MHz to 25 GHz")
+    s11 = s_params(chain(d, f))[1]
+    ref = reference_loss_db(d["line"]["len"], f)
+    pk = d["pkg"]
+    pkg = -20 * np.log10(np.abs(s_params(mul(ladder(pk["sec"], pk["n"], np.array([2j * np.pi * F_SPEC])),
+                                                abcd_tline(pk["td"], np.array([F_SPEC]))))[0][0]))
+    fz = np.array([1e9, F_SPEC])
+    zc = {"line": np.sqrt(np.divide(*zy_exact(LINE, fz))), "pkg": np.sqrt(np.divide(*zy_exact(PKG, fz)))}
+    return {"il": {g: float(loss_db(d, g * 1e9)[0]) for g in (1.0, 6.25, 12.5, 25.0)},
+            "pkg_db": float(pkg), "s11_db": float(20 * np.log10(np.max(np.abs(s11)))),
+            "ref_dev_db": float(np.max(np.abs(il - ref))), "ref_12": float(reference_loss_db(d["line"]["len"], F_SPEC)[0]),
+            "zc": zc}
+
+
+# --------------------------------------------------------------------------- netlist
+def fmt(x: float) -> str:
+    return f"{x:.{SIG - 1}e}"
+
+
+def series_arm(name: str, sec: dict, what: str) -> list[str]:
+    """Series arm a -> b: R0, L0, then one R || L branch a pole."""
+    out = [f".subckt {name} a b"]
+    nodes = [f"n{i}" for i in range(len(sec["rl"]) + 1)] + ["b"]
+    out.append(f"R0 a n0 {fmt(sec['r0'])}   $ low-frequency loss")
+    out.append(f"L0 n0 {nodes[1]} {fmt(sec['l'])}   $ {what}")
+    for i, (r, l, fp) in enumerate(sec["rl"]):
+        out.append(f"R{i + 1} {nodes[i + 1]} {nodes[i + 2]} {fmt(r)}   $ loss and its dispersion, pole {fp / 1e9:.3g} GHz")
+        out.append(f"L{i + 1} {nodes[i + 1]} {nodes[i + 2]} {fmt(l)}")
+    out.append(f".ends {name}")
+    return out
+
+
+def shunt_arm(name: str, sec: dict) -> list[str]:
+    """Shunt arm a -> ground, the dual of the series arm: G0, C0, then one G-C branch a pole."""
+    out = [f".subckt {name} a"]
+    out.append(f"R0 a 0 {fmt(sec['g0r'])}   $ dual of the series R0 (R0 x this = 50^2)")
+    out.append(f"C0 a 0 {fmt(sec['c'])}   $ dual of the series L0 (L0 / C0 = 50^2)")
+    for i, (r, c, fp) in enumerate(sec["gc"]):
+        out.append(f"R{i + 1} a g{i} {fmt(r)}   $ dual of series branch {i + 1}, pole {fp / 1e9:.3g} GHz")
+        out.append(f"C{i + 1} g{i} 0 {fmt(c)}")
+    out.append(f".ends {name}")
+    return out
+
+
+def chain_lines(pre: str, tag: str, n: int, a: str, b: str) -> list[str]:
+    """n T-sections from node a to node b: half series arm, (shunt, series) n-1 times, shunt, half."""
+    out, node = [], a
+    for i in range(n):
+        mid = f"{tag}{i}"
+        out.append(f"X{tag}h{i} {node} {mid} {pre}zh" if i == 0 else f"X{tag}z{i} {node} {mid} {pre}z")
+        out.append(f"X{tag}y{i} {mid} {pre}y")
+        node = mid
+    out.append(f"X{tag}h{n} {node} {b} {pre}zh")
+    return out
+
+
+def netlist(name: str, target: float, d: dict, ck: dict) -> str:
+    ln, pk = d["line"], d["pkg"]
+    lf, pf = ln["fit"], pk["fit"]
+    hdr = [
+        f"* {name}: one side of the sprtx channel, {target} dB at 12.5 GHz between 50 ohm ports, packages included.",
+        "* Written by gen.py (python3 bench/channel/gen.py); do not edit: change the generator and rerun it.",
+        "* Ports: in (near-end die bump), out (far-end die bump); ground is node 0. The pads (150 fF each",
+        "* end) and the far-end 50 ohm are outside: tx_term and the lane bench.",
+        "*",
+        f"* Line card: {LINE['w'] * 1e6:.0f} um stripline, FR-4 class (eps' {LINE['er']}, tan d {LINE['tand']} at 1 GHz,"
+        f" Djordjevic-Sarkar), rough copper x{LINE['rough']};",
+        f"*   {ln['len'] * 1e3:.2f} mm, {ln['tau'] * 1e12:.1f} ps: a ladder of {ln['n']} T-sections keeping"
+        f" {LINE_LADDER_DELAY * 1e12:.0f} ps and all the loss,",
+        f"*   then an ideal 50 ohm T line (rel=10) of {ln['td'] * 1e12:.2f} ps.",
+        f"* Each package: {PKG_LEN * 1e3:.0f} mm of {PKG['w'] * 1e6:.0f} um build-up trace (eps' {PKG['er']},"
+        f" tan d {PKG['tand']}), {pk['tau'] * 1e12:.1f} ps, {ck['pkg_db']:.3f} dB at 12.5 GHz:",
+        f"*   {pk['n']} T-sections keeping {PKG_LADDER_DELAY * 1e12:.0f} ps, and a T line of {pk['td'] * 1e12:.2f} ps.",
+        "* Each ladder is fitted with its delay taken out (Heaviside dual arms: 50 ohm at every frequency);",
+        "*   the lines' own impedance is taken as 50 ohm; at 1 and 12.5 GHz it is",
+        "*   line card " + " and ".join(f"{z.real:.1f}{z.imag:+.1f}j" for z in ck["zc"]["line"]) + ", package "
+        + " and ".join(f"{z.real:.1f}{z.imag:+.1f}j" for z in ck["zc"]["pkg"]) + " ohm.",
+        f"* Fit over {FIT_BAND[0] / 1e6:.0f} MHz .. {FIT_BAND[1] / 1e9:.0f} GHz, worst: line loss {lf['loss_err_db']:.3f} dB"
+        f" ({lf['loss_err_rel'] * 100:.2f} %), delay {lf['delay_err_ps']:.2f} ps;",
+        f"*   package loss {pf['loss_err_db']:.3f} dB, delay {pf['delay_err_ps']:.2f} ps.",
+        "* |S21| of this file between 50 ohm ports (gen.py, ABCD of the element values as written):",
+        "*   " + ", ".join(f"{g:g} GHz {v:.3f} dB" for g, v in ck["il"].items()) + ";",
+        f"*   monotonic from 10 MHz to 25 GHz; worst |S11| to 25 GHz {ck['s11_db']:.1f} dB; the distributed lines",
+        f"*   it stands for: {ck['ref_12']:.3f} dB at 12.5 GHz, worst difference to 25 GHz {ck['ref_dev_db']:.3f} dB.",
+        "* Board and package parts, not die parts: no rfac or cfac.",
+        "",
+    ]
+    body = []
+    pl = f"{PKG_LADDER_DELAY * 1e12:.0f} ps of the package's {pk['tau'] * 1e12:.1f} ps"
+    ll = f"{LINE_LADDER_DELAY * 1e12:.0f} ps of the line's {ln['tau'] * 1e12:.1f} ps"
+    for tag, part, what, length in (("p", pk, pl, PKG_LEN), ("l", ln, ll, ln["len"])):
+        pre = f"{name}_{tag}"
+        sec = part["sec"]
+        body.append(f"* {'package' if tag == 'p' else 'line-card'} section: {length / part['n'] * 1e3:.4g} mm of loss,"
+                    f" {SEC_DELAY * 1e12:.1f} ps of delay (cut-off 1/(pi {SEC_DELAY * 1e12:.1f} ps) ="
+                    f" {1 / (np.pi * SEC_DELAY) / 1e9:.0f} GHz)")
+        body += series_arm(f"{pre}z", sec, f"the section's share of {what}")
+        body += series_arm(f"{pre}zh", sec["half"], "half the section's share: the T-section's end")
+        body += shunt_arm(f"{pre}y", sec)
+        body.append("")
+    top = [f".subckt {name} in out"]
+    top.append(f"* near-end package: ladder, then the rest of its delay")
+    top += chain_lines(f"{name}_p", "a", pk["n"], "in", "a_t")
+    top.append(f"T1 a_t 0 b 0 z0=50 td={fmt(pk['td'])} rel=10   $ near-end package delay, lossless")
+    top.append(f"* line card: ladder (all the loss), then the rest of its delay")
+    top += chain_lines(f"{name}_l", "b", ln["n"], "b", "b_t")
+    top.append(f"T2 b_t 0 c 0 z0=50 td={fmt(ln['td'])} rel=10   $ line-card delay, lossless")
+    top.append(f"* far-end package: its delay, then the ladder (the near-end package mirrored)")
+    top.append(f"T3 c 0 c_t 0 z0=50 td={fmt(pk['td'])} rel=10   $ far-end package delay, lossless")
+    top += chain_lines(f"{name}_p", "c", pk["n"], "c_t", "out")
+    top.append(f".ends {name}")
+    return "\n".join(hdr + body + top) + "\n"
+
+
+def build() -> dict[str, str]:
+    out = {}
+    for name, target in TARGETS.items():
+        d = solve(target)
+        ck = checks(d)
+        out[name] = netlist(name, target, d, ck)
+        ln, pk = d["line"], d["pkg"]
+        print(f"{name}: line {ln['len'] * 1e3:.2f} mm {ln['tau'] * 1e12:.1f} ps (T {ln['td'] * 1e12:.2f} ps),"
+              f" package {pk['tau'] * 1e12:.1f} ps {ck['pkg_db']:.3f} dB; loss "
+              + ", ".join(f"{g:g} GHz {v:.3f} dB" for g, v in ck["il"].items())
+              + f"; S11 {ck['s11_db']:.1f} dB; distributed {ck['ref_12']:.3f} dB, worst diff {ck['ref_dev_db']:.3f} dB;"
+              f" fit line {ln['fit']['loss_err_db']:.3f} dB {ln['fit']['delay_err_ps']:.2f} ps")
+    return out
+
+
+def same(a: str, b: str, rtol: float = 2e-4) -> bool:
+    """Two netlists alike: every word equal, numbers equal to rtol (the last written digit may differ
+    where another machine's least squares rounds the other way)."""
+    wa, wb = a.split(), b.split()
+    if len(wa) != len(wb):
+        return False
+    for x, y in zip(wa, wb):
+        if x == y:
+            continue
+        try:
+            fx, fy = float(x.split("=")[-1]), float(y.split("=")[-1])
+        except ValueError:
+            return False
+        if x.split("=")[:-1] != y.split("=")[:-1] or not np.isclose(fx, fy, rtol=rtol, atol=0):
+            return False
+    return True
+
+
+def main(argv: list[str]) -> int:
+    files = build()
+    if "--check" in argv:
+        bad = [n for n, text in files.items()
+               if not (HERE / f"{n}.sp").exists() or not same((HERE / f"{n}.sp").read_text(), text)]
+        if bad:
+            print("out of date or missing:", ", ".join(bad))
+            return 1
+        print("ch14.sp and ch17.sp match the generator")
+        return 0
+    for n, text in files.items():
+        (HERE / f"{n}.sp").write_text(text)
+        print(f"wrote {HERE / (n + '.sp')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
