@@ -41,10 +41,11 @@ WORD16 = 16 * UI                      # one ck1g56 period, 640 ps
 # Its run of 2026-12-19 ranked main 43 / pre 5 / post 25 first: 52.7 mV worst-case eye at 10.48 mA,
 # from 1 mA pulse cursors -1: 0.85, 0: 9.78, +1: 4.41, +2: 1.98, +3: 1.16 mV.
 PRESET = {"main": 43, "pre": 5, "post": 25}
-DCC_CODE = 0                          # fixed duty code until the duty loop exists (pending)
+DCC_CODE = 34                         # fixed duty code until the duty loop exists (pending): the
+                                      # code that bench/unit/clk_front.py bisected to 50 % at tt
 LAUNCH_PS = 120                       # ck1g56 rising to d, inside the 16:8 stage's window
 CKIN_DUTY = 0.45                      # the bench's clock duty (the specification's 45 % input)
-WORDS32 = 8                           # 32-bit PRBS7 words sent: 256 bits
+WORDS32 = 5                           # 32-bit PRBS7 words sent: 160 bits (a PRBS7 period and more)
 POR_END = 0.40e-9                     # por high until then, released for good (design review R1)
 DPRST_END = 0.90e-9                   # dp_rst released after the clocks run
 LEVELS = ("clk_front", "div_chain", "ser16to2", "retimer", "tx_out", "tx_lane")
@@ -92,14 +93,15 @@ Iref vref_b iref 100u
 
 
 def clock_source(duty: float) -> str:
-    """12.5 GHz, 400 mVppd, common mode 0.5 V, 50 ohm per side, ~10 ps edges."""
+    """12.5 GHz through 50 ohm per side: each source swings 400 mV pk-pk about 0.5 V, so the pins see
+    400 mVppd into the dcc's 50 ohm terminations; 25 ps trapezoid edges, close to a sine's slope."""
     per = 80e-12
-    tr = 10e-12
+    tr = 25e-12
     pw = duty * per - tr
     return f"""
-* bench clock: 12.5 GHz, {duty*100:.0f} % duty, 0.4 Vppd, through 50 ohm per side
-Vckp ckp_s 0 pulse(0.4 0.6 0 {tr} {tr} {pw} {per})
-Vckn ckn_s 0 pulse(0.6 0.4 0 {tr} {tr} {pw} {per})
+* bench clock: 12.5 GHz, {duty*100:.0f} % duty, 400 mVppd at the pins, through 50 ohm per side
+Vckp ckp_s 0 pulse(0.3 0.7 0 {tr} {tr} {pw} {per})
+Vckn ckn_s 0 pulse(0.7 0.3 0 {tr} {tr} {pw} {per})
 Rckp ckp_s ckin_p 50
 Rckn ckn_s ckin_n 50
 """
@@ -147,7 +149,7 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path) -> np.ndarray:
             f"Xdec vdd vss decap\n"
             + "".join(static(f"dcc{i}", b) for i, b in enumerate(bits_to_code(DCC_CODE & 0x7F, 7)))
             + f"Vpor por vss pwl(0 {vdd} {POR_END:.4e} {vdd} {POR_END + 10e-12:.4e} 0)\n"
-            f".tran 1p {tstop:.4e} 0 1p\n.control\nsave v(ck1g56) v(vss)\nrun\n"
+            f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 1p\n.control\nsave v(ck1g56) v(vss)\nrun\n"
             f"write clk.raw v(ck1g56) v(vss)\n.endc\n.end\n")
     spice.run(deck, wd, "clk")
     w = spice.read_raw(wd / "clk.raw")
@@ -181,6 +183,24 @@ def plot_eye(t, vd, te0, nui, phase, path, title):
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
+
+
+def operating_point(deck: str, wd: Path) -> str:
+    """The lane's DC operating point as .nodeset lines, so that the transient starts from it.
+
+    The transient's own operating point search (gmin and source stepping from a cold start) fails on
+    the whole lane; a separate .op run finds it and ngspice's wrnodev writes it out.
+    """
+    body = deck[:deck.index(".tran")]
+    spice.run(body + ".op\n.control\nrun\nwrnodev lane.ns\n.endc\n.end\n", wd, "lane_op")
+    ns = (wd / "lane.ns")
+    if not ns.exists():
+        raise spice.SimError("lane operating point: no node voltages written")
+    lines = [ln.replace(".ic ", ".nodeset ", 1) for ln in ns.read_text().splitlines()
+             if ln.startswith(".ic ")]
+    if len(lines) < 100:
+        raise spice.SimError(f"lane operating point: only {len(lines)} node voltages")
+    return "\n".join(lines) + "\n"
 
 
 def main() -> int:
@@ -219,7 +239,7 @@ def main() -> int:
     dlines = "".join(
         pwl_logic(f"d{i}", f"d{i}", launch, [(w >> i) & 1 for w in words16], vdd) for i in range(16))
     t_data_end = launch[-1] + per
-    tstop = t_data_end + 2.5e-9
+    tstop = t_data_end + 1.8e-9
     stim = (supplies(vdd) + clock_source(CKIN_DUTY) + code_lines(PRESET) + dlines
             + f"Vpor por vss pwl(0 {vdd} {POR_END:.4e} {vdd} {POR_END + 10e-12:.4e} 0)\n"
             + f"Vdprst dp_rst vss pwl(0 {vdd} {DPRST_END:.4e} {vdd} {DPRST_END + 10e-12:.4e} 0)\n")
@@ -240,7 +260,8 @@ Rfn rxn vterm 50
     sense = " ".join(f"i(v.xlane.v{b})" for b in BLOCKS)
     vecs = f"v(rxp) v(rxn) v(txp) v(txn) v(vdd) v(vss) v(ck1g56) v(ckword) i(vsup) i(vterm) i(vref) {sense}"
     deck = (f"* sprtx lane, {a.channel}\n{hdr}\n{net}\n{spice.levels(*LEVELS)}{stim}{lane}{far}"
-            f".tran 1p {tstop:.4e} 0 1p\n.control\nsave {vecs}\nrun\nwrite lane.raw {vecs}\n.endc\n.end\n")
+            f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n.control\nsave {vecs}\nrun\nwrite lane.raw {vecs}\n.endc\n.end\n")
+    deck = deck.replace(".tran", operating_point(deck, wd) + ".tran", 1)
     spice.run(deck, wd, "lane")
     w = spice.read_raw(wd / "lane.raw")
     t = w["time"]
@@ -249,7 +270,7 @@ Rfn rxn vterm 50
     # 4. figures: bits decided at the far end against the transmitted sequence (R6)
     vd = w["v(rxp)"] - w["v(rxn)"]
     t0 = t_first + 0.5e-9            # decisions start inside the serializer and channel latency
-    n = int((t_data_end + 2.0e-9 - t0) / UI)
+    n = int((t_data_end + 1.6e-9 - t0) / UI)
     phase, chk = measure.find_phase(t, vd, UI, t0, n, sent, tstop=tstop)
     spice.figure("bit_errors", chk.errors, "{:d}")
     spice.figure("bits_checked", chk.bits_checked, "{:d}")

@@ -103,7 +103,13 @@ def run(deck: str, wd: Path, name: str = "run", timeout: int = 7200) -> str:
     """Run one deck in batch mode in wd; return its log text or raise SimError."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")
+    init = f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n"
+    si = wd / ".spiceinit"
+    if not si.exists() or si.read_text() != init:
+        # written whole and renamed, so that a run starting beside it never reads half a file
+        tmp = wd / f".spiceinit.{os.getpid()}"
+        tmp.write_text(init)
+        tmp.replace(si)
     (wd / f"{name}.sp").write_text(deck)
     log = wd / f"{name}.log"
     try:

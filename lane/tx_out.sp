@@ -1,0 +1,26 @@
+* tx_out: the output-multiplexed driver of one lane.
+* Six predrivers (main, pre, post; even and odd streams), three tx_slices under one select clock
+* ck12 (ck12p high = even slot), three binary tail DACs and the pads' termination.
+* Streams: each *_e stable through ck12p high (even slot), each *_o through ck12p low.
+* Taps: main straight on the pads; pre and post slices cross txp/txn (negative taps).
+* Tap full scale: main 63 x 0.16 mA = 10.1 mA, post 31 x 0.12 mA = 3.7 mA, pre 15 x 0.12 = 1.8 mA.
+.subckt tx_out main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n post_e_p post_e_n
++ post_o_p post_o_n ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 post0 post1
++ post2 post3 post4 nb_pd nb_dac txp txn vdd vss
+* predrivers: main m = 1 (data pair 572 fins); pre and post m = 0.5 (208 and 104 fins)
+Xpd_me main_e_p main_e_n me_p me_n nb_pd vdd vss predrv m=1
+Xpd_mo main_o_p main_o_n mo_p mo_n nb_pd vdd vss predrv m=1
+Xpd_re pre_e_p pre_e_n re_p re_n nb_pd vdd vss predrv m=0.5
+Xpd_ro pre_o_p pre_o_n ro_p ro_n nb_pd vdd vss predrv m=0.5
+Xpd_pe post_e_p post_e_n pe_p pe_n nb_pd vdd vss predrv m=0.5
+Xpd_po post_o_p post_o_n po_p po_n nb_pd vdd vss predrv m=0.5
+* slices: main straight, pre and post crossed
+Xs_main me_p me_n mo_p mo_n ck12p ck12n tail_m txp txn vss tx_slice m=22
+Xs_pre re_p re_n ro_p ro_n ck12p ck12n tail_r txn txp vss tx_slice m=4
+Xs_post pe_p pe_n po_p po_n ck12p ck12n tail_p txn txp vss tx_slice m=8
+* tail DACs
+Xd_main main0 main1 main2 main3 main4 main5 tail_m nb_dac vdd vss tail_dac unit=16
+Xd_pre pre0 pre1 pre2 pre3 vss vss tail_r nb_dac vdd vss tail_dac unit=12
+Xd_post post0 post1 post2 post3 post4 vss tail_p nb_dac vdd vss tail_dac unit=12
+Xterm txp txn vdd vss tx_term
+.ends tx_out

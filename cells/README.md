@@ -34,7 +34,10 @@ the architecture (Leaf blocks). These are the only cells listed to signoff; the 
   and `y` = b while ck is low (`yb` its complement). `rst` high clears its state (y low). So each
   stage's outputs change on its clock's edges, which are the next stage's falling edges, and the next
   stage samples half its period later. The 16:8 stage takes ck = ck1g56b: d launched on ck1g56 rising
-  is sampled on its falling edge, so the stage accepts a ck1g56-to-d delay from 0 to about 250 ps.
+  is sampled on its falling edge. The ck1g56-to-d delay it accepts, measured by the serializer's block
+  bench at tt with ideal clocks: -100 ps (the lowest swept; the hold limit is expected near -300 ps) to
+  +275 ps (300 ps slips a word). The lane launches d 120 ps after ck1g56 rising. The logic's flow must
+  hold its outputs inside that window at both of its corners (pending until the flow exists).
 - `cml_latch` is transparent while `ck` is high (q follows d) and holds while ck is low.
 - `dcc_dac` code c6..c0 is two's complement; a higher code gives a higher duty of ck12p at the
   select buffer.

@@ -1,3 +1,96 @@
 # Design failures
 
 Each entry: what failed, its cause, its fix. Newest last.
+
+## Channel (bench/channel)
+- **Ladder not 50 ohm, loss not monotonic.** With skin loss only in the series arm and dielectric loss
+  only in the shunt arm, the ladder that keeps a tenth of the line's delay sat at 55 ohm and its loss
+  rippled by 0.1 dB above 10 GHz. Cause: with L and C cut to a tenth, the skin inductance weighs ten
+  times more against what is left. Fix: the shunt arm mirrors the series arm (R/G = L/C = 50^2), both
+  fitted to the line's own propagation with its delay taken out; 50 ohm at every frequency.
+- **Reflections and extra loss from coarse sections.** 5 ps L-sections gave |S11| of -14 dB, loss
+  falling again near 20 GHz and 0.7 dB too much at 12.5 GHz. Cause: a lumped L-section's impedance is
+  off by about x^2/2 and its reflections ring through the lossless T line. Fix: symmetric T-sections
+  of 2.5 ps and the package delay moved into T lines too: |S11| -40.6 dB, monotonic loss within 0.19 dB
+  of the distributed line.
+- **One-point .ac.** `ac lin 2 f1 f2` in ngspice 45 returned one point, which the raw reader rejects
+  as an empty waveform. Fix: the loss is read from three points around the frequency.
+
+## Measurements (bench/measure.py)
+- **Eye width read short at the UI edge.** 0.929 UI against a known 0.94 UI: folding by UI from t0
+  cut each bit at the fold edge and interpolated across the jump. Fix: each bit is folded over two UIs
+  around its decision point.
+- **Wrong labels with t0 off a bit boundary.** Fix: the eye takes the decision phase (`centre`) that
+  the bit comparison found.
+
+## Retimer (cells/cml_latch.sp)
+- **Held level sagged at ss with slvt clock switches.** The held high fell 45-60 mV and the worst swing
+  at slot centre was 254 mV against 0.3 V. Cause: the tail sits at ~0.13 V at ss, only ~0.19 V below
+  the clock's low level; an slvt switch leaks ~30 uA at 105 C into the idle pair, and a data input
+  changing during hold steers it onto the high side. Fix: 40-fin rvt clock switches, load 1.35 to
+  1.45 kohm: worst ss swing 307 mV.
+- **Latch failed at ss with 16-fin pairs** (44 errors, 25 ps clock-to-q). Cause: the switches run in
+  triode and their drop squeezed the tail's headroom. Fix: 24-fin data and hold pairs.
+- **Open:** a data input changing during hold kicks the held output by 30-40 mV through the data
+  pair's gate-drain capacitance; neutralising capacitors not tried yet.
+
+## Divider chain (cells/cml_div2.sp, cml2cmos.sp, clk_div2.sp)
+- **cml_div2 sat balanced and never toggled** (qp = qn = 0.57 V). Cause: 4-fin pairs needed a large
+  Vgs in a three-device stack at 0.7 V, starving the tail (common node 0.1 V); the off clock switch
+  still conducted and the loop gain fell below 1. Fix: 8-fin pairs and 10-fin clock switches (common
+  node ~0.16 V).
+- **cml_div2 swing 0.31 V at tt with 2.5 kohm loads.** Cause: the tail gives ~125 uA, not 150, near
+  the edge of saturation. Fix: 3 kohm loads (0.38 V tt, 0.33 V ss).
+- **First ck6 edge 20 ps late at ss when por fell during ckp high.** Cause: pulling only mp low left
+  both master outputs low while tracking. Fix: a PMOS also pulls mn up under por. (Gating the master's
+  tail through a 1-fin switch instead spread the phase by 46 ps; reverted.)
+- **clk_div2 45 ps (tt) and 60 ps (ss) clock to output.** Cause: a cross-coupled keeper between the two
+  output paths made the fast path wait for the slow one. Fix: a slave with two complementary nodes,
+  one inverter per output, the master's input PMOS and the slave's NMOS gated by ck itself.
+
+## Output stage (cells/predrv.sp, tx_slice.sp, tail_dac.sp, tx_term.sp)
+- **Pad capacitance over budget.** 1768 drain fins were estimated at ~71 fF beyond the pad; 110 fF was
+  measured at tt. Cause: the on data pair runs in triode, so its source node, the select drains and the
+  tail also show at the pad. Not fixed: return loss 8.27 dB at ss with wire = wire_out = 2 (pending,
+  design review R7's doubled-load case); 11.45 dB at ss, wire = 1.
+- **Output current short of the DAC code at ss** (72 % of 10.1 mA at main 63, 84 % at main 45).
+  Cause: data switch, select switch and the lvt DAC share ~0.47 V, leaving the DAC 0.13-0.18 V.
+  Partial fix: select switches 20 to 26 fins a unit (36 gave 9 % more current but doubled the ck12
+  load).
+- **Predriver high level sagged to 0.635 V at ss.** Cause: stage 1 leaked at a 0.3 V input swing (off
+  side at Vgs 0.17 V). Fix: stage-1 pair 44 fins a unit, its swing raised to 0.45 V: high 0.662 V.
+- **Operating point did not converge** (timestep too small at nb_pd). Cause: the off slot's source
+  nodes nearly float. Fix: benches set `.option rshunt=1e9` (under 1 nA a node).
+- **Parallel runs in one folder lost the OSDI model.** Cause: the runner rewrote `.spiceinit` while a
+  neighbouring run read it. Fix: the runner writes it whole and renames it, only when it differs; each
+  bench worker has its own folder.
+
+## Clock front (cells/dcc.sp, dcc_dac.sp, ck_buf.sp)
+- **ck12 swing only 0.35 V with its high below vdd.** Cause: slvt pairs at 25 uA a fin left the tail
+  node at 0.16-0.25 V, so the off side still conducted and the tails starved. Fix: lvt pairs at about
+  half that density in stage 2 and ck_buf, 56 tail fins per 0.5 mA.
+- **The -1 to 0 duty step was 2.2 LSB.** Cause: the sign switch hung the whole current network on one
+  output only, so the load flipped sides with the sign. Fix: load twins (a copy of the idle network on
+  the other output).
+- **DAC full scale 15-20 % short at ss.** Cause: cascodes gated at vdd and undersized bit switches
+  pushed the sources to 0.12-0.2 V. Fix: no cascodes; bits 4 and 5 switches of 4 and 8 fins, sign
+  switches 16 fins.
+- **Too much gain, poor corner tracking in the first cut** (0.6 %/LSB at the ss ends). Fix: a 32-fin
+  stage-1 pair near weak inversion and a 1.54 uA unit between the ss step limit and the ff range limit.
+
+## Lane (bench/lane.py)
+- **The lane's transient could not find its operating point** ("Transient op failed, timestep too
+  small" after gmin and source stepping) although a plain .op of the same deck converged after about
+  two minutes. Cause: the cold-start search of ngspice's transient over ~1800 nodes of latches and
+  dividers. Fix: the bench runs the .op first, writes the node voltages (wrnodev) and starts the
+  transient from them as .nodeset.
+- **The bench clock was half the specified amplitude.** The source swung 200 mV a side open circuit,
+  so the pins saw 200 mVppd. Fix: 400 mV a side open circuit, 400 mVppd at the pins, 25 ps edges.
+
+## Serializer (cells/ser_mux2.sp)
+- **Wrong wire load on ckb** (18 gate fins written, 19 there): a hand count. Fix: the block's bench
+  recounts every net's fins from the devices and fails on a mismatch.
+- **An NMOS with its bulk on vdd**: a typo, caught by reading the netlist before the first run.
+- **Bench sources out of range**: PULSE and PWL values written as a bare `vdd`; fixed as `{vdd}`.
+- **A serializer run of 8 words took 9.5 minutes at a 0.5 ps step** on 784 devices. 0.5, 1, 2 and 5 ps
+  steps gave the same delays within 0.3 ps at tt; the block bench runs at 5 ps.

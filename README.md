@@ -1,0 +1,52 @@
+# sprtx
+
+sprtx is a 25 Gb/s NRZ current-mode transmitter slice for the line ports of a switch ASIC, driving a
+retimer across the line card. It is a pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V
+±5 %, 0 to 105 °C: the logic side (up to 1.5625 GHz) is SystemVerilog, everything from the 16:2
+serializer to the pad is hand-written SPICE transistors simulated in ngspice, and the link budget is a
+Python peak-distortion model. Each port takes a 32-bit word at 781.25 MHz, folds it to 16 bits, serialises
+it through a CMOS latch tree to two half-rate streams, retimes them into main, pre- and post-cursor
+streams, and sends them through tapered CML predrivers to an output-multiplexed current-mode driver with
+3-tap FIR de-emphasis set by binary tail DACs, clocked at 12.5 GHz from a duty-corrected bench clock.
+
+## Block diagram
+
+```
+  ckword 781.25 MHz                        transistors (ngspice, ASAP7 BSIM-CMG)
+ +-------------------------+  d[15:0]  +------------+ E,O +-------------+ 6 streams +-----------+ +--------+  txp/txn
+ | tx_logic (SV, pending)  |---------->| ser16to2   |---->| retimer     |---------->| predrv x6 |-| tx_out |--pad--channel--far end
+ | fold 32->16, prbs gen,  | 1.5625GHz | 14 ser_mux2|y,yb | capture pair|           | CML       | | 3 tx_slice, 3 tail_dac, tx_term
+ | prbs chk, regs, seq,    |           +------------+     | + 7 latches |           +-----------+ +--------+
+ | dcc_loop, tap_search    |<-- ck1g56, ckword --+              ^ ck12 (the select buffer's own output)  ^ ck12 select
+ +-------------------------+                     |              |                                        |
+                                                 +-- clk_div2 x3 <- cml2cmos <- cml_div2 <-+-- ck_buf chain (clk_front)
+                                                                                           |
+ bias <-- iref (bench)     por (bench) sets the dividers once       ckin_p/n --> dcc <-- dcc_dac
+ decap on vdd/vss, package 0.3 nH + 0.1 ohm per rail
+```
+
+Leaf cells, one a file: `cells/` (conventions in `cells/README.md`). Levels above: `lane/` (`tx_lane`
+is the top). Benches: `bench/` (`lane.py` the whole lane, `channel/` the channel and its generator,
+`measure.py` the measurements, `spice.py` the ngspice runner, `unit/` the blocks' development benches,
+`behav/` the behavioural stand-ins that closed the lane first). Sign-off: `signoff/`.
+
+## Set-up and commands
+
+On a fresh machine of this project's kind (ngspice 45, the ASAP7 kit under `$PDK_ROOT`, and `signoff`
+installed):
+
+    make deps lane       # installs the Python packages, runs the lane at tt and prints its figures
+    make deps test       # installs the Python packages and runs the tests (pytest)
+
+`make signoff` runs the sign-off, `signoff run signoff/sprtx.toml`. **signoff** is a tool this project
+needs: it judges every row of the specification at every corner. Only a last line of **SIGNOFF PASS** is
+signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI
+(`.ci/run`) prints after the run.
+
+## Results
+
+RESULTS_TABLE
+
+What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.
+Design failures met on the way: `notes/failures.md`. The design review's findings and the tests that
+cover them: `docs/review.md`. Datasheet: `DATASHEET.md`.
