@@ -155,8 +155,12 @@ def sweeps(base: str, tag: str) -> dict:
                     key = (tap, slot, code, b, c)
                     wd = spice.workdir(f"driver/{tag}/{tap}_{slot}_{code:02d}_{b}{c}")
                     jobs.append((key, op_deck(base, *key), wd))
-    with ThreadPoolExecutor(2) as ex:
+    ex = ThreadPoolExecutor(2)
+    try:
         return dict(ex.map(run_op, jobs))
+    finally:
+        # on a failure the points not yet started are dropped, not run
+        ex.shutdown(wait=True, cancel_futures=True)
 
 
 def de_table(ops: dict, tap: str, slot: str) -> np.ndarray:
@@ -244,8 +248,8 @@ def plot(path: Path, tables: dict, title: str) -> None:
     for (tap, slot), t in tables.items():
         ax.plot(t[:, 0], t[:, 3], styles[(tap, slot)], ms=3, lw=1,
                 label=f"{tap} ({'even' if slot == 'e' else 'odd'} slot)")
-    ax.axhline(6, color="C0", lw=0.6, ls=":")
-    ax.axhline(3, color="C1", lw=0.6, ls=":")
+    ax.axhline(6, color="C0", lw=0.6, ls=":", label="post-cursor limit, 6 dB")
+    ax.axhline(3, color="C1", lw=0.6, ls=":", label="pre-cursor limit, 3 dB")
     ax.set_xlabel("cursor code (main 45)")
     ax.set_ylabel("de-emphasis (dB)")
     ax.set_title(title, fontsize=8)
@@ -274,9 +278,9 @@ def main() -> int:
     if a.corner and os.environ.get("SIGNOFF_HEADER") and a.corner != spice.corner_name():
         print(f"driver: --corner {a.corner} contradicts SIGNOFF_CORNER", file=sys.stderr)
         return 2
-    p = spice.corner_params(corner, **over)
-    tag = f"{corner}_w{float(p['wire']):g}_{float(p['wire_out']):g}"
     try:
+        p = spice.corner_params(corner, **over)
+        tag = f"{corner}_w{float(p['wire']):g}_{float(p['wire_out']):g}"
         base = base_deck(spice.header(corner, **over))
         f, z_dut, z_ref = ac_run(base, tag)
         check_reference(f, z_ref)
@@ -316,8 +320,9 @@ def main() -> int:
     for k, v, fmt in figs:
         spice.figure(k, v, fmt)
     if a.plot:
-        plot(a.plot, tables, f"bench/driver.py, corner {corner}, wire {float(p['wire']):g}, "
-             f"wire_out {float(p['wire_out']):g} (DC operating points, ngspice)")
+        plot(a.plot, tables, f"python3 bench/driver.py {' '.join(sys.argv[1:])}\n"
+             f"corner {corner}, wire {float(p['wire']):g}, wire_out {float(p['wire_out']):g}; "
+             "DC operating points, ngspice 45")
     return 0
 
 

@@ -144,8 +144,8 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path) -> np.ndarray:
     deck = (f"* lane clock pre-run\n{hdr}\n{net}\n{spice.levels('clk_front', 'div_chain')}"
             f"{supplies(vdd)}{clock_source(CKIN_DUTY)}"
             f"Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias\n"
-            f"Xck ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n vdd vss clk_front\n"
-            f"Xdiv ck12p ck12n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain\n"
+            f"Xck ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n ckd_p ckd_n vdd vss clk_front\n"
+            f"Xdiv ckd_p ckd_n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain\n"
             f"Xdec vdd vss decap\n"
             + "".join(static(f"dcc{i}", b) for i, b in enumerate(bits_to_code(DCC_CODE & 0x7F, 7)))
             + f"Vpor por vss pwl(0 {vdd} {POR_END:.4e} {vdd} {POR_END + 10e-12:.4e} 0)\n"
@@ -209,15 +209,18 @@ def main() -> int:
     ap.add_argument("--channel", default="ch14")
     ap.add_argument("--behav", default="", help="leaf cells to replace by behavioural stand-ins")
     ap.add_argument("--words", type=int, default=WORDS32)
+    ap.add_argument("--wire", type=float, default=None, help="every wire load times this (by hand)")
     ap.add_argument("--plot", default=None, help="write the far-end eye to this PNG")
     a = ap.parse_args()
     if a.corner:
         spice.os.environ.setdefault("SPRTX_CORNER", a.corner)
-    corner = spice.corner_params(a.corner)
+    over = {} if a.wire is None else {"wire": a.wire}
+    corner = spice.corner_params(a.corner, **over)
     vdd = float(corner["vdd"])
-    hdr = spice.header(a.corner)
+    hdr = spice.header(a.corner, **over)
     net = swap_behavioural(spice.cells(), [n for n in a.behav.split(",") if n])
-    wd = spice.workdir(f"lane_{a.channel}_{spice.corner_name() if not a.corner else a.corner}")
+    wd = spice.workdir(f"lane_{a.channel}_{a.corner or spice.corner_name()}"
+                       + (f"_wire{a.wire:g}" if a.wire is not None else ""))
 
     # 1. the channel
     loss = channel.loss_db(a.channel, 12.5e9, wd=wd)
@@ -239,7 +242,7 @@ def main() -> int:
     dlines = "".join(
         pwl_logic(f"d{i}", f"d{i}", launch, [(w >> i) & 1 for w in words16], vdd) for i in range(16))
     t_data_end = launch[-1] + per
-    tstop = t_data_end + 1.8e-9
+    tstop = float(f"{t_data_end + 1.8e-9:.4e}")   # as written in the deck
     stim = (supplies(vdd) + clock_source(CKIN_DUTY) + code_lines(PRESET) + dlines
             + f"Vpor por vss pwl(0 {vdd} {POR_END:.4e} {vdd} {POR_END + 10e-12:.4e} 0)\n"
             + f"Vdprst dp_rst vss pwl(0 {vdd} {DPRST_END:.4e} {vdd} {DPRST_END + 10e-12:.4e} 0)\n")

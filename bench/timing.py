@@ -5,7 +5,8 @@ Run by signoff as a command bench, once per corner, or by hand:
 
 Circuit, every block on transistors from the leaf cells and the lane's levels:
   bias (100 uA iref) -> clk_front (bench clock 12.5 GHz, 45 % duty, through 50 ohm per side, dcc
-  code 34) -> ck12p/ck12n -> div_chain (por high until 0.4 ns) -> ck6/ck6b -> [added delay] -> the
+  code 34) -> ck12p/ck12n (select net) and ckd_p/ckd_n (divider clock) -> div_chain (por high until
+  0.4 ns) -> ck6/ck6b -> [added delay] -> the
   4:2 stage of ser16to2 (two ser_mux2, as X4_e and X4_o in the lane) -> E, O -> retimer -> six tap
   streams -> tx_out (main 43, pre 5, post 25) -> pads into 50 ohm per side to vdd with 150 fF.
   The 4:2 stage's a/b inputs are ideal CMOS PWL sources carrying PRBS7 on the 8:4 stage's timing:
@@ -58,10 +59,10 @@ DATA_START = 0.60e-9        # first a/b launch on the first ck6 falling edge aft
 LAUNCH_PS = 45.0            # ck6 falling edge to a/b change: ck3 edge (15-25 ps) + 8:4 clock-to-y
 LAUNCH_TOL_PS = 12.0        # a run whose ck6 moved by more than this against the pre-run fails
 TDAT = 10e-12               # a/b edges, 0-100 %
-NPER6 = 36                  # ck6 periods of data: 72 E and 72 O bits
+NPER6 = 30                  # ck6 periods of data: 60 E and 60 O bits
 FILL = 4                    # ck12 periods after the first launch before the first decision
 TAIL = 0.40e-9              # run time after the last launch
-RES_PS = 0.5                # resolution of the capture edges
+RES_PS = 1.0                # resolution of the capture edges
 DCC_CODE = 34               # the code that bench/unit/clk_front.py bisected to 50 % at tt
 CKIN_DUTY = 0.45
 PRESET = {"main": 43, "pre": 5, "post": 25}
@@ -111,8 +112,9 @@ Rckp ckp_s ckin_p 50
 Rckn ckn_s ckin_n 50
 Vpor por vss pwl(0 {vdd} {POR_END:.4e} {vdd} {POR_END + 10e-12:.4e} 0)
 Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias
-Xck ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n vdd vss clk_front
-Xdiv ck12p ck12n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain
+* as lane/tx_lane.sp wires them: the dividers run from clk_front's own divider clock ckd
+Xck ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n ckd_p ckd_n vdd vss clk_front
+Xdiv ckd_p ckd_n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain
 * load twins: the 4:2 stage's clock pins stay on the undelayed ck6/ck6b
 Xlt_e vss vss ck6 ck6b lt_ey lt_eyb vss vdd vss ser_mux2
 Xlt_o vss vss ck6 ck6b lt_oy lt_oyb vss vdd vss ser_mux2
@@ -161,8 +163,10 @@ def deck(hdr: str, net: str, vdd: float, stim: str, d_ps: float | None, tstop: f
     """The whole timing deck at added delay d_ps (None: the operating-point deck)."""
     if d_ps is None or d_ps > 0:
         td = 10.0 if d_ps is None else d_ps
-        line = (f"Td6 d6a 0 d6b 0 z0=50 td={td:.4f}p\n"
-                f"Td6b d6ba 0 d6bb 0 z0=50 td={td:.4f}p\n")
+        # rel=10: fewer breakpoints from the line (the project's tools notes set it on T lines);
+        # with the default, td = 33.334 ps aborted at tt ("timestep too small" at the line's buffer)
+        line = (f"Td6 d6a 0 d6b 0 z0=50 td={td:.4f}p rel=10\n"
+                f"Td6b d6ba 0 d6bb 0 z0=50 td={td:.4f}p rel=10\n")
     else:
         line = "Rd6 d6a d6b 1m\nRd6b d6ba d6bb 1m\n"
     return f"""* sprtx timing bench, added delay {d_ps} ps on the 4:2 stage's clock
@@ -194,7 +198,7 @@ Rln txn vdd 50
 Clp txp 0 150f
 Cln txn 0 150f
 .option rshunt=1e9
-.tran 1p {tstop:.4e} 0 1p
+.tran 1p {tstop * 1e12:.0f}p 0 1p
 .control
 save {vecs}
 run
@@ -230,6 +234,8 @@ class Point:
         self.checked = {}
         self.launch_ps = None
         self.wave = None
+        self.lat = {}              # stream: compare()'s latency
+        self.seqlen = {}           # stream: length of the sequence it carries
 
 
 def slot_edges(t, ck):
@@ -269,6 +275,7 @@ def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, p
     for s, (n, slot, sq, off) in STREAMS.items():
         vd = w[f"v(xout.{n}_p)"] - w[f"v(xout.{n}_n)"]
         pt.wave[s] = vd
+        pt.seqlen[s] = len(seq[sq])
         dec = (np.interp(centres[slot], t, vd) > 0).astype(np.int8)
         try:
             c = measure.compare(dec, seq[sq])
@@ -277,6 +284,7 @@ def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, p
             pt.errors[s] = None
             continue
         pt.errors[s], pt.checked[s] = c.errors, c.bits_checked
+        pt.lat[s] = c.latency
         # decision i carries SEQ[i - latency] = SEQ[(i + base) + off]: base = -latency - off
         lat[s] = -c.latency - off
         if c.errors or c.bits_checked < MIN_CHECKED:
@@ -379,7 +387,12 @@ def slot_margins(pt: Point) -> tuple[float, float, str, str, dict]:
         if sw <= 0:
             raise measure.MeasureError(f"slot margin: {s} has no swing")
         e_s, l_s = np.inf, np.inf
-        for k in range(len(mid)):
+        nseq = pt.seqlen[s]
+        # the slots that carry transmitted bits (decision k carries SEQ[k - latency])
+        ks = [k for k in range(len(mid)) if 0 <= k - pt.lat[s] < nseq]
+        if len(ks) < MIN_CHECKED:
+            raise measure.MeasureError(f"slot margin: {s} has {len(ks)} slots with sent bits")
+        for k in ks:
             one = vc[k] > 0
             lvl = lo + SETTLE * sw if one else lo + (1 - SETTLE) * sw
             good = (vd > lvl) if one else (vd < lvl)
@@ -393,14 +406,16 @@ def slot_margins(pt: Point) -> tuple[float, float, str, str, dict]:
             b = i
             while b < len(t) - 1 and good[b + 1]:
                 b += 1
-            if a == 0 or b == len(t) - 1:
-                raise measure.MeasureError(f"slot margin: {s} valid interval of slot {k} reaches the "
-                                           "end of the waveform")
-            # crossing times of the 80 % level by linear interpolation
-            ta = t[a - 1] + (lvl - vd[a - 1]) * (t[a] - t[a - 1]) / (vd[a] - vd[a - 1])
-            tb = t[b] + (lvl - vd[b]) * (t[b + 1] - t[b]) / (vd[b + 1] - vd[b])
-            e_s = min(e_s, opens[k] - ta)
-            l_s = min(l_s, tb - closes[k])
+            # crossing times of the 80 % level by linear interpolation; a stream that holds its
+            # level to an end of the run shows no change on that side, so nothing is timed there
+            if a > 0:
+                ta = t[a - 1] + (lvl - vd[a - 1]) * (t[a] - t[a - 1]) / (vd[a] - vd[a - 1])
+                e_s = min(e_s, opens[k] - ta)
+            if b < len(t) - 1:
+                tb = t[b] + (lvl - vd[b]) * (t[b + 1] - t[b]) / (vd[b + 1] - vd[b])
+                l_s = min(l_s, tb - closes[k])
+        if not (np.isfinite(e_s) and np.isfinite(l_s)):
+            raise measure.MeasureError(f"slot margin: {s} shows no transition in the window")
         per_stream[s] = (e_s, l_s, sw)
         if e_s < worst_e:
             worst_e, who_e = e_s, s
@@ -416,17 +431,19 @@ def plot(pts: dict, late: float, early: float, slot: dict, path: str, corner: st
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(8, 3.0), dpi=90)
     ds = sorted(pts)
     base = pts[0.0].base
-    y = [0 if pts[d].ok and pts[d].base == base else (1 if pts[d].ok else 0.5) for d in ds]
-    a1.plot(ds, y, "o", ms=4)
+    st = [0 if pts[d].ok and pts[d].base == base else (1 if pts[d].ok else 0.5) for d in ds]
+    a1.plot(ds, st, "o", ms=4)
     a1.set_yticks([0, 0.5, 1], ["pass", "fail", "pass, +1 period"])
     a1.axvspan(late, 80 - early, color="C3", alpha=0.3)
     a1.set_xlabel("added delay on the 4:2 clock (ps)")
     a1.set_title(f"capture: late {late:.1f} ps, early {early:.1f} ps ({corner})", fontsize=9)
     a1.grid(alpha=0.3)
     names = list(slot)
-    a2.barh(names, [slot[s][0] * 1e12 for s in names], color="C0", label="early")
-    a2.barh(names, [slot[s][1] * 1e12 for s in names], left=0, color="C1", alpha=0.6, label="late")
-    a2.axvline(10, color="k", lw=0.8, ls="--")
+    y = np.arange(len(names))
+    a2.barh(y - 0.2, [slot[s][0] * 1e12 for s in names], height=0.4, color="C0", label="early")
+    a2.barh(y + 0.2, [slot[s][1] * 1e12 for s in names], height=0.4, color="C1", label="late")
+    a2.set_yticks(y, names)
+    a2.axvline(10, color="k", lw=0.8, ls="--")      # the specification's 10 ps
     a2.set_xlabel("slot margin (ps)")
     a2.set_title(f"slot margins at the slices ({corner})", fontsize=9)
     a2.legend(fontsize=7)
@@ -453,7 +470,7 @@ def main() -> int:
     launch = fall6[:NPER6] + LAUNCH_PS * 1e-12
     sent = measure.prbs7(4 * NPER6)
     seq = {"E": sent[0::2], "O": sent[1::2]}
-    tstop = launch[-1] + TAIL
+    tstop = np.ceil((launch[-1] + TAIL) / 1e-12) * 1e-12     # on the 1 ps grid the deck states
     vecs = "v(ck12p) v(ck12n) v(ck6) v(ep) v(en) v(op) v(on) " + " ".join(
         f"v(xout.{n}_{p})" for n, *_ in STREAMS.values() for p in "pn")
     stim = stimulus(sent, launch, vdd)

@@ -15,11 +15,11 @@ Vout vdd vdd_out 0
 Vbia vdd vdd_bia 0
 * bias: mirrors of iref to every tail branch
 Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd_bia vss bias
-* 12.5 GHz clock: dcc, its DAC and the buffer chain to the select buffer (ck12 clocks the slices,
-* the retimer and the 12.5 -> 6.25 GHz divider from one net)
-Xck  ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n vdd_ck vss clk_front
+* 12.5 GHz clock: dcc, its DAC and the buffer chain to the select buffer (ck12 clocks the slices and
+* the retimer from one net) and to the divider's own buffer (ckd)
+Xck  ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n ckd_p ckd_n vdd_ck vss clk_front
 * dividers down to the word clock; por sets their phase once
-Xdiv ck12p ck12n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd_div vss div_chain
+Xdiv ckd_p ckd_n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd_div vss div_chain
 * 16:2 serializer; dp_rst clears its state and touches no clock (design review R1)
 Xser d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g56 ck1g56b ck3 ck3b ck6 ck6b dp_rst
 + ep en op on vdd_ser vss ser16to2

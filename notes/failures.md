@@ -94,3 +94,28 @@ Each entry: what failed, its cause, its fix. Newest last.
 - **Bench sources out of range**: PULSE and PWL values written as a bare `vdd`; fixed as `{vdd}`.
 - **A serializer run of 8 words took 9.5 minutes at a 0.5 ps step** on 784 devices. 0.5, 1, 2 and 5 ps
   steps gave the same delays within 0.3 ps at tt; the block bench runs at 5 ps.
+- **The lane failed its own end-time check at ss** ("stopped at 9.709e-09 s, short of 9.709e-09 s").
+  Cause: the deck carried the end time rounded to four digits while the check used the unrounded
+  value. Fix: the bench rounds the end time once and uses that value in both.
+
+## Driver bench (bench/driver.py)
+- **Main tap current 85 % (tt) and 71 % (ss) of its code** at main 45. Cause: the DAC sources run at
+  0.21-0.26 V of drain voltage against their reference diode's 0.39 V, and nb_dac sits 12-30 mV below
+  an ideal diode because the bias copies run at lower Vds than their diodes. Not fixed yet: it lowers
+  the swing and eye height, not the de-emphasis ratios.
+- **Return loss 8.61 dB at ss with wire = wire_out = 2** (405 fF a side). Cause: ~47 fF of device
+  capacitance beyond the 165 fF pad plus ~50 fF for each unit of wire x wire_out. The locked corners
+  have wire_out = 1 today, where the doubled-wire row reads 10.48 dB; open for the drawn output stage.
+- **The lane was dead at ss** (all-zero decisions; ck3 and ck1g56 stuck) although the divider chain
+  passed at ss on its own and in the clock-only pre-run. Cause: on the full select net (three select
+  pairs ~56 fF a side, nine latch clocks, the divider) the select buffer sized for 30 fF gave ck12
+  only 0.34 V of swing at ss, and cml_div2 then toggled with 77 mV at its outputs. Fix: the select
+  buffer doubled (msel 6 to 12, 75 ohm loads, 6 mA; taper stage mb1 3 to 4) and the divider clocked from
+  its own light ck_buf (ckd, m = 2) beside the select buffer: full divider swing at ss.
+- **Errors at ss from the 4:2 stage's late edges.** With ck6 following ck12p rising edges, the 4:2
+  outputs changed 61-74 ps after ck12p rose at ss (falling outputs slowest, 21-34 ps after the ck6
+  edge), against a retimer capture that closes at the next ck12p rising edge (80 ps): the capture pair
+  took the old bit after each falling edge (E read as the OR of a bit and the one before it). Cause:
+  the divider, cml2cmos and 4:2 delays all grow at ss and sat on one side of the capture window.
+  Fix: the divider's clock ckd is ck12 inverted and one ck_buf later, which puts the 4:2 changes about
+  40 ps after ck12p rising, in the middle of the window, at every corner.
