@@ -192,8 +192,18 @@ def operating_point(deck: str, wd: Path) -> str:
     the whole lane; a separate .op run finds it and ngspice's wrnodev writes it out.
     """
     body = deck[:deck.index(".tran")]
-    spice.run(body + ".op\n.control\nrun\nwrnodev lane.ns\n.endc\n.end\n", wd, "lane_op")
     ns = (wd / "lane.ns")
+    ns.unlink(missing_ok=True)
+    # KLU found the ff operating point where the default solver's gmin and source stepping did not;
+    # a larger gmin is the second way in. Either way the point is the circuit's own DC solution.
+    tries = (".option klu\n", ".option gmin=1e-10\n")
+    for k, opt in enumerate(tries):
+        try:
+            spice.run(body + opt + ".op\n.control\nrun\nwrnodev lane.ns\n.endc\n.end\n", wd, "lane_op")
+            break
+        except spice.SimError:
+            if k == len(tries) - 1:
+                raise
     if not ns.exists():
         raise spice.SimError("lane operating point: no node voltages written")
     lines = [ln.replace(".ic ", ".nodeset ", 1) for ln in ns.read_text().splitlines()

@@ -5,8 +5,8 @@ Run by signoff as a command bench, once per corner, or by hand:
 
 Circuit, every block on transistors from the leaf cells and the lane's levels:
   bias (100 uA iref) -> clk_front (bench clock 12.5 GHz, 45 % duty, through 50 ohm per side, dcc
-  code 34) -> ck12p/ck12n (select net) and ckd_p/ckd_n (divider clock) -> div_chain (por high until
-  0.4 ns) -> ck6/ck6b -> [added delay] -> the
+  code 34) -> ck12p/ck12n (select net) and ckd_p/ckd_n (divider clock) -> div_chain (por released
+  mid-way through the ckd-high phase nearest 0.38 ns, found by a short clock-path run) -> ck6/ck6b -> [added delay] -> the
   4:2 stage of ser16to2 (two ser_mux2, as X4_e and X4_o in the lane) -> E, O -> retimer -> six tap
   streams -> tx_out (main 43, pre 5, post 25) -> pads into 50 ohm per side to vdd with 150 fF.
   The 4:2 stage's a/b inputs are ideal CMOS PWL sources carrying PRBS7 on the 8:4 stage's timing:
@@ -53,7 +53,9 @@ import measure  # noqa: E402
 UI = 40e-12
 PER = 80e-12                # ck12 period; E and O change once a period
 T6 = 160e-12                # ck6 period
-POR_END = 0.40e-9           # por high until then, released for good
+POR_NEAR = 0.38e-9          # por falls in the middle of the ckd-high phase nearest this time: the
+                            # divider's master then tracks a whole ckd-low phase (cells/cml_div2.sp)
+POR_FALL = 10e-12           # por falling edge
 RST_END = 0.50e-9           # 4:2 stage rst released (the clocks run through it)
 DATA_START = 0.60e-9        # first a/b launch on the first ck6 falling edge after this
 LAUNCH_PS = 45.0            # ck6 falling edge to a/b change: ck3 edge (15-25 ps) + 8:4 clock-to-y
@@ -94,7 +96,7 @@ def codes() -> str:
     return "".join(out)
 
 
-def front(vdd: float) -> str:
+def front(vdd: float, por_end: float) -> str:
     """Supply, reference, bench clock, bias, 12.5 GHz path and dividers: common to every deck."""
     per, tr = PER, 25e-12
     pw = CKIN_DUTY * per - tr
@@ -110,7 +112,7 @@ Vckp ckp_s 0 pulse(0.3 0.7 0 {tr} {tr} {pw} {per})
 Vckn ckn_s 0 pulse(0.7 0.3 0 {tr} {tr} {pw} {per})
 Rckp ckp_s ckin_p 50
 Rckn ckn_s ckin_n 50
-Vpor por vss pwl(0 {vdd} {POR_END:.4e} {vdd} {POR_END + 10e-12:.4e} 0)
+Vpor por vss pwl(0 {vdd} {por_end * 1e12:.2f}p {vdd} {(por_end + POR_FALL) * 1e12:.2f}p 0)
 Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias
 * as lane/tx_lane.sp wires them: the dividers run from clk_front's own divider clock ckd
 Xck ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n ckd_p ckd_n vdd vss clk_front
@@ -121,11 +123,31 @@ Xlt_o vss vss ck6 ck6b lt_oy lt_oyb vss vdd vss ser_mux2
 """
 
 
-def clock_prerun(hdr: str, net: str, vdd: float, wd: Path) -> np.ndarray:
+def por_time(hdr: str, net: str, vdd: float, wd: Path) -> float:
+    """por release: mid-way through the ckd-high phase nearest POR_NEAR (clock path only)."""
+    tstop = 0.6e-9
+    deck = (f"* timing: ckd edges for the por release\n{hdr}\n{net}\n{spice.levels('clk_front')}"
+            + "".join(ln + "\n" for ln in front(vdd, 0.0).split("Xdiv ")[0].splitlines()
+                      if not ln.startswith("Vpor")) + codes()
+            + f".option rshunt=1e9\n.tran 1p {tstop * 1e12:.0f}p 0 1p\n.control\nsave v(ckd_p) v(ckd_n)\n"
+            f"run\nwrite ckd.raw v(ckd_p) v(ckd_n)\n.endc\n.end\n")
+    spice.run(deck, wd, "ckd")
+    w = spice.read_raw(wd / "ckd.raw")
+    spice.require_end(w["time"], tstop, "ckd pre-run")
+    rise, fall = measure.crossings(w["time"], w["v(ckd_p)"] - w["v(ckd_n)"], 0.0)
+    rise = rise[rise > 0.2e-9]
+    if len(rise) < 3:
+        raise spice.SimError(f"ckd pre-run: {len(rise)} rising crossings after 0.2 ns")
+    mids = [(r + fall[fall > r][0]) / 2 for r in rise if np.any(fall > r)]
+    mid = min(mids, key=lambda m: abs(m - POR_NEAR))
+    return mid - POR_FALL / 2
+
+
+def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, por_end: float) -> np.ndarray:
     """Falling edges of ck6 after por (clock path with its 4:2 load; no retimer or tx_out)."""
     tstop = DATA_START + (NPER6 + 4) * T6
     deck = (f"* timing clock pre-run\n{hdr}\n{net}\n{spice.levels('clk_front', 'div_chain')}"
-            f"{front(vdd)}{codes()}"
+            f"{front(vdd, por_end)}{codes()}"
             f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 1p\n.control\nsave v(ck6)\nrun\n"
             f"write clk.raw v(ck6)\n.endc\n.end\n")
     spice.run(deck, wd, "clk")
@@ -159,7 +181,7 @@ def stimulus(sent: np.ndarray, launch: np.ndarray, vdd: float) -> str:
 
 
 def deck(hdr: str, net: str, vdd: float, stim: str, d_ps: float | None, tstop: float,
-         vecs: str) -> str:
+         vecs: str, por_end: float) -> str:
     """The whole timing deck at added delay d_ps (None: the operating-point deck)."""
     if d_ps is None or d_ps > 0:
         td = 10.0 if d_ps is None else d_ps
@@ -172,7 +194,7 @@ def deck(hdr: str, net: str, vdd: float, stim: str, d_ps: float | None, tstop: f
     return f"""* sprtx timing bench, added delay {d_ps} ps on the 4:2 stage's clock
 {hdr}
 {net}
-{spice.levels(*LEVELS)}{front(vdd)}{codes()}{stim}
+{spice.levels(*LEVELS)}{front(vdd, por_end)}{codes()}{stim}
 * 4:2 stage rst (dp_rst), released after the clocks run
 Vrst rst vss pwl(0 {vdd} {RST_END:.4e} {vdd} {RST_END + 10e-12:.4e} 0)
 * added delay: matched 50 ohm T line between two ideal buffers, one a clock phase
@@ -299,7 +321,8 @@ def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, p
 
 def run_point(d_ps: float, ctx: dict) -> Point:
     wd = spice.workdir(f"timing/{ctx['corner']}/d{d_ps:07.3f}")
-    text = deck(ctx["hdr"], ctx["net"], ctx["vdd"], ctx["stim"], d_ps, ctx["tstop"], ctx["vecs"])
+    text = deck(ctx["hdr"], ctx["net"], ctx["vdd"], ctx["stim"], d_ps, ctx["tstop"], ctx["vecs"],
+                ctx["por"])
     text = text.replace(".tran", ctx["ns"] + ".tran", 1)
     spice.run(text, wd, "tim")
     w = spice.read_raw(wd / "tim.raw")
@@ -466,7 +489,9 @@ def main() -> int:
     net = spice.cells()
     wd = spice.workdir(f"timing/{corner}/clk")
 
-    fall6 = clock_prerun(hdr, net, vdd, wd)
+    por_end = por_time(hdr, net, vdd, wd)
+    print(f"# {corner}: por falls at {por_end * 1e12:.1f} ps", file=sys.stderr)
+    fall6 = clock_prerun(hdr, net, vdd, wd, por_end)
     launch = fall6[:NPER6] + LAUNCH_PS * 1e-12
     sent = measure.prbs7(4 * NPER6)
     seq = {"E": sent[0::2], "O": sent[1::2]}
@@ -475,9 +500,9 @@ def main() -> int:
         f"v(xout.{n}_{p})" for n, *_ in STREAMS.values() for p in "pn")
     stim = stimulus(sent, launch, vdd)
     opwd = spice.workdir(f"timing/{corner}/op")
-    ns = operating_point(deck(hdr, net, vdd, stim, None, tstop, vecs), opwd)
+    ns = operating_point(deck(hdr, net, vdd, stim, None, tstop, vecs, por_end), opwd)
     ctx = dict(corner=corner, hdr=hdr, net=net, vdd=vdd, stim=stim, tstop=tstop, vecs=vecs,
-               ns=ns, launch=launch, seq=seq)
+               ns=ns, launch=launch, seq=seq, por=por_end)
     with ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 2))) as pool:
         late, early, pts = capture_sweep(ctx, pool)
     p0 = pts[0.0]

@@ -27,13 +27,13 @@ the architecture (Leaf blocks). These are the only cells listed to signoff; the 
 ## Clocks and timing (UI = 40 ps)
 - `ck12p/ck12n`: 12.5 GHz CML select clock. ck12p high selects the even slot.
 - `cml_div2` divides ck12 to 6.25 GHz CML; `cml2cmos` makes it CMOS (`ck6`, `ck6b`).
-- `clk_div2` toggles on the rising edge of its `ck`; each is clocked from the complement of the
-  faster clock, so a slower clock's edges sit on the faster clock's falling edges:
-  ck3 = div(ck6b), ck1g56 = div(ck3b), ckword = div(ck1g56b). `por` high holds q low.
+- `clk_div2` toggles on the rising edge of its `ck`. ck3 = div(ck6): the 8:4 outputs change 31-55 ps
+  after a ck6 rising edge (ff to ss) and the 4:2 stage samples them on the next one, 160 ps later.
+  ck1g56 = div(ck3b), ckword = div(ck1g56b): those edges sit on the faster clock's falling edges and
+  the next stage samples half a period later. `por` high holds q low.
 - `ser_mux2` samples `a` and `b` on the rising edge of its `ck`, then drives `y` = a while ck is high
-  and `y` = b while ck is low (`yb` its complement). `rst` high clears its state (y low). So each
-  stage's outputs change on its clock's edges, which are the next stage's falling edges, and the next
-  stage samples half its period later. The 16:8 stage takes ck = ck1g56b: d launched on ck1g56 rising
+  and `y` = b while ck is low (`yb` its complement). `rst` high clears its state (y low). Each
+  stage's outputs change on its clock's edges. The 16:8 stage takes ck = ck1g56b: d launched on ck1g56 rising
   is sampled on its falling edge. The ck1g56-to-d delay it accepts, measured by the serializer's block
   bench at tt with ideal clocks: -100 ps (the lowest swept; the hold limit is expected near -300 ps) to
   +275 ps (300 ps slips a word). The lane launches d 120 ps after ck1g56 rising. The logic's flow must

@@ -112,10 +112,14 @@ Each entry: what failed, its cause, its fix. Newest last.
   only 0.34 V of swing at ss, and cml_div2 then toggled with 77 mV at its outputs. Fix: the select
   buffer doubled (msel 6 to 12, 75 ohm loads, 6 mA; taper stage mb1 3 to 4) and the divider clocked from
   its own light ck_buf (ckd, m = 2) beside the select buffer: full divider swing at ss.
-- **Errors at ss from the 4:2 stage's late edges.** With ck6 following ck12p rising edges, the 4:2
-  outputs changed 61-74 ps after ck12p rose at ss (falling outputs slowest, 21-34 ps after the ck6
-  edge), against a retimer capture that closes at the next ck12p rising edge (80 ps): the capture pair
-  took the old bit after each falling edge (E read as the OR of a bit and the one before it). Cause:
-  the divider, cml2cmos and 4:2 delays all grow at ss and sat on one side of the capture window.
-  Fix: the divider's clock ckd is ck12 inverted and one ck_buf later, which puts the 4:2 changes about
-  40 ps after ck12p rising, in the middle of the window, at every corner.
+- **Errors at ss in the 4:2 stage** (the E stream read as the OR of each bit and the one before it).
+  Cause: ck3 toggled on ck6 falling edges, so the 8:4 outputs (28 ps of divider and 25-30 ps of
+  clock-to-y at ss) changed only ~20 ps before the ck6 rising edge that samples them, and a falling
+  input did not get through the a-path latch in time. Fix: ck3 = div(ck6), so the 8:4 outputs change
+  31-55 ps after a ck6 rising edge and are sampled on the next, 160 ps later.
+- **The 4:2 outputs sat late in the retimer's capture window at ss** (61-74 ps after ck12p rising,
+  against a window of -2..+76 ps from the retimer's block bench). Fix: the divider's clock ckd is ck12
+  inverted and one ck_buf later, which moves them toward the middle of the window at every corner.
+- **The lane's operating point failed at ff** (gmin, source stepping and the pseudo-transient all
+  gave "timestep too small"; singular matrix near the serializer's supply sense). Fix: the bench's .op
+  runs with the KLU solver, which converges at ff, tt and ss, and falls back to gmin = 1e-10.
