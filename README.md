@@ -45,7 +45,32 @@ signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 ## Results
 
-RESULTS_TABLE
+Figures of the whole transistor lane through the 14 dB channel, 160 PRBS7 bits a corner, fixed taps
+(main 43, pre 5, post 25) and a fixed duty code (34). Lane: `python3 bench/lane.py --corner C` by hand on
+2026-12-19/20 (the same script signoff runs as bench `lane`); driver: `signoff sim signoff/sprtx.toml
+driver` on 2026-12-19. All are **schematic** figures (ngspice on the transistor netlists); the model
+figures of the specification are pending.
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| bit errors (lane_errors) | 0 | 0 | 0 | 0 | lane |
+| bits checked (lane_bits) | >= 127 | 160 | 160 | 159 | lane |
+| far-end eye height, mV | >= 40 | 78.64 | 55.95 | 77.94 | lane |
+| far-end eye width, UI | >= 0.5 | 0.855 | 0.784 | 0.828 | lane |
+| channel loss at 12.5 GHz, dB | >= 14 | 14.20 | 14.20 | 14.20 | lane (.ac) |
+| die droop pk-pk, mV | <= 35 | 0.67 | 0.49 | 0.75 | lane |
+| energy, pJ/bit | <= 1.4 (tt); stretch 1.0 | 0.789 | 0.636 | 0.926 | lane |
+| post de-emphasis, dB | >= 6 | 9.40 | 8.84 | 9.58 | driver |
+| pre de-emphasis, dB | >= 3 | 4.26 | 4.07 | 4.32 | driver |
+| largest step, dB / reversals | <= 0.75 / 0 | 0.313 / 0 | 0.325 / 0 | 0.336 / 0 | driver |
+| return loss to 6.25 GHz, dB | >= 10 | 12.58 | 11.73 | 12.55 | driver |
+| capture margin, ps | >= 10 | TIMING_CAP | | | timing |
+| slot margin, ps | >= 10 | TIMING_SLOT | | | timing |
+
+Doubled wire loads at ss (stretch): lane 5 errors in 160, eye closed (-31 mV); driver de-emphasis
+unchanged, return loss 10.48 dB. Supply current by block at tt (R10): clock 9.55 mA (budget 9.0),
+dividers 0.59, serializer 0.14, retimer 2.29 (3.0), predrivers and output stage 10.65, bias 0.27,
+far-end termination 4.58.
 
 What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.
 Design failures met on the way: `notes/failures.md`. The design review's findings and the tests that

@@ -123,3 +123,16 @@ Each entry: what failed, its cause, its fix. Newest last.
 - **The lane's operating point failed at ff** (gmin, source stepping and the pseudo-transient all
   gave "timestep too small"; singular matrix near the serializer's supply sense). Fix: the bench's .op
   runs with the KLU solver, which converges at ff, tt and ss, and falls back to gmin = 1e-10.
+
+## Timing bench (bench/timing.py)
+- **Slot margin 8.29 ps at tt against 10 ps** (main streams settle past 80 % only 8.3-8.6 ps before
+  their slot opens, and hold 19.5 ps after it closes; pre and post streams 13.6-16.4 ps). Cause: the
+  main predriver's last stage (250 ohm into the 572-fin data pair) is the slowest link between the
+  retimer's clock edge and the slice. Not fixed yet: the plan is a faster main predriver last stage or
+  about 3 ps more delay in the select path; pending.
+- **False "stopped short" and a "timestep too small" on the bench's ideal delay line.** Causes: the
+  end time rounded differently in deck and check; the T line's breakpoints. Fixes: end time on the
+  1 ps grid written in ps; `rel=10` on the line.
+- **The capture margin moved with the divider clock's polarity**: with the divider clocked in phase
+  with ck12 the tt sweep gave late ~19-20 ps and early >= 53 ps; with ckd inverted it gives early
+  14.4 ps and late 59.5 ps. The failing window itself is 5-6 ps wide.
