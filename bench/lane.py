@@ -185,34 +185,6 @@ def plot_eye(t, vd, te0, nui, phase, path, title):
     plt.close(fig)
 
 
-def operating_point(deck: str, wd: Path) -> str:
-    """The lane's DC operating point as .nodeset lines, so that the transient starts from it.
-
-    The transient's own operating point search (gmin and source stepping from a cold start) fails on
-    the whole lane; a separate .op run finds it and ngspice's wrnodev writes it out.
-    """
-    body = deck[:deck.index(".tran")]
-    ns = (wd / "lane.ns")
-    ns.unlink(missing_ok=True)
-    # KLU found the ff operating point where the default solver's gmin and source stepping did not;
-    # a larger gmin is the second way in. Either way the point is the circuit's own DC solution.
-    tries = (".option klu\n", ".option gmin=1e-10\n")
-    for k, opt in enumerate(tries):
-        try:
-            spice.run(body + opt + ".op\n.control\nrun\nwrnodev lane.ns\n.endc\n.end\n", wd, "lane_op")
-            break
-        except spice.SimError:
-            if k == len(tries) - 1:
-                raise
-    if not ns.exists():
-        raise spice.SimError("lane operating point: no node voltages written")
-    lines = [ln.replace(".ic ", ".nodeset ", 1) for ln in ns.read_text().splitlines()
-             if ln.startswith(".ic ")]
-    if len(lines) < 100:
-        raise spice.SimError(f"lane operating point: only {len(lines)} node voltages")
-    return "\n".join(lines) + "\n"
-
-
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None)
@@ -274,7 +246,7 @@ Rfn rxn vterm 50
     vecs = f"v(rxp) v(rxn) v(txp) v(txn) v(vdd) v(vss) v(ck1g56) v(ckword) i(vsup) i(vterm) i(vref) {sense}"
     deck = (f"* sprtx lane, {a.channel}\n{hdr}\n{net}\n{spice.levels(*LEVELS)}{stim}{lane}{far}"
             f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n.control\nsave {vecs}\nrun\nwrite lane.raw {vecs}\n.endc\n.end\n")
-    deck = deck.replace(".tran", operating_point(deck, wd) + ".tran", 1)
+    deck = deck.replace(".tran", spice.nodesets(deck, wd, "lane_op") + ".tran", 1)
     spice.run(deck, wd, "lane")
     w = spice.read_raw(wd / "lane.raw")
     t = w["time"]

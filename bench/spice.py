@@ -129,6 +129,34 @@ def run(deck: str, wd: Path, name: str = "run", timeout: int = 7200) -> str:
     return text
 
 
+def nodesets(deck: str, wd: Path, name: str = "op") -> str:
+    """The DC operating point of a transient deck, as .nodeset lines to start its transient from.
+
+    ngspice's own cold-start search inside .tran (gmin and source stepping, then a pseudo-transient)
+    fails on the lane's large decks; a separate .op finds the point and wrnodev writes it out. KLU
+    found the ff point where the default solver did not; a larger gmin is the second way in. Either
+    way the point is the circuit's own DC solution.
+    """
+    body = deck[:deck.index(".tran")]
+    ns = Path(wd) / f"{name}.ns"
+    tries = (".option klu\n", ".option gmin=1e-10\n")
+    for k, opt in enumerate(tries):
+        ns.unlink(missing_ok=True)
+        try:
+            run(body + opt + f".op\n.control\nrun\nwrnodev {name}.ns\n.endc\n.end\n", wd, name)
+            break
+        except SimError:
+            if k == len(tries) - 1:
+                raise
+    if not ns.exists():
+        raise SimError(f"{name}: no node voltages written")
+    lines = [ln.replace(".ic ", ".nodeset ", 1) for ln in ns.read_text().splitlines()
+             if ln.startswith(".ic ")]
+    if len(lines) < 100:
+        raise SimError(f"{name}: only {len(lines)} node voltages")
+    return "\n".join(lines) + "\n"
+
+
 def read_raw(path: Path) -> dict[str, np.ndarray]:
     """Read an ngspice raw file (binary or ascii, real data) into {name: array}."""
     path = Path(path)

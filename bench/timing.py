@@ -230,20 +230,6 @@ write tim.raw {vecs}
 """
 
 
-def operating_point(text: str, wd: Path) -> str:
-    """The deck's DC operating point as .nodeset lines (lane bench's method: .op, wrnodev)."""
-    body = text[:text.index(".tran")]
-    spice.run(body + ".op\n.control\nrun\nwrnodev tim.ns\n.endc\n.end\n", wd, "op")
-    ns = wd / "tim.ns"
-    if not ns.exists():
-        raise spice.SimError("operating point: no node voltages written")
-    lines = [ln.replace(".ic ", ".nodeset ", 1) for ln in ns.read_text().splitlines()
-             if ln.startswith(".ic ")]
-    if len(lines) < 100:
-        raise spice.SimError(f"operating point: only {len(lines)} node voltages")
-    return "\n".join(lines) + "\n"
-
-
 class Point:
     """One run at added delay d: per-stream decisions and the waveforms the slot margin needs."""
 
@@ -500,7 +486,7 @@ def main() -> int:
         f"v(xout.{n}_{p})" for n, *_ in STREAMS.values() for p in "pn")
     stim = stimulus(sent, launch, vdd)
     opwd = spice.workdir(f"timing/{corner}/op")
-    ns = operating_point(deck(hdr, net, vdd, stim, None, tstop, vecs, por_end), opwd)
+    ns = spice.nodesets(deck(hdr, net, vdd, stim, None, tstop, vecs, por_end), opwd)
     ctx = dict(corner=corner, hdr=hdr, net=net, vdd=vdd, stim=stim, tstop=tstop, vecs=vecs,
                ns=ns, launch=launch, seq=seq, por=por_end)
     with ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 2))) as pool:
