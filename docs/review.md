@@ -8,7 +8,7 @@ with the test or run that covers it here and its status. "Pending" rows stand in
 | R1 reset stops the logic's own clock | `por` sets the dividers once; `dp_rst` touches no clock | lane bench: `por` released at 0.4 ns, `dp_rst` at 0.9 ns; the clock pre-run requires ck1g56 at 640 ps from por on, and the lane runs ck1g56 and ckword through dp_rst (both saved in the lane's waveform); divider block bench: por held and released at eight phases of ck12, same phase after each | done here (lane, tt); the cocotb case with a stopping ckword comes with the logic (pending) |
 | R2 retimer capture window, missing ports | capture pair on one phase, ser_mux2 y/yb, CML divider with nb | retimer block bench (capture window -2..+76 ps at tt, ss, ff with ideal streams); `timing` bench: capture_margin by an added delay on the 4:2 clock; lane_errors at every corner | capture_margin: see `signoff/pending` for corners not met; lane at tt met |
 | R3 duty loop sign, settling, bench method | one sign convention, wait >= 3 tau, dcc bench by code | dcc_dac two's complement, higher code = higher duty (clk_front block bench, checked at tt, ss, ff); the dcc bench with dcc_cmp and the RTL loop | next issue (pending: dcc_cmp, duty_error, fault_dcc_sign) |
-| R4 post sweep margin and headroom | 0.16/0.12 mA units, every code's levels | `driver` bench: every code's transition and steady levels, de_step_db, de_reversals, tail_min_v | done here (driver at tt, ss, ff); fault_dac_msb pending |
+| R4 post sweep margin and headroom | 0.16/0.12 mA units, every code's levels | `driver` bench: every code's transition and steady levels, de_step_db, de_reversals, tail_min_v; planted fault_dac_msb (bit 4 at half weight) must fail emphasis_reversals (2 reversals at tt by hand) | done here (driver at tt, ss, ff: largest step 0.336 dB, no reversal) |
 | R5 slot alignment measured where it can't be seen | real clock tree, retimer, predrivers and tx_out | `timing` bench: slot_margin from waveforms at the slices (see S2) | see `signoff/pending` for corners not met |
 | R6 a self-seeding checker passes a dead lane | decided bits against the transmitted sequence, latency by correlation, lock, no all-zero | `bench/measure.py` compare(); known-answer cases in tests/cases: all zeros, all ones, inverted PRBS7, flat far end fail; one flipped bit gives one error; the lane bench fails a run short of its end time | done here (tests/test_measure.py); the RTL checker's all-zero case comes with the logic |
 | R7 return loss at doubled load | pad budget at wire = 2, data devices for their tap's full scale | `driver` bench: return_loss_db and pad_cap_ff at every corner and at ss with wire = 2; its own reference port must read 57.5 ohm || 300 fF as 10.2 dB or the bench fails; tests/cases known answer 115 ohm || 150 fF differential = 10.23 dB | done here at wire = 2, wire_out = 1 (10.48 dB at ss); at wire = wire_out = 2 it reads 8.61 dB (open: the drawn output stage) |
