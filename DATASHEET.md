@@ -38,6 +38,8 @@ at tt and ss, after lock), 0 errors at tt, ss and ff. At ss with every wire load
 | differential return loss, worst 0.1-6.25 GHz (dB) | 12.58 | 11.73 | 12.55 | schematic (.ac) | same |
 | pad capacitance a side (fF) | 252 | 265 | 245 | schematic (.ac) | same |
 | lowest tail-node voltage over the sweeps (V) | 0.195 | 0.152 | 0.252 | schematic (DC) | same |
+| retimer capture margin (ps), early / late | 14.44 / 59.45 | 30.00 / 41.67 | **6.11** / 69.44 | schematic | `bench/timing.py` by hand, 2026-12-19/20 |
+| slot margin at the slices (ps), early / late | **8.29** / 15.95 | **2.45** / 17.67 | 11.90 / 14.24 | schematic (waveforms) | same |
 | duty after dcc from 45 % in, no mismatch (code) | 49.96 % (34) | 49.81 % (29) | 49.94 % (34) | schematic | `bench/unit/clk_front.py`, block bench |
 
 At ss with wire = 2: de-emphasis as at ss, return loss 10.48 dB, pad 313 fF a side (driver bench). With
