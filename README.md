@@ -69,8 +69,10 @@ figures of the specification are pending.
 | capture margin, ps | >= 10 | 14.44 | 30.00 | **6.11** | timing |
 | slot margin, ps | >= 10 | **8.29** | **2.45** | 11.90 | timing |
 
-Doubled wire loads at ss (stretch): lane 5 errors in 160, eye closed (-31 mV); driver de-emphasis
-unchanged, return loss 10.48 dB. Supply current by block at tt (R10): clock 9.55 mA (budget 9.0),
+Doubled wire loads at ss (stretch rows, signoff run of 2026-12-20): lane 5 errors in 160, eye closed
+(-31 mV); driver de-emphasis unchanged, return loss 10.48 dB; the timing bench finds the capture
+failing with no added delay (its margins are negative and the bench does not size them), so the
+capture and slot rows at doubled wire have no figure. Supply current by block at tt (R10): clock 9.55 mA (budget 9.0),
 dividers 0.59, serializer 0.14, retimer 2.29 (3.0), predrivers and output stage 10.65, bias 0.27,
 far-end termination 4.58.
 

@@ -136,3 +136,9 @@ Each entry: what failed, its cause, its fix. Newest last.
 - **The capture margin moved with the divider clock's polarity**: with the divider clocked in phase
   with ck12 the tt sweep gave late ~19-20 ps and early >= 53 ps; with ckd inverted it gives early
   14.4 ps and late 59.5 ps. The failing window itself is 5-6 ps wide.
+
+## Doubled wire loads (stretch rows)
+- **At ss with every wire load doubled the lane makes 5 errors in 160 bits and its eye is closed**
+  (-31 mV), and the timing bench finds the retimer capture failing with no added delay. Cause not yet
+  isolated: the doubled loads slow the 4:2 outputs, the select net and the predrivers together, and
+  both timing rows are already short at single load (pending). Not fixed.
