@@ -1,0 +1,71 @@
+"""rtl: the logic's cocotb cases on Icarus (a command bench with no corners).
+
+    python3 bench/rtl.py [--only MODULE]
+
+Builds rtl/ for each top, runs every cocotb case (tests/rtl/tb_*.py), each self-checking within a
+bounded number of cycles and under a wall-clock limit per simulator run, and prints one line per case,
+then `tests = N` and `failures = M`. Exits non-zero when a build fails or a module cannot run (a case
+that did not run is never a pass); failing cases are counted in failures.
+Works in $SIGNOFF_DIR when signoff runs it, else in build/rtl.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import train  # noqa: E402  (the build and run helpers)
+
+# (top, cocotb module): the RTL modules alone, then tx_logic in the lane's clock model
+SUITES = [
+    ("tx_fold", "tb_fold"),
+    ("prbs_tb", "tb_prbs"),
+    ("dcc_loop", "tb_dcc"),
+    ("tap_search", "tb_tap"),
+    ("lane_tb", "tb_lane"),
+]
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description="the logic's cocotb cases")
+    ap.add_argument("--only", help="one cocotb module (while working)")
+    a = ap.parse_args()
+    wd = Path(os.environ.get("SIGNOFF_DIR") or train.ROOT / "build" / "rtl").resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    try:
+        ver = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()[0]
+    except (OSError, IndexError):
+        print("rtl: iverilog not found", file=sys.stderr)
+        return 1
+    print(f"rtl: {ver}")
+    tests = failures = 0
+    for top, mod in SUITES:
+        if a.only and mod != a.only:
+            continue
+        try:
+            r, bdir = train.build(top, wd)
+            cases = train.run_module(r, top, bdir, mod)
+        except train.TrainError as e:
+            print(f"rtl: {e}", file=sys.stderr)
+            print(f"ERROR {mod}: could not run")
+            return 1
+        for c in cases:
+            tests += 1
+            failures += 0 if c["ok"] else 1
+            print(f"{'PASS' if c['ok'] else 'FAIL'} {mod}.{c['name']}"
+                  + ("" if c["ok"] else f": {c['message'].splitlines()[0] if c['message'] else ''}"))
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"rtl: {time.time() - t0:.1f} s wall, {ru.ru_utime + ru.ru_stime:.1f} s CPU in simulators")
+    print(f"tests = {tests}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
