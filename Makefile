@@ -1,15 +1,19 @@
-# sprtx: the project's commands. `make lane` runs the lane at tt and prints its figures;
-# `make test` runs the tests; `make signoff` is the sign-off (only a last line SIGNOFF PASS signs off).
+# sprtx: the project's commands. `make lane` runs the lane at tt (it trains itself on the model first)
+# and prints its figures; `make test` runs the tests; `make signoff` is the sign-off (only a last line
+# SIGNOFF PASS signs off). The other targets are the benches by hand and the longer sweeps whose
+# results the README records.
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: deps lane test signoff channel clean
+.PHONY: deps lane test signoff channel rtl model dcc driver timing decap-sweep docs clean
 
 deps:
 	$(PY) -m pip install -q numpy scipy scikit-rf pytest cocotb matplotlib
 
+# the whole lane at one corner, with its training trace and far-end eye
 lane:
-	$(PY) bench/lane.py --corner $(CORNER) --plot docs/eye_$(CORNER).png
+	$(PY) bench/lane.py --corner $(CORNER) --plot docs/eye_$(CORNER).png \
+	    --plot-training docs/training_$(CORNER).png
 
 test:
 	$(PY) -m pytest -q tests
@@ -19,6 +23,34 @@ signoff:
 
 channel:
 	$(PY) bench/channel/gen.py
+
+# benches by hand, one corner each (signoff runs the same scripts)
+rtl:
+	$(PY) bench/rtl.py
+
+model:
+	$(PY) bench/model.py --corner $(CORNER) --plot docs/bathtub_$(CORNER).png
+
+dcc:
+	SPRTX_CORNER=$(CORNER) $(PY) bench/dcc.py
+
+driver:
+	$(PY) bench/driver.py --corner $(CORNER)
+
+timing:
+	$(PY) bench/timing.py --corner $(CORNER) --plot docs/margins.png
+
+# the decap's droop sweep (lane review L2): replays the lane's own supply current (from lane runs at
+# tt, ff and ss made first, e.g. `make lane CORNER=ff`) into the package and the decap
+decap-sweep:
+	$(PY) bench/unit/decap.py --raw tt build/runs/lane_ch14_tt/lane.raw \
+	    --raw ff build/runs/lane_ch14_ff/lane.raw --raw ss build/runs/lane_ch14_ss/lane.raw \
+	    --c 30p,50p,75p,100p,120p,150p,200p,300p,500p,1n --r 0.3,0.5,1,1.5,2,3
+
+# the committed plots: training trace and eye at tt, bathtub at ss
+docs:
+	$(PY) bench/lane.py --corner tt --plot docs/eye_tt.png --plot-training docs/training_tt.png
+	$(PY) bench/model.py --corner ss --plot docs/bathtub_ss.png
 
 clean:
 	rm -rf build
