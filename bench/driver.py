@@ -56,6 +56,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+import stimuli  # noqa: E402
 import measure  # noqa: E402
 
 STREAM_SWING = 0.35              # ideal CML streams: high = vdd, low = vdd - 0.35 V
@@ -65,7 +66,7 @@ R_LOAD, C_LOAD = 50.0, 150e-15   # ideal far-end load per side
 R_REF, C_REF = 57.5, 300e-15     # reference port per side: R7's known answer, 10.2 dB
 MAIN = 45
 SWEEPS = {"post": 32, "pre": 16}
-CODEBITS = {"main": 6, "pre": 4, "post": 5}
+CODEBITS = stimuli.CODEBITS
 STREAMS = ("main_e", "main_o", "pre_e", "pre_o", "post_e", "post_o")
 PORTS = ("main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n post_e_p post_e_n "
          "post_o_p post_o_n ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 "
@@ -95,11 +96,7 @@ Xdut {PORTS} tx_out
 
 
 def code_sources(main: int, pre: int, post: int) -> str:
-    s = ""
-    for tap, code in (("main", main), ("pre", pre), ("post", post)):
-        for i in range(CODEBITS[tap]):
-            s += f"V{tap}{i} {tap}{i} 0 {{{'vdd' if (code >> i) & 1 else 0}}}\n"
-    return s
+    return stimuli.tap_lines({"main": main, "pre": pre, "post": post}, ref="0")
 
 
 def stream_sources(bits: dict) -> str:

@@ -68,13 +68,13 @@ def dcc_bits(code: int) -> list[int]:
     return bits_to_code(code & 0x7F, DCC_BITS)
 
 
-def static(node: str, level: int) -> str:
-    """A static CMOS code line from the register block: 0 or vdd on die vss."""
-    return f"V{node} {node} vss {{vdd*{level}}}\n" if level else f"V{node} {node} vss 0\n"
+def static(node: str, level: int, ref: str = "vss") -> str:
+    """A static CMOS code line from the register block: 0 or vdd on die vss (or on `ref`)."""
+    return f"V{node} {node} {ref} {{vdd*{level}}}\n" if level else f"V{node} {node} {ref} 0\n"
 
 
-def tap_lines(p: dict) -> str:
-    return "".join(static(f"{tap}{i}", b) for tap, n in CODEBITS.items()
+def tap_lines(p: dict, ref: str = "vss") -> str:
+    return "".join(static(f"{tap}{i}", b, ref) for tap, n in CODEBITS.items()
                    for i, b in enumerate(bits_to_code(p[tap], n)))
 
 
