@@ -48,6 +48,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+import stimuli  # noqa: E402
+import dcc  # noqa: E402
 import measure  # noqa: E402
 
 UI = 40e-12
@@ -65,9 +67,9 @@ NPER6 = 30                  # ck6 periods of data: 60 E and 60 O bits
 FILL = 4                    # ck12 periods after the first launch before the first decision
 TAIL = 0.40e-9              # run time after the last launch
 RES_PS = 1.0                # resolution of the capture edges
-DCC_CODE = 34               # the code that bench/unit/clk_front.py bisected to 50 % at tt
-CKIN_DUTY = 0.45
-PRESET = {"main": 43, "pre": 5, "post": 25}
+DCC_CODE = None             # set in main(): the code the duty loop settles to on this clock path
+CKIN_DUTY = stimuli.CKIN_DUTY
+PRESET = stimuli.NOMINAL    # the tap search's nominal preset
 MIN_CHECKED = 48            # bits a stream must have checked after lock
 SETTLE = 0.8                # valid: past 80 % of the settled swing
 
@@ -80,42 +82,19 @@ STREAMS = {
 LEVELS = ("clk_front", "div_chain", "retimer", "tx_out")
 
 
-def bits_to_code(value: int, n: int) -> list[int]:
-    return [(value >> i) & 1 for i in range(n)]
-
-
-def static(node: str, level: int) -> str:
-    return f"V{node} {node} vss {{vdd*{level}}}\n" if level else f"V{node} {node} vss 0\n"
-
-
 def codes() -> str:
-    out = [static(f"main{i}", b) for i, b in enumerate(bits_to_code(PRESET["main"], 6))]
-    out += [static(f"pre{i}", b) for i, b in enumerate(bits_to_code(PRESET["pre"], 4))]
-    out += [static(f"post{i}", b) for i, b in enumerate(bits_to_code(PRESET["post"], 5))]
-    out += [static(f"dcc{i}", b) for i, b in enumerate(bits_to_code(DCC_CODE & 0x7F, 7))]
-    return "".join(out)
+    if DCC_CODE is None:
+        raise spice.SimError("timing: no dcc code yet")
+    return stimuli.code_lines(PRESET, DCC_CODE)
 
 
 def front(vdd: float, por_end: float) -> str:
     """Supply, reference, bench clock, bias, 12.5 GHz path and dividers: common to every deck."""
-    per, tr = PER, 25e-12
-    pw = CKIN_DUTY * per - tr
-    return f"""
-* ideal supply (package and decap left out)
-Vsup vdd 0 {vdd}
-Vss vss 0 0
-Vref vref 0 {vdd}
-Iref vref iref 100u
-* bench clock: 12.5 GHz, {CKIN_DUTY*100:.0f} % duty, 400 mV pk-pk a side open circuit about 0.5 V,
-* through 50 ohm per side into the dcc's 50 ohm terminations: 400 mVppd at the pins, 25 ps edges
-Vckp ckp_s 0 pulse(0.3 0.7 0 {tr} {tr} {pw} {per})
-Vckn ckn_s 0 pulse(0.7 0.3 0 {tr} {tr} {pw} {per})
-Rckp ckp_s ckin_p 50
-Rckn ckn_s ckin_n 50
+    return stimuli.ideal_supplies(vdd) + stimuli.clock_source(CKIN_DUTY) + f"""
 Vpor por vss pwl(0 {vdd} {por_end * 1e12:.2f}p {vdd} {(por_end + POR_FALL) * 1e12:.2f}p 0)
 Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias
 * as lane/tx_lane.sp wires them: the dividers run from clk_front's own divider clock ckd
-Xck ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n ckd_p ckd_n vdd vss clk_front
+Xck ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n ckd_p ckd_n dcc_up vdd vss clk_front
 Xdiv ckd_p ckd_n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain
 * load twins: the 4:2 stage's clock pins stay on the undelayed ck6/ck6b
 Xlt_e vss vss ck6 ck6b lt_ey lt_eyb vss vdd vss ser_mux2
@@ -475,6 +454,13 @@ def main() -> int:
     net = spice.cells()
     wd = spice.workdir(f"timing/{corner}/clk")
 
+    # the duty code: where the duty loop settles on this clock path at this corner (bench/dcc.py's
+    # flip_code: comparator decision per code from transistor runs, the loop's rule walked on it);
+    # the taps: the tap search's nominal preset (lane review L3, L6)
+    global DCC_CODE
+    DCC_CODE, _ = dcc.flip_code(hdr, net, vdd, spice.workdir(f"timing/{corner}/dcc"))
+    print(f"# {corner}: dcc code {DCC_CODE}; taps main {PRESET['main']} pre {PRESET['pre']} "
+          f"post {PRESET['post']}", file=sys.stderr)
     por_end = por_time(hdr, net, vdd, wd)
     print(f"# {corner}: por falls at {por_end * 1e12:.1f} ps", file=sys.stderr)
     fall6 = clock_prerun(hdr, net, vdd, wd, por_end)
@@ -508,6 +494,12 @@ def main() -> int:
     spice.figure("slot_margin_ps", min(se, sl) * 1e12, "{:.2f}")
     spice.figure("bits_checked", sum(p0.checked.values()), "{:d}")
     spice.figure("capture_runs", len(pts), "{:d}")
+    spice.figure("dcc_code", DCC_CODE, "{:d}")
+    for k in ("main", "pre", "post"):
+        spice.figure(f"tap_{k}", PRESET[k], "{:d}")
+    w = p0.wave
+    spice.figure("ck12_duty_pct", measure.duty(w["t"], w["ck"], 0.0, w["rise"][0], w["next"][-1]),
+                 "{:.3f}")
     if a.plot:
         plot(pts, late, early, per, a.plot, corner)
     return 0
