@@ -1,11 +1,11 @@
 * tx_lane: the whole sprtx transmitter lane, from d[15:0] at 1.5625 Gb/s to the pads.
-* Ports as in the architecture (Top-level ports). dcc_up comes with dcc_cmp and the duty loop (pending).
+* Ports as in the architecture (Top-level ports). dcc_up: the duty comparator's decision (clk_front).
 * Each block takes vdd through its own 0 V source so that the lane bench can print every block's supply
 * current beside the budget (design review R10).
 .subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g56 ckword
 + ckin_p ckin_n iref por dp_rst
 + main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4
-+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 txp txn vdd vss
++ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc_up txp txn vdd vss
 * supply current senses, one a block
 Vck  vdd vdd_ck  0
 Vdiv vdd vdd_div 0
@@ -17,7 +17,7 @@ Vbia vdd vdd_bia 0
 Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd_bia vss bias
 * 12.5 GHz clock: dcc, its DAC and the buffer chain to the select buffer (ck12 clocks the slices and
 * the retimer from one net) and to the divider's own buffer (ckd)
-Xck  ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n ckd_p ckd_n vdd_ck vss clk_front
+Xck  ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n ckd_p ckd_n dcc_up vdd_ck vss clk_front
 * dividers down to the word clock; por sets their phase once
 Xdiv ckd_p ckd_n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd_div vss div_chain
 * 16:2 serializer; dp_rst clears its state and touches no clock (design review R1)

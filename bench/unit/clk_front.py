@@ -26,11 +26,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import spice  # noqa: E402
+import stimuli  # noqa: E402
 
-T = 80e-12            # 12.5 GHz
-TR = 25e-12           # source edge, 0-100 %
-VCM = 0.50            # source common mode
-VPP_PIN = 0.40        # differential pk-pk at the matched pins
+T = stimuli.PER12     # 12.5 GHz
 CLOAD = 30e-15        # stand-in select-switch + retimer + divider load per side
 STEP = 0.25e-12      # largest time step
 NPER = 12             # periods simulated
@@ -43,20 +41,12 @@ NODES = {"pin": ("ckin_p", "ckin_n"), "s1": ("xf.ip", "xf.in"), "dcc": ("xf.d2p"
 
 def code_bits(code: int) -> list[int]:
     """Two's complement c0..c6 of a code in -64..63."""
-    if not -64 <= code <= 63:
-        raise ValueError(f"code {code} out of -64..63")
-    u = code & 0x7F
-    return [(u >> i) & 1 for i in range(7)]
+    return stimuli.dcc_bits(code)
 
 
 def source(duty: float) -> str:
-    """The bench's clock: open-circuit swing twice the pin swing (matched 50 ohm)."""
-    a = VPP_PIN  # per-side open-circuit pk-pk = 2 x 200 mV
-    pw = duty / 100 * T - TR
-    lo, hi = VCM - a / 2, VCM + a / 2
-    return (f"Vsp sp 0 PULSE({lo} {hi} 0 {TR} {TR} {pw} {T})\n"
-            f"Vsn sn 0 PULSE({hi} {lo} 0 {TR} {TR} {pw} {T})\n"
-            "Rsp sp ckin_p 50\nRsn sn ckin_n 50\n")
+    """The bench's clock (bench/stimuli.py): 400 mVppd at the matched pins, through 50 ohm a side."""
+    return stimuli.clock_source(duty / 100)
 
 
 def bias() -> str:
@@ -72,7 +62,7 @@ def deck(corner: str, duty: float, code: int, msel: int = MSEL, save: str = "all
     vecs = " ".join(f"v({a}) v({b})" for a, b in NODES.values())
     return (spice.header(corner) + spice.cells() + spice.levels("clk_front")
             + "Vdd vdd 0 {vdd}\n" + bias() + source(duty) + codes(code)
-            + f"Xf ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb ck12p ck12n vdd 0 clk_front msel={msel} mb1={MB1}\n"
+            + f"Xf ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb ck12p ck12n ckd_p ckd_n dcc_up vdd 0 clk_front msel={msel} mb1={MB1}\n"
             + f"Cl_p ck12p 0 {CLOAD}\nCl_n ck12n 0 {CLOAD}\n"
             + f".tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}\n.control\nrun\n"
             + f"write out.raw {vecs} i(vdd)\n.endc\n.end\n")

@@ -142,3 +142,96 @@ Each entry: what failed, its cause, its fix. Newest last.
   (-31 mV), and the timing bench finds the retimer capture failing with no added delay. Cause not yet
   isolated: the doubled loads slow the 4:2 outputs, the select net and the predrivers together, and
   both timing rows are already short at single load (pending). Not fixed.
+
+## Logic (rtl/) and its cocotb bench (bench/rtl.py)
+- **The first register write after por was lost** (regs_write_read read CTRL back as 0). Cause: the
+  logic's reset is released through two word-clock flops after por, and the case wrote on the first
+  word-clock edge. Fix: the lane harness waits four word-clock edges after por before it writes
+  (tests/rtl/tbutil.py lane_power_up); the training harness's loop-wait write depends on it too.
+- **Yosys's read_verilog rejected `return` in the PRBS functions** (read_slang took them). Fix: the
+  functions assign their name, which both front ends and Icarus take.
+- **Cases that ran two searches or checks in one cocotb test failed** ("setting a value during the
+  ReadOnly phase", a second clock on the same net). Cause: the helper started a clock per search and
+  wrote right after a read-only wait. Fix: one clock a case (tbutil.ensure_clock), writes after a
+  falling edge.
+
+## Decoupling (cells/decap.sp, bench/unit/decap.py)
+- **The plan's 1 nF (0.1 mm2) decap was sized from the droop row alone** (0.67 mV at tt against
+  35 mV, design review L2). Fix: the droop sweep bench/unit/decap.py replays the lane's own supply
+  current into the package and the cell for 30 pF to 1 nF and 0.3 to 3 ohm; 150 pF with 1 ohm
+  (0.015 mm2) gives 1.65 to 2.52 mV in the replay and 2.15 mV (tt), 2.32 mV (ff) on the lane. Below
+  about 200 pF droop no longer falls with C: it is the 12.5 GHz supply current across Rd (~2.1 mV an
+  ohm), so Rd is the trade between that ripple and damping the package resonance.
+- **The replay deck stopped with "timestep too small"** at random times. Cause: the cell's wire
+  capacitance behind Rd is a sub-fs pole, on which the trapezoidal rule rings. Fix: `method=gear`
+  (the 0.2-2 GHz modes are unchanged at a 1 ps step: the tt grid read the same with both methods
+  where trap finished) and the lane's currents resampled to 1 ps with `minbreak=1e-14`.
+- **wrdata's six digits repeated time stamps**, and measure.droop refused the waveform. Fix: the
+  replay writes a binary raw file.
+
+## Peak-distortion model (model/pdm.py, bench/model.py)
+- **Pulses of the later streams carried the channel's echo of the earlier steps.** The six streams
+  step one after another in one run; the far end's reflection of each step comes back to the pads
+  about 1.84 ns later and landed in a later stream's window (2.6 mV in post_e's last period, 2.3 % of
+  its peak). Fix: the pulses are taken from the driver's Norton current j = i_channel + v/R + C dv/dt
+  at the pads (the echo is in v and i_channel together and cancels), and the channel's linear run puts
+  the same R || C back at its input.
+- **Crossing phases averaged across the period's wrap.** At 50.1 % duty the falling crossings of ck12
+  sit at 79.9 ps modulo 80 ps; a plain mean of t mod T read 63 ps, and the streams were launched
+  inside their own slot (the even pulse came out three UIs wide, every preset closed). Fix: circular
+  means of the crossing times.
+- **Two runs side by side in one folder lost their .spiceinit** (the runner's temporary file is named
+  by process id, and the two runs were threads of one process). Fix: every run in its own folder.
+- **Supply sensitivity read from one crossing.** A text replacement that missed left the supply runs
+  comparing the first pad crossing of each run. Fix: the circular mean of all rising and of all falling
+  pad crossings in the window, each against the bench clock.
+- **The stored model moved the scores by about 1 mV.** Pulses were kept at 1 ps only for the first
+  400 ps of their window, which ends before the far-end cursor (about 950 ps): the cursor was stored at
+  4 ps. Fix: the stored fine part starts 100 ps before the pulse's first sample above 0.1 % of its peak.
+- **A ten-times wire load on the predrivers' last stage does not move the model's eye.** cells/predrv.sp
+  with 960 drain fins a side on outp/outn (the first reading of fault_predrv_load): the model's width at
+  1e-12 at tt read 0.486 UI (0.463 UI without it; nominal preset 0.411 against 0.435), far above 0.25.
+  Cause: the output-multiplexed driver takes its edges from the select clock, and the slower streams
+  still settle before their slots with the model's stream timing. The committed fault is the other
+  reading, the load resistors written 2500 ohm for 250: the predrivers' outputs then sit low on both
+  sides and the driver gives no current at all (pads at vdd, no crossing); the model bench fails.
+
+## Duty loop on transistors (cells/dcc_cmp.sp, cells/dcc_dac.sp, bench/dcc.py)
+- **The binary duty DAC was not monotonic with mismatch** (lane review L1): the dcc bench's first run
+  at tt over seeds 0-4 on the old dcc_dac read steps of -2.28 to +2.83 LSB between adjacent codes
+  (DAC current at DC). Cause: one-fin unit sources at 1.5 uA in weak inversion (about 33 % a fin) and
+  binary bit devices. Fix: three thermometer cells of 16 LSB over four binary cells, 48 slvt fins an
+  LSB, cascoded; the same seeds read 0.54 to 1.56 LSB at tt.
+- **A steering DAC (constant total current) wrecked the duty at ss**: code -64 read 5.8 % and +63
+  65.3 % at ss (tt: 30.3 and 54.5). Cause: 127 units on ip + in at every code pull the dcc's stage-1
+  outputs ~40 mV lower, and at ss (vdd 0.665) its limiting stage 2 loses headroom. Fix: sign and
+  magnitude again (one side sinks |code| units, code 0 sinks nothing), as the old DAC did.
+- **Without cascodes the DAC's own capacitance moved the duty**: 1000-fin unit drains hung on ip or
+  in through the switches (up to 200 fF moving with the code); code -64 read 14 % at tt. Fix:
+  cascodes (one slvt fin an LSB, gate nb) between the units and the switches.
+- **Unequal switch densities stepped a carry by -0.56 LSB with no mismatch** (a 16-unit cell behind a
+  2-fin switch sat lower than the binary cells): fixed by the cascodes, which hold every unit's drain.
+- **The duty per LSB spread 1.46:1 over the corners with a fixed unit current** (0.28 % at ss against
+  0.19 % at ff): the dcc's stage-1 gm falls with temperature. Fix: slvt units on an lvt diode at
+  ~1.4 nA a fin (current ratio about exp(dVt / (n kT/q))); read 0.19 % (tt), 0.22-0.25 % (ss),
+  0.22 % (ff) per LSB on the seeds. At 0.4 nA a fin the diode's ss current was leakage (its gate at
+  13 mV) and the ratio went the wrong way.
+- **The DAC table would not run as one .dc sweep or one transient**: both stopped on "timestep too
+  small" at a code change (also with the old DAC), KLU failed to converge at some codes. The table is
+  an operating point a code in one run (about 30 s a seed).
+- **The short duty transients read ~0.09 % low** (tt): the bias line nb settles over ~6 ns once the
+  clock runs (0.46 mV), and the runs start from the operating point. Fix: seed 0's long runs at the
+  end codes measure the difference (printed settle_corr_pct) and the bench adds it to the short runs.
+- **The comparator in the clock front flipped up to 0.86 mV (ss) away from its .dc offset** (filter lag
+  behind that settling in the long runs): the bench's prediction disagreed with the long run by one
+  code. Fix: the loop's decision is read on the mean of ck12p - ck12n against the offset, and a
+  seed's neighbour code within 0.05 % plus that gap (printed cmp_incircuit_gap_mv) counts as an end
+  code too.
+- **At ss with doubled wire loads code -64 stops the clock** (seeds 1 and 4 held ck12p low) and the
+  duty per LSB reads 0.39 %: the clock path's gain at that corner is about 1.7 times that of tt. The
+  bench reads a clock held at one level as 0 % (or 100 %) and prints seedN_clock_stops_at_rail; the
+  DAC's LSB is above the 0.25 % budget there (stretch condition, not met).
+- **The duty per LSB above was read before the final unit diode (3456 fins for 3072)**: with seed 4's
+  reference 25 % strong, ff read 0.274 % a code there. With 3456 fins the five seeds read 0.164-0.200 %
+  (tt), 0.200-0.224 % (ss), 0.187-0.237 % (ff), and the range above code 0 fell to +10.0 % for seed 1
+  at tt: both limits are met with little to spare (the spread is the reference's mismatch).
