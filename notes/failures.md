@@ -235,3 +235,18 @@ Each entry: what failed, its cause, its fix. Newest last.
   reference 25 % strong, ff read 0.274 % a code there. With 3456 fins the five seeds read 0.164-0.200 %
   (tt), 0.200-0.224 % (ss), 0.187-0.237 % (ff), and the range above code 0 fell to +10.0 % for seed 1
   at tt: both limits are met with little to spare (the spread is the reference's mismatch).
+
+## Lane training and the model's planted fault
+- **The lane printed decap_area_um2 = 0.** Cause: the density was written as 10 fF per um2 divided by
+  1e-12 (F per m2 by mistake), so the area came out in m2 and rounded to 0. Fix: 10e-15 F per um2;
+  the lane prints 15000 um2 for 150 pF.
+- **fault_predrv_load is not caught.** The load resistors typed 2500 ohm for 250 leave every
+  predriver's output low on both sides, the slices carry no current, and the model bench refuses the
+  run (no pad crossings; its model also refuses a flat main pulse and a DAC with no current): exit 1
+  at every corner. signoff counts that as a crash, and a crash is no catch (checked on a copy with a
+  planted case that makes the rtl bench exit 1: "no item ... went from pass to fail"). Two other
+  readings were tried on copies at tt: ten times the predriver's output wire load (width 0.486 UI
+  against 0.463: the row does not move) and ten times the slices' data-gate wire load (the step run's
+  baseline was no longer periodic and the bench refused it). Not fixed: both planted cases stay listed
+  in signoff/pending; the output-multiplexed driver takes its edges from the select clock, so the
+  predriver's speed hardly reaches the eye until the predriver fails outright.
