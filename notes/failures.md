@@ -247,6 +247,9 @@ Each entry: what failed, its cause, its fix. Newest last.
   planted case that makes the rtl bench exit 1: "no item ... went from pass to fail"). Two other
   readings were tried on copies at tt: ten times the predriver's output wire load (width 0.486 UI
   against 0.463: the row does not move) and ten times the slices' data-gate wire load (the step run's
-  baseline was no longer periodic and the bench refused it). Not fixed: both planted cases stay listed
-  in signoff/pending; the output-multiplexed driver takes its edges from the select clock, so the
+  baseline was no longer periodic and the bench refused it). Two more trials at tt on copies: the slices'
+  data devices typed 260 fins for 26 (ten times the predrivers' gate load) ran only with the step gap
+  widened from 400 to 960 ps and gave 0.386 UI (37.4 mV), above the 0.25 UI row; the main slice typed
+  m = 220 stopped the pads switching and the bench refused it. Not fixed: both planted cases stay listed
+  in signoff/pending after four recorded attempts; the output-multiplexed driver takes its edges from the select clock, so the
   predriver's speed hardly reaches the eye until the predriver fails outright.
