@@ -110,6 +110,13 @@ def pwl(name: str, a: str, b: str, t: np.ndarray, i: np.ndarray) -> str:
     return f"{name} {a} {b} pwl(\n+ {body})\n"
 
 
+def package(k: str, ac: bool = False) -> str:
+    """Copy k of the supply: vdd through 0.3 nH + 0.1 ohm per rail to the die nodes d{k} and s{k}
+    (the caller puts its decap copy between them)."""
+    return (f"Vs{k} vb{k} 0 {{vdd}}{' ac 0' if ac else ''}\nLpv{k} vb{k} vp{k} {LPKG}\n"
+            f"Rpv{k} vp{k} d{k} {RPKG}\nLps{k} 0 sp{k} {LPKG}\nRps{k} sp{k} s{k} {RPKG}\n")
+
+
 def replay(corner: str, lane: dict, cell: str, cs, rs, wd: Path, name: str = "replay") -> np.ndarray:
     """Droop (mV) for every (C, R), one deck: each value a separate copy of package + decap."""
     hdr = spice.header(corner)
@@ -129,8 +136,7 @@ def replay(corner: str, lane: dict, cell: str, cs, rs, wd: Path, name: str = "re
         for j, r in enumerate(rs):
             k = f"{i}_{j}"
             deck.append(
-                f"Vs{k} vb{k} 0 {{vdd}}\nLpv{k} vb{k} vp{k} {LPKG}\nRpv{k} vp{k} d{k} {RPKG}\n"
-                f"Lps{k} 0 sp{k} {LPKG}\nRps{k} sp{k} s{k} {RPKG}\n"
+                package(k) +
                 f"Xdec{k} d{k} s{k} decap cdec={c:.6e} rdec={r:.6g}\n"
                 f"Fl{k} d{k} s{k} Vila 1\nFe{k} 0 s{k} Vile 1\n")
             vecs.append(k)
@@ -178,8 +184,7 @@ def ac(corner: str, cell: str, cs, rs, wd: Path):
         for j, r in enumerate(rs):
             k = f"{i}_{j}"
             deck.append(
-                f"Vs{k} vb{k} 0 {{vdd}} ac 0\nLpv{k} vb{k} vp{k} {LPKG}\nRpv{k} vp{k} d{k} {RPKG}\n"
-                f"Lps{k} 0 sp{k} {LPKG}\nRps{k} sp{k} s{k} {RPKG}\n"
+                package(k, ac=True) +
                 f"Xdec{k} d{k} s{k} decap cdec={c:.6e} rdec={r:.6g}\nIac{k} d{k} s{k} dc 0 ac 1\n")
             vecs.append(k)
     lets = "".join(f"let z{k} = mag(v(d{k})-v(s{k}))\n" for k in vecs)
