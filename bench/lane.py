@@ -218,7 +218,8 @@ def main() -> int:
     spice.figure("model_duty_pct", mdl.duty_pct(dcc), "{:.3f}")
     if a.plot_training:
         plot_training(res, a.plot_training,
-                      f"training on the model, {a.channel}, {a.corner or spice.corner_name()}")
+                      f"python3 bench/lane.py --corner {a.corner or spice.corner_name()}: training "
+                      f"on the model, {a.channel}")
     words16 = [int(x) for x in res["words16"]]
     if len(words16) != 2 * a.words:
         raise spice.SimError(f"training gave {len(words16)} words, not {2 * a.words}")
@@ -291,7 +292,8 @@ def main() -> int:
     spice.figure("model_error_pct", abs(meye - eye.height * 1e3) / abs(eye.height * 1e3) * 100, "{:.2f}")
     if a.plot:
         plot_eye(t, vd, te0, k1 - k0, phase, a.plot,
-                 f"far-end eye, {a.channel}, {a.corner or spice.corner_name()}, "
+                 f"python3 bench/lane.py --corner {a.corner or spice.corner_name()}\nfar-end eye, "
+                 f"{a.channel}, taps {preset['main']}/{preset['pre']}/{preset['post']}, "
                  f"{chk.bits_checked} bits checked")
     return 0
 

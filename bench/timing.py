@@ -435,6 +435,8 @@ def plot(pts: dict, late: float, early: float, slot: dict, path: str, corner: st
     a2.set_xlabel("slot margin (ps)")
     a2.set_title(f"slot margins at the slices ({corner})", fontsize=9)
     a2.legend(fontsize=7)
+    fig.suptitle(f"python3 bench/timing.py --corner {corner} (output stage at wire_out = "
+                 f"{spice.corner_params(corner)['wire_out']:g})", fontsize=9)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)

@@ -117,3 +117,14 @@ peak |Z| 3.2-4.6 ohm.
   (tt, ss, ff; five mismatch seeds).
 - dcc_up: CMOS, 1 when the duty of ck12p at the select buffer is above 50 %.
 - iref 100 uA; por and dp_rst active high. The logic's registers and error codes: `rtl/README.md`.
+
+## Plots (small PNGs from committed scripts)
+- `docs/training_tt.png`: the duty loop's code from power-up and every preset's score at tt
+  (`python3 bench/lane.py --corner tt --plot docs/eye_tt.png --plot-training docs/training_tt.png`,
+  2026-12-20); `docs/eye_tt.png`: the far-end eye of that run.
+- `docs/bathtub_ss.png`: the model's bathtub at ss (`python3 bench/model.py --corner ss --plot
+  docs/bathtub_ss.png`, 2026-12-20).
+- `docs/margins.png`: the capture sweep and slot margins at tt (`python3 bench/timing.py --corner tt
+  --plot docs/margins.png`, 2026-12-20).
+- `docs/channel_loss.png`: the channel's insertion loss; `docs/deemphasis.png`: de-emphasis per code
+  (driver bench, 2026-12-19).

@@ -65,7 +65,8 @@ locked corners carry the output stage and its last predrivers at twice their wir
 Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane, from the logic's own
 generator and fold after it trained (159 checked at ff, 160 at tt and ss, after lock); the logic's
 PRBS31 checker ran 100000 bits through a bit-level loopback (rtl bench). Figures in bold miss their
-limit and stand in `signoff/pending`.
+limit and stand in `signoff/pending`. That CI run took 23.1 minutes wall on 8 cores and 154.1
+CPU-minutes (user and system time of everything it ran, as `.ci/run` prints at its end).
 
 | row | limit | tt | ss | ff | kind | bench |
 |---|---|---|---|---|---|---|
@@ -94,6 +95,10 @@ limit and stand in `signoff/pending`.
 The timing bench runs the clock tree, the 4:2 stage, the retimer, the predrivers and tx_out at the
 tap search's nominal preset (43 / 5 / 25) and at the duty code the loop settles to on its own clock
 path (41 / 37 / 34 at tt / ss / ff, from bench/dcc.py's flip code), ck12 duty 50.09 / 49.93 / 49.97 %.
+Its capture sweep and slot margins at tt: `docs/margins.png` (`python3 bench/timing.py --corner tt
+--plot docs/margins.png`, 2026-12-20). The far-end eye at tt: `docs/eye_tt.png`; the channel's
+loss: `docs/channel_loss.png`; de-emphasis per code: `docs/deemphasis.png` (driver bench,
+2026-12-19, before the output stage took its drawn loads; the CI run reads the same de-emphasis).
 
 The training: `docs/training_tt.png` (the duty loop's code from power-up and every preset's score,
 made by `python3 bench/lane.py --corner tt --plot docs/eye_tt.png --plot-training
@@ -106,7 +111,9 @@ carries the clock front, output stage and bias only (listed in `signoff/pending`
 
 Every margin with all wire loads doubled (ss, `wire = 2, wire_out = 1`, stretch rows, the same CI
 run): lane 5 errors in 160 bits and a closed eye (-11.7 mV), droop 1.58 mV; model eye width at 1e-12
-0.379 UI; duty error 0.59 %; de-emphasis as at ss, return loss 10.48 dB; the timing bench finds the retimer capture failing with no added delay, so capture and slot margins have no figure there (the bench does not size negative margins).
+0.379 UI; duty error 0.59 %; de-emphasis as at ss, return loss 10.48 dB; the timing bench finds the
+retimer capture failing with no added delay, so capture and slot margins have no figure there (the
+bench does not size negative margins).
 
 The duty loop over five mismatch seeds (dcc bench, CI run): comparator offset -0.49..+0.21 % of duty,
 filter tau 1.79 / 2.14 / 1.43 ns, duty per code 0.16-0.24 %, every step between adjacent codes
