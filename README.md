@@ -66,7 +66,10 @@ Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane, from 
 generator and fold after it trained (159 checked at ff, 160 at tt and ss, after lock); the logic's
 PRBS31 checker ran 100000 bits through a bit-level loopback (rtl bench). Figures in bold miss their
 limit and stand in `signoff/pending`. That CI run took 23.1 minutes wall on 8 cores and 154.1
-CPU-minutes (user and system time of everything it ran, as `.ci/run` prints at its end).
+CPU-minutes (user and system time of everything it ran, as `.ci/run` prints at its end); a second
+clean-clone run of the final commit gave the same figures, every one, in 30.0 minutes wall and 199.2
+CPU-minutes: the machine ran slower (the model bench's own CPU time rose 13-30 %, the dcc bench's
+20-50 %), so the CPU budget of 200 minutes has almost no margin left.
 
 | row | limit | tt | ss | ff | kind | bench |
 |---|---|---|---|---|---|---|
