@@ -36,6 +36,7 @@ A clock held at one level for the whole window (an extreme code at a slow corner
 Importable (the model and lane benches use them):
     duty_per_code(hdr, net, vdd, wd, codes, duty_in=45.0, seed=None) -> {code: duty_pct}
     flip_code(hdr, net, vdd, wd, duty_in=45.0, seed=None) -> (code, {code: duty_pct})
+    flip_code_offset(...same...) -> (code, {code: duty_pct}, offset_pct): both from one set of runs
     cmp_offset_pct(hdr, net, vdd, wd, seed=None) -> float
     cmp_tau_s(hdr, net, vdd, wd) -> float
 These use short transients without the settling correction (at tt they read ~0.09 % low).
@@ -381,12 +382,20 @@ def settle(hdr, net, vdd, wd, duty_in, seed, dI, vos, sign, known=None, corr=(0.
 def flip_code(hdr, net, vdd, wd, duty_in=45.0, seed=None) -> tuple[int, dict[int, float]]:
     """The code the loop settles to (the last code with up = 0, next to the flip) and the duty of
     every code measured on the way (short transients)."""
+    code, table, _ = flip_code_offset(hdr, net, vdd, wd, duty_in, seed)
+    return code, table
+
+
+def flip_code_offset(hdr, net, vdd, wd, duty_in=45.0, seed=None) -> tuple[int, dict[int, float], float]:
+    """flip_code and, from the same code-0 transient and comparator .dc, the comparator's offset as
+    duty (%) that cmp_offset_pct gives at that input duty: one run of each instead of two."""
     hdr, net = _text(hdr), _text(net)
     ref = _duty_run(hdr, net, vdd, wd, 0, duty_in, seed)
     vos, sign = _cmp_dc(hdr, net, vdd, wd, ref["vcm"], seed)
     dI = dac_table(hdr, net, vdd, wd, seed)
     s = settle(hdr, net, vdd, wd, duty_in, seed, dI, vos, sign, known={0: ref})
-    return s["lo"], {c: r["duty"] for c, r in s["known"].items()}
+    return (s["lo"], {c: r["duty"] for c, r in s["known"].items()},
+            100.0 * vos / (2 * ref["apk"]))
 
 
 # ---------------------------------------------------------------------------------------------

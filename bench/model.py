@@ -10,9 +10,10 @@ own run (benches share nothing, and nothing here writes a cache).
 Transistor runs, all at the corner (header and leaf cells from $SIGNOFF_HEADER/$SIGNOFF_NETLIST under
 signoff, else spice.header()/spice.cells()), ideal die supply with one 0 V sense a block, each run in
 its own folder, at most two at a time:
- 0. duty: bench/dcc.py's flip_code (the code the duty loop settles to, and the duty of every code it
-    measured on the way), cmp_offset_pct and cmp_tau_s. The runs below use that flip code, so the
-    pulses carry the select clock's duty at the code the loop ends on.
+ 0. duty: bench/dcc.py's flip_code_offset (the code the duty loop settles to, the duty of every code
+    it measured on the way, and the comparator's offset from the same runs) and cmp_tau_s. The
+    runs below use that flip code, so the pulses carry the select clock's duty at the code the
+    loop ends on.
  1. select path, two short transients at the die supply vdd and vdd - DV_SUPPLY: the bench clock
     (stimuli.clock_source, 45 %) through clk_front on transistors to ck12, loaded by tx_out's three
     select pairs and a stand-in of the retimer's nine latch clocks (one nmos_rvt of 9 x 40 fins a
@@ -509,21 +510,21 @@ def duty_inputs(hdr, net, vdd, wd, runs, use_dcc: bool = True) -> dict:
         if not use_dcc:
             raise ImportError("stand-in asked for")
         import dcc as dccb  # bench/dcc.py
-        have = all(hasattr(dccb, f) for f in ("flip_code", "cmp_offset_pct", "cmp_tau_s"))
+        have = all(hasattr(dccb, f) for f in ("flip_code_offset", "cmp_tau_s"))
     except ImportError:
         have = False
     if have:
         d = Path(wd) / "dcc"
         d.mkdir(parents=True, exist_ok=True)
-        code, table = dccb.flip_code(hdr, net, vdd, d, duty_in=100 * stimuli.CKIN_DUTY)
+        code, table, trip = dccb.flip_code_offset(hdr, net, vdd, d, duty_in=100 * stimuli.CKIN_DUTY)
         # bench/dcc.py gives the comparator's trip point as duty (up = 1 above 50 % + trip); the
         # model's offset is what the comparator adds to the duty it reads: its negative
         return {"code": int(code), "table": {int(k): float(v) for k, v in table.items()},
-                "offset": -float(dccb.cmp_offset_pct(hdr, net, vdd, d)),
+                "offset": -float(trip),
                 "tau": float(dccb.cmp_tau_s(hdr, net, vdd, d)), "source": "bench/dcc.py"}
     # stand-in: duty at codes 0 and 32 from this bench's select-path deck, linear between them;
     # comparator offset 0 and a 1 ns filter (dcc_cmp's header: two poles near 0.5 ns)
-    print("model: bench/dcc.py has no flip_code/cmp_offset_pct/cmp_tau_s: duty inputs are a "
+    print("model: bench/dcc.py has no flip_code_offset/cmp_tau_s: duty inputs are a "
           "stand-in (two select-path runs, offset 0, tau 1 ns)", file=sys.stderr)
     with ThreadPoolExecutor(2) as ex:
         r = list(ex.map(lambda c: select_runs(hdr, net, vdd, wd, runs, c, supply=False), (0, 32)))
