@@ -66,10 +66,12 @@ Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane, from 
 generator and fold after it trained (159 checked at ff, 160 at tt and ss, after lock); the logic's
 PRBS31 checker ran 100000 bits through a bit-level loopback (rtl bench). Figures in bold miss their
 limit and stand in `signoff/pending`. That CI run took 23.1 minutes wall on 8 cores and 154.1
-CPU-minutes (user and system time of everything it ran, as `.ci/run` prints at its end); a second
-clean-clone run of the final commit gave the same figures, every one, in 30.0 minutes wall and 199.2
-CPU-minutes: the machine ran slower (the model bench's own CPU time rose 13-30 %, the dcc bench's
-20-50 %), so the CPU budget of 200 minutes has almost no margin left.
+CPU-minutes (user and system time of everything it ran, as `.ci/run` prints at its end); two later
+clean-clone runs gave the same figures, every one: 30.0 minutes wall and 199.2 CPU-minutes, and, on
+the final commit (the model bench no longer runs the duty code's transient and the comparator's .dc
+twice), 32.5 minutes wall and 208.5 CPU-minutes. The machine ran slower in those runs (the model
+bench's own CPU time rose 13-40 %, the dcc bench's 10-50 %), and the last one is over the CPU budget
+of 200 minutes: the timing bench (14 runs of its deck a corner) and the dcc bench are where to cut.
 
 | row | limit | tt | ss | ff | kind | bench |
 |---|---|---|---|---|---|---|
