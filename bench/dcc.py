@@ -118,8 +118,7 @@ def _bias() -> str:
 
 def _front(code_lines: str, duty_in: float, vdd: float) -> str:
     return (stimuli.ideal_supplies(vdd) + _bias() + stimuli.clock_source(duty_in / 100.0) + code_lines
-            + "Xf ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n ckd_p ckd_n dcc_up"
-              " vdd vss clk_front\n"
+            + stimuli.clk_front("Xf")
             + f"Cl_p ck12p vss {CLOAD:.4g}\nCl_n ck12n vss {CLOAD:.4g}\n")
 
 

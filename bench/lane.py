@@ -90,8 +90,8 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, dcc: int) -> np.ndarr
     deck = (f"* lane clock pre-run\n{hdr}\n{net}\n{spice.levels('clk_front', 'div_chain')}"
             f"{stimuli.supplies(vdd)}{stimuli.clock_source(CKIN_DUTY)}"
             f"Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias\n"
-            f"Xck ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n ckd_p ckd_n dcc_up vdd vss clk_front\n"
-            f"Xdiv ckd_p ckd_n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain\n"
+            + stimuli.clk_front()
+            + f"Xdiv ckd_p ckd_n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain\n"
             f"Xdec vdd vss decap\n"
             + stimuli.dcc_lines(dcc) + stimuli.por_source(vdd)
             + f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 1p\n.control\nsave v(ck1g56) v(vss)\nrun\n"

@@ -135,8 +135,7 @@ def die(vdd: float, vdd_die: float, dcc: int, preset: dict, clock: bool = True) 
 
     clock=False leaves the bench clock and the clock front out (ck12 is then the caller's)."""
     ck = f"""{stimuli.clock_source()}
-Xck ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n ckd_p ckd_n dcc_up vdd_ck vss clk_front
-{stimuli.dcc_lines(dcc)}""" if clock else ""
+{stimuli.clk_front(vdd="vdd_ck")}{stimuli.dcc_lines(dcc)}""" if clock else ""
     return f"""
 * ideal die supply at {vdd_die:.4f} V, one 0 V sense a block
 Vsup vdd 0 {vdd_die:.5f}

@@ -48,4 +48,9 @@ Csha sha vss {(cnet + cdfin*26)*wire}
 Cmt mt vss {(cnet + cdfin*35)*wire}
 Cst st vss {(cnet + cdfin*35)*wire}
 Cporb porb vss {(cnet + cdfin*2 + cgfin*4)*wire}
+* input pins (lane review L5): both clock switches of a phase, both tails, the por devices
+Cckp ckp vss {(cnet + cgfin*20)*wire}
+Cckn ckn vss {(cnet + cgfin*20)*wire}
+Cnb nb vss {(cnet + cgfin*30)*wire}
+Cpor por vss {(cnet + cgfin*6)*wire}
 .ends cml_div2

@@ -18,13 +18,14 @@ N2n outp a1n s2 vss nmos_slvt l=20n nfin={ceil(96*m)} $ (its pair)
 N2t s2 nb vss vss nmos_lvt l=20n nfin={ceil(144*m)} $ tail 1.44 mA at 10 uA a fin
 R2p outp vdd {250/m*rfac} $ ~0.34 V swing at 1.44 mA; 250 ohm x ~50 fF of data-pair gate = 12.5 ps
 R2n outn vdd {250/m*rfac}
-* wire loads: stage 1 nets x wire, last-stage nets x wire x wire_out
+* wire loads: stage 1 nets x wire, last-stage nets x wire x wire_out; on the nets the two stages
+* share (a1p/a1n, nb) the last stage's gate fins are under wire_out too (lane review L5)
 Cs1 s1 vss {(cnet + cdfin*(2*ceil(44*m)+ceil(36*m)))*wire}
-Ca1p a1p vss {(cnet + cdfin*ceil(44*m) + cgfin*ceil(96*m))*wire}
-Ca1n a1n vss {(cnet + cdfin*ceil(44*m) + cgfin*ceil(96*m))*wire}
+Ca1p a1p vss {(cnet + cdfin*ceil(44*m))*wire + cgfin*ceil(96*m)*wire*wire_out}
+Ca1n a1n vss {(cnet + cdfin*ceil(44*m))*wire + cgfin*ceil(96*m)*wire*wire_out}
 Cinp inp vss {(cnet + cgfin*ceil(44*m))*wire}
 Cinn inn vss {(cnet + cgfin*ceil(44*m))*wire}
-Cnb nb vss {(cnet + cgfin*(ceil(36*m)+ceil(144*m)))*wire}
+Cnb nb vss {(cnet + cgfin*ceil(36*m))*wire + cgfin*ceil(144*m)*wire*wire_out}
 Cs2 s2 vss {(cnet + cdfin*(2*ceil(96*m)+ceil(144*m)))*wire*wire_out}
 Coutp outp vss {(cnet + cdfin*ceil(96*m))*wire*wire_out}
 Coutn outn vss {(cnet + cdfin*ceil(96*m))*wire*wire_out}

@@ -62,7 +62,7 @@ def deck(corner: str, duty: float, code: int, msel: int = MSEL, save: str = "all
     vecs = " ".join(f"v({a}) v({b})" for a, b in NODES.values())
     return (spice.header(corner) + spice.cells() + spice.levels("clk_front")
             + "Vdd vdd 0 {vdd}\n" + bias() + source(duty) + codes(code)
-            + f"Xf ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb ck12p ck12n ckd_p ckd_n dcc_up vdd 0 clk_front msel={msel} mb1={MB1}\n"
+            + stimuli.clk_front("Xf", nb="nb", vss="0", params=f"msel={msel} mb1={MB1}")
             + f"Cl_p ck12p 0 {CLOAD}\nCl_n ck12n 0 {CLOAD}\n"
             + f".tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}\n.control\nrun\n"
             + f"write out.raw {vecs} i(vdd)\n.endc\n.end\n")
