@@ -5,7 +5,7 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: deps lane test signoff channel rtl model dcc driver timing decap-sweep docs clean
+.PHONY: deps lane lane17 test signoff channel rtl model dcc driver timing decap-sweep crossed docs clean
 
 deps:
 	$(PY) -m pip install -q numpy scipy scikit-rf pytest cocotb matplotlib
@@ -14,6 +14,10 @@ deps:
 lane:
 	$(PY) bench/lane.py --corner $(CORNER) --plot docs/eye_$(CORNER).png \
 	    --plot-training docs/training_$(CORNER).png
+
+# the same lane at tt over the 17 dB channel (stretch row lane17_errors; signoff's bench lane17)
+lane17:
+	$(PY) bench/lane.py --corner tt --channel ch17
 
 test:
 	$(PY) -m pytest -q tests
@@ -46,6 +50,13 @@ decap-sweep:
 	$(PY) bench/unit/decap.py --raw tt build/runs/lane_ch14_tt/lane.raw \
 	    --raw ff build/runs/lane_ch14_ff/lane.raw --raw ss build/runs/lane_ch14_ss/lane.raw \
 	    --c 30p,50p,75p,100p,120p,150p,200p,300p,500p,1n --r 0.3,0.5,1,1.5,2,3
+
+# each block's shortest bench once at the crossed corners (bench/crossed_corners.toml), one after
+# another, outside CI; the table goes to build/crossed/results.md. CROSSED_SKIP=timing,lane leaves
+# benches out (written as NOT RUN).
+CROSSED_SKIP ?=
+crossed:
+	$(PY) bench/crossed.py $(if $(CROSSED_SKIP),--skip $(CROSSED_SKIP))
 
 # the committed plots: training trace and eye at tt, bathtub at ss
 docs:

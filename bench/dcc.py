@@ -2,8 +2,9 @@
 
 The clock front (lane/clk_front.sp: dcc, dcc_dac, the ck_buf chain, the select buffer and dcc_cmp on
 its output) from the bias cell's nb_ck, ideal supply, the bench's 45 % clock through 50 ohm per side
-(bench/stimuli.py). ck12p/ck12n carry a stand-in of the select net's other loads, 85 fF a side (three
-select pairs and nine retimer latch clocks, as the clock front's own sizing note budgets them).
+(bench/stimuli.py). ck12p/ck12n carry a stand-in of the select net's other load, 70 fF a side (the
+three select pairs at wire_out = 2: 84 fF with ck12p high, 56 fF low, by .ac on tx_out at tt), and
+ckr_p/ckr_n one of the retimer's nine latch clocks, 21 fF a side (28 and 15 fF the same way).
 
 Per fixed mismatch seed (every device of the bench's cells gets delvtrand, bench/mismatch.py):
   * the DAC's differential current for all 128 codes, an operating point a code in one ngspice run,
@@ -64,7 +65,8 @@ import stimuli  # noqa: E402
 
 CELLS = ("bias", "dcc", "dcc_dac", "ck_buf", "dcc_cmp")
 SEEDS = (0, 1, 2, 3, 4)     # fixed mismatch seeds; seed 0 also carries the once-a-corner checks
-CLOAD = 85e-15              # stand-in for the select net's other loads, per side
+CLOAD = 70e-15              # stand-in for the select net's other load (three select pairs), per side
+CRLOAD = 21e-15             # stand-in for the retimer clock's load (nine latch clocks), per side
 T = stimuli.PER12
 STEP = 0.5e-12              # largest time step of the duty transients
 NSKIP = 3                   # periods left for the clock path to settle from its operating point
@@ -119,7 +121,8 @@ def _bias() -> str:
 def _front(code_lines: str, duty_in: float, vdd: float) -> str:
     return (stimuli.ideal_supplies(vdd) + _bias() + stimuli.clock_source(duty_in / 100.0) + code_lines
             + stimuli.clk_front("Xf")
-            + f"Cl_p ck12p vss {CLOAD:.4g}\nCl_n ck12n vss {CLOAD:.4g}\n")
+            + f"Cl_p ck12p vss {CLOAD:.4g}\nCl_n ck12n vss {CLOAD:.4g}\n"
+            + f"Cr_p ckr_p vss {CRLOAD:.4g}\nCr_n ckr_n vss {CRLOAD:.4g}\n")
 
 
 def _duty_run(hdr, net, vdd, wd: Path, code: int, duty_in: float, seed) -> dict:

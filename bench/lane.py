@@ -2,13 +2,18 @@
 
 Run by signoff as a command bench (every leaf cell listed in `cell`), or by hand:
     python3 bench/lane.py [--corner tt] [--channel ch14] [--behav ser_mux2,...] [--plot docs/eye_tt.png]
+Signoff runs it twice: bench `lane` over the 14 dB channel (ch14) and bench `lane17` with
+`--channel ch17`, the 17 dB channel of the stretch row. Everything below takes the channel named.
 
 The lane trains itself. What it does, in order (benches share nothing, so each step is simulated
 here, at this corner, in this run):
- 1. the channel's insertion loss at 12.5 GHz from an .ac run of the channel subcircuit;
- 2. the peak-distortion model at this corner: bench/model.py's build() makes its transistor runs
-    (pulse responses of tx_out through the channel, DAC currents, the clock front's duty per code and
-    the comparator, supply sensitivity and droop) and the model is written to model.json here;
+ 1. the channel's insertion loss at 12.5 GHz from an .ac run of the channel subcircuit, and its
+    delay from a transient: the peak of its one-UI pulse response between 50 ohm ports, less the
+    source pulse's centre (about 0.92 ns for ch14, 1.13 ns for ch17);
+ 2. the peak-distortion model at this corner over the same channel: bench/model.py's build() makes
+    its transistor runs (pulse responses of tx_out through the channel, DAC currents, the clock
+    front's duty per code and the comparator, supply sensitivity and droop) and the model is written
+    to model.json here;
  3. training: the logic (rtl/, tx_logic in Icarus under cocotb, bench/train.py) runs from power-up
     through its sequencer: the duty loop reads dcc_up from the model of the clock front, the tap
     search asks the model for each preset's score; it must reach MISSION, and its PRBS7 generator and
@@ -19,9 +24,11 @@ here, at this corner, in this run):
  5. the lane: package 0.3 nH + 0.1 ohm per rail, 12.5 GHz clock through 50 ohm at 45 % duty with the
     trained dcc code, 100 uA iref, por and dp_rst from the bench, the logic's words on d[15:0]
     launched LAUNCH_PS after ck1g56 rising, the trained taps, the channel, 150 fF and 50 ohm per side
-    to 0.70 V at the far end;
+    to 0.70 V at the far end; the run ends the channel's delay plus DIE_LATENCY after the last
+    word's period, so that the last bit reaches the far end however long the channel;
  6. bits decided at the far end and compared with the transmitted sequence (latency by correlation,
-    only bits after lock count; no lock, all-zero or a short run fails: design review R6), the eye,
+    only bits after lock count; no lock, all-zero or a short run fails: design review R6) over
+    decisions that end DECIDE_BEFORE_END before the run does, the eye,
     droop, energy from every supply (the far-end termination's too), each block's supply current
     (R10), the decap's area (L2), ck12's duty at the select buffer (L3), and the model's eye of the
     same pattern, codes and window against the transistors' (model_error_pct).
@@ -57,6 +64,12 @@ def _bench_module(name: str):
 RATE = 25e9
 
 WORDS32 = 5                           # 32-bit PRBS7 words sent: 160 bits (a PRBS7 period and more)
+DIE_LATENCY = 1.0e-9                  # the run ends this long after the last word plus the channel's
+                                      # delay: the die's own latency from a word's launch to its first
+                                      # bit at the far end, less the channel (0.70 ns at tt, lane17 run
+                                      # of 2026-12-20), half a UI of eye fold, DECIDE_BEFORE_END and
+                                      # about 2 UI to spare (with 0.9 ns that run had none: spare_ui 0)
+DECIDE_BEFORE_END = 0.2e-9            # the last decision this long before the run's end
 DECAP_DENSITY = 10e-15                # on-die decoupling, F per um2: 10 fF/um2 (architecture, Leaf blocks)
 LEVELS = ("clk_front", "div_chain", "ser16to2", "retimer", "tx_out", "tx_lane")
 BLOCKS = {"ck": "12.5 GHz clock", "div": "dividers", "ser": "16:2 tree", "rt": "retimer",
@@ -109,6 +122,19 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, dcc: int) -> np.ndarr
     if np.max(np.abs(per - WORD16)) > 5e-12:
         raise spice.SimError(f"clock pre-run: ck1g56 period {per} is not 640 ps")
     return rise
+
+
+def channel_delay(name: str, wd: Path) -> float:
+    """The channel's delay in s, from a run: the peak of its one-UI pulse response between 50 ohm
+    ports (bench/channel/channel.py, an ngspice transient), less the centre of the source pulse."""
+    t0, tr = 20e-12, 2e-12
+    t, p = channel.pulse_response(name, ui=UI, tr=tr, t0=t0, tstop=4e-9, wd=wd)
+    c = channel.cursors(t, p, ui=UI)
+    delay = c["t_peak"] - (t0 + (tr + UI) / 2)
+    if not (np.isfinite(delay) and 0 < delay < t[-1] - 2 * UI and c["peak"] > 0):
+        raise spice.SimError(f"{name}: no pulse-response peak inside the run (peak at "
+                             f"{c['t_peak'] * 1e12:.1f} ps, {c['peak']:.4g})")
+    return float(delay)
 
 
 def plot_eye(t, vd, te0, nui, phase, path, title):
@@ -198,10 +224,12 @@ def main() -> int:
     # 1. the channel
     loss = channel.loss_db(a.channel, 12.5e9, wd=wd)
     spice.figure("channel_loss_db", loss, "{:.3f}")
+    t_ch = channel_delay(a.channel, wd / "channel_pulse")
+    spice.figure("channel_delay_ps", t_ch * 1e12, "{:.1f}")
 
     # 2. the model at this corner, from its own transistor runs
     model_bench = _bench_module("model")
-    mdl = model_bench.build(hdr, net, corner, wd / "model")
+    mdl = model_bench.build(hdr, net, corner, wd / "model", chname=a.channel)
     mpath = wd / "model.json"
     mdl.save(mpath)
 
@@ -236,7 +264,7 @@ def main() -> int:
     dlines = "".join(
         stimuli.pwl_logic(f"d{i}", f"d{i}", launch, [(w >> i) & 1 for w in words16], vdd) for i in range(16))
     t_data_end = launch[-1] + per
-    tstop = float(f"{t_data_end + 1.8e-9:.4e}")   # as written in the deck
+    tstop = float(f"{t_data_end + t_ch + DIE_LATENCY:.4e}")   # as written in the deck
     stim = (stimuli.supplies(vdd) + stimuli.clock_source(CKIN_DUTY) + stimuli.code_lines(preset, dcc)
             + dlines + stimuli.por_source(vdd) + stimuli.dprst_source(vdd))
     far = stimuli.far_end(a.channel)
@@ -257,11 +285,13 @@ def main() -> int:
     # 6. figures: bits decided at the far end against the transmitted sequence (R6)
     vd = w["v(rxp)"] - w["v(rxn)"]
     t0 = t_first + 0.5e-9            # decisions start inside the serializer and channel latency
-    n = int((t_data_end + 1.6e-9 - t0) / UI)
+    n = int((tstop - DECIDE_BEFORE_END - t0) / UI)
     phase, chk = measure.find_phase(t, vd, UI, t0, n, sent, tstop=tstop)
     spice.figure("bit_errors", chk.errors, "{:d}")
     spice.figure("bits_checked", chk.bits_checked, "{:d}")
     spice.figure("latency_ui", chk.latency, "{:d}")
+    # decisions left after the last sent bit: the window's spare at the end (negative: bits lost)
+    spice.figure("spare_ui", n - (chk.latency + len(sent)), "{:d}")
     # the eye over the UIs that carry sent bits
     k0 = max(chk.latency, 0)
     k1 = min(n, chk.latency + len(sent))

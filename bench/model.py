@@ -151,10 +151,10 @@ Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd_bia vss bias
 * stand-in for the retimer's clock load: nine cml_latch clock switches (40 fins rvt) a side, their
 * source and drain near the latches' tail (0.15 V), and their gate wire load
 Vrt vrt vss 0.15
-Nrtp vrt ck12p vrt vss nmos_rvt l=20n nfin={RT_FINS}
-Nrtn vrt ck12n vrt vss nmos_rvt l=20n nfin={RT_FINS}
-Crtp ck12p vss {{cgfin*{RT_FINS}*wire}}
-Crtn ck12n vss {{cgfin*{RT_FINS}*wire}}
+Nrtp vrt ckr_p vrt vss nmos_rvt l=20n nfin={RT_FINS}
+Nrtn vrt ckr_n vrt vss nmos_rvt l=20n nfin={RT_FINS}
+Crtp ckr_p vss {{cgfin*{RT_FINS}*wire}}
+Crtn ckr_n vss {{cgfin*{RT_FINS}*wire}}
 Xout {TX_PORTS} tx_out
 {stimuli.tap_lines(preset)}"""
 

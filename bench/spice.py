@@ -16,6 +16,7 @@ import os
 import re
 import struct
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -25,6 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 LIMITS = ROOT / "signoff/sprtx.limits.toml"
+CROSSED = ROOT / "bench/crossed_corners.toml"    # crossed corners, by hand only (make crossed)
 MODEL = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # ngspice prints these on a run that must not give a figure.
@@ -44,7 +46,12 @@ def corner_name() -> str:
 
 
 def corner_params(name: str | None = None, **over) -> dict:
-    """The locked corner: process, vdd, temp and params, with overrides (wire=2, ...)."""
+    """The locked corner: process, vdd, temp and params, with overrides (wire=2, ...).
+
+    By hand only (not under signoff), a name that is not a locked corner may name a crossed corner of
+    bench/crossed_corners.toml (`make crossed`): the params of the locked corner it is `like`, with
+    its own process, vdd, temp and params in their place.
+    """
     name = name or corner_name()
     limits = tomllib.loads(LIMITS.read_text())
     for c in limits["corner"]:
@@ -52,7 +59,7 @@ def corner_params(name: str | None = None, **over) -> dict:
             p = {"process": c["process"], "vdd": c["vdd"], "temp": c["temp"], **c["params"]}
             break
     else:
-        raise SimError(f"corner {name!r} is not in the locked limits")
+        p = _crossed_corner(name, limits)
     if os.environ.get("SIGNOFF_HEADER"):
         # signoff's own values win (an `at` may have changed wire or wire_out).
         for k in list(p):
@@ -61,6 +68,23 @@ def corner_params(name: str | None = None, **over) -> dict:
                 p[k] = v if k == "process" else float(v)
     p.update(over)
     return p
+
+
+def _crossed_corner(name: str, limits: dict) -> dict:
+    """A crossed corner of CROSSED (by hand only); else the locked limits' own refusal."""
+    under_signoff = any(os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_CORNER"))
+    table = tomllib.loads(CROSSED.read_text())["corner"] if CROSSED.exists() else []
+    for c in table:
+        if c["name"] == name and not under_signoff:
+            base = [b for b in limits["corner"] if b["name"] == c["like"]]
+            if len(base) != 1:
+                raise SimError(f"crossed corner {name!r}: `like` names no locked corner")
+            p = {"process": c["process"], "vdd": c["vdd"], "temp": c["temp"],
+                 **base[0]["params"], **c["params"]}
+            if p["process"] not in MODEL:
+                raise SimError(f"crossed corner {name!r}: no model for process {p['process']!r}")
+            return p
+    raise SimError(f"corner {name!r} is not in the locked limits")
 
 
 def header(name: str | None = None, **over) -> str:
@@ -107,7 +131,7 @@ def run(deck: str, wd: Path, name: str = "run", timeout: int = 7200) -> str:
     si = wd / ".spiceinit"
     if not si.exists() or si.read_text() != init:
         # written whole and renamed, so that a run starting beside it never reads half a file
-        tmp = wd / f".spiceinit.{os.getpid()}"
+        tmp = wd / f".spiceinit.{os.getpid()}.{threading.get_ident()}"   # a name per thread
         tmp.write_text(init)
         tmp.replace(si)
     (wd / f"{name}.sp").write_text(deck)

@@ -130,10 +130,11 @@ Rckn ckn_s ckin_n 50
 def clk_front(name: str = "Xck", nb: str = "nb_ck", vdd: str = "vdd", vss: str = "vss",
               params: str = "") -> str:
     """The clock front's instance line, ports as lane/clk_front.sp and lane/tx_lane.sp wire them:
-    bench clock in, dcc code, bias, select clock ck12p/ck12n, divider clock ckd_p/ckd_n, dcc_up."""
+    bench clock in, dcc code, bias, select clock ck12p/ck12n, retimer clock ckr_p/ckr_n, divider
+    clock ckd_p/ckd_n, dcc_up."""
     tail = f" {params}" if params else ""
-    return (f"{name} ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 {nb} ck12p ck12n ckd_p ckd_n"
-            f" dcc_up {vdd} {vss} clk_front{tail}\n")
+    return (f"{name} ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 {nb} ck12p ck12n ckr_p ckr_n"
+            f" ckd_p ckd_n dcc_up {vdd} {vss} clk_front{tail}\n")
 
 
 def por_source(vdd: float, end: float = POR_END) -> str:

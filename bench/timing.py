@@ -1,14 +1,18 @@
 """timing: the half-rate hand-offs of the lane on transistors (design review R2 and R5).
 
 Run by signoff as a command bench, once per corner, or by hand:
-    python3 bench/timing.py [--corner tt] [--plot docs/margins.png]
+    python3 bench/timing.py [--corner tt] [--plot docs/margins.png] [--wire W [--wire-out W]]
+--wire W sets wire = W and wire_out = W (or --wire-out) through spice.header(), as bench/driver.py's
+flag does: `--corner ss --wire 2 --wire-out 1` is the stretch rows' every-wire-doubled case.
 
 Circuit, every block on transistors from the leaf cells and the lane's levels:
-  bias (100 uA iref) -> clk_front (bench clock 12.5 GHz, 45 % duty, through 50 ohm per side, dcc
-  code 34) -> ck12p/ck12n (select net) and ckd_p/ckd_n (divider clock) -> div_chain (por released
-  mid-way through the ckd-high phase nearest 0.38 ns, found by a short clock-path run) -> ck6/ck6b -> [added delay] -> the
-  4:2 stage of ser16to2 (two ser_mux2, as X4_e and X4_o in the lane) -> E, O -> retimer -> six tap
-  streams -> tx_out (main 43, pre 5, post 25) -> pads into 50 ohm per side to vdd with 150 fF.
+  bias (100 uA iref) -> clk_front (bench clock 12.5 GHz, 45 % duty, through 50 ohm per side, the
+  duty code the loop settles to) -> ck12p/ck12n (select net), ckr_p/ckr_n (the retimer's clock) and
+  ckd_p/ckd_n (divider clock) -> div_chain (por released mid-way through the ckd-high phase nearest
+  0.38 ns, found by a short clock-path run) -> ck6/ck6b -> [added delay] -> the 4:2 stage of
+  ser16to2 (two ser_mux2, as X4_e and X4_o in the lane) -> E, O -> retimer (on ckr) -> six tap
+  streams -> tx_out (main 43, pre 5, post 25; select pairs on ck12) -> pads into 50 ohm per side
+  to vdd with 150 fF.
   The 4:2 stage's a/b inputs are ideal CMOS PWL sources carrying PRBS7 on the 8:4 stage's timing:
   each changes LAUNCH_PS after every falling edge of the undelayed ck6 (the 8:4 stage's ck3 toggles
   on those edges); their times come from a clock-only pre-run and are checked in every run.
@@ -24,13 +28,27 @@ Figures (name = number; a failed simulation or measurement exits non-zero and pr
                     lane can add before the capture pair fails);
   capture_early_ps  80 ps minus the smallest added delay from which every stream carries it again
                     error-free, one ck12 period later (the delay the lane can lose before failing);
-  capture_margin_ps the smaller of the two. Both edges are found by trisection (two runs a round)
-                    down to RES_PS; each figure is a delay that was run and passed.
+  capture_margin_ps the smaller of the two. When the capture already fails with no added delay the
+                    failing window holds d = 0 (and d = 80, the same delay one period later): then
+                    capture_late_ps = the largest passing delay - 80 and capture_early_ps = - the
+                    smallest passing delay, both negative (the delay the lane must lose or gain).
+                    The search (search()) runs d = 0 alone, predicts both edges of the failing
+                    window from the E/O crossings' phase against the retimer clock in that run
+                    (predict_window), then brackets each edge between a run that passed and a run
+                    that failed at most RES_PS (1 ps) apart: one probe an edge a round, first at the
+                    prediction, then stepping 1, 2, 4 ps in from the nearer known run, then bisecting.
+                    Each figure is a delay that was run and passed; the edge lies within RES_PS
+                    beyond it, so the figure errs low by less than RES_PS. capture_runs counts the
+                    runs (7 to 8 a corner at tt, ss, ff, where the trisection from 0 and 80 ps that
+                    this replaced ran 14; more when the prediction misses by more than a few ps).
   slot_early_ps, slot_late_ps, slot_margin_ps
-                    from the waveforms of the d = 0 run, at the slices: each stream's valid
-                    interval (from settling past 80 % of its settled swing to leaving it again)
-                    against its select slot (the zero crossings of ck12p - ck12n); early = slot
-                    opening - valid start, late = valid end - slot closing; worst over the six
+                    from the waveforms of the d = 0 run (or, when the capture fails there, of the
+                    smallest passing delay: the added delay moves only the 4:2 stage, and there
+                    the E/O change just after the capture pair closes, so its output and every
+                    stream after it run on the retimer clock alone), at the slices: each stream's
+                    valid interval (from settling past 80 % of its settled swing to leaving it
+                    again) against its select slot (the zero crossings of ck12p - ck12n); early =
+                    slot opening - valid start, late = valid end - slot closing; worst over the six
                     streams and every slot of the window. The worst stream is named on stderr.
 Bits: each of the six streams at the slice inputs (predriver outputs), decided at each slot's
 centre, compared with the transmitted E or O sequence by bench/measure.py's compare (latency by
@@ -40,6 +58,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -66,8 +85,13 @@ TDAT = 10e-12               # a/b edges, 0-100 %
 NPER6 = 30                  # ck6 periods of data: 60 E and 60 O bits
 FILL = 4                    # ck12 periods after the first launch before the first decision
 TAIL = 0.40e-9              # run time after the last launch
-RES_PS = 1.0                # resolution of the capture edges
-DCC_CODE = None             # set in main(): the code the duty loop settles to on this clock path
+RES_PS = 1.0                # resolution of the capture edges: each lies between a run that passed
+                            # and one that failed at most this far apart
+MAX_ROUNDS = 14             # rounds of at most two runs after d = 0 (a bench that needs more fails)
+SETUP_PS = 1.0              # where the search first looks (predict_window): the capture pair's
+HOLD_PS = -1.0              # effective setup and hold against the retimer clock's crossing; in this
+                            # bench's sweeps the late edge fell 2.8 ps before (tt) and 3.0 ps after
+                            # (ss) the prediction, the early edge within 0.7 ps
 CKIN_DUTY = stimuli.CKIN_DUTY
 PRESET = stimuli.NOMINAL    # the tap search's nominal preset
 MIN_CHECKED = 48            # bits a stream must have checked after lock
@@ -80,12 +104,17 @@ STREAMS = {
     "main_o": ("mo", "L", "O", 0), "pre_o": ("ro", "L", "E", 1), "post_o": ("po", "L", "E", 0),
 }
 LEVELS = ("clk_front", "div_chain", "retimer", "tx_out")
+CAPTURE_CK = ("ckr_p", "ckr_n")     # the retimer's clock: its capture pair holds while the first is high
+# The clock-only pre-runs leave tx_out and the retimer out: stand-ins for their clock loads, a side,
+# as bench/dcc.py has them (select pairs at wire_out = 2; nine latch clocks), so that ckd, which
+# comes off the select net, and with it ck6 run as in the whole deck
+PRE_LOADS = ("Cpl_p ck12p vss 70f\nCpl_n ck12n vss 70f\n"
+             "Cpr_p ckr_p vss 21f\nCpr_n ckr_n vss 21f\n")
 
 
-def codes() -> str:
-    if DCC_CODE is None:
-        raise spice.SimError("timing: no dcc code yet")
-    return stimuli.code_lines(PRESET, DCC_CODE)
+def codes(dcc_code: int) -> str:
+    """The static code lines: the tap preset and the duty code the deck runs at."""
+    return stimuli.code_lines(PRESET, dcc_code)
 
 
 def front(vdd: float, por_end: float) -> str:
@@ -101,12 +130,12 @@ Xlt_o vss vss ck6 ck6b lt_oy lt_oyb vss vdd vss ser_mux2
 """
 
 
-def por_time(hdr: str, net: str, vdd: float, wd: Path) -> float:
+def por_time(hdr: str, net: str, vdd: float, wd: Path, dcc_code: int) -> float:
     """por release: mid-way through the ckd-high phase nearest POR_NEAR (clock path only)."""
     tstop = 0.6e-9
     deck = (f"* timing: ckd edges for the por release\n{hdr}\n{net}\n{spice.levels('clk_front')}"
             + "".join(ln + "\n" for ln in front(vdd, 0.0).split("Xdiv ")[0].splitlines()
-                      if not ln.startswith("Vpor")) + codes()
+                      if not ln.startswith("Vpor")) + codes(dcc_code) + PRE_LOADS
             + f".option rshunt=1e9\n.tran 1p {tstop * 1e12:.0f}p 0 1p\n.control\nsave v(ckd_p) v(ckd_n)\n"
             f"run\nwrite ckd.raw v(ckd_p) v(ckd_n)\n.endc\n.end\n")
     spice.run(deck, wd, "ckd")
@@ -121,11 +150,11 @@ def por_time(hdr: str, net: str, vdd: float, wd: Path) -> float:
     return mid - POR_FALL / 2
 
 
-def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, por_end: float) -> np.ndarray:
+def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, por_end: float, dcc_code: int) -> np.ndarray:
     """Falling edges of ck6 after por (clock path with its 4:2 load; no retimer or tx_out)."""
     tstop = DATA_START + (NPER6 + 4) * T6
     deck = (f"* timing clock pre-run\n{hdr}\n{net}\n{spice.levels('clk_front', 'div_chain')}"
-            f"{front(vdd, por_end)}{codes()}"
+            f"{front(vdd, por_end)}{codes(dcc_code)}{PRE_LOADS}"
             f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 1p\n.control\nsave v(ck6)\nrun\n"
             f"write clk.raw v(ck6)\n.endc\n.end\n")
     spice.run(deck, wd, "clk")
@@ -159,7 +188,7 @@ def stimulus(sent: np.ndarray, launch: np.ndarray, vdd: float) -> str:
 
 
 def deck(hdr: str, net: str, vdd: float, stim: str, d_ps: float | None, tstop: float,
-         vecs: str, por_end: float) -> str:
+         vecs: str, por_end: float, dcc_code: int) -> str:
     """The whole timing deck at added delay d_ps (None: the operating-point deck)."""
     if d_ps is None or d_ps > 0:
         td = 10.0 if d_ps is None else d_ps
@@ -172,7 +201,7 @@ def deck(hdr: str, net: str, vdd: float, stim: str, d_ps: float | None, tstop: f
     return f"""* sprtx timing bench, added delay {d_ps} ps on the 4:2 stage's clock
 {hdr}
 {net}
-{spice.levels(*LEVELS)}{front(vdd, por_end)}{codes()}{stim}
+{spice.levels(*LEVELS)}{front(vdd, por_end)}{codes(dcc_code)}{stim}
 * 4:2 stage rst (dp_rst), released after the clocks run
 Vrst rst vss pwl(0 {vdd} {RST_END:.4e} {vdd} {RST_END + 10e-12:.4e} 0)
 * added delay: matched 50 ohm T line between two ideal buffers, one a clock phase
@@ -187,7 +216,7 @@ Ed6bo ck6bd vss d6bb 0 1
 {line}* the 4:2 stage as in lane/ser16to2.sp (X4_e, X4_o)
 X4_e ae be ck6d ck6bd ep en rst vdd vss ser_mux2
 X4_o ao bo ck6d ck6bd op on rst vdd vss ser_mux2
-Xrt ep en op on ck12p ck12n nb_rt main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p
+Xrt ep en op on ckr_p ckr_n nb_rt main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p
 + pre_o_n post_e_p post_e_n post_o_p post_o_n vdd vss retimer
 Xout main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n post_e_p post_e_n
 + post_o_p post_o_n ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 post0 post1
@@ -222,11 +251,36 @@ class Point:
         self.wave = None
         self.lat = {}              # stream: compare()'s latency
         self.seqlen = {}           # stream: length of the sequence it carries
+        self.phase = None          # E/O crossings after the capture clock closes (min, max), ps
 
 
 def slot_edges(t, ck):
     rise, fall = measure.crossings(t, ck, 0.0)
     return rise, fall
+
+
+def capture_phase(w: dict, t0: float, d_ps: float) -> tuple[float, float]:
+    """Earliest and latest E/O crossing (ep - en, op - on) after the capture clock's closing crossing
+    (the capture pair holds from its rising crossing), in ps, over the run after t0; a spread that
+    runs across the crossing is taken on its far side (phases above 80 ps)."""
+    t = w["time"]
+    p, n = CAPTURE_CK
+    for k in (p, n, "ep", "en", "op", "on"):
+        if f"v({k})" not in w:
+            raise spice.SimError(f"timing d={d_ps}: v({k}) missing from the waveform")
+    close, _ = measure.crossings(t, w[f"v({p})"] - w[f"v({n})"], 0.0)
+    ph = []
+    for a, b in (("ep", "en"), ("op", "on")):
+        r, f = measure.crossings(t, w[f"v({a})"] - w[f"v({b})"], 0.0)
+        for x in np.concatenate([r, f]):
+            if x > t0 and np.any(close <= x):
+                ph.append(x - close[close <= x][-1])
+    if len(ph) < MIN_CHECKED:
+        raise spice.SimError(f"timing d={d_ps}: {len(ph)} E/O crossings in the window")
+    ph = np.array(ph) * 1e12
+    if ph.max() - ph.min() > PER * 1e12 / 2:
+        ph = np.where(ph < PER * 1e12 / 2, ph + PER * 1e12, ph)
+    return float(ph.min()), float(ph.max())
 
 
 def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, pt: Point) -> None:
@@ -248,6 +302,7 @@ def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, p
     ck = w["v(ck12p)"] - w["v(ck12n)"]
     rise, fall = slot_edges(t, ck)
     t0 = launch[0] + FILL * PER
+    pt.phase = capture_phase(w, t0, pt.d_ps)
     rise = rise[rise > t0]
     rise = rise[rise + PER < tstop]
     if len(rise) < MIN_CHECKED + 8:
@@ -284,9 +339,9 @@ def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, p
 
 
 def run_point(d_ps: float, ctx: dict) -> Point:
-    wd = spice.workdir(f"timing/{ctx['corner']}/d{d_ps:07.3f}")
+    wd = spice.workdir(f"timing/{ctx['tag']}/d{d_ps:07.3f}")
     text = deck(ctx["hdr"], ctx["net"], ctx["vdd"], ctx["stim"], d_ps, ctx["tstop"], ctx["vecs"],
-                ctx["por"])
+                ctx["por"], ctx["dcc"])
     text = text.replace(".tran", ctx["ns"] + ".tran", 1)
     spice.run(text, wd, "tim")
     w = spice.read_raw(wd / "tim.raw")
@@ -296,64 +351,168 @@ def run_point(d_ps: float, ctx: dict) -> Point:
     print(f"# d = {d_ps:6.2f} ps: {status}; base {pt.base}; a/b launch "
           f"{pt.launch_ps[0]:.1f}..{pt.launch_ps[1]:.1f} ps after ck6 falling", file=sys.stderr,
           flush=True)
-    if not pt.ok or d_ps != 0:
-        pt.wave = None          # only the d = 0 waveforms are kept (slot margin, plot)
+    if not pt.ok:
+        pt.wave = None          # the waveforms of passing runs are kept (slot margin, plot)
     return pt
 
 
-def capture_sweep(ctx: dict, pool: ThreadPoolExecutor) -> tuple[float, float, dict]:
-    """Late and early capture margins by trisection of the passing/failing boundaries."""
-    pts: dict[float, Point] = {}
-    for p in pool.map(lambda d: run_point(d, ctx), [0.0, 80.0]):
-        pts[p.d_ps] = p
-    p0, p80 = pts[0.0], pts[80.0]
-    if not p0.ok:
-        raise spice.SimError(f"capture fails with no added delay ({p0.why}); the margins are "
-                             "negative and this bench does not search for their size")
-    if not p80.ok or p80.base != p0.base - 1:
-        raise spice.SimError(f"at 80 ps added delay the streams should pass one period later "
-                             f"(base {p0.base - 1}); got: {'base ' + str(p80.base) if p80.ok else p80.why}")
-    a_lat, b_lat = p0.base, p0.base - 1
+def predict_window(phase: tuple[float, float]) -> tuple[float, float]:
+    """Added delays (ps) where the failing window is expected to start and end, from the d = 0 run's
+    E/O crossing phases after the capture clock's closing crossing (min, max): the latest crossing
+    reaches the capture pair's setup limit at 80 - SETUP_PS - max, the earliest leaves its hold limit
+    at 80 + HOLD_PS - min. Only where the search first looks; the margins come from runs."""
+    return PER * 1e12 - SETUP_PS - phase[1], PER * 1e12 + HOLD_PS - phase[0]
 
-    def kind(p: Point) -> str:
-        if p.ok and p.base == a_lat:
-            return "A"
-        if p.ok and p.base == b_lat:
-            return "B"
-        return "F"
 
-    while True:
+def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, float, dict, Point]:
+    """Both edges of the capture's failing window, each bracketed by a run that passed and a run that
+    failed at most RES_PS apart: first a probe at the predicted edge, then probes stepping RES_PS, 2,
+    4.. in from the bracket's end nearer the prediction, then bisection once the bracket is 4 RES_PS
+    or less; one probe an edge a round, the two edges' probes side by side (one run when they meet).
+
+    d = 0 passes (base A): the late edge lies between the last delay that passes with base A and the
+    first that does not; the early edge between the last that fails and the first that passes one
+    period later (base A - 1). capture_late = that last A delay, capture_early = 80 - that first
+    A - 1 delay.
+    d = 0 fails: the failing window holds d = 0 (and d = 80, the same delay one period later); the
+    passing delays lie between its two ends, with one latency. capture_late = the largest passing
+    delay - 80 (the delay the lane must lose), capture_early = - the smallest passing delay; both
+    negative, each a delay that was run and passed.
+    run_many(list of d) -> Points. Returns late, early, every run, and the run for the slot margin
+    (d = 0, or when it fails the smallest passing delay, whose E/O change just after the capture
+    pair's hold and long before it opens again)."""
+    per = PER * 1e12
+    pts: dict[float, Point] = {0.0: p0}
+    wrap = not p0.ok
+    g_late, g_early = guess
+    if wrap:                        # the window holds d = 0: its start near 80, its end near 0
+        g_late = g_late + per if g_late < per / 2 else g_late
+        g_early = g_early - per if g_early > per / 2 else g_early
+        g_late = min(max(g_late, per / 2), per - RES_PS)
+        g_early = min(max(g_early, RES_PS), per / 2)
+    else:                           # the window lies between d = 0 and d = 80, which both pass
+        g_late = min(max(g_late, RES_PS), per - 2 * RES_PS)
+        g_early = min(max(g_early, g_late + RES_PS), per - RES_PS)
+    a_lat = None if wrap else p0.base
+    state = {"late": {"guess": g_late, "last": None, "step": RES_PS, "bis": False},
+             "early": {"guess": g_early, "last": None, "step": RES_PS, "bis": False}}
+
+    def passes(edge: str, d: float) -> bool:
+        p = pts[d]
+        if not p.ok:
+            return False
+        if wrap:
+            return True
+        return p.base == (a_lat if edge == "late" else a_lat - 1)
+
+    def split() -> float:
+        ok = [d for d in pts if pts[d].ok]
+        return float(np.mean(ok)) if ok else (g_early + g_late) / 2
+
+    def fail_side(edge: str, d: float) -> bool:
+        if not wrap:
+            return not passes(edge, d)
+        if pts[d].ok:
+            return False
+        return d >= split() if edge == "late" else d < split()
+
+    def bracket(edge: str) -> tuple[float | None, float | None]:
         ds = sorted(pts)
-        ks = "".join(kind(pts[d]) for d in ds)
-        if ks.rstrip("B").lstrip("A").strip("F"):
-            raise spice.SimError("capture sweep is not monotone (pass, fail, pass one period later): "
-                                 + " ".join(f"{d:.2f}:{kind(pts[d])}" for d in ds))
-        last_a = max(d for d in ds if kind(pts[d]) == "A")
-        first_b = min(d for d in ds if kind(pts[d]) == "B")
-        fails = [d for d in ds if kind(pts[d]) == "F"]
-        if fails:
-            gaps = [(last_a, min(fails)), (max(fails), first_b)]
-        else:
-            gaps = [(last_a, first_b)]
-        gaps = [g for g in gaps if g[1] - g[0] > RES_PS + 1e-9]
-        if not gaps:
+        if edge == "late":          # passes below, fails above
+            good = [d for d in ds if passes(edge, d)]
+            lo = max(good) if good else None
+            bad = [d for d in ds if fail_side(edge, d) and (lo is None or d > lo)]
+            return lo, (min(bad) if bad else None)
+        good = [d for d in ds if passes(edge, d)]   # early: fails below, passes above
+        hi = min(good) if good else None
+        bad = [d for d in ds if fail_side(edge, d) and (hi is None or d < hi)]
+        return (max(bad) if bad else None), hi
+
+    def label(d: float) -> str:
+        p = pts[d]
+        if not p.ok:
+            return "F"
+        if wrap:
+            return "P"
+        return "A" if p.base == a_lat else ("B" if p.base == a_lat - 1 else "?")
+
+    def check() -> None:
+        ds = sorted(pts)
+        ks = "".join(label(d) for d in ds)
+        bases = {pts[d].base for d in ds if pts[d].ok}
+        bad = (len(bases) > 1 or not re.fullmatch(r"F+P*F*", ks)) if wrap else \
+            not re.fullmatch(r"A+F*B*", ks)
+        if bad:
+            raise spice.SimError("capture sweep is not one failing window between passes of one "
+                                 "latency and passes one period later: "
+                                 + " ".join(f"{d:.2f}:{label(d)}" for d in ds))
+
+    for _ in range(MAX_ROUNDS):
+        check()
+        want = []
+        for edge, st in state.items():
+            lo, hi = bracket(edge)
+            if lo is not None and hi is not None and hi - lo <= RES_PS + 1e-9:
+                continue
+            lo_b = 0.0 if lo is None else lo
+            # d = 80 is d = 0 one period later: nothing beyond it is searched
+            hi_b = per if hi is None else hi
+            if hi is None and lo is not None and lo >= per - 1e-9:
+                raise spice.SimError(f"capture sweep: no {edge} edge up to {per:.0f} ps of added delay")
+            if st["last"] is None:
+                x = st["guess"]
+            elif st["bis"] or (lo is not None and hi is not None and hi - lo <= 4 * RES_PS):
+                st["bis"] = True
+                x = (lo_b + hi_b) / 2
+            else:
+                # step in from the bracket's end nearer the prediction, doubling the step each time;
+                # once the prediction has missed by 4 steps, where the other edge already steps from
+                # that end (both still in one bracket), from the other end
+                up = abs(st["guess"] - lo_b) <= abs(hi_b - st["guess"])
+                x = lo_b + st["step"] if up else hi_b - st["step"]
+                if round(x, 3) in want and st["step"] >= 4 * RES_PS:
+                    x = hi_b - st["step"] if up else lo_b + st["step"]
+                st["step"] *= 2
+            if not lo_b < x < hi_b:
+                x = (lo_b + hi_b) / 2
+            x = round(x, 3)
+            if x in want:               # the other edge's probe serves this one too
+                st["last"] = x
+                continue
+            if x in pts:
+                x = round((lo_b + hi_b) / 2, 3)
+            if x in pts or x in want:
+                continue
+            st["last"] = x
+            want.append(x)
+        if not want:
             break
-        new = []
-        if len(gaps) == 1:
-            lo, hi = gaps[0]
-            new = [lo + (hi - lo) / 3, lo + 2 * (hi - lo) / 3]
-        else:
-            new = [(lo + hi) / 2 for lo, hi in gaps]
-        new = [round(d, 3) for d in new if round(d, 3) not in pts]
-        if not new:
-            break
-        for p in pool.map(lambda d: run_point(d, ctx), new):
+        for p in run_many(want):
             pts[p.d_ps] = p
-    return last_a, 80.0 - first_b, pts
+    else:
+        raise spice.SimError(f"capture sweep: edges not bracketed in {MAX_ROUNDS} rounds")
+    check()
+    (lo_l, hi_l), (lo_e, hi_e) = bracket("late"), bracket("early")
+    if None in (lo_l, hi_l, lo_e, hi_e):
+        raise spice.SimError("capture sweep: an edge has no run on one side")
+    if wrap:
+        return lo_l - per, -hi_e, pts, pts[hi_e]
+    return lo_l, per - hi_e, pts, p0
+
+
+def capture_sweep(ctx: dict, pool: ThreadPoolExecutor) -> tuple[float, float, dict, Point]:
+    """The d = 0 run alone, then the search for both edges of the failing window (search())."""
+    p0 = run_point(0.0, ctx)
+    guess = predict_window(p0.phase)
+    print(f"# capture: E/O cross {p0.phase[0]:.1f}..{p0.phase[1]:.1f} ps after the capture clock "
+          f"closes; window expected at {guess[0]:.1f}..{guess[1]:.1f} ps of added delay",
+          file=sys.stderr, flush=True)
+    return search(lambda ds: list(pool.map(lambda d: run_point(d, ctx), ds)), p0, guess)
 
 
 def slot_margins(pt: Point) -> tuple[float, float, str, str, dict]:
-    """Early and late margins of every stream against its select slot, from the d = 0 waveforms."""
+    """Early and late margins of every stream against its select slot, from one passing run's
+    waveforms (capture_sweep says which)."""
     w = pt.wave
     t = w["t"]
     worst_e, worst_l, who_e, who_l = np.inf, np.inf, "", ""
@@ -411,34 +570,67 @@ def slot_margins(pt: Point) -> tuple[float, float, str, str, dict]:
     return worst_e, worst_l, who_e, who_l, per_stream
 
 
-def plot(pts: dict, late: float, early: float, slot: dict, path: str, corner: str) -> None:
+def sweep_label(pts: dict, d: float) -> str:
+    """A: passes with the latency of d = 0; B: one period later; F: fails; P: passes (d = 0 failing)."""
+    p, p0 = pts[d], pts[0.0]
+    if not p.ok:
+        return "F"
+    if not p0.ok:
+        return "P"
+    return "A" if p.base == p0.base else ("B" if p.base == p0.base - 1 else "?")
+
+
+def plot(pts: dict, late: float, early: float, slot: dict, path: str, corner: str, par: dict) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(8, 3.0), dpi=90)
     ds = sorted(pts)
-    base = pts[0.0].base
-    st = [0 if pts[d].ok and pts[d].base == base else (1 if pts[d].ok else 0.5) for d in ds]
-    a1.plot(ds, st, "o", ms=4)
+    y = {"A": 0, "P": 0, "F": 0.5, "B": 1, "?": 0.75}
+    a1.plot(ds, [y[sweep_label(pts, d)] for d in ds], "o", ms=4)
     a1.set_yticks([0, 0.5, 1], ["pass", "fail", "pass, +1 period"])
-    a1.axvspan(late, 80 - early, color="C3", alpha=0.3)
+    per = PER * 1e12
+    if late >= 0:
+        a1.axvspan(late, per - early, color="C3", alpha=0.3)
+    else:                       # the failing window holds d = 0 (and d = 80)
+        a1.axvspan(0, -early, color="C3", alpha=0.3)
+        a1.axvspan(per + late, per, color="C3", alpha=0.3)
     a1.set_xlabel("added delay on the 4:2 clock (ps)")
     a1.set_title(f"capture: late {late:.1f} ps, early {early:.1f} ps ({corner})", fontsize=9)
     a1.grid(alpha=0.3)
     names = list(slot)
-    y = np.arange(len(names))
-    a2.barh(y - 0.2, [slot[s][0] * 1e12 for s in names], height=0.4, color="C0", label="early")
-    a2.barh(y + 0.2, [slot[s][1] * 1e12 for s in names], height=0.4, color="C1", label="late")
-    a2.set_yticks(y, names)
+    yy = np.arange(len(names))
+    a2.barh(yy - 0.2, [slot[s][0] * 1e12 for s in names], height=0.4, color="C0", label="early")
+    a2.barh(yy + 0.2, [slot[s][1] * 1e12 for s in names], height=0.4, color="C1", label="late")
+    a2.set_yticks(yy, names)
     a2.axvline(10, color="k", lw=0.8, ls="--")      # the specification's 10 ps
     a2.set_xlabel("slot margin (ps)")
     a2.set_title(f"slot margins at the slices ({corner})", fontsize=9)
     a2.legend(fontsize=7)
-    fig.suptitle(f"python3 bench/timing.py --corner {corner} (output stage at wire_out = "
-                 f"{spice.corner_params(corner)['wire_out']:g})", fontsize=9)
+    fig.suptitle(f"python3 bench/timing.py --corner {corner} (wire = {float(par['wire']):g}, "
+                 f"wire_out = {float(par['wire_out']):g})", fontsize=9)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
+
+
+def prepare(tag: str, hdr: str, net: str, vdd: float, dcc_code: int) -> dict:
+    """por time, clock pre-run, stimulus and operating point: what every run of the sweep shares."""
+    wd = spice.workdir(f"timing/{tag}/clk")
+    por_end = por_time(hdr, net, vdd, wd, dcc_code)
+    print(f"# {tag}: por falls at {por_end * 1e12:.1f} ps", file=sys.stderr)
+    fall6 = clock_prerun(hdr, net, vdd, wd, por_end, dcc_code)
+    launch = fall6[:NPER6] + LAUNCH_PS * 1e-12
+    sent = measure.prbs7(4 * NPER6)
+    seq = {"E": sent[0::2], "O": sent[1::2]}
+    tstop = np.ceil((launch[-1] + TAIL) / 1e-12) * 1e-12     # on the 1 ps grid the deck states
+    vecs = ("v(ck12p) v(ck12n) v(ckr_p) v(ckr_n) v(ck6) v(ep) v(en) v(op) v(on) " + " ".join(
+        f"v(xout.{n}_{p})" for n, *_ in STREAMS.values() for p in "pn"))
+    stim = stimulus(sent, launch, vdd)
+    opwd = spice.workdir(f"timing/{tag}/op")
+    ns = spice.nodesets(deck(hdr, net, vdd, stim, None, tstop, vecs, por_end, dcc_code), opwd)
+    return dict(tag=tag, hdr=hdr, net=net, vdd=vdd, stim=stim, tstop=tstop, vecs=vecs, ns=ns,
+                launch=launch, seq=seq, por=por_end, dcc=dcc_code)
 
 
 def main() -> int:
@@ -446,43 +638,37 @@ def main() -> int:
     ap.add_argument("--corner", default=None)
     ap.add_argument("--plot", default=None, help="write the capture sweep and slot margins here")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (at most 2)")
+    ap.add_argument("--wire", type=float, help="wire load factor, by hand (also wire_out unless given)")
+    ap.add_argument("--wire-out", type=float, help="wire_out load factor, by hand")
     a = ap.parse_args()
     if a.corner:
         os.environ.setdefault("SPRTX_CORNER", a.corner)
     corner = a.corner or spice.corner_name()
-    vdd = float(spice.corner_params(a.corner)["vdd"])
-    hdr = spice.header(a.corner)
+    over = {}
+    if a.wire is not None:
+        over["wire"] = a.wire
+        over["wire_out"] = a.wire if a.wire_out is None else a.wire_out
+    elif a.wire_out is not None:
+        over["wire_out"] = a.wire_out
+    p = spice.corner_params(a.corner, **over)
+    vdd = float(p["vdd"])
+    hdr = spice.header(a.corner, **over)
     net = spice.cells()
-    wd = spice.workdir(f"timing/{corner}/clk")
+    tag = f"{corner}_w{float(p['wire']):g}_{float(p['wire_out']):g}" if over else corner
+    print(f"# {corner}: wire {float(p['wire']):g}, wire_out {float(p['wire_out']):g}", file=sys.stderr)
 
     # the duty code: where the duty loop settles on this clock path at this corner (bench/dcc.py's
     # flip_code: comparator decision per code from transistor runs, the loop's rule walked on it);
     # the taps: the tap search's nominal preset (lane review L3, L6)
-    global DCC_CODE
-    DCC_CODE, _ = dcc.flip_code(hdr, net, vdd, spice.workdir(f"timing/{corner}/dcc"))
-    print(f"# {corner}: dcc code {DCC_CODE}; taps main {PRESET['main']} pre {PRESET['pre']} "
+    dcc_code, _ = dcc.flip_code(hdr, net, vdd, spice.workdir(f"timing/{tag}/dcc"))
+    print(f"# {corner}: dcc code {dcc_code}; taps main {PRESET['main']} pre {PRESET['pre']} "
           f"post {PRESET['post']}", file=sys.stderr)
-    por_end = por_time(hdr, net, vdd, wd)
-    print(f"# {corner}: por falls at {por_end * 1e12:.1f} ps", file=sys.stderr)
-    fall6 = clock_prerun(hdr, net, vdd, wd, por_end)
-    launch = fall6[:NPER6] + LAUNCH_PS * 1e-12
-    sent = measure.prbs7(4 * NPER6)
-    seq = {"E": sent[0::2], "O": sent[1::2]}
-    tstop = np.ceil((launch[-1] + TAIL) / 1e-12) * 1e-12     # on the 1 ps grid the deck states
-    vecs = "v(ck12p) v(ck12n) v(ck6) v(ep) v(en) v(op) v(on) " + " ".join(
-        f"v(xout.{n}_{p})" for n, *_ in STREAMS.values() for p in "pn")
-    stim = stimulus(sent, launch, vdd)
-    opwd = spice.workdir(f"timing/{corner}/op")
-    ns = spice.nodesets(deck(hdr, net, vdd, stim, None, tstop, vecs, por_end), opwd)
-    ctx = dict(corner=corner, hdr=hdr, net=net, vdd=vdd, stim=stim, tstop=tstop, vecs=vecs,
-               ns=ns, launch=launch, seq=seq, por=por_end)
+    ctx = prepare(tag, hdr, net, vdd, dcc_code)
     with ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 2))) as pool:
-        late, early, pts = capture_sweep(ctx, pool)
-    p0 = pts[0.0]
-    se, sl, who_e, who_l, per = slot_margins(p0)
-    print(f"# {corner}: capture sweep " + " ".join(
-        f"{d:.2f}:{'A' if pts[d].ok and pts[d].base == p0.base else ('B' if pts[d].ok else 'F')}"
-        for d in sorted(pts)), file=sys.stderr)
+        late, early, pts, ps = capture_sweep(ctx, pool)
+    se, sl, who_e, who_l, per = slot_margins(ps)
+    print(f"# {corner}: capture sweep " + " ".join(f"{d:.2f}:{sweep_label(pts, d)}" for d in sorted(pts))
+          + f"; slot margins from the run at {ps.d_ps:.2f} ps", file=sys.stderr)
     for s, (e, l, sw) in per.items():
         print(f"# {s}: early {e * 1e12:.1f} ps, late {l * 1e12:.1f} ps, swing {sw * 1e3:.0f} mVpp diff",
               file=sys.stderr)
@@ -493,16 +679,16 @@ def main() -> int:
     spice.figure("slot_early_ps", se * 1e12, "{:.2f}")
     spice.figure("slot_late_ps", sl * 1e12, "{:.2f}")
     spice.figure("slot_margin_ps", min(se, sl) * 1e12, "{:.2f}")
-    spice.figure("bits_checked", sum(p0.checked.values()), "{:d}")
+    spice.figure("bits_checked", sum(ps.checked.values()), "{:d}")
     spice.figure("capture_runs", len(pts), "{:d}")
-    spice.figure("dcc_code", DCC_CODE, "{:d}")
+    spice.figure("dcc_code", dcc_code, "{:d}")
     for k in ("main", "pre", "post"):
         spice.figure(f"tap_{k}", PRESET[k], "{:d}")
-    w = p0.wave
+    w = ps.wave
     spice.figure("ck12_duty_pct", measure.duty(w["t"], w["ck"], 0.0, w["rise"][0], w["next"][-1]),
                  "{:.3f}")
     if a.plot:
-        plot(pts, late, early, per, a.plot, corner)
+        plot(pts, late, early, per, a.plot, corner, p)
     return 0
 
 

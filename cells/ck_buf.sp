@@ -2,8 +2,8 @@
 *
 * m = 1: 0.5 mA tail, 900 ohm loads: ~0.44 V single-ended swing (high = vdd, low ~0.26 V at tt).
 * Input: CML (high = vdd, >= 0.3 V swing) or CMOS. outp in phase with inp.
-* The select buffer (the last of the chain) uses a larger m: its 150 ohm loads (m = 6) give a
-* ~5 ps time constant into ~35 fF per side.
+* The select buffer (the last of the chain) uses a larger m: its 100 ohm loads (m = 9) give a
+* ~8 ps time constant into ~80 fF per side; the retimer's buffer m = 3.5, the divider's m = 0.5-1.
 .subckt ck_buf inp inn outp outn nb vdd vss params: m=1
 Rp vdd outp {900*rfac/m}        $ 0.5 mA x m through 900/m: ~0.44 V swing at tt
 Rn vdd outn {900*rfac/m}        $ same as Rp

@@ -1,7 +1,7 @@
 * cml_latch: CML D latch, transparent while ck is high (q follows d), holding while ck is low.
-* Data in: full CMOS (ser_mux2 y/yb) or CML (another cml_latch). Clock: CML from the select buffer,
-* high = vdd, 0.35-0.45 V single-ended. Out: CML, high = vdd, >= 0.3 V single-ended at every corner,
-* loaded by one cml_latch data input and one predriver input.
+* Data in: full CMOS (ser_mux2 y/yb) or CML (another cml_latch). Clock: CML from the retimer's
+* buffer (clk_front's ckr), high = vdd, 0.35-0.45 V single-ended. Out: CML, high = vdd, >= 0.3 V
+* single-ended at every corner, loaded by one cml_latch data input and one predriver input.
 * Stack at ss (0.665 V): q low ~0.29 V -> data or hold switch -> clock switch -> tail drain ~0.12 V.
 * The data and hold switches run in triode with their gates at vdd, so they are wide to keep the
 * tail's drain up. The clock switches are rvt: their source sits ~0.19 V under the clock's low level,

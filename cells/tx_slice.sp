@@ -6,7 +6,9 @@
 * m: size in units of 0.45 mA of tap full scale (main m=22: 9.9 mA, post m=8: 3.6 mA, pre m=4:
 * 1.8 mA); each device is sized for its own tap's full scale only (design review R7).
 * Ports: ep en op on: data-pair gates from the predrivers (high = vdd, swing 0.30 to 0.34 V);
-*        ck ckb: ck12p/ck12n select clock (high = vdd, low = vdd - 0.45 V); tail: to tail_dac.
+*        ck ckb: ck12p/ck12n select clock from the select buffer: high 0.62-0.70 V, single-ended
+*        swing 0.31-0.34 V at ss..ff (driver bench's clock-front run, 2026-12-20), 0.27 V at ss with
+*        every wire load doubled; tail: to tail_dac.
 .subckt tx_slice ep en op on ck ckb tail txp txn vss params: m=1
 * Data devices: 26 fins a unit, slvt, sized for the tap's full scale only: 2 x (572+208+104) drain
 * fins on each pad, ~0.04 fF a fin at wire = 1. The on pair runs in triode (gate at vdd, source near

@@ -7,13 +7,18 @@
 .subckt tx_out main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n post_e_p post_e_n
 + post_o_p post_o_n ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 post0 post1
 + post2 post3 post4 nb_pd nb_dac txp txn vdd vss
-* predrivers: main m = 1 (data pair 572 fins); pre and post m = 0.5 (208 and 104 fins)
-Xpd_me main_e_p main_e_n me_p me_n nb_pd vdd vss predrv m=1
-Xpd_mo main_o_p main_o_n mo_p mo_n nb_pd vdd vss predrv m=1
-Xpd_re pre_e_p pre_e_n re_p re_n nb_pd vdd vss predrv m=0.5
-Xpd_ro pre_o_p pre_o_n ro_p ro_n nb_pd vdd vss predrv m=0.5
-Xpd_pe post_e_p post_e_n pe_p pe_n nb_pd vdd vss predrv m=0.5
-Xpd_po post_o_p post_o_n po_p po_n nb_pd vdd vss predrv m=0.5
+* predrivers, sized so that the six streams cross at the slices within ~1 ps of each other at tt, ss
+* and ff (timing bench): their select slot is one and the same, so the slowest stream sets the early
+* margin and the fastest the late one.
+* main: data pair 572 fins; m = 1 with stage 1 at 3x (1.08 mA) and the last stage at 1.47x (2.12 mA)
+Xpd_me main_e_p main_e_n me_p me_n nb_pd vdd vss predrv m=1 i1=3 i2=1.47
+Xpd_mo main_o_p main_o_n mo_p mo_n nb_pd vdd vss predrv m=1 i1=3 i2=1.47
+* pre: data pair 104 fins, the lightest; m = 0.4 (0.72 mA) keeps it within ~0.5 ps of the others
+Xpd_re pre_e_p pre_e_n re_p re_n nb_pd vdd vss predrv m=0.4
+Xpd_ro pre_o_p pre_o_n ro_p ro_n nb_pd vdd vss predrv m=0.4
+* post: data pair 208 fins; m = 0.65 (1.17 mA): at 0.5 it settled 1.6 ps after main at ss
+Xpd_pe post_e_p post_e_n pe_p pe_n nb_pd vdd vss predrv m=0.65
+Xpd_po post_o_p post_o_n po_p po_n nb_pd vdd vss predrv m=0.65
 * slices: main straight, pre and post crossed
 Xs_main me_p me_n mo_p mo_n ck12p ck12n tail_m txp txn vss tx_slice m=22
 Xs_pre re_p re_n ro_p ro_n ck12p ck12n tail_r txn txp vss tx_slice m=4

@@ -3,7 +3,9 @@
 The bench's clock: 12.5 GHz per side from a source of 50 ohm, common mode 0.50 V, 400 mVppd at the
 pins into the dcc's matched 50 ohm termination (so each side's source swings 400 mV pk-pk open),
 trapezoid edges of 25 ps (0-100 %), duty set at the crossing. nb: an ideal 100 uA into an nmos_lvt
-diode of 10 fins. Load: a stand-in of 30 fF per side on ck12p/ck12n.
+diode of 10 fins. Load: a stand-in of 30 fF per side on ck12p/ck12n and of 21 fF per side on the
+retimer clock ckr_p/ckr_n (its nine latch clocks, as bench/dcc.py has them); ckd_p/ckd_n unloaded.
+The select buffer and the taper at the level's own sizes (msel 9, mb1 4).
 
     python3 bench/unit/clk_front.py point  [--corner tt] [--duty 45] [--code 0]
     python3 bench/unit/clk_front.py sweep  [--corner tt] [--duty 45] [--step 8]
@@ -29,12 +31,13 @@ import spice  # noqa: E402
 import stimuli  # noqa: E402
 
 T = stimuli.PER12     # 12.5 GHz
-CLOAD = 30e-15        # stand-in select-switch + retimer + divider load per side
+CLOAD = 30e-15        # stand-in select-net load per side (lighter than the three select pairs)
+CRLOAD = 21e-15       # stand-in retimer clock load per side (nine latch clocks)
 STEP = 0.25e-12      # largest time step
 NPER = 12             # periods simulated
 NSKIP = 4             # periods left for settling
-MSEL = 6
-MB1 = 3
+MSEL = 9              # lane/clk_front.sp's defaults
+MB1 = 4
 NODES = {"pin": ("ckin_p", "ckin_n"), "s1": ("xf.ip", "xf.in"), "dcc": ("xf.d2p", "xf.d2n"),
          "buf1": ("xf.b1p", "xf.b1n"), "ck12": ("ck12p", "ck12n")}
 
@@ -64,6 +67,7 @@ def deck(corner: str, duty: float, code: int, msel: int = MSEL, save: str = "all
             + "Vdd vdd 0 {vdd}\n" + bias() + source(duty) + codes(code)
             + stimuli.clk_front("Xf", nb="nb", vss="0", params=f"msel={msel} mb1={MB1}")
             + f"Cl_p ck12p 0 {CLOAD}\nCl_n ck12n 0 {CLOAD}\n"
+            + f"Cr_p ckr_p 0 {CRLOAD}\nCr_n ckr_n 0 {CRLOAD}\n"
             + f".tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}\n.control\nrun\n"
             + f"write out.raw {vecs} i(vdd)\n.endc\n.end\n")
 
@@ -166,6 +170,7 @@ def stages(corner: str, duty: float = 45, code: int = 0, msel: int = MSEL) -> di
         meas.append(name)
     top = (spice.header(corner) + spice.cells() + "Vdd vdd 0 {vdd}\n" + bias() + source(duty)
            + codes(code) + body + f"Cl_p ck12p 0 {CLOAD}\nCl_n ck12n 0 {CLOAD}\n"
+           + f"Cr_p ckr_p 0 {CRLOAD}\nCr_n ckr_n 0 {CRLOAD}\n"
            + f".tran 0.25p {NPER * T:.6g} 0 0.25p\n.control\nrun\nwrite out.raw "
            + " ".join(f"i(vm_{n})" for n in meas) + " i(vdd)\n.endc\n.end\n")
     wd = spice.workdir(f"clk_front/{corner}_stages")

@@ -224,14 +224,14 @@ def check_chain(corner: str) -> list[str]:
     c.fig("ck6_skew_rise_ps", 1e12 * np.mean(sk_r))
     c.fig("ck6_skew_fall_ps", 1e12 * np.mean(sk_f))
 
-    # delays: ck12 rising -> ck6 edges; ck6 falling -> ck3; ck3 falling -> ck1g56; ck1g56 falling -> ckword
+    # delays: ck12 rising -> ck6 edges; ck6 rising -> ck3; ck3 falling -> ck1g56; ck1g56 falling -> ckword
     d = delay_after(r6, r12)
     c.fig("d_ck12r_ck6r_ps", 1e12 * np.mean(d))
     c.fig("d_ck12r_ck6r_spread_ps", 1e12 * np.ptp(d))
     d = delay_after(f6, r12)
     c.fig("d_ck12r_ck6f_ps", 1e12 * np.mean(d))
     c.fig("d_ck12r_ck6f_spread_ps", 1e12 * np.ptp(d))
-    prev_f = f6
+    prev_f = r6                 # ck3 toggles on ck6 rising edges (lane/div_chain.sp)
     for name in ("ck3", "ck1g56", "ckword"):
         v = w[f"v({name})"]
         er = crossings(t, v, half, True)
@@ -241,11 +241,18 @@ def check_chain(corner: str) -> list[str]:
         c.fig(f"d_{name}r_ps", 1e12 * np.mean(dr))
         c.fig(f"d_{name}f_ps", 1e12 * np.mean(df))
         pname = {"ck3": "ck6", "ck1g56": "ck3", "ckword": "ck1g56"}[name]
-        # the edge must follow the faster clock's falling edge, not its rising one
-        prev_r = crossings(t, w[f"v({pname})"], half, True)
-        c.need(np.all(dr < delay_after(er, prev_r)) and np.all(df < delay_after(ef, prev_r)),
-               f"{name} edges do not follow {pname} falling edges")
-        c.need(np.max(dr) < 40e-12, f"{name}: delay after {pname} falling {np.max(dr)*1e12:.1f} ps > 40 ps")
+        # the edge must follow the faster clock's own edge (rising for ck3, falling for the others),
+        # not the other one
+        kind = "rising" if name == "ck3" else "falling"
+        other = crossings(t, w[f"v({pname})"], half, name != "ck3")
+        # compared on the edges that have both kinds of reference edge before them
+        t0 = max(prev_f[0], other[0]) if len(prev_f) and len(other) else np.inf
+        er2, ef2 = er[er > t0], ef[ef > t0]
+        c.need(len(er2) > 0 and len(ef2) > 0
+               and np.all(delay_after(er2, prev_f) < delay_after(er2, other))
+               and np.all(delay_after(ef2, prev_f) < delay_after(ef2, other)),
+               f"{name} edges do not follow {pname} {kind} edges")
+        c.need(np.max(dr) < 40e-12, f"{name}: delay after {pname} {kind} {np.max(dr)*1e12:.1f} ps > 40 ps")
         bname = name + "b"
         br = crossings(t, w[f"v({bname})"], half, True)
         sk = delay_after(br[br > TSET], ef)

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Unit bench of the retimer (lane/retimer.sp, nine cells/cml_latch.sp), design review R2.
 
-Stimulus, all ideal: ck12p/ck12n CML (high = vdd, single-ended swing --ckswing, 0.35 V by default,
-the least the select buffer gives), 80 ps period, rising crossings at T0 + 80 ps n. E and O are
-rail-to-rail CMOS streams from a PRBS7 (even bits to E, odd to O), crossing together at
-T0 + off + 80 ps j. Each retimer copy in a deck gets its own offset `off` and its own supply source;
-the six stream outputs are loaded by 1.5 fF per side (one predriver input; the latch input of the
-next stage is inside the retimer).
+Stimulus, all ideal: ck12p/ck12n CML (the retimer clock, clk_front's ckr; high = vdd, single-ended
+swing --ckswing, 0.35 V by default, about the least its buffer gives: 0.36 V at ss), 80 ps period,
+rising crossings at T0 + 80 ps n. E and O are rail-to-rail CMOS streams from a PRBS7 (even bits to
+E, odd to O), crossing together at T0 + off + 80 ps j. Each retimer copy in a deck gets its own
+offset `off` and its own supply source; the six stream outputs are loaded by 1.5 fF per side (one
+predriver input; the latch input of the next stage is inside the retimer).
 
 With 0 < off < 80 ps an ideal capture pair holds E[n+1], O[n+1] through H_n (the architecture's
 naming, "Tap generation"), so in slot n the streams must carry
@@ -58,7 +58,7 @@ NFILL = 4             # periods before the first checked slot
 NCHK = 64             # checked periods: 128 PRBS7 bits
 NP = NFILL + NCHK + 1
 TSTOP = T0 + NP * PER
-TCK = 12e-12          # clock 0-100 % transition (CML from the select buffer)
+TCK = 12e-12          # clock 0-100 % transition (CML from the retimer's buffer)
 TDAT = 15e-12         # E/O 0-100 % transition (CMOS from the 4:2 stage)
 CLOAD = 1.5e-15       # predriver input stand-in, per side
 J0 = 2                # index of the E/O word present at the first crossing after t = 0

@@ -253,3 +253,84 @@ Each entry: what failed, its cause, its fix. Newest last.
   m = 220 stopped the pads switching and the bench refused it. Not fixed: both planted cases stay listed
   in signoff/pending after four recorded attempts; the output-multiplexed driver takes its edges from the select clock, so the
   predriver's speed hardly reaches the eye until the predriver fails outright.
+
+## Crossed corners (bench/crossed.py, `make crossed`)
+Each block's shortest bench once at the four crossings of bench/crossed_corners.toml (`make crossed
+CROSSED_SKIP=timing,lane`, 2026-12-20, commit 0f3474a with cells and levels as committed; timing and
+lane not run). The locked corners pair slow devices with R +15 % and fast devices with R -15 %; the
+crossings take the other pairings the specification's ranges allow.
+- **Every CML swing falls with R at ss, 105 C, R -15 % (ss_rc), and the model eye with it.** The
+  select clock read 0.312 V single-ended at the clock front's block bench (30 fF a side) and 0.225 V
+  on the full select net (model bench), against the 0.35-0.45 V cml_latch assumes; the retimer's
+  latch outputs 244 mV (258 mV median) against 0.3 V; cml_div2 0.187 V with its high 56 mV under vdd,
+  and its por check failed (ck1g56 and ckword one ck6 period apart between por releases: ck6 stayed
+  high for 261 ps after one release); model eye width 0.2454 UI against 0.25. At ff, 105 C, 0.665 V,
+  R -15 % (ff_hot) the retimer read 278 mV and cml_div2 0.31 V. Cause: every tail copies the ideal
+  100 uA reference, so a swing is I x R and falls 15 % with R; slow hot devices give the least I,
+  and at 105 C the idle side leaks (highs 30-60 mV under vdd), which shrinks the swing further. Runs
+  that split ss_rc, with dcc_cmp's third pair (below): R alone (ss, rfac 0.85, cfac 1.10) gave
+  0.2718 UI and 0.225 V of select clock (ss_rc 0.2785 UI), C alone (rfac 1.15, cfac 0.90) 0.4117 UI. Two cml_div2 variants on copies at ss_rc:
+  3.6 k loads gave 0.289 V and a por phase spread of 2.07 ps (limit 2 ps; 1.9 ps at ff); 20-fin
+  tails gave 0.197 V and ck6 did not start after one por release (at ss too). Not fixed: ck_buf and
+  cml_latch are in other work and the bias is shared; a bias whose tail currents follow 1/R (a
+  replica of the load resistor) would hold every swing over the resistor spread.
+- **Duty error 1.74 % at ss_rc** (limit 1.5 %; 1.09 % at ff_hot, 0.48-0.60 % at ss_cold and ff_rc).
+  Cause, read on nominal devices: dcc_cmp's mirror stage balances at its diode's level, ~0.11 V above
+  its first inverter's trip, and that reaches the input divided by the two pairs in front, whose
+  gain falls to 11 at ss, 105 C, R -15 %: -3.45 mV, 0.58 % of duty at that corner's 230 mV swing
+  (-0.88 mV at ss); and the mean of ck12p - ck12n at 50 % duty is +2.76 mV (0.47 %). A third
+  resistor-loaded pair in dcc_cmp (gain in front 35 there) gave -1.10 mV, and the dcc bench read
+  1.12 % at ss_rc, 0.61 % at ff_hot, 0.44 % at tt and ss (0.66 % before); the model's eye width at
+  ss_rc rose to 0.2785 UI. Not in the tree: at ff, seed 0's long run at code 32 sat on the new
+  threshold (mean -0.50 mV against a .dc offset of -0.501 mV), dcc_up was undecided at the end of
+  the segment and the dcc bench stops there. The mend waits for a bench that counts a tie as either
+  code (kept as build/crossed/dcc_cmp_mend.patch, not committed).
+- **Return loss 9.68 dB at ff, 0 C, 0.735 V, R +15 %, C +10 % (ff_rc)** (limit 10 dB; driver bench as
+  committed). Cause: the pad reads 353 fF a side against ~300 fF that 10 dB allows at 57.5 ohm; the
+  fast devices add ~60 fF over the slow ones (293 fF at ss_cold with the same R and C). Not fixed:
+  tx_slice is in other work; fewer drain fins on the pad or a series inductance at the pad would do it.
+- **The divider chain's block bench crashed at every crossing and at tt.** Causes: it still expects
+  ck3 to follow ck6's falling edges (the level has toggled ck3 on ck6's rising edges since the lane
+  first ran error-free), and the failing comparison is made on arrays of unequal length (a numpy
+  error, no FAIL line); in a new folder its two decks (two threads of one process) also raced on
+  `.spiceinit`, whose temporary name carries only the process id. Fix: the block bench checks ck3
+  against ck6's rising edges and ck1g56, ckword against the faster clock's falling edges (it passes
+  at tt again); the runner's temporary name carries the thread too.
+
+## Output stage timing at its drawn loads (slot and capture margins, wire_out = 2)
+Figures below from single d = 0 runs of the timing deck on copies of the tree (ss at dcc code 37,
+ff 34, tt 41), then bench/timing.py itself.
+- **The retimer clocked straight from the taper stage had 0.24 V of clock at ss.** Moving the
+  retimer off the select net onto the taper's output (one stage earlier) put the streams 6.9 ps
+  earlier against the select edges (main early -4.7 -> 2.7 ps at ss), but the taper then drove about
+  920 gate fins (select buffer, divider buffer, nine latch clocks) from the dcc's weak output and its
+  high level sat at 0.59 V (vdd 0.665). Fix: the retimer's own buffer (m = 3.5) and a driver stage for
+  the select buffer (m = 4), both off the taper: 0.36 V on ckr at ss, and the select buffer down to
+  m = 9 on its lighter net (ck12 0.35 V at ss).
+- **Scaling the whole main predriver (m = 1.47) gained only 2.3 ps of early margin at ss.** The main
+  streams crossed 6-7 ps after the pre and post streams, and not only in the last stage: their latch
+  (fE, gO) drives the next latch and a 44-fin stage 1 (13-14 ps clock-to-q against 10 ps for post's),
+  and stage 1 (1250 ohm) added 9 ps; scaling m loads the latch more. Fix: stage 1 at three times the
+  current (1.08 mA, 417 ohm) with its 44-fin pair kept, the last stage at 1.47 times (predrv i1, i2).
+- **The main last stage at 2.12 mA on its 96-fin pair (22 uA a fin) lost swing**: 505 mV diff at ss
+  against 545, the pair no longer steering the whole current from stage 1's swing. Fix: the pair
+  scaled with the current (141 fins, 15 uA a fin): 552 mV.
+- **With the streams aligned the slot margin is short at ss on the early side and at ff on the late
+  side** (post m = 0.5: 10.7 ps early at ss, 9.7 ps late at ff for main with its stage 1 at 2.5x). The
+  select path's extra buffer delay moves 5.5-7.1 ps from ff to ss, the retimer-to-slice delay
+  20-26 ps: the data arrive relatively earlier at ff. Fix: post m = 0.65 (it settled last at ss),
+  pre m = 0.4, the retimer's buffer m = 3.5 (0.5 ps later than m = 4), main stage 1 at 3x: every
+  stream within ~0.5 ps of the others: 11.92 / 10.92 / 10.62 ps at tt / ss / ff (bench/timing.py).
+- **The 4:2 outputs changed 10-13 ps after the capture pair closed at ff** with the retimer one
+  stage earlier and the divider clock two buffers off the taper (capture margin 5.6 ps at ff in the
+  CI of 2026-12-20, less with the retimer earlier). Fix: the divider's clock off the select net
+  through four light buffers (m = 0.5, 0.5, 0.5, 1; 1.25 mA where two m = 2 stages drew 2 mA): the
+  E/O change 34-38 ps after the capture pair closes at tt, 53-64 at ss, 23-26 at ff.
+- **The timing bench's a/b launch drifted to 39-41 ps after ck6 falling (45 intended)** once ckd
+  came off the select net: its clock-only pre-runs left tx_out and the retimer out, so ck12 and ckd
+  ran early there. Fix: stand-ins of their clock loads in the pre-runs (70 fF a side on ck12, 21 fF on
+  ckr, by .ac on tx_out and the retimer at tt): 44.7-44.8 ps.
+- **The timing bench exited when the capture failed with no added delay** (signoff counts an exit as
+  a crash), and its trisection from 0 and 80 ps ran 14 runs a corner. Fix: a search from the d = 0
+  run's E/O phase (predicted edges, steps out, bisection to 1 ps), which also brackets a failing
+  window that holds d = 0 and prints both margins negative.
