@@ -5,89 +5,95 @@ Pre-layout; the output stage and its last predrivers carry twice their wire esti
 (`wire_out = 2`, the one layout step on ASAP7). Each figure says how it was made: **schematic**
 (ngspice on the transistor netlists) or **model** (the peak-distortion model, `model/pdm.py`, built
 from transistor runs at that corner), and names its run. "CI run" is one run of `.ci/run` on a clean
-clone, 2026-12-20 (`signoff run signoff/sprtx.toml`).
+clone of commit df1e22f, 2026-12-20 (`signoff run signoff/sprtx.toml`).
 
 Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane at its trained codes (160
-checked after lock at tt and ss, 159 at ff), 0 errors at every corner; 160 bits at ss with every wire
-load doubled (5 errors). The model's eye at 1e-12 is an estimate from peak distortion and the jitter
-and noise budget, not a count of bits. The logic's PRBS31 generator and checker ran 100000 bits in a
-bit-level loopback (rtl bench).
+checked after lock at tt, ss and ff), 0 errors at every corner; 160 bits at ss with every wire load
+doubled (24 errors); 160 bits at tt over the 17 dB stretch channel (0 errors). The model's eye at 1e-12
+is an estimate from peak distortion and the jitter and noise budget, not a count of bits. The logic's
+PRBS31 generator and checker ran 100000 bits in a bit-level loopback (rtl bench).
 
 ## Link budget (14 dB channel; CI run)
 
 | item | tt | ss | ff | kind | run |
 |---|---|---|---|---|---|
-| trained taps main / pre / post (codes) | 40 / 3 / 31 | 38 / 5 / 31 | 40 / 3 / 31 | logic on the model | lane (tap search in the RTL) |
-| tail current delivered main / pre / post at the model's preset, mA | 5.81 / 0.52 / 2.48 | 4.91 / 0.45 / 2.07 | 6.46 / 0.57 / 2.77 | schematic (DC) | model |
-| ck12 select clock swing, single-ended, V | 0.377 | 0.323 | 0.374 | schematic | model |
+| trained taps main / pre / post (codes) | 40 / 3 / 31 | 39 / 7 / 28 | 41 / 5 / 28 | logic on the model | lane (tap search in the RTL) |
+| tail current delivered main / pre / post at the model's preset, mA | 5.81 / 0.52 / 2.49 | 4.91 / 0.45 / 2.07 | 6.46 / 0.57 / 2.78 | schematic (DC) | model |
+| ck12 select clock swing, single-ended, V | 0.387 | 0.347 | 0.380 | schematic | model |
 | channel insertion loss at 12.5 GHz, both packages | 14.20 dB | 14.20 dB | 14.20 dB | schematic (.ac) | lane |
 | pad and ESD, each end | 150 fF a side (near end x cfac) | | | netlist | cells/tx_term.sp |
-| worst-case eye height (peak distortion, best phase), mV | 63.53 | 48.65 | 64.38 | model | model |
+| worst-case eye height (peak distortion, best phase), mV | 63.78 | 50.10 | 65.45 | model | model |
 | noise, 1 mV rms at Q = 7.03 (both sides), mV | 14.07 | 14.07 | 14.07 | model | model |
-| eye height at 1e-12, mV | 49.46 | 34.58 | 50.31 | model | model |
-| worst-case eye width (no jitter), UI | 0.698 | 0.682 | 0.700 | model | model |
-| inter-symbol interference, ps | 12.10 | 12.72 | 12.02 | model | model |
-| noise-driven width loss, ps | 4.94 | 6.37 | 4.70 | model | model |
+| eye height at 1e-12, mV | 49.71 | 36.03 | 51.38 | model | model |
+| worst-case eye width (no jitter), UI | 0.691 | 0.676 | 0.693 | model | model |
+| inter-symbol interference, ps | 12.38 | 12.96 | 12.30 | model | model |
+| noise-driven width loss, ps | 4.88 | 6.10 | 4.67 | model | model |
 | random jitter, 0.3 ps rms, pk-pk at 1e-12, ps | 4.22 | 4.22 | 4.22 | model | model |
-| duty residual (2 x duty error x 80 ps), ps | 0.27 | 0.31 | 0.15 | model | model |
-| supply-induced (droop x select-path delay per mV), ps | 0.003 | 0.005 | 0.0003 | model | model |
-| select-path delay per mV of supply, ps/mV | 0.0024 | 0.0061 | 0.0002 | schematic | model |
-| **eye width at 1e-12**, UI (row: >= 0.25) | **0.462** | **0.409** | **0.473** | model | model |
-| far-end eye of the lane's PRBS7, model / transistors, mV | 68.96 / 72.86 | 53.41 / 55.37 | 69.49 / 69.42 | model / schematic | lane |
-| model against transistors (row: within 20 %) | 5.35 % | 3.55 % | 0.11 % | | lane |
+| duty residual (2 x duty error x 80 ps), ps | 0.17 | 0.45 | 0.21 | model | model |
+| supply-induced (droop x select-path delay per mV), ps | 0.004 | 0.006 | 0.002 | model | model |
+| select-path delay per mV of supply, ps/mV | 0.0043 | 0.0095 | 0.0015 | schematic | model |
+| **eye width at 1e-12**, UI (row: >= 0.25) | **0.459** | **0.407** | **0.465** | model | model |
+| far-end eye of the lane's PRBS7, model / transistors, mV | 69.64 / 73.26 | 55.17 / 57.39 | 71.22 / 71.35 | model / schematic | lane |
+| model against transistors (row: within 20 %) | 4.93 % | 3.86 % | 0.18 % | | lane |
 
 The model's droop term carries only the blocks of the model bench's own runs (clock front, output
-stage, bias: 1.10 / 0.84 / 1.24 mV); the transistor lane measures 2.11 / 1.51 / 2.30 mV (listed in
+stage, bias: 0.88 / 0.61 / 1.06 mV); the transistor lane measures 1.53 / 1.16 / 2.17 mV (listed in
 `signoff/pending`). Bathtub at ss: `docs/bathtub_ss.png` (`python3 bench/model.py --corner ss --plot
-docs/bathtub_ss.png`, 2026-12-20).
+docs/bathtub_ss.png`, 2026-12-20, before the output stage's change of df1e22f).
 
 ## Transmitter figures (CI run)
 
 | figure | tt | ss | ff | kind | bench |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits checked | 0 / 160 | 0 / 160 | 0 / 159 | schematic | lane |
-| far-end eye height (mV) | 72.86 | 55.37 | 69.42 | schematic | lane |
-| far-end eye width (UI) | 0.850 | 0.828 | 0.833 | schematic | lane |
-| die supply droop, pk-pk (mV) | 2.11 | 1.51 | 2.30 | schematic | lane |
-| energy per bit, every supply incl. far-end termination (pJ) | 0.788 | 0.633 | 0.925 | schematic | lane |
-| ck12 duty at the select buffer (%) | 50.10 | 50.14 | 50.12 | schematic | lane |
-| post-cursor de-emphasis, largest (dB) | 9.40 | 8.84 | 9.58 | schematic (DC levels) | driver |
-| pre-cursor de-emphasis, largest (dB) | 4.26 | 4.07 | 4.32 | schematic (DC levels) | driver |
-| largest de-emphasis step (dB) / reversals | 0.313 / 0 | 0.325 / 0 | 0.336 / 0 | schematic (DC levels) | driver |
-| differential return loss, worst 0.1-6.25 GHz (dB) | 11.18 | 10.48 | 11.25 | schematic (.ac) | driver |
-| pad capacitance a side (fF) | 302 | 313 | 296 | schematic (.ac) | driver |
-| lowest tail-node voltage over the sweeps (V) | 0.195 | 0.152 | 0.252 | schematic (DC) | driver |
-| retimer capture margin (ps), early / late | 13.89 / 60.00 | 28.33 / 43.89 | **5.56** / 70.00 | schematic | timing |
-| slot margin at the slices (ps), early / late | **4.30** / 17.10 | **-1.56** / 18.75 | **8.21** / 15.16 | schematic (waveforms) | timing |
+| PRBS7 errors / bits checked | 0 / 160 | 0 / 160 | 0 / 160 | schematic | lane |
+| far-end eye height (mV) | 73.26 | 57.39 | 71.35 | schematic | lane |
+| far-end eye width (UI) | 0.843 | 0.824 | 0.842 | schematic | lane |
+| die supply droop, pk-pk (mV) | 1.53 | 1.16 | 2.17 | schematic | lane |
+| energy per bit, every supply incl. far-end termination (pJ) | 0.896 | 0.721 | 1.054 | schematic | lane |
+| ck12 duty at the select buffer (%) | 50.16 | 50.04 | 50.13 | schematic | lane |
+| select clock the driver ran with, high / low (V) | 0.660 / 0.320 | 0.618 / 0.310 | 0.704 / 0.365 | schematic (clock front) | driver |
+| post-cursor de-emphasis, largest, worst of 3 seeds (dB) | 9.03 | 8.43 | 9.32 | schematic (DC levels) | driver |
+| pre-cursor de-emphasis, largest, worst of 3 seeds (dB) | 4.16 | 3.93 | 4.26 | schematic (DC levels) | driver |
+| largest de-emphasis step (dB) / reversals, worst of 3 seeds | 0.345 / 0 | 0.346 / 0 | 0.353 / 0 | schematic (DC levels) | driver |
+| differential return loss, worst 0.1-6.25 GHz (dB) | 11.19 | 10.47 | 11.34 | schematic (.ac) | driver |
+| pad capacitance a side (fF) | 301 | 311 | 293 | schematic (.ac) | driver |
+| lowest tail-node voltage over the sweeps (V) | 0.166 | 0.141 | 0.213 | schematic (DC) | driver |
+| retimer capture margin (ps), early / late | 36.10 / 38.10 | 53.29 / 17.44 | 24.66 / 50.19 | schematic | timing |
+| slot margin at the slices (ps), early / late | 15.20 / 11.92 | 10.85 / 12.72 | 18.37 / 10.62 | schematic (waveforms) | timing |
+| stretch: 17 dB channel, errors / bits, eye | 0 / 160, 54.62 mV, 0.817 UI | | | schematic | lane17 |
 
-The driver bench drives an ideal 0.45 V select clock (lane review L4, open).
+The driver bench takes its select levels from one transient of the clock front on transistors into
+tx_out (45 % input, dcc code 0; lane review L4) and sweeps its DACs over mismatch seeds 0-2.
 
 ## Duty loop (CI run, dcc bench; five mismatch seeds 0-4, sigma 11 mV / sqrt(fins))
 
 | figure | tt | ss | ff | kind |
 |---|---|---|---|---|
-| duty error after the loop from 45 % in, worst seed (%) | 0.44 | 0.66 | 0.56 | schematic |
-| duty error before correction, worst seed (%) | 7.31 | 8.22 | 6.90 | schematic |
-| comparator offset over seeds (% of duty) | -0.38..+0.21 | -0.49..+0.17 | -0.47..+0.07 | schematic (.dc) |
+| duty error after the loop from 45 % in, worst seed (%) | 0.63 | 0.57 | 0.50 | schematic |
+| duty error before correction, worst seed (%) | 6.93 | 7.60 | 6.57 | schematic |
+| comparator offset over seeds (% of duty) | -0.38..+0.20 | -0.46..+0.16 | -0.46..+0.07 | schematic (.dc) |
 | filter time constant (ns) | 1.79 | 2.14 | 1.43 | schematic |
-| RTL loop from 45 % / 55 %: end code, duty (%) | 38, 50.04 / -46, 49.77 | 33, 49.84 / -43, 49.67 | 32, 50.00 / -39, 49.70 | RTL + schematic |
-| duty per code (%), steps between adjacent codes (LSB) | 0.16-0.20, 0.54-1.57 | 0.20-0.22, 0.64-1.45 | 0.19-0.24, 0.50-1.62 | schematic (DC per code) |
+| RTL loop from 45 % / 55 %: end code, duty (%) | 38, 49.98 / -46, 49.78 | 34, 49.93 / -43, 49.73 | 32, 49.95 / -39, 49.72 | RTL + schematic |
+| duty per code (%), steps between adjacent codes (LSB) | 0.16-0.19, 0.54-1.57 | 0.19-0.21, 0.64-1.45 | 0.18-0.23, 0.50-1.62 | schematic (DC per code) |
 
 Ranges per seed, every seed's code and duty: the dcc bench's log. With every wire load doubled (ss):
-duty error 0.59 %, but 0.34-0.40 % a code, above the 0.25 % of the duty budget (listed).
+duty error 0.70 %, but 0.34-0.40 % a code (2026-12-20, before the output stage's change), above the 0.25 % of the duty budget (listed).
 
 ## Supply current by block (tt, CI run's lane; budget from the architecture)
 
 | block | mA | budget mA |
 |---|---|---|
-| 12.5 GHz clock: dcc, its DAC, buffers, select buffer, divider buffers, comparator | 9.60 | 9.0 |
-| dividers and cml2cmos | 0.59 | 3.5 with the tree |
+| 12.5 GHz clock: dcc, its DAC, buffers, select buffer, retimer buffer, divider buffers, comparator | 11.00 | 9.0 |
+| dividers and cml2cmos | 0.60 | 3.5 with the tree |
 | 16:2 serializer | 0.14 | (in the line above) |
-| retimer, nine latches | 2.28 | 3.0 |
-| predrivers and output stage, from vdd (tail current returns through the pull-ups) | 10.62 | 18.5 |
+| retimer, nine latches | 2.29 | 3.0 |
+| predrivers and output stage, from vdd (tail current returns through the pull-ups) | 13.04 | 18.5 |
 | bias | 0.27 | 0.5 |
-| far-end termination supply | 4.54 | — |
-| total power | 19.69 mW | 24.2 mW |
+| far-end termination supply | 4.55 | — |
+| total power, pJ/bit | 0.896 pJ/bit (22.4 mW) | 0.97 pJ/bit (24.2 mW) |
+
+The clock row is over its line of the budget since the retimer took its own buffer and the select
+buffer a driver stage (slot margin, the output stage at its drawn loads); the total stays under it.
 
 On-die decoupling: 150 pF with 1 ohm in series, 15000 um2 at 10 fF/um2 (printed by the lane bench),
 sized by the droop sweep `bench/unit/decap.py` (runs by hand, 2026-12-20): loop resonance 525-562 MHz,
@@ -97,14 +103,15 @@ peak |Z| 3.2-4.6 ohm.
 
 | figure | drawn loads (locked ss) | every load doubled |
 |---|---|---|
-| PRBS7 errors / bits | 0 / 160 | **5 / 160** |
-| far-end eye height (mV) / width (UI) | 55.37 / 0.828 | **-11.73 / 0** |
-| model eye width at 1e-12 (UI) | 0.409 | 0.379 |
-| duty error after the loop (%) | 0.66 | 0.59 |
-| post / pre de-emphasis (dB), step | 8.84 / 4.07, 0.325 | 8.84 / 4.07, 0.325 |
-| return loss (dB) | 10.48 | 10.48 |
-| droop (mV) | 1.51 | 1.58 |
-| capture / slot margin (ps) | 28.33 / **-1.56** | **capture fails with no added delay** |
+| PRBS7 errors / bits | 0 / 160 | **24 / 160** |
+| far-end eye height (mV) / width (UI) | 57.39 / 0.824 | **-76.16 / 0** |
+| model eye width at 1e-12 (UI) | 0.407 | 0.399 |
+| duty error after the loop (%) | 0.57 | 0.70 |
+| select clock swing at the driver (mV) | 307.9 | 269.4 |
+| post / pre de-emphasis (dB), step | 8.43 / 3.93, 0.346 | 8.36 / 3.91, 0.353 |
+| return loss (dB) | 10.47 | 10.49 |
+| droop (mV) | 1.16 | 1.10 |
+| capture / slot margin (ps) | 17.44 / 10.85 | {W2T} |
 
 ## Interfaces
 - d0..d15: CMOS from the logic's fold, launched on ck1g56 rising; accepted ck1g56-to-d delay
@@ -121,10 +128,12 @@ peak |Z| 3.2-4.6 ohm.
 ## Plots (small PNGs from committed scripts)
 - `docs/training_tt.png`: the duty loop's code from power-up and every preset's score at tt
   (`python3 bench/lane.py --corner tt --plot docs/eye_tt.png --plot-training docs/training_tt.png`,
-  2026-12-20); `docs/eye_tt.png`: the far-end eye of that run.
+  2026-12-20, before the output stage's change of df1e22f: same trained taps at tt, duty code 41 where
+  the CI run trained 42); `docs/eye_tt.png`: the far-end eye of that run.
 - `docs/bathtub_ss.png`: the model's bathtub at ss (`python3 bench/model.py --corner ss --plot
   docs/bathtub_ss.png`, 2026-12-20).
 - `docs/margins.png`: the capture sweep and slot margins at tt (`python3 bench/timing.py --corner tt
-  --plot docs/margins.png`, 2026-12-20).
+  --plot docs/margins.png` on df1e22f, 2026-12-20).
 - `docs/channel_loss.png`: the channel's insertion loss; `docs/deemphasis.png`: de-emphasis per code
-  (driver bench, 2026-12-19).
+  (`python3 bench/driver.py --corner tt --plot docs/deemphasis.png` on df1e22f's output stage,
+  2026-12-20).

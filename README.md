@@ -17,7 +17,7 @@ streams, and sends them through tapered CML predrivers to an output-multiplexed 
  | tx_logic (SV, rtl/)     |---------->| ser16to2   |---->| retimer     |---------->| predrv x6 |-| tx_out |--pad--channel--far end
  | fold 32->16, prbs gen,  | 1.5625GHz | 14 ser_mux2|y,yb | capture pair|           | CML       | | 3 tx_slice, 3 tail_dac, tx_term
  | prbs chk, regs, seq,    |           +------------+     | + 7 latches |           +-----------+ +--------+
- | dcc_loop, tap_search    |<-- ck1g56, ckword --+              ^ ck12 (the select buffer's own output)  ^ ck12 select
+ | dcc_loop, tap_search    |<-- ck1g56, ckword --+              ^ ckr (own buffer, a stage before ck12)  ^ ck12 select
  +-------------------------+                     |              |                                        |
                                                  +-- clk_div2 x3 <- cml2cmos <- cml_div2 <-+-- ck_buf chain (clk_front)
                                                                                            |
@@ -57,95 +57,143 @@ signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-20
-(`signoff run signoff/sprtx.toml`, the same run CI makes), unless the row names another run. The
-locked corners carry the output stage and its last predrivers at twice their wire estimate
-(`wire_out = 2`, the one layout step on ASAP7). **schematic**: ngspice on the transistor netlists;
-**model**: the peak-distortion model (`model/pdm.py`) built from transistor runs at that corner.
-Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane, from the logic's own
-generator and fold after it trained (159 checked at ff, 160 at tt and ss, after lock); the logic's
-PRBS31 checker ran 100000 bits through a bit-level loopback (rtl bench). Figures in bold miss their
-limit and stand in `signoff/pending`. That CI run took 23.1 minutes wall on 8 cores and 154.1
-CPU-minutes (user and system time of everything it ran, as `.ci/run` prints at its end); two later
-clean-clone runs gave the same figures, every one: 30.0 minutes wall and 199.2 CPU-minutes, and, on
-the final commit (the model bench no longer runs the duty code's transient and the comparator's .dc
-twice), 32.5 minutes wall and 208.5 CPU-minutes. The machine ran slower in those runs (the model
-bench's own CPU time rose 13-40 %, the dcc bench's 10-50 %), and the last one is over the CPU budget
-of 200 minutes: the timing bench (14 runs of its deck a corner) and the dcc bench are where to cut.
+All figures below come from one run of `.ci/run` on a clean clone of commit df1e22f with an empty
+HOME on 2026-12-20 (`signoff run signoff/sprtx.toml`, the same run CI makes), unless the row names
+another run. The locked corners carry the output stage and its last predrivers at twice their wire
+estimate (`wire_out = 2`, the one layout step on ASAP7). **schematic**: ngspice on the transistor
+netlists; **model**: the peak-distortion model (`model/pdm.py`) built from transistor runs at that
+corner. Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane, from the logic's
+own generator and fold after it trained (160 checked after lock at tt, ss and ff); the logic's PRBS31
+checker ran 100000 bits through a bit-level loopback (rtl bench). Figures in bold miss their limit
+and stand in `signoff/pending`. That CI run took 53.2 minutes wall on 8 cores and 249.3 CPU-minutes (user and system time of everything it ran, as `.ci/run` prints at its end), over the issue's 45 minutes and 200 CPU-minutes: the machine also carried by-hand runs during it (the estimate-load runs below and a timing run for the plot), and the timing bench at ss with every wire load doubled needs 17 runs of its deck on one thread's search, the longest part of the run. The earlier design's clean-clone runs took 23.1-32.5 minutes and 154-209 CPU-minutes. Not met yet: CI's time budget (see `signoff/pending`, ci_time).
 
 | row | limit | tt | ss | ff | kind | bench |
 |---|---|---|---|---|---|---|
-| trained taps main / pre / post, duty code | (trained) | 40 / 3 / 31, 41 | 38 / 5 / 31, 38 | 40 / 3 / 31, 35 | logic on the model | lane |
+| trained taps main / pre / post, duty code | (trained) | 40 / 3 / 31, 42 | 39 / 7 / 28, 38 | 41 / 5 / 28, 35 | logic on the model | lane |
 | bit errors (lane_errors) | 0 | 0 | 0 | 0 | schematic | lane |
-| bits checked (lane_bits) | >= 127 | 160 | 160 | 159 | schematic | lane |
-| far-end eye height, mV | >= 40 | 72.86 | 55.37 | 69.42 | schematic | lane |
-| far-end eye width, UI | >= 0.5 | 0.850 | 0.828 | 0.833 | schematic | lane |
-| model eye of the same pattern, mV (model_agreement) | within 20 % | 68.96 (5.35 %) | 53.41 (3.55 %) | 69.49 (0.11 %) | model | lane |
-| model eye width at 1e-12, UI | >= 0.25 | 0.462 | 0.409 | 0.473 | model | model |
-| model worst-case eye height, mV | (budget) | 63.53 | 48.65 | 64.38 | model | model |
+| bits checked (lane_bits) | >= 127 | 160 | 160 | 160 | schematic | lane |
+| far-end eye height, mV | >= 40 | 73.26 | 57.39 | 71.35 | schematic | lane |
+| far-end eye width, UI | >= 0.5 | 0.843 | 0.824 | 0.842 | schematic | lane |
+| model eye of the same pattern, mV (model_agreement) | within 20 % | 69.64 (4.93 %) | 55.17 (3.86 %) | 71.22 (0.18 %) | model | lane |
+| model eye width at 1e-12, UI | >= 0.25 | 0.459 | 0.407 | 0.465 | model | model |
+| model worst-case eye height, mV | (budget) | 63.78 | 50.10 | 65.45 | model | model |
 | channel loss at 12.5 GHz, dB | >= 14 | 14.20 | 14.20 | 14.20 | schematic (.ac) | lane |
-| die droop pk-pk, mV | <= 35 | 2.11 | 1.51 | 2.30 | schematic | lane |
-| energy, pJ/bit | <= 1.4 (tt); stretch 1.0 | 0.788 | 0.633 | 0.925 | schematic | lane |
-| ck12 duty at the select buffer, % | (L3) | 50.10 | 50.14 | 50.12 | schematic | lane |
-| duty after correction from 45 %, worst of 5 seeds, % error | <= 1.5 | 0.44 | 0.66 | 0.56 | schematic | dcc |
-| duty before correction, worst of 5 seeds, % error | reported | 7.31 | 8.22 | 6.90 | schematic | dcc |
-| post de-emphasis, dB | >= 6 | 9.40 | 8.84 | 9.58 | schematic | driver |
-| pre de-emphasis, dB | >= 3 | 4.26 | 4.07 | 4.32 | schematic | driver |
-| largest step, dB / reversals | <= 0.75 / 0 | 0.313 / 0 | 0.325 / 0 | 0.336 / 0 | schematic | driver |
-| return loss to 6.25 GHz, dB | >= 10 | 11.18 | 10.48 | 11.25 | schematic | driver |
-| capture margin, ps | >= 10 | 13.89 | 28.33 | **5.56** | schematic | timing |
-| slot margin, ps | >= 10 | **4.30** | **-1.56** | **8.21** | schematic | timing |
+| die droop pk-pk, mV | <= 35 | 1.53 | 1.16 | 2.17 | schematic | lane |
+| energy, pJ/bit | <= 1.4 (tt); stretch 1.0 | 0.896 | 0.721 | 1.054 | schematic | lane |
+| ck12 duty at the select buffer, % | (L3) | 50.16 | 50.04 | 50.13 | schematic | lane |
+| duty after correction from 45 %, worst of 5 seeds, % error | <= 1.5 | 0.63 | 0.57 | 0.50 | schematic | dcc |
+| duty before correction, worst of 5 seeds, % error | reported | 6.93 | 7.60 | 6.57 | schematic | dcc |
+| select clock swing the driver ran with, mV (L4) | (reported) | 340.8 | 307.9 | 339.0 | schematic | driver |
+| post de-emphasis, worst of 3 seeds, dB | >= 6 | 9.03 | 8.43 | 9.32 | schematic | driver |
+| pre de-emphasis, worst of 3 seeds, dB | >= 3 | 4.16 | 3.93 | 4.26 | schematic | driver |
+| largest step, dB / reversals, worst of 3 seeds | <= 0.75 / 0 | 0.345 / 0 | 0.346 / 0 | 0.353 / 0 | schematic | driver |
+| return loss to 6.25 GHz, dB | >= 10 | 11.19 | 10.47 | 11.34 | schematic | driver |
+| capture margin (early / late), ps | >= 10 | 36.10 (36.10 / 38.10) | 17.44 (53.29 / 17.44) | 24.66 (24.66 / 50.19) | schematic | timing |
+| slot margin (early / late), ps | >= 10 | 11.92 (15.20 / 11.92) | 10.85 (10.85 / 12.72) | 10.62 (18.37 / 10.62) | schematic | timing |
 | logic tests / failures | >= 7 / 0 | 36 / 0 | | | RTL (Icarus) | rtl |
+| stretch: lane over the 17 dB channel, errors | 0 | 0 in 160 bits (17.20 dB; taps 38 / 5 / 31; 54.62 mV, 0.817 UI) | | | schematic | lane17 |
 
-The timing bench runs the clock tree, the 4:2 stage, the retimer, the predrivers and tx_out at the
-tap search's nominal preset (43 / 5 / 25) and at the duty code the loop settles to on its own clock
-path (41 / 37 / 34 at tt / ss / ff, from bench/dcc.py's flip code), ck12 duty 50.09 / 49.93 / 49.97 %.
-Its capture sweep and slot margins at tt: `docs/margins.png` (`python3 bench/timing.py --corner tt
---plot docs/margins.png`, 2026-12-20). The far-end eye at tt: `docs/eye_tt.png`; the channel's
-loss: `docs/channel_loss.png`; de-emphasis per code: `docs/deemphasis.png` (driver bench,
-2026-12-19, before the output stage took its drawn loads; the CI run reads the same de-emphasis).
+Energy at ff (1.054 pJ/bit) is above the stretch figure; the specification sets energy at tt only.
+The output stage's change for the slot margin (below) moved the supply current at tt against the
+architecture's budget: 12.5 GHz clock 11.00 mA (budget 9.0), predrivers and output stage 13.04 mA,
+retimer 2.29 (3.0), dividers 0.60, serializer 0.14, bias 0.27, far-end termination 4.55 (lane, CI
+run); energy stays under the 1.0 pJ/bit stretch.
 
-The training: `docs/training_tt.png` (the duty loop's code from power-up and every preset's score,
-made by `python3 bench/lane.py --corner tt --plot docs/eye_tt.png --plot-training
-docs/training_tt.png` on 2026-12-20, the same figures as the CI run's tt lane). The bathtub at ss:
-`docs/bathtub_ss.png` (`python3 bench/model.py --corner ss --plot docs/bathtub_ss.png`, 2026-12-20).
-The model's timing budget at ss (model bench, CI run): inter-symbol interference 12.7 ps, noise
-(1 mV rms at Q = 7.03) 6.4 ps, random jitter 4.2 ps pk-pk at 1e-12 (0.3 ps rms), duty residual
-0.31 ps, supply-induced 0.005 ps (droop 0.84 mV in the model times 0.006 ps/mV); the model's droop
-carries the clock front, output stage and bias only (listed in `signoff/pending`).
+### The output stage at its drawn loads
+The retimer's nine latch clocks now come from their own buffer off the taper stage (clk_front's
+`ckr`), one buffer earlier than the select buffer, which got a driver stage of its own and dropped
+from m = 12 to m = 9 on its lighter net; the streams leave the retimer 5.5 / 6.1 / 7.1 ps (ff / tt /
+ss) ahead of the select edges, a delay that tracks the predrivers' CML delay. The main predrivers' first
+stage runs at three times its current and the last at 1.47 times; pre and post predrivers were resized
+so that the six streams reach the slices within about 0.5 ps of each other; the divider's clock comes
+off the select net through four light buffers, which puts the 4:2 stage's output changes in the middle
+of the capture window. The design failures on the way: `notes/failures.md` (Output stage timing).
+The timing bench now starts from the d = 0 run's E/O phase (7-8 deck runs a corner, from 14), prints
+negative margins when the capture fails with no added delay, and takes the duty code the loop settles
+to on its own clock path (42 / 38 / 35). Its margin scan at tt: `docs/margins.png`.
 
-Every margin with all wire loads doubled (ss, `wire = 2, wire_out = 1`, stretch rows, the same CI
-run): lane 5 errors in 160 bits and a closed eye (-11.7 mV), droop 1.58 mV; model eye width at 1e-12
-0.379 UI; duty error 0.59 %; de-emphasis as at ss, return loss 10.48 dB; the timing bench finds the
-retimer capture failing with no added delay, so capture and slot margins have no figure there (the
-bench does not size negative margins).
+Every margin at ss with three loadings: the pre-layout estimate (`wire_out = 1`; `signoff sim signoff/sprtx.toml lane driver timing dcc model --corner ss --at wire_out=1` on df1e22f by hand, 2026-12-20), the drawn
+loads (`wire_out = 2`, the locked corner, CI run) and every wire load doubled (`wire = 2, wire_out = 1`,
+stretch rows, CI run):
 
-The duty loop over five mismatch seeds (dcc bench, CI run): comparator offset -0.49..+0.21 % of duty,
-filter tau 1.79 / 2.14 / 1.43 ns, duty per code 0.16-0.24 %, every step between adjacent codes
-0.50-1.62 LSB (the old binary DAC stepped -2.28..+2.83 LSB at tt, lane review L1); the RTL loop on the
-measured decisions from 45 % and 55 % ends at codes 38 / -46 (tt), 33 / -43 (ss), 32 / -39 (ff) with
-the duty within 0.34 % of 50 %.
+| at ss | limit | estimate loads | drawn loads | all loads doubled |
+|---|---|---|---|---|
+| PRBS7 errors in 160 bits (lane) | 0 | 0 | 0 | **24** |
+| far-end eye height, mV (lane) | >= 40 | 67.28 | 57.39 | **-76.16** |
+| far-end eye width, UI (lane) | >= 0.5 | 0.852 | 0.824 | **0.000** |
+| die droop, mV (lane) | <= 35 | 1.30 | 1.16 | 1.10 |
+| model eye width at 1e-12, UI (model) | >= 0.25 | 0.450 | 0.407 | 0.399 |
+| duty error after the loop, % (dcc) | <= 1.5 | 0.57 | 0.57 | 0.70 |
+| post / pre de-emphasis, dB (driver) | >= 6 / 3 | 8.48 / 3.95 | 8.43 / 3.93 | 8.36 / 3.91 |
+| largest step, dB / reversals (driver) | <= 0.75 / 0 | 0.343 / 0 | 0.346 / 0 | 0.353 / 0 |
+| return loss, dB (driver) | >= 10 | 11.76 | 10.47 | 10.49 |
+| capture margin (early / late), ps (timing) | >= 10 | {EC} | 17.44 (53.29 / 17.44) | **-26.24** (-14.00 / -26.24) |
+| slot margin (early / late), ps (timing) | >= 10 | {ES} | 10.85 (10.85 / 12.72) | **4.95** (4.95 / 15.72) |
+
+With every wire load doubled the lane fails at ss: the timing bench finds no added delay at which the retimer captures the 4:2 stage's outputs cleanly (its window lies 14-26 ps past the edges it can reach), because the 4:2 stage's outputs then change anywhere from 11 to 38 ps after the capture clock, depending on the data (timing bench at ss with wire = 2, read from its runs). These are stretch rows: printed, gating nothing; the lane error-free at ss with every load doubled, the issue's aim, is not reached. The duty DAC's code step at doubled load stays above the duty budget's 0.25 % (listed, review_L1_lsb_wire2).
+
+### Crossed corners
+The locked corners move process, supply, temperature and the passives together. Before the corners
+count as closed, each block's shortest bench ran once at four crossings that the specification's
+ranges allow (`make crossed`, `bench/crossed.py` with its table `bench/crossed_corners.toml`; outside
+CI): ss_cold (slow devices at 0 °C, 0.665 V, R +15 %, C +10 %), ff_hot (fast at 105 °C and 0.665 V,
+R −15 %, C −10 %), ss_rc (slow at 105 °C, 0.665 V with R −15 %, C −10 %: passives crossed against
+transistors) and ff_rc (fast at 0 °C, 0.735 V with R +15 %, C +10 %), each at wire = 1, wire_out = 2.
+Run on commit 0f3474a (before the retimer's own clock buffer and the faster predrivers), started
+2026-12-20 10:23 UTC, 112.7 CPU-minutes; the driver at ff_hot, ss_rc and ff_rc was rerun on 0f3474a's
+own driver bench after the first pass met a half-edited one; the divider chain's block bench crashed
+at every crossing (a bench fault, mended) and was rerun on 2026-12-20 13:30 UTC.
+
+| block (bench) | ss_cold | ff_hot | ss_rc | ff_rc |
+|---|---|---|---|---|
+| output stage (driver): post / pre dB, step dB, return loss dB | 9.19 / 4.19, 0.32, 10.73 | 9.15 / 4.18, 0.32, 10.73 | 8.42 / 3.91, 0.34, 11.82 | 9.57 / 4.32, 0.35, **9.68** |
+| clock front (clk_front block bench): ck12 swing, V (cml_latch asks 0.35) | 0.434 | 0.364 | **0.312** | 0.499 |
+| divider chain (block bench) | met | met | **fails**: cml_div2 swing 0.187 V, high 0.609 V | **fails**: ck6 phase against ck12 spreads 2.17 ps over por releases (its check: 2 ps) |
+| serializer (block bench, 16 words) | 0 errors | 0 errors | 0 errors | 0 errors |
+| retimer (block bench): errors, smallest swing mV (its cells: 300) | 0, 340 | 0, **278** | 0, **244** | 0, 378 |
+| duty loop (dcc bench, 5 seeds): duty_error % (row 1.5) | 0.48 | 1.09 | **1.74** | 0.60 |
+| model (model bench): eye width at 1e-12, UI (row 0.25) | 0.464 | 0.433 | **0.245** | 0.461 |
+| timing bench, lane | not run | not run | not run | not run |
+
+What failed, with its cause (`notes/failures.md`, Crossed corners): every CML swing is the bench's
+ideal 100 uA reference mirrored into on-die resistors, so at ss_rc (R −15 % on slow, hot devices) the
+swings fall 15 % and more: the divider, the select clock, the retimer, the model's eye and, through
+the comparator's reduced gain, the duty loop miss. The mend is a bias whose tail currents follow 1/R
+(referred to a replica of the load resistor); it is not built, and each miss stands in
+`signoff/pending` (keys `crossed_*`). At ff_rc the pad reads 353 fF a side, past the ~300 fF that
+10 dB allows. A third gain stage in dcc_cmp took ss_rc's duty error to 1.12 % but made the ff duty
+bench stop on an undecided comparator, so it is not in the tree. Not run: the timing bench and the
+lane at the crossings, and the whole set on the final output stage.
+
+### Other results
+The far-end eye at tt: `docs/eye_tt.png`; the channel's loss: `docs/channel_loss.png`; de-emphasis per
+code: `docs/deemphasis.png` (`python3 bench/driver.py --corner tt --plot docs/deemphasis.png` on the
+output stage of df1e22f, 2026-12-20). The training trace `docs/training_tt.png` and eye were made on
+2026-12-20 before the output stage's change (`make docs`; the trained codes at tt are the same). The
+bathtub at ss: `docs/bathtub_ss.png` (model bench, 2026-12-20, before the change). The model's timing
+budget at ss (model bench, CI run): inter-symbol interference 13.0 ps, noise (1 mV rms at Q = 7.03)
+6.1 ps, random jitter 4.2 ps pk-pk at 1e-12 (0.3 ps rms), duty residual 0.45 ps, supply-induced
+0.006 ps (droop 0.61 mV in the model times 0.009 ps/mV); the model's droop carries the clock front,
+output stage and bias only (listed in `signoff/pending`).
+
+The duty loop over five mismatch seeds (dcc bench, CI run): comparator offset -0.46..+0.20 % of duty,
+filter tau 1.79 / 2.14 / 1.43 ns, duty per code 0.16-0.23 %, every step between adjacent codes
+0.50-1.62 LSB; the RTL loop on the measured decisions from 45 % and 55 % ends at codes 38 / -46 (tt),
+34 / -43 (ss), 32 / -39 (ff) with the duty within 0.28 % of 50 %.
 
 Decoupling (lane review L2): 150 pF with 1 ohm in series, 15000 um2 at 10 fF/um2 (the plan's 1 nF was
 100000 um2), sized by `bench/unit/decap.py`, which replays the lane's own supply current into the
-package and the decap for 30 pF to 1 nF and 0.3 to 3 ohm (runs by hand on 2026-12-20): droop barely
-falls above 100 pF (it is then the 12.5 GHz ripple across the series resistance), the loop resonance
-sits at 525-562 MHz between the PRBS7 line (197 MHz) and the 781 MHz divider line, and 1 ohm damps
-it to a peak of 3.2-4.6 ohm. The replay matched the lane within 4 %.
+package and the decap for 30 pF to 1 nF and 0.3 to 3 ohm (runs by hand on 2026-12-20, before the output
+stage's change): droop barely falls above 100 pF, the loop resonance sits at 525-562 MHz between the
+PRBS7 line (197 MHz) and the 781 MHz divider line, and 1 ohm damps it to a peak of 3.2-4.6 ohm.
 
-Supply current by block at tt (R10, CI run's lane): 12.5 GHz clock 9.60 mA (budget 9.0), dividers
-0.59, serializer 0.14, retimer 2.28 (3.0), predrivers and output stage 10.62, bias 0.27, far-end
-termination 4.54.
+Wire-load conventions (lane review L5, commit 0f3474a): cml_div2's clock, bias and por pins carry
+their gate loads, the last predriver stage's gates and the tail DACs are under `wire_out`, and ck1g56
+and ckword carry 5 fF each for the logic's clock-tree input (an estimate: the kit's BUFx12f root
+buffer and about 25 um of wire, until the logic's flow reports its own figure).
 
-Before training existed, the lane and driver were rerun at ss once with the output stage at its drawn
-loads (`wire_out = 2`; nominal preset 43 / 5 / 25, duty code 34 on the earlier DAC; `signoff sim` on
-2026-12-20): 0 errors in 160 bits, 49.06 mV, 0.756 UI; the driver met every row (return loss 10.48 dB).
-
-Planted faults (patches applied by signoff to a copy; each names the row it must fail): fault_pre_sign
-and fault_dac_msb on the driver, fault_dcc_sign on the duty loop, fault_prbs_poly and
-fault_no_score_timeout on the logic, fault_predrv_load and fault_predrv_cap on the model (neither of
-the last two is caught: listed in `signoff/pending`). There is no layout fault: on ASAP7 nothing analog
-is drawn.
+Planted faults (patches applied by signoff to a copy; each names the row it must fail): fault_pre_sign and fault_dac_msb on the driver, fault_dcc_sign on the duty loop, fault_prbs_poly and fault_no_score_timeout on the logic: caught in the CI run (5 of 7); fault_predrv_load and fault_predrv_cap on the model are not caught (listed in `signoff/pending`); fault_capture_phase on the timing bench runs only with `--release` (its three timing runs are past CI's CPU budget; caught on a patched copy at tt by hand: capture_margin_ps 2.78).
+There is no layout fault: on ASAP7 nothing analog is drawn.
 
 What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.
 Design failures met on the way: `notes/failures.md`. The design review's findings and the tests that
