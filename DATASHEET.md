@@ -111,7 +111,7 @@ peak |Z| 3.2-4.6 ohm.
 | post / pre de-emphasis (dB), step | 8.43 / 3.93, 0.346 | 8.36 / 3.91, 0.353 |
 | return loss (dB) | 10.47 | 10.49 |
 | droop (mV) | 1.16 | 1.10 |
-| capture / slot margin (ps) | 17.44 / 10.85 | {W2T} |
+| capture / slot margin (ps) | 17.44 / 10.85 | **-26.24 / 4.95** |
 
 ## Interfaces
 - d0..d15: CMOS from the logic's fold, launched on ck1g56 rising; accepted ck1g56-to-d delay

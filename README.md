@@ -127,8 +127,8 @@ stretch rows, CI run):
 | post / pre de-emphasis, dB (driver) | >= 6 / 3 | 8.48 / 3.95 | 8.43 / 3.93 | 8.36 / 3.91 |
 | largest step, dB / reversals (driver) | <= 0.75 / 0 | 0.343 / 0 | 0.346 / 0 | 0.353 / 0 |
 | return loss, dB (driver) | >= 10 | 11.76 | 10.47 | 10.49 |
-| capture margin (early / late), ps (timing) | >= 10 | {EC} | 17.44 (53.29 / 17.44) | **-26.24** (-14.00 / -26.24) |
-| slot margin (early / late), ps (timing) | >= 10 | {ES} | 10.85 (10.85 / 12.72) | **4.95** (4.95 / 15.72) |
+| capture margin (early / late), ps (timing) | >= 10 | 18.77 (52.12 / 18.77) | 17.44 (53.29 / 17.44) | **-26.24** (-14.00 / -26.24) |
+| slot margin (early / late), ps (timing) | >= 10 | 11.46 (14.87 / 11.46) | 10.85 (10.85 / 12.72) | **4.95** (4.95 / 15.72) |
 
 With every wire load doubled the lane fails at ss: the timing bench finds no added delay at which the retimer captures the 4:2 stage's outputs cleanly (its window lies 14-26 ps past the edges it can reach), because the 4:2 stage's outputs then change anywhere from 11 to 38 ps after the capture clock, depending on the data (timing bench at ss with wire = 2, read from its runs). These are stretch rows: printed, gating nothing; the lane error-free at ss with every load doubled, the issue's aim, is not reached. The duty DAC's code step at doubled load stays above the duty budget's 0.25 % (listed, review_L1_lsb_wire2).
 
