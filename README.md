@@ -110,7 +110,7 @@ off the select net through four light buffers, which puts the 4:2 stage's output
 of the capture window. The design failures on the way: `notes/failures.md` (Output stage timing).
 The timing bench now starts from the d = 0 run's E/O phase (7-8 deck runs a corner, from 14), prints
 negative margins when the capture fails with no added delay, and takes the duty code the loop settles
-to on its own clock path (42 / 38 / 35). Its margin scan at tt: `docs/margins.png`.
+to on its own clock path (42 / 38 / 35). Its margin scan at tt: `docs/margins.png` (`python3 bench/timing.py --corner tt --plot docs/margins.png` on df1e22f, 2026-12-20; the same margins as the CI run).
 
 Every margin at ss with three loadings: the pre-layout estimate (`wire_out = 1`; `signoff sim signoff/sprtx.toml lane driver timing dcc model --corner ss --at wire_out=1` on df1e22f by hand, 2026-12-20), the drawn
 loads (`wire_out = 2`, the locked corner, CI run) and every wire load doubled (`wire = 2, wire_out = 1`,
