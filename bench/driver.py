@@ -521,12 +521,7 @@ def main() -> int:
     a = ap.parse_args()
 
     corner = a.corner or spice.corner_name()
-    over = {}
-    if a.wire is not None:
-        over["wire"] = a.wire
-        over["wire_out"] = a.wire if a.wire_out is None else a.wire_out
-    elif a.wire_out is not None:
-        over["wire_out"] = a.wire_out
+    over = spice.load_overrides(a.wire, a.wire_out)
     if a.corner and os.environ.get("SIGNOFF_HEADER") and a.corner != spice.corner_name():
         print(f"driver: --corner {a.corner} contradicts SIGNOFF_CORNER", file=sys.stderr)
         return 2

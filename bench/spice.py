@@ -87,6 +87,18 @@ def _crossed_corner(name: str, limits: dict) -> dict:
     raise SimError(f"corner {name!r} is not in the locked limits")
 
 
+def load_overrides(wire: float | None, wire_out: float | None) -> dict:
+    """The by-hand --wire/--wire-out of a bench as corner overrides: --wire sets wire and, unless
+    --wire-out is given, wire_out too."""
+    over = {}
+    if wire is not None:
+        over["wire"] = wire
+        over["wire_out"] = wire if wire_out is None else wire_out
+    elif wire_out is not None:
+        over["wire_out"] = wire_out
+    return over
+
+
 def header(name: str | None = None, **over) -> str:
     """The corner header: signoff's when it runs us (unless overridden), else built alike."""
     hdr = os.environ.get("SIGNOFF_HEADER")

@@ -644,12 +644,7 @@ def main() -> int:
     if a.corner:
         os.environ.setdefault("SPRTX_CORNER", a.corner)
     corner = a.corner or spice.corner_name()
-    over = {}
-    if a.wire is not None:
-        over["wire"] = a.wire
-        over["wire_out"] = a.wire if a.wire_out is None else a.wire_out
-    elif a.wire_out is not None:
-        over["wire_out"] = a.wire_out
+    over = spice.load_overrides(a.wire, a.wire_out)
     p = spice.corner_params(a.corner, **over)
     vdd = float(p["vdd"])
     hdr = spice.header(a.corner, **over)
