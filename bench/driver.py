@@ -201,6 +201,19 @@ def clock_sources(lv: dict, slot: str) -> str:
             f"Vck12n ck12n 0 dc {lv[slot + '_n']:.6f}\n")
 
 
+def read_table(out: Path, shape: tuple, missing: str) -> np.ndarray:
+    """A wrdata table that must exist, parse, have this shape and hold only finite numbers."""
+    if not out.exists():
+        raise spice.SimError(missing)
+    try:
+        a = np.loadtxt(out, ndmin=2)
+    except ValueError as e:
+        raise spice.SimError(f"{out}: unparsed ({e})") from e
+    if a.shape != shape or not np.all(np.isfinite(a)):
+        raise spice.SimError(f"{out}: garbled, shape {a.shape} where {shape} was written")
+    return a
+
+
 def base_deck(hdr: str, net: str) -> str:
     """Header, cells, tx_out (inline, for the mismatch rewrite), supplies, bias, load, tx_out."""
     return hdr + net + "\n" + _level("tx_out") + f"""
@@ -386,16 +399,10 @@ def run_sweep(job) -> tuple[tuple, dict]:
         spice.run(sweep_deck(base, seed, tap, slot, lv, vdd, missing, False), wd, "dc_sparse")
     got: dict = {}
     for g0 in starts:
-        out = wd / f"g{g0:02d}.txt"
-        if not out.exists():
-            raise spice.SimError(f"{wd.name}: codes {g0}..{g0 + GROUP - 1} wrote no data")
-        try:
-            a = np.loadtxt(out, ndmin=2)
-        except ValueError as e:
-            raise spice.SimError(f"{out}: unparsed ({e})") from e
         # wrdata: (sweep, value) per vector: v(idx), then the probes
-        if a.shape != (n, 2 * (1 + len(PROBE))) or not np.all(np.isfinite(a)):
-            raise spice.SimError(f"{out}: garbled, shape {a.shape} for {n} points")
+        out = wd / f"g{g0:02d}.txt"
+        a = read_table(out, (n, 2 * (1 + len(PROBE))),
+                       f"{wd.name}: codes {g0}..{g0 + GROUP - 1} wrote no data")
         if not (np.all(np.abs(a[:, 0::2] - np.arange(n)[:, None]) < 1e-9)
                 and np.all(np.abs(a[:, 1] - np.arange(n)) < 1e-9)):
             raise spice.SimError(f"{out}: the sweep index is not 0..{n - 1}")
@@ -451,15 +458,8 @@ wrdata ac.txt v(txp)-v(txn) v(kp)-v(kn)
     if out.exists():
         out.unlink()
     spice.run(d, wd, "ac")
-    if not out.exists():
-        raise spice.SimError(f"{out}: the .ac run wrote no data")
-    try:
-        a = np.loadtxt(out, ndmin=2)
-    except ValueError as e:
-        raise spice.SimError(f"{out}: unparsed ({e})") from e
     # wrdata of complex vectors: freq re im, per vector
-    if a.shape != (AC_POINTS, 6) or not np.all(np.isfinite(a)):
-        raise spice.SimError(f"{out}: garbled .ac data, shape {a.shape}")
+    a = read_table(out, (AC_POINTS, 6), f"{out}: the .ac run wrote no data")
     f = a[:, 0]
     if not np.allclose(a[:, 3], f):
         raise spice.SimError(f"{out}: frequency columns disagree")
