@@ -22,6 +22,16 @@ Circuit, every block on transistors from the leaf cells and the lane's levels:
 Added delay d on the 4:2 stage's clock: ck6/ck6b -> VCVS (gain 2) -> 50 ohm -> ideal T line of
 delay d -> 50 ohm -> VCVS (gain 1) -> the two ser_mux2; at d = 0 the T line is a short.
 
+Two decks. The whole deck above runs at d = 0 (and, where the capture fails there, once more at the
+delay the slot margin is taken from). The search's other runs use a lighter deck that decides bits
+only: tx_out's six predrivers, their lines read from lane/tx_out.sp, on the retimer's outputs as in
+the lane, with their outputs open, and the select pairs' clock load as the pre-runs' stand-in
+(SELECT_LOAD); slices, tail DACs, termination and pads left out (a light run costs about 0.6 of a whole
+one). The added delay moves only the 4:2 stage, so what fails at the capture pair shows on these
+streams as in the whole deck; each light run's ck6, ckr and ck12 crossings must lie within CLOCK_TOL_PS
+of the whole d = 0 run's, or the bench fails (the stand-ins would then not be the select load).
+Time step: at most 2 ps (the lane's); against 1 ps, crossings moved by less than 0.4 ps at tt.
+
 Figures (name = number; a failed simulation or measurement exits non-zero and prints none for it):
   capture_late_ps   largest added delay, from 0 up, at which every tap stream still carries the
                     transmitted sequence with the latency of d = 0 and no error (the delay the
@@ -96,6 +106,10 @@ CKIN_DUTY = stimuli.CKIN_DUTY
 PRESET = stimuli.NOMINAL    # the tap search's nominal preset
 MIN_CHECKED = 48            # bits a stream must have checked after lock
 SETTLE = 0.8                # valid: past 80 % of the settled swing
+TMAX = "2p"                 # largest time step of every deck here (the lane's)
+CLOCK_TOL_PS = 0.5          # a light run's clock crossings against the whole d = 0 run's
+PRE_EDGES = 6               # ck6 periods after DATA_START that the clock pre-run simulates; the
+                            # later edges follow at T6 (each run checks its own launches)
 
 # stream: (slice input nets, slot 'H' (ck12p high, even) or 'L', sequence 'E' or 'O', offset)
 # offset: the stream in slot k carries SEQ[k + offset] (architecture, Tap generation)
@@ -106,10 +120,13 @@ STREAMS = {
 LEVELS = ("clk_front", "div_chain", "retimer", "tx_out")
 CAPTURE_CK = ("ckr_p", "ckr_n")     # the retimer's clock: its capture pair holds while the first is high
 # The clock-only pre-runs leave tx_out and the retimer out: stand-ins for their clock loads, a side,
-# as bench/dcc.py has them (select pairs at wire_out = 2; nine latch clocks), so that ckd, which
-# comes off the select net, and with it ck6 run as in the whole deck
-PRE_LOADS = ("Cpl_p ck12p vss 70f\nCpl_n ck12n vss 70f\n"
-             "Cpr_p ckr_p vss 21f\nCpr_n ckr_n vss 21f\n")
+# so that ckd, which comes off the select net, and with it ck6 run as in the whole deck. The select
+# pairs' 75 fF: at tt a light run's ck6 crossings lay -0.30, +0.06 and +0.41 ps from the whole d = 0
+# run's with 70, 76 and 82 fF (ck12 -0.18, +0.13, +0.42), so 75 fF puts both within 0.1 ps (wire x
+# wire_out = 2 in every case this bench runs; the light runs' clock check holds it at each corner).
+# The retimer's nine latch clocks as bench/dcc.py has them (21 fF).
+SELECT_LOAD = "Cpl_p ck12p vss 75f\nCpl_n ck12n vss 75f\n"
+PRE_LOADS = SELECT_LOAD + "Cpr_p ckr_p vss 21f\nCpr_n ckr_n vss 21f\n"
 
 
 def codes(dcc_code: int) -> str:
@@ -136,7 +153,7 @@ def por_time(hdr: str, net: str, vdd: float, wd: Path, dcc_code: int) -> float:
     deck = (f"* timing: ckd edges for the por release\n{hdr}\n{net}\n{spice.levels('clk_front')}"
             + "".join(ln + "\n" for ln in front(vdd, 0.0).split("Xdiv ")[0].splitlines()
                       if not ln.startswith("Vpor")) + codes(dcc_code) + PRE_LOADS
-            + f".option rshunt=1e9\n.tran 1p {tstop * 1e12:.0f}p 0 1p\n.control\nsave v(ckd_p) v(ckd_n)\n"
+            + f".option rshunt=1e9\n.tran 1p {tstop * 1e12:.0f}p 0 {TMAX}\n.control\nsave v(ckd_p) v(ckd_n)\n"
             f"run\nwrite ckd.raw v(ckd_p) v(ckd_n)\n.endc\n.end\n")
     spice.run(deck, wd, "ckd")
     w = spice.read_raw(wd / "ckd.raw")
@@ -151,11 +168,12 @@ def por_time(hdr: str, net: str, vdd: float, wd: Path, dcc_code: int) -> float:
 
 
 def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, por_end: float, dcc_code: int) -> np.ndarray:
-    """Falling edges of ck6 after por (clock path with its 4:2 load; no retimer or tx_out)."""
-    tstop = DATA_START + (NPER6 + 4) * T6
+    """Falling edges of ck6 after por (clock path with its 4:2 load; no retimer or tx_out): PRE_EDGES
+    periods simulated, the rest at T6 on from their mean phase (every run checks its launches)."""
+    tstop = DATA_START + (PRE_EDGES + 1) * T6
     deck = (f"* timing clock pre-run\n{hdr}\n{net}\n{spice.levels('clk_front', 'div_chain')}"
             f"{front(vdd, por_end)}{codes(dcc_code)}{PRE_LOADS}"
-            f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 1p\n.control\nsave v(ck6)\nrun\n"
+            f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 {TMAX}\n.control\nsave v(ck6)\nrun\n"
             f"write clk.raw v(ck6)\n.endc\n.end\n")
     spice.run(deck, wd, "clk")
     w = spice.read_raw(wd / "clk.raw")
@@ -163,12 +181,14 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, por_end: float, dcc_c
     spice.require_end(t, tstop, "clock pre-run")
     _, fall = measure.crossings(t, w["v(ck6)"], vdd / 2)
     fall = fall[fall > DATA_START]
-    if len(fall) < NPER6 + 2:
+    if len(fall) < PRE_EDGES:
         raise spice.SimError(f"clock pre-run: ck6 has {len(fall)} falling edges after "
                              f"{DATA_START * 1e9:.2f} ns")
     if np.max(np.abs(np.diff(fall) - T6)) > 2e-12:
         raise spice.SimError(f"clock pre-run: ck6 period {np.diff(fall)} is not 160 ps")
-    return fall
+    k = np.arange(len(fall))
+    t0 = float(np.mean(fall - k * T6))
+    return t0 + np.arange(NPER6 + 2) * T6
 
 
 def stimulus(sent: np.ndarray, launch: np.ndarray, vdd: float) -> str:
@@ -187,9 +207,34 @@ def stimulus(sent: np.ndarray, launch: np.ndarray, vdd: float) -> str:
     return "".join(out)
 
 
+def predriver_lines() -> str:
+    """tx_out's six predriver instances, as lane/tx_out.sp has them (ports: the retimer's outputs in,
+    the slice inputs out), for the light deck; the whole deck has them inside Xout."""
+    text = (spice.ROOT / "lane" / "tx_out.sp").read_text()
+    lines = [ln for ln in text.splitlines() if ln.startswith("Xpd_")]
+    if len(lines) != len(STREAMS):
+        raise spice.SimError(f"lane/tx_out.sp: {len(lines)} predriver lines, not {len(STREAMS)}")
+    return "\n".join(lines) + "\n"
+
+
+def light_nodesets(ns: str) -> str:
+    """The whole deck's .nodeset lines for the light deck: tx_out's predriver nodes and slice inputs
+    brought to the top level, the rest of tx_out dropped."""
+    outs = {f"{n}_{p}" for n, *_ in STREAMS.values() for p in "pn"}
+    keep = []
+    for ln in ns.splitlines():
+        m = re.match(r"\.nodeset v\(xout\.([^)]*)\)", ln)
+        if not m:
+            keep.append(ln)
+        elif m.group(1).startswith("xpd_") or m.group(1) in outs:
+            keep.append(ln.replace("v(xout.", "v(", 1))
+    return "\n".join(keep) + "\n"
+
+
 def deck(hdr: str, net: str, vdd: float, stim: str, d_ps: float | None, tstop: float,
-         vecs: str, por_end: float, dcc_code: int) -> str:
-    """The whole timing deck at added delay d_ps (None: the operating-point deck)."""
+         vecs: str, por_end: float, dcc_code: int, light: bool = False) -> str:
+    """The timing deck at added delay d_ps (None: the operating-point deck): the whole deck, or the
+    light one (the predrivers alone after the retimer; see the module's note)."""
     if d_ps is None or d_ps > 0:
         td = 10.0 if d_ps is None else d_ps
         # rel=10: fewer breakpoints from the line (the project's tools notes set it on T lines);
@@ -198,6 +243,19 @@ def deck(hdr: str, net: str, vdd: float, stim: str, d_ps: float | None, tstop: f
                 f"Td6b d6ba 0 d6bb 0 z0=50 td={td:.4f}p rel=10\n")
     else:
         line = "Rd6 d6a d6b 1m\nRd6b d6ba d6bb 1m\n"
+    if light:
+        back = ("* light deck: tx_out's predrivers (outputs open) and the select load's stand-ins\n"
+                + predriver_lines() + SELECT_LOAD)
+    else:
+        back = """Xout main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n post_e_p post_e_n
++ post_o_p post_o_n ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 post0 post1
++ post2 post3 post4 nb_pd nb_dac txp txn vdd vss tx_out
+* the far end without the channel: 50 ohm per side to vdd, 150 fF per side
+Rlp txp vdd 50
+Rln txn vdd 50
+Clp txp 0 150f
+Cln txn 0 150f
+"""
     return f"""* sprtx timing bench, added delay {d_ps} ps on the 4:2 stage's clock
 {hdr}
 {net}
@@ -218,16 +276,8 @@ X4_e ae be ck6d ck6bd ep en rst vdd vss ser_mux2
 X4_o ao bo ck6d ck6bd op on rst vdd vss ser_mux2
 Xrt ep en op on ckr_p ckr_n nb_rt main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p
 + pre_o_n post_e_p post_e_n post_o_p post_o_n vdd vss retimer
-Xout main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n post_e_p post_e_n
-+ post_o_p post_o_n ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 post0 post1
-+ post2 post3 post4 nb_pd nb_dac txp txn vdd vss tx_out
-* the far end without the channel: 50 ohm per side to vdd, 150 fF per side
-Rlp txp vdd 50
-Rln txn vdd 50
-Clp txp 0 150f
-Cln txn 0 150f
-.option rshunt=1e9
-.tran 1p {tstop * 1e12:.0f}p 0 1p
+{back}.option rshunt=1e9
+.tran 1p {tstop * 1e12:.0f}p 0 {TMAX}
 .control
 save {vecs}
 run
@@ -252,6 +302,8 @@ class Point:
         self.lat = {}              # stream: compare()'s latency
         self.seqlen = {}           # stream: length of the sequence it carries
         self.phase = None          # E/O crossings after the capture clock closes (min, max), ps
+        self.full = False          # the whole deck (else the light one)
+        self.clocks = None         # ck6 falling, ckr and ck12 rising crossings after the first launch
 
 
 def slot_edges(t, ck):
@@ -283,10 +335,39 @@ def capture_phase(w: dict, t0: float, d_ps: float) -> tuple[float, float]:
     return float(ph.min()), float(ph.max())
 
 
+def stream_prefix(full: bool) -> str:
+    """Where the slice inputs are probed: inside Xout in the whole deck, at the top in the light one."""
+    return "xout." if full else ""
+
+
+def clock_edges(w: dict, vdd: float, t0: float) -> dict:
+    """ck6 falling, ckr and ck12 rising crossings after t0: the clocks that no added delay moves."""
+    t = w["time"]
+    out = {"ck6": measure.crossings(t, w["v(ck6)"], vdd / 2)[1]}
+    for name, (p, n) in (("ckr", CAPTURE_CK), ("ck12", ("ck12p", "ck12n"))):
+        out[name] = measure.crossings(t, w[f"v({p})"] - w[f"v({n})"], 0.0)[0]
+    return {k: v[v > t0] for k, v in out.items()}
+
+
+def check_clocks(pt: Point, ref: dict) -> None:
+    """A light run's clocks against the whole d = 0 run's: the stand-ins must load them alike."""
+    for k, r in ref.items():
+        c = pt.clocks[k]
+        n = min(len(c), len(r))
+        if n < len(r) - 1:
+            raise spice.SimError(f"timing d={pt.d_ps}: {k} has {len(c)} crossings, the whole run {len(r)}")
+        dev = float(np.max(np.abs(c[:n] - r[:n]))) * 1e12
+        if dev > CLOCK_TOL_PS:
+            raise spice.SimError(f"timing d={pt.d_ps}: the light deck's {k} crossings lie up to "
+                                 f"{dev:.2f} ps from the whole deck's (tolerance {CLOCK_TOL_PS} ps): "
+                                 f"its clock-load stand-ins do not match the select load")
+
+
 def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, pt: Point) -> None:
     t = w["time"]
+    pfx = stream_prefix(pt.full)
     spice.require_end(t, tstop, f"timing d={pt.d_ps}")
-    for k in ["v(ck12p)", "v(ck12n)", "v(ck6)"] + [f"v(xout.{n}_{p})" for n, *_ in STREAMS.values()
+    for k in ["v(ck12p)", "v(ck12n)", "v(ck6)"] + [f"v({pfx}{n}_{p})" for n, *_ in STREAMS.values()
                                                      for p in "pn"]:
         if k not in w:
             raise spice.SimError(f"timing d={pt.d_ps}: {k} missing from the waveform")
@@ -303,6 +384,7 @@ def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, p
     rise, fall = slot_edges(t, ck)
     t0 = launch[0] + FILL * PER
     pt.phase = capture_phase(w, t0, pt.d_ps)
+    pt.clocks = clock_edges(w, vdd, launch[0])
     rise = rise[rise > t0]
     rise = rise[rise + PER < tstop]
     if len(rise) < MIN_CHECKED + 8:
@@ -314,7 +396,7 @@ def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, p
     pt.wave = {"t": t, "ck": ck, "rise": rise, "fall": fall_after, "next": next_rise}
     lat = {}
     for s, (n, slot, sq, off) in STREAMS.items():
-        vd = w[f"v(xout.{n}_p)"] - w[f"v(xout.{n}_n)"]
+        vd = w[f"v({pfx}{n}_p)"] - w[f"v({pfx}{n}_n)"]
         pt.wave[s] = vd
         pt.seqlen[s] = len(seq[sq])
         dec = (np.interp(centres[slot], t, vd) > 0).astype(np.int8)
@@ -338,17 +420,24 @@ def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, p
             pt.base = next(iter(lat.values()))
 
 
-def run_point(d_ps: float, ctx: dict) -> Point:
-    wd = spice.workdir(f"timing/{ctx['tag']}/d{d_ps:07.3f}")
-    text = deck(ctx["hdr"], ctx["net"], ctx["vdd"], ctx["stim"], d_ps, ctx["tstop"], ctx["vecs"],
-                ctx["por"], ctx["dcc"])
-    text = text.replace(".tran", ctx["ns"] + ".tran", 1)
+def run_point(d_ps: float, ctx: dict, full: bool = False) -> Point:
+    """One run at added delay d_ps: the whole deck (full) or the light one, whose clocks are then
+    checked against the whole d = 0 run's (ctx["ref"])."""
+    wd = spice.workdir(f"timing/{ctx['tag']}/d{d_ps:07.3f}" + ("_whole" if full else ""))
+    vecs = ctx["vecs"] + " " + " ".join(f"v({stream_prefix(full)}{n}_{p})"
+                                        for n, *_ in STREAMS.values() for p in "pn")
+    text = deck(ctx["hdr"], ctx["net"], ctx["vdd"], ctx["stim"], d_ps, ctx["tstop"], vecs,
+                ctx["por"], ctx["dcc"], light=not full)
+    text = text.replace(".tran", (ctx["ns"] if full else ctx["ns_light"]) + ".tran", 1)
     spice.run(text, wd, "tim")
     w = spice.read_raw(wd / "tim.raw")
     pt = Point(d_ps)
+    pt.full = full
     evaluate(w, ctx["tstop"], ctx["launch"], ctx["seq"], ctx["vdd"], pt)
+    if not full:
+        check_clocks(pt, ctx["ref"])
     status = "pass" if pt.ok else f"FAIL ({pt.why})"
-    print(f"# d = {d_ps:6.2f} ps: {status}; base {pt.base}; a/b launch "
+    print(f"# d = {d_ps:6.2f} ps ({'whole' if full else 'light'}): {status}; base {pt.base}; a/b launch "
           f"{pt.launch_ps[0]:.1f}..{pt.launch_ps[1]:.1f} ps after ck6 falling", file=sys.stderr,
           flush=True)
     if not pt.ok:
@@ -501,8 +590,10 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
 
 
 def capture_sweep(ctx: dict, pool: ThreadPoolExecutor) -> tuple[float, float, dict, Point]:
-    """The d = 0 run alone, then the search for both edges of the failing window (search())."""
-    p0 = run_point(0.0, ctx)
+    """The whole d = 0 run alone, then the search for both edges of the failing window (search(),
+    light runs)."""
+    p0 = run_point(0.0, ctx, full=True)
+    ctx["ref"] = p0.clocks
     guess = predict_window(p0.phase)
     print(f"# capture: E/O cross {p0.phase[0]:.1f}..{p0.phase[1]:.1f} ps after the capture clock "
           f"closes; window expected at {guess[0]:.1f}..{guess[1]:.1f} ps of added delay",
@@ -624,12 +715,12 @@ def prepare(tag: str, hdr: str, net: str, vdd: float, dcc_code: int) -> dict:
     sent = measure.prbs7(4 * NPER6)
     seq = {"E": sent[0::2], "O": sent[1::2]}
     tstop = np.ceil((launch[-1] + TAIL) / 1e-12) * 1e-12     # on the 1 ps grid the deck states
-    vecs = ("v(ck12p) v(ck12n) v(ckr_p) v(ckr_n) v(ck6) v(ep) v(en) v(op) v(on) " + " ".join(
-        f"v(xout.{n}_{p})" for n, *_ in STREAMS.values() for p in "pn"))
+    vecs = "v(ck12p) v(ck12n) v(ckr_p) v(ckr_n) v(ck6) v(ep) v(en) v(op) v(on)"
     stim = stimulus(sent, launch, vdd)
     opwd = spice.workdir(f"timing/{tag}/op")
     ns = spice.nodesets(deck(hdr, net, vdd, stim, None, tstop, vecs, por_end, dcc_code), opwd)
     return dict(tag=tag, hdr=hdr, net=net, vdd=vdd, stim=stim, tstop=tstop, vecs=vecs, ns=ns,
+                ns_light=light_nodesets(ns),
                 launch=launch, seq=seq, por=por_end, dcc=dcc_code)
 
 
@@ -661,6 +752,12 @@ def main() -> int:
     ctx = prepare(tag, hdr, net, vdd, dcc_code)
     with ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 2))) as pool:
         late, early, pts, ps = capture_sweep(ctx, pool)
+    if not ps.full:
+        # the slot margin needs the slices: the whole deck at the delay the light one passed at
+        ps = run_point(ps.d_ps, ctx, full=True)
+        if not ps.ok:
+            raise spice.SimError(f"timing: the whole deck fails at d = {ps.d_ps} ps, where the light "
+                                 f"one passed ({ps.why})")
     se, sl, who_e, who_l, per = slot_margins(ps)
     print(f"# {corner}: capture sweep " + " ".join(f"{d:.2f}:{sweep_label(pts, d)}" for d in sorted(pts))
           + f"; slot margins from the run at {ps.d_ps:.2f} ps", file=sys.stderr)
