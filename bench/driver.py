@@ -48,8 +48,10 @@ GROUP = 4 codes (alter the code's upper bits); the .dc sweeps an index that E-so
 into the code's two lower bits and the two streams of the slot: the patterns (0,0) (0,1) (1,1)
 (1,0) of the group's first code, the code stepped, the same patterns backwards for the next code,
 and so on. Newton from the previous point fails on a whole 0.35 V step of a stream (the CML
-predrivers flip) or of a code bit, so ramp points lie between the measured ones (RAMP_MAIN 10 for
-the main stream, RAMP_CURSOR 8 for the cursor stream, RAMP_CODE 20 for the code bits); where a
+predrivers flip) or of a code bit, so ramp points lie between the measured ones (RAMP_MAIN 5 for
+the main stream, RAMP_CURSOR 4 for the cursor stream, RAMP_CODE 10 for the code bits; with 10, 8
+and 20 every figure at ss and ff came out the same to its last printed digit, and as many groups
+fell back to the second pass below); where a
 point still fails, ngspice finds it as a full operating point (gmin stepping), as it does the first
 point of each .dc. Every measured point is a converged DC solution at its own sources; the ramp
 points are not used. The first pass solves with KLU and without ngspice's transient operating
@@ -150,7 +152,7 @@ PERIOD_TOL = 0.05                # a measured period off 80 ps by more than this
 # the .dc sweep of one code: the patterns (b, c) in this order, one stream flipped at a time, with
 # ramp points between them (Newton from the previous point fails on a whole 0.35 V step of a stream)
 ORDER = ((0, 0), (0, 1), (1, 1), (1, 0))
-RAMP_MAIN, RAMP_CURSOR, RAMP_CODE = 10, 8, 20
+RAMP_MAIN, RAMP_CURSOR, RAMP_CODE = 5, 4, 10
 GROUP = 4                        # codes a .dc run (a power of two)
 # first pass: direct iteration, gmin and source stepping, no transient operating point
 FIRST_OPTRAN = "optran 1 1 1 0 0 0"

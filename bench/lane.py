@@ -98,7 +98,8 @@ def swap_behavioural(net: str, names: list[str]) -> str:
 
 
 def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, dcc: int) -> np.ndarray:
-    """ck1g56 rising edges of the lane's own divider chain after por (clock path only)."""
+    """ck1g56 rising edges of the lane's own divider chain after por (clock path only; at most 2 ps
+    a step, as the lane's own run)."""
     tstop = 4.0e-9
     deck = (f"* lane clock pre-run\n{hdr}\n{net}\n{spice.levels('clk_front', 'div_chain')}"
             f"{stimuli.supplies(vdd)}{stimuli.clock_source(CKIN_DUTY)}"
@@ -107,7 +108,7 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, dcc: int) -> np.ndarr
             + f"Xdiv ckd_p ckd_n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain\n"
             f"Xdec vdd vss decap\n"
             + stimuli.dcc_lines(dcc) + stimuli.por_source(vdd)
-            + f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 1p\n.control\nsave v(ck1g56) v(vss)\nrun\n"
+            + f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n.control\nsave v(ck1g56) v(vss)\nrun\n"
             f"write clk.raw v(ck1g56) v(vss)\n.endc\n.end\n")
     spice.run(deck, wd, "clk")
     w = spice.read_raw(wd / "clk.raw")

@@ -25,11 +25,17 @@ delay d -> 50 ohm -> VCVS (gain 1) -> the two ser_mux2; at d = 0 the T line is a
 Two decks. The whole deck above runs at d = 0 (and, where the capture fails there, once more at the
 delay the slot margin is taken from). The search's other runs use a lighter deck that decides bits
 only: tx_out's six predrivers, their lines read from lane/tx_out.sp, on the retimer's outputs as in
-the lane, with their outputs open, and the select pairs' clock load as the pre-runs' stand-in
-(SELECT_LOAD); slices, tail DACs, termination and pads left out (a light run costs about 0.6 of a whole
-one). The added delay moves only the 4:2 stage, so what fails at the capture pair shows on these
-streams as in the whole deck; each light run's ck6, ckr and ck12 crossings must lie within CLOCK_TOL_PS
-of the whole d = 0 run's, or the bench fails (the stand-ins would then not be the select load).
+the lane, each output loaded by a capacitor for its slice's data gate (GATE_F_FIN a fin of the slice's
+data device, plus that net's wire load as tx_slice states it), and the select pairs' clock load as the
+pre-runs' stand-in (SELECT_LOAD); slices, tail DACs, termination and pads left out (at tt a light run
+took 78 s where a whole one took 132). The added delay moves only the 4:2 stage, so what fails at the
+capture pair shows on these streams as in the whole deck. Each light run's ck6, ckr and ck12
+crossings must lie within CLOCK_TOL_PS of the whole d = 0 run's; and a light run beside a whole one
+at the same delay (d = 0, run side by side; or, where the capture fails there, the delay the slot
+margin comes from) must pass or fail alike, with each stream's crossings, as a phase of ck12, within
+STREAM_TOL_PS of the whole run's (median over the window), or the bench fails: the stand-ins would
+then not be the loads they stand for. (Near a capture edge the streams cross later, in both decks:
+the capture pair resolves slowly there; so the streams are compared at one delay, not across.)
 Time step: at most 2 ps (the lane's); against 1 ps, crossings moved by less than 0.4 ps at tt.
 
 Figures (name = number; a failed simulation or measurement exits non-zero and prints none for it):
@@ -108,6 +114,10 @@ MIN_CHECKED = 48            # bits a stream must have checked after lock
 SETTLE = 0.8                # valid: past 80 % of the settled swing
 TMAX = "2p"                 # largest time step of every deck here (the lane's)
 CLOCK_TOL_PS = 0.5          # a light run's clock crossings against the whole d = 0 run's
+STREAM_TOL_PS = 1.0         # a passing light run's stream crossings (median phase) against the whole's
+GATE_F_FIN = 0.03e-15       # light deck: a slice data device's gate, per fin (farad). At tt the light
+                            # run's six streams crossed -0.09..+0.43 ps from the whole run's with 0.03,
+                            # +1.3..+2.0 with 0.06 and +2.6..+3.6 with 0.09 fF a fin
 PRE_EDGES = 6               # ck6 periods after DATA_START that the clock pre-run simulates; the
                             # later edges follow at T6 (each run checks its own launches)
 
@@ -217,6 +227,27 @@ def predriver_lines() -> str:
     return "\n".join(lines) + "\n"
 
 
+def slice_gate_loads() -> str:
+    """Capacitors standing in for the slices' data gates on the predriver outputs (light deck): per
+    net GATE_F_FIN x the slice's 26 x m data fins, plus the wire load tx_slice puts on that net; the
+    nets and m read from lane/tx_out.sp's tx_slice lines."""
+    text = (spice.ROOT / "lane" / "tx_out.sp").read_text()
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("Xs_"):
+            f = ln.split()
+            m = re.search(r"\bm=([0-9.]+)", ln)
+            if not m or f[-2 if f[-1].startswith("m=") else -1] != "tx_slice":
+                raise spice.SimError(f"lane/tx_out.sp: cannot read the slice line {ln!r}")
+            fins = 26 * float(m.group(1))
+            for net in f[1:5]:
+                out.append(f"Cgl_{net} {net} vss {{{GATE_F_FIN:.4g}*{fins:g} + (cnet + cgfin*{fins:g})"
+                           f"*wire*wire_out}}")
+    if len(out) != 2 * len(STREAMS):
+        raise spice.SimError(f"lane/tx_out.sp: {len(out)} slice data inputs, not {2 * len(STREAMS)}")
+    return "\n".join(out) + "\n"
+
+
 def light_nodesets(ns: str) -> str:
     """The whole deck's .nodeset lines for the light deck: tx_out's predriver nodes and slice inputs
     brought to the top level, the rest of tx_out dropped."""
@@ -244,8 +275,8 @@ def deck(hdr: str, net: str, vdd: float, stim: str, d_ps: float | None, tstop: f
     else:
         line = "Rd6 d6a d6b 1m\nRd6b d6ba d6bb 1m\n"
     if light:
-        back = ("* light deck: tx_out's predrivers (outputs open) and the select load's stand-ins\n"
-                + predriver_lines() + SELECT_LOAD)
+        back = ("* light deck: tx_out's predrivers, the slices' gate loads and the select load as\n"
+                "* stand-ins\n" + predriver_lines() + slice_gate_loads() + SELECT_LOAD)
     else:
         back = """Xout main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n post_e_p post_e_n
 + post_o_p post_o_n ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 post0 post1
@@ -304,6 +335,7 @@ class Point:
         self.phase = None          # E/O crossings after the capture clock closes (min, max), ps
         self.full = False          # the whole deck (else the light one)
         self.clocks = None         # ck6 falling, ckr and ck12 rising crossings after the first launch
+        self.phases = {}           # stream: its crossings' phases after the ck12 rising crossing, s
 
 
 def slot_edges(t, ck):
@@ -363,6 +395,33 @@ def check_clocks(pt: Point, ref: dict) -> None:
                                  f"its clock-load stand-ins do not match the select load")
 
 
+def check_pair(pt: Point, ref: Point) -> None:
+    """A light run against the whole run at the same delay (ref): both pass or both fail, and when
+    they pass each stream's crossings, as a phase of the ck12 period, have their median within
+    STREAM_TOL_PS of the whole run's (the slices' gate-load stand-ins must load the predrivers
+    alike)."""
+    if pt.d_ps != ref.d_ps or pt.full or not ref.full:
+        raise spice.SimError("check_pair: a light and a whole run at one delay are compared")
+    if pt.ok != ref.ok:
+        raise spice.SimError(f"timing d={pt.d_ps}: the light deck {'passes' if pt.ok else 'fails'} "
+                             f"where the whole one {'passes' if ref.ok else 'fails'} "
+                             f"({pt.why or ref.why})")
+    if not pt.ok:
+        return
+    per = PER
+    for s, ph in ref.phases.items():
+        mine = pt.phases.get(s)
+        if mine is None or len(mine) < MIN_CHECKED // 2 or len(ph) < MIN_CHECKED // 2:
+            raise spice.SimError(f"timing d={pt.d_ps}: {s} has too few crossings to compare with "
+                                 f"the whole run")
+        c = float(np.median(ph))
+        dev = float(np.median((mine - c + per / 2) % per - per / 2)) * 1e12
+        if abs(dev) > STREAM_TOL_PS:
+            raise spice.SimError(f"timing d={pt.d_ps}: the light deck's {s} crosses {dev:+.2f} ps from "
+                                 f"the whole deck's (tolerance {STREAM_TOL_PS} ps): its slice gate-load "
+                                 f"stand-ins do not match the slices")
+
+
 def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, pt: Point) -> None:
     t = w["time"]
     pfx = stream_prefix(pt.full)
@@ -398,6 +457,10 @@ def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, p
     for s, (n, slot, sq, off) in STREAMS.items():
         vd = w[f"v({pfx}{n}_p)"] - w[f"v({pfx}{n}_n)"]
         pt.wave[s] = vd
+        r_s, f_s = measure.crossings(t, vd, 0.0)
+        xs = np.sort(np.concatenate([r_s, f_s]))
+        xs = xs[(xs > rise[0]) & (xs < rise[-1])]
+        pt.phases[s] = xs - rise[np.searchsorted(rise, xs) - 1]
         pt.seqlen[s] = len(seq[sq])
         dec = (np.interp(centres[slot], t, vd) > 0).astype(np.int8)
         try:
@@ -420,9 +483,9 @@ def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, p
             pt.base = next(iter(lat.values()))
 
 
-def run_point(d_ps: float, ctx: dict, full: bool = False) -> Point:
+def run_point(d_ps: float, ctx: dict, full: bool = False, check: bool = True) -> Point:
     """One run at added delay d_ps: the whole deck (full) or the light one, whose clocks are then
-    checked against the whole d = 0 run's (ctx["ref"])."""
+    checked against the whole d = 0 run's (ctx["ref"]) unless check is False."""
     wd = spice.workdir(f"timing/{ctx['tag']}/d{d_ps:07.3f}" + ("_whole" if full else ""))
     vecs = ctx["vecs"] + " " + " ".join(f"v({stream_prefix(full)}{n}_{p})"
                                         for n, *_ in STREAMS.values() for p in "pn")
@@ -434,8 +497,8 @@ def run_point(d_ps: float, ctx: dict, full: bool = False) -> Point:
     pt = Point(d_ps)
     pt.full = full
     evaluate(w, ctx["tstop"], ctx["launch"], ctx["seq"], ctx["vdd"], pt)
-    if not full:
-        check_clocks(pt, ctx["ref"])
+    if not full and check:
+        check_clocks(pt, ctx["ref"].clocks)
     status = "pass" if pt.ok else f"FAIL ({pt.why})"
     print(f"# d = {d_ps:6.2f} ps ({'whole' if full else 'light'}): {status}; base {pt.base}; a/b launch "
           f"{pt.launch_ps[0]:.1f}..{pt.launch_ps[1]:.1f} ps after ck6 falling", file=sys.stderr,
@@ -457,7 +520,8 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
     """Both edges of the capture's failing window, each bracketed by a run that passed and a run that
     failed at most RES_PS apart: first a probe at the predicted edge, then probes stepping RES_PS, 2,
     4.. in from the bracket's end nearer the prediction, then bisection once the bracket is 4 RES_PS
-    or less; one probe an edge a round, the two edges' probes side by side (one run when they meet).
+    or less; one probe an edge a round, the two edges' probes side by side (one run when they meet);
+    with d = 0 failing, an edge left alone gets a second probe in the same round (see the loop).
 
     d = 0 passes (base A): the late edge lies between the last delay that passes with base A and the
     first that does not; the early edge between the last that fails and the first that passes one
@@ -511,7 +575,8 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
             good = [d for d in ds if passes(edge, d)]
             lo = max(good) if good else None
             bad = [d for d in ds if fail_side(edge, d) and (lo is None or d > lo)]
-            return lo, (min(bad) if bad else None)
+            # d = 0 failing: d = 80 is that run one period later, a failing end of this bracket
+            return lo, (min(bad) if bad else (per if wrap else None))
         good = [d for d in ds if passes(edge, d)]   # early: fails below, passes above
         hi = min(good) if good else None
         bad = [d for d in ds if fail_side(edge, d) and (hi is None or d < hi)]
@@ -528,8 +593,13 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
     def check() -> None:
         ds = sorted(pts)
         ks = "".join(label(d) for d in ds)
-        bases = {pts[d].base for d in ds if pts[d].ok}
-        bad = (len(bases) > 1 or not re.fullmatch(r"F+P*F*", ks)) if wrap else \
+        seen = [pts[d].base for d in ds if pts[d].ok]
+        # d = 0 failing: the passes between the window's two ends carry one latency, or two one
+        # period apart that step down once with rising delay (a second failing window lies between
+        # them: the 4:2 stage's output changes then fall in two groups; only the edges nearest
+        # d = 0 are searched, and they are the margins)
+        steps = [b - a for a, b in zip(seen, seen[1:]) if b != a]
+        bad = (steps not in ([], [-1]) or not re.fullmatch(r"F+P*F*", ks)) if wrap else \
             not re.fullmatch(r"A+F*B*", ks)
         if bad:
             raise spice.SimError("capture sweep is not one failing window between passes of one "
@@ -538,7 +608,7 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
 
     for _ in range(MAX_ROUNDS):
         check()
-        want = []
+        want, spans = [], []
         for edge, st in state.items():
             lo, hi = bracket(edge)
             if lo is not None and hi is not None and hi - lo <= RES_PS + 1e-9:
@@ -574,6 +644,15 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
                 continue
             st["last"] = x
             want.append(x)
+            spans.append((lo_b, hi_b))
+        if wrap and len(want) == 1 and len(spans) == 1:
+            # d = 0 failing: the edges lie far from the prediction and one is often left alone; it
+            # gets a second probe beside the first (two runs a round, as the pool allows), in the
+            # middle of the wider side of the first probe's bracket
+            (lo_b, hi_b), x = spans[0], want[0]
+            y = round((x + hi_b) / 2 if hi_b - x >= x - lo_b else (lo_b + x) / 2, 3)
+            if lo_b < y < hi_b and y not in pts and abs(y - x) > RES_PS / 2:
+                want.append(y)
         if not want:
             break
         for p in run_many(want):
@@ -592,8 +671,12 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
 def capture_sweep(ctx: dict, pool: ThreadPoolExecutor) -> tuple[float, float, dict, Point]:
     """The whole d = 0 run alone, then the search for both edges of the failing window (search(),
     light runs)."""
-    p0 = run_point(0.0, ctx, full=True)
-    ctx["ref"] = p0.clocks
+    f_whole = pool.submit(run_point, 0.0, ctx, True)
+    f_light = pool.submit(run_point, 0.0, ctx, False, False)
+    p0, pl = f_whole.result(), f_light.result()
+    ctx["ref"] = p0
+    check_clocks(pl, p0.clocks)
+    check_pair(pl, p0)
     guess = predict_window(p0.phase)
     print(f"# capture: E/O cross {p0.phase[0]:.1f}..{p0.phase[1]:.1f} ps after the capture clock "
           f"closes; window expected at {guess[0]:.1f}..{guess[1]:.1f} ps of added delay",
@@ -755,9 +838,11 @@ def main() -> int:
     if not ps.full:
         # the slot margin needs the slices: the whole deck at the delay the light one passed at
         ps = run_point(ps.d_ps, ctx, full=True)
-        if not ps.ok:
-            raise spice.SimError(f"timing: the whole deck fails at d = {ps.d_ps} ps, where the light "
-                                 f"one passed ({ps.why})")
+        check_pair(pts[ps.d_ps], ps)
+    lats = sorted({p.base for p in pts.values() if p.ok})
+    if len(lats) > 1:
+        print(f"# {corner}: the passing delays carry two latencies {lats}: a second failing window lies "
+              "between them (not searched)", file=sys.stderr)
     se, sl, who_e, who_l, per = slot_margins(ps)
     print(f"# {corner}: capture sweep " + " ".join(f"{d:.2f}:{sweep_label(pts, d)}" for d in sorted(pts))
           + f"; slot margins from the run at {ps.d_ps:.2f} ps", file=sys.stderr)

@@ -139,31 +139,34 @@ ranges allow (`make crossed`, `bench/crossed.py` with its table `bench/crossed_c
 CI): ss_cold (slow devices at 0 °C, 0.665 V, R +15 %, C +10 %), ff_hot (fast at 105 °C and 0.665 V,
 R −15 %, C −10 %), ss_rc (slow at 105 °C, 0.665 V with R −15 %, C −10 %: passives crossed against
 transistors) and ff_rc (fast at 0 °C, 0.735 V with R +15 %, C +10 %), each at wire = 1, wire_out = 2.
-Run on commit 0f3474a (before the retimer's own clock buffer and the faster predrivers), started
-2026-12-20 10:23 UTC, 112.7 CPU-minutes; the driver at ff_hot, ss_rc and ff_rc was rerun on 0f3474a's
-own driver bench after the first pass met a half-edited one; the divider chain's block bench crashed
-at every crossing (a bench fault, mended) and was rerun on 2026-12-20 13:30 UTC.
+Run on commit 8d30cf1 (the cells and levels of 8795299), one `bench/crossed.py --crossings X` per
+crossing side by side, 2026-12-20 16:32-17:17 UTC: 178.7 CPU-minutes in all (24.0 at ss_rc, where
+the clock path stops). The timing bench was then rerun at ss_cold, ff_hot and ff_rc on its final
+form (the light deck with the slices' gate loads, uncommitted tree of 2026-12-20 17:20 UTC, the
+same as the next commit's): the same margins to the last digit.
 
 | block (bench) | ss_cold | ff_hot | ss_rc | ff_rc |
 |---|---|---|---|---|
-| output stage (driver): post / pre dB, step dB, return loss dB | 9.19 / 4.19, 0.32, 10.73 | 9.15 / 4.18, 0.32, 10.73 | 8.42 / 3.91, 0.34, 11.82 | 9.57 / 4.32, 0.35, **9.68** |
-| clock front (clk_front block bench): ck12 swing, V (cml_latch asks 0.35) | 0.434 | 0.364 | **0.312** | 0.499 |
-| divider chain (block bench) | met | met | **fails**: cml_div2 swing 0.187 V, high 0.609 V | **fails**: ck6 phase against ck12 spreads 2.17 ps over por releases (its check: 2 ps) |
+| output stage (driver): post / pre dB, step dB, return loss dB | 8.77 / 4.06, 0.34, 10.80 | 8.68 / 4.03, 0.34, 10.91 | 8.28 / 3.87, 0.39, 12.00 | 9.35 / 4.27, 0.36, **9.65** (pad 344.7 fF) |
+| clock front (clk_front block bench): ck12 swing, V (a CML net: 0.3) | 0.444 | 0.375 | 0.333 | 0.512 |
+| divider chain (block bench) | met | met | **stops**: cml_div2 swing 0.187 V, high 0.609 V; 8 checks fail | **fails** its por check: ck6 phase against ck12 spreads 2.17 ps over por releases (its check: 2 ps) |
 | serializer (block bench, 16 words) | 0 errors | 0 errors | 0 errors | 0 errors |
 | retimer (block bench): errors, smallest swing mV (its cells: 300) | 0, 340 | 0, **278** | 0, **244** | 0, 378 |
-| duty loop (dcc bench, 5 seeds): duty_error % (row 1.5) | 0.48 | 1.09 | **1.74** | 0.60 |
-| model (model bench): eye width at 1e-12, UI (row 0.25) | 0.464 | 0.433 | **0.245** | 0.461 |
-| timing bench, lane | not run | not run | not run | not run |
+| duty loop (dcc bench, 5 seeds): duty_error % (row 1.5) | 0.49 | 0.89 | **stops**: comparator undecided at seed 0's long run | 0.44 |
+| model (model bench): eye width at 1e-12, UI (row 0.25) | 0.459 | 0.441 | 0.317 | 0.458 |
+| timing (timing bench): capture / slot margin, ps (rows 10) | 26.05 / 12.87 | 32.16 / 10.32 | **no figure**: ck6 does not toggle | 32.41 / 12.69 |
+| lane: errors in 160 bits, eye mV / UI | 0, 68.93 / 0.850 | 0, 68.77 / 0.841 | **no figure**: ck1g56 does not toggle | 0, 79.99 / 0.831 |
 
-What failed, with its cause (`notes/failures.md`, Crossed corners): every CML swing is the bench's
-ideal 100 uA reference mirrored into on-die resistors, so at ss_rc (R −15 % on slow, hot devices) the
-swings fall 15 % and more: the divider, the select clock, the retimer, the model's eye and, through
-the comparator's reduced gain, the duty loop miss. The mend is a bias whose tail currents follow 1/R
-(referred to a replica of the load resistor); it is not built, and each miss stands in
-`signoff/pending` (keys `crossed_*`). At ff_rc the pad reads 353 fF a side, past the ~300 fF that
-10 dB allows. A third gain stage in dcc_cmp took ss_rc's duty error to 1.12 % but made the ff duty
-bench stop on an undecided comparator, so it is not in the tree. Not run: the timing bench and the
-lane at the crossings, and the whole set on the final output stage.
+What failed, with its cause (`notes/failures.md`, Crossed corners): at ss_rc the divider chain stops
+and with it the lane. Every CML swing is the bench's ideal 100 uA reference mirrored into on-die
+resistors, so with R −15 % on slow, hot devices the swings fall 15 % and more: the clock front's,
+the divider's (which no longer toggles), the retimer's, and the duty comparator's gain. The mend is a
+bias whose tail currents follow 1/R (referred to a replica of the load resistor); it is not built,
+and each miss stands in `signoff/pending` (keys `crossed_*`). At ff_hot the retimer's swing is short
+of its cells' 0.3 V, with no bit error anywhere. At ff_rc the pad reads 344.7 fF a side, past the
+~300 fF that 10 dB allows, and the divider's por phase spreads 0.17 ps past its own check (the lane
+there is error-free). A third gain stage in dcc_cmp took ss_rc's duty error to 1.12 % on 0f3474a but
+made the ff duty bench stop on an undecided comparator, so it is not in the tree.
 
 ### Other results
 The far-end eye at tt: `docs/eye_tt.png`; the channel's loss: `docs/channel_loss.png`; de-emphasis per

@@ -137,6 +137,28 @@ Each entry: what failed, its cause, its fix. Newest last.
   with ck12 the tt sweep gave late ~19-20 ps and early >= 53 ps; with ckd inverted it gives early
   14.4 ps and late 59.5 ps. The failing window itself is 5-6 ps wide.
 
+- **CI ran 53.2 minutes and 249.3 CPU-minutes on df1e22f (68.6 and 339.7 on the landing machine)**,
+  past CI's 45 and 200. Cause: the timing bench was about half of it: 8 whole-deck runs a corner (17
+  at ss with every wire load doubled), each about 190 CPU-s at tt with a 1 ps time step, and a 6 ns
+  clock pre-run at 1 ps (144 s). Fix: a 2 ps step (132 s a run; crossings moved less than 0.4 ps),
+  the pre-run cut to six ck6 periods with the later edges at 160 ps, and the search's runs other than
+  d = 0 on a light deck: the predrivers after the retimer and stand-ins for the slices' loads (78 s a
+  run with the outputs open). The driver bench's ramp points halved (the same figures to the last
+  digit at ss and ff).
+- **The light deck with the predriver outputs open set its streams 3.5-5 ps early** against the whole
+  deck at one delay (tt): near a capture edge, where the capture pair resolves slowly, that could
+  turn a fail into a pass. Fix: a capacitor for each slice data gate (0.03 fF a fin of the data device
+  plus the net's wire load; at tt -0.09..+0.43 ps, with 0.06 fF +1.3..+2.0 ps), and the select net's
+  stand-in raised from 70 to 75 fF (ck6 -0.30 ps, then within 0.1 ps). Gate-load transistors at a
+  fixed bias matched as well but cost 100 s a run against the whole deck's 124 s side by side (the
+  slices' cost is device evaluation, not their switching), so the capacitors stay.
+- **A check of the streams across delays failed at tt** (pre_o crossing 4.3 ps late at d = 37.8 ps
+  against the d = 0 run). Cause: near a capture edge every stream crosses later in either deck (slow
+  resolution in the capture pair); the check was wrong, not the deck. Fix: a light run beside the
+  whole run at one delay (d = 0, or the slot margin's delay where d = 0 fails) must agree in pass or
+  fail and in each stream's median crossing phase within 1 ps; the light runs' clocks within 0.5 ps
+  of the whole d = 0 run's.
+
 ## Doubled wire loads (stretch rows)
 - **At ss with every wire load doubled the lane makes 5 errors in 160 bits and its eye is closed**
   (-31 mV), and the timing bench finds the retimer capture failing with no added delay. Cause not yet
@@ -289,6 +311,13 @@ crossings take the other pairings the specification's ranges allow.
   committed). Cause: the pad reads 353 fF a side against ~300 fF that 10 dB allows at 57.5 ohm; the
   fast devices add ~60 fF over the slow ones (293 fF at ss_cold with the same R and C). Not fixed:
   tx_slice is in other work; fewer drain fins on the pad or a series inductance at the pad would do it.
+- **On the final output stage (make crossed on 8d30cf1, the cells of 8795299) the divider chain
+  stops at ss_rc, and with it the lane and the timing bench** (no ck6 edge in their clock pre-runs);
+  the dcc bench stops there on an undecided comparator at seed 0's long run (code 25). The model eye
+  at ss_rc rose to 0.317 UI (faster predrivers, the retimer's own clock buffer), the select clock to
+  0.258 V. Cause as above (swings I x R with R -15 %); not fixed, listed. Everything else at the
+  crossings met its row, lane and timing included, but for the retimer's 278 mV at ff_hot, the
+  return loss (9.65 dB, 344.7 fF at the pad) and the divider's por phase spread (2.17 ps) at ff_rc.
 - **The divider chain's block bench crashed at every crossing and at tt.** Causes: it still expects
   ck3 to follow ck6's falling edges (the level has toggled ck3 on ck6's rising edges since the lane
   first ran error-free), and the failing comparison is made on arrays of unequal length (a numpy
