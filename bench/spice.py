@@ -169,17 +169,19 @@ def nodesets(deck: str, wd: Path, name: str = "op") -> str:
     """The DC operating point of a transient deck, as .nodeset lines to start its transient from.
 
     ngspice's own cold-start search inside .tran (gmin and source stepping, then a pseudo-transient)
-    fails on the lane's large decks; a separate .op finds the point and wrnodev writes it out. KLU
-    found the ff point where the default solver did not; a larger gmin is the second way in. Either
-    way the point is the circuit's own DC solution.
+    fails on the lane's large decks; a separate .op finds the point and wrnodev writes it out. First
+    KLU with gmin and source stepping but without ngspice's transient operating point (optran): on
+    the lane at ff that last resort ran 18 minutes before failing, where KLU alone fails in under a
+    minute (and finds tt's point in under a minute); then the default solver with a larger gmin and
+    the whole search. Either way the point is the circuit's own DC solution.
     """
     body = deck[:deck.index(".tran")]
     ns = Path(wd) / f"{name}.ns"
-    tries = (".option klu\n", ".option gmin=1e-10\n")
-    for k, opt in enumerate(tries):
+    tries = ((".option klu\n", "optran 1 1 1 0 0 0\n"), (".option gmin=1e-10\n", ""))
+    for k, (opt, ctl) in enumerate(tries):
         ns.unlink(missing_ok=True)
         try:
-            run(body + opt + f".op\n.control\nrun\nwrnodev {name}.ns\n.endc\n.end\n", wd, name)
+            run(body + opt + f".op\n.control\n{ctl}run\nwrnodev {name}.ns\n.endc\n.end\n", wd, name)
             break
         except SimError:
             if k == len(tries) - 1:

@@ -108,9 +108,16 @@ stage runs at three times its current and the last at 1.47 times; pre and post p
 so that the six streams reach the slices within about 0.5 ps of each other; the divider's clock comes
 off the select net through four light buffers, which puts the 4:2 stage's output changes in the middle
 of the capture window. The design failures on the way: `notes/failures.md` (Output stage timing).
-The timing bench now starts from the d = 0 run's E/O phase (7-8 deck runs a corner, from 14), prints
-negative margins when the capture fails with no added delay, and takes the duty code the loop settles
-to on its own clock path (42 / 38 / 35). Its margin scan at tt: `docs/margins.png` (`python3 bench/timing.py --corner tt --plot docs/margins.png` on df1e22f, 2026-12-20; the same margins as the CI run).
+The timing bench starts its search from the d = 0 run's E/O phase, prints negative margins when the
+capture fails with no added delay, and takes the duty code the loop settles to on its own clock path.
+For CI's time budget its search runs (all but d = 0) use a light deck: the predrivers after the
+retimer with capacitors for the slices' gate loads and for the select load, slices and pads left out;
+a light run beside the whole one at d = 0 (or at the slot margin's delay) must pass or fail alike with
+every stream within 1 ps, and every light run's clocks within 0.5 ps of the whole run's, or the bench
+fails. At tt its margins lie within 0.35 ps of the whole-deck search's (36.41 / 37.78 ps early /
+late by hand on 29dece5's bench against 36.10 / 38.10 in the CI run of df1e22f); at ss_cold, ff_hot
+and ff_rc the first light deck (predriver outputs open) and the final one gave the same margins to
+the last digit. `notes/failures.md` (Timing bench) has the steps that got there. Its margin scan at tt: `docs/margins.png` (`python3 bench/timing.py --corner tt --plot docs/margins.png` on df1e22f, 2026-12-20; the same margins as the CI run).
 
 Every margin at ss with three loadings: the pre-layout estimate (`wire_out = 1`; `signoff sim signoff/sprtx.toml lane driver timing dcc model --corner ss --at wire_out=1` on df1e22f by hand, 2026-12-20), the drawn
 loads (`wire_out = 2`, the locked corner, CI run) and every wire load doubled (`wire = 2, wire_out = 1`,
