@@ -98,7 +98,8 @@ STREAM_DQ = STREAM_TCQ - STREAM_TR / 2   # the ideal stream's edge starts this l
 STEP_FIRST = 1.0e-9            # the clock path and bias settle before the first step
 STEP_GAP = 5 * T               # 400 ps between steps: the driver's pulse settles within it (checked)
 TAIL = 4.0e-9                  # far-end pulse kept this long after its slot
-TMAX = 1e-12                   # largest time step of the transistor runs
+TMAX = 2e-12                   # largest time step of the transistor runs (the lane's; against 1 ps the
+                               # eye at tt moved 0.1 mV and 0.0001 UI, the far-end check 0.67 -> 0.85 mV)
 STREAMS = ("main_e", "main_o", "pre_e", "pre_o", "post_e", "post_o")
 RT_FINS = 9 * 40               # retimer stand-in: nine latch clock switches of 40 fins a side
 TX_PORTS = ("main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n post_e_p post_e_n "

@@ -53,10 +53,16 @@ Figures (name = number; a failed simulation or measurement exits non-zero and pr
                     (predict_window), then brackets each edge between a run that passed and a run
                     that failed at most RES_PS (1 ps) apart: one probe an edge a round, first at the
                     prediction, then stepping 1, 2, 4 ps in from the nearer known run, then bisecting.
-                    Each figure is a delay that was run and passed; the edge lies within RES_PS
-                    beyond it, so the figure errs low by less than RES_PS. capture_runs counts the
-                    runs (7 to 8 a corner at tt, ss, ff, where the trisection from 0 and 80 ps that
-                    this replaced ran 14; more when the prediction misses by more than a few ps).
+                    Each figure is a delay that was run and passed. The edge that sets the margin
+                    lies within RES_PS beyond its figure, so capture_margin_ps errs low by less than
+                    RES_PS; the other edge is bracketed only until its figure reaches the first
+                    one's failing bound (it cannot set the margin), so its figure may err low by
+                    more. capture_runs counts the runs of the search with the whole d = 0 run (the
+                    light d = 0 run beside it, a check, is not counted): 8 to 9 a corner at tt, ss,
+                    ff in the CI run of 29dece5, before that rule; more when the prediction misses.
+                    With d = 0 failing the passes may carry two latencies one period apart (a second
+                    failing window between them, not searched); the edges nearest d = 0 are searched
+                    and d = 80 is the late edge's failing end.
   slot_early_ps, slot_late_ps, slot_margin_ps
                     from the waveforms of the d = 0 run (or, when the capture fails there, of the
                     smallest passing delay: the added delay moves only the 4:2 stage, and there
@@ -582,6 +588,16 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
         bad = [d for d in ds if fail_side(edge, d) and (hi is None or d < hi)]
         return (max(bad) if bad else None), hi
 
+    def figure_bounds(edge: str) -> tuple[float | None, float | None]:
+        """The edge's figure as it stands (a delay that passed, as the margin reads it) and the bound
+        it stays below (from the run that failed beyond it); None where no such run exists yet."""
+        lo, hi = bracket(edge)
+        if edge == "late":
+            return (None if lo is None else lo - (per if wrap else 0.0),
+                    None if hi is None else hi - (per if wrap else 0.0))
+        return (None if hi is None else (-hi if wrap else per - hi),
+                None if lo is None else (-lo if wrap else per - lo))
+
     def label(d: float) -> str:
         p = pts[d]
         if not p.ok:
@@ -609,9 +625,15 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
     for _ in range(MAX_ROUNDS):
         check()
         want, spans = [], []
+        figs = {e: figure_bounds(e) for e in state}
         for edge, st in state.items():
             lo, hi = bracket(edge)
             if lo is not None and hi is not None and hi - lo <= RES_PS + 1e-9:
+                continue
+            # an edge whose passing figure already reaches the other edge's failing bound cannot set
+            # the margin (the smaller of the two): it is left bracketed as it is
+            other = figs["early" if edge == "late" else "late"]
+            if figs[edge][0] is not None and other[1] is not None and figs[edge][0] >= other[1]:
                 continue
             lo_b = 0.0 if lo is None else lo
             # d = 80 is d = 0 one period later: nothing beyond it is searched
