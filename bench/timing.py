@@ -27,7 +27,7 @@ delay the slot margin is taken from). The search's other runs use a lighter deck
 only: tx_out's six predrivers, their lines read from lane/tx_out.sp, on the retimer's outputs as in
 the lane, each output loaded by a capacitor for its slice's data gate (GATE_F_FIN a fin of the slice's
 data device, plus that net's wire load as tx_slice states it), and the select pairs' clock load as the
-pre-runs' stand-in (SELECT_LOAD); slices, tail DACs, termination and pads left out (at tt a light run
+pre-runs' stand-in (select_load()); slices, tail DACs, termination and pads left out (at tt a light run
 took 78 s where a whole one took 132). The added delay moves only the 4:2 stage, so what fails at the
 capture pair shows on these streams as in the whole deck. Each light run's ck6, ckr and ck12
 crossings must lie within CLOCK_TOL_PS of the whole d = 0 run's; and a light run beside a whole one
@@ -137,12 +137,29 @@ LEVELS = ("clk_front", "div_chain", "retimer", "tx_out")
 CAPTURE_CK = ("ckr_p", "ckr_n")     # the retimer's clock: its capture pair holds while the first is high
 # The clock-only pre-runs leave tx_out and the retimer out: stand-ins for their clock loads, a side,
 # so that ckd, which comes off the select net, and with it ck6 run as in the whole deck. The select
-# pairs' 75 fF: at tt a light run's ck6 crossings lay -0.30, +0.06 and +0.41 ps from the whole d = 0
-# run's with 70, 76 and 82 fF (ck12 -0.18, +0.13, +0.42), so 75 fF puts both within 0.1 ps (wire x
-# wire_out = 2 in every case this bench runs; the light runs' clock check holds it at each corner).
-# The retimer's nine latch clocks as bench/dcc.py has them (21 fF).
-SELECT_LOAD = "Cpl_p ck12p vss 75f\nCpl_n ck12n vss 75f\n"
-PRE_LOADS = SELECT_LOAD + "Cpr_p ckr_p vss 21f\nCpr_n ckr_n vss 21f\n"
+# pairs (select_load()): SELECT_OWN_F a side for their own gates and the wire load tx_slice puts on
+# ck12 (x wire x wire_out). At tt (wire x wire_out = 2) a light run's ck6 crossings lay -0.30, +0.06
+# and +0.41 ps from the whole d = 0 run's with 70, 76 and 82 fF in all (ck12 -0.18, +0.13, +0.42), so
+# 75 fF puts both within 0.1 ps; at ss with wire_out = 1 a fixed 75 fF put ck6 1.3 ps off, hence the
+# wire part. The light runs' clock check holds it at each corner. The retimer's nine latch clocks
+# as bench/dcc.py has them (21 fF).
+SELECT_OWN_F = 38.8e-15
+
+
+def select_load() -> str:
+    """Stand-ins for the select pairs' load on ck12p/ck12n: SELECT_OWN_F plus each slice's wire load
+    on its ck pin as tx_slice writes it (cnet + cgfin x 26 m, x wire x wire_out), the slices and their
+    m read from lane/tx_out.sp."""
+    ms = [float(m) for m in re.findall(r"^Xs_\S+ .* tx_slice m=([0-9.]+)\s*$",
+                                       (spice.ROOT / "lane" / "tx_out.sp").read_text(), re.MULTILINE)]
+    if len(ms) != 3:
+        raise spice.SimError(f"lane/tx_out.sp: {len(ms)} slice lines, not 3")
+    c = f"{{{SELECT_OWN_F:.4g} + ({len(ms)}*cnet + cgfin*{26 * sum(ms):g})*wire*wire_out}}"
+    return f"Cpl_p ck12p vss {c}\nCpl_n ck12n vss {c}\n"
+
+
+def pre_loads() -> str:
+    return select_load() + "Cpr_p ckr_p vss 21f\nCpr_n ckr_n vss 21f\n"
 
 
 def codes(dcc_code: int) -> str:
@@ -168,7 +185,7 @@ def por_time(hdr: str, net: str, vdd: float, wd: Path, dcc_code: int) -> float:
     tstop = 0.6e-9
     deck = (f"* timing: ckd edges for the por release\n{hdr}\n{net}\n{spice.levels('clk_front')}"
             + "".join(ln + "\n" for ln in front(vdd, 0.0).split("Xdiv ")[0].splitlines()
-                      if not ln.startswith("Vpor")) + codes(dcc_code) + PRE_LOADS
+                      if not ln.startswith("Vpor")) + codes(dcc_code) + pre_loads()
             + f".option rshunt=1e9\n.tran 1p {tstop * 1e12:.0f}p 0 {TMAX}\n.control\nsave v(ckd_p) v(ckd_n)\n"
             f"run\nwrite ckd.raw v(ckd_p) v(ckd_n)\n.endc\n.end\n")
     spice.run(deck, wd, "ckd")
@@ -188,7 +205,7 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, por_end: float, dcc_c
     periods simulated, the rest at T6 on from their mean phase (every run checks its launches)."""
     tstop = DATA_START + (PRE_EDGES + 1) * T6
     deck = (f"* timing clock pre-run\n{hdr}\n{net}\n{spice.levels('clk_front', 'div_chain')}"
-            f"{front(vdd, por_end)}{codes(dcc_code)}{PRE_LOADS}"
+            f"{front(vdd, por_end)}{codes(dcc_code)}{pre_loads()}"
             f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 {TMAX}\n.control\nsave v(ck6)\nrun\n"
             f"write clk.raw v(ck6)\n.endc\n.end\n")
     spice.run(deck, wd, "clk")
@@ -282,7 +299,7 @@ def deck(hdr: str, net: str, vdd: float, stim: str, d_ps: float | None, tstop: f
         line = "Rd6 d6a d6b 1m\nRd6b d6ba d6bb 1m\n"
     if light:
         back = ("* light deck: tx_out's predrivers, the slices' gate loads and the select load as\n"
-                "* stand-ins\n" + predriver_lines() + slice_gate_loads() + SELECT_LOAD)
+                "* stand-ins\n" + predriver_lines() + slice_gate_loads() + select_load())
     else:
         back = """Xout main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n post_e_p post_e_n
 + post_o_p post_o_n ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 post0 post1

@@ -5,7 +5,8 @@ Pre-layout; the output stage and its last predrivers carry twice their wire esti
 (`wire_out = 2`, the one layout step on ASAP7). Each figure says how it was made: **schematic**
 (ngspice on the transistor netlists) or **model** (the peak-distortion model, `model/pdm.py`, built
 from transistor runs at that corner), and names its run. "CI run" is one run of `.ci/run` on a clean
-clone of commit df1e22f, 2026-12-20 (`signoff run signoff/sprtx.toml`).
+clone of commit 1da7b57, 2026-12-20 (`signoff run signoff/sprtx.toml`; 31.4 minutes wall, 180.8
+CPU-minutes).
 
 Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane at its trained codes (160
 checked after lock at tt, ss and ff), 0 errors at every corner; 160 bits at ss with every wire load
@@ -19,25 +20,25 @@ PRBS31 generator and checker ran 100000 bits in a bit-level loopback (rtl bench)
 |---|---|---|---|---|---|
 | trained taps main / pre / post (codes) | 40 / 3 / 31 | 39 / 7 / 28 | 41 / 5 / 28 | logic on the model | lane (tap search in the RTL) |
 | tail current delivered main / pre / post at the model's preset, mA | 5.81 / 0.52 / 2.49 | 4.91 / 0.45 / 2.07 | 6.46 / 0.57 / 2.78 | schematic (DC) | model |
-| ck12 select clock swing, single-ended, V | 0.387 | 0.347 | 0.380 | schematic | model |
+| ck12 select clock swing, single-ended, V | 0.386 | 0.347 | 0.380 | schematic | model |
 | channel insertion loss at 12.5 GHz, both packages | 14.20 dB | 14.20 dB | 14.20 dB | schematic (.ac) | lane |
 | pad and ESD, each end | 150 fF a side (near end x cfac) | | | netlist | cells/tx_term.sp |
-| worst-case eye height (peak distortion, best phase), mV | 63.78 | 50.10 | 65.45 | model | model |
+| worst-case eye height (peak distortion, best phase), mV | 63.69 | 49.99 | 65.40 | model | model |
 | noise, 1 mV rms at Q = 7.03 (both sides), mV | 14.07 | 14.07 | 14.07 | model | model |
-| eye height at 1e-12, mV | 49.71 | 36.03 | 51.38 | model | model |
+| eye height at 1e-12, mV | 49.62 | 35.92 | 51.33 | model | model |
 | worst-case eye width (no jitter), UI | 0.691 | 0.676 | 0.693 | model | model |
-| inter-symbol interference, ps | 12.38 | 12.96 | 12.30 | model | model |
-| noise-driven width loss, ps | 4.88 | 6.10 | 4.67 | model | model |
+| inter-symbol interference, ps | 12.38 | 12.97 | 12.29 | model | model |
+| noise-driven width loss, ps | 4.88 | 6.11 | 4.68 | model | model |
 | random jitter, 0.3 ps rms, pk-pk at 1e-12, ps | 4.22 | 4.22 | 4.22 | model | model |
 | duty residual (2 x duty error x 80 ps), ps | 0.17 | 0.45 | 0.21 | model | model |
 | supply-induced (droop x select-path delay per mV), ps | 0.004 | 0.006 | 0.002 | model | model |
-| select-path delay per mV of supply, ps/mV | 0.0043 | 0.0095 | 0.0015 | schematic | model |
-| **eye width at 1e-12**, UI (row: >= 0.25) | **0.459** | **0.407** | **0.465** | model | model |
-| far-end eye of the lane's PRBS7, model / transistors, mV | 69.64 / 73.26 | 55.17 / 57.39 | 71.22 / 71.35 | model / schematic | lane |
-| model against transistors (row: within 20 %) | 4.93 % | 3.86 % | 0.18 % | | lane |
+| select-path delay per mV of supply, ps/mV | 0.0041 | 0.0094 | 0.0015 | schematic | model |
+| **eye width at 1e-12**, UI (row: >= 0.25) | **0.459** | **0.406** | **0.465** | model | model |
+| far-end eye of the lane's PRBS7, model / transistors, mV | 69.66 / 73.25 | 55.16 / 57.41 | 71.20 / 71.35 | model / schematic | lane |
+| model against transistors (row: within 20 %) | 4.90 % | 3.93 % | 0.21 % | | lane |
 
 The model's droop term carries only the blocks of the model bench's own runs (clock front, output
-stage, bias: 0.88 / 0.61 / 1.06 mV); the transistor lane measures 1.53 / 1.16 / 2.17 mV (listed in
+stage, bias: 0.86 / 0.59 / 1.06 mV); the transistor lane measures 1.53 / 1.16 / 2.17 mV (listed in
 `signoff/pending`). Bathtub at ss: `docs/bathtub_ss.png` (`python3 bench/model.py --corner ss --plot
 docs/bathtub_ss.png`, 2026-12-20, before the output stage's change of df1e22f).
 
@@ -46,11 +47,11 @@ docs/bathtub_ss.png`, 2026-12-20, before the output stage's change of df1e22f).
 | figure | tt | ss | ff | kind | bench |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits checked | 0 / 160 | 0 / 160 | 0 / 160 | schematic | lane |
-| far-end eye height (mV) | 73.26 | 57.39 | 71.35 | schematic | lane |
+| far-end eye height (mV) | 73.25 | 57.41 | 71.35 | schematic | lane |
 | far-end eye width (UI) | 0.843 | 0.824 | 0.842 | schematic | lane |
 | die supply droop, pk-pk (mV) | 1.53 | 1.16 | 2.17 | schematic | lane |
 | energy per bit, every supply incl. far-end termination (pJ) | 0.896 | 0.721 | 1.054 | schematic | lane |
-| ck12 duty at the select buffer (%) | 50.16 | 50.04 | 50.13 | schematic | lane |
+| ck12 duty at the select buffer (%) | 50.17 | 50.04 | 50.13 | schematic | lane |
 | select clock the driver ran with, high / low (V) | 0.660 / 0.320 | 0.618 / 0.310 | 0.704 / 0.365 | schematic (clock front) | driver |
 | post-cursor de-emphasis, largest, worst of 3 seeds (dB) | 9.03 | 8.43 | 9.32 | schematic (DC levels) | driver |
 | pre-cursor de-emphasis, largest, worst of 3 seeds (dB) | 4.16 | 3.93 | 4.26 | schematic (DC levels) | driver |
@@ -58,8 +59,8 @@ docs/bathtub_ss.png`, 2026-12-20, before the output stage's change of df1e22f).
 | differential return loss, worst 0.1-6.25 GHz (dB) | 11.19 | 10.47 | 11.34 | schematic (.ac) | driver |
 | pad capacitance a side (fF) | 301 | 311 | 293 | schematic (.ac) | driver |
 | lowest tail-node voltage over the sweeps (V) | 0.166 | 0.141 | 0.213 | schematic (DC) | driver |
-| retimer capture margin (ps), early / late | 36.10 / 38.10 | 53.29 / 17.44 | 24.66 / 50.19 | schematic | timing |
-| slot margin at the slices (ps), early / late | 15.20 / 11.92 | 10.85 / 12.72 | 18.37 / 10.62 | schematic (waveforms) | timing |
+| retimer capture margin (ps), early / late | 36.41 / 37.78 | 54.50 / 17.60 | 24.99 / 49.79 | schematic | timing |
+| slot margin at the slices (ps), early / late | 15.21 / 11.93 | 10.82 / 12.68 | 18.28 / 10.57 | schematic (waveforms) | timing |
 | stretch: 17 dB channel, errors / bits, eye | 0 / 160, 54.62 mV, 0.817 UI | | | schematic | lane17 |
 
 The driver bench takes its select levels from one transient of the clock front on transistors into
@@ -104,14 +105,14 @@ peak |Z| 3.2-4.6 ohm.
 | figure | drawn loads (locked ss) | every load doubled |
 |---|---|---|
 | PRBS7 errors / bits | 0 / 160 | **24 / 160** |
-| far-end eye height (mV) / width (UI) | 57.39 / 0.824 | **-76.16 / 0** |
-| model eye width at 1e-12 (UI) | 0.407 | 0.399 |
+| far-end eye height (mV) / width (UI) | 57.41 / 0.824 | **-76.05 / 0** |
+| model eye width at 1e-12 (UI) | 0.406 | 0.3985 |
 | duty error after the loop (%) | 0.57 | 0.70 |
 | select clock swing at the driver (mV) | 307.9 | 269.4 |
 | post / pre de-emphasis (dB), step | 8.43 / 3.93, 0.346 | 8.36 / 3.91, 0.353 |
 | return loss (dB) | 10.47 | 10.49 |
 | droop (mV) | 1.16 | 1.10 |
-| capture / slot margin (ps) | 17.44 / 10.85 | **-26.24 / 4.95** |
+| capture / slot margin (ps) | 17.60 / 10.82 | **-14.23 / 4.96** |
 
 ## Interfaces
 - d0..d15: CMOS from the logic's fold, launched on ck1g56 rising; accepted ck1g56-to-d delay
@@ -133,7 +134,7 @@ peak |Z| 3.2-4.6 ohm.
 - `docs/bathtub_ss.png`: the model's bathtub at ss (`python3 bench/model.py --corner ss --plot
   docs/bathtub_ss.png`, 2026-12-20).
 - `docs/margins.png`: the capture sweep and slot margins at tt (`python3 bench/timing.py --corner tt
-  --plot docs/margins.png` on df1e22f, 2026-12-20).
+  --plot docs/margins.png` on 1da7b57, 2026-12-20; the CI run's margins).
 - `docs/channel_loss.png`: the channel's insertion loss; `docs/deemphasis.png`: de-emphasis per code
   (`python3 bench/driver.py --corner tt --plot docs/deemphasis.png` on df1e22f's output stage,
   2026-12-20).

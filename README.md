@@ -57,7 +57,7 @@ signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit df1e22f with an empty
+All figures below come from one run of `.ci/run` on a clean clone of commit 1da7b57 with an empty
 HOME on 2026-12-20 (`signoff run signoff/sprtx.toml`, the same run CI makes), unless the row names
 another run. The locked corners carry the output stage and its last predrivers at twice their wire
 estimate (`wire_out = 2`, the one layout step on ASAP7). **schematic**: ngspice on the transistor
@@ -65,22 +65,29 @@ netlists; **model**: the peak-distortion model (`model/pdm.py`) built from trans
 corner. Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane, from the logic's
 own generator and fold after it trained (160 checked after lock at tt, ss and ff); the logic's PRBS31
 checker ran 100000 bits through a bit-level loopback (rtl bench). Figures in bold miss their limit
-and stand in `signoff/pending`. That CI run took 53.2 minutes wall on 8 cores and 249.3 CPU-minutes (user and system time of everything it ran, as `.ci/run` prints at its end), over the issue's 45 minutes and 200 CPU-minutes: the machine also carried by-hand runs during it (the estimate-load runs below and a timing run for the plot), and the timing bench at ss with every wire load doubled needs 17 runs of its deck on one thread's search, the longest part of the run. The earlier design's clean-clone runs took 23.1-32.5 minutes and 154-209 CPU-minutes. Not met yet: CI's time budget (see `signoff/pending`, ci_time).
+and stand in `signoff/pending`. That CI run took 31.4 minutes wall on 8 cores and 180.8 CPU-minutes
+(user and system time of everything it ran, as `.ci/run` prints at its end), within CI's 45 minutes
+and 200 CPU-minutes, with nothing else on the machine. The same cells took 53.2 minutes and 249.3
+CPU-minutes on df1e22f (68.6 and 339.7 when 8795299 landed) and 37.8 and 221.9 on 29dece5: the
+timing bench's search runs moved to a light deck with a 2 ps step, the driver's ramp points were
+halved, the model's transistor runs take 2 ps steps, and the lane's operating point at ff no longer
+spends 18 minutes in ngspice's transient operating point before the search that finds it
+(`notes/failures.md`, Timing bench). Only the timing and model figures moved (the table's).
 
 | row | limit | tt | ss | ff | kind | bench |
 |---|---|---|---|---|---|---|
 | trained taps main / pre / post, duty code | (trained) | 40 / 3 / 31, 42 | 39 / 7 / 28, 38 | 41 / 5 / 28, 35 | logic on the model | lane |
 | bit errors (lane_errors) | 0 | 0 | 0 | 0 | schematic | lane |
 | bits checked (lane_bits) | >= 127 | 160 | 160 | 160 | schematic | lane |
-| far-end eye height, mV | >= 40 | 73.26 | 57.39 | 71.35 | schematic | lane |
+| far-end eye height, mV | >= 40 | 73.25 | 57.41 | 71.35 | schematic | lane |
 | far-end eye width, UI | >= 0.5 | 0.843 | 0.824 | 0.842 | schematic | lane |
-| model eye of the same pattern, mV (model_agreement) | within 20 % | 69.64 (4.93 %) | 55.17 (3.86 %) | 71.22 (0.18 %) | model | lane |
-| model eye width at 1e-12, UI | >= 0.25 | 0.459 | 0.407 | 0.465 | model | model |
-| model worst-case eye height, mV | (budget) | 63.78 | 50.10 | 65.45 | model | model |
+| model eye of the same pattern, mV (model_agreement) | within 20 % | 69.66 (4.90 %) | 55.16 (3.93 %) | 71.20 (0.21 %) | model | lane |
+| model eye width at 1e-12, UI | >= 0.25 | 0.459 | 0.406 | 0.465 | model | model |
+| model worst-case eye height, mV | (budget) | 63.69 | 49.99 | 65.40 | model | model |
 | channel loss at 12.5 GHz, dB | >= 14 | 14.20 | 14.20 | 14.20 | schematic (.ac) | lane |
 | die droop pk-pk, mV | <= 35 | 1.53 | 1.16 | 2.17 | schematic | lane |
 | energy, pJ/bit | <= 1.4 (tt); stretch 1.0 | 0.896 | 0.721 | 1.054 | schematic | lane |
-| ck12 duty at the select buffer, % | (L3) | 50.16 | 50.04 | 50.13 | schematic | lane |
+| ck12 duty at the select buffer, % | (L3) | 50.17 | 50.04 | 50.13 | schematic | lane |
 | duty after correction from 45 %, worst of 5 seeds, % error | <= 1.5 | 0.63 | 0.57 | 0.50 | schematic | dcc |
 | duty before correction, worst of 5 seeds, % error | reported | 6.93 | 7.60 | 6.57 | schematic | dcc |
 | select clock swing the driver ran with, mV (L4) | (reported) | 340.8 | 307.9 | 339.0 | schematic | driver |
@@ -88,8 +95,8 @@ and stand in `signoff/pending`. That CI run took 53.2 minutes wall on 8 cores an
 | pre de-emphasis, worst of 3 seeds, dB | >= 3 | 4.16 | 3.93 | 4.26 | schematic | driver |
 | largest step, dB / reversals, worst of 3 seeds | <= 0.75 / 0 | 0.345 / 0 | 0.346 / 0 | 0.353 / 0 | schematic | driver |
 | return loss to 6.25 GHz, dB | >= 10 | 11.19 | 10.47 | 11.34 | schematic | driver |
-| capture margin (early / late), ps | >= 10 | 36.10 (36.10 / 38.10) | 17.44 (53.29 / 17.44) | 24.66 (24.66 / 50.19) | schematic | timing |
-| slot margin (early / late), ps | >= 10 | 11.92 (15.20 / 11.92) | 10.85 (10.85 / 12.72) | 10.62 (18.37 / 10.62) | schematic | timing |
+| capture margin (early / late), ps | >= 10 | 36.41 (36.41 / 37.78) | 17.60 (54.50 / 17.60) | 24.99 (24.99 / 49.79) | schematic | timing |
+| slot margin (early / late), ps | >= 10 | 11.93 (15.21 / 11.93) | 10.82 (10.82 / 12.68) | 10.57 (18.28 / 10.57) | schematic | timing |
 | logic tests / failures | >= 7 / 0 | 36 / 0 | | | RTL (Icarus) | rtl |
 | stretch: lane over the 17 dB channel, errors | 0 | 0 in 160 bits (17.20 dB; taps 38 / 5 / 31; 54.62 mV, 0.817 UI) | | | schematic | lane17 |
 
@@ -115,29 +122,29 @@ retimer with capacitors for the slices' gate loads and for the select load, slic
 a light run beside the whole one at d = 0 (or at the slot margin's delay) must pass or fail alike with
 every stream within 1 ps, and every light run's clocks within 0.5 ps of the whole run's, or the bench
 fails. At tt its margins lie within 0.35 ps of the whole-deck search's (36.41 / 37.78 ps early /
-late by hand on 29dece5's bench against 36.10 / 38.10 in the CI run of df1e22f); at ss_cold, ff_hot
+late in the CI run of 1da7b57 against 36.10 / 38.10 in that of df1e22f); at ss_cold, ff_hot
 and ff_rc the first light deck (predriver outputs open) and the final one gave the same margins to
-the last digit. `notes/failures.md` (Timing bench) has the steps that got there. Its margin scan at tt: `docs/margins.png` (`python3 bench/timing.py --corner tt --plot docs/margins.png` on df1e22f, 2026-12-20; the same margins as the CI run).
+the last digit. `notes/failures.md` (Timing bench) has the steps that got there. Its margin scan at tt: `docs/margins.png` (`python3 bench/timing.py --corner tt --plot docs/margins.png` on 1da7b57, 2026-12-20; the same margins as the CI run).
 
-Every margin at ss with three loadings: the pre-layout estimate (`wire_out = 1`; `signoff sim signoff/sprtx.toml lane driver timing dcc model --corner ss --at wire_out=1` on df1e22f by hand, 2026-12-20), the drawn
+Every margin at ss with three loadings: the pre-layout estimate (`wire_out = 1`; `signoff sim signoff/sprtx.toml lane driver timing dcc model --corner ss --at wire_out=1` on df1e22f by hand, 2026-12-20, the model's runs then at 1 ps steps; the timing row rerun by hand with the final timing bench, `python3 bench/timing.py --corner ss --wire-out 1`, 2026-12-20, where the whole-deck search of df1e22f read 18.77 / 11.46 ps), the drawn
 loads (`wire_out = 2`, the locked corner, CI run) and every wire load doubled (`wire = 2, wire_out = 1`,
 stretch rows, CI run):
 
 | at ss | limit | estimate loads | drawn loads | all loads doubled |
 |---|---|---|---|---|
 | PRBS7 errors in 160 bits (lane) | 0 | 0 | 0 | **24** |
-| far-end eye height, mV (lane) | >= 40 | 67.28 | 57.39 | **-76.16** |
+| far-end eye height, mV (lane) | >= 40 | 67.28 | 57.41 | **-76.05** |
 | far-end eye width, UI (lane) | >= 0.5 | 0.852 | 0.824 | **0.000** |
 | die droop, mV (lane) | <= 35 | 1.30 | 1.16 | 1.10 |
-| model eye width at 1e-12, UI (model) | >= 0.25 | 0.450 | 0.407 | 0.399 |
+| model eye width at 1e-12, UI (model) | >= 0.25 | 0.450 | 0.406 | 0.3985 |
 | duty error after the loop, % (dcc) | <= 1.5 | 0.57 | 0.57 | 0.70 |
 | post / pre de-emphasis, dB (driver) | >= 6 / 3 | 8.48 / 3.95 | 8.43 / 3.93 | 8.36 / 3.91 |
 | largest step, dB / reversals (driver) | <= 0.75 / 0 | 0.343 / 0 | 0.346 / 0 | 0.353 / 0 |
 | return loss, dB (driver) | >= 10 | 11.76 | 10.47 | 10.49 |
-| capture margin (early / late), ps (timing) | >= 10 | 18.77 (52.12 / 18.77) | 17.44 (53.29 / 17.44) | **-26.24** (-14.00 / -26.24) |
-| slot margin (early / late), ps (timing) | >= 10 | 11.46 (14.87 / 11.46) | 10.85 (10.85 / 12.72) | **4.95** (4.95 / 15.72) |
+| capture margin (early / late), ps (timing) | >= 10 | 18.99 (52.33 / 18.99) | 17.60 (54.50 / 17.60) | **-14.23** (-14.23 / -1.00) |
+| slot margin (early / late), ps (timing) | >= 10 | 11.44 (14.86 / 11.44) | 10.82 (10.82 / 12.68) | **4.96** (4.96 / 15.71) |
 
-With every wire load doubled the lane fails at ss: the timing bench finds no added delay at which the retimer captures the 4:2 stage's outputs cleanly (its window lies 14-26 ps past the edges it can reach), because the 4:2 stage's outputs then change anywhere from 11 to 38 ps after the capture clock, depending on the data (timing bench at ss with wire = 2, read from its runs). These are stretch rows: printed, gating nothing; the lane error-free at ss with every load doubled, the issue's aim, is not reached. The duty DAC's code step at doubled load stays above the duty budget's 0.25 % (listed, review_L1_lsb_wire2).
+With every wire load doubled the lane fails at ss: the retimer's capture fails with no added delay, and passes from 1 ps less delay on one side or 14.2 ps more on the other; its passing delays carry two latencies one period apart, so a second failing window lies between them, because the 4:2 stage's outputs then change anywhere from 11 to 41 ps after the capture clock, depending on the data (timing bench at ss with wire = 2, CI run; the whole-deck search of df1e22f, which took one failing window, printed -26.24 ps from its failing runs at 54.8 and 55.8 ps, which lie in that second window). These are stretch rows: printed, gating nothing; the lane error-free at ss with every load doubled, the issue's aim, is not reached. The duty DAC's code step at doubled load stays above the duty budget's 0.25 % (listed, review_L1_lsb_wire2).
 
 ### Crossed corners
 The locked corners move process, supply, temperature and the passives together. Before the corners

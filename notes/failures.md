@@ -144,7 +144,17 @@ Each entry: what failed, its cause, its fix. Newest last.
   the pre-run cut to six ck6 periods with the later edges at 160 ps, and the search's runs other than
   d = 0 on a light deck: the predrivers after the retimer and stand-ins for the slices' loads (78 s a
   run with the outputs open). The driver bench's ramp points halved (the same figures to the last
-  digit at ss and ff).
+  digit at ss and ff). That gave 37.8 minutes and 221.9 CPU-minutes (CI of 29dece5).
+- **At ss with wire_out = 1 (the estimate loads, by hand) the light deck's ck6 lay 1.32 ps from the
+  whole deck's** and the clock check stopped the bench: the 75 fF select stand-in was fitted at
+  wire x wire_out = 2. Fix: 38.8 fF a side for the select pairs' own gates plus their wire load as
+  tx_slice writes it (x wire x wire_out): 75.06 fF where wire x wire_out = 2.
+- **The lane at ff spent 18 minutes finding its operating point** (both CI runs): KLU with ngspice's
+  transient operating point as its last resort ran that long before failing, and the second try
+  (default solver, gmin 1e-10) then found the point in under a minute. Fix: the KLU try without the
+  transient operating point (fails in 42 s at ff, finds tt's point in 52 s). With the model's
+  transistor runs at 2 ps and the search leaving the edge that cannot set the margin: 31.4 minutes
+  and 180.8 CPU-minutes (CI of 1da7b57).
 - **The light deck with the predriver outputs open set its streams 3.5-5 ps early** against the whole
   deck at one delay (tt): near a capture edge, where the capture pair resolves slowly, that could
   turn a fail into a pass. Fix: a capacitor for each slice data gate (0.03 fF a fin of the data device
