@@ -146,14 +146,25 @@ CAPTURE_CK = ("ckr_p", "ckr_n")     # the retimer's clock: its capture pair hold
 SELECT_OWN_F = 38.8e-15
 
 
+def tx_out_slices() -> list[tuple[list[str], float]]:
+    """lane/tx_out.sp's three tx_slice lines: (the four data-gate nets, m) of each."""
+    out = []
+    for ln in (spice.ROOT / "lane" / "tx_out.sp").read_text().splitlines():
+        if ln.startswith("Xs_"):
+            f = ln.split()
+            m = re.search(r"\bm=([0-9.]+)", ln)
+            if not m or f[-2 if f[-1].startswith("m=") else -1] != "tx_slice":
+                raise spice.SimError(f"lane/tx_out.sp: cannot read the slice line {ln!r}")
+            out.append((f[1:5], float(m.group(1))))
+    if len(out) != 3:
+        raise spice.SimError(f"lane/tx_out.sp: {len(out)} slice lines, not 3")
+    return out
+
+
 def select_load() -> str:
     """Stand-ins for the select pairs' load on ck12p/ck12n: SELECT_OWN_F plus each slice's wire load
-    on its ck pin as tx_slice writes it (cnet + cgfin x 26 m, x wire x wire_out), the slices and their
-    m read from lane/tx_out.sp."""
-    ms = [float(m) for m in re.findall(r"^Xs_\S+ .* tx_slice m=([0-9.]+)\s*$",
-                                       (spice.ROOT / "lane" / "tx_out.sp").read_text(), re.MULTILINE)]
-    if len(ms) != 3:
-        raise spice.SimError(f"lane/tx_out.sp: {len(ms)} slice lines, not 3")
+    on its ck pin as tx_slice writes it (cnet + cgfin x 26 m, x wire x wire_out)."""
+    ms = [m for _, m in tx_out_slices()]
     c = f"{{{SELECT_OWN_F:.4g} + ({len(ms)}*cnet + cgfin*{26 * sum(ms):g})*wire*wire_out}}"
     return f"Cpl_p ck12p vss {c}\nCpl_n ck12n vss {c}\n"
 
@@ -252,20 +263,13 @@ def predriver_lines() -> str:
 
 def slice_gate_loads() -> str:
     """Capacitors standing in for the slices' data gates on the predriver outputs (light deck): per
-    net GATE_F_FIN x the slice's 26 x m data fins, plus the wire load tx_slice puts on that net; the
-    nets and m read from lane/tx_out.sp's tx_slice lines."""
-    text = (spice.ROOT / "lane" / "tx_out.sp").read_text()
+    net GATE_F_FIN x the slice's 26 x m data fins, plus the wire load tx_slice puts on that net."""
     out = []
-    for ln in text.splitlines():
-        if ln.startswith("Xs_"):
-            f = ln.split()
-            m = re.search(r"\bm=([0-9.]+)", ln)
-            if not m or f[-2 if f[-1].startswith("m=") else -1] != "tx_slice":
-                raise spice.SimError(f"lane/tx_out.sp: cannot read the slice line {ln!r}")
-            fins = 26 * float(m.group(1))
-            for net in f[1:5]:
-                out.append(f"Cgl_{net} {net} vss {{{GATE_F_FIN:.4g}*{fins:g} + (cnet + cgfin*{fins:g})"
-                           f"*wire*wire_out}}")
+    for nets, m in tx_out_slices():
+        fins = 26 * m
+        for net in nets:
+            out.append(f"Cgl_{net} {net} vss {{{GATE_F_FIN:.4g}*{fins:g} + (cnet + cgfin*{fins:g})"
+                       f"*wire*wire_out}}")
     if len(out) != 2 * len(STREAMS):
         raise spice.SimError(f"lane/tx_out.sp: {len(out)} slice data inputs, not {2 * len(STREAMS)}")
     return "\n".join(out) + "\n"
