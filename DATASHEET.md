@@ -5,7 +5,7 @@ Pre-layout; the output stage and its last predrivers carry twice their wire esti
 (`wire_out = 2`, the one layout step on ASAP7). Each figure says how it was made: **schematic**
 (ngspice on the transistor netlists) or **model** (the peak-distortion model, `model/pdm.py`, built
 from transistor runs at that corner), and names its run. "CI run" is one run of `.ci/run` on a clean
-clone of commit 1da7b57, 2026-12-20 (`signoff run signoff/sprtx.toml`; 31.4 minutes wall, 180.8
+clone of commit 89a84fc, 2026-12-20 (`signoff run signoff/sprtx.toml`; 31.7 minutes wall, 180.8
 CPU-minutes).
 
 Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane at its trained codes (160
@@ -59,7 +59,7 @@ docs/bathtub_ss.png`, 2026-12-20, before the output stage's change of df1e22f).
 | differential return loss, worst 0.1-6.25 GHz (dB) | 11.19 | 10.47 | 11.34 | schematic (.ac) | driver |
 | pad capacitance a side (fF) | 301 | 311 | 293 | schematic (.ac) | driver |
 | lowest tail-node voltage over the sweeps (V) | 0.166 | 0.141 | 0.213 | schematic (DC) | driver |
-| retimer capture margin (ps), early / late | 36.41 / 37.78 | 54.50 / 17.60 | 24.99 / 49.79 | schematic | timing |
+| retimer capture margin (ps), early / late | 36.41 / 37.78 | 54.50 / 17.58 | 24.99 / 49.79 | schematic | timing |
 | slot margin at the slices (ps), early / late | 15.21 / 11.93 | 10.82 / 12.68 | 18.28 / 10.57 | schematic (waveforms) | timing |
 | stretch: 17 dB channel, errors / bits, eye | 0 / 160, 54.62 mV, 0.817 UI | | | schematic | lane17 |
 
@@ -112,7 +112,7 @@ peak |Z| 3.2-4.6 ohm.
 | post / pre de-emphasis (dB), step | 8.43 / 3.93, 0.346 | 8.36 / 3.91, 0.353 |
 | return loss (dB) | 10.47 | 10.49 |
 | droop (mV) | 1.16 | 1.10 |
-| capture / slot margin (ps) | 17.60 / 10.82 | **-14.23 / 4.96** |
+| capture / slot margin (ps) | 17.58 / 10.82 | **-14.23 / 4.96** |
 
 ## Interfaces
 - d0..d15: CMOS from the logic's fold, launched on ck1g56 rising; accepted ck1g56-to-d delay
@@ -134,7 +134,7 @@ peak |Z| 3.2-4.6 ohm.
 - `docs/bathtub_ss.png`: the model's bathtub at ss (`python3 bench/model.py --corner ss --plot
   docs/bathtub_ss.png`, 2026-12-20).
 - `docs/margins.png`: the capture sweep and slot margins at tt (`python3 bench/timing.py --corner tt
-  --plot docs/margins.png` on 1da7b57, 2026-12-20; the CI run's margins).
+  --plot docs/margins.png` on 1da7b57, 2026-12-20; the same margins at tt as the CI run of 89a84fc).
 - `docs/channel_loss.png`: the channel's insertion loss; `docs/deemphasis.png`: de-emphasis per code
   (`python3 bench/driver.py --corner tt --plot docs/deemphasis.png` on df1e22f's output stage,
   2026-12-20).

@@ -57,7 +57,7 @@ signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 1da7b57 with an empty
+All figures below come from one run of `.ci/run` on a clean clone of commit 89a84fc with an empty
 HOME on 2026-12-20 (`signoff run signoff/sprtx.toml`, the same run CI makes), unless the row names
 another run. The locked corners carry the output stage and its last predrivers at twice their wire
 estimate (`wire_out = 2`, the one layout step on ASAP7). **schematic**: ngspice on the transistor
@@ -65,10 +65,11 @@ netlists; **model**: the peak-distortion model (`model/pdm.py`) built from trans
 corner. Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane, from the logic's
 own generator and fold after it trained (160 checked after lock at tt, ss and ff); the logic's PRBS31
 checker ran 100000 bits through a bit-level loopback (rtl bench). Figures in bold miss their limit
-and stand in `signoff/pending`. That CI run took 31.4 minutes wall on 8 cores and 180.8 CPU-minutes
+and stand in `signoff/pending`. That CI run took 31.7 minutes wall on 8 cores and 180.8 CPU-minutes
 (user and system time of everything it ran, as `.ci/run` prints at its end), within CI's 45 minutes
 and 200 CPU-minutes, with nothing else on the machine. The same cells took 53.2 minutes and 249.3
-CPU-minutes on df1e22f (68.6 and 339.7 when 8795299 landed) and 37.8 and 221.9 on 29dece5: the
+CPU-minutes on df1e22f (68.6 and 339.7 when 8795299 landed), 37.8 and 221.9 on 29dece5 and 31.4 and
+180.8 on 1da7b57: the
 timing bench's search runs moved to a light deck with a 2 ps step, the driver's ramp points were
 halved, the model's transistor runs take 2 ps steps, and the lane's operating point at ff no longer
 spends 18 minutes in ngspice's transient operating point before the search that finds it
@@ -95,7 +96,7 @@ spends 18 minutes in ngspice's transient operating point before the search that 
 | pre de-emphasis, worst of 3 seeds, dB | >= 3 | 4.16 | 3.93 | 4.26 | schematic | driver |
 | largest step, dB / reversals, worst of 3 seeds | <= 0.75 / 0 | 0.345 / 0 | 0.346 / 0 | 0.353 / 0 | schematic | driver |
 | return loss to 6.25 GHz, dB | >= 10 | 11.19 | 10.47 | 11.34 | schematic | driver |
-| capture margin (early / late), ps | >= 10 | 36.41 (36.41 / 37.78) | 17.60 (54.50 / 17.60) | 24.99 (24.99 / 49.79) | schematic | timing |
+| capture margin (early / late), ps | >= 10 | 36.41 (36.41 / 37.78) | 17.58 (54.50 / 17.58) | 24.99 (24.99 / 49.79) | schematic | timing |
 | slot margin (early / late), ps | >= 10 | 11.93 (15.21 / 11.93) | 10.82 (10.82 / 12.68) | 10.57 (18.28 / 10.57) | schematic | timing |
 | logic tests / failures | >= 7 / 0 | 36 / 0 | | | RTL (Icarus) | rtl |
 | stretch: lane over the 17 dB channel, errors | 0 | 0 in 160 bits (17.20 dB; taps 38 / 5 / 31; 54.62 mV, 0.817 UI) | | | schematic | lane17 |
@@ -122,7 +123,7 @@ retimer with capacitors for the slices' gate loads and for the select load, slic
 a light run beside the whole one at d = 0 (or at the slot margin's delay) must pass or fail alike with
 every stream within 1 ps, and every light run's clocks within 0.5 ps of the whole run's, or the bench
 fails. At tt its margins lie within 0.35 ps of the whole-deck search's (36.41 / 37.78 ps early /
-late in the CI run of 1da7b57 against 36.10 / 38.10 in that of df1e22f); at ss_cold, ff_hot
+late in the CI run of 89a84fc against 36.10 / 38.10 in that of df1e22f); at ss_cold, ff_hot
 and ff_rc the first light deck (predriver outputs open) and the final one gave the same margins to
 the last digit. `notes/failures.md` (Timing bench) has the steps that got there. Its margin scan at tt: `docs/margins.png` (`python3 bench/timing.py --corner tt --plot docs/margins.png` on 1da7b57, 2026-12-20; the same margins as the CI run).
 
@@ -141,7 +142,7 @@ stretch rows, CI run):
 | post / pre de-emphasis, dB (driver) | >= 6 / 3 | 8.48 / 3.95 | 8.43 / 3.93 | 8.36 / 3.91 |
 | largest step, dB / reversals (driver) | <= 0.75 / 0 | 0.343 / 0 | 0.346 / 0 | 0.353 / 0 |
 | return loss, dB (driver) | >= 10 | 11.76 | 10.47 | 10.49 |
-| capture margin (early / late), ps (timing) | >= 10 | 18.99 (52.33 / 18.99) | 17.60 (54.50 / 17.60) | **-14.23** (-14.23 / -1.00) |
+| capture margin (early / late), ps (timing) | >= 10 | 18.99 (52.33 / 18.99) | 17.58 (54.50 / 17.58) | **-14.23** (-14.23 / -1.00) |
 | slot margin (early / late), ps (timing) | >= 10 | 11.44 (14.86 / 11.44) | 10.82 (10.82 / 12.68) | **4.96** (4.96 / 15.71) |
 
 With every wire load doubled the lane fails at ss: the retimer's capture fails with no added delay, and passes from 1 ps less delay on one side or 14.2 ps more on the other; its passing delays carry two latencies one period apart, so a second failing window lies between them, because the 4:2 stage's outputs then change anywhere from 11 to 41 ps after the capture clock, depending on the data (timing bench at ss with wire = 2, CI run; the whole-deck search of df1e22f, which took one failing window, printed -26.24 ps from its failing runs at 54.8 and 55.8 ps, which lie in that second window). These are stretch rows: printed, gating nothing; the lane error-free at ss with every load doubled, the issue's aim, is not reached. The duty DAC's code step at doubled load stays above the duty budget's 0.25 % (listed, review_L1_lsb_wire2).

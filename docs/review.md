@@ -8,10 +8,10 @@ here and its status. "Pending" rows stand in `signoff/pending`. Runs named "by h
 | finding | what it guards | test or run that covers it | status |
 |---|---|---|---|
 | R1 reset stops the logic's own clock | `por` sets the dividers once; `dp_rst` touches no clock | lane bench: `por` released at 0.4 ns, `dp_rst` at 0.9 ns; the clock pre-run requires ck1g56 at 640 ps from por on, and the lane runs ck1g56 and ckword through dp_rst; divider block bench: por at eight phases of ck12, same phase after each; rtl bench (cocotb): `power_up_and_restart_reach_mission` (tx_logic in a lane clock model whose dividers only por resets reaches MISSION from power-up and after a register restart, ckword and ck1g56 counted running through dp_rst) and `reset_outputs_never_x` | done here (rtl bench 36 of 36 cases pass, by hand and under signoff sim) |
-| R2 retimer capture window, missing ports | capture pair on one phase, ser_mux2 y/yb, CML divider with nb | retimer block bench (capture window -2..+76 ps at tt, ss, ff with ideal streams); `timing` bench: capture_margin by an added delay on the 4:2 clock, at the duty code the loop settles to; lane_errors at every corner | lane error-free at tt, ss, ff at trained codes (CI run of 1da7b57, 2026-12-20); capture_margin with the output stage at its drawn loads 36.41 / 17.60 / 24.99 ps at tt / ss / ff (same run; the divider's clock off the select net through four light buffers; the search's runs on the bench's light deck, checked against the whole deck), met; -14.23 ps at ss with every wire load doubled (stretch); planted fault_capture_phase runs at --release only (caught by hand at tt, 2.78 ps) |
+| R2 retimer capture window, missing ports | capture pair on one phase, ser_mux2 y/yb, CML divider with nb | retimer block bench (capture window -2..+76 ps at tt, ss, ff with ideal streams); `timing` bench: capture_margin by an added delay on the 4:2 clock, at the duty code the loop settles to; lane_errors at every corner | lane error-free at tt, ss, ff at trained codes (CI run of 89a84fc, 2026-12-20); capture_margin with the output stage at its drawn loads 36.41 / 17.58 / 24.99 ps at tt / ss / ff (same run; the divider's clock off the select net through four light buffers; the search's runs on the bench's light deck, checked against the whole deck), met; -14.23 ps at ss with every wire load doubled (stretch); planted fault_capture_phase runs at --release only (caught by hand at tt, 2.78 ps) |
 | R3 duty loop sign, settling, bench method | one sign convention, wait >= 3 tau, dcc bench by code | `dcc` bench: comparator sign and offset by .dc, filter tau, duty per code by transient, the code the loop settles to and both neighbours, five mismatch seeds; the RTL dcc_loop (Icarus) walked on the measured decisions from 45 % and 55 % with one transient at each end code; planted fault_dcc_sign (comparator inputs swapped) | done here: loop from 45 % / 55 % ends at 38 / -46 (tt), 33 / -43 (ss), 32 / -39 (ff), all locked; tau 1.79 / 2.14 / 1.43 ns; fault_dcc_sign reads duty_error 19.49 % at tt (bench on a patched copy, by hand) |
 | R4 post sweep margin and headroom | 0.16/0.12 mA units, every code's levels | `driver` bench: every code's transition and steady levels, de_step_db, de_reversals, tail_min_v; planted fault_dac_msb (bit 4 at half weight) must fail emphasis_reversals (2 reversals at tt by hand) | done here (driver at tt, ss, ff: largest step 0.336 dB, no reversal) |
-| R5 slot alignment measured where it can't be seen | real clock tree, retimer, predrivers and tx_out | `timing` bench: slot_margin from waveforms at the slices (see S2) | met with the output stage at its drawn loads: 11.93 / 10.82 / 10.57 ps at tt / ss / ff (CI run of 1da7b57, 2026-12-20: the retimer on its own clock buffer a stage before the select buffer, faster main predrivers); 4.96 ps at ss with every wire load doubled (stretch) |
+| R5 slot alignment measured where it can't be seen | real clock tree, retimer, predrivers and tx_out | `timing` bench: slot_margin from waveforms at the slices (see S2) | met with the output stage at its drawn loads: 11.93 / 10.82 / 10.57 ps at tt / ss / ff (CI run of 89a84fc, 2026-12-20: the retimer on its own clock buffer a stage before the select buffer, faster main predrivers); 4.96 ps at ss with every wire load doubled (stretch) |
 | R6 a self-seeding checker passes a dead lane | decided bits against the transmitted sequence, latency by correlation, lock, no all-zero | `bench/measure.py` compare(); known-answer cases in tests/cases: all zeros, all ones, inverted PRBS7, flat far end fail; one flipped bit gives one error; the lane bench fails a run short of its end time; the RTL checker: cocotb `chk_all_zero`, `chk_all_one`, `chk_inverted` never lock, `chk_one_flip` counts one error | done here (tests/test_measure.py; rtl bench) |
 | R7 return loss at doubled load | pad budget at wire = 2, data devices for their tap's full scale | `driver` bench: return_loss_db and pad_cap_ff at every corner and at ss with wire = 2; its own reference port must read 57.5 ohm \|\| 300 fF as 10.2 dB or the bench fails; tests/cases known answer 115 ohm \|\| 150 fF differential = 10.23 dB | done here at the drawn loads (wire_out = 2, locked corners): 10.48 dB at ss (313 fF a side, signoff sim), 11.18 dB at tt (driver by hand); with every net doubled (wire = 2, wire_out = 1) also 10.48 dB at ss |
 | R8 duty budget | comparator <= 1.0 %, quantisation <= 0.25 %, range >= +-10 % | `dcc` bench over seeds 0-4: comparator offset, duty per LSB, range at -64 and +63, duty_error after the loop; known answers 48.5 % / 51.5 % read -1.5 / +1.5 % (tests/cases); a 9 mV source at the comparator input moves its offset by 9 mV (checked in the dcc bench, 0.3 mV tolerance) | done here: duty_error 0.44 / 0.66 / 0.56 % at tt / ss / ff, comparator at most 0.49 %, 0.16-0.24 % a code, 9 mV read as 9.000 mV (dcc under signoff sim); with every wire load doubled the code step exceeds 0.25 % (0.24-0.40 %: pending, review_L1_lsb_wire2) |
@@ -23,6 +23,6 @@ here and its status. "Pending" rows stand in `signoff/pending`. Runs named "by h
 | L1 duty DAC not monotonic at its mid-scale carry | every step 0..2 LSB, range >= +-10 % over seeds | cells/dcc_dac.sp reworked: binary 1/2/4/8, three equal thermometer cells of 16 and a +1 unit, cascoded slvt units; the dcc bench prints per seed the largest and smallest step (DAC current per code at DC over all 128 codes), the range and the code the loop ends on | done here at the locked corners: steps 0.50-1.62 LSB over seeds and corners (the old DAC: -2.28..+2.83 LSB at tt), range at least +10.0 % (tt seed 1); at doubled wire the code step exceeds R8's 0.25 % (pending) |
 | L2 decoupling not sized, area not reported | droop sweep, area printed | bench/unit/decap.py replays the lane's own supply current into the package and the decap for 30 pF..1 nF and 0.3..3 ohm, with the loop resonance against 197 MHz, 781 MHz and 1.56 GHz; the lane prints decap_area_um2 beside droop_mv | done here: 150 pF with 1 ohm (15000 um2, from 100000), droop 2.11 / 1.51 / 2.30 mV at tt / ss / ff on the trained lane (CI run, 2026-12-20) |
 | L3 one duty code at every corner | the lane's duty code from the loop at that corner | the lane trains itself: the RTL duty loop on the model of the clock front at that corner; lane and timing print ck12_duty_pct at the select buffer; the timing bench takes the code the loop settles to on its own clock path (bench/dcc.py flip_code) | done here: trained duty codes 41 / 38 / 35 with ck12 duty 50.10 / 50.14 / 50.12 % at tt / ss / ff (lane, CI run of 2026-12-20); timing at codes 41 / 37 / 34, ck12 duty 50.09 / 49.93 / 49.97 % |
-| L4 the driver bench's select clock is stronger than the lane's | select clock from the clock front or at the lane's levels; the driver prints the ck12 swing it ran with | `driver` bench: one transient of clk_front on transistors (45 % input, dcc code 0) into tx_out's own select load, ck12p/ck12n read at the middle of each half period; the DC sweeps and the .ac run hold those levels; prints ck12_high_v, ck12_low_v, ck12_swing_mv; DAC sweeps over mismatch seeds 0-2 (tail_dac, tx_slice, predrv, bias), step and reversals the worst over seeds; the timing bench's select clock is the clock front on transistors | done here: ck12 swing 340.8 / 307.9 / 339.0 mV at tt / ss / ff and 269.4 mV at ss with every wire load doubled; post de-emphasis 9.03 / 8.43 / 9.32 dB (worst seed), largest step 0.345 / 0.346 / 0.353 dB, no reversal (CI runs of commits df1e22f and 1da7b57, 2026-12-20, the same figures) |
-| L5 wire-load conventions not held everywhere | every net by cells/README.md | files mended: cells/cml_div2.sp (its clock, bias and por pins' gate loads), cells/predrv.sp (the last stage's gate fins on a1p/a1n and its tail's on nb under wire_out), cells/tail_dac.sp (every net under wire_out), lane/tx_lane.sp (5 fF each on ck1g56 and ckword for the logic's clock-tree input: the kit's BUFx12f root buffer, 2.3 fF in its TT Liberty, and about 25 um of wire; an estimate until the logic's flow reports its own) | done here (commit 0f3474a); every bench of the CI runs of df1e22f and 1da7b57 ran on them; the clock-tree load waits for the flow's figure (issue of the logic's flow) |
+| L4 the driver bench's select clock is stronger than the lane's | select clock from the clock front or at the lane's levels; the driver prints the ck12 swing it ran with | `driver` bench: one transient of clk_front on transistors (45 % input, dcc code 0) into tx_out's own select load, ck12p/ck12n read at the middle of each half period; the DC sweeps and the .ac run hold those levels; prints ck12_high_v, ck12_low_v, ck12_swing_mv; DAC sweeps over mismatch seeds 0-2 (tail_dac, tx_slice, predrv, bias), step and reversals the worst over seeds; the timing bench's select clock is the clock front on transistors | done here: ck12 swing 340.8 / 307.9 / 339.0 mV at tt / ss / ff and 269.4 mV at ss with every wire load doubled; post de-emphasis 9.03 / 8.43 / 9.32 dB (worst seed), largest step 0.345 / 0.346 / 0.353 dB, no reversal (CI runs of commits df1e22f and 89a84fc, 2026-12-20, the same figures) |
+| L5 wire-load conventions not held everywhere | every net by cells/README.md | files mended: cells/cml_div2.sp (its clock, bias and por pins' gate loads), cells/predrv.sp (the last stage's gate fins on a1p/a1n and its tail's on nb under wire_out), cells/tail_dac.sp (every net under wire_out), lane/tx_lane.sp (5 fF each on ck1g56 and ckword for the logic's clock-tree input: the kit's BUFx12f root buffer, 2.3 fF in its TT Liberty, and about 25 um of wire; an estimate until the logic's flow reports its own) | done here (commit 0f3474a); every bench of the CI runs of df1e22f and 89a84fc ran on them; the clock-tree load waits for the flow's figure (issue of the logic's flow) |
 | L6 the timing bench repeats the lane's stimulus | one module of bench stimuli | bench/stimuli.py: the bench clock, supplies and package, reference, por and dp_rst, code lines, logic inputs, far end and the tap search's preset table (the RTL's table is generated from it); lane, timing, driver, dcc, model and the clk_front block bench import it; the timing bench prints the tap and duty codes it ran | done here; the other block benches under bench/unit keep their own ideal clocks (development benches, not signoff's) |

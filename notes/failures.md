@@ -154,7 +154,7 @@ Each entry: what failed, its cause, its fix. Newest last.
   (default solver, gmin 1e-10) then found the point in under a minute. Fix: the KLU try without the
   transient operating point (fails in 42 s at ff, finds tt's point in 52 s). With the model's
   transistor runs at 2 ps and the search leaving the edge that cannot set the margin: 31.4 minutes
-  and 180.8 CPU-minutes (CI of 1da7b57).
+  and 180.8 CPU-minutes (CI of 1da7b57; 31.7 and 180.8 on 89a84fc).
 - **The light deck with the predriver outputs open set its streams 3.5-5 ps early** against the whole
   deck at one delay (tt): near a capture edge, where the capture pair resolves slowly, that could
   turn a fail into a pass. Fix: a capacitor for each slice data gate (0.03 fF a fin of the data device
