@@ -155,7 +155,7 @@ ORDER = ((0, 0), (0, 1), (1, 1), (1, 0))
 RAMP_MAIN, RAMP_CURSOR, RAMP_CODE = 5, 4, 10
 GROUP = 4                        # codes a .dc run (a power of two)
 # first pass: direct iteration, gmin and source stepping, no transient operating point
-FIRST_OPTRAN = "optran 1 1 1 0 0 0"
+FIRST_OPTRAN = spice.NO_OPTRAN
 
 
 def _param(hdr: str, name: str) -> float:

@@ -165,6 +165,11 @@ def run(deck: str, wd: Path, name: str = "run", timeout: int = 7200) -> str:
     return text
 
 
+# ngspice's operating-point search with gmin and source stepping but without its transient operating
+# point (optran's last resort, which can run for tens of minutes before it fails on a large deck)
+NO_OPTRAN = "optran 1 1 1 0 0 0"
+
+
 def nodesets(deck: str, wd: Path, name: str = "op") -> str:
     """The DC operating point of a transient deck, as .nodeset lines to start its transient from.
 
@@ -177,7 +182,7 @@ def nodesets(deck: str, wd: Path, name: str = "op") -> str:
     """
     body = deck[:deck.index(".tran")]
     ns = Path(wd) / f"{name}.ns"
-    tries = ((".option klu\n", "optran 1 1 1 0 0 0\n"), (".option gmin=1e-10\n", ""))
+    tries = ((".option klu\n", NO_OPTRAN + "\n"), (".option gmin=1e-10\n", ""))
     for k, (opt, ctl) in enumerate(tries):
         ns.unlink(missing_ok=True)
         try:
