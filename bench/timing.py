@@ -712,8 +712,9 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
 
 
 def capture_sweep(ctx: dict, pool: ThreadPoolExecutor) -> tuple[float, float, dict, Point]:
-    """The whole d = 0 run alone, then the search for both edges of the failing window (search(),
-    light runs)."""
+    """The whole and the light d = 0 runs side by side (the light one checked against the whole:
+    check_clocks, check_pair), then the search for both edges of the failing window (search(), light
+    runs)."""
     f_whole = pool.submit(run_point, 0.0, ctx, True)
     f_light = pool.submit(run_point, 0.0, ctx, False, False)
     p0, pl = f_whole.result(), f_light.result()
