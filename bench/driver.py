@@ -37,7 +37,9 @@ main bit b and the cursor bit c in that slot. The pre and post slices cross thei
 b != c both taps push the pads the same way:
     transition = (Vd(b=1, c=0) - Vd(b=0, c=1)) / 2,   steady = (Vd(1, 1) - Vd(0, 0)) / 2,
     de-emphasis = 20 log10(transition / steady)          (bench/measure.py de_db)
-where Vd = v(txp) - v(txn). These are settled levels: the edge shape is not in them.
+where Vd = v(txp) - v(txn). These are settled levels: the edge shape is not in them. A code
+whose transition or steady level is under SWITCH_V (1 mV) does not switch the output: its
+de-emphasis reads 0 dB (stderr counts such codes), so a dead output fails its rows, not the bench.
 Sweeps: post 0..31 at main 45, pre 0; pre 0..15 at main 45, post 0; both slots.
 Mismatch: each sweep runs at the fixed seeds SEEDS (0, 1, 2); every device of the cells
 MISMATCH_CELLS (tail_dac, tx_slice, predrv, bias: every cell of tx_out and its bias that holds a
@@ -134,6 +136,11 @@ PORTS = ("main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n po
          "post_o_p post_o_n ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 "
          "post0 post1 post2 post3 post4 nb_pd nb_dac txp txn vdd vss")
 PATTERNS = ((1, 1), (0, 0), (1, 0), (0, 1))      # (main bit, cursor bit) in the selected slot
+SWITCH_V = 1e-3                 # a transition or steady level (half the differential swing) below
+                                # +1 mV: the output does not switch (or switches the wrong way), a
+                                # ratio of such levels is noise, so the code's de-emphasis reads 0 dB.
+                                # `python3 bench/driver.py --corner tt` read 67.88 mV at the least, and
+                                # -0.07 to 0.43 mV with tests/faults/predrv_load.patch applied
 AC_POINTS = 124                                  # 0.1 .. 6.25 GHz in 50 MHz steps
 F_LO, F_HI = 0.1e9, 6.25e9
 PROBE = ("v(txp)", "v(txn)", "v(xdut.tail_m)", "v(xdut.tail_r)", "v(xdut.tail_p)")
@@ -418,13 +425,15 @@ def run_sweep(job) -> tuple[tuple, dict]:
 
 
 def de_table(pts: dict, tap: str) -> np.ndarray:
-    """Rows (code, transition V, steady V, de-emphasis dB) of one sweep in one slot and seed."""
+    """Rows (code, transition V, steady V, de-emphasis dB) of one sweep in one slot and seed. A code
+    whose transition or steady level is below SWITCH_V does not switch the output: 0 dB."""
     rows = []
     for code in range(SWEEPS[tap]):
         vd = {bc: pts[(code,) + bc][0] - pts[(code,) + bc][1] for bc in PATTERNS}
         trans = (vd[(1, 0)] - vd[(0, 1)]) / 2
         steady = (vd[(1, 1)] - vd[(0, 0)]) / 2
-        rows.append((code, trans, steady, measure.de_db(trans, steady)))
+        de = measure.de_db(trans, steady) if min(trans, steady) >= SWITCH_V else 0.0
+        rows.append((code, trans, steady, de))
     return np.array(rows)
 
 
@@ -560,6 +569,10 @@ def main() -> int:
     except (spice.SimError, measure.MeasureError, mismatch.MismatchError) as e:
         print(f"driver: FAIL: {e}", file=sys.stderr)
         return 1
+    dead = sum(int(np.sum(np.minimum(t[:, 1], t[:, 2]) < SWITCH_V)) for t in tables.values())
+    if dead:
+        print(f"driver: {dead} of {sum(len(t) for t in tables.values())} codes (every sweep, slot "
+              f"and seed) do not switch the output: their de-emphasis reads 0 dB", file=sys.stderr)
 
     hi = min(lv["e_p"], lv["o_n"])
     lo = max(lv["o_p"], lv["e_n"])

@@ -16,22 +16,27 @@ here, at this corner, in this run):
     to model.json here;
  3. training: the logic (rtl/, tx_logic in Icarus under cocotb, bench/train.py) runs from power-up
     through its sequencer: the duty loop reads dcc_up from the model of the clock front, the tap
-    search asks the model for each preset's score; it must reach MISSION, and its PRBS7 generator and
-    fold give the 16-bit words that the lane sends;
+    search asks the model for each preset's score; in MISSION its PRBS7 generator and fold give the
+    16-bit words that the lane sends. Training that ends in ERROR, or a model bench that finds the
+    output stage dead (no model to train on), leaves the lane at the nominal preset and dcc code 0,
+    sending PRBS7, and says so on stderr;
  4. a short clock-only run (bias, 12.5 GHz path at the trained dcc code, dividers, package, decap) to
     find the ck1g56 rising edges after por, so that the bench can launch d[15:0] on them as the logic
-    does;
+    does; where ck1g56 does not run at 640 ps the lane runs at the nominal preset and dcc code 0 with
+    its words on a 640 ps grid (stderr says so);
  5. the lane: package 0.3 nH + 0.1 ohm per rail, 12.5 GHz clock through 50 ohm at 45 % duty with the
     trained dcc code, 100 uA iref, por and dp_rst from the bench, the logic's words on d[15:0]
     launched LAUNCH_PS after ck1g56 rising, the trained taps, the channel, 150 fF and 50 ohm per side
     to 0.70 V at the far end; the run ends the channel's delay plus DIE_LATENCY after the last
     word's period, so that the last bit reaches the far end however long the channel;
  6. bits decided at the far end and compared with the transmitted sequence (latency by correlation,
-    only bits after lock count; no lock, all-zero or a short run fails: design review R6) over
-    decisions that end DECIDE_BEFORE_END before the run does, the eye,
-    droop, energy from every supply (the far-end termination's too), each block's supply current
-    (R10), the decap's area (L2), ck12's duty at the select buffer (L3), and the model's eye of the
-    same pattern, codes and window against the transistors' (model_error_pct).
+    only bits after lock count: design review R6) over decisions that end DECIDE_BEFORE_END before
+    the run does, and the eye; decisions that never lock (a dead or stuck far end) are a closed eye,
+    height 0 and width 0, with every sent bit an error and none checked, and a short run fails the
+    bench; then the droop, energy from every supply (the far-end termination's too), each block's
+    supply current (R10), the decap's area (L2), ck12's duty at the select buffer (L3), and the
+    model's eye of the same pattern, codes and window against the transistors' (model_error_pct:
+    100 or more where either eye is closed).
 """
 from __future__ import annotations
 
@@ -97,9 +102,9 @@ def swap_behavioural(net: str, names: list[str]) -> str:
     return net + "\n" + "".join(keep)
 
 
-def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, dcc: int) -> np.ndarray:
+def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, dcc: int) -> tuple[np.ndarray, str]:
     """ck1g56 rising edges of the lane's own divider chain after por (clock path only; at most 2 ps
-    a step, as the lane's own run)."""
+    a step, as the lane's own run), by launch_edges()."""
     tstop = 4.0e-9
     deck = (f"* lane clock pre-run\n{hdr}\n{net}\n{spice.levels('clk_front', 'div_chain')}"
             f"{stimuli.supplies(vdd)}{stimuli.clock_source(CKIN_DUTY)}"
@@ -114,15 +119,67 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, dcc: int) -> np.ndarr
     w = spice.read_raw(wd / "clk.raw")
     t = w["time"]
     spice.require_end(t, tstop, "clock pre-run")
-    v = w["v(ck1g56)"] - w["v(vss)"]
-    rise, _ = measure.crossings(t, v, vdd / 2)
-    rise = rise[rise > POR_END]
-    if len(rise) < 3:
-        raise spice.SimError(f"clock pre-run: ck1g56 has {len(rise)} rising edges after por")
-    per = np.diff(rise)
-    if np.max(np.abs(per - WORD16)) > 5e-12:
-        raise spice.SimError(f"clock pre-run: ck1g56 period {per} is not 640 ps")
-    return rise
+    return launch_edges(t, w["v(ck1g56)"] - w["v(vss)"], vdd)
+
+
+def launch_edges(t, v, vdd: float) -> tuple[np.ndarray, str]:
+    """ck1g56 rising edges after por and "", or, where ck1g56 does not run at 640 ps, a grid of edges
+    every 640 ps from one period after dp_rst's release and the reason: the lane then launches its
+    words on that grid and its figures show what its own clock does. A waveform that cannot be read
+    raises."""
+    try:
+        return measure.clock_edges(t, v, vdd / 2, POR_END, WORD16, 5e-12, 3, what="ck1g56"), ""
+    except measure.NoClock as e:
+        return DPRST_END + WORD16 * np.arange(1, 4), str(e)
+
+
+def prbs7_words(n: int) -> list[int]:
+    """n 16-bit words of PRBS7, bit 0 first in time: what the lane sends when training gives none."""
+    b = measure.prbs7(16 * n)
+    return [int(sum(int(x) << i for i, x in enumerate(b[16 * k:16 * k + 16]))) for k in range(n)]
+
+
+def far_end(t, vd, t0: float, n: int, sent, tstop: float) -> dict:
+    """Bits decided at the far end against the transmitted sequence (R6) and the eye over the UIs
+    that carry them. Decisions that lock to the sent sequence at no phase (a dead, stuck or
+    scrambled lane) give a closed eye: height 0, width 0, every sent bit an error and none checked
+    (as counted: checking starts at lock). Keys: errors, checked, latency and spare (None without
+    lock), height (V), width (UI), phase, k0, k1 (the UIs of the eye) and why (the reason there was
+    no lock, else "")."""
+    try:
+        phase, chk = measure.find_phase(t, vd, UI, t0, n, sent, tstop=tstop)
+    except measure.NoLock as e:
+        return dict(errors=len(sent), checked=0, latency=None, spare=None, height=0.0,
+                    width=0.0, phase=UI / 2, k0=0, k1=min(n, len(sent)), why=str(e))
+    k0 = max(chk.latency, 0)
+    k1 = min(n, chk.latency + len(sent))
+    lab = measure.labels(sent, chk.latency - k0, k1 - k0)
+    te0 = t0 + k0 * UI
+    eye = measure.eye(t, vd, UI, te0, te0 + (k1 - k0) * UI, lab, centre=phase, tstop=tstop)
+    # decisions left after the last sent bit: the window's spare at the end (negative: bits lost)
+    return dict(errors=chk.errors, checked=chk.bits_checked, latency=chk.latency,
+                spare=n - (chk.latency + len(sent)), height=eye.height, width=eye.width,
+                phase=phase, k0=k0, k1=k1, why="")
+
+
+def model_eye_mv(mdl, sent, preset: dict, n: int) -> float | None:
+    """The model's eye of the same pattern, codes and UIs, in mV; None (a closed eye) where there is
+    no model (its output stage does not switch) or the model's decisions never lock."""
+    if mdl is None:
+        return None
+    try:
+        return float(mdl.pattern_eye(sent, **preset, n=n)["height_mv"])
+    except measure.NoLock:
+        return None
+
+
+def model_error_pct(model_mv: float | None, lane_mv: float) -> float:
+    """The model's eye height against the transistors', in % of the transistor eye. A closed
+    transistor eye (height <= 0) leaves nothing to agree with: 100 % whatever the model reads. A
+    closed model eye (None) counts as 0 mV: 100 % against an open transistor eye."""
+    if lane_mv <= 0:
+        return 100.0
+    return abs((model_mv or 0.0) - lane_mv) / lane_mv * 100
 
 
 def channel_delay(name: str, wd: Path) -> float:
@@ -230,33 +287,47 @@ def main() -> int:
 
     # 2. the model at this corner, from its own transistor runs
     model_bench = _bench_module("model")
-    mdl = model_bench.build(hdr, net, corner, wd / "model", chname=a.channel)
-    mpath = wd / "model.json"
-    mdl.save(mpath)
+    try:
+        mdl = model_bench.build(hdr, net, corner, wd / "model", chname=a.channel)
+    except model_bench.DeadOutput as e:
+        print(f"lane: model: {e}: its eye is closed, and there is nothing to train on", file=sys.stderr)
+        mdl = None
 
-    # 3. training: the logic on the model, from power-up to MISSION
-    res = train.train(mpath, wd / "train", words=2 * a.words)
-    if res["state"] != "MISSION":
-        raise spice.SimError(f"training ended in {res['state']} (error code {res['error_code']})")
-    preset = {k: int(res[k]) for k in ("main", "pre", "post")}
-    dcc = int(res["dcc"])
-    for k in ("main", "pre", "post", "dcc"):
-        spice.figure(f"trained_{k}", int(res[k]), "{:d}")
-    spice.figure("trained_score_mv", max(r[4] for r in res["scores"]) / 10, "{:.1f}")
-    spice.figure("dcc_locked", int(bool(res["dcc_locked"])), "{:d}")
-    spice.figure("model_duty_pct", mdl.duty_pct(dcc), "{:.3f}")
-    if a.plot_training:
-        plot_training(res, a.plot_training,
-                      f"python3 bench/lane.py --corner {a.corner or spice.corner_name()}: training "
-                      f"on the model, {a.channel}")
-    words16 = [int(x) for x in res["words16"]]
-    if len(words16) != 2 * a.words:
-        raise spice.SimError(f"training gave {len(words16)} words, not {2 * a.words}")
-    # the transmitted sequence: the logic's words, bit 0 first in time
+    # 3. training: the logic on the model, from power-up to MISSION; without a model, or where it
+    # ends in ERROR, the lane runs at the nominal preset and dcc code 0 and prints what it gives
+    preset, dcc, words16 = dict(stimuli.NOMINAL), 0, prbs7_words(2 * a.words)
+    if mdl is not None:
+        mpath = wd / "model.json"
+        mdl.save(mpath)
+        res = train.train(mpath, wd / "train", words=2 * a.words)
+        if res["state"] == "MISSION":
+            preset = {k: int(res[k]) for k in ("main", "pre", "post")}
+            dcc = int(res["dcc"])
+            for k in ("main", "pre", "post", "dcc"):
+                spice.figure(f"trained_{k}", int(res[k]), "{:d}")
+            spice.figure("trained_score_mv", max(r[4] for r in res["scores"]) / 10, "{:.1f}")
+            spice.figure("dcc_locked", int(bool(res["dcc_locked"])), "{:d}")
+            words16 = [int(x) for x in res["words16"]]
+            if len(words16) != 2 * a.words:
+                raise spice.SimError(f"training gave {len(words16)} words, not {2 * a.words}")
+        else:
+            print(f"lane: training ended in {res['state']} (error code {res['error_code']}): the lane "
+                  "runs at the nominal preset and dcc code 0, sending PRBS7", file=sys.stderr)
+        if a.plot_training:
+            plot_training(res, a.plot_training,
+                          f"python3 bench/lane.py --corner {a.corner or spice.corner_name()}: "
+                          f"training on the model, {a.channel}")
+
+    # 4. ck1g56 edges at the dcc code the lane runs with
+    rise, why = clock_prerun(hdr, net, vdd, wd, dcc)
+    if why:
+        print(f"lane: clock pre-run: {why}: the lane runs at the nominal preset and dcc code 0, its "
+              f"words launched every 640 ps from {rise[0] * 1e9:.2f} ns", file=sys.stderr)
+        preset, dcc = dict(stimuli.NOMINAL), 0
+    if mdl is not None:
+        spice.figure("model_duty_pct", mdl.duty_pct(dcc), "{:.3f}")
+    # the transmitted sequence: the words, bit 0 first in time
     sent = np.array([(w >> i) & 1 for w in words16 for i in range(16)], dtype=np.int8)
-
-    # 4. ck1g56 edges at the trained dcc code
-    rise = clock_prerun(hdr, net, vdd, wd, dcc)
     t_first = rise[rise > DPRST_END][0]
     per = WORD16
 
@@ -287,20 +358,17 @@ def main() -> int:
     vd = w["v(rxp)"] - w["v(rxn)"]
     t0 = t_first + 0.5e-9            # decisions start inside the serializer and channel latency
     n = int((tstop - DECIDE_BEFORE_END - t0) / UI)
-    phase, chk = measure.find_phase(t, vd, UI, t0, n, sent, tstop=tstop)
-    spice.figure("bit_errors", chk.errors, "{:d}")
-    spice.figure("bits_checked", chk.bits_checked, "{:d}")
-    spice.figure("latency_ui", chk.latency, "{:d}")
-    # decisions left after the last sent bit: the window's spare at the end (negative: bits lost)
-    spice.figure("spare_ui", n - (chk.latency + len(sent)), "{:d}")
-    # the eye over the UIs that carry sent bits
-    k0 = max(chk.latency, 0)
-    k1 = min(n, chk.latency + len(sent))
-    lab = measure.labels(sent, chk.latency - k0, k1 - k0)
-    te0 = t0 + k0 * UI
-    eye = measure.eye(t, vd, UI, te0, te0 + (k1 - k0) * UI, lab, centre=phase, tstop=tstop)
-    spice.figure("eye_height_mv", eye.height * 1e3, "{:.2f}")
-    spice.figure("eye_width_ui", eye.width, "{:.3f}")
+    fe = far_end(t, vd, t0, n, sent, tstop)
+    if fe["why"]:
+        print(f"lane: {fe['why']}: every sent bit counts as an error, none as checked, and the eye "
+              "as closed", file=sys.stderr)
+    spice.figure("bit_errors", fe["errors"], "{:d}")
+    spice.figure("bits_checked", fe["checked"], "{:d}")
+    if fe["latency"] is not None:
+        spice.figure("latency_ui", fe["latency"], "{:d}")
+        spice.figure("spare_ui", fe["spare"], "{:d}")
+    spice.figure("eye_height_mv", fe["height"] * 1e3, "{:.2f}")
+    spice.figure("eye_width_ui", fe["width"], "{:.3f}")
     w0, w1 = launch[0] + 1.0e-9, t_data_end
     win = (t >= w0) & (t <= w1)
     spice.figure("droop_mv", measure.droop(t, w["v(vdd)"] - w["v(vss)"], w0, w1), "{:.2f}")
@@ -313,19 +381,24 @@ def main() -> int:
         spice.figure(f"i_{b}_ma", np.trapezoid(w[f"i(v.xlane.v{b})"][win], t[win]) / dur * 1e3, "{:.3f}")
     spice.figure("i_term_ma", mean["i(vterm)"] * 1e3, "{:.3f}")
     spice.figure("decap_area_um2", decap_area_um2(net), "{:.0f}")
-    # ck12's duty at the select buffer, over the same window (L3)
-    spice.figure("ck12_duty_pct", measure.duty(t, w["v(xlane.ck12p)"] - w["v(xlane.ck12n)"], 0.0,
-                                                   w0, w1), "{:.3f}")
+    # ck12's duty at the select buffer, over the same window (L3); a select clock that does not
+    # run has no duty to print (the bits and the eye above show it)
+    ck12 = w["v(xlane.ck12p)"] - w["v(xlane.ck12n)"]
+    if measure.crossings(t[win], ck12[win])[0].size >= 2:
+        spice.figure("ck12_duty_pct", measure.duty(t, ck12, 0.0, w0, w1), "{:.3f}")
+    else:
+        print("lane: ck12 does not run in the lane: no ck12_duty_pct", file=sys.stderr)
     # the model's eye of the same pattern, codes and window against the transistors' (same decisions)
     # (the same UIs: from the first sent bit on, as many as the transistor eye above took)
-    meye = mdl.pattern_eye(sent, **preset, n=k1 - k0)["height_mv"]
-    spice.figure("model_eye_height_mv", meye, "{:.2f}")
-    spice.figure("model_error_pct", abs(meye - eye.height * 1e3) / abs(eye.height * 1e3) * 100, "{:.2f}")
+    meye = model_eye_mv(mdl, sent, preset, fe["k1"] - fe["k0"])
+    if meye is not None:
+        spice.figure("model_eye_height_mv", meye, "{:.2f}")
+    spice.figure("model_error_pct", model_error_pct(meye, fe["height"] * 1e3), "{:.2f}")
     if a.plot:
-        plot_eye(t, vd, te0, k1 - k0, phase, a.plot,
+        plot_eye(t, vd, t0 + fe["k0"] * UI, fe["k1"] - fe["k0"], fe["phase"], a.plot,
                  f"python3 bench/lane.py --corner {a.corner or spice.corner_name()}\nfar-end eye, "
                  f"{a.channel}, taps {preset['main']}/{preset['pre']}/{preset['post']}, "
-                 f"{chk.bits_checked} bits checked")
+                 f"{fe['checked']} bits checked")
     return 0
 
 

@@ -6,6 +6,9 @@ never returns a number, when the waveform cannot carry the figure: no samples or
 inf, a time base that is not strictly increasing, a window that the waveform does not cover, a run
 that stopped short of its stated end time (`tstop`) or ran past it (a time base in other units),
 or samples too coarse for the measurement. A closed eye is a figure (height <= 0, width 0), not an error.
+Two kinds of MeasureError come from waveforms that were read whole: NoLock (decisions that never
+lock to the sent sequence) and NoClock (a clock that does not run at its period). A bench may read
+them as a circuit that does not work, and print failing figures.
 
 Conventions (design review R6, R7, R8):
   * Differential waveforms, decision threshold 0 V; UI = 40 ps at 25 Gb/s.
@@ -39,6 +42,15 @@ RTOL_END = 1e-6  # a stated end time is met within this relative tolerance
 
 class MeasureError(RuntimeError):
     """A waveform that cannot give a trustworthy figure."""
+
+
+class NoLock(MeasureError):
+    """Decisions, read from a good waveform, that never lock to the sent sequence: a dead, stuck or
+    scrambled lane. A bench may read this as a closed eye; it is never an error-free result."""
+
+
+class NoClock(MeasureError):
+    """A good waveform of a clock that does not run at its period: too few edges, or edges off it."""
 
 
 # ---------------------------------------------------------------------------------------------
@@ -156,15 +168,15 @@ def compare(decided, sent, nlock: int = 16) -> Check:
     latency: decided[i] carries sent[i - latency], found as the unique peak of the +-1
     correlation over every shift with any overlap. Lock: the first run of nlock agreeing bits at
     that shift; from its first bit on, every compared bit is checked and every disagreement is an
-    error. Raises on an all-zero or all-one decision stream, a peak that is not unique or not
-    positive, and no lock.
+    error. Raises NoLock on an all-zero or all-one decision stream, a peak that is not unique or not
+    positive, and no lock; MeasureError on bits that are not 0 and 1 or a constant sent sequence.
     """
     d = _bits01(decided, "compare: decisions")
     s = _bits01(sent, "compare: sent sequence")
     if not d.any():
-        raise MeasureError("compare: all-zero decision stream (dead lane)")
+        raise NoLock("compare: all-zero decision stream (dead lane)")
     if d.all():
-        raise MeasureError("compare: all-one decision stream (stuck lane)")
+        raise NoLock("compare: all-one decision stream (stuck lane)")
     if s.all() or not s.any():
         raise MeasureError("compare: the sent sequence is constant; no latency can be found")
     if nlock < 1 or d.size < nlock or s.size < nlock:
@@ -175,18 +187,18 @@ def compare(decided, sent, nlock: int = 16) -> Check:
     corr = np.correlate(dp, sp, mode="full")
     peak = corr.max()
     if np.count_nonzero(corr == peak) > 1:
-        raise MeasureError(f"compare: correlation peak {peak:.0f} is not unique")
+        raise NoLock(f"compare: correlation peak {peak:.0f} is not unique")
     if peak <= 0:
-        raise MeasureError("compare: no lock (no positive correlation with the sent sequence)")
+        raise NoLock("compare: no lock (no positive correlation with the sent sequence)")
     lat = int(np.argmax(corr)) - (s.size - 1)
     i0, i1 = max(0, lat), min(d.size, lat + s.size)
     agree = d[i0:i1] == s[i0 - lat:i1 - lat]
     if agree.size < nlock:
-        raise MeasureError("compare: no lock (overlap shorter than the lock length)")
+        raise NoLock("compare: no lock (overlap shorter than the lock length)")
     runs = np.convolve(agree.astype(int), np.ones(nlock, dtype=int), mode="valid")
     hit = np.flatnonzero(runs == nlock)
     if hit.size == 0:
-        raise MeasureError(f"compare: no lock ({nlock} agreeing bits never seen at latency {lat})")
+        raise NoLock(f"compare: no lock ({nlock} agreeing bits never seen at latency {lat})")
     j = int(hit[0])
     return Check(int(np.count_nonzero(~agree[j:])), int(agree.size - j), lat)
 
@@ -286,10 +298,12 @@ def find_phase(t, v, ui: float, t0: float, n: int, sent, nphase: int = 16,
 
     Decides at nphase phases across the UI; keeps the phases whose comparison succeeds with the
     fewest errors and returns the centre of the longest (circular) run of them with its Check.
-    Raises if no phase gives a comparison (each phase's reason is in the message).
+    Raises if no phase gives a comparison (each phase's reason is in the message): NoLock when
+    every phase was decided and failed to lock, MeasureError when a phase could not be decided.
     """
     results: list[Check | None] = []
     why = []
+    locked_out = True
     for j in range(nphase):
         ph = j * ui / nphase
         try:
@@ -297,9 +311,11 @@ def find_phase(t, v, ui: float, t0: float, n: int, sent, nphase: int = 16,
         except MeasureError as e:
             results.append(None)
             why.append(f"{ph * 1e12:.1f} ps: {e}")
+            locked_out = locked_out and isinstance(e, NoLock)
     good = [r for r in results if r is not None]
     if not good:
-        raise MeasureError("find_phase: no phase gives a comparison; " + "; ".join(why[:4]))
+        raise (NoLock if locked_out else MeasureError)(
+            "find_phase: no phase gives a comparison; " + "; ".join(why[:4]))
     least = min(r.errors for r in good)
     mask = np.array([r is not None and r.errors == least for r in results])
     if mask.all():
@@ -321,6 +337,24 @@ def crossings(t, v, threshold: float = 0.0) -> tuple[np.ndarray, np.ndarray]:
     tc = t[i] + (threshold - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
     rising = above[i + 1]
     return tc[rising], tc[~rising]
+
+
+def clock_edges(t, v, threshold: float, after: float, period: float, tol: float, n: int,
+                edge: str = "rise", tstop: float | None = None, what: str = "clock") -> np.ndarray:
+    """Rising (edge="rise") or falling crossings of a clock after `after`: at least n of them, every
+    interval within tol of period. Raises NoClock on a readable waveform that has fewer edges or
+    edges off the period, MeasureError on one that cannot be read."""
+    t, v = check_wave(t, v, tstop=tstop, what=what)
+    rise, fall = crossings(t, v, threshold)
+    e = (rise if edge == "rise" else fall)
+    e = e[e > after]
+    if e.size < n:
+        raise NoClock(f"{what} has {e.size} {'rising' if edge == 'rise' else 'falling'} edges after "
+                      f"{after * 1e9:.2f} ns, not {n} or more")
+    if e.size > 1 and np.max(np.abs(np.diff(e) - period)) > tol:
+        raise NoClock(f"{what} period {np.round(np.diff(e) * 1e12, 1)} ps is not "
+                      f"{period * 1e12:.0f} ps")
+    return e
 
 
 def duty(t, v, threshold: float = 0.0, t0: float | None = None, t1: float | None = None,

@@ -53,7 +53,9 @@ end codes dcc_code_lo/hi, the runs' dcc code and duty, the comparator's offset a
 far_check_mv, the preset the tap search takes on the model's scores (preset_index, main, pre, post,
 score_mv) and every preset's score (score_<i>, 0.1 mV as the logic reads it), each tap's delivered
 current at the nominal (i_<tap>_ma), this bench's own ngspice runs, and the CPU seconds of all
-child processes (bench/dcc.py's runs included). A failed run or measurement exits 1 and prints
+child processes (bench/dcc.py's runs included). An output stage whose pads never cross in the
+select-path runs does not switch: no model is built, eye_width_ui and eye_width_wc_ui read 0 (a
+closed eye) and the reason goes to stderr. Any other failed run or measurement exits 1 and prints
 the reason; no figure is printed then.
 """
 from __future__ import annotations
@@ -108,6 +110,10 @@ TX_PORTS = ("main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n
 BLOCKS = ("ck", "out", "bia")
 LIN_PRESETS = (3, 23)          # --linearity: the presets furthest from the nominal with every tap on
                                # (main 48 pre 7 post 16, main 37 pre 7 post 31)
+
+
+class DeadOutput(spice.SimError):
+    """The output stage does not switch: with the streams toggling every UI the pads never cross."""
 
 
 class Runs:
@@ -233,7 +239,7 @@ def select_runs(hdr, net, vdd, wd, runs, dcc, supply: bool = True) -> dict:
         pr, pf = measure.crossings(t, pad)
         pr, pf = pr[(pr > t0) & (pr < t1)], pf[(pf > t0) & (pf < t1)]
         if pr.size < 4 or pf.size < 4:
-            raise spice.SimError(f"{tag}: the pads crossed {pr.size} + {pf.size} times, not every UI")
+            raise DeadOutput(f"{tag}: the pads crossed {pr.size} + {pf.size} times, not every UI")
         # rising and falling crossings each keep one phase in the bench clock's (ideal) period
         pads[tag] = (pr, pf)
         if tag == "sel_hi":
@@ -729,6 +735,13 @@ def main() -> int:
                          f"python3 bench/model.py {' '.join(sys.argv[1:])}\n"
                          f"{corner}, {a.channel}, preset {idx} (main {p['main']} pre {p['pre']} post "
                          f"{p['post']}); width at 1e-12 {b['eye_width_ui']:.3f} UI")
+    except DeadOutput as e:
+        # an output that does not switch: a closed eye
+        print(f"model: {e}: the output stage does not switch, so its eye is closed (no model is "
+              "built)", file=sys.stderr)
+        spice.figure("eye_width_ui", 0.0, "{:.4f}")
+        spice.figure("eye_width_wc_ui", 0.0, "{:.4f}")
+        return 0
     except (spice.SimError, measure.MeasureError, pdm.ModelError) as e:
         print(f"model: FAILED: {e}", file=sys.stderr)
         return 1

@@ -38,7 +38,8 @@ then not be the loads they stand for. (Near a capture edge the streams cross lat
 the capture pair resolves slowly there; so the streams are compared at one delay, not across.)
 Time step: at most 2 ps (the lane's); against 1 ps, crossings moved by less than 0.4 ps at tt.
 
-Figures (name = number; a failed simulation or measurement exits non-zero and prints none for it):
+Figures (name = number; a failed simulation or measurement exits non-zero and prints none for it,
+but a clock pre-run that finds no ckd or ck6 clock prints every margin as NO_CLOCK_PS and exits 0):
   capture_late_ps   largest added delay, from 0 up, at which every tap stream still carries the
                     transmitted sequence with the latency of d = 0 and no error (the delay the
                     lane can add before the capture pair fails);
@@ -144,6 +145,9 @@ CAPTURE_CK = ("ckr_p", "ckr_n")     # the retimer's clock: its capture pair hold
 # wire part. The light runs' clock check holds it at each corner. The retimer's nine latch clocks
 # as bench/dcc.py has them (21 fF).
 SELECT_OWN_F = 38.8e-15
+NO_CLOCK_PS = -40.0         # the margins of a lane whose clock pre-run finds no clock: no run is made
+                            # and each margin reads minus one UI (half a ck12 period), that of a bit
+                            # valid at no point of its slot
 
 
 def tx_out_slices() -> list[tuple[list[str], float]]:
@@ -205,7 +209,7 @@ def por_time(hdr: str, net: str, vdd: float, wd: Path, dcc_code: int) -> float:
     rise, fall = measure.crossings(w["time"], w["v(ckd_p)"] - w["v(ckd_n)"], 0.0)
     rise = rise[rise > 0.2e-9]
     if len(rise) < 3:
-        raise spice.SimError(f"ckd pre-run: {len(rise)} rising crossings after 0.2 ns")
+        raise measure.NoClock(f"ckd pre-run: {len(rise)} rising crossings after 0.2 ns")
     mids = [(r + fall[fall > r][0]) / 2 for r in rise if np.any(fall > r)]
     mid = min(mids, key=lambda m: abs(m - POR_NEAR))
     return mid - POR_FALL / 2
@@ -223,13 +227,8 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, por_end: float, dcc_c
     w = spice.read_raw(wd / "clk.raw")
     t = w["time"]
     spice.require_end(t, tstop, "clock pre-run")
-    _, fall = measure.crossings(t, w["v(ck6)"], vdd / 2)
-    fall = fall[fall > DATA_START]
-    if len(fall) < PRE_EDGES:
-        raise spice.SimError(f"clock pre-run: ck6 has {len(fall)} falling edges after "
-                             f"{DATA_START * 1e9:.2f} ns")
-    if np.max(np.abs(np.diff(fall) - T6)) > 2e-12:
-        raise spice.SimError(f"clock pre-run: ck6 period {np.diff(fall)} is not 160 ps")
+    fall = measure.clock_edges(t, w["v(ck6)"], vdd / 2, DATA_START, T6, 2e-12, PRE_EDGES, "fall",
+                               what="clock pre-run: ck6")
     k = np.arange(len(fall))
     t0 = float(np.mean(fall - k * T6))
     return t0 + np.arange(NPER6 + 2) * T6
@@ -876,7 +875,17 @@ def main() -> int:
     dcc_code, _ = dcc.flip_code(hdr, net, vdd, spice.workdir(f"timing/{tag}/dcc"))
     print(f"# {corner}: dcc code {dcc_code}; taps main {PRESET['main']} pre {PRESET['pre']} "
           f"post {PRESET['post']}", file=sys.stderr)
-    ctx = prepare(tag, hdr, net, vdd, dcc_code)
+    try:
+        ctx = prepare(tag, hdr, net, vdd, dcc_code)
+    except measure.NoClock as e:
+        print(f"# {corner}: {e}: the clocks do not run, so no bit is captured: every margin reads "
+              f"{NO_CLOCK_PS:.0f} ps", file=sys.stderr)
+        for k in ("capture_late_ps", "capture_early_ps", "capture_margin_ps", "slot_early_ps",
+                  "slot_late_ps", "slot_margin_ps"):
+            spice.figure(k, NO_CLOCK_PS, "{:.2f}")
+        spice.figure("bits_checked", 0, "{:d}")
+        spice.figure("dcc_code", dcc_code, "{:d}")
+        return 0
     with ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 2))) as pool:
         late, early, pts, ps = capture_sweep(ctx, pool)
     if not ps.full:

@@ -95,7 +95,7 @@ def test_cases_exist():
     need = {"prbs7_ideal", "prbs7_flip", "prbs7_inverted", "all_zeros", "all_ones", "flat",
             "eye_open", "eye_closed", "duty_48p5", "duty_51p5", "droop_20mv", "de_6db", "rl_pad",
             "fail_empty", "fail_truncated", "fail_cut_line", "fail_nan", "fail_backwards",
-            "fail_timebase"}
+            "fail_timebase", "ck1g56_live", "ck1g56_stuck"}
     assert need <= names, f"missing cases: {sorted(need - names)}"
 
 
@@ -227,6 +227,24 @@ def test_compare_fails():
     rng = np.random.default_rng(7)
     with pytest.raises(m.MeasureError):
         m.compare(rng.integers(0, 2, 254), s)
+
+
+def test_no_lock_is_told_apart():
+    """Decisions that never lock raise NoLock (a bench may read a closed eye); bad input does not."""
+    s = m.prbs7(254)
+    for d in (np.zeros(254, dtype=int), np.ones(254, dtype=int), 1 - s):
+        with pytest.raises(m.NoLock):
+            m.compare(d, s)
+    for d, sent in ((2 * s, s), (s, np.ones(254, dtype=int))):
+        with pytest.raises(m.MeasureError) as e:
+            m.compare(d, sent)
+        assert not isinstance(e.value, m.NoLock)
+    t = np.arange(0, 2601) * 4e-12
+    with pytest.raises(m.NoLock, match="no phase"):
+        m.find_phase(t, np.zeros_like(t), UI, 0.0, 254, s)
+    with pytest.raises(m.MeasureError) as e:            # the decisions run past the waveform
+        m.find_phase(t, np.zeros_like(t), UI, 0.0, 300, s)
+    assert not isinstance(e.value, m.NoLock)
 
 
 def test_bits_window_and_checks():

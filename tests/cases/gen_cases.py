@@ -100,7 +100,8 @@ def main(out: Path) -> None:
               np.zeros(nui), {"error": "all-zero"})
     bits_case("all_ones", "a lane stuck high, decided all ones: must fail",
               np.ones(nui), {"error": "all-one"})
-    write(out, "flat", "a dead lane, far end flat at 0 V differential: must fail",
+    write(out, "flat", "a dead lane, far end flat at 0 V differential: must fail as bits (the lane "
+          "reads it as a closed eye)",
           bmeta, {"error": "all-zero"}, {"time": t, "value": np.zeros_like(t)}, TV)
 
     # ---- eye of known height and width ----------------------------------------------------
@@ -190,6 +191,22 @@ def main(out: Path) -> None:
                                     "threshold": 0, "t0": 0.395e-9, "t1": 2.01e-9},
               {"duty_pct": f"{dc} +- 0.001", "duty_error_pct": f"{dc - 50:+.1f} +- 0.001"},
               {"time": tc, "value": v}, TV)
+
+    # ---- ck1g56 after por (design review T3) ------------------------------------------------
+    # The lane's clock pre-run: CMOS ck1g56, 0 .. 0.7 V, 20 ps edges, 2 ps steps to 4 ns, rising at
+    # 0.60 ns + k x 640 ps and falling 320 ps later: duty 50 % over the rising crossings 0.60 ..
+    # 3.16 ns. The stuck copy holds 0 V: no whole period, so the pre-run's edge finder falls back.
+    tk = np.arange(0, 2001) * 2e-12
+    kmeta = {"measure": "duty", "tstart": 0, "tstop": "%.7g" % tk[-1], "threshold": 0.35,
+             "t0": 0.5e-9, "t1": 3.9e-9}
+    word = 640e-12
+    live = 0.35 + clock(tk, [(0.6e-9 + k * word, 0.6e-9 + k * word + word / 2) for k in range(5)],
+                        20e-12, 0.35)
+    write(out, "ck1g56_live", "ck1g56 at 1.5625 GHz after por, rising at 0.60 ns + k x 640 ps: "
+          "duty 50 %", kmeta, {"duty_pct": "50 +- 0.001"}, {"time": tk, "value": live}, TV)
+    write(out, "ck1g56_stuck", "ck1g56 stuck at 0 V (a divider chain that never starts): must fail "
+          "as a duty, and the lane's clock pre-run falls back", kmeta, {"error": "whole period"},
+          {"time": tk, "value": np.zeros_like(tk)}, TV)
 
     # ---- supply droop ----------------------------------------------------------------------
     # Power-up ramp 0 -> 0.7 V by 0.5 ns (outside the window), then 0.7 V + 10 mV sin at
