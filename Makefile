@@ -5,7 +5,7 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: deps lane lane17 test signoff channel rtl model dcc driver timing decap-sweep crossed docs clean
+.PHONY: deps lane lane17 test signoff channel rtl model dcc driver timing decap-sweep crossed wire2 docs clean
 
 deps:
 	$(PY) -m pip install -q numpy scipy scikit-rf pytest cocotb matplotlib
@@ -57,6 +57,13 @@ decap-sweep:
 CROSSED_SKIP ?=
 crossed:
 	$(PY) bench/crossed.py $(if $(CROSSED_SKIP),--skip $(CROSSED_SKIP))
+
+# every wire load at twice its estimate (wire = 2, wire_out = 1) at ss: lane, driver, timing, dcc and
+# model, outside CI; the README's three-column margin table names this run
+wire2:
+	mkdir -p build
+	signoff sim signoff/sprtx.toml lane driver timing dcc model --corner ss --at wire=2 --at wire_out=1 \
+	    --out build/wire2 2>&1 | tee build/wire2.log
 
 # the committed plots: training trace and eye at tt, bathtub at ss
 docs:

@@ -110,7 +110,7 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, dcc: int) -> tuple[np
             f"{stimuli.supplies(vdd)}{stimuli.clock_source(CKIN_DUTY)}"
             f"Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias\n"
             + stimuli.clk_front()
-            + f"Xdiv ckd_p ckd_n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain\n"
+            + f"Xdiv ckd_p ckd_n por nb_rt ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain\n"
             f"Xdec vdd vss decap\n"
             + stimuli.dcc_lines(dcc) + stimuli.por_source(vdd)
             + f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n.control\nsave v(ck1g56) v(vss)\nrun\n"

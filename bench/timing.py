@@ -188,7 +188,7 @@ def front(vdd: float, por_end: float) -> str:
 Vpor por vss pwl(0 {vdd} {por_end * 1e12:.2f}p {vdd} {(por_end + POR_FALL) * 1e12:.2f}p 0)
 Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias
 * as lane/tx_lane.sp wires them: the dividers run from clk_front's own divider clock ckd
-{stimuli.clk_front()}Xdiv ckd_p ckd_n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain
+{stimuli.clk_front()}Xdiv ckd_p ckd_n por nb_rt ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain
 * load twins: the 4:2 stage's clock pins stay on the undelayed ck6/ck6b
 Xlt_e vss vss ck6 ck6b lt_ey lt_eyb vss vdd vss ser_mux2
 Xlt_o vss vss ck6 ck6b lt_oy lt_oyb vss vdd vss ser_mux2

@@ -1,7 +1,7 @@
 * div_chain: the divider chain from the 12.5 GHz select clock down to the word clock.
 *   ck12p/ck12n  CML 12.5 GHz clock: in the lane the divider's own buffered clock ckd (clk_front)
 *   por          power-on reset, active high: qp of cml_div2 low (ck6 low), every q low
-*   nb           tail bias for cml_div2 and cml2cmos (nmos_lvt diode gate, 10 uA/fin)
+*   nb           tail bias for cml_div2 and cml2cmos: the latch stacks' nb_rt from the bias cell
 *   ck6/ck6b     6.25 GHz CMOS (ck6 in phase with cml_div2 qp; edges follow ck12p rising edges)
 *   ck3/ck3b     3.125 GHz, toggles on ck6 rising edges: the 8:4 outputs then change ~31-55 ps
 *                after a ck6 rising edge and the 4:2 stage samples them at the next one, 160 ps

@@ -13,13 +13,14 @@ Vser vdd vdd_ser 0
 Vrt  vdd vdd_rt  0
 Vout vdd vdd_out 0
 Vbia vdd vdd_bia 0
-* bias: mirrors of iref to every tail branch
+* bias: constant-swing loops for the CML tails (nb_ck clock path, nb_rt latch stacks, nb_pd
+* predrivers) and the iref mirror for the tail DACs
 Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd_bia vss bias
 * 12.5 GHz clock: dcc, its DAC and the buffer chain to the select buffer (ck12 clocks the slices), to
 * the retimer's own buffer one stage earlier (ckr) and to the divider's own buffers (ckd)
 Xck  ckin_p ckin_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 nb_ck ck12p ck12n ckr_p ckr_n ckd_p ckd_n dcc_up vdd_ck vss clk_front
-* dividers down to the word clock; por sets their phase once
-Xdiv ckd_p ckd_n por nb_ck ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd_div vss div_chain
+* dividers down to the word clock on the latch stacks' bias; por sets their phase once
+Xdiv ckd_p ckd_n por nb_rt ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd_div vss div_chain
 * 16:2 serializer; dp_rst clears its state and touches no clock (design review R1)
 Xser d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g56 ck1g56b ck3 ck3b ck6 ck6b dp_rst
 + ep en op on vdd_ser vss ser16to2

@@ -20,9 +20,13 @@ the architecture (Leaf blocks). These are the only cells listed to signoff; the 
 - Supply 0.7 V nominal (0.665 at ss, 0.735 at ff). CMOS nets swing rail to rail.
 - CML nets: resistor loads to vdd, high = vdd, single-ended swing 0.3 V or more (0.6 Vppd),
   common mode about vdd - 0.17 V. A CML input accepts CML or full CMOS levels.
-- Bias: the `bias` cell gives gate voltages `nb_*`, each that of an nmos_lvt diode carrying 10 uA a
-  fin. A tail device `nmos_lvt` of N fins on an `nb` carries about N x 10 uA in saturation. Size tails
-  by that density.
+- Bias: the `bias` cell holds each CML swing constant over the resistor spread. `nb_ck` (clock path:
+  dcc, ck_buf, dcc_dac, dcc_cmp), `nb_rt` (latch stacks: cml_latch, cml_div2, cml2cmos) and `nb_pd`
+  (predrivers) each come from a replica loop of that kind of stack, so a tail sized like its replica
+  carries the current that gives the replica's drop over its own load (at tt about 10 uA a fin of
+  `nmos_lvt`; more where R is low or the devices slow). `nb_dac` is the gate of an nmos_lvt diode at
+  10 uA a fin from iref: the output stage's tail DACs stay a fixed current. Size tails at the density
+  of the stack's replica (cells/bias.sp).
 
 ## Clocks and timing (UI = 40 ps)
 - `ck12p/ck12n`: 12.5 GHz CML select clock. ck12p high selects the even slot.

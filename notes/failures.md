@@ -373,3 +373,39 @@ ff 34, tt 41), then bench/timing.py itself.
   a crash), and its trisection from 0 and 80 ps ran 14 runs a corner. Fix: a search from the d = 0
   run's E/O phase (predicted edges, steps out, bisection to 1 ps), which also brackets a failing
   window that holds d = 0 and prints both margins negative.
+
+## Constant-swing bias (cells/bias.sp) and the slow crossing
+Operating points of each kind of CML stack on the bias (bench/unit/bias.py and scratch decks of the
+stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
+- **One-stage amplifiers left the swings 15-50 mV short.** A 5-transistor OTA on each replica, its
+  output on the tail gate: at 20 nm its gain is about 5, and moving nb across the corners needed an
+  input offset of 6-47 mV at the replica's middle tap (up to 94 mV of swing at ss_rc). Cause: the
+  output must sit far from the mirror's own level at most corners. A PMOS source into an NMOS diode
+  behind the OTA cut the offset at tt, ss and ff to 5 mV but left 15-21 mV at ss_rc (the replica's
+  tail in triode lowers the loop gain, and the source's density moves off the mirror's). Stacked
+  (longer) devices in the OTA made it worse (the stacks ate the output range: 30-134 mV). Fix: two
+  stages, the OTA with an slvt mirror at 2.5 uA a fin (0.2 V left for its pair) and a PMOS common
+  source at the mirror's density into a 60 uA sink, Miller 200 fF: 0.3-5.7 mV of swing at the six
+  points, phase margin 51-97 degrees.
+- **cml_div2 hung half-steered at ss_rc on the clock path's bias** (mp = mn = 0.50 V, no ck6 edge),
+  although the clocks into it swung 0.38 V. Cause: nb_ck follows a replica of ck_buf, a two-high
+  stack; cml_div2's three-high stack left its tail at 0.10 V, and its slvt clock switches, 0.17 V
+  above their source when off, leaked at 105 C, so neither pair held. Fix: cml_div2 rebuilt as two
+  half-size cml_latch stacks (2.9 k, 12-fin pairs, 20-fin rvt clock switches, 16-fin tails) on
+  nb_rt, the latch replica's line, with cml2cmos: the divider runs at all six points (0.325 V at
+  ss_rc), and the lane runs there error-free.
+- **Slot margin 9.09 ps at ss_rc** (early 16.10, late 9.09; row 10). Cause: the stream path (ckr to
+  predriver output, 21-27 ps) scales over corners against one buffer of select lag, so the streams
+  sit 15.3-19.5 ps after the select edge where 18.7-19.1 ps balances them; the fast passives at ss_rc
+  put them earliest. A uniform shift tops out near 10.05 ps (ss early against ss_rc late).
+
+## A dead circuit as a failing figure (design review T3)
+- **fault_predrv_load was lost as a crash, not a catch.** The patch stops all six predrivers; the
+  model bench refused the run when the pads never crossed ("sel_hi: the pads crossed 0 + 0 times"),
+  and the lane divided by a zero eye for model_error_pct. Fix: the model bench reads such an output
+  as a closed eye (eye_width_ui 0, exit 0); the lane reads a far end that never locks as height 0,
+  width 0 and every sent bit an error, with model_error_pct 100; training in ERROR or a clock
+  pre-run with no edge carries on at the nominal preset; the driver reads 0 dB for a code whose
+  levels are under 1 mV (on the patched copy post_e code 31 read 0.17 and 0.06 mV, about 9 dB as a
+  ratio); the timing bench prints -40 ps margins when its pre-run finds no edge. The fault now reads
+  0 UI at tt, ss and ff (model bench on patched copies, 2026-12-20).
