@@ -20,7 +20,12 @@ CKIN_DUTY = 0.45              # the bench's clock duty: the specification's 45 %
 CKIN_VCM = 0.50               # bench clock common mode at the source
 CKIN_VPP = 0.40               # differential pk-pk at the matched pins (400 mVppd)
 CKIN_TR = 25e-12              # trapezoid edges 0-100 %, close to a sine's slope at the crossing
+# Every bench but the start-up bench begins at the DC operating point, where each nb already sits at
+# its final value, so por can fall at POR_END. From a cold supply the nb_rt loop at ss with R -15 %
+# needs 13.9 ns to come within 1 %, so the system holds por POR_FROM_ZERO after power-up; 48 ps past
+# 16 ns puts por's fall 35-45 ps before a ckd rising edge at every corner, clear of cml_div2's race.
 POR_END = 0.40e-9             # por high until then, released for good (design review R1)
+POR_FROM_ZERO = 16.048e-9     # power-up por width from a cold supply (bench/unit/startup.py)
 DPRST_END = 0.90e-9           # dp_rst released after the clocks run
 LAUNCH_PS = 120               # ck1g56 rising to d, inside the 16:8 stage's window (cells/README.md)
 IREF = 100e-6                 # the bench's reference current
