@@ -409,3 +409,17 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   levels are under 1 mV (on the patched copy post_e code 31 read 0.17 and 0.06 mV, about 9 dB as a
   ratio); the timing bench prints -40 ps margins when its pre-run finds no edge. The fault now reads
   0 UI at tt, ss and ff (model bench on patched copies, 2026-12-20).
+
+## Start-up from zero (bench/unit/startup.py, design review T5)
+- **por at 0.40 ns came before any nb had settled from a cold supply.** At 0.40 ns the loop lines
+  stood at 0.27-0.33 V and the mirror lines at 0.08 V (tt, final about 0.38 V), and at ss and
+  ss_rc the dividers left por with ck1g56 320 ps off the phase a start at the DC operating point
+  gives. Cause: every other bench starts at the operating point, where the bias is in place at t = 0;
+  from zero even the plain mirror lines need 3.4-6.5 ns to come within 1 %. Fix: the system holds por
+  16.048 ns after power-up (stimuli POR_FROM_ZERO); every phase then matches the operating-point start.
+- **The nb_rt loop at ss_rc settles slowest (13.9 ns).** Its replica's tail sits at about 0.10 V
+  (triode), the loop gain falls to 5 and the loop creeps with a time constant of about 5 ns; this sets
+  the power-up por width. The loops also overshoot at tt (nb_ck +10 %, nb_rt +13 % at 1-1.5 ns).
+- **A settled-looking line that was still creeping.** With the final value taken as the run's own
+  last 1.28 ns, nb_rt at ss_rc read settled at 5.9 ns. Fix: the bench also compares that value with
+  the operating point's and reports "not settled" when they differ by more than 0.1 %.
