@@ -23,7 +23,7 @@ import stimuli  # noqa: E402
 import measure  # noqa: E402
 
 RAMP = 200e-12                # supplies, iref and the clock's amplitude rise from 0 over this
-LENGTH = 12.0e-9              # the run's least length
+LENGTH = 40.0e-9              # the run's least length: nb_rt at ss_rc creeps with a ~5 ns time constant
 AFTER_POR = 1.0e-9            # divider phases from this long after por on
 TMAX = 2e-12                  # largest time step
 FINAL = 2 * stimuli.WORD16    # final values: the mean over the run's last two word periods
