@@ -10,15 +10,18 @@
 * predrivers, sized so that the six streams cross at the slices within ~1 ps of each other at tt, ss
 * and ff (timing bench): their select slot is one and the same, so the slowest stream sets the early
 * margin and the fastest the late one.
-* main: data pair 572 fins; m = 1 with stage 1 at 3x (1.08 mA) and the last stage at 1.47x (2.12 mA)
-Xpd_me main_e_p main_e_n me_p me_n nb_pd vdd vss predrv m=1 i1=3 i2=1.47
-Xpd_mo main_o_p main_o_n mo_p mo_n nb_pd vdd vss predrv m=1 i1=3 i2=1.47
-* pre: data pair 104 fins, the lightest; m = 0.4 (0.72 mA) keeps it within ~0.5 ps of the others
-Xpd_re pre_e_p pre_e_n re_p re_n nb_pd vdd vss predrv m=0.4
-Xpd_ro pre_o_p pre_o_n ro_p ro_n nb_pd vdd vss predrv m=0.4
-* post: data pair 208 fins; m = 0.65 (1.17 mA): at 0.5 it settled 1.6 ps after main at ss
-Xpd_pe post_e_p post_e_n pe_p pe_n nb_pd vdd vss predrv m=0.65
-Xpd_po post_o_p post_o_n po_p po_n nb_pd vdd vss predrv m=0.65
+* main: data pair 572 fins; stages at 1.2, 3.5 and 1.6 x (0.43, 1.26 and 2.45 mA at 10 uA a tail
+* fin). A 27-fin first pair keeps the latch fast; the last pair is 15 % wider than its current asks,
+* so that its tail keeps its drain and the output its 0.3 V at ss_rc.
+Xpd_me main_e_p main_e_n me_p me_n nb_pd vdd vss predrv m=1 i1=1.2 w1=0.6 i2=3.5 w2=1.75 i3=1.6 w3=1.15
+Xpd_mo main_o_p main_o_n mo_p mo_n nb_pd vdd vss predrv m=1 i1=1.2 w1=0.6 i2=3.5 w2=1.75 i3=1.6 w3=1.15
+* pre and post: data pairs 104 and 208 fins. The light first stage (0.7 x) holds them to main's delay
+* and the second (1.5 x) keeps their edges sharp: the six streams crossed within 0.5 / 0.6 / 0.5 /
+* 0.7 ps of each other at tt / ss / ff / ss_rc (timing bench, d = 0 run).
+Xpd_re pre_e_p pre_e_n re_p re_n nb_pd vdd vss predrv m=0.4 i1=0.7 i2=1.5
+Xpd_ro pre_o_p pre_o_n ro_p ro_n nb_pd vdd vss predrv m=0.4 i1=0.7 i2=1.5
+Xpd_pe post_e_p post_e_n pe_p pe_n nb_pd vdd vss predrv m=0.65 i1=0.7 i2=1.5
+Xpd_po post_o_p post_o_n po_p po_n nb_pd vdd vss predrv m=0.65 i1=0.7 i2=1.5
 * slices: main straight, pre and post crossed
 Xs_main me_p me_n mo_p mo_n ck12p ck12n tail_m txp txn vss tx_slice m=22
 Xs_pre re_p re_n ro_p ro_n ck12p ck12n tail_r txn txp vss tx_slice m=4

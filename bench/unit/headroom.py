@@ -32,8 +32,9 @@ ROWS = ([("dcc_s1", ["xck.xdcc"], 0, ("ip", "in")), ("dcc_s2", ["xck.xdcc"], 1, 
            ("cml2cmos", ["xdiv.xcv"], 0, ("y", "yb")),
            ("latch", [f"xrt.x{n}" for n in ("ce", "co", "de", "fe", "ge", "do", "fo", "go", "ho")], 0,
             ("qp", "qn"))]
-        + [(f"pd_{kind}_s{k + 1}", [f"xout.xpd_{c}e", f"xout.xpd_{c}o"], k, (("a1p", "a1n"), OUT)[k])
-           for kind, c in (("main", "m"), ("pre", "r"), ("post", "p")) for k in (0, 1)]
+        + [(f"pd_{kind}_s{k + 1}", [f"xout.xpd_{c}e", f"xout.xpd_{c}o"], k,
+            (("a1p", "a1n"), ("a2p", "a2n"), OUT)[k])
+           for kind, c in (("main", "m"), ("pre", "r"), ("post", "p")) for k in (0, 1, 2)]
         + [("dcc_cmp", ["xck.xcmp"], 0, None)])
 CMOS = "cml2cmos"
 
