@@ -423,3 +423,18 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
 - **A settled-looking line that was still creeping.** With the final value taken as the run's own
   last 1.28 ns, nb_rt at ss_rc read settled at 5.9 ns. Fix: the bench also compares that value with
   the operating point's and reports "not settled" when they differ by more than 0.1 %.
+- **Slot margin at ss_rc (9.09 ps) against capture margin at ss.** The streams' timing moves 4.3 ps
+  between ss and ss_rc with the resistor spread, which no uniform shift removes, so only wider
+  windows help. Two-stage predrivers did not widen them: an 88-fin first pair loaded the latch
+  (streams 2.4-3 ps later, 9.0 ps at best); more current in stage 1 (up to 5x) topped out at 10.75
+  ps, its 44-fin pair leaving the tail 0.13 V and the swing 0.26 V at ss_rc; more current in pre and
+  post's last stages cost 1.3 ps (their 3 k first stage then drives more load); full-speed three-stage
+  pre and post ran 2-3 ps ahead of main; msel 8 moved the lead by under 0.1 ps; a select driver at
+  m = 2 slowed ck12's edge at ss from 13.7 to 15.1 ps. Fix: three-stage predrivers (main stage 1 on a
+  light 27-fin pair at 1.2x, stage 2 at 3.5x on 77 fins, the last at 1.6x on a 15 % wider pair),
+  the last tails 6 % above the replica's ratio (the main and pre outputs read 0.296-0.299 V at speed
+  at ss_rc at the ratio itself), and a longer retimer-clock lead (select driver m 2.5, retimer buffer
+  m 4: 8.7 / 9.9 / 7.7 / 8.1 ps at tt / ss / ff / ss_rc): slot margins 13.62 / 11.04 / 12.13 / 10.98
+  ps. The longer lead puts the 4:2 outputs later in the capture window: capture margin at ss 10.88 ps
+  (14.60 before). Energy at tt 0.966 pJ/bit (lane by hand): the predrivers and output stage draw
+  15.62 mA where they drew 13.04.
