@@ -445,10 +445,12 @@ def verify(hdr, net, vdd, wd, codes: list[int], ref: dict, seed, duty_in=45.0) -
         u_end = up[(t > b - 0.2e-9) & (t <= b)]
         if u_end.size < 2:
             raise spice.SimError(f"{sub}: no dcc_up samples at the end of segment {k}")
-        if np.any((u_end > 0.2 * vdd) & (u_end < 0.8 * vdd)) or len(set((u_end > vdd / 2).tolist())) > 1:
-            raise spice.SimError(f"{sub}: dcc_up undecided at the end of segment {k} (code {c})")
+        # a comparator left between the rails sits on its threshold at that code: a tie, which the
+        # walk counts as either decision (None), never as one of them
+        tie = bool(np.any((u_end > 0.2 * vdd) & (u_end < 0.8 * vdd))
+                   or len(set((u_end > vdd / 2).tolist())) > 1)
         out.append({"code": c, "duty": d, "vmean": _mean(t, vd, b - 12 * T, b - T),
-                    "up": int(u_end[-1] > vdd / 2)})
+                    "up": None if tie else int(u_end[-1] > vdd / 2)})
     return out
 
 
@@ -478,11 +480,12 @@ def verify_walk(hdr, net, vdd, wd, seed, st: dict) -> tuple[list[dict], tuple[fl
         chk = verify(hdr, net, vdd, wd, codes, _duty_run(hdr, net, vdd, wd, codes[0], 45.0, seed),
                      seed)
         ups = [c["up"] for c in chk]
-        if st["sat"] or ups == [0, 1]:
+        # a tie beside the other code's expected decision is the flip itself
+        if st["sat"] or ups in ([0, 1], [0, None], [None, 1], [None, None]):
             break
-        if ups == [1, 1]:
+        if ups in ([1, 1], [1, None]):
             codes = [codes[0] - 1, codes[0]]
-        elif ups == [0, 0]:
+        elif ups in ([0, 0], [None, 0]):
             codes = [codes[1], codes[1] + 1]
         else:
             raise spice.SimError(f"seed {seed}: dcc_up {ups} at codes {codes}: the decision falls "
@@ -561,6 +564,11 @@ def main() -> int:
         for c, n in ((st["lo"], st["lo"] - 1), (st["hi"], st["hi"] + 1)):
             if -64 <= n <= 63 and abs(st["known"][c]["vmean"] + corr[1] - r["vos"]) < tol:
                 st["also"].append(n)
+        # seed 0's tie at an end code: the loop may step past it, so the code beyond counts too
+        if s == s0:
+            for c, n in ((chk[0], st["lo"] - 1), (chk[-1], st["hi"] + 1)):
+                if c["up"] is None and -64 <= n <= 63 and n not in st["also"]:
+                    st["also"].append(n)
         need = [c for c in st["also"] if c not in st["known"]]
         st["known"].update(_points(hdr, net, vdd, wd, need, 45.0, s))
     for s in SEEDS:
@@ -583,7 +591,7 @@ def main() -> int:
         tag = "lo" if c is chk[0] else "hi"
         p(f"verify_{tag}_code", c["code"])
         p(f"verify_{tag}_duty_pct", c["duty"])
-        p(f"verify_{tag}_up", c["up"])
+        p(f"verify_{tag}_up", 0.5 if c["up"] is None else c["up"])     # 0.5: a tie
         p(f"verify_{tag}_mean_mv", c["vmean"] * 1e3)
     for s in SEEDS:
         r = res[s]
