@@ -438,3 +438,18 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   ps. The longer lead puts the 4:2 outputs later in the capture window: capture margin at ss 10.88 ps
   (14.60 before). Energy at tt 0.966 pJ/bit (lane by hand): the predrivers and output stage draw
   15.62 mA where they drew 13.04.
+
+## The duty corrector's limiting stage (cells/dcc.sp)
+- **The limiting stage swung 0.22-0.28 V at speed** at the six points (bias-point bench), under the
+  0.3 V of a CML net. Cause: stage 1 swung 0.18-0.20 V on its 800 ohm loads, and stage 2 switches
+  fully only on about 0.25 V; larger stage-2 devices and more current (750 ohm, 64-fin pair and tail:
+  0.306 V at tt, 0.257 V at ss_rc) did not help. Fix: stage 1 on 1.22 k with a 36-fin tail (0.25-0.30
+  V), stage 2 an slvt pair on a 507 uA tail into 950 ohm: 0.31-0.39 V. Behind an lvt stage-2 pair the
+  tail left saturation at code -64 at ss with R -15 % (ip pulled 0.1 V down by the DAC), which
+  stretched one seed's duty per code to 0.267 %; slvt keeps it at most 0.245 %.
+- **The dcc bench stopped on a comparator left between the rails** (CI run of 5afc068, tt, seed 0,
+  code 38 at the end of its verify segment): the loop's end code sat on the comparator's threshold.
+  Fix: such a segment is a tie, counted as either decision, and the code past it counts toward the
+  duty error as well.
+- **The driver bench ran past its 15 minutes at ff** in the same CI run (the machine fully loaded);
+  it now has 30.
