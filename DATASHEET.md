@@ -8,6 +8,11 @@ from transistor runs at that corner), and names its run. "CI run" is one run of 
 clone of commit 89a84fc, 2026-12-20 (`signoff run signoff/sprtx.toml`; 31.7 minutes wall, 180.8
 CPU-minutes).
 
+This datasheet still describes the design of 89a84fc: the constant-swing bias, the cml_div2 on latch
+stacks, the three-stage predrivers and the new dcc stage that followed have not been carried into it
+yet. The current design's figures at tt, ss, ff and both locked crossings are the README's results
+table (the clean-clone CI run of 2026-12-21).
+
 Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane at its trained codes (160
 checked after lock at tt, ss and ff), 0 errors at every corner; 160 bits at ss with every wire load
 doubled (24 errors); 160 bits at tt over the 17 dB stretch channel (0 errors). The model's eye at 1e-12

@@ -57,65 +57,70 @@ signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 89a84fc with an empty
-HOME on 2026-12-20 (`signoff run signoff/sprtx.toml`, the same run CI makes), unless the row names
+All figures below come from one run of `.ci/run` on a clean clone of commit bb6070b with an empty
+HOME on 2026-12-21 (`signoff run signoff/sprtx.toml`, the same run CI makes), unless the row names
 another run. The locked corners carry the output stage and its last predrivers at twice their wire
-estimate (`wire_out = 2`, the one layout step on ASAP7). **schematic**: ngspice on the transistor
-netlists; **model**: the peak-distortion model (`model/pdm.py`) built from transistor runs at that
-corner. Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane, from the logic's
-own generator and fold after it trained (160 checked after lock at tt, ss and ff); the logic's PRBS31
-checker ran 100000 bits through a bit-level loopback (rtl bench). Figures in bold miss their limit
-and stand in `signoff/pending`. That CI run took 31.7 minutes wall on 8 cores and 180.8 CPU-minutes
-(user and system time of everything it ran, as `.ci/run` prints at its end), within CI's 45 minutes
-and 200 CPU-minutes, with nothing else on the machine. The same cells took 53.2 minutes and 249.3
-CPU-minutes on df1e22f (68.6 and 339.7 when 8795299 landed), 37.8 and 221.9 on 29dece5 and 31.4 and
-180.8 on 1da7b57: the
-timing bench's search runs moved to a light deck with a 2 ps step, the driver's ramp points were
-halved, the model's transistor runs take 2 ps steps, and the lane's operating point at ff no longer
-spends 18 minutes in ngspice's transient operating point before the search that finds it
-(`notes/failures.md`, Timing bench). Only the timing and model figures moved (the table's).
+estimate (`wire_out = 2`, the one layout step on ASAP7). The crossings are locked too: the lane's,
+duty loop's, model's and timing rows at ss with R −15 %, C −10 % (ss_rc) and the driver's rows at ff,
+105 °C with R +15 %, C +10 % (ff_rc). **schematic**: ngspice on the transistor netlists; **model**: the
+peak-distortion model (`model/pdm.py`) built from transistor runs at that corner. Bits simulated: 160
+PRBS7 bits a corner through the whole transistor lane, from the logic's own generator and fold after
+it trained (160 checked after lock at tt, ss, ff and ss_rc); the logic's PRBS31 checker ran 100000
+bits through a bit-level loopback (rtl bench). Figures in bold miss their limit and stand in
+`signoff/pending`. That CI run took 51.2 minutes wall on 8 cores and 282.0 CPU-minutes (user and
+system time of everything it ran, as `.ci/run` prints at its end), over CI's 45 minutes and 200
+CPU-minutes (listed in `signoff/pending`); for its first 30 minutes by-hand runs at the lowest
+priority shared the machine. It ended SIGNOFF FAIL on one planted fault (below), which now stands in
+`signoff/pending`; every spec row that failed was already listed there.
 
-| row | limit | tt | ss | ff | kind | bench |
-|---|---|---|---|---|---|---|
-| trained taps main / pre / post, duty code | (trained) | 40 / 3 / 31, 42 | 39 / 7 / 28, 38 | 41 / 5 / 28, 35 | logic on the model | lane |
-| bit errors (lane_errors) | 0 | 0 | 0 | 0 | schematic | lane |
-| bits checked (lane_bits) | >= 127 | 160 | 160 | 160 | schematic | lane |
-| far-end eye height, mV | >= 40 | 73.25 | 57.41 | 71.35 | schematic | lane |
-| far-end eye width, UI | >= 0.5 | 0.843 | 0.824 | 0.842 | schematic | lane |
-| model eye of the same pattern, mV (model_agreement) | within 20 % | 69.66 (4.90 %) | 55.16 (3.93 %) | 71.20 (0.21 %) | model | lane |
-| model eye width at 1e-12, UI | >= 0.25 | 0.459 | 0.406 | 0.465 | model | model |
-| model worst-case eye height, mV | (budget) | 63.69 | 49.99 | 65.40 | model | model |
-| channel loss at 12.5 GHz, dB | >= 14 | 14.20 | 14.20 | 14.20 | schematic (.ac) | lane |
-| die droop pk-pk, mV | <= 35 | 1.53 | 1.16 | 2.17 | schematic | lane |
-| energy, pJ/bit | <= 1.4 (tt); stretch 1.0 | 0.896 | 0.721 | 1.054 | schematic | lane |
-| ck12 duty at the select buffer, % | (L3) | 50.17 | 50.04 | 50.13 | schematic | lane |
-| duty after correction from 45 %, worst of 5 seeds, % error | <= 1.5 | 0.63 | 0.57 | 0.50 | schematic | dcc |
-| duty before correction, worst of 5 seeds, % error | reported | 6.93 | 7.60 | 6.57 | schematic | dcc |
-| select clock swing the driver ran with, mV (L4) | (reported) | 340.8 | 307.9 | 339.0 | schematic | driver |
-| post de-emphasis, worst of 3 seeds, dB | >= 6 | 9.03 | 8.43 | 9.32 | schematic | driver |
-| pre de-emphasis, worst of 3 seeds, dB | >= 3 | 4.16 | 3.93 | 4.26 | schematic | driver |
-| largest step, dB / reversals, worst of 3 seeds | <= 0.75 / 0 | 0.345 / 0 | 0.346 / 0 | 0.353 / 0 | schematic | driver |
-| return loss to 6.25 GHz, dB | >= 10 | 11.19 | 10.47 | 11.34 | schematic | driver |
-| capture margin (early / late), ps | >= 10 | 36.41 (36.41 / 37.78) | 17.58 (54.50 / 17.58) | 24.99 (24.99 / 49.79) | schematic | timing |
-| slot margin (early / late), ps | >= 10 | 11.93 (15.21 / 11.93) | 10.82 (10.82 / 12.68) | 10.57 (18.28 / 10.57) | schematic | timing |
-| logic tests / failures | >= 7 / 0 | 36 / 0 | | | RTL (Icarus) | rtl |
-| stretch: lane over the 17 dB channel, errors | 0 | 0 in 160 bits (17.20 dB; taps 38 / 5 / 31; 54.62 mV, 0.817 UI) | | | schematic | lane17 |
+| row | limit | tt | ss | ff | crossing | kind | bench |
+|---|---|---|---|---|---|---|---|
+| trained taps main / pre / post, duty code | (trained) | 40 / 3 / 31, 41 | 38 / 5 / 31, 41 | 42 / 0 / 31, 33 | 40 / 3 / 31, 37 (ss_rc) | logic on the model | lane |
+| bit errors (lane_errors) | 0 | 0 | 0 | 0 | 0 (ss_rc) | schematic | lane |
+| bits checked (lane_bits) | >= 127 | 160 | 160 | 160 | 160 (ss_rc) | schematic | lane |
+| far-end eye height, mV | >= 40 | 70.66 | 54.80 | 79.80 | 54.58 (ss_rc) | schematic | lane |
+| far-end eye width, UI | >= 0.5 | 0.839 | 0.804 | 0.837 | 0.845 (ss_rc) | schematic | lane |
+| model eye of the same pattern, mV (model_agreement) | within 20 % | 69.28 (1.95 %) | 54.12 (1.26 %) | 80.31 (0.64 %) | 55.82 (2.27 %) (ss_rc) | model | lane |
+| model eye width at 1e-12, UI | >= 0.25 | 0.458 | 0.405 | 0.488 | 0.424 (ss_rc) | model | model |
+| model worst-case eye height, mV | (budget) | 64.01 | 50.13 | 65.63 | 46.18 (ss_rc) | model | model |
+| channel loss at 12.5 GHz, dB | >= 14 | 14.20 | 14.20 | 14.20 | 14.20 (ss_rc) | schematic (.ac) | lane |
+| die droop pk-pk, mV | <= 35 | 1.41 | 1.18 | 2.09 | 0.97 (ss_rc) | schematic | lane |
+| energy, pJ/bit | <= 1.4 (tt); stretch 1.0 | 0.970 | 0.772 | 1.217 | 0.955 (ss_rc) | schematic | lane |
+| ck12 duty at the select buffer, % | (L3) | 50.09 | 50.11 | 50.05 | 50.25 (ss_rc) | schematic | lane |
+| duty after correction from 45 %, worst of 5 seeds, % error | <= 1.5 | 0.63 | 0.73 | 0.66 | 0.51 (ss_rc) | schematic | dcc |
+| duty before correction, worst of 5 seeds, % error | reported | 6.61 | 7.09 | 6.33 | 6.06 (ss_rc) | schematic | dcc |
+| duty per code, worst of 5 seeds, % (R8: 0.25) | (L1) | 0.202 | 0.214 | **0.252** | 0.250 (ss_rc) | schematic | dcc |
+| select clock swing the driver ran with, mV (L4) | (reported) | 339.5 | 300.4 | 372.8 | 326.3 (ff_rc) | schematic | driver |
+| post de-emphasis, worst of 3 seeds, dB | >= 6 | 9.03 | 8.38 | 9.40 | 8.79 (ff_rc) | schematic | driver |
+| pre de-emphasis, worst of 3 seeds, dB | >= 3 | 4.16 | 3.91 | 4.28 | 4.08 (ff_rc) | schematic | driver |
+| largest step, dB / reversals, worst of 3 seeds | <= 0.75 / 0 | 0.345 / 0 | 0.345 / 0 | 0.358 / 0 | 0.338 / 0 (ff_rc) | schematic | driver |
+| return loss to 6.25 GHz, dB (pad, fF a side) | >= 10 | 11.20 (300) | 10.49 (310) | 11.36 (293) | **9.50** (363) (ff_rc) | schematic | driver |
+| capture margin (early / late), ps | >= 10 | 32.59 (40.65 / 32.59) | 10.87 (60.69 / 10.87) | 29.07 (29.07 / 45.76) | 20.68 (51.95 / 20.68) (ss_rc) | schematic | timing |
+| slot margin (early / late), ps | >= 10 | 13.73 (14.99 / 13.73) | 10.91 (10.91 / 15.08) | 12.19 (17.90 / 12.19) | 11.27 (15.94 / 11.27) (ss_rc) | schematic | timing |
+| logic tests / failures | >= 7 / 0 | 36 / 0 | | | | RTL (Icarus) | rtl |
+| stretch: lane over the 17 dB channel, errors | 0 | 0 in 160 bits (17.20 dB; taps 38 / 5 / 31; 52.05 mV, 0.808 UI) | | | | schematic | lane17 |
 
-Energy at ff (1.054 pJ/bit) is above the stretch figure; the specification sets energy at tt only.
-The output stage's change for the slot margin (below) moved the supply current at tt against the
-architecture's budget: 12.5 GHz clock 11.00 mA (budget 9.0), predrivers and output stage 13.04 mA,
-retimer 2.29 (3.0), dividers 0.60, serializer 0.14, bias 0.27, far-end termination 4.55 (lane, CI
-run); energy stays under the 1.0 pJ/bit stretch.
+Energy at ff (1.217 pJ/bit) is above the stretch figure; the specification sets energy at tt only,
+where 0.970 pJ/bit leaves 3 % under the 1.0 stretch. Supply current at tt against the architecture's
+budget (lane, CI run): 12.5 GHz clock 10.67 mA (budget 9.0), predrivers and output stage 15.62 mA
+(the three-stage predrivers and the last tails 6 % above the replica's ratio add about 2.6 mA),
+retimer 2.30 (3.0), dividers 0.61, serializer 0.14, bias 0.66 (0.5: the three loops' amplifiers and
+replicas), far-end termination 4.56.
 
 ### The output stage at its drawn loads
-The retimer's nine latch clocks now come from their own buffer off the taper stage (clk_front's
-`ckr`), one buffer earlier than the select buffer, which got a driver stage of its own and dropped
-from m = 12 to m = 9 on its lighter net; the streams leave the retimer 5.5 / 6.1 / 7.1 ps (ff / tt /
-ss) ahead of the select edges, a delay that tracks the predrivers' CML delay. The main predrivers' first
-stage runs at three times its current and the last at 1.47 times; pre and post predrivers were resized
-so that the six streams reach the slices within about 0.5 ps of each other; the divider's clock comes
-off the select net through four light buffers, which puts the 4:2 stage's output changes in the middle
-of the capture window. The design failures on the way: `notes/failures.md` (Output stage timing).
+The retimer's nine latch clocks come from their own buffer off the taper stage (clk_front's `ckr`,
+m = 4), one buffer earlier than the select buffer (m = 9, behind a driver of m = 2.5), so the
+retimer's edges lead the select edges by 7.7 / 8.7 / 9.9 / 8.1 ps at ff / tt / ss / ss_rc. The
+predrivers have three stages: the main ones start on a light 27-fin pair (the latch's load), grow
+through a 3.5x middle stage and end at 1.6x on a pair 15 % wider than the replica's density; pre and
+post run light first stages and a 1.5x middle stage, so that the six streams reach the slices within
+0.7 ps of each other at every corner. The streams' timing still moves about 4.3 ps between ss and
+ss_rc with the resistor spread, which no fixed delay removes, so the slot windows were widened
+instead (26.0-30.1 ps at the four points, from 23.7-28.9) and centred by the lead. The divider's clock
+comes off the select net through four light buffers, which puts the 4:2 stage's output changes in
+the capture window; the longer lead moves them later in it, so the capture margin at ss and the slot
+margin at ss_rc now limit each other. The design failures on the way: `notes/failures.md` (Output
+stage timing; Constant-swing bias and the slow crossing).
 The timing bench starts its search from the d = 0 run's E/O phase, prints negative margins when the
 capture fails with no added delay, and takes the duty code the loop settles to on its own clock path.
 For CI's time budget its search runs (all but d = 0) use a light deck: the predrivers after the
@@ -127,7 +132,15 @@ late in the CI run of 89a84fc against 36.10 / 38.10 in that of df1e22f); at ss_c
 and ff_rc the first light deck (predriver outputs open) and the final one gave the same margins to
 the last digit. `notes/failures.md` (Timing bench) has the steps that got there. Its margin scan at tt: `docs/margins.png` (`python3 bench/timing.py --corner tt --plot docs/margins.png` on 1da7b57, 2026-12-20; the same margins as the CI run).
 
-Every margin at ss with three loadings: the pre-layout estimate (`wire_out = 1`; `signoff sim signoff/sprtx.toml lane driver timing dcc model --corner ss --at wire_out=1` on df1e22f by hand, 2026-12-20, the model's runs then at 1 ps steps; the timing row rerun by hand with the final timing bench, `python3 bench/timing.py --corner ss --wire-out 1`, 2026-12-20, where the whole-deck search of df1e22f read 18.77 / 11.46 ps), the drawn
+The doubled-wire sensitivity left CI for `make wire2` (lane, driver, timing, dcc and model at ss
+with `wire = 2, wire_out = 1`). It has not been run to its end on the final design: started on
+2026-12-21 beside the clean-clone CI run, it was stopped unfinished when the session's time ran short
+(note that `signoff sim` also runs each locked crossing row's own `at` point at wire = 2, ten bench
+runs where five were meant). The table below is the previous design's (df1e22f and the CI run of
+89a84fc, before the constant-swing bias, the three-stage predrivers and the new dcc), kept for its
+trend and listed as not rerun in `signoff/pending`.
+
+On that design, every margin at ss with three loadings: the pre-layout estimate (`wire_out = 1`; `signoff sim signoff/sprtx.toml lane driver timing dcc model --corner ss --at wire_out=1` on df1e22f by hand, 2026-12-20, the model's runs then at 1 ps steps; the timing row rerun by hand with the final timing bench, `python3 bench/timing.py --corner ss --wire-out 1`, 2026-12-20, where the whole-deck search of df1e22f read 18.77 / 11.46 ps), the drawn
 loads (`wire_out = 2`, the locked corner, CI run) and every wire load doubled (`wire = 2, wire_out = 1`,
 stretch rows, CI run):
 
@@ -148,40 +161,99 @@ stretch rows, CI run):
 With every wire load doubled the lane fails at ss: the retimer's capture fails with no added delay, and passes from 1 ps less delay on one side or 14.2 ps more on the other; its passing delays carry two latencies one period apart, so a second failing window lies between them, because the 4:2 stage's outputs then change anywhere from 11 to 41 ps after the capture clock, depending on the data (timing bench at ss with wire = 2, CI run; the whole-deck search of df1e22f, which took one failing window, printed -26.24 ps from its failing runs at 54.8 and 55.8 ps, which lie in that second window). These are stretch rows: printed, gating nothing; the lane error-free at ss with every load doubled, the issue's aim, is not reached. The duty DAC's code step at doubled load stays above the duty budget's 0.25 % (listed, review_L1_lsb_wire2).
 
 ### Crossed corners
-The locked corners move process, supply, temperature and the passives together. Before the corners
-count as closed, each block's shortest bench ran once at four crossings that the specification's
-ranges allow (`make crossed`, `bench/crossed.py` with its table `bench/crossed_corners.toml`; outside
-CI): ss_cold (slow devices at 0 °C, 0.665 V, R +15 %, C +10 %), ff_hot (fast at 105 °C and 0.665 V,
-R −15 %, C −10 %), ss_rc (slow at 105 °C, 0.665 V with R −15 %, C −10 %: passives crossed against
-transistors) and ff_rc (fast at 0 °C, 0.735 V with R +15 %, C +10 %), each at wire = 1, wire_out = 2.
-Run on commit 8d30cf1 (the cells and levels of 8795299), one `bench/crossed.py --crossings X` per
-crossing side by side, 2026-12-20 16:32-17:17 UTC: 178.7 CPU-minutes in all (24.0 at ss_rc, where
-the clock path stops). The timing bench was then rerun at ss_cold, ff_hot and ff_rc on its final
-form (the light deck with the slices' gate loads, uncommitted tree of 2026-12-20 17:20 UTC, the
-same as the next commit's): the same margins to the last digit.
+The locked corners move process, supply, temperature and the passives together, and two crossings
+are locked as well (ss_rc and ff_rc above). The other crossings that the specification's ranges allow
+are by-hand runs (`make crossed`, `bench/crossed.py` with its table `bench/crossed_corners.toml`):
+ss_cold (slow devices at 0 °C, 0.665 V, R +15 %, C +10 %), ff_hot (fast at 105 °C and 0.665 V, R −15 %,
+C −10 %), ff_rc (fast at 0 °C, 0.735 V, R +15 %, C +10 %), and, for the bias, ff_rc_hot (the locked
+fast crossing) and ss_rc_cold (slow at 0 °C, R −15 %, C −10 %).
 
-| block (bench) | ss_cold | ff_hot | ss_rc | ff_rc |
+On the final design (the constant-swing bias, three-stage predrivers, the new dcc) `make crossed` has
+not been rerun to its end: a run of the driver, serializer, dcc and model benches at ss_cold, ff_hot,
+ff_rc and ss_rc_cold, started beside the clean-clone CI run on 2026-12-21, was stopped unfinished
+when the session's time ran short. What covers the crossings on this design: the CI run's ss_rc and
+ff_rc rows (above), the bias bench and the bias-point bench at six points (below: every CML swing at
+speed, each loop's phase margin), and the start-up bench at six points. The crossed table of the
+previous design (8d30cf1, cells of 8795299: the divider chain stopped at ss_rc, retimer 278 mV at
+ff_hot, return loss 9.65 dB at ff_rc) is superseded and left to `notes/failures.md` (Crossed corners).
+The blocks' own benches for the clock front, divider chain and retimer (`bench/unit/`) still feed
+their tails from an ideal 100 uA mirror, not from the bias cell, so at a crossing they no longer show
+what the lane sees; the bias-point bench reads those cells on the bias cell itself.
+
+### Constant-swing bias and the slow crossing
+A CML swing is tail current times load resistance, and the on-die resistors spread on their own, so
+with tails copied from the fixed 100 uA reference every swing fell 15 % with R and the divider stopped
+at ss with R -15 %, C -10 % (ss_rc). The bias cell now holds three replica loops: nb_ck follows a
+scaled ck_buf, nb_rt a scaled cml_latch (the retimer, cml_div2 and cml2cmos sit on it) and nb_pd a
+scaled predriver last stage. Each loop's two-stage amplifier drives the replica's tail until the drop
+across its load (same kind of resistor, same rfac) equals a resistor ratio of vdd, sensed at the
+middle of the load so that the amplifier's NMOS pair has room at 0.665 V. The ratios reproduce the
+currents the stacks drew at tt on the old mirror, so tt moved little; elsewhere tail current follows
+1/R and the devices' corner. nb_dac stays on the iref mirror: the pad swing follows the termination.
+cml_div2 is rebuilt as two half-size cml_latch stacks with rvt clock switches, because on the clock
+path's bias its three-high stack left the tail at 0.10 V and it hung half-steered at ss_rc. The
+predrivers went to three stages for the slot margin at ss_rc (below). The bias draws 0.60-0.73 mA.
+
+The loops (`python3 bench/unit/bias.py`, 2026-12-20, on the bias of b98a320, every later commit
+leaves it as it is; each nb line loaded with a lumped stand-in for its tail gates):
+
+| point | nb_ck / nb_rt / nb_pd, V | amplifier range, V | error, mV of swing | phase margin, deg (ck / rt / pd) |
 |---|---|---|---|---|
-| output stage (driver): post / pre dB, step dB, return loss dB | 8.77 / 4.06, 0.34, 10.80 | 8.68 / 4.03, 0.34, 10.91 | 8.28 / 3.87, 0.39, 12.00 | 9.35 / 4.27, 0.36, **9.65** (pad 344.7 fF) |
-| clock front (clk_front block bench): ck12 swing, V (a CML net: 0.3) | 0.444 | 0.375 | 0.333 | 0.512 |
-| divider chain (block bench) | met | met | **stops**: cml_div2 swing 0.187 V, high 0.609 V; 8 checks fail | **fails** its por check: ck6 phase against ck12 spreads 2.17 ps over por releases (its check: 2 ps) |
-| serializer (block bench, 16 words) | 0 errors | 0 errors | 0 errors | 0 errors |
-| retimer (block bench): errors, smallest swing mV (its cells: 300) | 0, 340 | 0, **278** | 0, **244** | 0, 378 |
-| duty loop (dcc bench, 5 seeds): duty_error % (row 1.5) | 0.49 | 0.89 | **stops**: comparator undecided at seed 0's long run | 0.44 |
-| model (model bench): eye width at 1e-12, UI (row 0.25) | 0.459 | 0.441 | 0.317 | 0.458 |
-| timing (timing bench): capture / slot margin, ps (rows 10) | 26.05 / 12.87 | 32.16 / 10.32 | **no figure**: ck6 does not toggle | 32.41 / 12.69 |
-| lane: errors in 160 bits, eye mV / UI | 0, 68.93 / 0.850 | 0, 68.77 / 0.841 | **no figure**: ck1g56 does not toggle | 0, 79.99 / 0.831 |
+| tt | 0.384 / 0.384 / 0.385 | 0.000-0.661 | +0.3 / +0.3 / +0.0 | 56.8 / 62.2 / 60.0 |
+| ss | 0.391 / 0.396 / 0.388 | 0.007-0.606 | +2.0 / +1.9 / +1.3 | 67.7 / 76.1 / 68.1 |
+| ff | 0.379 / 0.378 / 0.380 | 0.000-0.706 | -0.3 / -0.4 / -0.6 | 50.8 / 54.7 / 55.8 |
+| ss_rc | 0.456 / 0.499 / 0.435 | 0.007-0.606 | +3.8 / +5.7 / +2.9 | 82.6 / 97.4 / 77.5 |
+| ff_rc_hot | 0.336 / 0.335 / 0.337 | 0.007-0.696 | -2.1 / -2.3 / -2.9 | 51.6 / 54.8 / 56.3 |
+| ss_rc_cold | 0.443 / 0.459 / 0.436 | 0.000-0.621 | +2.1 / +2.4 / +2.1 | 73.4 / 83.2 / 70.8 |
 
-What failed, with its cause (`notes/failures.md`, Crossed corners): at ss_rc the divider chain stops
-and with it the lane. Every CML swing is the bench's ideal 100 uA reference mirrored into on-die
-resistors, so with R −15 % on slow, hot devices the swings fall 15 % and more: the clock front's,
-the divider's (which no longer toggles), the retimer's, and the duty comparator's gain. The mend is a
-bias whose tail currents follow 1/R (referred to a replica of the load resistor); it is not built,
-and each miss stands in `signoff/pending` (keys `crossed_*`). At ff_hot the retimer's swing is short
-of its cells' 0.3 V, with no bit error anywhere. At ff_rc the pad reads 344.7 fF a side, past the
-~300 fF that 10 dB allows, and the divider's por phase spreads 0.17 ps past its own check (the lane
-there is error-free). A third gain stage in dcc_cmp took ss_rc's duty error to 1.12 % on 0f3474a but
-made the ff duty bench stop on an undecided comparator, so it is not in the tree.
+ff_rc_hot is the locked fast crossing (ff, 105 C, 0.735 V, R +15 %, C +10 %), ss_rc_cold the slow
+devices at 0 C with R -15 %, C -10 %. The amplifier range is the nb each loop reaches with its inputs
+50 mV apart either way; the highest nb it must reach, 0.499 V at ss_rc, sits 0.11 V inside it.
+
+Every CML cell at speed (`python3 bench/unit/headroom.py --all`, 2026-12-20, on the tree of b8f38f6:
+bias, clock front at dcc code 0 with the 45 % bench clock, dividers, retimer on PRBS7 streams and the
+output stage at the nominal preset; the least single-ended swing of each kind, V, with its tail's
+lowest drain voltage):
+
+| cell | tt | ss | ff | ss_rc | ff_rc_hot | ss_rc_cold |
+|---|---|---|---|---|---|---|
+| dcc stage 1 (linear) | **0.285** | **0.256** | 0.302 | **0.250** | **0.271** | **0.285** |
+| dcc stage 2 | 0.364 | 0.311 | 0.393 | 0.329 | 0.317 | 0.381 |
+| ck_buf (worst of eight) | 0.371 | 0.331 | 0.400 | 0.337 | 0.357 | 0.366 |
+| cml_div2 | 0.364 | 0.329 | 0.388 | 0.325 | 0.366 | 0.347 |
+| cml_latch (worst of nine) | 0.365 | 0.327 | 0.390 | 0.319 | 0.365 | 0.349 |
+| predrivers (worst stage) | 0.346 | 0.319 | 0.365 | 0.308 | 0.364 | 0.322 |
+| lowest tail drain, V | 0.104 | 0.104 | 0.125 | 0.069 | 0.172 | 0.065 |
+
+cml2cmos swings rail to rail at every point (0.674-0.753 V). The dcc's first stage is the linear pair
+where the duty DAC injects its offset: its swing is the bench clock's 400 mVppd times its gain, and
+it stays under 0.3 V at five points (listed in `signoff/pending`); the limiting stage after it
+restores 0.31 V or more.
+
+### Start-up from zero
+Every bench starts from the DC operating point, where each nb sits at its final value. From a cold
+supply (`python3 bench/unit/startup.py --all`: supplies, iref and the clock ramped from 0 V over
+200 ps, `uic`, the lane's own bias, clock front, dividers, retimer and output stage) the lines come
+within 1 % of their final values by 5.2 / 6.5 / 4.2 / 14.0 / 5.5 / 5.1 ns at tt / ss / ff / ss_rc /
+ff_rc_hot / ss_rc_cold, the latest being nb_rt at ss_rc, whose replica runs its tail in triode
+there (loop gain 5). por from zero is therefore held 16.048 ns (`POR_FROM_ZERO` in bench/stimuli.py;
+its fall lands 35-45 ps before a divider clock edge at every corner), and with that por the dividers
+come out with exactly the phase an operating-point start gives (ck6 and ck1g56, 0.00 ps at every
+point). Runs of 2026-12-20 on the bias of b98a320 with the two-stage predrivers of ecb804a: tt,
+ss, ff, ff_rc_hot and ss_rc_cold with runs of about 20 ns; ss_rc with a 40 ns run, where the 20 ns
+run had ended still 0.4 % short.
+
+### A circuit that does not switch
+The benches read a dead circuit as failing figures, not as a crash: a far end that never locks gives
+eye height 0, width 0 and every sent bit an error, with model_error_pct 100; training that ends in
+ERROR, or a clock pre-run with no ck1g56 edge, carries on at the nominal preset and prints its
+failing figures; the model bench prints a closed eye (width 0) for an output stage whose pads never
+cross; the driver reads 0 dB for a code whose levels stay under 1 mV; the timing bench prints -40 ps
+margins when its pre-run finds no edge. Only input that cannot be read (a missing, truncated or NaN
+waveform, an unparsed line) makes a bench exit non-zero. Known answers: tests/test_lane.py (a flat
+far end through the lane's own figure path, a stuck ck1g56). fault_predrv_load (the predrivers'
+last-stage load written ten times too large, all six predrivers dead) is now caught on
+model_eye_width at tt, ss and ff.
 
 ### Other results
 The far-end eye at tt: `docs/eye_tt.png`; the channel's loss: `docs/channel_loss.png`; de-emphasis per
@@ -210,7 +282,7 @@ their gate loads, the last predriver stage's gates and the tail DACs are under `
 and ckword carry 5 fF each for the logic's clock-tree input (an estimate: the kit's BUFx12f root
 buffer and about 25 um of wire, until the logic's flow reports its own figure).
 
-Planted faults (patches applied by signoff to a copy; each names the row it must fail): fault_pre_sign and fault_dac_msb on the driver, fault_dcc_sign on the duty loop, fault_prbs_poly and fault_no_score_timeout on the logic: caught in the CI run (5 of 7); fault_predrv_load and fault_predrv_cap on the model are not caught (listed in `signoff/pending`); fault_capture_phase on the timing bench runs only with `--release` (its three timing runs are past CI's CPU budget; caught on a patched copy at tt by hand: capture_margin_ps 2.78).
+Planted faults (patches applied by signoff to a copy; each names the row it must fail): fault_pre_sign and fault_dac_msb on the driver, fault_dcc_sign on the duty loop, fault_prbs_poly and fault_no_score_timeout on the logic, and fault_predrv_load on the model (the predrivers' last-stage load ten times too large; the model bench reads the dead output stage as a closed eye): fault_pre_sign, fault_dcc_sign, fault_prbs_poly, fault_no_score_timeout and fault_predrv_load were caught in the CI run (5 of 6); fault_dac_msb was not, because its patched driver run at tt stopped in ngspice ('Transient op failed, timestep too small') instead of failing emphasis_reversals (listed in `signoff/pending`). fault_predrv_cap (the same load's wire capacitance ten times too large) does not move the model's eye and runs only with `--release`, as does fault_capture_phase on the timing bench (its three timing runs are past CI's CPU budget; caught on a patched copy at tt by hand on the previous design: capture_margin_ps 2.78). Both are listed in `signoff/pending`.
 There is no layout fault: on ASAP7 nothing analog is drawn.
 
 What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.
