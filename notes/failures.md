@@ -453,3 +453,9 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   duty error as well.
 - **The driver bench ran past its 15 minutes at ff** in the same CI run (the machine fully loaded);
   it now has 30.
+- **fault_dac_msb was not caught in the clean-clone CI run of bb6070b**: on the patched copy the
+  driver bench stopped at tt in ngspice ("Transient op failed, timestep too small") and printed no
+  reversals, so emphasis_reversals never went from pass to fail. Cause not found yet: the same bench
+  runs on the unpatched design at every corner, and the fault was caught before the constant-swing
+  bias and the three-stage predrivers. Listed in signoff/pending; the driver's operating point under
+  the patch is the next mend.
