@@ -56,9 +56,17 @@ and 20 every figure at ss and ff came out the same to its last printed digit, an
 fell back to the second pass below); where a
 point still fails, ngspice finds it as a full operating point (gmin stepping), as it does the first
 point of each .dc. Every measured point is a converged DC solution at its own sources; the ramp
-points are not used. The first pass solves with KLU and without ngspice's transient operating
-point; a group whose .dc aborts there runs again, alone, in a second ngspice run with the default
-sparse solver and the whole operating-point search, which must pass (stderr names it). Each
+points are not used. The sweeps hold nb_pd and nb_dac at the bias cell's own operating point, found
+per seed with that seed's mismatch (the bias cell alone from its 100 uA), which keeps the replica
+loops' gain out of Newton's matrix. Both lines end on gates, and the held levels leave out only the
+gate tunnelling current that tx_out's devices draw from them. Against the whole deck (bias cell in
+it) every level agreed within 0.2 mV and every de-emphasis within 0.002 dB at tt and ff (CI run of
+bb6070b against this bench by hand, 2026-12-21), and the whole deck found no point for one group at
+tt under tests/faults/dac_msb.patch in that CI run. The first pass solves with ngspice's default
+sparse solver and without its transient operating point (with KLU one sweep at tt took 62 s against
+34 s and left more groups without a point); a group whose .dc aborts there runs again, alone, in a
+second ngspice run with ngspice's whole operating-point search and every ramp step cut in
+RETRY_FINE, which must pass (stderr names it). Each
 group's wrdata file is read strictly: all rows, the sweep index 0..N-1 exactly, finite numbers,
 every (code, pattern) once, or the bench fails. (The cost is Newton iterations in device
 evaluation, about 200 for an operating point found from scratch and 3 to 8 for a point that
@@ -160,8 +168,9 @@ PERIOD_TOL = 0.05                # a measured period off 80 ps by more than this
 # ramp points between them (Newton from the previous point fails on a whole 0.35 V step of a stream)
 ORDER = ((0, 0), (0, 1), (1, 1), (1, 0))
 RAMP_MAIN, RAMP_CURSOR, RAMP_CODE = 5, 4, 10
+RETRY_FINE = 4                   # the second pass: each ramp step cut in four
 GROUP = 4                        # codes a .dc run (a power of two)
-# first pass: direct iteration, gmin and source stepping, no transient operating point
+# first pass: sparse solver, direct iteration, gmin and source stepping, no transient operating point
 FIRST_OPTRAN = spice.NO_OPTRAN
 
 
@@ -237,6 +246,35 @@ Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias
 """
 
 
+def bias_levels(hdr: str, net: str, seed: int, wd: Path) -> dict:
+    """nb_pd and nb_dac at one mismatch seed: the bias cell's operating point, alone."""
+    text = mismatch.apply(hdr + net + f"""
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Iref vdd iref {IREF}
+Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias
+""", seed, MISMATCH_CELLS)
+    out = wd / "nb.txt"
+    out.unlink(missing_ok=True)
+    spice.run(text + ".control\nop\nwrdata nb.txt v(nb_pd) v(nb_dac)\n.endc\n.end\n", wd, "nb")
+    a = read_table(out, (1, 4), f"{out}: the bias cell's operating point wrote no data")
+    return {"nb_pd": float(a[0, 1]), "nb_dac": float(a[0, 3])}
+
+
+def held_deck(hdr: str, net: str, nb: dict) -> str:
+    """Header, cells, tx_out, supplies, nb_pd and nb_dac held at one seed's bias levels, load."""
+    return hdr + net + "\n" + _level("tx_out") + f"""
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+* nb_pd, nb_dac: the bias cell's levels at this seed (bias_levels)
+Vnb_pd nb_pd 0 dc {nb['nb_pd']:.9g}
+Vnb_dac nb_dac 0 dc {nb['nb_dac']:.9g}
+* ideal far-end load
+{load_lines()}Xdut {PORTS} tx_out
+.option rshunt=1e9
+"""
+
+
 # ---------------------------------------------------------------------------------------------
 # The select levels: the clock front on transistors driving tx_out
 
@@ -304,7 +342,7 @@ def front_run(hdr: str, net: str, vdd: float, tag: str) -> dict:
 # Operating points: one ngspice run per (seed, sweep, slot)
 
 
-def sweep_rows(tap: str, slot: str, vdd: float) -> tuple[list[dict], list]:
+def sweep_rows(tap: str, slot: str, vdd: float, fine: int = 1) -> tuple[list[dict], list]:
     """The source levels of one .dc sweep over a group of GROUP codes (GROUP a power of two, the
     group's first code a multiple of it): one row a sweep point (the code bits below GROUP, which
     alone change inside a group, and the two streams of the slot), and the point (code offset in
@@ -327,6 +365,7 @@ def sweep_rows(tap: str, slot: str, vdd: float) -> tuple[list[dict], list]:
             cur = levels(r, b, c)
             if last is not None and (r, b, c) != last:
                 n = RAMP_CODE if r != last[0] else RAMP_MAIN if b != last[1] else RAMP_CURSOR
+                n = (n + 1) * fine - 1
                 prev = rows[-1]
                 for j in range(1, n + 1):
                     rows.append({q: prev[q] + j / (n + 1) * (cur[q] - prev[q]) for q in cur})
@@ -344,7 +383,7 @@ def sweep_deck(base: str, seed: int, tap: str, slot: str, lv: dict, vdd: float, 
     codes, each one .dc run over an index that E sources turn into the group's lower code bits and
     the slot's two streams (the upper bits are static sources altered per group). A run's first
     point is a full operating point; the others start from their neighbour's solution."""
-    rows, _ = sweep_rows(tap, slot, vdd)
+    rows, _ = sweep_rows(tap, slot, vdd, 1 if first else RETRY_FINE)
     top = ""
     static = code_sources(MAIN, 0, 0) + stream_sources({}) + clock_sources(lv, slot)
     for ln in static.splitlines():
@@ -353,7 +392,7 @@ def sweep_deck(base: str, seed: int, tap: str, slot: str, lv: dict, vdd: float, 
             ln = (f"E{name} {name} 0 TABLE {{v(idx)}} = "
                   + " ".join(f"({i}, {r[name]:.6g})" for i, r in enumerate(rows)))
         top += ln + "\n"
-    top += "Vidx idx 0 0\n" + (".option klu\n" if first else "")
+    top += "Vidx idx 0 0\n"
     text = mismatch.apply(base + top, seed, MISMATCH_CELLS)
     if mismatch.count_devices(text) < 100:
         raise spice.SimError(f"mismatch: only {mismatch.count_devices(text)} devices rewritten")
@@ -377,16 +416,15 @@ _DC_ABORT = re.compile(r"^dc simulation\(s\) aborted", re.MULTILINE)
 def run_sweep(job) -> tuple[tuple, dict]:
     """{(code, b, c): [v(txp), v(txn), tail_m, tail_r, tail_p]} of one (seed, tap, slot).
 
-    First with KLU and no transient operating point; a group whose .dc aborts there (its file is
-    missing or short) runs again in a second ngspice run with the default sparse solver and
-    ngspice's whole operating-point search, which must then pass in full. Anything else that fails
+    First without ngspice's transient operating point; a group whose .dc aborts there (its file is
+    missing or short) runs again in a second ngspice run with ngspice's whole operating-point
+    search, which must then pass in full. Anything else that fails
     fails the bench."""
     key, base, lv, vdd, wd = job
     seed, tap, slot = key
-    rows, keys = sweep_rows(tap, slot, vdd)
-    n = len(rows)
+    grid = {True: sweep_rows(tap, slot, vdd), False: sweep_rows(tap, slot, vdd, RETRY_FINE)}
     starts = list(range(0, SWEEPS[tap], GROUP))
-    for f in [*wd.glob("g*.txt"), wd / "dc_sparse.sp", wd / "dc_sparse.log"]:
+    for f in [*wd.glob("g*.txt"), wd / "dc_retry.sp", wd / "dc_retry.log"]:
         f.unlink(missing_ok=True)
     try:
         spice.run(sweep_deck(base, seed, tap, slot, lv, vdd, starts, True), wd, "dc")
@@ -395,7 +433,7 @@ def run_sweep(job) -> tuple[tuple, dict]:
 
         def whole(g0: int) -> bool:
             f = wd / f"g{g0:02d}.txt"
-            return f.exists() and len(f.read_text().splitlines()) == n
+            return f.exists() and len(f.read_text().splitlines()) == len(grid[True][0])
 
         # an aborted .dc leaves no file, or the rows up to where it stopped
         missing = [g0 for g0 in starts if not whole(g0)]
@@ -403,11 +441,15 @@ def run_sweep(job) -> tuple[tuple, dict]:
             raise
         for g0 in missing:
             (wd / f"g{g0:02d}.txt").unlink(missing_ok=True)
-        print(f"driver: {wd.name}: the groups from codes {missing} rerun with the sparse solver "
-              "(the first pass found no operating point)", file=sys.stderr)
-        spice.run(sweep_deck(base, seed, tap, slot, lv, vdd, missing, False), wd, "dc_sparse")
+        print(f"driver: {wd.name}: the groups from codes {missing} rerun with the whole "
+              "operating-point search (the first pass found no operating point)", file=sys.stderr)
+        spice.run(sweep_deck(base, seed, tap, slot, lv, vdd, missing, False), wd, "dc_retry")
+    else:
+        missing = []
     got: dict = {}
     for g0 in starts:
+        rows, keys = grid[g0 not in missing]
+        n = len(rows)
         # wrdata: (sweep, value) per vector: v(idx), then the probes
         out = wd / f"g{g0:02d}.txt"
         a = read_table(out, (n, 2 * (1 + len(PROBE))),
@@ -547,10 +589,12 @@ def main() -> int:
         base = base_deck(hdr, net)
         jobs = []
         for seed in SEEDS:
+            held = held_deck(hdr, net, bias_levels(hdr, net, seed,
+                                                   spice.workdir(f"driver/{tag}/nb_s{seed}")))
             for tap in SWEEPS:
                 for slot in ("e", "o"):
                     wd = spice.workdir(f"driver/{tag}/s{seed}_{tap}_{slot}")
-                    jobs.append(((seed, tap, slot), base, lv, vdd, wd))
+                    jobs.append(((seed, tap, slot), held, lv, vdd, wd))
         # the longest runs first; the .ac run beside them
         jobs.sort(key=lambda j: -SWEEPS[j[0][1]])
         ex = ThreadPoolExecutor(WORKERS)

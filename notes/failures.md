@@ -455,7 +455,14 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   it now has 30.
 - **fault_dac_msb was not caught in the clean-clone CI run of bb6070b**: on the patched copy the
   driver bench stopped at tt in ngspice ("Transient op failed, timestep too small") and printed no
-  reversals, so emphasis_reversals never went from pass to fail. Cause not found yet: the same bench
-  runs on the unpatched design at every corner, and the fault was caught before the constant-swing
-  bias and the three-stage predrivers. Listed in signoff/pending; the driver's operating point under
-  the patch is the next mend.
+  reversals, so emphasis_reversals never went from pass to fail. Cause: a group of four codes whose
+  .dc found no point in either pass (post 24-27, seed 1, odd slot, at index 49, a stream crossing
+  its balance). With the bias cell in the deck, the replica loops' gain sits in Newton's matrix, and
+  KLU reported singular matrices on the DAC's gate nodes. The unpatched design came through only
+  because its second pass happened to converge, and at ff eight of the twelve sweeps fell back to it.
+  Fix: nb_pd and nb_dac are held at the bias cell's own operating point per seed (both lines end on
+  gates; only tx_out's gate tunnelling current is left out: every level within 0.2 mV and every
+  de-emphasis within 0.002 dB of the CI run's at tt and ff). The first pass now uses the sparse
+  solver, and a group that still aborts reruns with each ramp step cut in four. A whole bench run
+  took 310 CPU-s at tt and at ff, and the patched copy at tt reads 2 reversals
+  (`python3 bench/driver.py --corner tt`, by hand, 2026-12-21).
