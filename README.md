@@ -210,25 +210,26 @@ ff_rc_hot is the locked fast crossing (ff, 105 C, 0.735 V, R +15 %, C +10 %), ss
 devices at 0 C with R -15 %, C -10 %. The amplifier range is the nb each loop reaches with its inputs
 50 mV apart either way; the highest nb it must reach, 0.499 V at ss_rc, sits 0.11 V inside it.
 
-Every CML cell at speed (`python3 bench/unit/headroom.py --all`, 2026-12-20, on the tree of b8f38f6:
+Every CML cell at speed (`python3 bench/unit/headroom.py --all`, 2026-12-21, on the tree of fd8b132:
 bias, clock front at dcc code 0 with the 45 % bench clock, dividers, retimer on PRBS7 streams and the
 output stage at the nominal preset; the least single-ended swing of each kind, V, with its tail's
 lowest drain voltage):
 
 | cell | tt | ss | ff | ss_rc | ff_rc_hot | ss_rc_cold |
 |---|---|---|---|---|---|---|
-| dcc stage 1 (linear) | **0.285** | **0.256** | 0.302 | **0.250** | **0.271** | **0.285** |
-| dcc stage 2 | 0.364 | 0.311 | 0.393 | 0.329 | 0.317 | 0.381 |
-| ck_buf (worst of eight) | 0.371 | 0.331 | 0.400 | 0.337 | 0.357 | 0.366 |
-| cml_div2 | 0.364 | 0.329 | 0.388 | 0.325 | 0.366 | 0.347 |
+| dcc stage 1 (linear) | **0.277** | **0.252** | **0.292** | **0.247** | **0.265** | **0.278** |
+| dcc stage 2 | 0.357 | 0.305 | 0.386 | 0.321 | 0.309 | 0.375 |
+| ck_buf (worst of eight) | 0.371 | 0.330 | 0.400 | 0.332 | 0.357 | 0.364 |
+| cml_div2 | 0.364 | 0.329 | 0.387 | 0.325 | 0.366 | 0.347 |
 | cml_latch (worst of nine) | 0.365 | 0.327 | 0.390 | 0.319 | 0.365 | 0.349 |
-| predrivers (worst stage) | 0.346 | 0.319 | 0.365 | 0.308 | 0.364 | 0.322 |
-| lowest tail drain, V | 0.104 | 0.104 | 0.125 | 0.069 | 0.172 | 0.065 |
+| predrivers (worst stage) | 0.346 | 0.319 | 0.364 | 0.307 | 0.364 | 0.323 |
+| lowest tail drain, V | 0.112 | 0.102 | 0.125 | 0.069 | 0.171 | 0.064 |
 
 cml2cmos swings rail to rail at every point (0.674-0.753 V). The dcc's first stage is the linear pair
 where the duty DAC injects its offset: its swing is the bench clock's 400 mVppd times its gain, and
-it stays under 0.3 V at five points (listed in `signoff/pending`); the limiting stage after it
-restores 0.31 V or more.
+it stays under 0.3 V at all six points (listed in `signoff/pending`); the limiting stage after it
+restores 0.305 V or more. Its loads went from 1.22 k to 1.16 k (fd8b132) to bring the duty per code
+at ff under R8's 0.25 % (below), which took 0.005-0.010 V off its swing.
 
 ### Start-up from zero
 Every bench starts from the DC operating point, where each nb sits at its final value. From a cold
