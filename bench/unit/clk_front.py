@@ -2,10 +2,10 @@
 
 The bench's clock: 12.5 GHz per side from a source of 50 ohm, common mode 0.50 V, 400 mVppd at the
 pins into the dcc's matched 50 ohm termination (so each side's source swings 400 mV pk-pk open),
-trapezoid edges of 25 ps (0-100 %), duty set at the crossing. nb: an ideal 100 uA into an nmos_lvt
-diode of 10 fins. Load: a stand-in of 30 fF per side on ck12p/ck12n and of 21 fF per side on the
-retimer clock ckr_p/ckr_n (its nine latch clocks, as bench/dcc.py has them); ckd_p/ckd_n unloaded.
-The select buffer and the taper at the level's own sizes (msel 9, mb1 4).
+trapezoid edges of 25 ps (0-100 %), duty set at the crossing. nb: the bias cell's nb_ck
+(cells/bias.sp from an ideal 100 uA on its own supply, as in the lane). Load: a stand-in of 30 fF
+per side on ck12p/ck12n and of 21 fF per side on the retimer clock ckr_p/ckr_n (its nine latch
+clocks, as bench/dcc.py has them); ckd_p/ckd_n unloaded. The select buffer and the taper at the level's own sizes (msel 9, mb1 4).
 
     python3 bench/unit/clk_front.py point  [--corner tt] [--duty 45] [--code 0]
     python3 bench/unit/clk_front.py sweep  [--corner tt] [--duty 45] [--step 8]
@@ -53,7 +53,7 @@ def source(duty: float) -> str:
 
 
 def bias() -> str:
-    return "Vref vref 0 {vdd}\nIref vref nb 100u\nNbias nb nb 0 0 nmos_lvt l=20n nfin=10\n"
+    return "Vref vref 0 {vdd}\nIref vref iref 100u\nXbias iref nb nb_rt nb_pd nb_dac nb_dcc vref 0 bias\n"
 
 
 def codes(code: int) -> str:

@@ -3,7 +3,8 @@
     python3 bench/unit/div_chain.py [tt ss ff]      (default: tt ss ff; two runs at a time)
 
 Stimulus: ck12 from an ideal CML source (high = vdd, 0.4 V single-ended swing, 12.5 GHz, 8 ps
-edges); nb from an ideal 100 uA into a 10-fin nmos_lvt diode; por high for the first 300 ps, then
+edges); nb is the bias cell's nb_rt (cells/bias.sp from an ideal 100 uA, as in the lane); por high
+for the first 300 ps, then
 low for good. Loads: 3 fF on ck6 and ck6b (the 4:2 stage's clock pins), 6 fF on every slower
 output (ser_mux2 pins and a port).
 
@@ -40,10 +41,11 @@ Vdd vdd 0 {{vdd}}
 * ideal CML select clock: high = vdd, low = vdd - 0.4 V, 8 ps edges, ck12p rises at 0
 Vckp ck12p 0 pulse({{vdd-0.4}} {{vdd}} 0 8p 8p 32p 80p)
 Vckn ck12n 0 pulse({{vdd}} {{vdd-0.4}} 0 8p 8p 32p 80p)
-* bias: ideal 100 uA into a 10-fin nmos_lvt diode, from its own supply (not in i(vdd))
+* bias: the project's bias cell from an ideal 100 uA, on its own supply (not in i(vdd)); nb is
+* its nb_rt, as in the lane
 Vref vref 0 {{vdd}}
-Iref vref nb 100u
-Nnb nb nb 0 0 nmos_lvt l=20n nfin=10
+Iref vref iref 100u
+Xbias iref nb_ck nb nb_pd nb_dac nb_dcc vref 0 bias
 Vpor por 0 pwl({por_pwl})
 """
 

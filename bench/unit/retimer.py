@@ -107,8 +107,8 @@ def deck(offs: list[float], corner: str, ckswing: float) -> tuple[str, list[str]
     vdd = float(spice.corner_params(corner)["vdd"])
     lo = vdd - ckswing
     d = [spice.header(corner), spice.cells(), spice.levels("retimer")]
-    d.append(f"* ideal bias: 100 uA into a 10-fin nmos_lvt diode (cells/README.md), 0.2 pF on nb")
-    d.append(f"Vref vref 0 {vdd}\nIref vref nb 100u\nNbias nb nb 0 0 nmos_lvt l=20n nfin=10\nCnb nb 0 0.2p")
+    d.append("* bias: the project's bias cell from an ideal 100 uA on its own supply; nb is its nb_rt")
+    d.append(f"Vref vref 0 {vdd}\nIref vref iref 100u\nXbias iref nb_ck nb nb_pd nb_dac nb_dcc vref 0 bias")
     d.append(f"Vckp ck12p 0 PULSE({lo:.4f} {vdd:.4f} {(T0 - TCK / 2) * 1e12:.3f}p {TCK * 1e12:.1f}p "
              f"{TCK * 1e12:.1f}p {(PER / 2 - TCK) * 1e12:.3f}p {PER * 1e12:.1f}p)")
     d.append(f"Vckn ck12n 0 PULSE({vdd:.4f} {lo:.4f} {(T0 - TCK / 2) * 1e12:.3f}p {TCK * 1e12:.1f}p "
