@@ -32,7 +32,8 @@ Once a corner, on seed 0:
     beyond 0.3 mV);
   * the RTL dcc_loop (bench/train.py, Icarus) on seed 0's decisions per code from a 45 % and a 55 %
     input, its filter delay ceil(3 tau / ckword period) word cycles; the duty at the code it ends on.
-A clock held at one level for the whole window (an extreme code at a slow corner) reads 0 % or 100 %.
+A clock that never crosses zero in the whole window (an extreme code at a slow corner) reads 0 % or
+100 %.
 
 Importable (the model and lane benches use them):
     duty_per_code(hdr, net, vdd, wd, codes, duty_in=45.0, seed=None) -> {code: duty_pct}
@@ -68,7 +69,9 @@ SEEDS = (0, 1, 2, 3, 4)     # fixed mismatch seeds; seed 0 also carries the once
 CLOAD = 70e-15              # stand-in for the select net's other load (three select pairs), per side
 CRLOAD = 21e-15             # stand-in for the retimer clock's load (nine latch clocks), per side
 T = stimuli.PER12
-STEP = 0.5e-12              # largest time step of the duty transients
+STEP = 1.0e-12              # largest time step of the duty transients: against 0.5 ps at ff every
+                            # seed's duty per code moved by at most 0.0001 % and duty_error by
+                            # 0.002 % (0.5888 against 0.5908), at 65 % of the CPU time
 NSKIP = 3                   # periods left for the clock path to settle from its operating point
 NMEAS = 5                   # periods measured
 WORKERS = 2                 # ngspice runs at once (the bench's share of the machine)
@@ -144,12 +147,14 @@ def _duty_run(hdr, net, vdd, wd: Path, code: int, duty_in: float, seed) -> dict:
     try:
         d = measure.duty(t, vd, 0.0, t0=t0, t1=tstop, tstop=tstop)
     except measure.MeasureError:
-        # a clock held at one level over the whole window (an extreme code at a slow corner) is
-        # 0 % or 100 % duty; any other waveform that gives no duty fails
+        # a clock that never crosses zero over the whole window (an extreme code at a slow corner,
+        # its pulses swallowed on the way) is 0 % or 100 % duty, however close to zero its peaks
+        # come (-6 mV at code -64 at ss with every wire load doubled); any other waveform that
+        # gives no duty fails
         measure.check_wave(t, vd, start=t0, end=tstop, tstop=tstop, what=f"{sub} ck12")
-        if np.max(vd[m]) < -0.02:
+        if np.max(vd[m]) < 0.0:
             d, stopped = 0.0, -1
-        elif np.min(vd[m]) > 0.02:
+        elif np.min(vd[m]) > 0.0:
             d, stopped = 100.0, 1
         else:
             raise
