@@ -128,11 +128,13 @@ def _front(code_lines: str, duty_in: float, vdd: float) -> str:
             + f"Cr_p ckr_p vss {CRLOAD:.4g}\nCr_n ckr_n vss {CRLOAD:.4g}\n")
 
 
-def _duty_run(hdr, net, vdd, wd: Path, code: int, duty_in: float, seed) -> dict:
-    """One short transient at one code: ck12p duty, swing and common mode."""
+def _duty_run(hdr, net, vdd, wd: Path, code: int, duty_in: float, seed, step: float = STEP) -> dict:
+    """One short transient at one code: ck12p duty, swing and common mode. Where a pulse is too
+    narrow for the time step (measure.duty wants two samples a pulse: runt pulses of an extreme code
+    at a slow corner), the run is made again at half the step, down to STEP / 4."""
     tstop = (NSKIP + NMEAS) * T
     deck = _body(hdr, net, _front(stimuli.dcc_lines(code), duty_in, vdd)
-                 + f".tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}\n.control\nrun\n"
+                 + f".tran {step:.4g} {tstop:.6g} 0 {step:.4g}\n.control\nrun\n"
                    "write out.raw v(ck12p) v(ck12n)\n.endc\n.end\n", seed)
     sub = Path(wd) / f"s{seed}_d{duty_in:g}_c{code}"
     _run(deck, sub, "duty")
@@ -146,7 +148,9 @@ def _duty_run(hdr, net, vdd, wd: Path, code: int, duty_in: float, seed) -> dict:
     stopped = 0
     try:
         d = measure.duty(t, vd, 0.0, t0=t0, t1=tstop, tstop=tstop)
-    except measure.MeasureError:
+    except measure.MeasureError as e:
+        if "too coarse" in str(e) and step > STEP / 4 * 1.001:
+            return _duty_run(hdr, net, vdd, wd, code, duty_in, seed, step / 2)
         # a clock that never crosses zero over the whole window (an extreme code at a slow corner,
         # its pulses swallowed on the way) is 0 % or 100 % duty, however close to zero its peaks
         # come (-6 mV at code -64 at ss with every wire load doubled); any other waveform that

@@ -168,17 +168,45 @@ ss_cold (slow devices at 0 °C, 0.665 V, R +15 %, C +10 %), ff_hot (fast at 105 
 C −10 %), ff_rc (fast at 0 °C, 0.735 V, R +15 %, C +10 %), and, for the bias, ff_rc_hot (the locked
 fast crossing) and ss_rc_cold (slow at 0 °C, R −15 %, C −10 %).
 
-On the final design (the constant-swing bias, three-stage predrivers, the new dcc) `make crossed` has
-not been rerun to its end: a run of the driver, serializer, dcc and model benches at ss_cold, ff_hot,
-ff_rc and ss_rc_cold, started beside the clean-clone CI run on 2026-12-21, was stopped unfinished
-when the session's time ran short. What covers the crossings on this design: the CI run's ss_rc and
-ff_rc rows (above), the bias bench and the bias-point bench at six points (below: every CML swing at
-speed, each loop's phase margin), and the start-up bench at six points. The crossed table of the
-previous design (8d30cf1, cells of 8795299: the divider chain stopped at ss_rc, retimer 278 mV at
-ff_hot, return loss 9.65 dB at ff_rc) is superseded and left to `notes/failures.md` (Crossed corners).
-The blocks' own benches for the clock front, divider chain and retimer (`bench/unit/`) still feed
-their tails from an ideal 100 uA mirror, not from the bias cell, so at a crossing they no longer show
-what the lane sees; the bias-point bench reads those cells on the bias cell itself.
+On the final design `make crossed` ran to its end at the four crossings that no row locks
+(`python3 bench/crossed.py --crossings X` for each, 2026-12-21, on fd8b132: driver, dcc, model,
+timing and lane with the serializer's block bench). The clock front, divider chain and retimer block
+benches then moved onto the bias cell's nb_ck and nb_rt, as the lane has them, and ran again at all
+six crossings (`python3 bench/crossed.py --benches clk_front,div_chain,retimer`, 2026-12-21, on
+2268f01). ss_rc and ff_rc_hot carry locked rows, so their lane, dcc, model, timing and driver
+figures are the CI run's (Results above). Misses in bold:
+
+| figure | ss_cold | ff_hot | ff_rc | ss_rc_cold |
+|---|---|---|---|---|
+| post / pre de-emphasis, dB (driver) | 8.724 / 4.043 | 8.827 / 4.085 | 9.278 / 4.247 | 8.828 / 4.078 |
+| largest step, dB / reversals (driver) | 0.342 / 0 | 0.341 / 0 | 0.356 / 0 | 0.343 / 0 |
+| return loss, dB (pad, fF a side) (driver) | 10.81 (289) | 10.95 (309) | **9.69** (344) | 12.47 (253) |
+| duty error after the loop, % (dcc) | 0.59 | 0.80 | 0.95 | 0.42 |
+| model eye width at 1e-12, UI (model) | 0.457 | 0.447 | 0.452 | 0.454 |
+| capture / slot margin, ps (timing) | 20.23 / 12.63 | 36.78 / 12.15 | 36.12 / 12.23 | 29.05 / 11.82 |
+| PRBS7 errors in 160 bits (lane) | 0 | 0 | 0 | 0 |
+| far-end eye, mV / UI (lane) | 67.30 / 0.847 | 65.36 / 0.838 | 82.99 / 0.833 | 58.27 / 0.846 |
+| model agreement, % (lane) | 1.84 | 0.49 | 4.76 | 1.68 |
+| energy, pJ/bit (lane) | 0.773 | 1.019 | 0.985 | 0.956 |
+| serializer errors in 192 bits (block bench) | 0 | 0 | 0 | 0 |
+
+| block bench on the bias cell | ss_cold | ff_hot | ss_rc | ff_rc | ff_rc_hot | ss_rc_cold |
+|---|---|---|---|---|---|---|
+| clock front, ck12 single-ended swing, V | 0.382 | 0.379 | 0.368 | 0.426 | 0.417 | 0.383 |
+| divider chain, failed checks | 0 | 0 | **3** | 0 | **3** | **3** |
+| retimer errors / least swing, mV | 0 / 304 | 0 / **285** | 0 / **276** | 0 / 320 | 0 / 301 | 0 / 309 |
+
+Every row the specification locks is met at these crossings but the return loss at ff_rc, the fast
+devices at 0 C with R +15 %, C +10 %: 9.69 dB, the same pad as the locked ff_rc_hot (9.50 dB,
+pending, the issue of the pad at the fast crossing). The block benches' misses are theirs:
+- The divider chain's por check wants the first ck6 edge within 2 ps over eight por releases swept
+  across a ck12 period. Released 4 ps before a ck12 edge (at ss_rc), the master resolves slowly and
+  the first ck6 edge comes 5.6 ps late, on the same ck12 cycle as the other seven. The lane releases
+  por in the middle of the divider clock's high phase, and from zero at every point of the start-up
+  bench it keeps the operating-point start's phase (0.00 ps, below).
+- The retimer's block bench drives its latches from an ideal 0.35 V clock and reads the least swing
+  at slot centre. In the lane at speed the latches swing 0.319-0.390 V at the six points (bias-point
+  bench, below), and the timing bench's capture margin at ss_rc is 20.8 ps.
 
 ### Constant-swing bias and the slow crossing
 A CML swing is tail current times load resistance, and the on-die resistors spread on their own, so

@@ -10,7 +10,7 @@ lane at its drawn loads, each with the test or run that covers it here and its s
 | R1 reset stops the logic's own clock | `por` sets the dividers once; `dp_rst` touches no clock | lane bench: `por` released at 0.4 ns, `dp_rst` at 0.9 ns; the clock pre-run requires ck1g56 at 640 ps from por on, and the lane runs ck1g56 and ckword through dp_rst; divider block bench: por at eight phases of ck12, same phase after each; rtl bench (cocotb): `power_up_and_restart_reach_mission` (tx_logic in a lane clock model whose dividers only por resets reaches MISSION from power-up and after a register restart, ckword and ck1g56 counted running through dp_rst) and `reset_outputs_never_x` | done here (rtl bench 36 of 36 cases pass, by hand and under signoff sim) |
 | R2 retimer capture window, missing ports | capture pair on one phase, ser_mux2 y/yb, CML divider with nb | retimer block bench (capture window -2..+76 ps at tt, ss, ff with ideal streams); `timing` bench: capture_margin by an added delay on the 4:2 clock, at the duty code the loop settles to; lane_errors at every corner | lane error-free at tt, ss, ff at trained codes (CI run of 89a84fc, 2026-12-20); capture_margin with the output stage at its drawn loads 36.41 / 17.58 / 24.99 ps at tt / ss / ff (same run; the divider's clock off the select net through four light buffers; the search's runs on the bench's light deck, checked against the whole deck), met; -14.23 ps at ss with every wire load doubled (stretch); planted fault_capture_phase runs at --release only (caught by hand at tt, 2.78 ps) |
 | R3 duty loop sign, settling, bench method | one sign convention, wait >= 3 tau, dcc bench by code | `dcc` bench: comparator sign and offset by .dc, filter tau, duty per code by transient, the code the loop settles to and both neighbours, five mismatch seeds; the RTL dcc_loop (Icarus) walked on the measured decisions from 45 % and 55 % with one transient at each end code; planted fault_dcc_sign (comparator inputs swapped) | done here: loop from 45 % / 55 % ends at 38 / -46 (tt), 33 / -43 (ss), 32 / -39 (ff), all locked; tau 1.79 / 2.14 / 1.43 ns; fault_dcc_sign reads duty_error 19.49 % at tt (bench on a patched copy, by hand) |
-| R4 post sweep margin and headroom | 0.16/0.12 mA units, every code's levels | `driver` bench: every code's transition and steady levels, de_step_db, de_reversals, tail_min_v; planted fault_dac_msb (bit 4 at half weight) must fail emphasis_reversals (2 reversals at tt by hand) | driver rows met at tt, ss, ff and ff_rc (largest step 0.358 dB, no reversal; CI run of bb6070b); fault_dac_msb not caught in that run (its patched driver run stopped in ngspice at tt; pending) |
+| R4 post sweep margin and headroom | 0.16/0.12 mA units, every code's levels | `driver` bench: every code's transition and steady levels, de_step_db, de_reversals, tail_min_v; planted fault_dac_msb (bit 4 at half weight) must fail emphasis_reversals | driver rows met at tt, ss, ff and ff_rc (largest step 0.357 dB, no reversal; clean-clone CI run of c575c17); fault_dac_msb caught in that run (2 reversals at tt by hand). The driver's DC sweeps hold nb_pd and nb_dac at the bias cell's operating point (the whole deck found no point for one group under the fault in the CI run of bb6070b) |
 | R5 slot alignment measured where it can't be seen | real clock tree, retimer, predrivers and tx_out | `timing` bench: slot_margin from waveforms at the slices (see S2) | met with the output stage at its drawn loads: 11.93 / 10.82 / 10.57 ps at tt / ss / ff (CI run of 89a84fc, 2026-12-20: the retimer on its own clock buffer a stage before the select buffer, faster main predrivers); 4.96 ps at ss with every wire load doubled (stretch) |
 | R6 a self-seeding checker passes a dead lane | decided bits against the transmitted sequence, latency by correlation, lock, no all-zero | `bench/measure.py` compare(); known-answer cases in tests/cases: all zeros, all ones, inverted PRBS7, flat far end fail; one flipped bit gives one error; the lane bench fails a run short of its end time; the RTL checker: cocotb `chk_all_zero`, `chk_all_one`, `chk_inverted` never lock, `chk_one_flip` counts one error | done here (tests/test_measure.py; rtl bench) |
 | R7 return loss at doubled load | pad budget at wire = 2, data devices for their tap's full scale | `driver` bench: return_loss_db and pad_cap_ff at every corner and at ss with wire = 2; its own reference port must read 57.5 ohm \|\| 300 fF as 10.2 dB or the bench fails; tests/cases known answer 115 ohm \|\| 150 fF differential = 10.23 dB | done here at the drawn loads (wire_out = 2, locked corners): 10.48 dB at ss (313 fF a side, signoff sim), 11.18 dB at tt (driver by hand); with every net doubled (wire = 2, wire_out = 1) also 10.48 dB at ss |
@@ -26,9 +26,9 @@ lane at its drawn loads, each with the test or run that covers it here and its s
 | L4 the driver bench's select clock is stronger than the lane's | select clock from the clock front or at the lane's levels; the driver prints the ck12 swing it ran with | `driver` bench: one transient of clk_front on transistors (45 % input, dcc code 0) into tx_out's own select load, ck12p/ck12n read at the middle of each half period; the DC sweeps and the .ac run hold those levels; prints ck12_high_v, ck12_low_v, ck12_swing_mv; DAC sweeps over mismatch seeds 0-2 (tail_dac, tx_slice, predrv, bias), step and reversals the worst over seeds; the timing bench's select clock is the clock front on transistors | done here: ck12 swing 340.8 / 307.9 / 339.0 mV at tt / ss / ff and 269.4 mV at ss with every wire load doubled; post de-emphasis 9.03 / 8.43 / 9.32 dB (worst seed), largest step 0.345 / 0.346 / 0.353 dB, no reversal (CI runs of commits df1e22f and 89a84fc, 2026-12-20, the same figures) |
 | L5 wire-load conventions not held everywhere | every net by cells/README.md | files mended: cells/cml_div2.sp (its clock, bias and por pins' gate loads), cells/predrv.sp (the last stage's gate fins on a1p/a1n and its tail's on nb under wire_out), cells/tail_dac.sp (every net under wire_out), lane/tx_lane.sp (5 fF each on ck1g56 and ckword for the logic's clock-tree input: the kit's BUFx12f root buffer, 2.3 fF in its TT Liberty, and about 25 um of wire; an estimate until the logic's flow reports its own) | done here (commit 0f3474a); every bench of the CI runs of df1e22f and 89a84fc ran on them; the clock-tree load waits for the flow's figure (issue of the logic's flow) |
 | L6 the timing bench repeats the lane's stimulus | one module of bench stimuli | bench/stimuli.py: the bench clock, supplies and package, reference, por and dp_rst, code lines, logic inputs, far end and the tap search's preset table (the RTL's table is generated from it); lane, timing, driver, dcc, model and the clk_front block bench import it; the timing bench prints the tap and duty codes it ran | done here; the other block benches under bench/unit keep their own ideal clocks (development benches, not signoff's) |
-| T1 the lane stops at ss with R -15 %, C -10 % | constant-swing bias, headroom in the stacks | bias bench `python3 bench/unit/bias.py` (each loop's nb, error, amplifier range, phase margin at six points); bias-point bench `python3 bench/unit/headroom.py --all` (every CML cell's nb, tail drain and swing at speed at six points); locked rows at ss_rc: lane, dcc, model, timing (CI) | built: replica loops for nb_ck, nb_rt, nb_pd; cml_div2 on latch stacks; three-stage predrivers; phase margin 50.8-97.4 degrees; every CML swing at least 0.3 V at speed but the dcc's linear first stage (0.250-0.302 V, pending review_T1_dcc_stage1_swing); the ss_rc rows in the README's results (CI run) |
+| T1 the lane stops at ss with R -15 %, C -10 % | constant-swing bias, headroom in the stacks | bias bench `python3 bench/unit/bias.py` (each loop's nb, error, amplifier range, phase margin at six points); bias-point bench `python3 bench/unit/headroom.py --all` (every CML cell's nb, tail drain and swing at speed at six points); locked rows at ss_rc: lane, dcc, model, timing (CI); `make crossed` at the other crossings | built: replica loops for nb_ck, nb_rt, nb_pd; cml_div2 on latch stacks; three-stage predrivers; phase margin 50.8-97.4 degrees; every CML swing at least 0.3 V at speed but the dcc's linear first stage (0.247-0.292 V on its 1.16 k loads, bias-point bench of fd8b132; pending review_T1_dcc_stage1_swing); every ss_rc row met (README results, CI run); lane, driver, dcc, model and timing rows met at ss_cold, ff_hot, ff_rc and ss_rc_cold but the return loss at ff_rc (README, crossed corners) |
 | T2 return loss at ff, 105 C, R +15 %, C +10 % | 70 fF a side off the pad or behind a T-coil | driver bench at that point (`signoff sim ... driver --corner ff --at temp=105 --at rfac=1.15 --at cfac=1.10`); locked rows `*_ff_rc` (CI) | not built: 9.492 dB against 10 (pending, return_loss_ff_rc); post, pre, step, reversals met there |
-| T3 a dead circuit crashes its bench | dead output read as a closed eye, every bit an error | tests/test_lane.py (flat far end through the lane's figure path, stuck ck1g56), tests/test_measure.py; fault_predrv_load on model_eye_width (CI) | done: the fault reads 0 UI at tt, ss and ff (patched copies by hand, 2026-12-20) and in CI |
+| T3 a dead circuit crashes its bench | dead output read as a closed eye, every bit an error | tests/test_lane.py (flat far end through the lane's figure path, stuck ck1g56), tests/test_measure.py; fault_predrv_load on model_eye_width (CI); the dcc bench reads a clock that never crosses zero as 0 % or 100 % | done: fault_predrv_load caught in CI at tt, ss and ff; a swallowed clock at code -64 at ss with every wire load doubled (peaks at -6 mV) now reads 0 % where it stopped the bench (make wire2, 2026-12-21) |
 | T4 the model refuses a channel with connector echoes | echo-free step runs, windows on the channel's delay | none yet | not built (the issue of the pad at the fast crossing and the echo channel) |
 | T5 por released before the bias settles | por after every nb is within 1 % | `python3 bench/unit/startup.py --all` (from zero, uic, supplies and iref ramped; settle times, divider phase against an operating-point start) | done: settled by 5.2 / 6.5 / 4.2 / 14.0 / 5.5 / 5.1 ns at tt / ss / ff / ss_rc / ff_rc_hot / ss_rc_cold; por from zero at 16.048 ns keeps every phase (bench/stimuli.py POR_FROM_ZERO) |
 | T6 the crossings' rows take CI past its budget | doubled-wire sensitivity out of CI | `make wire2` (recorded in the README); fault_predrv_cap at --release; CI prints its wall and CPU time | not met: the clean-clone CI run of bb6070b took 51.2 minutes wall and 282.0 CPU-minutes (pending ci_time) |
