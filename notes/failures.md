@@ -174,6 +174,15 @@ Each entry: what failed, its cause, its fix. Newest last.
   (-31 mV), and the timing bench finds the retimer capture failing with no added delay. Cause not yet
   isolated: the doubled loads slow the 4:2 outputs, the select net and the predrivers together, and
   both timing rows are already short at single load (pending). Not fixed.
+- **`make wire2` stopped in the dcc and timing benches on the final design** (2026-12-21): at code
+  -64 at ss the clock front's output peaked at -6 mV and never crossed zero, which the dcc bench's
+  reading of a stopped clock (beyond +-20 mV) did not cover, so the model build inside the lane and
+  timing benches failed. Fix: a clock that never crosses zero in the window reads 0 % or 100 %. At
+  ss_rc seed 4's code -64 then gave runt pulses of 1.25 ps, too narrow for the 1 ps step; such a
+  run is now made again at half the step (5.19 % at 0.5 ps).
+- **With every wire load doubled the lane still fails at ss and at ss_rc** on the final design (23
+  and 24 errors in 160 bits, eye closed; `make wire2`, 2026-12-21): the retimer's capture fails with
+  no added delay, as on the earlier designs. Not fixed (a sensitivity target, no locked row).
 
 ## Logic (rtl/) and its cocotb bench (bench/rtl.py)
 - **The first register write after por was lost** (regs_write_read read CTRL back as 0). Cause: the
@@ -336,6 +345,16 @@ crossings take the other pairings the specification's ranges allow.
   against ck6's rising edges and ck1g56, ckword against the faster clock's falling edges (it passes
   at tt again); the runner's temporary name carries the thread too.
 
+- **On the final design (`make crossed` by crossing, 2026-12-21, fd8b132) the block benches of the
+  divider chain and the retimer missed at the crossings while the lane met every row there.** Cause:
+  they fed their tails from an ideal 100 uA mirror, so their swings still fell with R. Fix: both,
+  and the clock front's, on the bias cell's nb_rt and nb_ck (2268f01). Still missed on the bias cell:
+  the divider's first ck6 edge comes 5.6 ps late when por falls 4 ps before a ck12 edge (ss_rc,
+  ff_rc_hot, ss_rc_cold; its check allows 2 ps over the swept releases, and the cycle is the same),
+  and the retimer's least swing at slot centre from its ideal 0.35 V clock, 276 mV at ss_rc and 285
+  mV at ff_hot (in the lane at speed its latches swing at least 0.319 V). Return loss at ff_rc
+  9.69 dB (344 fF a side), the pad of the fast crossing.
+
 ## Output stage timing at its drawn loads (slot and capture margins, wire_out = 2)
 Figures below from single d = 0 runs of the timing deck on copies of the tree (ss at dcc code 37,
 ff 34, tt 41), then bench/timing.py itself.
@@ -466,3 +485,18 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   solver, and a group that still aborts reruns with each ramp step cut in four. A whole bench run
   took 310 CPU-s at tt and at ff, and the patched copy at tt reads 2 reversals
   (`python3 bench/driver.py --corner tt`, by hand, 2026-12-21).
+
+## CI time (design review T6)
+- **CI ran 51.2 minutes and 282.0 CPU-minutes on bb6070b**, past 45 and 200. Causes: the driver
+  bench's DC sweeps with the bias cell in the deck (at ff eight of its twelve sweeps fell back to the
+  second pass, 970 s of wall time a run, and it runs ten times with the planted faults), the dcc
+  bench's DAC table (128 operating points from scratch through the bias cell's loops, 57 CPU-s a
+  seed, five seeds a run and once in every model build), and the duty transients at a 0.5 ps step.
+  Fixes: nb_pd and nb_dac held at the bias cell's own operating point in the driver's sweeps, with
+  the sparse solver first (310 CPU-s a driver run at tt and at ff); nb_ck held the same way for the
+  DAC table (13 CPU-s a seed, within 1.3 ppm); the duty transients at 1 ps (at ff every figure
+  within 0.002 % of duty, 380 CPU-s a dcc run where 584). Clean-clone CI: 38.8 minutes and 222.1
+  CPU-minutes on fd8b132 and 34.5 and 209.0 on c575c17, each with by-hand crossed-corner runs at the
+  lowest priority beside it. Held bias levels tried for the model's tail DAC table saved 7 CPU-s a
+  build and moved its currents by up to 1.4 uA, so that one was not taken.
+
