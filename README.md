@@ -57,7 +57,7 @@ signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit bb6070b with an empty
+All figures below come from one run of `.ci/run` on a clean clone of commit dffcf87 with an empty
 HOME on 2026-12-21 (`signoff run signoff/sprtx.toml`, the same run CI makes), unless the row names
 another run. The locked corners carry the output stage and its last predrivers at twice their wire
 estimate (`wire_out = 2`, the one layout step on ASAP7). The crossings are locked too: the lane's,
@@ -67,38 +67,37 @@ peak-distortion model (`model/pdm.py`) built from transistor runs at that corner
 PRBS7 bits a corner through the whole transistor lane, from the logic's own generator and fold after
 it trained (160 checked after lock at tt, ss, ff and ss_rc); the logic's PRBS31 checker ran 100000
 bits through a bit-level loopback (rtl bench). Figures in bold miss their limit and stand in
-`signoff/pending`. That CI run took 51.2 minutes wall on 8 cores and 282.0 CPU-minutes (user and
-system time of everything it ran, as `.ci/run` prints at its end), over CI's 45 minutes and 200
-CPU-minutes (listed in `signoff/pending`); for its first 30 minutes by-hand runs at the lowest
-priority shared the machine. It ended SIGNOFF FAIL on one planted fault (below), which now stands in
-`signoff/pending`; every spec row that failed was already listed there.
+`signoff/pending`. That CI run took 33.3 minutes wall on 8 cores and 190.3 CPU-minutes (user and
+system time of everything it ran, as `.ci/run` prints at its end), against CI's 45 minutes and 200
+CPU-minutes, with nothing else running on the machine. It ended SIGNOFF OPEN: every planted fault
+caught, and every spec row that failed is listed in `signoff/pending`.
 
 | row | limit | tt | ss | ff | crossing | kind | bench |
 |---|---|---|---|---|---|---|---|
-| trained taps main / pre / post, duty code | (trained) | 40 / 3 / 31, 41 | 38 / 5 / 31, 41 | 42 / 0 / 31, 33 | 40 / 3 / 31, 37 (ss_rc) | logic on the model | lane |
+| trained taps main / pre / post, duty code | (trained) | 40 / 3 / 31, 42 | 38 / 5 / 31, 42 | 42 / 0 / 31, 34 | 40 / 3 / 31, 37 (ss_rc) | logic on the model | lane |
 | bit errors (lane_errors) | 0 | 0 | 0 | 0 | 0 (ss_rc) | schematic | lane |
 | bits checked (lane_bits) | >= 127 | 160 | 160 | 160 | 160 (ss_rc) | schematic | lane |
-| far-end eye height, mV | >= 40 | 70.66 | 54.80 | 79.80 | 54.58 (ss_rc) | schematic | lane |
-| far-end eye width, UI | >= 0.5 | 0.839 | 0.804 | 0.837 | 0.845 (ss_rc) | schematic | lane |
-| model eye of the same pattern, mV (model_agreement) | within 20 % | 69.28 (1.95 %) | 54.12 (1.26 %) | 80.31 (0.64 %) | 55.82 (2.27 %) (ss_rc) | model | lane |
-| model eye width at 1e-12, UI | >= 0.25 | 0.458 | 0.405 | 0.488 | 0.424 (ss_rc) | model | model |
-| model worst-case eye height, mV | (budget) | 64.01 | 50.13 | 65.63 | 46.18 (ss_rc) | model | model |
+| far-end eye height, mV | >= 40 | 70.68 | 54.82 | 79.79 | 54.83 (ss_rc) | schematic | lane |
+| far-end eye width, UI | >= 0.5 | 0.839 | 0.803 | 0.837 | 0.848 (ss_rc) | schematic | lane |
+| model eye of the same pattern, mV (model_agreement) | within 20 % | 69.27 (2.00 %) | 54.14 (1.23 %) | 80.15 (0.45 %) | 55.63 (1.45 %) (ss_rc) | model | lane |
+| model eye width at 1e-12, UI | >= 0.25 | 0.4588 | 0.4064 | 0.4901 | 0.4229 (ss_rc) | model | model |
+| model worst-case eye height, mV | (budget) | 64.03 | 49.96 | 65.45 | 46.56 (ss_rc) | model | model |
 | channel loss at 12.5 GHz, dB | >= 14 | 14.20 | 14.20 | 14.20 | 14.20 (ss_rc) | schematic (.ac) | lane |
-| die droop pk-pk, mV | <= 35 | 1.41 | 1.18 | 2.09 | 0.97 (ss_rc) | schematic | lane |
-| energy, pJ/bit | <= 1.4 (tt); stretch 1.0 | 0.970 | 0.772 | 1.217 | 0.955 (ss_rc) | schematic | lane |
-| ck12 duty at the select buffer, % | (L3) | 50.09 | 50.11 | 50.05 | 50.25 (ss_rc) | schematic | lane |
-| duty after correction from 45 %, worst of 5 seeds, % error | <= 1.5 | 0.63 | 0.73 | 0.66 | 0.51 (ss_rc) | schematic | dcc |
-| duty before correction, worst of 5 seeds, % error | reported | 6.61 | 7.09 | 6.33 | 6.06 (ss_rc) | schematic | dcc |
-| duty per code, worst of 5 seeds, % (R8: 0.25) | (L1) | 0.202 | 0.214 | **0.252** | 0.250 (ss_rc) | schematic | dcc |
-| select clock swing the driver ran with, mV (L4) | (reported) | 339.5 | 300.4 | 372.8 | 326.3 (ff_rc) | schematic | driver |
-| post de-emphasis, worst of 3 seeds, dB | >= 6 | 9.03 | 8.38 | 9.40 | 8.79 (ff_rc) | schematic | driver |
-| pre de-emphasis, worst of 3 seeds, dB | >= 3 | 4.16 | 3.91 | 4.28 | 4.08 (ff_rc) | schematic | driver |
-| largest step, dB / reversals, worst of 3 seeds | <= 0.75 / 0 | 0.345 / 0 | 0.345 / 0 | 0.358 / 0 | 0.338 / 0 (ff_rc) | schematic | driver |
+| die droop pk-pk, mV | <= 35 | 1.42 | 1.18 | 2.09 | 0.98 (ss_rc) | schematic | lane |
+| energy, pJ/bit | <= 1.4 (tt); stretch 1.0 | 0.970 | 0.771 | 1.217 | 0.954 (ss_rc) | schematic | lane |
+| ck12 duty at the select buffer, % | (L3) | 50.09 | 50.16 | 50.08 | 50.13 (ss_rc) | schematic | lane |
+| duty after correction from 45 %, worst of 5 seeds, % error | <= 1.5 | 0.57 | 0.67 | 0.59 | 0.46 (ss_rc) | schematic | dcc |
+| duty before correction, worst of 5 seeds, % error | reported | 6.55 | 7.05 | 6.26 | 6.05 (ss_rc) | schematic | dcc |
+| duty per code, worst of 5 seeds, % (R8: 0.25) | (L1) | 0.195 | 0.205 | 0.243 | 0.235 (ss_rc) | schematic | dcc |
+| select clock swing the driver ran with, mV (L4) | (reported) | 339.7 | 300.3 | 372.9 | 326.6 (ff_rc) | schematic | driver |
+| post de-emphasis, worst of 3 seeds, dB | >= 6 | 9.03 | 8.37 | 9.39 | 8.78 (ff_rc) | schematic | driver |
+| pre de-emphasis, worst of 3 seeds, dB | >= 3 | 4.16 | 3.91 | 4.28 | 4.07 (ff_rc) | schematic | driver |
+| largest step, dB / reversals, worst of 3 seeds | <= 0.75 / 0 | 0.345 / 0 | 0.345 / 0 | 0.357 / 0 | 0.338 / 0 (ff_rc) | schematic | driver |
 | return loss to 6.25 GHz, dB (pad, fF a side) | >= 10 | 11.20 (300) | 10.49 (310) | 11.36 (293) | **9.50** (363) (ff_rc) | schematic | driver |
-| capture margin (early / late), ps | >= 10 | 32.59 (40.65 / 32.59) | 10.87 (60.69 / 10.87) | 29.07 (29.07 / 45.76) | 20.68 (51.95 / 20.68) (ss_rc) | schematic | timing |
-| slot margin (early / late), ps | >= 10 | 13.73 (14.99 / 13.73) | 10.91 (10.91 / 15.08) | 12.19 (17.90 / 12.19) | 11.27 (15.94 / 11.27) (ss_rc) | schematic | timing |
+| capture margin (early / late), ps | >= 10 | 32.56 (40.66 / 32.56) | 10.83 (60.73 / 10.83) | 29.15 (29.15 / 45.69) | 20.82 (51.86 / 20.82) (ss_rc) | schematic | timing |
+| slot margin (early / late), ps | >= 10 | 13.71 (14.98 / 13.71) | 10.86 (10.86 / 15.07) | 12.18 (17.88 / 12.18) | 11.27 (15.98 / 11.27) (ss_rc) | schematic | timing |
 | logic tests / failures | >= 7 / 0 | 36 / 0 | | | | RTL (Icarus) | rtl |
-| stretch: lane over the 17 dB channel, errors | 0 | 0 in 160 bits (17.20 dB; taps 38 / 5 / 31; 52.05 mV, 0.808 UI) | | | | schematic | lane17 |
+| stretch: lane over the 17 dB channel, errors | 0 | 0 in 160 bits (17.20 dB; taps 38 / 5 / 31; 52.12 mV, 0.808 UI) | | | | schematic | lane17 |
 
 Energy at ff (1.217 pJ/bit) is above the stretch figure; the specification sets energy at tt only,
 where 0.970 pJ/bit leaves 3 % under the 1.0 stretch. Supply current at tt against the architecture's
@@ -133,32 +132,49 @@ and ff_rc the first light deck (predriver outputs open) and the final one gave t
 the last digit. `notes/failures.md` (Timing bench) has the steps that got there. Its margin scan at tt: `docs/margins.png` (`python3 bench/timing.py --corner tt --plot docs/margins.png` on 1da7b57, 2026-12-20; the same margins as the CI run).
 
 The doubled-wire sensitivity left CI for `make wire2` (lane, driver, timing, dcc and model at ss
-with `wire = 2, wire_out = 1`). It has not been run to its end on the final design: started on
-2026-12-21 beside the clean-clone CI run, it was stopped unfinished when the session's time ran short
-(note that `signoff sim` also runs each locked crossing row's own `at` point at wire = 2, ten bench
-runs where five were meant). The table below is the previous design's (df1e22f and the CI run of
-89a84fc, before the constant-swing bias, the three-stage predrivers and the new dcc), kept for its
-trend and listed as not rerun in `signoff/pending`.
-
-On that design, every margin at ss with three loadings: the pre-layout estimate (`wire_out = 1`; `signoff sim signoff/sprtx.toml lane driver timing dcc model --corner ss --at wire_out=1` on df1e22f by hand, 2026-12-20, the model's runs then at 1 ps steps; the timing row rerun by hand with the final timing bench, `python3 bench/timing.py --corner ss --wire-out 1`, 2026-12-20, where the whole-deck search of df1e22f read 18.77 / 11.46 ps), the drawn
-loads (`wire_out = 2`, the locked corner, CI run) and every wire load doubled (`wire = 2, wire_out = 1`,
-stretch rows, CI run):
+with `wire = 2, wire_out = 1`). `signoff sim` also runs each locked crossing row's own point, so the
+target covers ss and ss_rc. Every margin at both with three loadings: the pre-layout estimate
+(`wire_out = 1`: `signoff sim signoff/sprtx.toml lane driver timing dcc model --corner ss --at
+wire_out=1`, 2026-12-21, on 0677327), the drawn loads (`wire_out = 2`, the locked corners, CI run of dffcf87)
+and every wire load doubled (`make wire2`, 2026-12-21, on 0677327; its dcc runs again on 20a4ec1,
+after the ss_rc run stopped on runt pulses at code -64):
 
 | at ss | limit | estimate loads | drawn loads | all loads doubled |
 |---|---|---|---|---|
-| PRBS7 errors in 160 bits (lane) | 0 | 0 | 0 | **24** |
-| far-end eye height, mV (lane) | >= 40 | 67.28 | 57.41 | **-76.05** |
-| far-end eye width, UI (lane) | >= 0.5 | 0.852 | 0.824 | **0.000** |
-| die droop, mV (lane) | <= 35 | 1.30 | 1.16 | 1.10 |
-| model eye width at 1e-12, UI (model) | >= 0.25 | 0.450 | 0.406 | 0.3985 |
-| duty error after the loop, % (dcc) | <= 1.5 | 0.57 | 0.57 | 0.70 |
-| post / pre de-emphasis, dB (driver) | >= 6 / 3 | 8.48 / 3.95 | 8.43 / 3.93 | 8.36 / 3.91 |
-| largest step, dB / reversals (driver) | <= 0.75 / 0 | 0.343 / 0 | 0.346 / 0 | 0.353 / 0 |
-| return loss, dB (driver) | >= 10 | 11.76 | 10.47 | 10.49 |
-| capture margin (early / late), ps (timing) | >= 10 | 18.99 (52.33 / 18.99) | 17.58 (54.50 / 17.58) | **-14.23** (-14.23 / -1.00) |
-| slot margin (early / late), ps (timing) | >= 10 | 11.44 (14.86 / 11.44) | 10.82 (10.82 / 12.68) | **4.96** (4.96 / 15.71) |
+| PRBS7 errors in 160 bits (lane) | 0 | 0 | 0 | **23** |
+| far-end eye height, mV (lane) | >= 40 | 65.93 | 54.82 | **-75.74** |
+| far-end eye width, UI (lane) | >= 0.5 | 0.847 | 0.803 | **0.000** |
+| model agreement, % (lane) | <= 20 | 1.13 | 1.23 | **100.00** |
+| die droop, mV (lane) | <= 35 | 1.35 | 1.18 | 1.08 |
+| model eye width at 1e-12, UI (model) | >= 0.25 | 0.4471 | 0.4064 | 0.3979 |
+| duty error after the loop, % (dcc) | <= 1.5 | 0.67 | 0.67 | 0.84 |
+| duty per code, worst of 5 seeds, % (dcc) | (R8: 0.25) | 0.205 | 0.205 | **0.462** |
+| capture margin (early / late), ps (timing) | >= 10 | 12.17 (58.59 / 12.17) | 10.83 (60.73 / 10.83) | **-14.23 (-14.23 / -1.00)** |
+| slot margin (early / late), ps (timing) | >= 10 | 14.09 (14.67 / 14.09) | 10.86 (10.86 / 15.07) | **3.50 (3.50 / 20.78)** |
+| post / pre de-emphasis, dB (driver) | >= 6 / 3 | 8.41 / 3.93 | 8.37 / 3.91 | 8.29 / 3.88 |
+| largest step, dB / reversals (driver) | <= 0.75 / 0 | 0.343 / 0 | 0.345 / 0 | 0.355 / 0 |
+| return loss, dB (driver) | >= 10 | 11.78 | 10.49 | 10.53 |
 
-With every wire load doubled the lane fails at ss: the retimer's capture fails with no added delay, and passes from 1 ps less delay on one side or 14.2 ps more on the other; its passing delays carry two latencies one period apart, so a second failing window lies between them, because the 4:2 stage's outputs then change anywhere from 11 to 41 ps after the capture clock, depending on the data (timing bench at ss with wire = 2, CI run; the whole-deck search of df1e22f, which took one failing window, printed -26.24 ps from its failing runs at 54.8 and 55.8 ps, which lie in that second window). These are stretch rows: printed, gating nothing; the lane error-free at ss with every load doubled, the issue's aim, is not reached. The duty DAC's code step at doubled load stays above the duty budget's 0.25 % (listed, review_L1_lsb_wire2).
+| at ss_rc | limit | estimate loads | drawn loads | all loads doubled |
+|---|---|---|---|---|
+| PRBS7 errors in 160 bits (lane) | 0 | 0 | 0 | **24** |
+| far-end eye height, mV (lane) | >= 40 | 57.00 | 54.83 | **-66.52** |
+| far-end eye width, UI (lane) | >= 0.5 | 0.851 | 0.848 | **0.000** |
+| model agreement, % (lane) | <= 20 | 1.16 | 1.45 | **100.00** |
+| die droop, mV (lane) | <= 35 | 1.11 | 0.98 | 1.03 |
+| model eye width at 1e-12, UI (model) | >= 0.25 | 0.4419 | 0.4229 | 0.3902 |
+| duty error after the loop, % (dcc) | <= 1.5 | 0.46 | 0.46 | 0.47 |
+| duty per code, worst of 5 seeds, % (dcc) | (R8: 0.25) | 0.235 | 0.235 | **0.427** |
+| capture margin (early / late), ps (timing) | >= 10 | 21.38 (50.87 / 21.38) | 20.82 (51.86 / 20.82) | **-17.00 (-17.00 / -8.24)** |
+| slot margin (early / late), ps (timing) | >= 10 | 10.62 (18.91 / 10.62) | 11.27 (15.98 / 11.27) | 10.04 (10.04 / 15.08) |
+
+With every wire load doubled the lane fails at ss and at ss_rc: the retimer's capture fails with no
+added delay (it passes from 14.2 ps more delay or 1.0 ps less at ss, 17.0 ps more or 8.2 ps less at
+ss_rc), so the 4:2 stage's outputs change inside the capture pair's window, and streams never lock.
+The driver's rows, the model's eye and the duty error hold there, but the duty DAC's step exceeds
+R8's 0.25 % (listed,
+review_L1_lsb_wire2; the lane at doubled load is listed as wire2_lane_ss). The earlier designs failed
+the same way (`notes/failures.md`, Doubled wire loads).
 
 ### Crossed corners
 The locked corners move process, supply, temperature and the passives together, and two crossings
@@ -311,7 +327,7 @@ their gate loads, the last predriver stage's gates and the tail DACs are under `
 and ckword carry 5 fF each for the logic's clock-tree input (an estimate: the kit's BUFx12f root
 buffer and about 25 um of wire, until the logic's flow reports its own figure).
 
-Planted faults (patches applied by signoff to a copy; each names the row it must fail): fault_pre_sign and fault_dac_msb on the driver, fault_dcc_sign on the duty loop, fault_prbs_poly and fault_no_score_timeout on the logic, and fault_predrv_load on the model (the predrivers' last-stage load ten times too large; the model bench reads the dead output stage as a closed eye): fault_pre_sign, fault_dcc_sign, fault_prbs_poly, fault_no_score_timeout and fault_predrv_load were caught in the CI run (5 of 6); fault_dac_msb was not, because its patched driver run at tt stopped in ngspice ('Transient op failed, timestep too small') instead of failing emphasis_reversals (listed in `signoff/pending`). fault_predrv_cap (the same load's wire capacitance ten times too large) does not move the model's eye and runs only with `--release`, as does fault_capture_phase on the timing bench (its three timing runs are past CI's CPU budget; caught on a patched copy at tt by hand on the previous design: capture_margin_ps 2.78). Both are listed in `signoff/pending`.
+Planted faults (patches applied by signoff to a copy; each names the row it must fail): fault_pre_sign and fault_dac_msb on the driver, fault_dcc_sign on the duty loop, fault_prbs_poly and fault_no_score_timeout on the logic, and fault_predrv_load on the model (the predrivers' last-stage load ten times too large; the model bench reads the dead output stage as a closed eye): all six were caught in the CI run (fault_dac_msb since the driver's DC sweeps hold the bias lines at the bias cell's operating point: on bb6070b its patched run at tt found no operating point in ngspice). fault_predrv_cap (the same load's wire capacitance ten times too large) does not move the model's eye and runs only with `--release`, as does fault_capture_phase on the timing bench (its three timing runs are past CI's CPU budget; caught on a patched copy at tt by hand on the previous design: capture_margin_ps 2.78). Both are listed in `signoff/pending`.
 There is no layout fault: on ASAP7 nothing analog is drawn.
 
 What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.

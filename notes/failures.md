@@ -182,7 +182,8 @@ Each entry: what failed, its cause, its fix. Newest last.
   run is now made again at half the step (5.19 % at 0.5 ps).
 - **With every wire load doubled the lane still fails at ss and at ss_rc** on the final design (23
   and 24 errors in 160 bits, eye closed; `make wire2`, 2026-12-21): the retimer's capture fails with
-  no added delay, as on the earlier designs. Not fixed (a sensitivity target, no locked row).
+  no added delay, as on the earlier designs (df1e22f, CI run of 89a84fc: 24 errors, eye -76.05 mV,
+  capture -14.23 ps, slot 4.96 ps at ss). Not fixed (a sensitivity target, no locked row).
 
 ## Logic (rtl/) and its cocotb bench (bench/rtl.py)
 - **The first register write after por was lost** (regs_write_read read CTRL back as 0). Cause: the
@@ -497,6 +498,6 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   DAC table (13 CPU-s a seed, within 1.3 ppm); the duty transients at 1 ps (at ff every figure
   within 0.002 % of duty, 380 CPU-s a dcc run where 584). Clean-clone CI: 38.8 minutes and 222.1
   CPU-minutes on fd8b132 and 34.5 and 209.0 on c575c17, each with by-hand crossed-corner runs at the
-  lowest priority beside it. Held bias levels tried for the model's tail DAC table saved 7 CPU-s a
+  lowest priority beside it; 33.3 and 190.3 on dffcf87 (1 ps duty steps) with the machine to itself. Held bias levels tried for the model's tail DAC table saved 7 CPU-s a
   build and moved its currents by up to 1.4 uA, so that one was not taken.
 
