@@ -279,14 +279,14 @@ at ff under R8's 0.25 % (below), which took 0.005-0.010 V off its swing.
 Every bench starts from the DC operating point, where each nb sits at its final value. From a cold
 supply (`python3 bench/unit/startup.py --all`: supplies, iref and the clock ramped from 0 V over
 200 ps, `uic`, the lane's own bias, clock front, dividers, retimer and output stage) the lines come
-within 1 % of their final values by 5.2 / 6.5 / 4.2 / 14.0 / 5.5 / 5.1 ns at tt / ss / ff / ss_rc /
+within 1 % of their final values by 5.2 / 6.5 / 4.2 / 14.5 / 5.5 / 5.1 ns at tt / ss / ff / ss_rc /
 ff_rc_hot / ss_rc_cold, the latest being nb_rt at ss_rc, whose replica runs its tail in triode
-there (loop gain 5). por from zero is therefore held 16.048 ns (`POR_FROM_ZERO` in bench/stimuli.py;
-its fall lands 35-45 ps before a divider clock edge at every corner), and with that por the dividers
-come out with exactly the phase an operating-point start gives (ck6 and ck1g56, 0.00 ps at every
-point). Runs of 2026-12-20 on the bias of b98a320 with the two-stage predrivers of ecb804a: tt,
-ss, ff, ff_rc_hot and ss_rc_cold with runs of about 20 ns; ss_rc with a 40 ns run, where the 20 ns
-run had ended still 0.4 % short.
+there (loop gain 5). por from zero is therefore held 16.048 ns (`POR_FROM_ZERO` in bench/stimuli.py),
+1.5 ns after nb_rt settles at ss_rc and 9.6-11.8 ns after every line at the other points. Its fall
+lands 37-48 ps before a divider clock edge at every point, and with that por the dividers come out
+with exactly the phase an operating-point start gives (ck6 and ck1g56, 0.00 ps at every point).
+Run: `python3 bench/unit/startup.py --all` on 5a8da56 (the final design: three-stage predrivers, the
+dcc of fd8b132), 2026-12-21, 40 ns at every point, 64 CPU-minutes; it printed `startup: PASS`.
 
 ### A circuit that does not switch
 The benches read a dead circuit as failing figures, not as a crash: a far end that never locks gives

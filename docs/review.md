@@ -30,5 +30,5 @@ lane at its drawn loads, each with the test or run that covers it here and its s
 | T2 return loss at ff, 105 C, R +15 %, C +10 % | 70 fF a side off the pad or behind a T-coil | driver bench at that point (`signoff sim ... driver --corner ff --at temp=105 --at rfac=1.15 --at cfac=1.10`); locked rows `*_ff_rc` (CI) | not built: 9.492 dB against 10 (pending, return_loss_ff_rc); post, pre, step, reversals met there |
 | T3 a dead circuit crashes its bench | dead output read as a closed eye, every bit an error | tests/test_lane.py (flat far end through the lane's figure path, stuck ck1g56), tests/test_measure.py; fault_predrv_load on model_eye_width (CI); the dcc bench reads a clock that never crosses zero as 0 % or 100 % | done: fault_predrv_load caught in CI at tt, ss and ff; a swallowed clock at code -64 at ss with every wire load doubled (peaks at -6 mV) now reads 0 % where it stopped the bench (make wire2, 2026-12-21) |
 | T4 the model refuses a channel with connector echoes | echo-free step runs, windows on the channel's delay | none yet | not built (the issue of the pad at the fast crossing and the echo channel) |
-| T5 por released before the bias settles | por after every nb is within 1 % | `python3 bench/unit/startup.py --all` (from zero, uic, supplies and iref ramped; settle times, divider phase against an operating-point start) | done: settled by 5.2 / 6.5 / 4.2 / 14.0 / 5.5 / 5.1 ns at tt / ss / ff / ss_rc / ff_rc_hot / ss_rc_cold; por from zero at 16.048 ns keeps every phase (bench/stimuli.py POR_FROM_ZERO) |
+| T5 por released before the bias settles | por after every nb is within 1 % | `python3 bench/unit/startup.py --all` (from zero, uic, supplies and iref ramped; settle times, divider phase against an operating-point start) | done: settled by 5.2 / 6.5 / 4.2 / 14.5 / 5.5 / 5.1 ns at tt / ss / ff / ss_rc / ff_rc_hot / ss_rc_cold; por from zero at 16.048 ns keeps every phase (bench/stimuli.py POR_FROM_ZERO); run on 5a8da56, 2026-12-21, PASS |
 | T6 the crossings' rows take CI past its budget | doubled-wire sensitivity out of CI | `make wire2` (recorded in the README); fault_predrv_cap and fault_capture_phase at --release; CI prints its wall and CPU time | met: the clean-clone CI run of dffcf87 took 33.3 minutes wall and 190.3 CPU-minutes (51.2 and 282.0 on bb6070b), after the driver's and the duty DAC's DC sweeps held the bias lines at the bias cell's operating point and the dcc's duty transients went to 1 ps steps |
