@@ -148,9 +148,11 @@ def _duty_run(hdr, net, vdd, wd: Path, code: int, duty_in: float, seed, step: fl
     stopped = 0
     try:
         d = measure.duty(t, vd, 0.0, t0=t0, t1=tstop, tstop=tstop)
-    except measure.MeasureError as e:
-        if "too coarse" in str(e) and step > STEP / 4 * 1.001:
-            return _duty_run(hdr, net, vdd, wd, code, duty_in, seed, step / 2)
+    except measure.StepTooCoarse:
+        if step / 2 < STEP / 4:
+            raise
+        return _duty_run(hdr, net, vdd, wd, code, duty_in, seed, step / 2)
+    except measure.MeasureError:
         # a clock that never crosses zero over the whole window (an extreme code at a slow corner,
         # its pulses swallowed on the way) is 0 % or 100 % duty, however close to zero its peaks
         # come (-6 mV at code -64 at ss with every wire load doubled); any other waveform that
@@ -216,16 +218,9 @@ def dac_table(hdr, net, vdd, wd, seed=None) -> np.ndarray:
     prefix = {"xdcc": "xf.xdcc", "xdac": "xf.xdac"}
     sub = Path(wd) / f"s{seed}_dac"
     # nb_ck at code 0 with the bias cell in the deck
-    out = sub / "nb.txt"
-    out.unlink(missing_ok=True)
-    _run(_body(hdr, net, top.replace("{bias}", _bias())
-               + ".control\nop\nwrdata nb.txt v(nb_ck)\n.endc\n.end\n", seed, prefix), sub, "nb")
-    try:
-        nb = float(out.read_text().split()[1])
-    except (OSError, IndexError, ValueError) as e:
-        raise spice.SimError(f"{out}: no nb_ck from the operating point ({e})")
-    if not np.isfinite(nb):
-        raise spice.SimError(f"{out}: nb_ck is not a number")
+    with _SLOTS:
+        nb = spice.op_values(_body(hdr, net, top.replace("{bias}", _bias()), seed, prefix),
+                             ("nb_ck",), sub, "nb")["nb_ck"]
     # one operating point a code, all in one run. (A .dc sweep of a code variable and a transient
     # through the codes both stopped on "timestep too small" at a code change; KLU failed to converge
     # at some codes.)

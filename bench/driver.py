@@ -254,11 +254,7 @@ Vss vss 0 0
 Iref vdd iref {IREF}
 Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias
 """, seed, MISMATCH_CELLS)
-    out = wd / "nb.txt"
-    out.unlink(missing_ok=True)
-    spice.run(text + ".control\nop\nwrdata nb.txt v(nb_pd) v(nb_dac)\n.endc\n.end\n", wd, "nb")
-    a = read_table(out, (1, 4), f"{out}: the bias cell's operating point wrote no data")
-    return {"nb_pd": float(a[0, 1]), "nb_dac": float(a[0, 3])}
+    return spice.op_values(text, ("nb_pd", "nb_dac"), wd, "nb")
 
 
 def held_deck(hdr: str, net: str, nb: dict) -> str:

@@ -44,6 +44,10 @@ class MeasureError(RuntimeError):
     """A waveform that cannot give a trustworthy figure."""
 
 
+class StepTooCoarse(MeasureError):
+    """Pulses too narrow for the run's time step: the same run at a finer step can measure them."""
+
+
 class NoLock(MeasureError):
     """Decisions, read from a good waveform, that never lock to the sent sequence: a dead, stuck or
     scrambled lane. A bench may read this as a closed eye; it is never an error-free result."""
@@ -377,7 +381,7 @@ def duty(t, v, threshold: float = 0.0, t0: float | None = None, t1: float | None
     inside = (t >= rise[0]) & (t <= rise[-1])
     step = float(np.max(np.diff(t[inside]))) if np.count_nonzero(inside) > 1 else np.inf
     if step > 0.5 * min(high.min(), low.min()):
-        raise MeasureError(f"duty: time step {step:.4g} s too coarse for pulses of "
+        raise StepTooCoarse(f"duty: time step {step:.4g} s too coarse for pulses of "
                            f"{min(high.min(), low.min()):.4g} s")
     return float(100.0 * high.sum() / (rise[-1] - rise[0]))
 

@@ -170,6 +170,23 @@ def run(deck: str, wd: Path, name: str = "run", timeout: int = 7200) -> str:
 NO_OPTRAN = "optran 1 1 1 0 0 0"
 
 
+def op_values(deck: str, nodes, wd: Path, name: str = "op") -> dict[str, float]:
+    """The operating point of a deck body (no .control, no .end) at the named nodes, {node: volts}.
+    The wrdata file must hold one row of (scale, value) pairs, all finite, or SimError."""
+    nodes = list(nodes)
+    out = Path(wd) / f"{name}.txt"
+    out.unlink(missing_ok=True)
+    run(deck + f".control\nop\nwrdata {name}.txt "
+        + " ".join(f"v({n})" for n in nodes) + "\n.endc\n.end\n", wd, name)
+    try:
+        a = np.loadtxt(out, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise SimError(f"{out}: no operating point written ({e})") from e
+    if a.shape != (1, 2 * len(nodes)) or not np.all(np.isfinite(a)):
+        raise SimError(f"{out}: garbled, shape {a.shape} for {len(nodes)} nodes")
+    return {n: float(a[0, 2 * i + 1]) for i, n in enumerate(nodes)}
+
+
 def nodesets(deck: str, wd: Path, name: str = "op") -> str:
     """The DC operating point of a transient deck, as .nodeset lines to start its transient from.
 

@@ -5,7 +5,8 @@ pins into the dcc's matched 50 ohm termination (so each side's source swings 400
 trapezoid edges of 25 ps (0-100 %), duty set at the crossing. nb: the bias cell's nb_ck
 (cells/bias.sp from an ideal 100 uA on its own supply, as in the lane). Load: a stand-in of 30 fF
 per side on ck12p/ck12n and of 21 fF per side on the retimer clock ckr_p/ckr_n (its nine latch
-clocks, as bench/dcc.py has them); ckd_p/ckd_n unloaded. The select buffer and the taper at the level's own sizes (msel 9, mb1 4).
+clocks, as bench/dcc.py has them); ckd_p/ckd_n unloaded. The select buffer and the taper at the
+level's own sizes (msel 9, mb1 4).
 
     python3 bench/unit/clk_front.py point  [--corner tt] [--duty 45] [--code 0]
     python3 bench/unit/clk_front.py sweep  [--corner tt] [--duty 45] [--step 8]

@@ -4,9 +4,8 @@
 
 Stimulus: ck12 from an ideal CML source (high = vdd, 0.4 V single-ended swing, 12.5 GHz, 8 ps
 edges); nb is the bias cell's nb_rt (cells/bias.sp from an ideal 100 uA, as in the lane); por high
-for the first 300 ps, then
-low for good. Loads: 3 fF on ck6 and ck6b (the 4:2 stage's clock pins), 6 fF on every slower
-output (ser_mux2 pins and a port).
+for the first 300 ps, then low for good. Loads: 3 fF on ck6 and ck6b (the 4:2 stage's clock pins),
+6 fF on every slower output (ser_mux2 pins and a port).
 
 Deck 'chain' holds two copies driven alike: the div_chain level as the lane uses it (every check
 is made on it) and the same four cells on separate supplies (the current of each cell).
