@@ -5,7 +5,7 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: deps lane lane17 test signoff channel rtl model dcc driver timing decap-sweep crossed wire2 docs clean
+.PHONY: deps lane lane17 test signoff channel rtl flow model dcc driver timing decap-sweep crossed wire2 window docs clean
 
 deps:
 	$(PY) -m pip install -q numpy scipy scikit-rf pytest cocotb matplotlib
@@ -31,6 +31,10 @@ channel:
 # benches by hand, one corner each (signoff runs the same scripts)
 rtl:
 	$(PY) bench/rtl.py
+
+# the logic through the kit's stock ORFS flow (signoff's bench flow), in build/flow
+flow:
+	$(PY) flow/flow.py
 
 model:
 	$(PY) bench/model.py --corner $(CORNER) --plot docs/bathtub_$(CORNER).png
@@ -65,10 +69,22 @@ wire2:
 	signoff sim signoff/sprtx.toml lane driver timing dcc model --corner ss --at wire=2 --at wire_out=1 \
 	    --out build/wire2 2>&1 | tee build/wire2.log
 
-# the committed plots: training trace and eye at tt, bathtub at ss
+# the lane at tt with d[15:0] at each end of the 16:8 stage's window after ck1g56 rising (-100 and
+# +275 ps; the logic's flow holds d inside it), outside CI; the README records both runs
+window:
+	mkdir -p build
+	$(PY) bench/lane.py --corner tt --launch-ps -100 > build/window_early.log 2>&1; \
+	    st=$$?; cat build/window_early.log; exit $$st
+	$(PY) bench/lane.py --corner tt --launch-ps 275 > build/window_late.log 2>&1; \
+	    st=$$?; cat build/window_late.log; exit $$st
+
+# the committed plots: training trace at tt, eyes at tt, ss and ff, bathtub at ss, margin scan at tt
 docs:
 	$(PY) bench/lane.py --corner tt --plot docs/eye_tt.png --plot-training docs/training_tt.png
+	$(PY) bench/lane.py --corner ss --plot docs/eye_ss.png
+	$(PY) bench/lane.py --corner ff --plot docs/eye_ff.png
 	$(PY) bench/model.py --corner ss --plot docs/bathtub_ss.png
+	$(PY) bench/timing.py --corner tt --plot docs/margins.png
 
 clean:
 	rm -rf build

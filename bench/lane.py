@@ -268,6 +268,8 @@ def main() -> int:
     ap.add_argument("--wire", type=float, default=None, help="every wire load times this (by hand)")
     ap.add_argument("--plot", default=None, help="write the far-end eye to this PNG")
     ap.add_argument("--plot-training", default=None, help="write the training trace to this PNG")
+    ap.add_argument("--launch-ps", type=float, default=LAUNCH_PS,
+                    help="ck1g56 rising to d (by hand: the ends of the 16:8 stage's window)")
     a = ap.parse_args()
     if a.corner:
         spice.os.environ.setdefault("SPRTX_CORNER", a.corner)
@@ -277,7 +279,8 @@ def main() -> int:
     hdr = spice.header(a.corner, **over)
     net = swap_behavioural(spice.cells(), [n for n in a.behav.split(",") if n])
     wd = spice.workdir(f"lane_{a.channel}_{a.corner or spice.corner_name()}"
-                       + (f"_wire{a.wire:g}" if a.wire is not None else ""))
+                       + (f"_wire{a.wire:g}" if a.wire is not None else "")
+                       + (f"_launch{a.launch_ps:g}" if a.launch_ps != LAUNCH_PS else ""))
 
     # 1. the channel
     loss = channel.loss_db(a.channel, 12.5e9, wd=wd)
@@ -332,7 +335,7 @@ def main() -> int:
     per = WORD16
 
     # 5. the lane, the logic's words on d[15:0]
-    launch = [t_first + k * per + LAUNCH_PS * 1e-12 for k in range(len(words16))]
+    launch = [t_first + k * per + a.launch_ps * 1e-12 for k in range(len(words16))]
     dlines = "".join(
         stimuli.pwl_logic(f"d{i}", f"d{i}", launch, [(w >> i) & 1 for w in words16], vdd) for i in range(16))
     t_data_end = launch[-1] + per

@@ -31,11 +31,10 @@ Xrt  ep en op on ckr_p ckr_n nb_rt main_e_p main_e_n main_o_p main_o_n pre_e_p p
 Xout main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n post_e_p post_e_n post_o_p post_o_n
 + ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4
 + nb_pd nb_dac txp txn vdd_out vss tx_out
-* the logic's clock-tree input on the word clocks (lane review L5): an estimate of 5 fF each, the
-* kit's BUFx12f root buffer (2.3 fF in its TT Liberty) and about 25 um of wire; the logic's flow
-* reports its own figure, which replaces this one
-Cck1g56 ck1g56 vss {5f*wire}
-Cckword ckword vss {5f*wire}
+* the logic's clock-tree input on the word clocks (lane review L5): root buffers and port wire as
+* the logic's routed flow extracts them at its fast corner (flow bench, 2026-12-21: 1.59 and 6.48 fF)
+Cck1g56 ck1g56 vss {1.6f*wire}
+Cckword ckword vss {6.5f*wire}
 * on-die decoupling
 Xdec vdd vss decap
 .ends tx_lane

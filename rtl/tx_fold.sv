@@ -1,9 +1,9 @@
 // tx_fold: 32-bit words at ckword to 16-bit words at ck1g56, lower half first.
-// In the lane ckword = div(ck1g56b): it changes on ck1g56's falling edges, so on a ck1g56 rising edge
-// it is half a ck1g56 period from its own edges. ckword high on that edge means a new word arrived on
-// the ckword rising edge just before: send its lower half; ckword low: send the upper half. The phase
-// is taken from ckword as seen on ck1g56 (design review R1), so the fold needs no reset. d is
-// launched on ck1g56 rising (cells/README.md, Clocks and timing); d_i is bit i of the 16-bit word.
+// ckword = div(ck1g56b) in the lane, so its edges sit on ck1g56's falling edges. Sampled on ck1g56
+// rising it is stable either way, and high means a new word arrived on the ckword edge just before.
+// The word is taken on the falling ck1g56 edge after that, 640 ps after ckword rose, which leaves the
+// longer ckword tree out of the budget; the lower half goes out on the next rising edge and the upper
+// half one cycle later. No reset: the phase comes from ckword itself (design review R1).
 module tx_fold (
     input  logic        ck1g56,
     input  logic        ckword,
@@ -12,8 +12,22 @@ module tx_fold (
     output logic [15:0] d,
     output logic        d_valid     // d carries a valid half word (bench bookkeeping)
 );
+    logic        fresh;             // ckword high on the last rising edge
+    logic [31:0] held;
+    logic        held_valid;
+
+    always_ff @(posedge ck1g56)
+        fresh <= ckword;
+
+    always_ff @(negedge ck1g56)
+        if (fresh) begin
+            held       <= word;
+            held_valid <= word_valid;
+        end
+
+    // fresh still high here: the held word has just arrived
     always_ff @(posedge ck1g56) begin
-        d       <= ckword ? word[15:0] : word[31:16];
-        d_valid <= word_valid;
+        d       <= fresh ? held[15:0] : held[31:16];
+        d_valid <= held_valid;
     end
 endmodule

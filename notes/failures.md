@@ -197,6 +197,23 @@ Each entry: what failed, its cause, its fix. Newest last.
   wrote right after a read-only wait. Fix: one clock a case (tbutil.ensure_clock), writes after a
   falling edge.
 
+## Logic in the stock flow (flow/, rtl/prbs_chk.sv, rtl/tx_fold.sv)
+- **The checker missed setup by 1.8 ns at the slow corner** (first flow run, 2026-12-21: worst slack
+  -1815 ps after clock-tree synthesis, 1.28 ns word clock, 5 % derate). Cause: the word's error count
+  and trailing run were counted bit by bit in one loop, a chain of 32 incrementers behind the
+  predictor's XORs. Fix: the predictor gives vectors of wrong predictions and all-zero states; the run
+  (after the last set bit) follows one word later and the error count (an adder tree, then the
+  saturating add) two words later. The all-zero test for PRBS31 shares two prefix ORs. Static timing
+  of the synthesised netlist at the slow corner then left 517 ps.
+- **The fold's word crossing failed by 65 ps after the clock trees were built.** Cause: the word was
+  taken on the ck1g56 edge 320 ps after ckword rose, and the word clock's tree (700 sinks, about
+  270 ps at the slow corner) is some 200 ps longer than ck1g56's (17 sinks). Fix: the fold takes the
+  word on the falling ck1g56 edge 640 ps after ckword rose and sends its halves on the next two rising
+  edges (one ck1g56 period more latency); no timing exception is needed.
+- **Detailed routing takes most of the flow** (about 24 CPU-minutes of 40 on 2 threads for 3,700
+  cells; 23 minutes wall). A lower density (30 % core, 0.40 placement) left the first two router
+  passes as long (8.3 and 9.4 CPU-minutes against 9.5 and 8.7); the first settings were kept.
+
 ## Decoupling (cells/decap.sp, bench/unit/decap.py)
 - **The plan's 1 nF (0.1 mm2) decap was sized from the droop row alone** (0.67 mV at tt against
   35 mV, design review L2). Fix: the droop sweep bench/unit/decap.py replays the lane's own supply
