@@ -41,7 +41,8 @@ the architecture (Leaf blocks). These are the only cells listed to signoff; the 
   is sampled on its falling edge. The ck1g56-to-d delay it accepts, measured by the serializer's block
   bench at tt with ideal clocks: -100 ps (the lowest swept; the hold limit is expected near -300 ps) to
   +275 ps (300 ps slips a word). The lane launches d 120 ps after ck1g56 rising. The logic's flow must
-  hold its outputs inside that window at both of its corners (pending until the flow exists).
+  hold its outputs inside that window at both of its corners: its SDC (flow/constraint.sdc) bounds d
+  to -90..+265 ps of ck1g56 rising at the port, the window less 10 ps of clock uncertainty.
 - `cml_latch` is transparent while `ck` is high (q follows d) and holds while ck is low.
 - `dcc_dac` code c6..c0 is two's complement; a higher code gives a higher duty of ck12p at the
   select buffer.

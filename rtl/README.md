@@ -8,9 +8,9 @@ resets; the logic never stops or resets them and holds only dp_rst (design revie
 | file | what |
 |---|---|
 | tx_logic.sv | the top: reset release, registers, sequencer, loops, data path |
-| tx_fold.sv | 32 bits at ckword to 16 at ck1g56, lower half first, phase from ckword as seen on ck1g56 |
+| tx_fold.sv | 32 bits at ckword to 16 at ck1g56, lower half first, phase from ckword as seen on ck1g56; the word is taken on the falling ck1g56 edge 640 ps after ckword rose |
 | prbs_gen.sv | PRBS7 (x^7+x^6+1) and PRBS31 (x^31+x^28+1), 32 bits a word, bit 0 first, seed (all ones) first |
-| prbs_chk.sv | checker: locks after 64 correct predictions from a non-zero state; saturating error count |
+| prbs_chk.sv | checker: locks after 64 correct predictions from a non-zero state; saturating error count; lock follows its word by one word clock, the count and loss by two |
 | regs.sv | register block (below) |
 | dcc_loop.sv | duty loop: synchroniser, wait after each step, signed 7-bit counter, lock, saturation |
 | tap_search.sv | preset search on scores, with a time-out |
