@@ -25,7 +25,7 @@ HERE = Path(__file__).resolve().parent
 CONFIG = HERE / "config.mk"
 REPORT_TCL = HERE / "report.tcl"
 CORNERS = ("slow", "fast")
-THREADS = 2
+THREADS = 4                  # signoff starts the flow late: four routing threads keep it off CI's tail
 FLOW_MINUTES = 50            # the whole flow, then each corner's report
 REPORT_MINUTES = 5
 

@@ -300,12 +300,42 @@ far end through the lane's own figure path, a stuck ck1g56). fault_predrv_load (
 last-stage load written ten times too large, all six predrivers dead) is now caught on
 model_eye_width at tt, ss and ff.
 
+### The logic in the stock flow
+`flow/` takes tx_logic through the kit's stock OpenROAD flow on asap7 (`flow/config.mk`,
+`flow/constraint.sdc`; `make flow`, signoff's bench `flow`): synthesis at the slow corner, placement,
+both clock trees, repair at the slow and fast corners (CORNERS), routing. `flow/flow.py` then times the
+routed logic with one corner loaded at a time and the flow's own extracted parasitics, and reads the
+router's DRC and antenna counts. The constraints: ck1g56 at 640 ps, ckword at 1280 ps rising half a
+ck1g56 period later plus 10 to 60 ps of divider delay, 10 ps of clock uncertainty, a 5 % derate on
+every delay, por and dcc_up asynchronous, the register and score ports at 200 ps of the word clock, and
+d[15:0] held to the 16:8 stage's window of ck1g56 rising (-100 to +275 ps, less the uncertainty).
+
+| figure | slow (SS, 0.63 V, 100 C) | fast (FF, 0.77 V, 25 C) |
+|---|---|---|
+| worst setup slack, ps (flow_setup: >= 0) | 39.76 (d[15:0] to the 16:8 stage) | 153.05 |
+| worst hold slack, ps (flow_hold: >= 0) | 22.39 | 11.08 |
+| d after ck1g56 rising at the port, ps (window -100..+275) | 189.6..225.2 | 97.4..112.0 |
+| clock-tree input: ck1g56 / ckword, fF | 1.45 / 6.20 | 1.59 / 6.48 |
+
+Routed with 0 DRC markers and 0 antenna nets (flow_drc); 4591 cells, 554.4 um2 of cells in a
+1111.9 um2 core (flow bench by hand on the tree of aa1d508, 2026-12-21: 22.7 minutes wall, 39.5
+CPU-minutes on 2 threads, 31 of them in detailed routing). The lane now loads ck1g56 and ckword with
+1.6 and 6.5 fF, the fast corner's figures, in place of the 5 fF estimate. Two changes to the logic
+came from the flow (`notes/failures.md`): the PRBS checker counts a word's errors one and two word
+clocks behind its predictor, and the fold takes the word on the ck1g56 edge 640 ps after ckword rose.
+
+With d at each end of the 16:8 stage's window the lane at tt is error-free (second review case S1;
+`make window`'s two runs, by hand side by side on aa1d508): d at -100 ps, 0 errors in 158 bits
+checked, 70.68 mV, 0.839 UI; d at +275 ps, 0 errors in 160 bits, 70.68 mV, 0.839 UI.
+
 ### Other results
-The far-end eye at tt: `docs/eye_tt.png`; the channel's loss: `docs/channel_loss.png`; de-emphasis per
-code: `docs/deemphasis.png` (`python3 bench/driver.py --corner tt --plot docs/deemphasis.png` on the
-output stage of df1e22f, 2026-12-20). The training trace `docs/training_tt.png` and eye were made on
-2026-12-20 before the output stage's change (`make docs`; the trained codes at tt are the same). The
-bathtub at ss: `docs/bathtub_ss.png` (model bench, 2026-12-20, before the change). The model's timing
+Plots: the far-end eyes at tt, ss and ff (`docs/eye_tt.png`, `docs/eye_ss.png`, `docs/eye_ff.png`),
+the training trace at tt (`docs/training_tt.png`), the bathtub at ss (`docs/bathtub_ss.png`) and the
+margin scan at tt (`docs/margins.png`), each from the commands of `make docs`, run by hand side by side
+on aa1d508 (2026-12-21; the lanes gave the CI run's eyes to the last digit: 70.68 / 54.82 / 79.79 mV);
+the channel's loss `docs/channel_loss.png` (`make channel`); de-emphasis per code `docs/deemphasis.png`
+(`python3 bench/driver.py --corner tt --plot docs/deemphasis.png` on the output stage of df1e22f,
+2026-12-20). The model's timing
 budget at ss (model bench, CI run): inter-symbol interference 13.0 ps, noise (1 mV rms at Q = 7.03)
 6.1 ps, random jitter 4.2 ps pk-pk at 1e-12 (0.3 ps rms), duty residual 0.45 ps, supply-induced
 0.006 ps (droop 0.61 mV in the model times 0.009 ps/mV); the model's droop carries the clock front,
@@ -324,8 +354,8 @@ PRBS7 line (197 MHz) and the 781 MHz divider line, and 1 ohm damps it to a peak 
 
 Wire-load conventions (lane review L5, commit 0f3474a): cml_div2's clock, bias and por pins carry
 their gate loads, the last predriver stage's gates and the tail DACs are under `wire_out`, and ck1g56
-and ckword carry 5 fF each for the logic's clock-tree input (an estimate: the kit's BUFx12f root
-buffer and about 25 um of wire, until the logic's flow reports its own figure).
+and ckword carry the logic's clock-tree input as its flow extracts it (1.6 and 6.5 fF since aa1d508;
+5 fF each before, an estimate).
 
 Planted faults (patches applied by signoff to a copy; each names the row it must fail): fault_pre_sign and fault_dac_msb on the driver, fault_dcc_sign on the duty loop, fault_prbs_poly and fault_no_score_timeout on the logic, and fault_predrv_load on the model (the predrivers' last-stage load ten times too large; the model bench reads the dead output stage as a closed eye): all six were caught in the CI run (fault_dac_msb since the driver's DC sweeps hold the bias lines at the bias cell's operating point: on bb6070b its patched run at tt found no operating point in ngspice). fault_predrv_cap (the same load's wire capacitance ten times too large) does not move the model's eye and runs only with `--release`, as does fault_capture_phase on the timing bench (its three timing runs are past CI's CPU budget; caught on a patched copy at tt by hand on the previous design: capture_margin_ps 2.78). Both are listed in `signoff/pending`.
 There is no layout fault: on ASAP7 nothing analog is drawn.

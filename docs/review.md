@@ -17,7 +17,7 @@ lane at its drawn loads, each with the test or run that covers it here and its s
 | R8 duty budget | comparator <= 1.0 %, quantisation <= 0.25 %, range >= +-10 % | `dcc` bench over seeds 0-4: comparator offset, duty per LSB, range at -64 and +63, duty_error after the loop; known answers 48.5 % / 51.5 % read -1.5 / +1.5 % (tests/cases); a 9 mV source at the comparator input moves its offset by 9 mV (checked in the dcc bench, 0.3 mV tolerance) | done here: duty_error 0.44 / 0.66 / 0.56 % at tt / ss / ff, comparator at most 0.49 %, 0.16-0.24 % a code, 9 mV read as 9.000 mV (dcc under signoff sim); with every wire load doubled the code step exceeds 0.25 % (0.24-0.40 %: pending, review_L1_lsb_wire2) |
 | R9 training on missing or meaningless scores | score rules, ERROR paths | rtl bench (cocotb): `tap_no_score`, `tap_late_score`, `tap_equal_scores`, `tap_best_middle`, `tap_best_end`, `tap_zero_never_chosen`, `tap_tie_nominal`, `seq_no_score`, `seq_flat_scores`, `seq_negative_scores`; planted fault_no_score_timeout | done here: all pass; the fault gives 3 failures (rtl bench on a patched copy, by hand) |
 | R10 12.5 GHz clock power | budget stage by stage | lane bench prints each block's supply current (i_ck_ma, i_div_ma, i_ser_ma, i_rt_ma, i_out_ma, i_bia_ma, i_term_ma) beside the budget (README) | done here: clock 9.60 mA against 9.0 at tt, energy 0.788 pJ/bit (CI run, 2026-12-20) |
-| S1 no row times the hand-off from the logic to the 16:8 stage | the ck1g56-to-d window | the 16:8 stage samples d on ck1g56's falling edge; serializer block bench swept the launch delay at tt: -100..+275 ps accepted (cells/README.md states it); the lane launches at 120 ps | window stated here; the flow's output constraint and lane runs at both limits come with the logic's flow (pending) |
+| S1 no row times the hand-off from the logic to the 16:8 stage | the ck1g56-to-d window | the serializer's block bench accepted -100..+275 ps at tt (cells/README.md); the flow's SDC holds d to -90..+265 ps of ck1g56 at the port at its slow and fast corners (flow bench by hand on the tree of aa1d508: 97.4..225.2 ps); the two lane runs of `make window` (`python3 bench/lane.py --corner tt --launch-ps -100`, then `275`; run side by side by hand on aa1d508, 2026-12-21): the lane at tt error-free with d at -100 ps (0 errors in 158 bits checked, 70.68 mV, 0.839 UI) and at +275 ps (0 in 160, 70.68 mV, 0.839 UI) | met |
 | S2 slot margin measured to bit failure passes when data changes inside the slot | stream settled through its whole slot | `timing` bench measures slot_margin from waveforms at the slice gates: settled (80 %) data to slot opening, slot closing to the next change, worst of six streams | done here (the method); the row is pending on its figures (R5) |
 | S3 the duty counter and its DAC may read different signed codes | one signed code | dcc[6:0] two's complement, higher code = higher duty (cells/README.md, cells/dcc_dac.sp); the dcc bench drives the transistor DAC with the RTL loop's own code from 45 % and 55 % inputs | done here (dcc bench: loop45 / loop55 codes and duties at tt, ss, ff, within 0.34 % of 50 %) |
 | L1 duty DAC not monotonic at its mid-scale carry | every step 0..2 LSB, range >= +-10 % over seeds | cells/dcc_dac.sp reworked: binary 1/2/4/8, three equal thermometer cells of 16 and a +1 unit, cascoded slvt units; the dcc bench prints per seed the largest and smallest step (DAC current per code at DC over all 128 codes), the range and the code the loop ends on | done here at the locked corners: steps 0.50-1.62 LSB over seeds and corners (the old DAC: -2.28..+2.83 LSB at tt), range at least +10.0 % (tt seed 1); at doubled wire the code step exceeds R8's 0.25 % (pending) |
