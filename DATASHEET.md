@@ -1,145 +1,150 @@
 # sprtx datasheet
 
 25 Gb/s NRZ current-mode transmitter slice, ASAP7 predictive FinFET, 0.7 V ±5 %, 0 to 105 °C.
-Pre-layout; the output stage and its last predrivers carry twice their wire estimate at every corner
-(`wire_out = 2`, the one layout step on ASAP7). Each figure says how it was made: **schematic**
-(ngspice on the transistor netlists) or **model** (the peak-distortion model, `model/pdm.py`, built
-from transistor runs at that corner), and names its run. "CI run" is one run of `.ci/run` on a clean
-clone of commit 89a84fc, 2026-12-20 (`signoff run signoff/sprtx.toml`; 31.7 minutes wall, 180.8
-CPU-minutes).
+Pre-layout: the output stage and its last predrivers carry twice their wire estimate at every corner
+(`wire_out = 2`). Each figure is marked **schematic** (ngspice on the transistor netlists), **model**
+(the peak-distortion model `model/pdm.py`, built from transistor runs at that corner) or **flow**
+(the logic routed by the kit's stock OpenROAD flow and timed on the kit's Liberty), and names its run.
+"CI run" is the run of `.ci/run` on a clean clone of commit 064a61b with an empty HOME, 2026-12-21
+(`signoff run signoff/sprtx.toml`). Corners: tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15 %,
+C +10 %), ff (0.735 V, 0 °C, R −15 %, C −10 %) and the slow crossing ss_rc (ss devices, supply and
+temperature with R −15 %, C −10 %); the driver's rows also at the fast crossing ff_rc (ff devices and
+supply at 105 °C with R +15 %, C +10 %).
 
-This datasheet still describes the design of 89a84fc: the constant-swing bias, the cml_div2 on latch
-stacks, the three-stage predrivers and the new dcc stage that followed have not been carried into it
-yet. The current design's figures at tt, ss, ff and both locked crossings are the README's results
-table (the clean-clone CI run of 2026-12-21).
+Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane at its trained codes, all
+160 checked after lock at tt, ss, ff and ss_rc, 0 errors at each; 160 bits at tt over the 17 dB
+stretch channel, 0 errors; with d[15:0] at each end of the serializer's window at tt, 158 and 160
+bits, 0 errors (by hand). A run of 160 bits proves no error rate: the eye at 1e-12 below is an
+estimate of the model from peak distortion and the jitter and noise it assumes (0.3 ps rms random
+jitter, 1 mV rms noise, the duty residual and the supply-induced term). The logic's PRBS31 checker ran
+100000 bits through a bit-level loopback (rtl bench).
 
-Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane at its trained codes (160
-checked after lock at tt, ss and ff), 0 errors at every corner; 160 bits at ss with every wire load
-doubled (24 errors); 160 bits at tt over the 17 dB stretch channel (0 errors). The model's eye at 1e-12
-is an estimate from peak distortion and the jitter and noise budget, not a count of bits. The logic's
-PRBS31 generator and checker ran 100000 bits in a bit-level loopback (rtl bench).
+## Link budget (14 dB channel, CI run)
 
-## Link budget (14 dB channel; CI run)
+| item | tt | ss | ff | ss_rc | kind | bench |
+|---|---|---|---|---|---|---|
+| trained taps main / pre / post, duty code | 40 / 3 / 31, 42 | 38 / 5 / 31, 42 | 42 / 0 / 31, 34 | 40 / 3 / 31, 37 | logic on the model | lane |
+| tail current at the preset main / pre / post, mA | 5.81 / 0.52 / 2.48 | 4.91 / 0.45 / 2.07 | 6.46 / 0.57 / 2.77 | 4.92 / 0.45 / 2.08 | schematic (DC) | model |
+| select clock ck12 swing, single-ended, V | 0.383 | 0.340 | 0.415 | 0.353 | schematic | model |
+| channel loss at 12.5 GHz, both packages, dB | 14.20 | 14.20 | 14.20 | 14.20 | schematic (.ac) | lane |
+| pad capacitance a side, fF (far end: 150 fF) | 300.2 | 310.1 | 293.0 | 363.4 (ff_rc) | schematic (.ac) | driver |
+| worst-case eye height, peak distortion, mV | 64.03 | 49.96 | 65.45 | 46.56 | model | model |
+| noise, 1 mV rms at Q = 7.03, both sides, mV | 14.07 | 14.07 | 14.07 | 14.07 | model | model |
+| eye height at 1e-12, mV | 49.96 | 35.89 | 51.38 | 32.49 | model | model |
+| worst-case eye width, no jitter, UI | 0.693 | 0.673 | 0.712 | 0.700 | model | model |
+| inter-symbol interference, ps | 12.29 | 13.08 | 11.54 | 12.00 | model | model |
+| width lost to noise, ps | 4.91 | 6.20 | 4.48 | 6.54 | model | model |
+| random jitter, 0.3 ps rms, pk-pk at 1e-12, ps | 4.22 | 4.22 | 4.22 | 4.22 | model | model |
+| duty residual, ps (duty error, %) | 0.227 (0.142) | 0.246 (0.154) | 0.158 (0.099) | 0.329 (0.206) | model | model |
+| supply-induced, ps (model droop mV x select-path ps/mV) | 0.0016 (0.71 x 0.0023) | 0.0019 (0.43 x 0.0044) | 0.0002 (1.01 x 0.0002) | 0.0020 (0.52 x 0.0038) | model | model |
+| **eye width at 1e-12, UI** (row: >= 0.25) | **0.4588** | **0.4064** | **0.4901** | **0.4229** | model | model |
+| far-end eye of the lane's PRBS7, model / transistors, mV | 69.27 / 70.68 | 54.14 / 54.82 | 80.15 / 79.79 | 55.63 / 54.83 | model / schematic | lane |
+| model against transistors (row: within 20 %) | 2.00 % | 1.23 % | 0.45 % | 1.45 % | | lane |
 
-| item | tt | ss | ff | kind | run |
-|---|---|---|---|---|---|
-| trained taps main / pre / post (codes) | 40 / 3 / 31 | 39 / 7 / 28 | 41 / 5 / 28 | logic on the model | lane (tap search in the RTL) |
-| tail current delivered main / pre / post at the model's preset, mA | 5.81 / 0.52 / 2.49 | 4.91 / 0.45 / 2.07 | 6.46 / 0.57 / 2.78 | schematic (DC) | model |
-| ck12 select clock swing, single-ended, V | 0.386 | 0.347 | 0.380 | schematic | model |
-| channel insertion loss at 12.5 GHz, both packages | 14.20 dB | 14.20 dB | 14.20 dB | schematic (.ac) | lane |
-| pad and ESD, each end | 150 fF a side (near end x cfac) | | | netlist | cells/tx_term.sp |
-| worst-case eye height (peak distortion, best phase), mV | 63.69 | 49.99 | 65.40 | model | model |
-| noise, 1 mV rms at Q = 7.03 (both sides), mV | 14.07 | 14.07 | 14.07 | model | model |
-| eye height at 1e-12, mV | 49.62 | 35.92 | 51.33 | model | model |
-| worst-case eye width (no jitter), UI | 0.691 | 0.676 | 0.693 | model | model |
-| inter-symbol interference, ps | 12.38 | 12.97 | 12.29 | model | model |
-| noise-driven width loss, ps | 4.88 | 6.11 | 4.68 | model | model |
-| random jitter, 0.3 ps rms, pk-pk at 1e-12, ps | 4.22 | 4.22 | 4.22 | model | model |
-| duty residual (2 x duty error x 80 ps), ps | 0.17 | 0.45 | 0.21 | model | model |
-| supply-induced (droop x select-path delay per mV), ps | 0.004 | 0.006 | 0.002 | model | model |
-| select-path delay per mV of supply, ps/mV | 0.0041 | 0.0094 | 0.0015 | schematic | model |
-| **eye width at 1e-12**, UI (row: >= 0.25) | **0.459** | **0.406** | **0.465** | model | model |
-| far-end eye of the lane's PRBS7, model / transistors, mV | 69.66 / 73.25 | 55.16 / 57.41 | 71.20 / 71.35 | model / schematic | lane |
-| model against transistors (row: within 20 %) | 4.90 % | 3.93 % | 0.21 % | | lane |
-
-The model's droop term carries only the blocks of the model bench's own runs (clock front, output
-stage, bias: 0.86 / 0.59 / 1.06 mV); the transistor lane measures 1.53 / 1.16 / 2.17 mV (listed in
-`signoff/pending`). Bathtub at ss: `docs/bathtub_ss.png` (`python3 bench/model.py --corner ss --plot
-docs/bathtub_ss.png`, 2026-12-20, before the output stage's change of df1e22f).
+The model's droop carries the clock front, output stage and bias only, the blocks of its own runs;
+the transistor lane measures 1.47 / 1.23 / 2.17 / 0.99 mV (listed in `signoff/pending`). Bathtub at
+ss: `docs/bathtub_ss.png`.
 
 ## Transmitter figures (CI run)
 
-| figure | tt | ss | ff | kind | bench |
+| figure | tt | ss | ff | crossing | kind | bench |
+|---|---|---|---|---|---|---|
+| PRBS7 errors / bits checked | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 (ss_rc) | schematic | lane |
+| far-end eye height, mV (row: >= 40) | 70.68 | 54.82 | 79.79 | 54.83 (ss_rc) | schematic | lane |
+| far-end eye width, UI (row: >= 0.5) | 0.839 | 0.803 | 0.837 | 0.848 (ss_rc) | schematic | lane |
+| die supply droop, pk-pk, mV (row: <= 35) | 1.47 | 1.23 | 2.17 | 0.99 (ss_rc) | schematic | lane |
+| energy per bit, every supply with the far-end termination, pJ | 0.970 | 0.771 | 1.217 | 0.954 (ss_rc) | schematic | lane |
+| ck12 duty at the select buffer, % | 50.09 | 50.16 | 50.08 | 50.13 (ss_rc) | schematic | lane |
+| select clock the driver ran with, high / low, V | 0.660 / 0.320 | 0.617 / 0.317 | 0.702 / 0.329 | 0.674 / 0.347 (ff_rc) | schematic (clock front) | driver |
+| post-cursor de-emphasis, worst of 3 seeds, dB (row: >= 6) | 9.03 | 8.37 | 9.39 | 8.78 (ff_rc) | schematic (DC levels) | driver |
+| pre-cursor de-emphasis, worst of 3 seeds, dB (row: >= 3) | 4.16 | 3.91 | 4.28 | 4.07 (ff_rc) | schematic (DC levels) | driver |
+| largest step, dB / reversals, worst of 3 seeds (rows: <= 0.75 / 0) | 0.3448 / 0 | 0.3455 / 0 | 0.3575 / 0 | 0.3381 / 0 (ff_rc) | schematic (DC levels) | driver |
+| differential return loss, worst 0.1-6.25 GHz, dB (row: >= 10) | 11.20 | 10.49 | 11.36 | **9.50** (ff_rc) | schematic (.ac) | driver |
+| lowest tail-node voltage over the sweeps, V | 0.166 | 0.141 | 0.210 | 0.192 (ff_rc) | schematic (DC) | driver |
+| retimer capture margin, early / late, ps (row: >= 10) | 40.66 / 32.56 | 60.73 / 10.83 | 29.15 / 45.69 | 51.86 / 20.82 (ss_rc) | schematic | timing |
+| slot margin at the slices, early / late, ps (row: >= 10) | 14.98 / 13.71 | 10.86 / 15.07 | 17.88 / 12.18 | 15.98 / 11.27 (ss_rc) | schematic (waveforms) | timing |
+| stretch: 17 dB channel, errors / bits, eye | 0 / 160, 52.12 mV, 0.808 UI | | | | schematic | lane17 |
+
+The return loss at ff_rc misses its row (the pad carries about 70 fF a side too much at 57.5 ohm;
+listed in `signoff/pending`). The driver bench takes its select levels from a transient of the clock
+front on transistors into tx_out and sweeps its DACs over mismatch seeds 0-2.
+
+## Margins at three loadings (ss)
+
+| figure | estimate loads (`wire_out = 1`) | drawn loads (`wire_out = 2`) | every wire load doubled |
+|---|---|---|---|
+| PRBS7 errors in 160 bits | 0 | 0 | **23** |
+| far-end eye height, mV / width, UI | 65.93 / 0.847 | 54.82 / 0.803 | **-75.74 / 0** |
+| model eye width at 1e-12, UI | 0.4471 | 0.4064 | 0.3979 |
+| duty error after the loop, % | 0.67 | 0.67 | 0.84 |
+| capture margin, ps | 12.17 | 10.83 | **-14.23** |
+| slot margin, ps | 14.09 | 10.86 | **3.50** |
+| post / pre de-emphasis, dB | 8.41 / 3.93 | 8.37 / 3.91 | 8.29 / 3.88 |
+| return loss, dB | 11.78 | 10.49 | 10.53 |
+
+Runs: estimate loads `signoff sim ... --corner ss --at wire_out=1` on 0677327; drawn loads the CI run;
+doubled loads `make wire2` on 0677327 (2026-12-21). The same at ss_rc and the causes: README, The
+output stage at its drawn loads. With every load doubled the retimer's capture fails with no added
+delay (listed).
+
+## Duty loop (CI run, dcc bench; mismatch seeds 0-4, 11 mV / sqrt(fins))
+
+| figure | tt | ss | ff | ss_rc | kind |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits checked | 0 / 160 | 0 / 160 | 0 / 160 | schematic | lane |
-| far-end eye height (mV) | 73.25 | 57.41 | 71.35 | schematic | lane |
-| far-end eye width (UI) | 0.843 | 0.824 | 0.842 | schematic | lane |
-| die supply droop, pk-pk (mV) | 1.53 | 1.16 | 2.17 | schematic | lane |
-| energy per bit, every supply incl. far-end termination (pJ) | 0.896 | 0.721 | 1.054 | schematic | lane |
-| ck12 duty at the select buffer (%) | 50.17 | 50.04 | 50.13 | schematic | lane |
-| select clock the driver ran with, high / low (V) | 0.660 / 0.320 | 0.618 / 0.310 | 0.704 / 0.365 | schematic (clock front) | driver |
-| post-cursor de-emphasis, largest, worst of 3 seeds (dB) | 9.03 | 8.43 | 9.32 | schematic (DC levels) | driver |
-| pre-cursor de-emphasis, largest, worst of 3 seeds (dB) | 4.16 | 3.93 | 4.26 | schematic (DC levels) | driver |
-| largest de-emphasis step (dB) / reversals, worst of 3 seeds | 0.345 / 0 | 0.346 / 0 | 0.353 / 0 | schematic (DC levels) | driver |
-| differential return loss, worst 0.1-6.25 GHz (dB) | 11.19 | 10.47 | 11.34 | schematic (.ac) | driver |
-| pad capacitance a side (fF) | 301 | 311 | 293 | schematic (.ac) | driver |
-| lowest tail-node voltage over the sweeps (V) | 0.166 | 0.141 | 0.213 | schematic (DC) | driver |
-| retimer capture margin (ps), early / late | 36.41 / 37.78 | 54.50 / 17.58 | 24.99 / 49.79 | schematic | timing |
-| slot margin at the slices (ps), early / late | 15.21 / 11.93 | 10.82 / 12.68 | 18.28 / 10.57 | schematic (waveforms) | timing |
-| stretch: 17 dB channel, errors / bits, eye | 0 / 160, 54.62 mV, 0.817 UI | | | schematic | lane17 |
+| duty error after the loop from 45 %, worst seed, % (row: <= 1.5) | 0.57 | 0.67 | 0.59 | 0.46 | schematic |
+| duty error before correction, worst seed, % | 6.55 | 7.05 | 6.26 | 6.05 | schematic |
+| comparator offset over the seeds, % of duty | -0.41..+0.22 | -0.47..+0.19 | -0.43..+0.18 | -0.34..+0.24 | schematic (.dc) |
+| filter time constant, ns | 1.79 | 2.14 | 1.44 | 1.40 | schematic |
+| duty per code over the seeds, % | 0.161-0.195 | 0.183-0.205 | 0.198-0.243 | 0.163-0.235 | schematic (DC per code) |
+| step between adjacent codes over the seeds, LSB | 0.54-1.56 | 0.64-1.45 | 0.50-1.61 | 0.61-1.44 | schematic (DC per code) |
+| DAC range common to every seed, % | 34.0-53.2 | 31.8-53.3 | 31.9-55.8 | 34.3-54.0 | schematic (DC per code) |
+| RTL loop from 45 % / 55 %: end code, duty % | 39, 50.06 / -44, 49.86 | 38, 49.92 / -44, 49.77 | 31, 49.99 / -36, 49.81 | 31, 49.97 / -36, 49.79 | RTL on schematic decisions |
 
-The driver bench takes its select levels from one transient of the clock front on transistors into
-tx_out (45 % input, dcc code 0; lane review L4) and sweeps its DACs over mismatch seeds 0-2.
+## Supply current by block (tt, CI run's lane)
 
-## Duty loop (CI run, dcc bench; five mismatch seeds 0-4, sigma 11 mV / sqrt(fins))
-
-| figure | tt | ss | ff | kind |
-|---|---|---|---|---|
-| duty error after the loop from 45 % in, worst seed (%) | 0.63 | 0.57 | 0.50 | schematic |
-| duty error before correction, worst seed (%) | 6.93 | 7.60 | 6.57 | schematic |
-| comparator offset over seeds (% of duty) | -0.38..+0.20 | -0.46..+0.16 | -0.46..+0.07 | schematic (.dc) |
-| filter time constant (ns) | 1.79 | 2.14 | 1.43 | schematic |
-| RTL loop from 45 % / 55 %: end code, duty (%) | 38, 49.98 / -46, 49.78 | 34, 49.93 / -43, 49.73 | 32, 49.95 / -39, 49.72 | RTL + schematic |
-| duty per code (%), steps between adjacent codes (LSB) | 0.16-0.19, 0.54-1.57 | 0.19-0.21, 0.64-1.45 | 0.18-0.23, 0.50-1.62 | schematic (DC per code) |
-
-Ranges per seed, every seed's code and duty: the dcc bench's log. With every wire load doubled (ss):
-duty error 0.70 %, but 0.34-0.40 % a code (2026-12-20, before the output stage's change), above the 0.25 % of the duty budget (listed).
-
-## Supply current by block (tt, CI run's lane; budget from the architecture)
-
-| block | mA | budget mA |
+| block | mA | budget, mA |
 |---|---|---|
-| 12.5 GHz clock: dcc, its DAC, buffers, select buffer, retimer buffer, divider buffers, comparator | 11.00 | 9.0 |
-| dividers and cml2cmos | 0.60 | 3.5 with the tree |
+| 12.5 GHz clock: dcc, its DAC, buffers, select and retimer buffers, divider buffers, comparator | 10.67 | 9.0 |
+| dividers and cml2cmos | 0.61 | 3.5 with the tree |
 | 16:2 serializer | 0.14 | (in the line above) |
-| retimer, nine latches | 2.29 | 3.0 |
-| predrivers and output stage, from vdd (tail current returns through the pull-ups) | 13.04 | 18.5 |
-| bias | 0.27 | 0.5 |
-| far-end termination supply | 4.55 | — |
-| total power, pJ/bit | 0.896 pJ/bit (22.4 mW) | 0.97 pJ/bit (24.2 mW) |
+| retimer, nine latches | 2.30 | 3.0 |
+| predrivers and output stage, from vdd | 15.62 | 18.5 |
+| bias | 0.66 | 0.5 |
+| far-end termination supply | 4.56 | — |
+| total: 24.25 mW, **0.970 pJ/bit** (row: <= 1.4; stretch 1.0) | | |
 
-The clock row is over its line of the budget since the retimer took its own buffer and the select
-buffer a driver stage (slot margin, the output stage at its drawn loads); the total stays under it.
+The clock and bias lines are over their budget lines (the retimer's own buffer, the select buffer's
+driver stage; the bias cell's three replica loops); the total stays under the stretch figure, 3 % below
+it. On-die decoupling: 150 pF with 1 ohm in series, 15000 um2 at 10 fF/um2 (printed by the lane),
+sized by the droop sweep `bench/unit/decap.py` (by hand, 2026-12-20): loop resonance 525-562 MHz, peak
+|Z| 3.2-4.6 ohm.
 
-On-die decoupling: 150 pF with 1 ohm in series, 15000 um2 at 10 fF/um2 (printed by the lane bench),
-sized by the droop sweep `bench/unit/decap.py` (runs by hand, 2026-12-20): loop resonance 525-562 MHz,
-peak |Z| 3.2-4.6 ohm.
+## Logic (CI run, flow bench)
 
-## Every margin with all wire loads doubled (ss, wire = 2, wire_out = 1; CI run, stretch rows)
-
-| figure | drawn loads (locked ss) | every load doubled |
-|---|---|---|
-| PRBS7 errors / bits | 0 / 160 | **24 / 160** |
-| far-end eye height (mV) / width (UI) | 57.41 / 0.824 | **-76.05 / 0** |
-| model eye width at 1e-12 (UI) | 0.406 | 0.3985 |
-| duty error after the loop (%) | 0.57 | 0.70 |
-| select clock swing at the driver (mV) | 307.9 | 269.4 |
-| post / pre de-emphasis (dB), step | 8.43 / 3.93, 0.346 | 8.36 / 3.91, 0.353 |
-| return loss (dB) | 10.47 | 10.49 |
-| droop (mV) | 1.16 | 1.10 |
-| capture / slot margin (ps) | 17.58 / 10.82 | **-14.23 / 4.96** |
+tx_logic routed by the kit's stock OpenROAD flow on asap7, timed one corner at a time with the flow's
+extracted parasitics and a 5 % derate: setup slack 39.76 ps (slow corner, d[15:0] into the 16:8 stage's
+window), hold slack 11.08 ps (fast corner), 0 DRC markers and 0 antenna nets; d leaves 97.4 to
+225.2 ps after ck1g56 rising against the window's -100 to +275 ps. 4591 cells, 554.4 um2 of cells in
+a 1111.9 um2 core. Clock-tree input 1.6 fF on ck1g56 and 6.5 fF
+on ckword (the lane carries these loads). Logic tests: 36 cocotb cases, 0 failures (rtl bench).
 
 ## Interfaces
 - d0..d15: CMOS from the logic's fold, launched on ck1g56 rising; accepted ck1g56-to-d delay
-  -100..+275 ps at tt (serializer block bench); the lane launches at 120 ps.
+  -100..+275 ps at tt (serializer block bench; the lane error-free at both ends, by hand); the flow
+  holds d within -90..+265 ps at its slow and fast corners; the lane's benches launch at 120 ps.
 - ckin_p/ckin_n: 12.5 GHz, 400 mVppd at the pins, 50 ohm per side to a floating centre tap, common mode
   from the source (0.5 V in the benches), duty 45-55 %.
 - main0..5, pre0..3, post0..4: binary tail DAC codes, 0.16 / 0.12 / 0.12 mA a unit, from the logic's
   tap search (24 presets of 10.40 to 10.56 mA in all; `bench/stimuli.py`, `rtl/tap_presets.svh`).
-- dcc0..6: two's complement, higher code = higher duty of ck12p; 0.16-0.24 % of the period a code
-  (tt, ss, ff; five mismatch seeds).
+- dcc0..6: two's complement, higher code = higher duty of ck12p; 0.16-0.24 % of the period a code.
 - dcc_up: CMOS, 1 when the duty of ck12p at the select buffer is above 50 %.
 - iref 100 uA; por and dp_rst active high. The logic's registers and error codes: `rtl/README.md`.
 
 ## Plots (small PNGs from committed scripts)
-- `docs/training_tt.png`: the duty loop's code from power-up and every preset's score at tt
-  (`python3 bench/lane.py --corner tt --plot docs/eye_tt.png --plot-training docs/training_tt.png`,
-  2026-12-20, before the output stage's change of df1e22f: same trained taps at tt, duty code 41 where
-  the CI run trained 42); `docs/eye_tt.png`: the far-end eye of that run.
-- `docs/bathtub_ss.png`: the model's bathtub at ss (`python3 bench/model.py --corner ss --plot
-  docs/bathtub_ss.png`, 2026-12-20).
-- `docs/margins.png`: the capture sweep and slot margins at tt (`python3 bench/timing.py --corner tt
-  --plot docs/margins.png` on 1da7b57, 2026-12-20; the same margins at tt as the CI run of 89a84fc).
-- `docs/channel_loss.png`: the channel's insertion loss; `docs/deemphasis.png`: de-emphasis per code
-  (`python3 bench/driver.py --corner tt --plot docs/deemphasis.png` on df1e22f's output stage,
-  2026-12-20).
+- `docs/eye_tt.png`, `docs/eye_ss.png`, `docs/eye_ff.png`: the far-end eyes; `docs/training_tt.png`:
+  the duty loop's code from power-up and every preset's score at tt; `docs/bathtub_ss.png`: the
+  model's bathtub at ss; `docs/margins.png`: the capture sweep and slot margins at tt. All from the
+  commands of `make docs`, by hand on aa1d508 (2026-12-21), whose lanes gave the CI run's figures.
+- `docs/channel_loss.png`: the channel's insertion loss (`make channel`); `docs/deemphasis.png`:
+  de-emphasis per code (`python3 bench/driver.py --corner tt --plot docs/deemphasis.png` on the output
+  stage of df1e22f, 2026-12-20).

@@ -57,7 +57,7 @@ signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit dffcf87 with an empty
+All figures below come from one run of `.ci/run` on a clean clone of commit 064a61b with an empty
 HOME on 2026-12-21 (`signoff run signoff/sprtx.toml`, the same run CI makes), unless the row names
 another run. The locked corners carry the output stage and its last predrivers at twice their wire
 estimate (`wire_out = 2`, the one layout step on ASAP7). The crossings are locked too: the lane's,
@@ -67,10 +67,12 @@ peak-distortion model (`model/pdm.py`) built from transistor runs at that corner
 PRBS7 bits a corner through the whole transistor lane, from the logic's own generator and fold after
 it trained (160 checked after lock at tt, ss, ff and ss_rc); the logic's PRBS31 checker ran 100000
 bits through a bit-level loopback (rtl bench). Figures in bold miss their limit and stand in
-`signoff/pending`. That CI run took 33.3 minutes wall on 8 cores and 190.3 CPU-minutes (user and
-system time of everything it ran, as `.ci/run` prints at its end), against CI's 45 minutes and 200
-CPU-minutes, with nothing else running on the machine. It ended SIGNOFF OPEN: every planted fault
-caught, and every spec row that failed is listed in `signoff/pending`.
+`signoff/pending`. That CI run took 53.1 minutes wall on 8 cores and 289.4 CPU-minutes (user and
+system time of everything it ran, as `.ci/run` prints at its end), past CI's 45 minutes and 200
+CPU-minutes (listed as ci_time in `signoff/pending`; a one-thread run of the flow ran beside it). It
+ended SIGNOFF FAIL only because the three pending rows of the flow, met in that run, were still
+listed; every planted fault was caught, and every spec row that failed is listed in
+`signoff/pending`.
 
 | row | limit | tt | ss | ff | crossing | kind | bench |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +85,7 @@ caught, and every spec row that failed is listed in `signoff/pending`.
 | model eye width at 1e-12, UI | >= 0.25 | 0.4588 | 0.4064 | 0.4901 | 0.4229 (ss_rc) | model | model |
 | model worst-case eye height, mV | (budget) | 64.03 | 49.96 | 65.45 | 46.56 (ss_rc) | model | model |
 | channel loss at 12.5 GHz, dB | >= 14 | 14.20 | 14.20 | 14.20 | 14.20 (ss_rc) | schematic (.ac) | lane |
-| die droop pk-pk, mV | <= 35 | 1.42 | 1.18 | 2.09 | 0.98 (ss_rc) | schematic | lane |
+| die droop pk-pk, mV | <= 35 | 1.47 | 1.23 | 2.17 | 0.99 (ss_rc) | schematic | lane |
 | energy, pJ/bit | <= 1.4 (tt); stretch 1.0 | 0.970 | 0.771 | 1.217 | 0.954 (ss_rc) | schematic | lane |
 | ck12 duty at the select buffer, % | (L3) | 50.09 | 50.16 | 50.08 | 50.13 (ss_rc) | schematic | lane |
 | duty after correction from 45 %, worst of 5 seeds, % error | <= 1.5 | 0.57 | 0.67 | 0.59 | 0.46 (ss_rc) | schematic | dcc |
@@ -97,6 +99,7 @@ caught, and every spec row that failed is listed in `signoff/pending`.
 | capture margin (early / late), ps | >= 10 | 32.56 (40.66 / 32.56) | 10.83 (60.73 / 10.83) | 29.15 (29.15 / 45.69) | 20.82 (51.86 / 20.82) (ss_rc) | schematic | timing |
 | slot margin (early / late), ps | >= 10 | 13.71 (14.98 / 13.71) | 10.86 (10.86 / 15.07) | 12.18 (17.88 / 12.18) | 11.27 (15.98 / 11.27) (ss_rc) | schematic | timing |
 | logic tests / failures | >= 7 / 0 | 36 / 0 | | | | RTL (Icarus) | rtl |
+| routed logic: setup / hold slack, ps; DRC markers | >= 0 / >= 0; 0 | 39.76 / 11.08; 0 (worst of the flow's slow and fast corners) | | | | flow (OpenROAD, asap7 Liberty) | flow |
 | stretch: lane over the 17 dB channel, errors | 0 | 0 in 160 bits (17.20 dB; taps 38 / 5 / 31; 52.12 mV, 0.808 UI) | | | | schematic | lane17 |
 
 Energy at ff (1.217 pJ/bit) is above the stretch figure; the specification sets energy at tt only,
@@ -318,8 +321,9 @@ d[15:0] held to the 16:8 stage's window of ck1g56 rising (-100 to +275 ps, less 
 | clock-tree input: ck1g56 / ckword, fF | 1.45 / 6.20 | 1.59 / 6.48 |
 
 Routed with 0 DRC markers and 0 antenna nets (flow_drc); 4591 cells, 554.4 um2 of cells in a
-1111.9 um2 core (flow bench by hand on the tree of aa1d508, 2026-12-21: 22.7 minutes wall, 39.5
-CPU-minutes on 2 threads, 31 of them in detailed routing). The lane now loads ck1g56 and ckword with
+1111.9 um2 core. These are the CI run's figures (064a61b: 26.2 minutes wall, 39.7 CPU-minutes on 2
+threads); the flow bench by hand on the tree of aa1d508 gave the same to the last digit (22.7 minutes,
+39.5 CPU-minutes, 31 of them in detailed routing). The lane now loads ck1g56 and ckword with
 1.6 and 6.5 fF, the fast corner's figures, in place of the 5 fF estimate. Two changes to the logic
 came from the flow (`notes/failures.md`): the PRBS checker counts a word's errors one and two word
 clocks behind its predictor, and the fold takes the word on the ck1g56 edge 640 ps after ckword rose.

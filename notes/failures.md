@@ -518,3 +518,9 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   lowest priority beside it; 33.3 and 190.3 on dffcf87 (1 ps duty steps) with the machine to itself. Held bias levels tried for the model's tail DAC table saved 7 CPU-s a
   build and moved its currents by up to 1.4 uA, so that one was not taken.
 
+- **CI ran 53.1 minutes and 289.4 CPU-minutes on 064a61b**, with the logic's flow new in it (and a
+  one-thread flow run by hand beside it). Causes: the flow's 39.7 CPU-minutes (detailed routing of
+  4,600 asap7 cells about 31 of them; one thread gave 38.5 in all, so threads cost nothing), and its
+  place in signoff's order: it started 15 to 22 minutes in and ended on CI's tail 26 minutes later,
+  before the faults' 9.5 minutes; the corner runs beside it ran longer on the busier machine. Fix so
+  far: routing on four threads. Not met (ci_time in `signoff/pending`).
