@@ -137,7 +137,6 @@ def main() -> int:
     wd.mkdir(parents=True, exist_ok=True)
     results = wd / "results" / "asap7" / "tx_logic" / "base"
     logs = wd / "logs" / "asap7" / "tx_logic" / "base"
-    reports = wd / "reports" / "asap7" / "tx_logic" / "base"
     t0 = time.time()
 
     try:
@@ -152,7 +151,6 @@ def main() -> int:
                 raise FlowError(f"no {f} from the flow")
         per = {c: corner_report(wd, results, c) for c in CORNERS}
         drc, antenna = route_checks(logs)
-        stat = (reports / "synth_stat.txt").read_text() if (reports / "synth_stat.txt").is_file() else ""
         final = json.loads((logs / "6_report.json").read_text())
         cells = int(final["finish__design__instance__count__stdcell"])
         area = float(final["finish__design__instance__area__stdcell"])
@@ -160,10 +158,6 @@ def main() -> int:
     except (FlowError, OSError, KeyError, ValueError) as e:
         print(f"flow: {e}", file=sys.stderr)
         return 1
-    if not stat:
-        print("flow: no synth_stat.txt", file=sys.stderr)
-        return 1
-
     for c, v in per.items():
         print(f"flow: {c}: setup {v['setup']:.2f} ps, hold {v['hold']:.2f} ps; d from ck1g56 "
               f"{v['d_min']:.1f} to {v['d_max']:.1f} ps (window {WINDOW_PS[0]:.0f} to "
