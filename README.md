@@ -71,8 +71,11 @@ bits through a bit-level loopback (rtl bench). Figures in bold miss their limit 
 system time of everything it ran, as `.ci/run` prints at its end), past CI's 45 minutes and 200
 CPU-minutes (listed as ci_time in `signoff/pending`; a one-thread run of the flow ran beside it). It
 ended SIGNOFF FAIL only because the three pending rows of the flow, met in that run, were still
-listed; every planted fault was caught, and every spec row that failed is listed in
-`signoff/pending`.
+listed. The clean-clone CI run of 31faf53 (the same design, the flow routing on four threads, those
+rows removed; 2026-12-21) printed every figure the same to the last digit and ended SIGNOFF OPEN:
+every planted fault caught (6 of 6), and the one spec row that failed (return_loss_ff_rc) listed in
+`signoff/pending`. It took 47.2 minutes wall and 307.9 CPU-minutes with nothing else of the
+project's running beside it, still past CI's budget.
 
 | row | limit | tt | ss | ff | crossing | kind | bench |
 |---|---|---|---|---|---|---|---|

@@ -523,4 +523,7 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   4,600 asap7 cells about 31 of them; one thread gave 38.5 in all, so threads cost nothing), and its
   place in signoff's order: it started 15 to 22 minutes in and ended on CI's tail 26 minutes later,
   before the faults' 9.5 minutes; the corner runs beside it ran longer on the busier machine. Fix so
-  far: routing on four threads. Not met (ci_time in `signoff/pending`).
+  far: routing on four threads: 47.2 minutes and 307.9 CPU-minutes on 31faf53 with the machine to
+  the project alone (the flow 18.8 minutes and 42 CPU-minutes; every ngspice run took more CPU than on
+  dffcf87, a dcc run 487-532 CPU-s against about 380, with the same figures). Not met (ci_time in
+  `signoff/pending`).
