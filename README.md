@@ -45,7 +45,8 @@ under `tests/faults/`). Sign-off: `signoff/`.
 ## Set-up and commands
 
 On a fresh machine of this project's kind (ngspice 45, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`,
-and `signoff` installed; `.ci/run` installs what else it uses):
+OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and OpenROAD for `make flow`, and `signoff`
+installed; `.ci/run` installs what else it uses):
 
     make deps lane       # installs the Python packages, trains and runs the lane at tt, prints its figures
     make deps test       # installs the Python packages and runs the tests (pytest)
