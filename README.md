@@ -368,6 +368,16 @@ and ckword carry the logic's clock-tree input as its flow extracts it (1.6 and 6
 Planted faults (patches applied by signoff to a copy; each names the row it must fail): fault_pre_sign and fault_dac_msb on the driver, fault_dcc_sign on the duty loop, fault_prbs_poly and fault_no_score_timeout on the logic, and fault_predrv_load on the model (the predrivers' last-stage load ten times too large; the model bench reads the dead output stage as a closed eye): all six were caught in the CI run (fault_dac_msb since the driver's DC sweeps hold the bias lines at the bias cell's operating point: on bb6070b its patched run at tt found no operating point in ngspice). fault_predrv_cap (the same load's wire capacitance ten times too large) does not move the model's eye and runs only with `--release`, as does fault_capture_phase on the timing bench (its three timing runs are past CI's CPU budget; caught on a patched copy at tt by hand on the previous design: capture_margin_ps 2.78). Both are listed in `signoff/pending`.
 There is no layout fault: on ASAP7 nothing analog is drawn.
 
+Release check: `signoff run signoff/sprtx.toml --release` by hand on a clean clone of 31faf53
+(2026-12-21, started after the CI run, the machine to itself). By the end of this session it had
+reported: lock PASS; spec FAIL, 34 of 35 items, the one miss return_loss_ff_rc (9.499 dB against 10,
+listed); every figure as in the CI run. Its faults were still running: fault_capture_phase had failed
+capture_margin at tt (7.93 ps against 10; slot margin 9.29 ps) with ss running and ff not started, and
+fault_predrv_cap left the model's eye at 0.4857 / 0.4467 / 0.4787 UI at tt / ss / ff (not caught,
+listed). Its last line was not reached, so its verdict is not recorded. Besides return_loss_ff_rc,
+`signoff/pending` holds ci_time and the listed cases below it, none of them yet shown out of reach
+by three recorded attempts.
+
 What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.
 Design failures met on the way: `notes/failures.md`. The design review's findings and the tests that
 cover them: `docs/review.md`. Datasheet: `DATASHEET.md`.
