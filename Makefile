@@ -5,7 +5,7 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: deps lane lane17 test signoff channel rtl flow model dcc driver timing decap-sweep crossed wire2 window docs clean
+.PHONY: deps lane lane17 test signoff channel rtl flow model dcc driver emphasis timing decap-sweep crossed wire2 window docs clean
 
 deps:
 	$(PY) -m pip install -q numpy scipy scikit-rf pytest cocotb matplotlib
@@ -45,6 +45,9 @@ dcc:
 driver:
 	$(PY) bench/driver.py --corner $(CORNER)
 
+emphasis:
+	$(PY) bench/emphasis.py --corner $(CORNER)
+
 timing:
 	$(PY) bench/timing.py --corner $(CORNER) --plot docs/margins.png
 
@@ -62,11 +65,11 @@ CROSSED_SKIP ?=
 crossed:
 	$(PY) bench/crossed.py $(if $(CROSSED_SKIP),--skip $(CROSSED_SKIP))
 
-# every wire load at twice its estimate (wire = 2, wire_out = 1) at ss: lane, driver, timing, dcc and
-# model, outside CI; the README's three-column margin table names this run
+# every wire load at twice its estimate (wire = 2, wire_out = 1) at ss: lane, driver, emphasis,
+# timing, dcc and model, outside CI; the README's three-column margin table names this run
 wire2:
 	mkdir -p build
-	signoff sim signoff/sprtx.toml lane driver timing dcc model --corner ss --at wire=2 --at wire_out=1 \
+	signoff sim signoff/sprtx.toml lane driver emphasis timing dcc model --corner ss --at wire=2 --at wire_out=1 \
 	    --out build/wire2 2>&1 | tee build/wire2.log
 
 # the lane at tt with d[15:0] at each end of the 16:8 stage's window after ck1g56 rising (-100 and

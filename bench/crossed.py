@@ -13,7 +13,8 @@ only; under signoff it is never consulted). The locked corners stay as they are.
 The benches, one after another, each at most two ngspice runs at once (their own limit), each in its
 own folder build/crossed/<crossing>/<bench> (given to the bench as its work folder, $SIGNOFF_DIR,
 which bench/spice.py's workdir() reads; every other $SIGNOFF_* is removed from its environment):
-    driver     bench/driver.py: the output stage, de-emphasis and return loss (rows of the limits)
+    driver     bench/driver.py: the pad's return loss (rows of the limits)
+    emphasis   bench/emphasis.py: the output stage's de-emphasis (rows of the limits)
     clk_front  bench/unit/clk_front.py point (45 % in, code 0): the 12.5 GHz path runs, and ck12's
                single-ended swing against the 0.3 V of a CML net (the cells' conventions); 30 fF a
                side of load, lighter than the select net (the model bench's ck12_swing_v is on the
@@ -71,7 +72,7 @@ FIG = re.compile(r"^\s*([A-Za-z0-9_.]+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 class Check:
     """One figure of a bench: judged against a row of the limits, a block target, or reported."""
     key: str                      # as the bench prints it ("name = number") or as parse() returns it
-    row: str | None = None        # figure of the limits' rows ("driver.post_de_db")
+    row: str | None = None        # figure of the limits' rows ("emphasis.post_de_db")
     op: str | None = None         # block target: ">=", "<=", "=="
     value: float | None = None
     source: str = ""              # where a block target comes from
@@ -127,10 +128,12 @@ def benches(crossing: str) -> list[Bench]:
     rep = Check
     return [
         Bench("driver", ["bench/driver.py"],
-              [Check("post_de_db", "driver.post_de_db"), Check("pre_de_db", "driver.pre_de_db"),
-               Check("de_step_db", "driver.de_step_db"), Check("de_reversals", "driver.de_reversals"),
-               Check("return_loss_db", "driver.return_loss_db"), rep("tail_min_v"),
-               rep("pad_low_min_v"), rep("pad_cap_ff")]),
+              [Check("return_loss_db", "driver.return_loss_db"), rep("pad_cap_ff")]),
+        Bench("emphasis", ["bench/emphasis.py"],
+              [Check("post_de_db", "emphasis.post_de_db"), Check("pre_de_db", "emphasis.pre_de_db"),
+               Check("de_step_db", "emphasis.de_step_db"),
+               Check("de_reversals", "emphasis.de_reversals"), rep("tail_min_v"),
+               rep("pad_low_min_v")]),
         Bench("clk_front", ["bench/unit/clk_front.py", "point", "--corner", crossing, "--duty", "45",
                             "--code", "0"],
               [Check("swing", op=">=", value=0.30,
@@ -172,7 +175,8 @@ def benches(crossing: str) -> list[Bench]:
     ]
 
 
-NAMES = ["driver", "clk_front", "div_chain", "ser16to2", "retimer", "dcc", "model", "timing", "lane"]
+NAMES = ["driver", "emphasis", "clk_front", "div_chain", "ser16to2", "retimer", "dcc", "model", "timing",
+         "lane"]
 
 
 def rows() -> dict[str, dict]:

@@ -1,7 +1,7 @@
 """Known answers of the figure paths that read a circuit that does not work (design review T3).
 
 The lane's own functions (bench/lane.py far_end, model_error_pct, launch_edges), the timing bench's
-clock check (bench/measure.py clock_edges) and the driver's de-emphasis table run on the cases in
+clock check (bench/measure.py clock_edges) and the emphasis bench's de-emphasis table run on the cases in
 tests/cases (tests/cases/gen_cases.py writes them) and on waveforms built here. No simulation runs.
 """
 from __future__ import annotations
@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "bench" / "channel"))
-import driver  # noqa: E402
+import emphasis  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
@@ -130,28 +130,28 @@ def test_prbs7_words():
 
 
 # ---------------------------------------------------------------------------------------------
-# The driver's de-emphasis
+# The emphasis bench's de-emphasis
 
 
 def levels(main: float, cursor: float, offset: float = 0.4e-3) -> dict:
     """One code's four patterns as (v(txp), v(txn), tails...): Vd = main b - cursor c (V), both
     taps pushing the same way on b != c, with a static pad offset that the levels cancel."""
     out = {}
-    for b, c in driver.PATTERNS:
+    for b, c in emphasis.PATTERNS:
         vd = main * (2 * b - 1) - cursor * (2 * c - 1) + offset
         out[(b, c)] = np.array([0.7 + vd / 2, 0.7 - vd / 2, 0.2, 0.2, 0.2])
     return out
 
 
 def test_de_table_reads_a_dead_output_as_0_db():
-    n = driver.SWEEPS["post"]
+    n = emphasis.SWEEPS["post"]
     live = {(code,) + bc: x for code in range(n)
             for bc, x in levels(0.15, 0.15 * code / 40).items()}
-    t = driver.de_table(live, "post")
+    t = emphasis.de_table(live, "post")
     want = [20 * math.log10((1 + k / 40) / (1 - k / 40)) for k in range(n)]
     assert np.allclose(t[:, 3], want, atol=1e-9)
     dead = {(code,) + bc: x for code in range(n) for bc, x in levels(20e-6, 5e-6 * code / n).items()}
-    assert np.all(driver.de_table(dead, "post")[:, 3] == 0.0)
+    assert np.all(emphasis.de_table(dead, "post")[:, 3] == 0.0)
     # a cursor stronger than the main: the steady level changes sign, 0 dB rather than an exit
     over = {(code,) + bc: x for code in range(n) for bc, x in levels(0.1, 0.2).items()}
-    assert np.all(driver.de_table(over, "post")[:, 3] == 0.0)
+    assert np.all(emphasis.de_table(over, "post")[:, 3] == 0.0)
