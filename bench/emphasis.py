@@ -42,7 +42,7 @@ WORKERS = 2                      # ngspice runs at once
 ORDER = ((0, 0), (0, 1), (1, 1), (1, 0))
 RAMP_MAIN, RAMP_CURSOR, RAMP_CODE = 5, 4, 10
 RETRY_FINE = 4                   # the second pass: each ramp step cut in four
-GROUP = 4                        # codes a .dc run (a power of two)
+GROUP = 4                        # codes a .dc run at most (a power of two)
 # first pass: sparse solver, direct iteration, gmin and source stepping, no transient operating point
 FIRST_OPTRAN = spice.NO_OPTRAN
 
@@ -78,28 +78,100 @@ Vnb_dac nb_dac 0 dc {nb['nb_dac']:.9g}
 """
 
 
+# ---- PREDRIVER LEVELS ----
+# The predrivers drive only the slices' gates, so their DC outputs hardly depend on the codes or on
+# the other streams. Each seed's two levels per stream come from two operating points of the whole
+# tx_out; the sweeps then run on tx_out without its predrivers (tx_core), its slice inputs held at
+# those levels, in 38 % of the CPU time. Against the whole tx_out at tt every level moved by at most
+# 0.16 mV and every de-emphasis by at most 0.012 dB (the slices' gate current at other states),
+# about what fewer ramp points alone move them under ngspice's default tolerances.
+
+
+def slice_inputs() -> dict[str, str]:
+    """Each stream's slice-input net pair, as tx_out's predriver lines wire them (main_e: me)."""
+    out = {}
+    for ln in driver.level("tx_out").splitlines():
+        if ln.startswith("Xpd_"):
+            f = ln.split()
+            out[f[1].rsplit("_", 1)[0]] = f[3].rsplit("_", 1)[0]
+    if sorted(out) != sorted(driver.STREAMS):
+        raise spice.SimError(f"lane/tx_out.sp: predriver lines for {sorted(out)}")
+    return out
+
+
+SLICE = slice_inputs()
+CORE_PORTS = (" ".join(f"{SLICE[st]}_{p}" for st in driver.STREAMS for p in "pn")
+              + " ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 "
+                "post0 post1 post2 post3 post4 nb_dac txp txn vdd vss")
+
+
+def core_text() -> str:
+    """tx_out without its predrivers, its slice inputs brought out: subckt tx_core."""
+    lines = driver.level("tx_out").splitlines()
+    head = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
+    body = head + 1
+    while lines[body].startswith("+"):
+        body += 1
+    keep = [ln for ln in lines[body:] if not ln.startswith("Xpd_") and not ln.startswith("*")]
+    return "\n".join([f".subckt tx_core {CORE_PORTS}", *keep]) + "\n"
+
+
+def predriver_levels(hdr: str, net: str, nb: dict, lv: dict, seed: int, wd: Path) -> dict:
+    """{stream: {bit: (p, n)}}: every slice input with all streams high, then all low."""
+    nodes = [f"xdut.{SLICE[st]}_{p}" for st in driver.STREAMS for p in "pn"]
+    out: dict = {st: {} for st in driver.STREAMS}
+    for bit in (1, 0):
+        deck = (held_deck(hdr, net, nb) + driver.code_sources(driver.MAIN, 0, 0)
+                + driver.stream_sources({st: bit for st in driver.STREAMS})
+                + driver.clock_sources(lv, "e"))
+        v = spice.op_values(mismatch.apply(deck, seed, MISMATCH_CELLS), nodes, wd, f"pd{bit}")
+        for st in driver.STREAMS:
+            out[st][bit] = (v[f"xdut.{SLICE[st]}_p"], v[f"xdut.{SLICE[st]}_n"])
+    return out
+
+
+def core_deck(hdr: str, net: str, nb: dict) -> str:
+    """Header, cells, tx_core, supplies, nb_dac held at one seed's bias level, load."""
+    return hdr + net + "\n" + core_text() + f"""
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+* nb_dac: the bias cell's level at this seed (bias_levels)
+Vnb_dac nb_dac 0 dc {nb['nb_dac']:.9g}
+* ideal far-end load
+{driver.load_lines()}Xdut {CORE_PORTS} tx_core
+.option rshunt=1e9
+"""
+
+
+def slice_sources(pd: dict) -> str:
+    """Every slice input at its stream's low level."""
+    return "".join(f"V{SLICE[st]}_{p} {SLICE[st]}_{p} 0 dc {pd[st][0][i]:.6f}\n"
+                   for st in driver.STREAMS for i, p in enumerate("pn"))
+
+
 # ---- OPERATING POINTS ----
 
 
-def sweep_rows(tap: str, slot: str, vdd: float, fine: int = 1) -> tuple[list[dict], list]:
+def sweep_rows(tap: str, slot: str, vdd: float, pd: dict, fine: int = 1) -> tuple[list[dict], list]:
     """The source levels of one .dc sweep over a group of GROUP codes (GROUP a power of two, the
     group's first code a multiple of it): one row a sweep point (the code bits below GROUP, which
     alone change inside a group, and the two streams of the slot), and the point (code offset in
     the group, b, c) measured at it (None on a ramp point). The patterns run in ORDER for the
     group's first code, reversed for the next, and so on, so that one stream or the code moves at a
     time; ramp points between the measured ones (Newton from the previous point fails on a whole
-    step of a stream or a code bit). The same rows serve every group of a sweep."""
-    lo = vdd - driver.STREAM_SWING
-    nlow = GROUP.bit_length() - 1
+    step of a stream or a code bit). The same rows serve every group of a sweep; a stream's slice
+    inputs take the predriver levels pd of its bit."""
+    group = min(GROUP, SWEEPS[tap])
+    nlow = group.bit_length() - 1
 
     def levels(r: int, b: int, c: int) -> dict:
         d = {f"{tap}{i}": vdd * ((r >> i) & 1) for i in range(nlow)}
         for st, x in ((f"main_{slot}", b), (f"{tap}_{slot}", c)):
-            d[f"{st}_p"], d[f"{st}_n"] = (vdd, lo) if x else (lo, vdd)
+            d[f"{SLICE[st]}_p"], d[f"{SLICE[st]}_n"] = pd[st][x]
         return d
 
     rows, keys, last = [], [], None
-    for r in range(GROUP):
+    for r in range(group):
         for b, c in (ORDER if r % 2 == 0 else ORDER[::-1]):
             cur = levels(r, b, c)
             if last is not None and (r, b, c) != last:
@@ -116,15 +188,15 @@ def sweep_rows(tap: str, slot: str, vdd: float, fine: int = 1) -> tuple[list[dic
     return rows, keys
 
 
-def sweep_deck(base: str, seed: int, tap: str, slot: str, lv: dict, vdd: float, starts,
+def sweep_deck(base: str, seed: int, tap: str, slot: str, lv: dict, pd: dict, vdd: float, starts,
                first: bool) -> str:
     """The codes of a sweep from the group starts given: a .control loop over the groups of GROUP
     codes, each one .dc run over an index that E sources turn into the group's lower code bits and
     the slot's two streams (the upper bits are static sources altered per group). A run's first
     point is a full operating point; the others start from their neighbour's solution."""
-    rows, _ = sweep_rows(tap, slot, vdd, 1 if first else RETRY_FINE)
+    rows, _ = sweep_rows(tap, slot, vdd, pd, 1 if first else RETRY_FINE)
     top = ""
-    static = (driver.code_sources(driver.MAIN, 0, 0) + driver.stream_sources({})
+    static = (driver.code_sources(driver.MAIN, 0, 0) + slice_sources(pd)
               + driver.clock_sources(lv, slot))
     for ln in static.splitlines():
         name = ln.split()[0][1:]
@@ -134,9 +206,9 @@ def sweep_deck(base: str, seed: int, tap: str, slot: str, lv: dict, vdd: float, 
         top += ln + "\n"
     top += "Vidx idx 0 0\n"
     text = mismatch.apply(base + top, seed, MISMATCH_CELLS)
-    if mismatch.count_devices(text) < 100:
+    if mismatch.count_devices(text) < 60:
         raise spice.SimError(f"mismatch: only {mismatch.count_devices(text)} devices rewritten")
-    nlow = GROUP.bit_length() - 1
+    nlow = min(GROUP, SWEEPS[tap]).bit_length() - 1
     # the first pass leaves out the transient operating point (ngspice's last resort, tens of
     # thousands of iterations when it fails too): a group it does not find goes to the second pass
     ctl = [".control"] + ([FIRST_OPTRAN] if first else [])
@@ -160,14 +232,15 @@ def run_sweep(job) -> tuple[tuple, dict]:
     missing or short) runs again in a second ngspice run with ngspice's whole operating-point
     search, which must then pass in full. Anything else that fails
     fails the bench."""
-    key, base, lv, vdd, wd = job
+    key, base, lv, pd, vdd, wd = job
     seed, tap, slot = key
-    grid = {True: sweep_rows(tap, slot, vdd), False: sweep_rows(tap, slot, vdd, RETRY_FINE)}
-    starts = list(range(0, SWEEPS[tap], GROUP))
+    grid = {True: sweep_rows(tap, slot, vdd, pd), False: sweep_rows(tap, slot, vdd, pd, RETRY_FINE)}
+    group = min(GROUP, SWEEPS[tap])
+    starts = list(range(0, SWEEPS[tap], group))
     for f in [*wd.glob("g*.txt"), wd / "dc_retry.sp", wd / "dc_retry.log"]:
         f.unlink(missing_ok=True)
     try:
-        spice.run(sweep_deck(base, seed, tap, slot, lv, vdd, starts, True), wd, "dc")
+        spice.run(sweep_deck(base, seed, tap, slot, lv, pd, vdd, starts, True), wd, "dc")
     except spice.SimError:
         log = (wd / "dc.log").read_text(errors="replace") if (wd / "dc.log").exists() else ""
 
@@ -181,9 +254,9 @@ def run_sweep(job) -> tuple[tuple, dict]:
             raise
         for g0 in missing:
             (wd / f"g{g0:02d}.txt").unlink(missing_ok=True)
-        print(f"driver: {wd.name}: the groups from codes {missing} rerun with the whole "
+        print(f"emphasis: {wd.name}: the groups from codes {missing} rerun with the whole "
               "operating-point search (the first pass found no operating point)", file=sys.stderr)
-        spice.run(sweep_deck(base, seed, tap, slot, lv, vdd, missing, False), wd, "dc_retry")
+        spice.run(sweep_deck(base, seed, tap, slot, lv, pd, vdd, missing, False), wd, "dc_retry")
     else:
         missing = []
     got: dict = {}
@@ -193,7 +266,7 @@ def run_sweep(job) -> tuple[tuple, dict]:
         # wrdata: (sweep, value) per vector: v(idx), then the probes
         out = wd / f"g{g0:02d}.txt"
         a = driver.read_table(out, (n, 2 * (1 + len(PROBE))),
-                       f"{wd.name}: codes {g0}..{g0 + GROUP - 1} wrote no data")
+                              f"{wd.name}: codes {g0}..{g0 + group - 1} wrote no data")
         if not (np.all(np.abs(a[:, 0::2] - np.arange(n)[:, None]) < 1e-9)
                 and np.all(np.abs(a[:, 1] - np.arange(n)) < 1e-9)):
             raise spice.SimError(f"{out}: the sweep index is not 0..{n - 1}")
@@ -276,12 +349,14 @@ def main() -> int:
         lv = driver.front_run(hdr, net, vdd, spice.workdir(f"emphasis/{tag}/ck12"))
         jobs = []
         for seed in SEEDS:
-            nb = bias_levels(hdr, net, seed, spice.workdir(f"emphasis/{tag}/nb_s{seed}"))
-            held = held_deck(hdr, net, nb)
+            wd = spice.workdir(f"emphasis/{tag}/nb_s{seed}")
+            nb = bias_levels(hdr, net, seed, wd)
+            pd = predriver_levels(hdr, net, nb, lv, seed, wd)
+            core = core_deck(hdr, net, nb)
             for tap in SWEEPS:
                 for slot in ("e", "o"):
                     wd = spice.workdir(f"emphasis/{tag}/s{seed}_{tap}_{slot}")
-                    jobs.append(((seed, tap, slot), held, lv, vdd, wd))
+                    jobs.append(((seed, tap, slot), core, lv, pd, vdd, wd))
         # the longest runs first
         jobs.sort(key=lambda j: -SWEEPS[j[0][1]])
         ex = ThreadPoolExecutor(WORKERS)
