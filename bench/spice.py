@@ -165,6 +165,12 @@ def run(deck: str, wd: Path, name: str = "run", timeout: int = 7200) -> str:
     return text
 
 
+# KLU for the large transient decks: a timing deck ran in 71 % and the model's step deck in 78 % of
+# the default solver's CPU time at tt, with the same waveforms (within 0.1 fs and 50 nV). Written
+# after .tran, so that nodesets() keeps its own choice of solver for the operating point.
+KLU = ".option klu\n"
+
+
 # ngspice's operating-point search with gmin and source stepping but without its transient operating
 # point (optran's last resort, which can run for tens of minutes before it fails on a large deck)
 NO_OPTRAN = "optran 1 1 1 0 0 0"
@@ -203,7 +209,9 @@ def nodesets(deck: str, wd: Path, name: str = "op") -> str:
     for k, (opt, ctl) in enumerate(tries):
         ns.unlink(missing_ok=True)
         try:
-            run(body + opt + f".op\n.control\n{ctl}run\nwrnodev {name}.ns\n.endc\n.end\n", wd, name)
+            # the op command, not a .op card with run: in batch mode ngspice also ran the card's
+            # analysis before the control section's run, so every point was found twice
+            run(body + opt + f".control\n{ctl}op\nwrnodev {name}.ns\n.endc\n.end\n", wd, name)
             break
         except SimError:
             if k == len(tries) - 1:

@@ -25,7 +25,8 @@ HERE = Path(__file__).resolve().parent
 CONFIG = HERE / "config.mk"
 REPORT_TCL = HERE / "report.tcl"
 CORNERS = ("slow", "fast")
-THREADS = 4                  # signoff starts the flow late: four routing threads keep it off CI's tail
+THREADS = 2                  # signoff starts the flow first (the lock's row order): two routing
+                             # threads end it well before the planted faults
 FLOW_MINUTES = 50            # the whole flow, then each corner's report
 REPORT_MINUTES = 5
 
@@ -41,7 +42,9 @@ def make(wd: Path, *targets: str, timeout_min: float) -> subprocess.CompletedPro
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold the ORFS Makefile")
-    env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
+    # idle router threads sleep instead of spinning while the machine is busy with other benches
+    env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm",
+               OMP_WAIT_POLICY="PASSIVE")
     cmd = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={wd}",
            f"NUM_CORES={THREADS}", *targets]
     try:

@@ -155,3 +155,16 @@ def test_de_table_reads_a_dead_output_as_0_db():
     # a cursor stronger than the main: the steady level changes sign, 0 dB rather than an exit
     over = {(code,) + bc: x for code in range(n) for bc, x in levels(0.1, 0.2).items()}
     assert np.all(emphasis.de_table(over, "post")[:, 3] == 0.0)
+
+
+def test_tx_core_is_tx_out_without_its_predrivers():
+    out = [ln for ln in emphasis.driver.level("tx_out").splitlines() if ln.startswith("X")]
+    core = emphasis.core_text().splitlines()
+    assert core[0].split()[:2] == [".subckt", "tx_core"]
+    assert [ln for ln in core if ln.startswith("X")] == [ln for ln in out
+                                                         if not ln.startswith("Xpd_")]
+    ports = core[0].split()[2:]
+    for stream, net in emphasis.SLICE.items():
+        assert f"{net}_p" in ports and f"{net}_n" in ports
+        assert any(ln.startswith("Xpd_") and ln.split()[1] == f"{stream}_p"
+                   and ln.split()[3] == f"{net}_p" for ln in out)
