@@ -81,13 +81,15 @@ window:
 	$(PY) bench/lane.py --corner tt --launch-ps 275 > build/window_late.log 2>&1; \
 	    st=$$?; cat build/window_late.log; exit $$st
 
-# the committed plots: training trace at tt, eyes at tt, ss and ff, bathtub at ss, margin scan at tt
+# the committed plots: training trace at tt, eyes at tt, ss and ff, bathtub at ss, margin scan and
+# de-emphasis per code at tt
 docs:
 	$(PY) bench/lane.py --corner tt --plot docs/eye_tt.png --plot-training docs/training_tt.png
 	$(PY) bench/lane.py --corner ss --plot docs/eye_ss.png
 	$(PY) bench/lane.py --corner ff --plot docs/eye_ff.png
 	$(PY) bench/model.py --corner ss --plot docs/bathtub_ss.png
 	$(PY) bench/timing.py --corner tt --plot docs/margins.png
+	$(PY) bench/emphasis.py --corner tt --plot docs/deemphasis.png
 
 clean:
 	rm -rf build

@@ -251,34 +251,46 @@ def print_figures(figs: list, bench: str) -> bool:
     return True
 
 
-def main() -> int:
-    ap = argparse.ArgumentParser(description="driver bench (select clock and pad)")
+def parser(description: str) -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(description=description)
     ap.add_argument("--corner", choices=("tt", "ss", "ff"))
     ap.add_argument("--wire", type=float, help="wire load factor (also wire_out unless given)")
     ap.add_argument("--wire-out", type=float)
-    a = ap.parse_args()
+    return ap
 
+
+def start(bench: str, a: argparse.Namespace) -> dict | None:
+    """The corner, its header, cells and vdd, and the clock front's select levels there: where the
+    driver and emphasis benches begin. None where --corner contradicts signoff's corner."""
     corner = a.corner or spice.corner_name()
     over = spice.load_overrides(a.wire, a.wire_out)
     if a.corner and os.environ.get("SIGNOFF_HEADER") and a.corner != spice.corner_name():
-        print(f"driver: --corner {a.corner} contradicts SIGNOFF_CORNER", file=sys.stderr)
-        return 2
+        print(f"{bench}: --corner {a.corner} contradicts SIGNOFF_CORNER", file=sys.stderr)
+        return None
+    p = spice.corner_params(corner, **over)
+    tag = f"{corner}_w{float(p['wire']):g}_{float(p['wire_out']):g}"
+    hdr = spice.header(corner, **over)
+    net = spice.cells()
+    vdd = param(hdr, "vdd")
+    need_cells(net, FRONT_CELLS)
+    lv = front_run(hdr, net, vdd, spice.workdir(f"{bench}/{tag}/ck12"))
+    return {"corner": corner, "p": p, "tag": tag, "hdr": hdr, "net": net, "vdd": vdd, "lv": lv}
+
+
+def main() -> int:
+    a = parser("driver bench (select clock and pad)").parse_args()
     try:
-        p = spice.corner_params(corner, **over)
-        tag = f"{corner}_w{float(p['wire']):g}_{float(p['wire_out']):g}"
-        hdr = spice.header(corner, **over)
-        net = spice.cells()
-        vdd = param(hdr, "vdd")
-        need_cells(net, FRONT_CELLS)
-        lv = front_run(hdr, net, vdd, spice.workdir(f"driver/{tag}/ck12"))
-        f, z_dut, z_ref = ac_run(base_deck(hdr, net), lv, tag)
+        run = start("driver", a)
+        if run is None:
+            return 2
+        f, z_dut, z_ref = ac_run(base_deck(run["hdr"], run["net"]), run["lv"], run["tag"])
         check_reference(f, z_ref)
         rl, f_rl = measure.worst_return_loss(f, z_dut, 100.0, F_LO, F_HI)
         cpad = 2 * measure.pad_cap(f, z_dut, F_HI)
     except (spice.SimError, measure.MeasureError) as e:
         print(f"driver: FAIL: {e}", file=sys.stderr)
         return 1
-    figs = select_figures(lv) + [
+    figs = select_figures(run["lv"]) + [
         ("return_loss_db", rl, "{:.4g}"),
         ("return_loss_ghz", f_rl / 1e9, "{:.4g}"),
         ("pad_cap_ff", cpad * 1e15, "{:.4g}"),

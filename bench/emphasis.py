@@ -11,8 +11,6 @@ the lowest tail and pad voltages.
 """
 from __future__ import annotations
 
-import argparse
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -325,28 +323,16 @@ def carries(n: int) -> list[int]:
     return [1 << j for j in range(1, n.bit_length() - 1)]
 
 
-
 def main() -> int:
-    ap = argparse.ArgumentParser(description="emphasis bench (DC levels of the output stage)")
-    ap.add_argument("--corner", choices=("tt", "ss", "ff"))
-    ap.add_argument("--wire", type=float, help="wire load factor (also wire_out unless given)")
-    ap.add_argument("--wire-out", type=float)
+    ap = driver.parser("emphasis bench (DC levels of the output stage)")
     ap.add_argument("--plot", type=Path)
     a = ap.parse_args()
-
-    corner = a.corner or spice.corner_name()
-    over = spice.load_overrides(a.wire, a.wire_out)
-    if a.corner and os.environ.get("SIGNOFF_HEADER") and a.corner != spice.corner_name():
-        print(f"emphasis: --corner {a.corner} contradicts SIGNOFF_CORNER", file=sys.stderr)
-        return 2
     try:
-        p = spice.corner_params(corner, **over)
-        tag = f"{corner}_w{float(p['wire']):g}_{float(p['wire_out']):g}"
-        hdr = spice.header(corner, **over)
-        net = spice.cells()
-        vdd = driver.param(hdr, "vdd")
-        driver.need_cells(net, driver.FRONT_CELLS)
-        lv = driver.front_run(hdr, net, vdd, spice.workdir(f"emphasis/{tag}/ck12"))
+        run = driver.start("emphasis", a)
+        if run is None:
+            return 2
+        corner, p, tag, hdr, net, vdd, lv = (run[k] for k in ("corner", "p", "tag", "hdr", "net",
+                                                               "vdd", "lv"))
         jobs = []
         for seed in SEEDS:
             wd = spice.workdir(f"emphasis/{tag}/nb_s{seed}")
