@@ -182,7 +182,7 @@ def stream_src(name: str, edges: list[tuple[float, int]]) -> str:
 
 
 def tran(tstop: float, vecs: str, raw: str) -> str:
-    return (f".option rshunt=1e9\n.tran 0.5p {tstop:.4e} 0 {TMAX:.3g}\n{spice.KLU}"
+    return (f".option rshunt=1e9\n.tran 0.5p {tstop:.4e} 0 {TMAX:.3g}\n"
             f".control\nsave {vecs}\nrun\n"
             f"write {raw} {vecs}\n.endc\n.end\n")
 
@@ -437,7 +437,7 @@ def dac_run(hdr, net, vdd, wd, runs, dcc, sel, chname) -> dict:
             + f"Vck12p ck12p vss {ckp:.5f}\nVck12n ck12n vss {ckn:.5f}\n"
             + "".join(f"V{s}_p vdd {s}_p dc {0 if s == 'main_e' else STREAM_SWING}\n"
                       f"V{s}_n vdd {s}_n dc {STREAM_SWING if s == 'main_e' else 0}\n" for s in STREAMS)
-            + stimuli.far_end(chname) + ".option rshunt=1e9\n" + spice.KLU + ".control\n")
+            + stimuli.far_end(chname) + ".option rshunt=1e9\n.control\n")
     lines = []
 
     def alter(tap, code):

@@ -165,14 +165,6 @@ def run(deck: str, wd: Path, name: str = "run", timeout: int = 7200) -> str:
     return text
 
 
-# KLU for the large decks: a timing deck ran in 71 %, the model's step deck in 78 % and its DAC
-# operating points in 66 % of the default solver's CPU time at tt, with the same results (within
-# 0.1 fs and 50 nV). Written after .tran, so that nodesets() keeps its own choice of solver for the
-# operating point. The small dcc decks stay on the default solver (KLU fell back to ngspice's
-# transient operating point on the dcc's DAC table).
-KLU = ".option klu\n"
-
-
 # ngspice's operating-point search with gmin and source stepping but without its transient operating
 # point (optran's last resort, which can run for tens of minutes before it fails on a large deck)
 NO_OPTRAN = "optran 1 1 1 0 0 0"

@@ -221,7 +221,7 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, por_end: float, dcc_c
     tstop = DATA_START + (PRE_EDGES + 1) * T6
     deck = (f"* timing clock pre-run\n{hdr}\n{net}\n{spice.levels('clk_front', 'div_chain')}"
             f"{front(vdd, por_end)}{codes(dcc_code)}{pre_loads()}"
-            f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 {TMAX}\n{spice.KLU}"
+            f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 {TMAX}\n"
             f".control\nsave v(ck6)\nrun\n"
             f"write clk.raw v(ck6)\n.endc\n.end\n")
     spice.run(deck, wd, "clk")
@@ -336,7 +336,7 @@ Xrt ep en op on ckr_p ckr_n nb_rt main_e_p main_e_n main_o_p main_o_n pre_e_p pr
 + pre_o_n post_e_p post_e_n post_o_p post_o_n vdd vss retimer
 {back}.option rshunt=1e9
 .tran 1p {tstop * 1e12:.0f}p 0 {TMAX}
-{spice.KLU}.control
+.control
 save {vecs}
 run
 write tim.raw {vecs}

@@ -527,3 +527,32 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   the project alone (the flow 18.8 minutes and 42 CPU-minutes; every ngspice run took more CPU than on
   dffcf87, a dcc run 487-532 CPU-s against about 380, with the same figures). Not met (ci_time in
   `signoff/pending`).
+
+- **The emphasis sweeps cost 294 CPU-s a corner** (the driver's DC sweeps on their own), and the two
+  planted DAC faults rerun them at three corners each. Cause: every sweep point took about 80 Newton
+  iterations however close its neighbour: with ramps of 1 / 1 / 3 points in place of 5 / 4 / 10, or
+  groups of 32 codes in place of 4, a sweep cost the same. Fix: the sweeps run on tx_out without its
+  predrivers, the slice inputs held at each seed's predriver levels from two operating points of the
+  whole tx_out (111 CPU-s at tt; every level within 0.16 mV, every de-emphasis within 0.012 dB of the
+  whole deck, about what the ramp points alone move under ngspice's default tolerances).
+- **The lane's operating point was found twice.** spice.nodesets wrote a .op card and `run` in its
+  control section; in batch mode ngspice ran the card's analysis before the control section as well
+  (48 CPU-s at tt, 26 of them before `run`). Fix: the op command alone (30 CPU-s, the same node
+  voltages). The timing bench's operating point goes through the same function.
+- **A later first probe of the capture search saved nothing.** With the capture pair's effective setup
+  at 1.0 ps the late edge fell 2.5-3 ps before the first probe at tt and 2.5 ps after it at ss, so
+  moving the probe 2.5 ps later (setup -1.5 ps) hit ss and missed tt by 5.5 ps. Reverted: the search
+  keeps its seven runs a corner at tt and ss (the light d = 0 check among them).
+- **Duty transients at a 2 ps step moved the duty error.** At tt the worst seed read 0.741 % where the
+  1 ps runs read 0.568 % (single seeds by up to 0.17 %) and the verified code moved by one. Kept at 1 ps.
+- **KLU failed at ff.** On the large decks it cut the CPU time to 60-90 % at tt with the same
+  waveforms (within 0.1 fs and 50 nV), and on the dcc's DAC table it fell back to ngspice's transient
+  operating point and ran past ten minutes. In a clean-clone CI run of 46b0643 every ff run that used
+  it stopped: the timing deck on "timestep too small" at the bias cell's gck at 0.48 ns, the model's
+  DAC operating points (in the model and lane benches) on "timestep too small" at iref. Reverted: every
+  deck on ngspice's default solver, as before, where they pass at every corner.
+- **The flow's detailed routing slows every ngspice run beside it.** A 100-point DC deck took 6.2 CPU-s
+  alone, 6.3 with four copies at once, 7.1 with eight, and 8.7 with four beside the router on two
+  threads (by hand, 2026-12-21; the same deck alone read 5.4 CPU-s half an hour earlier, so the host
+  itself varies by about 15 %). The router's own CPU time does not fall with fewer threads (24.2
+  CPU-minutes on two, 24.0 on four, by hand), so the flow routes on two and its idle threads sleep.
