@@ -35,7 +35,8 @@ Leaf cells, one a file: `cells/` (conventions in `cells/README.md`). Levels abov
 is the top). Logic: `rtl/` (`tx_logic` is the top; ports and registers in `rtl/README.md`). Model:
 `model/pdm.py` (the peak-distortion equations). Benches: `bench/` (`lane.py` the whole lane trained on
 the model, `model.py` the model's transistor runs, `dcc.py` the duty loop over mismatch seeds,
-`driver.py` the output stage, `timing.py` the half-rate hand-offs, `rtl.py` the logic's cocotb cases,
+`driver.py` the pad's return loss at the clock front's select levels, `emphasis.py` the output stage's
+de-emphasis from DC levels, `timing.py` the half-rate hand-offs, `rtl.py` the logic's cocotb cases,
 `train.py` the logic in Icarus answering the model, `stimuli.py` the stimuli every bench shares,
 `channel/` the channel and its generator, `measure.py` the measurements, `spice.py` the ngspice runner,
 `unit/` the blocks' development benches and the decap's droop sweep, `behav/` the behavioural stand-ins
@@ -58,25 +59,24 @@ signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 064a61b with an empty
-HOME on 2026-12-21 (`signoff run signoff/sprtx.toml`, the same run CI makes), unless the row names
-another run. The locked corners carry the output stage and its last predrivers at twice their wire
-estimate (`wire_out = 2`, the one layout step on ASAP7). The crossings are locked too: the lane's,
-duty loop's, model's and timing rows at ss with R −15 %, C −10 % (ss_rc) and the driver's rows at ff,
-105 °C with R +15 %, C +10 % (ff_rc). **schematic**: ngspice on the transistor netlists; **model**: the
-peak-distortion model (`model/pdm.py`) built from transistor runs at that corner. Bits simulated: 160
-PRBS7 bits a corner through the whole transistor lane, from the logic's own generator and fold after
-it trained (160 checked after lock at tt, ss, ff and ss_rc); the logic's PRBS31 checker ran 100000
-bits through a bit-level loopback (rtl bench). Figures in bold miss their limit and stand in
-`signoff/pending`. That CI run took 53.1 minutes wall on 8 cores and 289.4 CPU-minutes (user and
-system time of everything it ran, as `.ci/run` prints at its end), past CI's 45 minutes and 200
-CPU-minutes (listed as ci_time in `signoff/pending`; a one-thread run of the flow ran beside it). It
-ended SIGNOFF FAIL only because the three pending rows of the flow, met in that run, were still
-listed. The clean-clone CI run of 31faf53 (the same design, the flow routing on four threads, those
-rows removed; 2026-12-21) printed every figure the same to the last digit and ended SIGNOFF OPEN:
-every planted fault caught (6 of 6), and the one spec row that failed (return_loss_ff_rc) listed in
-`signoff/pending`. It took 47.2 minutes wall and 307.9 CPU-minutes with nothing else of the
-project's running beside it, still past CI's budget.
+All figures below come from one run of `.ci/run` on a clean clone of commit 218e7c5 with an empty
+HOME and the shared files beside it on 2026-12-21 (`signoff run signoff/sprtx.toml`, the same run CI
+makes), unless the row names another run. The locked corners carry the output stage and its last
+predrivers at twice their wire estimate (`wire_out = 2`, the one layout step on ASAP7). The crossings
+are locked too: the lane's, duty loop's, model's and timing rows at ss with R −15 %, C −10 % (ss_rc)
+and the driver's and emphasis rows at ff, 105 °C with R +15 %, C +10 % (ff_rc). **schematic**: ngspice
+on the transistor netlists; **model**: the peak-distortion model (`model/pdm.py`) built from
+transistor runs at that corner. Bits simulated: 160 PRBS7 bits a corner through the whole transistor
+lane, from the logic's own generator and fold after it trained (160 checked after lock at tt, ss, ff
+and ss_rc); the logic's PRBS31 checker ran 100000 bits through a bit-level loopback (rtl bench).
+Figures in bold miss their limit and stand in `signoff/pending`. The run ended SIGNOFF OPEN: lock
+PASS, every planted fault of CI caught (6 of 6), and 34 of 55 spec items met; the 21 that failed are
+the 20 receiver rows (no receiver is built yet) and return_loss_ff_rc, all listed in
+`signoff/pending`. It took 26.9 minutes wall on 8 cores and 185.0 CPU-minutes (user and system time
+of everything it ran, as `.ci/run` prints at its end), inside CI's 45 minutes and 200 CPU-minutes.
+Every figure is the one the CI run of 064a61b printed, to the last digit, except the de-emphasis rows,
+which now come from their own DC bench (`bench/emphasis.py`, on tx_out without its predrivers: within
+0.015 dB of that run's figures).
 
 | row | limit | tt | ss | ff | crossing | kind | bench |
 |---|---|---|---|---|---|---|---|
@@ -96,9 +96,9 @@ project's running beside it, still past CI's budget.
 | duty before correction, worst of 5 seeds, % error | reported | 6.55 | 7.05 | 6.26 | 6.05 (ss_rc) | schematic | dcc |
 | duty per code, worst of 5 seeds, % (R8: 0.25) | (L1) | 0.195 | 0.205 | 0.243 | 0.235 (ss_rc) | schematic | dcc |
 | select clock swing the driver ran with, mV (L4) | (reported) | 339.7 | 300.3 | 372.9 | 326.6 (ff_rc) | schematic | driver |
-| post de-emphasis, worst of 3 seeds, dB | >= 6 | 9.03 | 8.37 | 9.39 | 8.78 (ff_rc) | schematic | driver |
-| pre de-emphasis, worst of 3 seeds, dB | >= 3 | 4.16 | 3.91 | 4.28 | 4.07 (ff_rc) | schematic | driver |
-| largest step, dB / reversals, worst of 3 seeds | <= 0.75 / 0 | 0.345 / 0 | 0.345 / 0 | 0.357 / 0 | 0.338 / 0 (ff_rc) | schematic | driver |
+| post de-emphasis, worst of 3 seeds, dB | >= 6 | 9.016 | 8.356 | 9.388 | 8.766 (ff_rc) | schematic (DC) | emphasis |
+| pre de-emphasis, worst of 3 seeds, dB | >= 3 | 4.151 | 3.906 | 4.279 | 4.070 (ff_rc) | schematic (DC) | emphasis |
+| largest step, dB / reversals, worst of 3 seeds | <= 0.75 / 0 | 0.345 / 0 | 0.346 / 0 | 0.357 / 0 | 0.338 / 0 (ff_rc) | schematic (DC) | emphasis |
 | return loss to 6.25 GHz, dB (pad, fF a side) | >= 10 | 11.20 (300) | 10.49 (310) | 11.36 (293) | **9.50** (363) (ff_rc) | schematic | driver |
 | capture margin (early / late), ps | >= 10 | 32.56 (40.66 / 32.56) | 10.83 (60.73 / 10.83) | 29.15 (29.15 / 45.69) | 20.82 (51.86 / 20.82) (ss_rc) | schematic | timing |
 | slot margin (early / late), ps | >= 10 | 13.71 (14.98 / 13.71) | 10.86 (10.86 / 15.07) | 12.18 (17.88 / 12.18) | 11.27 (15.98 / 11.27) (ss_rc) | schematic | timing |
@@ -342,8 +342,7 @@ the training trace at tt (`docs/training_tt.png`), the bathtub at ss (`docs/bath
 margin scan at tt (`docs/margins.png`), each from the commands of `make docs`, run by hand side by side
 on aa1d508 (2026-12-21; the lanes gave the CI run's eyes to the last digit: 70.68 / 54.82 / 79.79 mV);
 the channel's loss `docs/channel_loss.png` (`make channel`); de-emphasis per code `docs/deemphasis.png`
-(`python3 bench/driver.py --corner tt --plot docs/deemphasis.png` on the output stage of df1e22f,
-2026-12-20). The model's timing
+(`python3 bench/emphasis.py --corner tt --plot docs/deemphasis.png` on 46b0643, 2026-12-21). The model's timing
 budget at ss (model bench, CI run): inter-symbol interference 13.0 ps, noise (1 mV rms at Q = 7.03)
 6.1 ps, random jitter 4.2 ps pk-pk at 1e-12 (0.3 ps rms), duty residual 0.45 ps, supply-induced
 0.006 ps (droop 0.61 mV in the model times 0.009 ps/mV); the model's droop carries the clock front,
@@ -365,7 +364,15 @@ their gate loads, the last predriver stage's gates and the tail DACs are under `
 and ckword carry the logic's clock-tree input as its flow extracts it (1.6 and 6.5 fF since aa1d508;
 5 fF each before, an estimate).
 
-Planted faults (patches applied by signoff to a copy; each names the row it must fail): fault_pre_sign and fault_dac_msb on the driver, fault_dcc_sign on the duty loop, fault_prbs_poly and fault_no_score_timeout on the logic, and fault_predrv_load on the model (the predrivers' last-stage load ten times too large; the model bench reads the dead output stage as a closed eye): all six were caught in the CI run (fault_dac_msb since the driver's DC sweeps hold the bias lines at the bias cell's operating point: on bb6070b its patched run at tt found no operating point in ngspice). fault_predrv_cap (the same load's wire capacitance ten times too large) does not move the model's eye and runs only with `--release`, as does fault_capture_phase on the timing bench (its three timing runs are past CI's CPU budget; caught on a patched copy at tt by hand on the previous design: capture_margin_ps 2.78). Both are listed in `signoff/pending`.
+Planted faults (patches applied by signoff to a copy; each names the row it must fail):
+fault_pre_sign and fault_dac_msb on the emphasis bench, fault_dcc_sign on the duty loop,
+fault_prbs_poly and fault_no_score_timeout on the logic, and fault_predrv_load on the model (the
+predrivers' last-stage load ten times too large; the model bench reads the dead output stage as a
+closed eye). All six were caught in the CI run: pre_emphasis -0.0023 dB at worst, 2 emphasis
+reversals at tt, ss and ff, duty error 19.4-22.4 %, 2 and 3 failing logic tests, model eye width 0 UI
+at tt, ss and ff. fault_predrv_cap (the same load's wire capacitance ten times too large) does not
+move the model's eye and runs only with `--release`, as does fault_capture_phase on the timing bench
+(its three timing runs would take CI past its CPU budget). Both are listed in `signoff/pending`.
 There is no layout fault: on ASAP7 nothing analog is drawn.
 
 Release check: `signoff run signoff/sprtx.toml --release` by hand on a clean clone of 31faf53

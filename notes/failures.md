@@ -556,3 +556,10 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   threads (by hand, 2026-12-21; the same deck alone read 5.4 CPU-s half an hour earlier, so the host
   itself varies by about 15 %). The router's own CPU time does not fall with fewer threads (24.2
   CPU-minutes on two, 24.0 on four, by hand), so the flow routes on two and its idle threads sleep.
+- **CI within its budget again.** The clean-clone `.ci/run` of 218e7c5 (empty HOME, the shared files
+  beside it, 2026-12-21) took 26.9 minutes wall and 185.0 CPU-minutes, where 31faf53 took 47.2 and
+  307.9, with every figure the same but the de-emphasis rows. What changed: the de-emphasis sweeps on
+  their own short bench on tx_out without its predrivers, which the two DAC faults rerun (the faults
+  took 5.0 minutes where they took 11.7); one operating point where two; the flow first in signoff's
+  order (the lock's) on two routing threads, the spec runs' tail at 20.9 minutes. The run of 46b0643
+  before it stopped on KLU at ff (above) and gave no time.
