@@ -5,8 +5,9 @@ Pre-layout: the output stage and its last predrivers carry twice their wire esti
 (`wire_out = 2`). Each figure is marked **schematic** (ngspice on the transistor netlists), **model**
 (the peak-distortion model `model/pdm.py`, built from transistor runs at that corner) or **flow**
 (the logic routed by the kit's stock OpenROAD flow and timed on the kit's Liberty), and names its run.
-"CI run" is the run of `.ci/run` on a clean clone of commit 064a61b with an empty HOME, 2026-12-21
-(`signoff run signoff/sprtx.toml`). Corners: tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15 %,
+"CI run" is the run of `.ci/run` on a clean clone of commit 218e7c5 with an empty HOME, 2026-12-21
+(`signoff run signoff/sprtx.toml`); it printed every figure of the CI run of 064a61b to the last
+digit but the de-emphasis rows, which now come from their own DC bench (emphasis). Corners: tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15 %,
 C +10 %), ff (0.735 V, 0 °C, R −15 %, C −10 %) and the slow crossing ss_rc (ss devices, supply and
 temperature with R −15 %, C −10 %); the driver's rows also at the fast crossing ff_rc (ff devices and
 supply at 105 °C with R +15 %, C +10 %).
@@ -56,18 +57,20 @@ ss: `docs/bathtub_ss.png`.
 | energy per bit, every supply with the far-end termination, pJ | 0.970 | 0.771 | 1.217 | 0.954 (ss_rc) | schematic | lane |
 | ck12 duty at the select buffer, % | 50.09 | 50.16 | 50.08 | 50.13 (ss_rc) | schematic | lane |
 | select clock the driver ran with, high / low, V | 0.660 / 0.320 | 0.617 / 0.317 | 0.702 / 0.329 | 0.674 / 0.347 (ff_rc) | schematic (clock front) | driver |
-| post-cursor de-emphasis, worst of 3 seeds, dB (row: >= 6) | 9.03 | 8.37 | 9.39 | 8.78 (ff_rc) | schematic (DC levels) | driver |
-| pre-cursor de-emphasis, worst of 3 seeds, dB (row: >= 3) | 4.16 | 3.91 | 4.28 | 4.07 (ff_rc) | schematic (DC levels) | driver |
-| largest step, dB / reversals, worst of 3 seeds (rows: <= 0.75 / 0) | 0.3448 / 0 | 0.3455 / 0 | 0.3575 / 0 | 0.3381 / 0 (ff_rc) | schematic (DC levels) | driver |
+| post-cursor de-emphasis, worst of 3 seeds, dB (row: >= 6) | 9.016 | 8.356 | 9.388 | 8.766 (ff_rc) | schematic (DC levels) | emphasis |
+| pre-cursor de-emphasis, worst of 3 seeds, dB (row: >= 3) | 4.151 | 3.906 | 4.279 | 4.070 (ff_rc) | schematic (DC levels) | emphasis |
+| largest step, dB / reversals, worst of 3 seeds (rows: <= 0.75 / 0) | 0.3446 / 0 | 0.3457 / 0 | 0.3572 / 0 | 0.3378 / 0 (ff_rc) | schematic (DC levels) | emphasis |
 | differential return loss, worst 0.1-6.25 GHz, dB (row: >= 10) | 11.20 | 10.49 | 11.36 | **9.50** (ff_rc) | schematic (.ac) | driver |
-| lowest tail-node voltage over the sweeps, V | 0.166 | 0.141 | 0.210 | 0.192 (ff_rc) | schematic (DC) | driver |
+| lowest tail-node voltage over the sweeps, V | 0.166 | 0.141 | 0.210 | 0.192 (ff_rc) | schematic (DC) | emphasis |
 | retimer capture margin, early / late, ps (row: >= 10) | 40.66 / 32.56 | 60.73 / 10.83 | 29.15 / 45.69 | 51.86 / 20.82 (ss_rc) | schematic | timing |
 | slot margin at the slices, early / late, ps (row: >= 10) | 14.98 / 13.71 | 10.86 / 15.07 | 17.88 / 12.18 | 15.98 / 11.27 (ss_rc) | schematic (waveforms) | timing |
 | stretch: 17 dB channel, errors / bits, eye | 0 / 160, 52.12 mV, 0.808 UI | | | | schematic | lane17 |
 
 The return loss at ff_rc misses its row (the pad carries about 70 fF a side too much at 57.5 ohm;
-listed in `signoff/pending`). The driver bench takes its select levels from a transient of the clock
-front on transistors into tx_out and sweeps its DACs over mismatch seeds 0-2.
+listed in `signoff/pending`). The driver and emphasis benches take their select levels from a
+transient of the clock front on transistors into tx_out. The emphasis bench sweeps the DACs over
+mismatch seeds 0-2 on DC operating points of tx_out without its predrivers, whose outputs are held at
+each seed's levels.
 
 ## Margins at three loadings (ss)
 

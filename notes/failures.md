@@ -561,5 +561,5 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   307.9, with every figure the same but the de-emphasis rows. What changed: the de-emphasis sweeps on
   their own short bench on tx_out without its predrivers, which the two DAC faults rerun (the faults
   took 5.0 minutes where they took 11.7); one operating point where two; the flow first in signoff's
-  order (the lock's) on two routing threads, the spec runs' tail at 20.9 minutes. The run of 46b0643
+  order (the lock's) on two routing threads, the spec runs' tail at 21.1 minutes. The run of 46b0643
   before it stopped on KLU at ff (above) and gave no time.
