@@ -10,7 +10,7 @@ lane at its drawn loads, each with the test or run that covers it here and its s
 | R1 reset stops the logic's own clock | `por` sets the dividers once; `dp_rst` touches no clock | lane bench: `por` released at 0.4 ns, `dp_rst` at 0.9 ns; the clock pre-run requires ck1g56 at 640 ps from por on, and the lane runs ck1g56 and ckword through dp_rst; divider block bench: por at eight phases of ck12, same phase after each; rtl bench (cocotb): `power_up_and_restart_reach_mission` (tx_logic in a lane clock model whose dividers only por resets reaches MISSION from power-up and after a register restart, ckword and ck1g56 counted running through dp_rst) and `reset_outputs_never_x` | done here (rtl bench 36 of 36 cases pass, by hand and under signoff sim) |
 | R2 retimer capture window, missing ports | capture pair on one phase, ser_mux2 y/yb, CML divider with nb | retimer block bench (capture window -2..+76 ps at tt, ss, ff with ideal streams); `timing` bench: capture_margin by an added delay on the 4:2 clock, at the duty code the loop settles to; lane_errors at every corner | lane error-free at tt, ss, ff at trained codes (CI run of 89a84fc, 2026-12-20); capture_margin with the output stage at its drawn loads 36.41 / 17.58 / 24.99 ps at tt / ss / ff (same run; the divider's clock off the select net through four light buffers; the search's runs on the bench's light deck, checked against the whole deck), met; -14.23 ps at ss with every wire load doubled (stretch); planted fault_capture_phase runs at --release only (caught by hand at tt, 2.78 ps) |
 | R3 duty loop sign, settling, bench method | one sign convention, wait >= 3 tau, dcc bench by code | `dcc` bench: comparator sign and offset by .dc, filter tau, duty per code by transient, the code the loop settles to and both neighbours, five mismatch seeds; the RTL dcc_loop (Icarus) walked on the measured decisions from 45 % and 55 % with one transient at each end code; planted fault_dcc_sign (comparator inputs swapped) | done here: loop from 45 % / 55 % ends at 38 / -46 (tt), 33 / -43 (ss), 32 / -39 (ff), all locked; tau 1.79 / 2.14 / 1.43 ns; fault_dcc_sign reads duty_error 19.49 % at tt (bench on a patched copy, by hand) |
-| R4 post sweep margin and headroom | 0.16/0.12 mA units, every code's levels | `driver` bench: every code's transition and steady levels, de_step_db, de_reversals, tail_min_v; planted fault_dac_msb (bit 4 at half weight) must fail emphasis_reversals | driver rows met at tt, ss, ff and ff_rc (largest step 0.357 dB, no reversal; clean-clone CI run of c575c17); fault_dac_msb caught in that run (2 reversals at tt by hand). The driver's DC sweeps hold nb_pd and nb_dac at the bias cell's operating point (the whole deck found no point for one group under the fault in the CI run of bb6070b) |
+| R4 post sweep margin and headroom | 0.16/0.12 mA units, every code's levels | `emphasis` bench (the driver's DC sweeps on their own): every code's transition and steady levels, de_step_db, de_reversals, tail_min_v; planted fault_dac_msb (bit 4 at half weight) must fail emphasis_reversals | met at tt, ss, ff and ff_rc (largest step 0.357 dB, no reversal; clean-clone CI run of 218e7c5); fault_dac_msb caught in that run (2 reversals at tt, ss and ff). The sweeps run on tx_out without its predrivers, their outputs held at each seed's levels, with nb_dac at the bias cell's operating point |
 | R5 slot alignment measured where it can't be seen | real clock tree, retimer, predrivers and tx_out | `timing` bench: slot_margin from waveforms at the slices (see S2) | met with the output stage at its drawn loads: 11.93 / 10.82 / 10.57 ps at tt / ss / ff (CI run of 89a84fc, 2026-12-20: the retimer on its own clock buffer a stage before the select buffer, faster main predrivers); 4.96 ps at ss with every wire load doubled (stretch) |
 | R6 a self-seeding checker passes a dead lane | decided bits against the transmitted sequence, latency by correlation, lock, no all-zero | `bench/measure.py` compare(); known-answer cases in tests/cases: all zeros, all ones, inverted PRBS7, flat far end fail; one flipped bit gives one error; the lane bench fails a run short of its end time; the RTL checker: cocotb `chk_all_zero`, `chk_all_one`, `chk_inverted` never lock, `chk_one_flip` counts one error | done here (tests/test_measure.py; rtl bench) |
 | R7 return loss at doubled load | pad budget at wire = 2, data devices for their tap's full scale | `driver` bench: return_loss_db and pad_cap_ff at every corner and at ss with wire = 2; its own reference port must read 57.5 ohm \|\| 300 fF as 10.2 dB or the bench fails; tests/cases known answer 115 ohm \|\| 150 fF differential = 10.23 dB | done here at the drawn loads (wire_out = 2, locked corners): 10.48 dB at ss (313 fF a side, signoff sim), 11.18 dB at tt (driver by hand); with every net doubled (wire = 2, wire_out = 1) also 10.48 dB at ss |
@@ -31,4 +31,4 @@ lane at its drawn loads, each with the test or run that covers it here and its s
 | T3 a dead circuit crashes its bench | dead output read as a closed eye, every bit an error | tests/test_lane.py (flat far end through the lane's figure path, stuck ck1g56), tests/test_measure.py; fault_predrv_load on model_eye_width (CI); the dcc bench reads a clock that never crosses zero as 0 % or 100 % | done: fault_predrv_load caught in CI at tt, ss and ff; a swallowed clock at code -64 at ss with every wire load doubled (peaks at -6 mV) now reads 0 % where it stopped the bench (make wire2, 2026-12-21) |
 | T4 the model refuses a channel with connector echoes | echo-free step runs, windows on the channel's delay | none yet | not built (the issue of the pad at the fast crossing and the echo channel) |
 | T5 por released before the bias settles | por after every nb is within 1 % | `python3 bench/unit/startup.py --all` (from zero, uic, supplies and iref ramped; settle times, divider phase against an operating-point start) | done: settled by 5.2 / 6.5 / 4.2 / 14.5 / 5.5 / 5.1 ns at tt / ss / ff / ss_rc / ff_rc_hot / ss_rc_cold; por from zero at 16.048 ns keeps every phase (bench/stimuli.py POR_FROM_ZERO); run on 5a8da56, 2026-12-21, PASS |
-| T6 the crossings' rows take CI past its budget | doubled-wire sensitivity out of CI | `make wire2` (recorded in the README); fault_predrv_cap and fault_capture_phase at --release; CI prints its wall and CPU time | met: the clean-clone CI run of dffcf87 took 33.3 minutes wall and 190.3 CPU-minutes (51.2 and 282.0 on bb6070b), after the driver's and the duty DAC's DC sweeps held the bias lines at the bias cell's operating point and the dcc's duty transients went to 1 ps steps |
+| T6 the crossings' rows take CI past its budget | doubled-wire sensitivity out of CI | `make wire2` (recorded in the README); fault_predrv_cap and fault_capture_phase at --release; CI prints its wall and CPU time | met: the clean-clone CI run of dffcf87 took 33.3 minutes wall and 190.3 CPU-minutes (51.2 and 282.0 on bb6070b), after the driver's and the duty DAC's DC sweeps held the bias lines at the bias cell's operating point and the dcc's duty transients went to 1 ps steps; after the flow joined CI (47.2 minutes and 307.9 CPU-minutes on 31faf53) the clean-clone CI run of 218e7c5 took 26.9 minutes and 185.0 CPU-minutes, with the de-emphasis sweeps on their own bench |
