@@ -113,8 +113,7 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, dcc: int) -> tuple[np
             + f"Xdiv ckd_p ckd_n por nb_rt ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain\n"
             f"Xdec vdd vss decap\n"
             + stimuli.dcc_lines(dcc) + stimuli.por_source(vdd)
-            + f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n"
-            f".control\nsave v(ck1g56) v(vss)\nrun\n"
+            + f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n.control\nsave v(ck1g56) v(vss)\nrun\n"
             f"write clk.raw v(ck1g56) v(vss)\n.endc\n.end\n")
     spice.run(deck, wd, "clk")
     w = spice.read_raw(wd / "clk.raw")
@@ -351,8 +350,7 @@ def main() -> int:
     vecs = (f"v(rxp) v(rxn) v(txp) v(txn) v(vdd) v(vss) v(ck1g56) v(ckword) v(xlane.ck12p) v(xlane.ck12n) "
             f"i(vsup) i(vterm) i(vref) {sense}")
     deck = (f"* sprtx lane, {a.channel}\n{hdr}\n{net}\n{spice.levels(*LEVELS)}{stim}{lane}{far}"
-            f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n"
-            f".control\nsave {vecs}\nrun\nwrite lane.raw {vecs}\n.endc\n.end\n")
+            f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n.control\nsave {vecs}\nrun\nwrite lane.raw {vecs}\n.endc\n.end\n")
     deck = deck.replace(".tran", spice.nodesets(deck, wd, "lane_op") + ".tran", 1)
     spice.run(deck, wd, "lane")
     w = spice.read_raw(wd / "lane.raw")

@@ -182,8 +182,7 @@ def stream_src(name: str, edges: list[tuple[float, int]]) -> str:
 
 
 def tran(tstop: float, vecs: str, raw: str) -> str:
-    return (f".option rshunt=1e9\n.tran 0.5p {tstop:.4e} 0 {TMAX:.3g}\n"
-            f".control\nsave {vecs}\nrun\n"
+    return (f".option rshunt=1e9\n.tran 0.5p {tstop:.4e} 0 {TMAX:.3g}\n.control\nsave {vecs}\nrun\n"
             f"write {raw} {vecs}\n.endc\n.end\n")
 
 

@@ -221,8 +221,7 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, por_end: float, dcc_c
     tstop = DATA_START + (PRE_EDGES + 1) * T6
     deck = (f"* timing clock pre-run\n{hdr}\n{net}\n{spice.levels('clk_front', 'div_chain')}"
             f"{front(vdd, por_end)}{codes(dcc_code)}{pre_loads()}"
-            f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 {TMAX}\n"
-            f".control\nsave v(ck6)\nrun\n"
+            f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 {TMAX}\n.control\nsave v(ck6)\nrun\n"
             f"write clk.raw v(ck6)\n.endc\n.end\n")
     spice.run(deck, wd, "clk")
     w = spice.read_raw(wd / "clk.raw")
