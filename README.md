@@ -375,15 +375,18 @@ move the model's eye and runs only with `--release`, as does fault_capture_phase
 (its three timing runs would take CI past its CPU budget). Both are listed in `signoff/pending`.
 There is no layout fault: on ASAP7 nothing analog is drawn.
 
-Release check: `signoff run signoff/sprtx.toml --release` by hand on a clean clone of 31faf53
-(2026-12-21, started after the CI run, the machine to itself). By the end of this session it had
-reported: lock PASS; spec FAIL, 34 of 35 items, the one miss return_loss_ff_rc (9.499 dB against 10,
-listed); every figure as in the CI run. Its faults were still running: fault_capture_phase had failed
-capture_margin at tt (7.93 ps against 10; slot margin 9.29 ps) with ss running and ff not started, and
-fault_predrv_cap left the model's eye at 0.4857 / 0.4467 / 0.4787 UI at tt / ss / ff (not caught,
-listed). Its last line was not reached, so its verdict is not recorded. Besides return_loss_ff_rc,
-`signoff/pending` holds ci_time and the listed cases below it, none of them yet shown out of reach
-by three recorded attempts.
+Release check: `signoff run signoff/sprtx.toml --release` by hand on a clean clone of 218e7c5 with
+the shared files beside it (2026-12-21, after the CI run, the machine to itself) ended **SIGNOFF FAIL**
+after 64.1 minutes wall and 261.2 CPU-minutes. Lock PASS. Spec FAIL, 34 of 55 items met, every figure
+as in the CI run; a release takes no pending item, and the 21 that failed are the 20 receiver rows (not
+built) and return_loss_ff_rc (9.499 dB against 10), all in `signoff/pending`. Faults FAIL, 7 of 8
+caught: the six of CI as in its run, and fault_capture_phase on capture_margin at tt (7.93 ps) and ff
+(-5.00 ps; at ss the patched copy reads 27.00 ps, its slot margin 4.94 ps). fault_predrv_cap was not
+caught (model eye width 0.4857 / 0.4467 / 0.4787 UI at tt / ss / ff against 0.4588 / 0.4064 / 0.4901
+without it); it stands in `signoff/pending` as a listed miss. Besides these, `signoff/pending` holds
+the open items of the crossed corners, the doubled wire loads, T1's dcc first stage, the model's droop
+term and T4's echo channel, none of them shown out of reach by three recorded attempts, so no release
+can be cut.
 
 What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.
 Design failures met on the way: `notes/failures.md`. The design review's findings and the tests that
