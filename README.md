@@ -74,6 +74,8 @@ PASS, every planted fault of CI caught (6 of 6), and 34 of 55 spec items met; th
 the 20 receiver rows (no receiver is built yet) and return_loss_ff_rc, all listed in
 `signoff/pending`. It took 26.9 minutes wall on 8 cores and 185.0 CPU-minutes (user and system time
 of everything it ran, as `.ci/run` prints at its end), inside CI's 45 minutes and 200 CPU-minutes.
+A second clean-clone run on d9dd78d (documents and a formatting-only change of three benches since)
+printed every figure the same and took 23.8 minutes and 160.3 CPU-minutes: the host's speed varies.
 Every figure is the one the CI run of 064a61b printed, to the last digit, except the de-emphasis rows,
 which now come from their own DC bench (`bench/emphasis.py`, on tx_out without its predrivers: within
 0.015 dB of that run's figures).

@@ -563,3 +563,5 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   took 5.0 minutes where they took 11.7); one operating point where two; the flow first in signoff's
   order (the lock's) on two routing threads, the spec runs' tail at 21.1 minutes. The run of 46b0643
   before it stopped on KLU at ff (above) and gave no time.
+  A second clean-clone run on d9dd78d, the same benches, printed the same figures in 23.8 minutes and
+  160.3 CPU-minutes.
