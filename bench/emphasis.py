@@ -40,7 +40,7 @@ WORKERS = 2                      # ngspice runs at once
 ORDER = ((0, 0), (0, 1), (1, 1), (1, 0))
 RAMP_MAIN, RAMP_CURSOR, RAMP_CODE = 5, 4, 10
 RETRY_FINE = 4                   # the second pass: each ramp step cut in four
-GROUP = 4                        # codes a .dc run at most (a power of two)
+GROUP = 4                        # codes a .dc run (a power of two)
 # first pass: sparse solver, direct iteration, gmin and source stepping, no transient operating point
 FIRST_OPTRAN = spice.NO_OPTRAN
 
@@ -159,8 +159,7 @@ def sweep_rows(tap: str, slot: str, vdd: float, pd: dict, fine: int = 1) -> tupl
     time; ramp points between the measured ones (Newton from the previous point fails on a whole
     step of a stream or a code bit). The same rows serve every group of a sweep; a stream's slice
     inputs take the predriver levels pd of its bit."""
-    group = min(GROUP, SWEEPS[tap])
-    nlow = group.bit_length() - 1
+    nlow = GROUP.bit_length() - 1
 
     def levels(r: int, b: int, c: int) -> dict:
         d = {f"{tap}{i}": vdd * ((r >> i) & 1) for i in range(nlow)}
@@ -169,7 +168,7 @@ def sweep_rows(tap: str, slot: str, vdd: float, pd: dict, fine: int = 1) -> tupl
         return d
 
     rows, keys, last = [], [], None
-    for r in range(group):
+    for r in range(GROUP):
         for b, c in (ORDER if r % 2 == 0 else ORDER[::-1]):
             cur = levels(r, b, c)
             if last is not None and (r, b, c) != last:
@@ -206,7 +205,7 @@ def sweep_deck(base: str, seed: int, tap: str, slot: str, lv: dict, pd: dict, vd
     text = mismatch.apply(base + top, seed, MISMATCH_CELLS)
     if mismatch.count_devices(text) < 60:
         raise spice.SimError(f"mismatch: only {mismatch.count_devices(text)} devices rewritten")
-    nlow = min(GROUP, SWEEPS[tap]).bit_length() - 1
+    nlow = GROUP.bit_length() - 1
     # the first pass leaves out the transient operating point (ngspice's last resort, tens of
     # thousands of iterations when it fails too): a group it does not find goes to the second pass
     ctl = [".control"] + ([FIRST_OPTRAN] if first else [])
@@ -233,8 +232,7 @@ def run_sweep(job) -> tuple[tuple, dict]:
     key, base, lv, pd, vdd, wd = job
     seed, tap, slot = key
     grid = {True: sweep_rows(tap, slot, vdd, pd), False: sweep_rows(tap, slot, vdd, pd, RETRY_FINE)}
-    group = min(GROUP, SWEEPS[tap])
-    starts = list(range(0, SWEEPS[tap], group))
+    starts = list(range(0, SWEEPS[tap], GROUP))
     for f in [*wd.glob("g*.txt"), wd / "dc_retry.sp", wd / "dc_retry.log"]:
         f.unlink(missing_ok=True)
     try:
@@ -264,7 +262,7 @@ def run_sweep(job) -> tuple[tuple, dict]:
         # wrdata: (sweep, value) per vector: v(idx), then the probes
         out = wd / f"g{g0:02d}.txt"
         a = driver.read_table(out, (n, 2 * (1 + len(PROBE))),
-                              f"{wd.name}: codes {g0}..{g0 + group - 1} wrote no data")
+                              f"{wd.name}: codes {g0}..{g0 + GROUP - 1} wrote no data")
         if not (np.all(np.abs(a[:, 0::2] - np.arange(n)[:, None]) < 1e-9)
                 and np.all(np.abs(a[:, 1] - np.arange(n)) < 1e-9)):
             raise spice.SimError(f"{out}: the sweep index is not 0..{n - 1}")
