@@ -5,7 +5,7 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: deps lane lane17 test signoff channel rtl flow model dcc driver emphasis timing decap-sweep crossed wire2 window docs clean
+.PHONY: deps lane lane17 echo test signoff channel rtl flow model dcc driver emphasis timing decap-sweep crossed wire2 window docs clean
 
 deps:
 	$(PY) -m pip install -q numpy scipy scikit-rf pytest cocotb matplotlib
@@ -18,6 +18,15 @@ lane:
 # the same lane at tt over the 17 dB channel (stretch row lane17_errors; signoff's bench lane17)
 lane17:
 	$(PY) bench/lane.py --corner tt --channel ch17
+
+# the lane at tt and ss over the channel with connector echoes (design review T4), outside CI; the
+# README records both runs
+echo:
+	mkdir -p build
+	$(PY) bench/lane.py --corner tt --channel ch14echo > build/echo_tt.log 2>&1; \
+	    st=$$?; cat build/echo_tt.log; exit $$st
+	$(PY) bench/lane.py --corner ss --channel ch14echo > build/echo_ss.log 2>&1; \
+	    st=$$?; cat build/echo_ss.log; exit $$st
 
 test:
 	$(PY) -m pytest -q tests

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""driver: the output stage's select clock and its pad (design review R7, lane review L4).
+"""driver: the output stage's select clock and its pad (design review R7, T2, lane review L4).
 
 The clock front on transistors drives tx_out's select pairs at this corner; its ck12 levels are
-measured and held for the .ac run, which gives the differential return loss and the pad capacitance
-at the pad. Prints return_loss_db (worst from 0.1 to 6.25 GHz), return_loss_ghz, pad_cap_ff and the
-select levels (ck12_high_v, ck12_low_v, ck12_swing_mv, ck12_{e,o}_{p,n}_v). The de-emphasis sweeps
-are the emphasis bench's.
+measured and held for the .ac run, which gives the differential return loss at the pad and the
+capacitance the pad shows at 6.25 GHz (pad_cap_ff, Im(Y) / omega per side: behind the T-coils the
+drains no longer add to it one for one). Prints return_loss_db (worst from 0.1 to 6.25 GHz),
+return_loss_ghz, pad_cap_ff, each T-coil's inductance and the two coils' area from the tcoil cell
+(tcoil_nh, tcoil_area_um2) and the select levels (ck12_high_v, ck12_low_v, ck12_swing_mv,
+ck12_{e,o}_{p,n}_v). The de-emphasis sweeps are the emphasis bench's.
 
     python3 bench/driver.py [--corner tt|ss|ff] [--wire W [--wire-out W]]
 """
@@ -116,6 +118,43 @@ Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias
 {load_lines()}Xdut {PORTS} tx_out
 .option rshunt=1e9
 """
+
+
+# ---- T-COIL AREA ----
+
+
+def spiral_l(turns: float, d_out: float, width: float, space: float) -> float:
+    """Square spiral inductance by the modified Wheeler formula (Mohan et al., 1999), in H."""
+    d_in = d_out - 2 * turns * width - 2 * (turns - 1) * space
+    if d_in <= 0:
+        return 0.0
+    d_avg, rho = (d_out + d_in) / 2, (d_out - d_in) / (d_out + d_in)
+    return 2.34 * 4e-7 * np.pi * turns ** 2 * d_avg / (1 + 2.75 * rho)
+
+
+def tcoil_area(net: str) -> tuple[float, float]:
+    """The two T-coils' area in um2 and each coil's end-to-end inductance in H, from the tcoil
+    cell's own parameters: each is one centre-tapped spiral of L1 + L2 + 2M."""
+    m = re.search(r"^\.subckt\s+tcoil\b(.*)$", net, re.M | re.I)
+    if not m:
+        raise spice.SimError("tcoil: no .subckt tcoil in the netlist")
+    unit = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    p = {}
+    for k, v, suf in re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)([a-zA-Z]?)", m.group(1)):
+        if suf.lower() not in unit:
+            raise spice.SimError(f"tcoil: unit {suf!r} of {k} not read")
+        p[k.lower()] = float(v) * unit[suf.lower()]
+    need = ("l", "k", "turns", "width", "space")
+    if any(k not in p for k in need):
+        raise spice.SimError(f"tcoil: parameters {need} not all given")
+    l_total = 2 * p["l"] * (1 + p["k"])
+    lo, hi = 10e-6, 1e-3
+    if spiral_l(p["turns"], hi, p["width"], p["space"]) < l_total:
+        raise spice.SimError("tcoil: no spiral of that geometry reaches its inductance")
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if spiral_l(p["turns"], mid, p["width"], p["space"]) < l_total else (lo, mid)
+    return 2 * hi * hi * 1e12, l_total
 
 
 # ---- SELECT LEVELS ----
@@ -287,6 +326,7 @@ def main() -> int:
         check_reference(f, z_ref)
         rl, f_rl = measure.worst_return_loss(f, z_dut, 100.0, F_LO, F_HI)
         cpad = 2 * measure.pad_cap(f, z_dut, F_HI)
+        area, l_coil = tcoil_area(run["net"])
     except (spice.SimError, measure.MeasureError) as e:
         print(f"driver: FAIL: {e}", file=sys.stderr)
         return 1
@@ -294,6 +334,8 @@ def main() -> int:
         ("return_loss_db", rl, "{:.4g}"),
         ("return_loss_ghz", f_rl / 1e9, "{:.4g}"),
         ("pad_cap_ff", cpad * 1e15, "{:.4g}"),
+        ("tcoil_nh", l_coil * 1e9, "{:.4g}"),
+        ("tcoil_area_um2", area, "{:.0f}"),
     ]
     return 0 if print_figures(figs, "driver") else 1
 

@@ -186,7 +186,8 @@ def channel_delay(name: str, wd: Path) -> float:
     """The channel's delay in s, from a run: the peak of its one-UI pulse response between 50 ohm
     ports (bench/channel/channel.py, an ngspice transient), less the centre of the source pulse."""
     t0, tr = 20e-12, 2e-12
-    t, p = channel.pulse_response(name, ui=UI, tr=tr, t0=t0, tstop=4e-9, wd=wd)
+    t, p = channel.pulse_response(name, ui=UI, tr=tr, t0=t0, tstop=channel.line_delay(name) + 1.5e-9,
+                                  wd=wd)
     c = channel.cursors(t, p, ui=UI)
     delay = c["t_peak"] - (t0 + (tr + UI) / 2)
     if not (np.isfinite(delay) and 0 < delay < t[-1] - 2 * UI and c["peak"] > 0):

@@ -22,27 +22,29 @@ its own folder, at most two at a time:
     streams main_e = 1, main_o = 0 make the pads toggle every UI. Gives ck12's
     crossings, levels and duty at the select net, and the shift of the pad crossings against the
     bench clock per mV of supply (sens_ps_per_mv, the select path's delay per mV).
- 2. steps: one transient of the same circuit with the channel and the far end (stimuli.far_end, a
-    0 V sense between each pad and its channel), the taps at the nominal preset. The six streams
-    (ideal CML from die vdd, STREAM_SWING, STREAM_TR edges) step from 0 to 1 one at a time, STEP_GAP
-    apart; each crosses STREAM_TCQ after the ck12 crossing that opens the other slot, as a retimer
-    latch launches it (lane/retimer.sp). From the pads' v and the channel's current the driver's
-    Norton current j = i_ch + v/R + C dv/dt (R = 50 ohm x rfac, C the pad's capacitance outside the
-    devices); the pulse of a stream is the difference of step responses: d(t) = j(t) minus the
-    periodic (80 ps) j just before its step, p(t) = d(t) - d(t - 80 ps), the stream at 1 for one
-    period. The block supply currents of this run feed the droop.
- 3. channel: the six current pulses into R || C and the channel with its far end (one linear
-    ngspice run of the channel file): the far-end pulses, TAIL long. The channel's echoes cancel in
-    j and are made again by the linear run.
+ 2. steps: one transient of the same circuit into a matched load (50 ohm per side: the pads, then
+    a line that returns no echo), the taps at the nominal preset. The six streams (ideal CML from
+    die vdd, STREAM_SWING, STREAM_TR edges) step from 0 to 1 one at a time, STEP_GAP apart; each
+    crosses STREAM_TCQ after the ck12 crossing that opens the other slot, as a retimer latch
+    launches it (lane/retimer.sp). A 0 V sense between the slices' drains and the T-coils' centre
+    taps gives the driver's Norton current j = i_s + C dv_d/dt (C the drains' wire load, the
+    devices' own capacitance staying in i_s); the pulse of a stream is the difference of step
+    responses: d(t) = j(t) minus the periodic (80 ps) j just before its step, p(t) = d(t) - d(t -
+    80 ps), the stream at 1 for one period. The block supply currents of this run feed the droop.
+ 3. channel: the six current pulses into the output network as a linear circuit (the drains' wire
+    load, the tcoil and tx_term cells) and the channel with its far end (one linear ngspice run):
+    the far-end pulses, kept TAIL past the channel's line delay. The channel, echoes and all,
+    enters only here. The same run drives copies into a matched line, for the pad check.
  4. tail DACs: operating points (one ngspice run, `alter` per code) of tx_out with ck12 held at its
     measured levels, the channel and far end at DC: each DAC's delivered current at the codes of
     dac_codes(), as the change of tx_out's vss current from that DAC at 0 (the others at the
     nominal), mean of a transition and a steady pattern. The model scales each tap's pulses by it.
  5. droop: the summed block currents of run 2 through the package (stimuli.supplies) and the decap
     cell (one linear run): peak-to-peak die droop over the step window.
-The model (model/pdm.py) holds the equations. far_check_mv compares the step run's own far end on
-transistors with the model's sum of pulses for the same steps. --linearity reruns the steps at the
-presets LIN_PRESETS and compares each stream's pulse with the scaled nominal one (equation 1).
+The model (model/pdm.py) holds the equations. pad_check_mv compares the step run's own pads on
+transistors with the sum of the pad pulses of the linear run for the same steps. --linearity
+reruns the steps at the presets LIN_PRESETS and compares each stream's pulse with the scaled
+nominal one (equation 1).
 --dcc-standin (by hand only; signoff never passes it) takes the duty inputs from two select-path
 runs at codes 0 and 32 (linear), offset 0 and a 1 ns filter, and says so.
 
@@ -50,7 +52,7 @@ Printed (name = number): eye_width_ui (width at 1e-12), eye_height_mv (worst cas
 phase), eye_height_1e12_mv, eye_width_wc_ui, the timing terms rj_ps, duty_ps, supply_ps, isi_ps,
 noise_width_ps, the noise term noise_mv, droop_mv, sens_ps_per_mv, duty_residual_pct and the loop's
 end codes dcc_code_lo/hi, the runs' dcc code and duty, the comparator's offset and tau, ck12's swing,
-far_check_mv, the preset the tap search takes on the model's scores (preset_index, main, pre, post,
+pad_check_mv, the preset the tap search takes on the model's scores (preset_index, main, pre, post,
 score_mv) and every preset's score (score_<i>, 0.1 mV as the logic reads it), each tap's delivered
 current at the nominal (i_<tap>_ma), this bench's own ngspice runs, and the CPU seconds of all
 child processes (bench/dcc.py's runs included). An output stage whose pads never cross in the
@@ -99,7 +101,7 @@ STREAM_TCQ = 8e-12             # a retimer latch's clock-to-q, crossing to cross
 STREAM_DQ = STREAM_TCQ - STREAM_TR / 2   # the ideal stream's edge starts this long after the crossing
 STEP_FIRST = 1.0e-9            # the clock path and bias settle before the first step
 STEP_GAP = 5 * T               # 400 ps between steps: the driver's pulse settles within it (checked)
-TAIL = 4.0e-9                  # far-end pulse kept this long after its slot
+TAIL = 4.0e-9                  # far-end pulse kept this long past the channel's line delay
 TMAX = 2e-12                   # largest time step of the transistor runs (the lane's; against 1 ps the
                                # eye at tt moved 0.1 mV and 0.0001 UI, the far-end check 0.67 -> 0.85 mV)
 STREAMS = ("main_e", "main_o", "pre_e", "pre_o", "post_e", "post_o")
@@ -283,55 +285,58 @@ def step_times(sel: dict) -> dict:
     return out
 
 
+def tx_out_sensed() -> str:
+    """lane/tx_out.sp with a 0 V sense between the slices' drains (dp, dn) and the T-coils' centre
+    taps: the step runs read the driver's current there."""
+    text = (spice.ROOT / "lane" / "tx_out.sp").read_text()
+    for side in "pn":
+        old = f"Xtc{side} tx{side} d{side} t{side} vss tcoil"
+        if text.count(old) != 1:
+            raise spice.SimError(f"lane/tx_out.sp: no single line {old!r} to sense")
+        text = text.replace(old, f"Vsd{side} d{side} d{side}_t 0\nXtc{side} tx{side} d{side}_t t{side} vss tcoil")
+    return text + "\n"
+
+
+def matched_load() -> str:
+    """The pads into a matched line: 50 ohm per side to the far end's level, so no echo returns."""
+    return (f"* matched line, one per side\nVterm vterm 0 {stimuli.VTERM}\n"
+            "Rmp txp vterm 50\nRmn txn vterm 50\n")
+
+
 def step_run(hdr, net, vdd, wd, runs, dcc, sel, chname, preset=None, tag="steps") -> dict:
+    """The six stream steps into a matched load; the channel enters only in far_pulses()."""
     preset = preset or stimuli.NOMINAL
     times = step_times(sel)
     tstop = float(f"{times[STREAMS[-1]][0] + STEP_GAP:.4e}")
-    vecs = ("v(txp) v(txn) v(rxp) v(rxn) v(ck12p) v(ck12n) i(vichp) i(vichn) "
+    vecs = ("v(txp) v(txn) v(xout.dp) v(xout.dn) i(v.xout.vsdp) i(v.xout.vsdn) v(ck12p) v(ck12n) "
             + " ".join(f"i(v{b})" for b in BLOCKS) + " i(vsup)")
-    deck = (f"* model: stream steps, {chname}, {preset}\n{hdr}\n{net}\n{spice.levels('clk_front', 'tx_out')}"
+    deck = (f"* model: stream steps into a matched load, {preset}\n{hdr}\n{net}\n"
+            f"{spice.levels('clk_front')}{tx_out_sensed()}"
             + die(vdd, vdd, dcc, preset)
             + "".join(stream_src(s, [(times[s][0], 1)]) for s in STREAMS)
-            + sensed_far_end(chname) + tran(tstop, vecs, f"{tag}.raw"))
+            + matched_load() + tran(tstop, vecs, f"{tag}.raw"))
     runs.run(deck, wd, tag)
     w = spice.read_raw(wd / tag / f"{tag}.raw")
     spice.require_end(w["time"], tstop, tag)
     return {"w": w, "times": times, "tstop": tstop}
 
 
-def sensed_far_end(chname: str) -> str:
-    """stimuli.far_end with a 0 V sense between each pad and its channel (the channel's current)."""
-    fe = stimuli.far_end(chname)
-    for side in "pn":
-        old = f"Xch{side} tx{side} "
-        if fe.count(old) != 1:
-            raise spice.SimError(f"far end: no single line starting {old!r} to sense")
-        fe = fe.replace(old, f"Vich{side} tx{side} tx{side}_c 0\nXch{side} tx{side}_c ")
-    return fe
-
-
-def near_c(params: dict) -> float:
-    """Per-side pad capacitance outside the devices: tx_term's pad and ESD and its wire, and the
-    three tx_slice pad wire loads (cells/tx_term.sp, cells/tx_slice.sp: m = 22 + 4 + 8)."""
-    p = {k: float(params[k]) for k in ("cfac", "cnet", "cdfin", "wire", "wire_out")}
-    return (150e-15 * p["cfac"] + p["cnet"] * p["wire"] * p["wire_out"]
-            + 3 * p["cnet"] * p["wire"] * p["wire_out"]
-            + p["cdfin"] * 2 * 26 * (22 + 4 + 8) * p["wire"] * p["wire_out"])
+def drain_c(params: dict) -> float:
+    """Per-side wire load of the three tx_slice drains (cells/tx_slice.sp, m = 22 + 4 + 8): linear,
+    so it goes back into the linear run; the devices' own capacitance stays in the sensed current."""
+    p = {k: float(params[k]) for k in ("cnet", "cdfin", "wire", "wire_out")}
+    return (3 * p["cnet"] + p["cdfin"] * 2 * 26 * (22 + 4 + 8)) * p["wire"] * p["wire_out"]
 
 
 def norton(st: dict, params: dict, dt: float = 0.25e-12) -> tuple[np.ndarray, np.ndarray]:
-    """The driver's differential Norton current j(t) into the pads' R || C and the channel:
-    j = i_ch + v / R + C dv/dt, on a uniform grid. Echoes from the channel appear in v and i_ch
-    together and cancel in j; the linear run (far_pulses) puts the same R || C back at the channel's
-    input, so that it reproduces v for the forward wave whatever C is."""
+    """The driver's differential Norton current j(t) into the T-coils' centre taps, on a uniform
+    grid: the sensed current plus the drains' wire load, j = i_s + C dv_d/dt."""
     w = st["w"]
     t = w["time"]
     g = np.arange(t[0], t[-1], dt)
-    v = np.interp(g, t, w["v(txp)"] - w["v(txn)"])
-    ich = np.interp(g, t, w["i(vichp)"] - w["i(vichn)"])
-    r = 50.0 * float(params["rfac"])
-    c = near_c(params)
-    return g, ich + v / r + c * np.gradient(v, dt)
+    vd = np.interp(g, t, w["v(xout.dp)"] - w["v(xout.dn)"])
+    i_s = np.interp(g, t, w["i(v.xout.vsdp)"] - w["i(v.xout.vsdn)"])
+    return g, i_s + drain_c(params) * np.gradient(vd, dt)
 
 
 def near_pulses(st: dict, g: np.ndarray, y_all: np.ndarray, dt: float = 0.25e-12) -> dict:
@@ -373,19 +378,33 @@ def near_pulses(st: dict, g: np.ndarray, y_all: np.ndarray, dt: float = 0.25e-12
 # 3. channel: near-end pulses -> far end
 
 
-def far_pulses(near: dict, wd, runs, chname, params, j0: float, dt: float = 1e-12, tag="far"):
-    """Far-end pulses from the driver's Norton current pulses (linear run of the channel file).
+def output_network(i: int, chname: str | None, c_drain: float) -> str:
+    """One side of the output stage as a linear network, copy i: the drains' wire load at the
+    T-coil's centre tap c<i>, the T-coil, tx_term's pad and pull-up (its other side idle), then the
+    channel and the far end (chname), or a matched line (None)."""
+    out = (f"Cd{i} c{i} 0 {c_drain:.5e}\nXtc{i} a{i} c{i} b{i} 0 tcoil\n"
+           f"Xterm{i} a{i} an{i} b{i} bn{i} 0 0 tx_term\n")
+    if chname is None:
+        return out + f"Rm{i} a{i} 0 50\n"
+    return out + f"Xc{i} a{i} r{i} {chname}\nCf{i} r{i} 0 150f\nRf{i} r{i} 0 50\n"
 
-    Each current pulse drives its own copy: R = 50 ohm x rfac and near_c() at the channel's input,
-    the channel, 150 fF and 50 ohm at the far end (its 0.70 V is an AC ground). A seventh copy takes
-    the all-zero current j0 as a step: its last value is the far end's level with every stream at 0.
-    Returns {stream: (tau, far-end pulse)} on a dt grid and that level."""
-    r = 50.0 * float(params["rfac"])
-    c = near_c(params)
-    lines = [f"* model: driver current pulses through {chname} to the far end\n", channel.include(chname)]
+
+def far_pulses(near: dict, hdr: str, net: str, wd, runs, chname, params, j0: float,
+               dt: float = 1e-12, tag="far"):
+    """Far-end and pad pulses from the driver's Norton current pulses (one linear run).
+
+    Each current pulse drives the output network at the T-coil's centre tap twice: into the channel
+    and its far end, and into a matched line (the pads as the step run saw them). A further pair of
+    copies takes the all-zero current j0 as a step: their last values are the levels with every
+    stream at 0. Returns {stream: (tau, pulse)} on a dt grid for the far end and for the pads, and
+    the two levels. Every pulse is kept TAIL past the channel's line delay."""
+    c_drain = drain_c(params)
+    lines = [f"* model: driver current pulses through {chname} to the far end, and into a matched line\n",
+             hdr, "\n", net, "\n", channel.include(chname)]
     pre = 20e-12
     tstop = 0.0
     shift = {}
+    keep = TAIL + channel.line_delay(chname)
     for i, s in enumerate(STREAMS):
         tau, p = near[s]
         k0 = int(np.flatnonzero(p)[0])
@@ -393,22 +412,24 @@ def far_pulses(near: dict, wd, runs, chname, params, j0: float, dt: float = 1e-1
         shift[s] = tau[k0] - pre                     # the run's time 0 is tau = shift
         pts = [(0.0, 0.0)] + list(zip(tt[::2], p[k0::2])) + [(tt[-1] + dt, 0.0)]
         body = " ".join(f"{a:.6e} {b:.6e}" for a, b in pts)
-        lines.append(f"Ij{i} 0 a{i} pwl({body})\nRn{i} a{i} 0 {r:.5g}\nCn{i} a{i} 0 {c:.5e}\n"
-                     f"Xc{i} a{i} b{i} {chname}\nCf{i} b{i} 0 150f\nRf{i} b{i} 0 50\n")
-        tstop = max(tstop, tt[-1] + TAIL)
+        lines.append(f"Ij{i} 0 c{i} pwl({body})\n" + output_network(i, chname, c_drain))
+        lines.append(f"Ij{i + 10} 0 c{i + 10} pwl({body})\n" + output_network(i + 10, None, c_drain))
+        tstop = max(tstop, tt[-1] + keep)
     tstop = float(f"{tstop:.4e}")
-    lines.append(f"Ij6 0 a6 pwl(0 0 {pre:.3e} 0 {pre + 10e-12:.3e} {j0:.6e})\nRn6 a6 0 {r:.5g}\n"
-                 f"Cn6 a6 0 {c:.5e}\nXc6 a6 b6 {chname}\nCf6 b6 0 150f\nRf6 b6 0 50\n")
-    vecs = " ".join(f"v(b{i})" for i in range(7))
-    lines.append(f".tran {dt:.3g} {tstop:.4e} 0 {dt:.3g}\n.control\nsave {vecs}\nrun\n"
-                 f"write far.raw {vecs}\n.endc\n.end\n")
-    runs.run("".join(lines).replace("write far.raw", f"write {tag}.raw"), wd, tag)
+    step = f"pwl(0 0 {pre:.3e} 0 {pre + 10e-12:.3e} {j0:.6e})"
+    lines.append(f"Ij6 0 c6 {step}\n" + output_network(6, chname, c_drain))
+    lines.append(f"Ij16 0 c16 {step}\n" + output_network(16, None, c_drain))
+    vecs = " ".join([f"v(r{i})" for i in range(7)] + [f"v(a{i})" for i in range(10, 17)])
+    lines.append(f".option rshunt=1e9\n.tran {dt:.3g} {tstop:.4e} 0 {dt:.3g}\n.control\nsave {vecs}\n"
+                 f"run\nwrite {tag}.raw {vecs}\n.endc\n.end\n")
+    runs.run("".join(lines), wd, tag)
     w = spice.read_raw(wd / tag / f"{tag}.raw")
     spice.require_end(w["time"], tstop, "far-end pulses")
     t = w["time"]
     g = np.arange(0.0, t[-1], dt)
-    out = {s: (g + shift[s], np.interp(g, t, w[f"v(b{i})"])) for i, s in enumerate(STREAMS)}
-    return out, float(w["v(b6)"][-1])
+    far = {s: (g + shift[s], np.interp(g, t, w[f"v(r{i})"])) for i, s in enumerate(STREAMS)}
+    pad = {s: (g + shift[s], np.interp(g, t, w[f"v(a{i + 10})"])) for i, s in enumerate(STREAMS)}
+    return far, float(w["v(r6)"][-1]), pad, float(w["v(a16)"][-1])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -544,29 +565,37 @@ def duty_inputs(hdr, net, vdd, wd, runs, use_dcc: bool = True) -> dict:
 # the model
 
 
-def pulses_of(st: dict, wd, runs, chname, params, tag="far") -> tuple[dict, float]:
+def on_grid(pulses: dict) -> dict:
+    """Pulses {stream: (tau, values)} resampled on the model's grid {stream: (tau0, values)}."""
+    out = {}
+    for s, (tau, p) in pulses.items():
+        k = np.arange(int(round(tau[0] / pdm.DT)), int(round(tau[-1] / pdm.DT)))
+        out[s] = (float(k[0] * pdm.DT), np.interp(k * pdm.DT, tau, p))
+    return out
+
+
+def pulses_of(st: dict, hdr, net, wd, runs, chname, params, tag="far") -> tuple[dict, float, dict, float]:
     """Far-end pulses on the model's grid {stream: (tau0, values)} and the all-zero level, from a
-    step run: Norton current, near-end pulses, the channel's linear run."""
+    step run: Norton current, near-end pulses, the output network's linear run; then the same for
+    the pads over a matched line."""
     g, j = norton(st, params)
     near = near_pulses(st, g, j)
     first = st["times"][STREAMS[0]][0]
     j0 = float(np.mean(j[(g > first - 2 * T) & (g <= first - T)]))   # one period before any step
-    far, v0 = far_pulses(near, wd, runs, chname, params, j0, tag=tag)
-    pulses = {}
-    for s, (tau, p) in far.items():
-        k = np.arange(int(round(tau[0] / pdm.DT)), int(round(tau[-1] / pdm.DT)))
-        pulses[s] = (float(k[0] * pdm.DT), np.interp(k * pdm.DT, tau, p))
-    return pulses, v0
+    far, v0, pad, p0 = far_pulses(near, hdr, net, wd, runs, chname, params, j0, tag=tag)
+    return on_grid(far), v0, on_grid(pad), p0
 
 
-def far_check(st: dict, pulses: dict, v0: float) -> float:
-    """The step run's own far end on transistors against the model's sum of shifted pulses for the
-    same six steps (equation 3): largest difference in mV over the run from one period before the
-    first step, less the difference in that first period (a level, not a pulse). It checks the pulse extraction and the channel's linear run, not the linearity in
-    the codes (that is check_linearity)."""
+def pad_check(st: dict, pulses: dict, v0: float) -> float:
+    """The step run's own pads on transistors against the sum of shifted pad pulses for the same
+    six steps (equation 3 over a matched line): largest difference in mV over the run from one
+    period before the first step, less the difference in that first period repeated (the select
+    clock's ripple at the pads, which the model keeps as its mean level v0). It checks the Norton
+    current and the output network's linear run, not the linearity in the codes (that is
+    check_linearity)."""
     w = st["w"]
     t = w["time"]
-    vt = w["v(rxp)"] - w["v(rxn)"]
+    vt = w["v(txp)"] - w["v(txn)"]
     t_a = st["times"][STREAMS[0]][0] - T
     sel = t >= t_a
     vm = np.full(np.count_nonzero(sel), v0)
@@ -576,8 +605,10 @@ def far_check(st: dict, pulses: dict, v0: float) -> float:
         for k in range(int((t[-1] - t_ref - tk[0]) / T) + 2):
             vm += np.interp(t[sel] - t_ref - k * T, tk, v, left=0.0, right=0.0)
     e = vm - vt[sel]
-    e -= np.mean(e[t[sel] < t_a + T])     # the far end's level before the steps arrive: the run's
-    return float(np.max(np.abs(e)) * 1e3)  # own start-up still settles there (about 2 mV at tt)
+    ts = t[sel]
+    first = ts < t_a + T
+    e -= np.interp((ts - t_a) % T, ts[first] - t_a, e[first])
+    return float(np.max(np.abs(e)) * 1e3)
 
 
 def check_linearity(hdr, net, params, wd, m, presets, chname="ch14") -> list[dict]:
@@ -593,7 +624,7 @@ def check_linearity(hdr, net, params, wd, m, presets, chname="ch14") -> list[dic
     def one(i):
         p = presets[i]
         st = step_run(hdr, net, vdd, wd, runs, dcc, sel, chname, p, tag=f"steps_lin{i}")
-        pul, v0 = pulses_of(st, wd, runs, chname, params, tag=f"far_lin{i}")
+        pul, v0, _, _ = pulses_of(st, hdr, net, wd, runs, chname, params, tag=f"far_lin{i}")
         own = pdm.Model(**{**m.__dict__, "pulses": pul, "v0": v0, "run_codes": dict(p)})
         row = {"preset": dict(p), "score_own_mv": own.score(**p), "score_model_mv": m.score(**p)}
         for s in STREAMS:
@@ -625,17 +656,17 @@ def build(hdr: str, net: str, params: dict, wd, chname: str = "ch14", log=None,
         f_dac = ex.submit(dac_run, hdr, net, vdd, wd, runs, dcc, sel, chname)
         st, dac = f_st.result(), f_dac.result()
     with ThreadPoolExecutor(2) as ex:
-        f_far = ex.submit(pulses_of, st, wd, runs, chname, params)
+        f_far = ex.submit(pulses_of, st, hdr, net, wd, runs, chname, params)
         f_dr = ex.submit(droop_run, hdr, net, st, wd, runs, vdd)
-        pulses, v0 = f_far.result()
+        pulses, v0, pads, p0 = f_far.result()
         droop = f_dr.result()
-    fcheck = far_check(st, pulses, v0)
+    pcheck = pad_check(st, pads, p0)
     codes = sorted(duty["table"])
     meta = {"corner": params.get("name", spice.corner_name()), "channel": chname,
             "vdd": vdd, "wire": float(params["wire"]), "wire_out": float(params["wire_out"]),
             "dcc_run_code": dcc, "dcc_source": duty["source"], "duty_run_pct": sel["duty_pct"],
             "ck12_swing_v": sel["ck_swing"], "ck12_hi_v": sel["ck_hi"], "ck12_lo_v": sel["ck_lo"],
-            "stream_swing_v": STREAM_SWING, "stream_tcq_s": STREAM_TCQ, "far_check_mv": fcheck,
+            "stream_swing_v": STREAM_SWING, "stream_tcq_s": STREAM_TCQ, "pad_check_mv": pcheck,
             "runs": runs.n,
             "cpu_s": round(runs.cpu(), 1), "made_by": "python3 bench/model.py (build)"}
     if log is not None:
@@ -709,7 +740,7 @@ def main() -> int:
                 ("duty_run_pct", m.meta["duty_run_pct"], "{:.3f}"),
                 ("cmp_offset_pct", m.cmp_offset_pct, "{:.3f}"), ("dcc_tau_ns", m.dcc_tau_s * 1e9, "{:.4f}"),
                 ("ck12_swing_v", m.meta["ck12_swing_v"], "{:.4f}"),
-                ("far_check_mv", m.meta["far_check_mv"], "{:.3f}"),
+                ("pad_check_mv", m.meta["pad_check_mv"], "{:.3f}"),
                 ("preset_index", idx, "{:d}"), ("main", p["main"], "{:d}"), ("pre", p["pre"], "{:d}"),
                 ("post", p["post"], "{:d}"), ("score_mv", sc, "{:.2f}")]
         figs += [(f"score_{i}", round(m.score(**q) * 10), "{:d}") for i, q in enumerate(m.presets)]

@@ -1,11 +1,13 @@
-* tx_term: the pads' passive pull-ups and pad capacitance.
-* 50 ohm (x rfac) from each pad to vdd back-terminates the channel; 150 fF (x cfac) of pad and ESD
-* on each side, as the specification gives it. The pads' wire load is x wire x wire_out.
-.subckt tx_term txp txn vdd vss
-Rp txp vdd {50*rfac}
-Rn txn vdd {50*rfac}
+* tx_term: the pads' capacitance and their back-termination at the far ends of the T-coils.
+.subckt tx_term txp txn tp tn vdd vss
+* pad and ESD on the pads themselves, in front of the T-coils
 Cpadp txp vss {150f*cfac}
 Cpadn txn vss {150f*cfac}
 Cwp txp vss {cnet*wire*wire_out}
 Cwn txn vss {cnet*wire*wire_out}
+* 50 ohm pull-ups at the T-coils' far ends
+Rp tp vdd {50*rfac}
+Rn tn vdd {50*rfac}
+Cwtp tp vss {cnet*wire*wire_out}
+Cwtn tn vss {cnet*wire*wire_out}
 .ends tx_term

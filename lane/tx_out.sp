@@ -23,12 +23,15 @@ Xpd_ro pre_o_p pre_o_n ro_p ro_n nb_pd vdd vss predrv m=0.4 i1=0.7 i2=1.5
 Xpd_pe post_e_p post_e_n pe_p pe_n nb_pd vdd vss predrv m=0.65 i1=0.7 i2=1.5
 Xpd_po post_o_p post_o_n po_p po_n nb_pd vdd vss predrv m=0.65 i1=0.7 i2=1.5
 * slices: main straight, pre and post crossed
-Xs_main me_p me_n mo_p mo_n ck12p ck12n tail_m txp txn vss tx_slice m=22
-Xs_pre re_p re_n ro_p ro_n ck12p ck12n tail_r txn txp vss tx_slice m=4
-Xs_post pe_p pe_n po_p po_n ck12p ck12n tail_p txn txp vss tx_slice m=8
+Xs_main me_p me_n mo_p mo_n ck12p ck12n tail_m dp dn vss tx_slice m=22
+Xs_pre re_p re_n ro_p ro_n ck12p ck12n tail_r dn dp vss tx_slice m=4
+Xs_post pe_p pe_n po_p po_n ck12p ck12n tail_p dn dp vss tx_slice m=8
 * tail DACs
 Xd_main main0 main1 main2 main3 main4 main5 tail_m nb_dac vdd vss tail_dac unit=16
 Xd_pre pre0 pre1 pre2 pre3 vss vss tail_r nb_dac vdd vss tail_dac unit=12
 Xd_post post0 post1 post2 post3 post4 vss tail_p nb_dac vdd vss tail_dac unit=12
-Xterm txp txn vdd vss tx_term
+* T-coils: the drains (dp, dn) at their centre taps, the pads in front, the pull-ups behind
+Xtcp txp dp tp vss tcoil
+Xtcn txn dn tn vss tcoil
+Xterm txp txn tp tn vdd vss tx_term
 .ends tx_out

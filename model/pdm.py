@@ -71,6 +71,7 @@ FINE = 600e-12                    # stored at 1 ps for this long from a pulse's 
 LEAD = 0.001                      # stored from 100 ps before the first sample above this x peak
 FINE_DT, COARSE_DT = 1e-12, 4e-12
 FORMAT = "sprtx-pdm-1"
+PATTERN_TAIL = 1.0e-9             # a pattern's waveform runs this long past the main pulse's peak
 
 
 class ModelError(RuntimeError):
@@ -232,6 +233,11 @@ class Model:
             out[key] = h
         return start, out["E"], out["O"]
 
+    def delay_s(self) -> float:
+        """The main even pulse's peak from its period start: the die's and the channel's delay."""
+        tau0, v = self.pulses["main_e"]
+        return tau0 + int(np.argmax(v)) * DT
+
     def wave(self, bits, main: int, pre: int, post: int, dt: float = 0.25e-12,
              tail: float = 1.5e-9) -> tuple[np.ndarray, np.ndarray]:
         """Equation (3): the far-end waveform of bits b[0], b[1], ... (b[0] even, period 0 starts
@@ -362,7 +368,7 @@ class Model:
         sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
         import measure
         sent = np.asarray(bits, dtype=int)
-        t, v = self.wave(sent, main, pre, post)
+        t, v = self.wave(sent, main, pre, post, tail=self.delay_s() + PATTERN_TAIL)
         nd = int((t[-1] - UI) / UI)
         phase, chk = measure.find_phase(t, v, UI, 0.0, nd, sent)
         lo = max(chk.latency, 0) if k0 is None else k0

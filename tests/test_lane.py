@@ -168,3 +168,33 @@ def test_tx_core_is_tx_out_without_its_predrivers():
         assert f"{net}_p" in ports and f"{net}_n" in ports
         assert any(ln.startswith("Xpd_") and ln.split()[1] == f"{stream}_p"
                    and ln.split()[3] == f"{net}_p" for ln in out)
+
+
+def test_spiral_known_answer():
+    # 2 turns, 60 um outer, 2 um wide, 1 um apart: d_in 50 um, d_avg 55 um, rho 1/11,
+    # 2.34 mu0 4 (55 um) / (1 + 2.75 / 11) = 0.5175 nH
+    assert emphasis.driver.spiral_l(2, 60e-6, 2e-6, 1e-6) == pytest.approx(0.5175e-9, rel=1e-3)
+    assert emphasis.driver.spiral_l(3, 10e-6, 3e-6, 1.5e-6) == 0.0
+
+
+def test_tcoil_area_from_the_cell():
+    net = spice.cells()
+    area, l_total = emphasis.driver.tcoil_area(net)
+    side = math.sqrt(area / 2) * 1e-6
+    assert emphasis.driver.spiral_l(3, side, 3e-6, 1.5e-6) == pytest.approx(l_total, rel=1e-6)
+    assert 1000 < area < 20000
+    assert emphasis.driver.tcoil_area(net.replace("params: ", "")) == (area, l_total)  # signoff's form
+    with pytest.raises(spice.SimError):
+        emphasis.driver.tcoil_area(net.replace(".subckt tcoil", ".subckt tcoil_gone"))
+    with pytest.raises(spice.SimError):
+        emphasis.driver.tcoil_area(net.replace(" k=0.5", ""))
+
+
+def test_model_senses_the_drains():
+    model = lane._bench_module("model")
+    text = model.tx_out_sensed()
+    for side in "pn":
+        assert f"Vsd{side} d{side} d{side}_t 0" in text
+        assert f"Xtc{side} tx{side} d{side}_t t{side} vss tcoil" in text
+    assert "c3 0" in model.output_network(3, None, 1e-13)
+    assert "Xc3 a3 r3 ch14" in model.output_network(3, "ch14", 1e-13)

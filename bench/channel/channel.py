@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The sprtx channel as the benches and tests see it: ngspice runs of ch14.sp and ch17.sp.
+"""The sprtx channel as the benches and tests see it: ngspice runs of ch14.sp, ch17.sp and ch14echo.sp.
 
     loss_db(name, f)            insertion loss in dB from an ngspice .ac between 50 ohm ports
     s21(name, freqs)            complex S21 on a uniform frequency grid, from the same kind of run
@@ -9,7 +9,7 @@
                                 extended to DC by its extrapolate_to_dc; numpy's irfft)
     include(name)               the .include line a lane deck uses
 
-    python3 bench/channel/channel.py loss    prints channel_loss_db of ch14 and ch17 at 12.5 GHz
+    python3 bench/channel/channel.py loss    prints the loss of every channel at 12.5 GHz
     python3 bench/channel/channel.py plot    writes docs/channel_loss.png from ngspice runs
 
 S21 = 2 v(out) / v(source, open circuit) with 50 ohm source and load, so a matched lossless channel
@@ -28,9 +28,11 @@ import spice  # noqa: E402  (bench/spice.py, the shared ngspice runner)
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-NAMES = ("ch14", "ch17")
+NAMES = ("ch14", "ch17", "ch14echo")
 F_SPEC = 12.5e9
 UI = 40e-12
+# ch14echo delays about 3 ns and echoes 3.2 ns after its peak: its pulse runs need 10 ns.
+PULSE_TSTOP = {"ch14": 3e-9, "ch17": 3e-9, "ch14echo": 10e-9}
 
 
 def path(name: str, override: Path | str | None = None) -> Path:
@@ -46,6 +48,12 @@ def path(name: str, override: Path | str | None = None) -> Path:
     if f".subckt {name} in out" not in p.read_text(errors="replace"):
         raise spice.SimError(f"{p} does not define .subckt {name} in out")
     return p.resolve()
+
+
+def line_delay(name: str, override: Path | str | None = None) -> float:
+    """The delay of the channel's T lines in s: nearly all of its delay (its ladders keep tens of ps)."""
+    import re
+    return sum(float(x) for x in re.findall(r"\btd=(\S+)", path(name, override).read_text()))
 
 
 def include(name: str, override: Path | str | None = None) -> str:
@@ -202,20 +210,32 @@ def cursors(t: np.ndarray, p: np.ndarray, ui: float = UI, pre: int = 1, post: in
 
 # --------------------------------------------------------------------------- plot and figures
 def plot(out: Path = ROOT / "docs" / "channel_loss.png") -> Path:
-    """docs/channel_loss.png: |S21| of ch14 and ch17 and their pulse responses, all from ngspice runs."""
+    """docs/channel_loss.png: |S21| of every channel, their pulse responses and ch14echo's echo, all
+    from ngspice runs."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    sys.path.insert(0, str(HERE))
+    import gen   # the echo as the header and the test measure it
 
-    f = np.linspace(50e6, 30e9, 600)
-    fig, (a1, a2) = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=90)
-    for name, col in zip(NAMES, ("C0", "C3")):
+    colours = dict(zip(NAMES, ("C0", "C3", "C2")))
+    if set(colours) != set(NAMES):
+        raise ValueError("plot has no colour for every channel")
+    f = np.linspace(25e6, 30e9, 1200)   # 25 MHz steps: a dozen a ripple period of ch14echo
+    fig, (a1, a2, a3) = plt.subplots(1, 3, figsize=(12.0, 3.4), dpi=90)
+    for name, col in colours.items():
         s = s21(name, f)
         il12 = loss_db(name, F_SPEC)
-        a1.plot(f / 1e9, 20 * np.log10(np.abs(s)), col, lw=1.2, label=f"{name}: {il12:.2f} dB at 12.5 GHz")
-        t, p = pulse_response(name)
+        a1.plot(f / 1e9, 20 * np.log10(np.abs(s)), col, lw=1.0, label=f"{name}: {il12:.2f} dB at 12.5 GHz")
+        t, p = pulse_response(name, tstop=PULSE_TSTOP[name])
         c = cursors(t, p)
         a2.plot((t - c["t_peak"]) / UI, p * 1e3, col, lw=1.2, label=f"{name}: peak {c['peak'] * 1e3:.0f} mV")
+        if name == "ch14echo":
+            e = gen.echo(t, p)
+            a3.plot((t - e["t_peak"]) * 1e9, p / e["peak"] * 100, col, lw=1.0)
+            a3.annotate(f"echo {e['size'] * 100:+.2f} % at {e['delay'] * 1e9:.2f} ns",
+                        (e["delay"] * 1e9, (e["size"] + e["tail"]) * 100), (3.8, -4.0), fontsize=7,
+                        arrowprops=dict(arrowstyle="->", lw=0.6))
     a1.axvline(F_SPEC / 1e9, color="k", lw=0.6, ls=":")
     a1.axhline(-14, color="k", lw=0.6, ls="--")
     a1.set_xlabel("frequency (GHz)")
@@ -229,8 +249,14 @@ def plot(out: Path = ROOT / "docs" / "channel_loss.png") -> Path:
     a2.set_title("one-UI pulse response", fontsize=9)
     a2.legend(fontsize=7)
     a2.grid(alpha=0.3)
-    fig.text(0.01, 0.01, "ngspice .ac and .tran of ch14.sp, ch17.sp between 50 ohm ports "
-             "(python3 bench/channel/channel.py plot)", fontsize=6)
+    a3.set_xlim(-1, 6.5)
+    a3.set_ylim(-6, 6)
+    a3.set_xlabel("time from the peak (ns)")
+    a3.set_ylabel("% of the peak")
+    a3.set_title("ch14echo: connector echo", fontsize=9)
+    a3.grid(alpha=0.3)
+    fig.text(0.01, 0.01, "ngspice .ac and .tran of " + ", ".join(f"{n}.sp" for n in NAMES)
+             + " between 50 ohm ports (python3 bench/channel/channel.py plot)", fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out, dpi=90)

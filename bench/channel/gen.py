@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Generator of the sprtx channel subcircuits: bench/channel/ch14.sp and bench/channel/ch17.sp.
+"""Generator of the sprtx channel subcircuits: bench/channel/ch14.sp, ch17.sp and ch14echo.sp.
 
-    python3 bench/channel/gen.py           write both files next to this script
+    python3 bench/channel/gen.py           write the three files next to this script
     python3 bench/channel/gen.py --check   recompute and compare with the files on disk (exit 1 if they differ)
 
 One side of the differential channel (the lane instantiates one per pad, uncoupled), from the
@@ -40,6 +40,19 @@ as netlisted (ABCD matrices, element values rounded as written); channel.py meas
 with ngspice.
 
 The channel and its packages are board and package parts, not die parts: they take no rfac or cfac.
+
+ch14echo has connector echoes and about 3 ns of delay, built from the same ladders and T lines:
+
+    in - package - line card - connector - backplane - connector - line card - package - out
+
+The line cards are a mid-loss laminate and the backplane an ultra-low-loss one; the backplane's
+trace width is solved for the target loss, so that the lengths, and with them the echo's time, stay
+as set. Each connector is a 70 ohm section of 40 ps (its pins) between two via capacitances. A
+pulse bounces once off each connector and reaches the far end a round trip of the backplane after
+the main pulse. The generator states the largest echo of the pulse response (inverse FFT of S21
+times the source pulse's spectrum, as channel.py does) about the response's running mean over 1 ns,
+and the ripple of the loss about its running mean over one echo period. The test measures both
+again from ngspice.
 """
 from __future__ import annotations
 
@@ -417,6 +430,269 @@ def netlist(name: str, target: float, d: dict, ck: dict) -> str:
     return "\n".join(hdr + body + top) + "\n"
 
 
+# --------------------------------------------------------------------------- the echo channel
+ECHO_NAME = "ch14echo"
+ECHO_TARGET = 14.2     # dB at 12.5 GHz, packages and connectors included, as ch14
+# Line cards: a 5 mil stripline in a mid-loss laminate, standard foil.
+CARD = dict(er=3.6, tand=0.006, w=125e-6, t=17.5e-6, rough=1.3, ret=2.0)
+CARD_LEN = 95e-3       # m, package ball to connector on each card: about 0.6 ns
+# Backplane: an ultra-low-loss laminate with very-low-profile foil; w is solved for the target.
+BACKPLANE = dict(er=3.3, tand=0.002, t=35e-6, rough=1.05, ret=2.0)
+BACKPLANE_LEN = 255e-3   # m, connector to connector: about 1.55 ns, so the echo comes about 3.2 ns late
+# Connector: pins and vias as lumped and ideal line parts (the netlist gives the reasons).
+CONN_C = 40e-15        # F, each via and pad
+CONN_Z = 70.0          # ohm, the pins through the housing
+CONN_TD = 40e-12       # s, the pins' delay
+# Pulse response for the echo: the test's source pulse on a 50 MHz grid to 100 GHz (20 ns period),
+# read to 10 ns. Echo and ripple are taken about running means: the main pulse's slow tail over
+# 1 ns, and the loss over one echo period on a 10 MHz grid.
+ECHO_DF, ECHO_FMAX, ECHO_DT, ECHO_TSTOP = 50e6, 100e9, 0.25e-12, 10e-9
+ECHO_AFTER = 1e-9      # s, an echo is looked for this long after the main peak and later
+TAIL_WINDOW = 1e-9     # s
+RIPPLE_DF = 10e6       # Hz, from RIPPLE_DF to 25 GHz
+UI, T_RISE, T0 = 40e-12, 2e-12, 20e-12   # channel.py's source pulse
+
+
+def backplane(width: float) -> dict:
+    return {**BACKPLANE, "w": width}
+
+
+def echo_design(width: float) -> dict:
+    return {"pkg": part(PKG, PKG_LEN, PKG_LADDER_DELAY), "card": part(CARD, CARD_LEN, LINE_LADDER_DELAY),
+            "back": part(backplane(width), BACKPLANE_LEN, LINE_LADDER_DELAY), "width": width}
+
+
+def abcd_line(td, z, f):
+    th = 2 * np.pi * np.asarray(f) * td
+    return np.array([[np.cos(th), 1j * z * np.sin(th)], [1j * np.sin(th) / z, np.cos(th)]])
+
+
+def abcd_connector(f) -> np.ndarray:
+    s = 2j * np.pi * np.asarray(f)
+    via = abcd_shunt(s * rnd(CONN_C))
+    return mul(mul(via, abcd_line(rnd(CONN_TD), CONN_Z, f)), via)
+
+
+def echo_chain(d: dict, f) -> np.ndarray:
+    """ABCD of ch14echo exactly as netlisted (f may hold 0)."""
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    s = 2j * np.pi * f
+    pk, cd, bp = d["pkg"], d["card"], d["back"]
+    lp, lc = ladder(pk["sec"], pk["n"], s), ladder(cd["sec"], cd["n"], s)
+    m = mul(lp, abcd_tline(pk["td"], f))
+    m = mul(mul(m, lc), abcd_tline(cd["td"], f))
+    m = mul(m, abcd_connector(f))
+    m = mul(mul(m, ladder(bp["sec"], bp["n"], s)), abcd_tline(bp["td"], f))
+    m = mul(m, abcd_connector(f))
+    m = mul(mul(m, abcd_tline(cd["td"], f)), lc)
+    return mul(mul(m, abcd_tline(pk["td"], f)), lp)
+
+
+def echo_loss_db(d: dict, f) -> np.ndarray:
+    return -20 * np.log10(np.abs(s_params(echo_chain(d, f))[0]))
+
+
+def echo_reference_loss_db(d: dict, f) -> np.ndarray:
+    """The distributed lines with the same connectors, physical Zc, no ladder."""
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+
+    def line(med, length):
+        z, y = zy_exact(med, f)
+        g, zc = np.sqrt(z * y), np.sqrt(z / y)
+        ch, sh = np.cosh(g * length), np.sinh(g * length)
+        return np.array([[ch, zc * sh], [sh / zc, ch]])
+    k = abcd_connector(f)
+    m = mul(mul(line(PKG, PKG_LEN), line(CARD, CARD_LEN)), k)
+    m = mul(mul(m, line(backplane(d["width"]), BACKPLANE_LEN)), k)
+    m = mul(mul(m, line(CARD, CARD_LEN)), line(PKG, PKG_LEN))
+    return -20 * np.log10(np.abs(s_params(m)[0]))
+
+
+def solve_echo(target_db: float) -> dict:
+    """Bisect the backplane's trace width (on a log scale) for the target loss at 12.5 GHz.
+
+    The width moves only the loss, not the delays, so the echo keeps its time while the loss is
+    solved, and the ripple's phase at 12.5 GHz stays put.
+    """
+    lo, hi = 50e-6, 1e-3
+    if not (echo_loss_db(echo_design(hi), F_SPEC)[0] < target_db < echo_loss_db(echo_design(lo), F_SPEC)[0]):
+        raise ValueError(f"target {target_db} dB outside the width range")
+    for _ in range(40):
+        mid = np.sqrt(lo * hi)
+        if echo_loss_db(echo_design(mid), F_SPEC)[0] > target_db:
+            lo = mid
+        else:
+            hi = mid
+    return echo_design(round(np.sqrt(lo * hi), 8))
+
+
+def echo_pulse(d: dict) -> tuple[np.ndarray, np.ndarray]:
+    """2 v(out) for channel.py's one-UI source pulse, by inverse FFT of S21 (DC exact)."""
+    f = np.arange(int(round(ECHO_FMAX / ECHO_DF)) + 1) * ECHO_DF
+    h = s_params(echo_chain(d, f))[0]
+    src = UI * np.sinc(f * UI) * np.sinc(f * T_RISE) * np.exp(-2j * np.pi * f * (T0 + (T_RISE + UI) / 2))
+    n = int(round(1.0 / (ECHO_DF * ECHO_DT)))
+    p = np.fft.irfft(h * src, n) * n * ECHO_DF
+    t = np.arange(n) * ECHO_DT
+    keep = t <= ECHO_TSTOP
+    return t[keep], p[keep]
+
+
+def running_mean(y: np.ndarray, n: int) -> tuple[np.ndarray, slice]:
+    """Mean over n points (made odd), and the slice of y where the window fits whole."""
+    n = int(n) | 1
+    return np.convolve(y, np.ones(n) / n, mode="valid"), slice(n // 2, len(y) - n // 2)
+
+
+def echo(t: np.ndarray, p: np.ndarray, dt: float = 0.5e-12) -> dict:
+    """The main peak and the largest echo, from a pulse response on any time grid.
+
+    The echo is the response less its running mean over TAIL_WINDOW (the main pulse's slow tail),
+    largest in magnitude from ECHO_AFTER past the peak to the end; size is signed, a fraction of
+    the peak; delay is its time after the peak.
+    """
+    tu = np.arange(t[0], t[-1], dt)
+    pu = np.interp(tu, t, p)
+    i = int(np.argmax(pu))
+    mean, where = running_mean(pu, round(TAIL_WINDOW / dt))
+    tc, dev = tu[where], pu[where] - mean
+    late = tc > tu[i] + ECHO_AFTER
+    j = int(np.argmax(np.abs(dev[late])))
+    return {"t_peak": float(tu[i]), "peak": float(pu[i]), "size": float(dev[late][j] / pu[i]),
+            "delay": float(tc[late][j] - tu[i]), "tail": float(mean[late][j] / pu[i])}
+
+
+def ripple_grid() -> np.ndarray:
+    return np.arange(1, int(round(25e9 / RIPPLE_DF)) + 1) * RIPPLE_DF
+
+
+def ripple(f: np.ndarray, il: np.ndarray, n: int) -> dict:
+    """The loss less its running mean over n points: worst (signed dB, where) and at 12.5 GHz."""
+    mean, where = running_mean(il, n)
+    fc, dev = f[where], il[where] - mean
+    j = int(np.argmax(np.abs(dev)))
+    return {"worst": float(dev[j]), "f_worst": float(fc[j]), "at_spec": float(np.interp(F_SPEC, fc, dev)),
+            "mean_spec": float(np.interp(F_SPEC, fc, mean))}
+
+
+def echo_checks(d: dict) -> dict:
+    """Figures the echo channel's header records."""
+    t, p = echo_pulse(d)
+    e = echo(t, p)
+    f = ripple_grid()
+    il = echo_loss_db(d, f)
+    n = int(round(1.0 / (e["delay"] * RIPPLE_DF))) | 1
+    fs = np.linspace(10e6, 25e9, 2500)
+    fz = np.array([1e9, F_SPEC])
+    zc = {k: np.sqrt(np.divide(*zy_exact(m, fz))) for k, m in
+          (("card", CARD), ("back", backplane(d["width"])), ("pkg", PKG))}
+    k = s_params(abcd_connector(np.array([F_SPEC / 2, F_SPEC])))[1]
+    return {"il": {g: float(echo_loss_db(d, g * 1e9)[0]) for g in (1.0, 6.25, 12.5, 25.0)},
+            "echo": e, "delay": e["t_peak"] - (T0 + (T_RISE + UI) / 2),
+            "ripple": ripple(f, il, n), "ripple_n": n,
+            "s11_db": float(20 * np.log10(np.max(np.abs(s_params(echo_chain(d, fs))[1])))),
+            "conn_s11": [float(20 * np.log10(abs(x))) for x in k],
+            "ref_12": float(echo_reference_loss_db(d, F_SPEC)[0]),
+            "ref_dev_db": float(np.max(np.abs(echo_loss_db(d, fs) - echo_reference_loss_db(d, fs)))),
+            "zc": zc}
+
+
+def echo_netlist(name: str, target: float, d: dict, ck: dict) -> str:
+    pk, cd, bp = d["pkg"], d["card"], d["back"]
+    e, r = ck["echo"], ck["ripple"]
+    bw = d["width"]
+    hdr = [
+        f"* {name}: one side of a sprtx channel with connector echoes, {target} dB at 12.5 GHz between 50 ohm ports,",
+        "* packages and connectors included.",
+        "* Written by gen.py (python3 bench/channel/gen.py); do not edit: change the generator and rerun it.",
+        "* Ports: in (near-end die bump), out (far-end die bump); ground is node 0. The pads (150 fF each",
+        "* end) and the far-end 50 ohm are outside: tx_term and the lane bench.",
+        "*",
+        "* package - line card - connector - backplane - connector - line card - package",
+        f"* Line cards: {CARD['w'] * 1e6:.0f} um stripline, mid-loss laminate (eps' {CARD['er']}, tan d {CARD['tand']}"
+        f" at 1 GHz), copper x{CARD['rough']};",
+        f"*   {CARD_LEN * 1e3:.0f} mm, {cd['tau'] * 1e12:.1f} ps each: {cd['n']} T-sections keeping"
+        f" {LINE_LADDER_DELAY * 1e12:.0f} ps and a T line of {cd['td'] * 1e12:.2f} ps.",
+        f"* Backplane: {bw * 1e6:.1f} um stripline (the width solved for the target), ultra-low-loss laminate"
+        f" (eps' {BACKPLANE['er']},",
+        f"*   tan d {BACKPLANE['tand']}), copper x{BACKPLANE['rough']}; {BACKPLANE_LEN * 1e3:.0f} mm,"
+        f" {bp['tau'] * 1e12:.1f} ps: {bp['n']} T-sections keeping {LINE_LADDER_DELAY * 1e12:.0f} ps"
+        f" and a T line of {bp['td'] * 1e12:.2f} ps.",
+        f"* Each package: {PKG_LEN * 1e3:.0f} mm of {PKG['w'] * 1e6:.0f} um build-up trace as in ch14,"
+        f" {pk['tau'] * 1e12:.1f} ps: {pk['n']} T-sections and a T line of {pk['td'] * 1e12:.2f} ps.",
+        f"* Each connector: {CONN_C * 1e15:.0f} fF via, {CONN_Z:.0f} ohm pins of {CONN_TD * 1e12:.0f} ps,"
+        f" {CONN_C * 1e15:.0f} fF via; |S11| {ck['conn_s11'][0]:.1f} dB at 6.25 GHz,"
+        f" {ck['conn_s11'][1]:.1f} dB at 12.5 GHz.",
+        "* Each ladder is fitted with its delay taken out (Heaviside dual arms: 50 ohm at every frequency);",
+        "*   the lines' own impedance is taken as 50 ohm; at 1 and 12.5 GHz it is line card "
+        + " and ".join(f"{z.real:.1f}{z.imag:+.1f}j" for z in ck["zc"]["card"]) + ",",
+        "*   backplane " + " and ".join(f"{z.real:.1f}{z.imag:+.1f}j" for z in ck["zc"]["back"]) + ", package "
+        + " and ".join(f"{z.real:.1f}{z.imag:+.1f}j" for z in ck["zc"]["pkg"]) + " ohm.",
+        f"* Fit over {FIT_BAND[0] / 1e6:.0f} MHz .. {FIT_BAND[1] / 1e9:.0f} GHz, worst loss: line card"
+        f" {cd['fit']['loss_err_db']:.3f} dB, backplane {bp['fit']['loss_err_db']:.3f} dB,"
+        f" package {pk['fit']['loss_err_db']:.3f} dB.",
+        "* |S21| of this file between 50 ohm ports (gen.py, ABCD of the element values as written):",
+        "*   " + ", ".join(f"{g:g} GHz {v:.3f} dB" for g, v in ck["il"].items()) + ";",
+        f"*   worst |S11| to 25 GHz {ck['s11_db']:.1f} dB; the distributed lines with the same connectors:"
+        f" {ck['ref_12']:.3f} dB at 12.5 GHz,",
+        f"*   worst difference to 25 GHz {ck['ref_dev_db']:.3f} dB.",
+        f"* Delay: {ck['delay'] * 1e12:.0f} ps, the pulse response's peak less the source pulse's centre.",
+        f"* Echo: {e['size'] * 100:+.2f} % of the main peak ({e['peak'] * 1e3:.1f} mV for a 1 V pulse),"
+        f" {e['delay'] * 1e9:.3f} ns after it, about the response's",
+        f"*   running mean over {TAIL_WINDOW * 1e9:g} ns ({e['tail'] * 100:+.2f} % there): the pulse reflected by"
+        " the far connector, then the near one.",
+        f"* Ripple: {r['worst']:+.3f} dB worst (at {r['f_worst'] / 1e9:.2f} GHz) about the loss's running mean"
+        f" over {ck['ripple_n'] * RIPPLE_DF / 1e6:.0f} MHz",
+        f"*   (one echo period) on a {RIPPLE_DF / 1e6:.0f} MHz grid to 25 GHz; at 12.5 GHz {r['at_spec']:+.3f} dB on a mean"
+        f" of {r['mean_spec']:.3f} dB.",
+        "* Board and package parts, not die parts: no rfac or cfac.",
+        "",
+    ]
+    body = []
+    for tag, part, what, length in (("p", pk, "package", PKG_LEN), ("c", cd, "line card", CARD_LEN),
+                                    ("b", bp, "backplane", BACKPLANE_LEN)):
+        pre = f"{name}_{tag}"
+        sec = part["sec"]
+        keep = PKG_LADDER_DELAY if tag == "p" else LINE_LADDER_DELAY
+        share = f"{keep * 1e12:.0f} ps of the {what}'s {part['tau'] * 1e12:.1f} ps"
+        body.append(f"* {what} section: {length / part['n'] * 1e3:.4g} mm of loss,"
+                    f" {SEC_DELAY * 1e12:.1f} ps of delay (cut-off 1/(pi {SEC_DELAY * 1e12:.1f} ps) ="
+                    f" {1 / (np.pi * SEC_DELAY) / 1e9:.0f} GHz)")
+        body += series_arm(f"{pre}z", sec, f"the section's share of {share}")
+        body += series_arm(f"{pre}zh", sec["half"], "half the section's share: the T-section's end")
+        body += shunt_arm(f"{pre}y", sec)
+        body.append("")
+    body += [
+        "* connector: the echo's source",
+        f".subckt {name}_k a b",
+        f"C1 a 0 {fmt(CONN_C)}   $ press-fit via and pad on the line card, stub back-drilled",
+        f"T1 a 0 b 0 z0={CONN_Z:.0f} td={fmt(CONN_TD)} rel=10   $ pins through the housing: less ground"
+        " around them than the stripline has",
+        f"C2 b 0 {fmt(CONN_C)}   $ press-fit via and pad on the backplane",
+        f".ends {name}_k",
+        "",
+    ]
+    top = [f".subckt {name} in out"]
+    top.append("* near-end package")
+    top += chain_lines(f"{name}_p", "a", pk["n"], "in", "a_t")
+    top.append(f"T1 a_t 0 b 0 z0=50 td={fmt(pk['td'])} rel=10   $ near-end package delay, lossless")
+    top.append("* near-end line card")
+    top += chain_lines(f"{name}_c", "b", cd["n"], "b", "b_t")
+    top.append(f"T2 b_t 0 k1 0 z0=50 td={fmt(cd['td'])} rel=10   $ line-card delay, lossless")
+    top.append(f"Xk1 k1 c {name}_k")
+    top.append("* backplane")
+    top += chain_lines(f"{name}_b", "c", bp["n"], "c", "c_t")
+    top.append(f"T3 c_t 0 k2 0 z0=50 td={fmt(bp['td'])} rel=10   $ backplane delay, lossless")
+    top.append(f"Xk2 d k2 {name}_k   $ ports as Xk1's: line card, backplane")
+    top.append("* far-end line card and package, the near end mirrored")
+    top.append(f"T4 d 0 d_t 0 z0=50 td={fmt(cd['td'])} rel=10   $ line-card delay, lossless")
+    top += chain_lines(f"{name}_c", "d", cd["n"], "d_t", "e")
+    top.append(f"T5 e 0 e_t 0 z0=50 td={fmt(pk['td'])} rel=10   $ far-end package delay, lossless")
+    top += chain_lines(f"{name}_p", "e", pk["n"], "e_t", "out")
+    top.append(f".ends {name}")
+    return "\n".join(hdr + body + top) + "\n"
+
+
 def build() -> dict[str, str]:
     out = {}
     for name, target in TARGETS.items():
@@ -429,6 +705,15 @@ def build() -> dict[str, str]:
               + ", ".join(f"{g:g} GHz {v:.3f} dB" for g, v in ck["il"].items())
               + f"; S11 {ck['s11_db']:.1f} dB; distributed {ck['ref_12']:.3f} dB, worst diff {ck['ref_dev_db']:.3f} dB;"
               f" fit line {ln['fit']['loss_err_db']:.3f} dB {ln['fit']['delay_err_ps']:.2f} ps")
+    d = solve_echo(ECHO_TARGET)
+    ck = echo_checks(d)
+    out[ECHO_NAME] = echo_netlist(ECHO_NAME, ECHO_TARGET, d, ck)
+    e, r = ck["echo"], ck["ripple"]
+    print(f"{ECHO_NAME}: backplane {d['width'] * 1e6:.1f} um, delay {ck['delay'] * 1e12:.0f} ps; loss "
+          + ", ".join(f"{g:g} GHz {v:.3f} dB" for g, v in ck["il"].items())
+          + f"; echo {e['size'] * 100:+.2f} % at {e['delay'] * 1e9:.3f} ns; ripple {r['worst']:+.3f} dB"
+          f" at {r['f_worst'] / 1e9:.2f} GHz; S11 {ck['s11_db']:.1f} dB; distributed {ck['ref_12']:.3f} dB,"
+          f" worst diff {ck['ref_dev_db']:.3f} dB")
     return out
 
 
@@ -458,7 +743,7 @@ def main(argv: list[str]) -> int:
         if bad:
             print("out of date or missing:", ", ".join(bad))
             return 1
-        print("ch14.sp and ch17.sp match the generator")
+        print(", ".join(f"{n}.sp" for n in files), "match the generator")
         return 0
     for n, text in files.items():
         (HERE / f"{n}.sp").write_text(text)

@@ -48,3 +48,16 @@ the architecture (Leaf blocks). These are the only cells listed to signoff; the 
   select buffer.
 - `por` and `dp_rst` are active high. `por` sets the dividers once; `dp_rst` clears serializer and
   retimer state and touches no clock.
+
+## Pads
+Each pad is a bridged T-coil (`tcoil`): the pad and its ESD at one end (`a`), the output stage's
+drains at the centre tap (`ct`), the 50 ohm pull-up at the other end (`b`). The coil hides the
+drains' capacitance behind the pad, so the pad shows its own 165 fF (ff_rc) and little more.
+
+| cell | ports | note |
+|---|---|---|
+| tx_term | txp txn tp tn vdd vss | 150 fF (x cfac) pad and ESD on txp/txn; 50 ohm (x rfac) from tp/tn to vdd |
+| tcoil | a ct b vss | two coupled halves of one spiral; series resistance for Q = 8 at 6.25 GHz (x rfac); the driver bench prints the inductance and the area |
+
+The kit has no inductor model: the halves are ideal inductors with their series resistance, and the
+area comes from the modified Wheeler formula for the spiral's turns, width and space.
