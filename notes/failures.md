@@ -565,3 +565,21 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   before it stopped on KLU at ff (above) and gave no time.
   A second clean-clone run on d9dd78d, the same benches, printed the same figures in 23.8 minutes and
   160.3 CPU-minutes.
+
+## The pad at the fast crossing and the echo channel (design review T2, T4)
+- **Return loss missed 10 dB at ff_rc.** The pad read 9.50 dB with 363 fF a side at 57.5 ohm (CI run
+  of 218e7c5). Cause: about 200 fF of the six data devices' drains, their source nodes seen through the
+  on pair in triode, and their wire load sat on the pad beside its own 165 fF. Fewer drain fins were
+  not an option, since every device is already sized for its tap's full scale only (R7). Fix: a
+  bridged T-coil at each pad (cells/tcoil.sp) with the drains at its centre tap and the pull-up at its
+  far end, 0.50 nH end to end, k = 0.5, Q = 8. The driver bench read 14.65 dB at ff_rc, 19.99 / 15.83
+  / 21.83 dB at tt / ss / ff (signoff sim of d07b71d), and the model's eye widened at every corner.
+- **The model's step runs saw the channel's echoes.** Over a channel with connectors the pads' voltage
+  carries the echo 2-6 ns after each step, and the on pair in triode turns it into current, so the
+  Norton current at the pads did not cancel it. Fix: the step runs drive a matched 50 ohm load, the
+  Norton current is sensed at the drains (the T-coils' centre taps), and the output network (tcoil,
+  tx_term) and the channel enter only in the linear run.
+- **The first pad check read 5.4 mV at tt.** The select clock's ripple at the pads (about 4 mV at
+  12.5 GHz) is periodic before and after the steps, and the model keeps it as its mean level v0.
+  Fix: the check takes the first period's difference off as a periodic waveform, not as its mean
+  (1.06 mV at tt, by hand on the same runs).
