@@ -5,10 +5,9 @@ Pre-layout: the output stage and its last predrivers carry twice their wire esti
 (`wire_out = 2`). Each figure is marked **schematic** (ngspice on the transistor netlists), **model**
 (the peak-distortion model `model/pdm.py`, built from transistor runs at that corner) or **flow**
 (the logic routed by the kit's stock OpenROAD flow and timed on the kit's Liberty), and names its run.
-"CI run" is the run of `.ci/run` on a clean clone of commit 218e7c5 with an empty HOME, 2026-12-21
-(`signoff run signoff/sprtx.toml`); it printed every figure of the CI run of 064a61b to the last
-digit but the de-emphasis rows, which now come from their own DC bench (emphasis). Corners: tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15 %,
-C +10 %), ff (0.735 V, 0 °C, R −15 %, C −10 %) and the slow crossing ss_rc (ss devices, supply and
+"CI run" is the run of `.ci/run` on a clean clone of commit a8dcf56 with an empty HOME, 2026-12-21
+(`signoff run signoff/sprtx.toml`), the first with the pad's T-coils. Corners: tt (0.70 V, 25 °C),
+ss (0.665 V, 105 °C, R +15 %, C +10 %), ff (0.735 V, 0 °C, R −15 %, C −10 %) and the slow crossing ss_rc (ss devices, supply and
 temperature with R −15 %, C −10 %); the driver's rows also at the fast crossing ff_rc (ff devices and
 supply at 105 °C with R +15 %, C +10 %).
 
@@ -24,26 +23,26 @@ jitter, 1 mV rms noise, the duty residual and the supply-induced term). The logi
 
 | item | tt | ss | ff | ss_rc | kind | bench |
 |---|---|---|---|---|---|---|
-| trained taps main / pre / post, duty code | 40 / 3 / 31, 42 | 38 / 5 / 31, 42 | 42 / 0 / 31, 34 | 40 / 3 / 31, 37 | logic on the model | lane |
-| tail current at the preset main / pre / post, mA | 5.81 / 0.52 / 2.48 | 4.91 / 0.45 / 2.07 | 6.46 / 0.57 / 2.77 | 4.92 / 0.45 / 2.08 | schematic (DC) | model |
+| trained taps main / pre / post, duty code | 42 / 3 / 28, 42 | 40 / 3 / 31, 42 | 42 / 0 / 31, 34 | 40 / 3 / 31, 37 | logic on the model | lane |
+| tail current at the nominal preset main / pre / post, mA | 5.81 / 0.52 / 2.48 | 4.91 / 0.45 / 2.07 | 6.46 / 0.57 / 2.77 | 4.92 / 0.45 / 2.08 | schematic (DC) | model |
 | select clock ck12 swing, single-ended, V | 0.383 | 0.340 | 0.415 | 0.353 | schematic | model |
 | channel loss at 12.5 GHz, both packages, dB | 14.20 | 14.20 | 14.20 | 14.20 | schematic (.ac) | lane |
-| pad capacitance a side, fF (far end: 150 fF) | 300.2 | 310.1 | 293.0 | 363.4 (ff_rc) | schematic (.ac) | driver |
-| worst-case eye height, peak distortion, mV | 64.03 | 49.96 | 65.45 | 46.56 | model | model |
+| capacitance the pad shows at 6.25 GHz, fF a side (far end: 150 fF) | 102.9 | 154.5 | 32.0 | 192.6 (ff_rc) | schematic (.ac) | driver |
+| worst-case eye height, peak distortion, mV | 68.00 | 53.58 | 73.32 | 51.95 | model | model |
 | noise, 1 mV rms at Q = 7.03, both sides, mV | 14.07 | 14.07 | 14.07 | 14.07 | model | model |
-| eye height at 1e-12, mV | 49.96 | 35.89 | 51.38 | 32.49 | model | model |
-| worst-case eye width, no jitter, UI | 0.693 | 0.673 | 0.712 | 0.700 | model | model |
-| inter-symbol interference, ps | 12.29 | 13.08 | 11.54 | 12.00 | model | model |
-| width lost to noise, ps | 4.91 | 6.20 | 4.48 | 6.54 | model | model |
+| eye height at 1e-12, mV | 53.93 | 39.51 | 59.25 | 37.88 | model | model |
+| worst-case eye width, no jitter, UI | 0.711 | 0.699 | 0.726 | 0.713 | model | model |
+| inter-symbol interference, ps | 11.56 | 12.03 | 10.95 | 11.47 | model | model |
+| width lost to noise, ps | 4.45 | 5.60 | 4.07 | 5.98 | model | model |
 | random jitter, 0.3 ps rms, pk-pk at 1e-12, ps | 4.22 | 4.22 | 4.22 | 4.22 | model | model |
 | duty residual, ps (duty error, %) | 0.227 (0.142) | 0.246 (0.154) | 0.158 (0.099) | 0.329 (0.206) | model | model |
-| supply-induced, ps (model droop mV x select-path ps/mV) | 0.0016 (0.71 x 0.0023) | 0.0019 (0.43 x 0.0044) | 0.0002 (1.01 x 0.0002) | 0.0020 (0.52 x 0.0038) | model | model |
-| **eye width at 1e-12, UI** (row: >= 0.25) | **0.4588** | **0.4064** | **0.4901** | **0.4229** | model | model |
-| far-end eye of the lane's PRBS7, model / transistors, mV | 69.27 / 70.68 | 54.14 / 54.82 | 80.15 / 79.79 | 55.63 / 54.83 | model / schematic | lane |
-| model against transistors (row: within 20 %) | 2.00 % | 1.23 % | 0.45 % | 1.45 % | | lane |
+| supply-induced, ps (model droop mV x select-path ps/mV) | 0.0035 (1.41 x 0.0024) | 0.0034 (0.72 x 0.0047) | 0.0007 (1.75 x 0.0004) | 0.0025 (0.71 x 0.0035) | model | model |
+| **eye width at 1e-12, UI** (row: >= 0.25) | **0.4885** | **0.4476** | **0.5149** | **0.4498** | model | model |
+| far-end eye of the lane's PRBS7, model / transistors, mV | 78.16 / 80.33 | 64.61 / 64.85 | 83.99 / 87.01 | 56.44 / 57.35 | model / schematic | lane |
+| model against transistors (row: within 20 %) | 2.71 % | 0.38 % | 3.47 % | 1.59 % | | lane |
 
 The model's droop carries the clock front, output stage and bias only, the blocks of its own runs;
-the transistor lane measures 1.47 / 1.23 / 2.17 / 0.99 mV (listed in `signoff/pending`). Bathtub at
+the transistor lane measures 1.88 / 1.38 / 2.12 / 1.16 mV (listed in `signoff/pending`). Bathtub at
 ss: `docs/bathtub_ss.png`.
 
 ## Transmitter figures (CI run)
@@ -51,23 +50,24 @@ ss: `docs/bathtub_ss.png`.
 | figure | tt | ss | ff | crossing | kind | bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors / bits checked | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 (ss_rc) | schematic | lane |
-| far-end eye height, mV (row: >= 40) | 70.68 | 54.82 | 79.79 | 54.83 (ss_rc) | schematic | lane |
-| far-end eye width, UI (row: >= 0.5) | 0.839 | 0.803 | 0.837 | 0.848 (ss_rc) | schematic | lane |
-| die supply droop, pk-pk, mV (row: <= 35) | 1.47 | 1.23 | 2.17 | 0.99 (ss_rc) | schematic | lane |
-| energy per bit, every supply with the far-end termination, pJ | 0.970 | 0.771 | 1.217 | 0.954 (ss_rc) | schematic | lane |
-| ck12 duty at the select buffer, % | 50.09 | 50.16 | 50.08 | 50.13 (ss_rc) | schematic | lane |
-| select clock the driver ran with, high / low, V | 0.660 / 0.320 | 0.617 / 0.317 | 0.702 / 0.329 | 0.674 / 0.347 (ff_rc) | schematic (clock front) | driver |
-| post-cursor de-emphasis, worst of 3 seeds, dB (row: >= 6) | 9.016 | 8.356 | 9.388 | 8.766 (ff_rc) | schematic (DC levels) | emphasis |
-| pre-cursor de-emphasis, worst of 3 seeds, dB (row: >= 3) | 4.151 | 3.906 | 4.279 | 4.070 (ff_rc) | schematic (DC levels) | emphasis |
-| largest step, dB / reversals, worst of 3 seeds (rows: <= 0.75 / 0) | 0.3446 / 0 | 0.3457 / 0 | 0.3572 / 0 | 0.3378 / 0 (ff_rc) | schematic (DC levels) | emphasis |
-| differential return loss, worst 0.1-6.25 GHz, dB (row: >= 10) | 11.20 | 10.49 | 11.36 | **9.50** (ff_rc) | schematic (.ac) | driver |
-| lowest tail-node voltage over the sweeps, V | 0.166 | 0.141 | 0.210 | 0.192 (ff_rc) | schematic (DC) | emphasis |
-| retimer capture margin, early / late, ps (row: >= 10) | 40.66 / 32.56 | 60.73 / 10.83 | 29.15 / 45.69 | 51.86 / 20.82 (ss_rc) | schematic | timing |
-| slot margin at the slices, early / late, ps (row: >= 10) | 14.98 / 13.71 | 10.86 / 15.07 | 17.88 / 12.18 | 15.98 / 11.27 (ss_rc) | schematic (waveforms) | timing |
-| stretch: 17 dB channel, errors / bits, eye | 0 / 160, 52.12 mV, 0.808 UI | | | | schematic | lane17 |
+| far-end eye height, mV (row: >= 40) | 80.33 | 64.85 | 87.01 | 57.35 (ss_rc) | schematic | lane |
+| far-end eye width, UI (row: >= 0.5) | 0.858 | 0.849 | 0.847 | 0.847 (ss_rc) | schematic | lane |
+| die supply droop, pk-pk, mV (row: <= 35) | 1.88 | 1.38 | 2.12 | 1.16 (ss_rc) | schematic | lane |
+| energy per bit, every supply with the far-end termination, pJ | 0.970 | 0.772 | 1.217 | 0.954 (ss_rc) | schematic | lane |
+| ck12 duty at the select buffer, % | 50.09 | 50.16 | 50.09 | 50.13 (ss_rc) | schematic | lane |
+| select clock the driver ran with, high / low, V | 0.660 / 0.320 | 0.617 / 0.317 | 0.703 / 0.329 | 0.674 / 0.347 (ff_rc) | schematic (clock front) | driver |
+| post-cursor de-emphasis, worst of 3 seeds, dB (row: >= 6) | 9.009 | 8.349 | 9.383 | 8.744 (ff_rc) | schematic (DC levels) | emphasis |
+| pre-cursor de-emphasis, worst of 3 seeds, dB (row: >= 3) | 4.150 | 3.903 | 4.277 | 4.062 (ff_rc) | schematic (DC levels) | emphasis |
+| largest step, dB / reversals, worst of 3 seeds (rows: <= 0.75 / 0) | 0.3445 / 0 | 0.3456 / 0 | 0.3571 / 0 | 0.3378 / 0 (ff_rc) | schematic (DC levels) | emphasis |
+| differential return loss, worst 0.1-6.25 GHz, dB (row: >= 10) | 19.99 | 15.83 | 21.83 | 14.65 (ff_rc) | schematic (.ac) | driver |
+| lowest tail-node voltage over the sweeps, V | 0.165 | 0.140 | 0.209 | 0.190 (ff_rc) | schematic (DC) | emphasis |
+| retimer capture margin, early / late, ps (row: >= 10) | 40.66 / 32.56 | 60.74 / 10.83 | 29.10 / 45.70 | 51.86 / 20.82 (ss_rc) | schematic | timing |
+| slot margin at the slices, early / late, ps (row: >= 10) | 15.08 / 13.77 | 10.95 / 15.07 | 17.96 / 12.24 | 16.01 / 11.28 (ss_rc) | schematic (waveforms) | timing |
+| stretch: 17 dB channel, errors / bits, eye | 0 / 160, 52.37 mV, 0.811 UI | | | | schematic | lane17 |
 
-The return loss at ff_rc misses its row (the pad carries about 70 fF a side too much at 57.5 ohm;
-listed in `signoff/pending`). The driver and emphasis benches take their select levels from a
+Each pad is a bridged T-coil (0.50 nH end to end, k = 0.5, Q = 8 at 6.25 GHz; 4645 um2 for the two,
+driver bench) with the drains at its centre tap, so the pad shows its own 165 fF and little more at
+ff_rc. The driver and emphasis benches take their select levels from a
 transient of the clock front on transistors into tx_out. The emphasis bench sweeps the DACs over
 mismatch seeds 0-2 on DC operating points of tx_out without its predrivers, whose outputs are held at
 each seed's levels.
@@ -85,7 +85,7 @@ each seed's levels.
 | post / pre de-emphasis, dB | 8.41 / 3.93 | 8.37 / 3.91 | 8.29 / 3.88 |
 | return loss, dB | 11.78 | 10.49 | 10.53 |
 
-Runs: estimate loads `signoff sim ... --corner ss --at wire_out=1` on 0677327; drawn loads the CI run;
+Runs, all three before the pad's T-coils: estimate loads `signoff sim ... --corner ss --at wire_out=1` on 0677327; drawn loads the CI run of 218e7c5;
 doubled loads `make wire2` on 0677327 (2026-12-21). The same at ss_rc and the causes: README, The
 output stage at its drawn loads. With every load doubled the retimer's capture fails with no added
 delay (listed).
@@ -111,10 +111,10 @@ delay (listed).
 | dividers and cml2cmos | 0.61 | 3.5 with the tree |
 | 16:2 serializer | 0.14 | (in the line above) |
 | retimer, nine latches | 2.30 | 3.0 |
-| predrivers and output stage, from vdd | 15.62 | 18.5 |
+| predrivers and output stage, from vdd | 15.61 | 18.5 |
 | bias | 0.66 | 0.5 |
 | far-end termination supply | 4.56 | — |
-| total: 24.25 mW, **0.970 pJ/bit** (row: <= 1.4; stretch 1.0) | | |
+| total: 24.24 mW, **0.970 pJ/bit** (row: <= 1.4; stretch 1.0) | | |
 
 The clock and bias lines are over their budget lines (the retimer's own buffer, the select buffer's
 driver stage; the bias cell's three replica loops); the total stays under the stretch figure, 3 % below

@@ -15,7 +15,7 @@ streams, and sends them through tapered CML predrivers to an output-multiplexed 
   ckword 781.25 MHz                        transistors (ngspice, ASAP7 BSIM-CMG)
  +-------------------------+  d[15:0]  +------------+ E,O +-------------+ 6 streams +-----------+ +--------+  txp/txn
  | tx_logic (SV, rtl/)     |---------->| ser16to2   |---->| retimer     |---------->| predrv x6 |-| tx_out |--pad--channel--far end
- | fold 32->16, prbs gen,  | 1.5625GHz | 14 ser_mux2|y,yb | capture pair|           | CML       | | 3 tx_slice, 3 tail_dac, tx_term
+ | fold 32->16, prbs gen,  | 1.5625GHz | 14 ser_mux2|y,yb | capture pair|           | CML       | | 3 tx_slice, 3 tail_dac, 2 tcoil, tx_term
  | prbs chk, regs, seq,    |           +------------+     | + 7 latches |           +-----------+ +--------+
  | dcc_loop, tap_search    |<-- ck1g56, ckword --+              ^ ckr (own buffer, a stage before ck12)  ^ ck12 select
  +-------------------------+                     |              |                                        |
@@ -59,7 +59,7 @@ signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 218e7c5 with an empty
+All figures below come from one run of `.ci/run` on a clean clone of commit a8dcf56 with an empty
 HOME and the shared files beside it on 2026-12-21 (`signoff run signoff/sprtx.toml`, the same run CI
 makes), unless the row names another run. The locked corners carry the output stage and its last
 predrivers at twice their wire estimate (`wire_out = 2`, the one layout step on ASAP7). The crossings
@@ -69,51 +69,82 @@ on the transistor netlists; **model**: the peak-distortion model (`model/pdm.py`
 transistor runs at that corner. Bits simulated: 160 PRBS7 bits a corner through the whole transistor
 lane, from the logic's own generator and fold after it trained (160 checked after lock at tt, ss, ff
 and ss_rc); the logic's PRBS31 checker ran 100000 bits through a bit-level loopback (rtl bench).
-Figures in bold miss their limit and stand in `signoff/pending`. The run ended SIGNOFF OPEN: lock
-PASS, every planted fault of CI caught (6 of 6), and 34 of 55 spec items met; the 21 that failed are
-the 20 receiver rows (no receiver is built yet) and return_loss_ff_rc, all listed in
-`signoff/pending`. It took 26.9 minutes wall on 8 cores and 185.0 CPU-minutes (user and system time
-of everything it ran, as `.ci/run` prints at its end), inside CI's 45 minutes and 200 CPU-minutes.
-A second clean-clone run on d9dd78d (documents and a formatting-only change of three benches since)
-printed every figure the same and took 23.8 minutes and 160.3 CPU-minutes: the host's speed varies.
-Every figure is the one the CI run of 064a61b printed, to the last digit, except the de-emphasis rows,
-which now come from their own DC bench (`bench/emphasis.py`, on tx_out without its predrivers: within
-0.015 dB of that run's figures).
+The run ended SIGNOFF OPEN: lock PASS, every planted fault of CI caught (6 of 6), and 35 of 55 spec
+items met; the 20 that failed are the receiver's rows (no receiver is built yet), listed in
+`signoff/pending`. It took 25.4 minutes wall on 8 cores and 122.8 CPU-minutes (user and system time
+of everything it ran, as `.ci/run` prints at its end), inside CI's 45 minutes and 200 CPU-minutes;
+other work shared the machine during the run. The run before it, on d07b71d, printed the same
+figures but stopped fault_pre_sign, whose patch still named the pads as the slices' drains.
+Against the CI run of 218e7c5 the pad's T-coils (below) moved the far-end eye up at every corner
+(tt 70.68 to 80.33 mV, ss 54.82 to 64.85, ff 79.79 to 87.01, ss_rc 54.83 to 57.35), the model's
+width at 1e-12 (0.4588 / 0.4064 / 0.4901 / 0.4229 to 0.4885 / 0.4476 / 0.5149 / 0.4498 UI) and the
+return loss (11.20 / 10.49 / 11.36 / 9.50 to 19.99 / 15.83 / 21.83 / 14.65 dB); the training took
+other presets, and the timing, duty and de-emphasis rows moved by at most 0.1 ps, 0 % and 0.007 dB.
 
 | row | limit | tt | ss | ff | crossing | kind | bench |
 |---|---|---|---|---|---|---|---|
-| trained taps main / pre / post, duty code | (trained) | 40 / 3 / 31, 42 | 38 / 5 / 31, 42 | 42 / 0 / 31, 34 | 40 / 3 / 31, 37 (ss_rc) | logic on the model | lane |
+| trained taps main / pre / post, duty code | (trained) | 42 / 3 / 28, 42 | 40 / 3 / 31, 42 | 42 / 0 / 31, 34 | 40 / 3 / 31, 37 (ss_rc) | logic on the model | lane |
 | bit errors (lane_errors) | 0 | 0 | 0 | 0 | 0 (ss_rc) | schematic | lane |
 | bits checked (lane_bits) | >= 127 | 160 | 160 | 160 | 160 (ss_rc) | schematic | lane |
-| far-end eye height, mV | >= 40 | 70.68 | 54.82 | 79.79 | 54.83 (ss_rc) | schematic | lane |
-| far-end eye width, UI | >= 0.5 | 0.839 | 0.803 | 0.837 | 0.848 (ss_rc) | schematic | lane |
-| model eye of the same pattern, mV (model_agreement) | within 20 % | 69.27 (2.00 %) | 54.14 (1.23 %) | 80.15 (0.45 %) | 55.63 (1.45 %) (ss_rc) | model | lane |
-| model eye width at 1e-12, UI | >= 0.25 | 0.4588 | 0.4064 | 0.4901 | 0.4229 (ss_rc) | model | model |
-| model worst-case eye height, mV | (budget) | 64.03 | 49.96 | 65.45 | 46.56 (ss_rc) | model | model |
+| far-end eye height, mV | >= 40 | 80.33 | 64.85 | 87.01 | 57.35 (ss_rc) | schematic | lane |
+| far-end eye width, UI | >= 0.5 | 0.858 | 0.849 | 0.847 | 0.847 (ss_rc) | schematic | lane |
+| model eye of the same pattern, mV (model_agreement) | within 20 % | 78.16 (2.71 %) | 64.61 (0.38 %) | 83.99 (3.47 %) | 56.44 (1.59 %) (ss_rc) | model | lane |
+| model eye width at 1e-12, UI | >= 0.25 | 0.4885 | 0.4476 | 0.5149 | 0.4498 (ss_rc) | model | model |
+| model worst-case eye height, mV | (budget) | 68.00 | 53.58 | 73.32 | 51.95 (ss_rc) | model | model |
 | channel loss at 12.5 GHz, dB | >= 14 | 14.20 | 14.20 | 14.20 | 14.20 (ss_rc) | schematic (.ac) | lane |
-| die droop pk-pk, mV | <= 35 | 1.47 | 1.23 | 2.17 | 0.99 (ss_rc) | schematic | lane |
-| energy, pJ/bit | <= 1.4 (tt); stretch 1.0 | 0.970 | 0.771 | 1.217 | 0.954 (ss_rc) | schematic | lane |
-| ck12 duty at the select buffer, % | (L3) | 50.09 | 50.16 | 50.08 | 50.13 (ss_rc) | schematic | lane |
+| die droop pk-pk, mV | <= 35 | 1.88 | 1.38 | 2.12 | 1.16 (ss_rc) | schematic | lane |
+| energy, pJ/bit | <= 1.4 (tt); stretch 1.0 | 0.970 | 0.772 | 1.217 | 0.954 (ss_rc) | schematic | lane |
+| ck12 duty at the select buffer, % | (L3) | 50.09 | 50.16 | 50.09 | 50.13 (ss_rc) | schematic | lane |
 | duty after correction from 45 %, worst of 5 seeds, % error | <= 1.5 | 0.57 | 0.67 | 0.59 | 0.46 (ss_rc) | schematic | dcc |
 | duty before correction, worst of 5 seeds, % error | reported | 6.55 | 7.05 | 6.26 | 6.05 (ss_rc) | schematic | dcc |
 | duty per code, worst of 5 seeds, % (R8: 0.25) | (L1) | 0.195 | 0.205 | 0.243 | 0.235 (ss_rc) | schematic | dcc |
-| select clock swing the driver ran with, mV (L4) | (reported) | 339.7 | 300.3 | 372.9 | 326.6 (ff_rc) | schematic | driver |
-| post de-emphasis, worst of 3 seeds, dB | >= 6 | 9.016 | 8.356 | 9.388 | 8.766 (ff_rc) | schematic (DC) | emphasis |
-| pre de-emphasis, worst of 3 seeds, dB | >= 3 | 4.151 | 3.906 | 4.279 | 4.070 (ff_rc) | schematic (DC) | emphasis |
+| select clock swing the driver ran with, mV (L4) | (reported) | 340.2 | 300.4 | 373.9 | 326.8 (ff_rc) | schematic | driver |
+| post de-emphasis, worst of 3 seeds, dB | >= 6 | 9.009 | 8.349 | 9.383 | 8.744 (ff_rc) | schematic (DC) | emphasis |
+| pre de-emphasis, worst of 3 seeds, dB | >= 3 | 4.150 | 3.903 | 4.277 | 4.062 (ff_rc) | schematic (DC) | emphasis |
 | largest step, dB / reversals, worst of 3 seeds | <= 0.75 / 0 | 0.345 / 0 | 0.346 / 0 | 0.357 / 0 | 0.338 / 0 (ff_rc) | schematic (DC) | emphasis |
-| return loss to 6.25 GHz, dB (pad, fF a side) | >= 10 | 11.20 (300) | 10.49 (310) | 11.36 (293) | **9.50** (363) (ff_rc) | schematic | driver |
-| capture margin (early / late), ps | >= 10 | 32.56 (40.66 / 32.56) | 10.83 (60.73 / 10.83) | 29.15 (29.15 / 45.69) | 20.82 (51.86 / 20.82) (ss_rc) | schematic | timing |
-| slot margin (early / late), ps | >= 10 | 13.71 (14.98 / 13.71) | 10.86 (10.86 / 15.07) | 12.18 (17.88 / 12.18) | 11.27 (15.98 / 11.27) (ss_rc) | schematic | timing |
+| return loss to 6.25 GHz, dB (pad at 6.25 GHz, fF a side) | >= 10 | 19.99 (103) | 15.83 (155) | 21.83 (32) | 14.65 (193) (ff_rc) | schematic | driver |
+| capture margin (early / late), ps | >= 10 | 32.56 (40.66 / 32.56) | 10.83 (60.74 / 10.83) | 29.10 (29.10 / 45.70) | 20.82 (51.86 / 20.82) (ss_rc) | schematic | timing |
+| slot margin (early / late), ps | >= 10 | 13.77 (15.08 / 13.77) | 10.95 (10.95 / 15.07) | 12.24 (17.96 / 12.24) | 11.28 (16.01 / 11.28) (ss_rc) | schematic | timing |
 | logic tests / failures | >= 7 / 0 | 36 / 0 | | | | RTL (Icarus) | rtl |
 | routed logic: setup / hold slack, ps; DRC markers | >= 0 / >= 0; 0 | 39.76 / 11.08; 0 (worst of the flow's slow and fast corners) | | | | flow (OpenROAD, asap7 Liberty) | flow |
-| stretch: lane over the 17 dB channel, errors | 0 | 0 in 160 bits (17.20 dB; taps 38 / 5 / 31; 52.12 mV, 0.808 UI) | | | | schematic | lane17 |
+| stretch: lane over the 17 dB channel, errors | 0 | 0 in 160 bits (17.20 dB; taps 38 / 5 / 31; 52.37 mV, 0.811 UI) | | | | schematic | lane17 |
 
 Energy at ff (1.217 pJ/bit) is above the stretch figure; the specification sets energy at tt only,
 where 0.970 pJ/bit leaves 3 % under the 1.0 stretch. Supply current at tt against the architecture's
-budget (lane, CI run): 12.5 GHz clock 10.67 mA (budget 9.0), predrivers and output stage 15.62 mA
+budget (lane, CI run): 12.5 GHz clock 10.67 mA (budget 9.0), predrivers and output stage 15.61 mA
 (the three-stage predrivers and the last tails 6 % above the replica's ratio add about 2.6 mA),
 retimer 2.30 (3.0), dividers 0.61, serializer 0.14, bias 0.66 (0.5: the three loops' amplifiers and
 replicas), far-end termination 4.56.
+
+### The pad's T-coils and a channel with echoes
+Each pad is a bridged T-coil (`cells/tcoil.sp`): the pad and its 150 fF of pad and ESD at one end,
+the six data devices' drains at the centre tap and the 50 ohm pull-up at the far end. The coil is one
+centre-tapped spiral, 0.50 nH end to end with k = 0.5, sized as C R^2 for the 200 fF that the drains
+carried on the pad; each half has its series resistance for Q = 8 at 6.25 GHz (spread with rfac), and
+the driver bench prints its area from the modified Wheeler formula for 3 turns of 3 um at 1.5 um
+space: 4645 um2 for the two coils. Without it the pad read 363 fF a side and 9.50 dB at ff_rc; with
+it the pad shows 193 fF at 6.25 GHz and 14.65 dB there (19.99 / 15.83 / 21.83 dB at tt / ss / ff),
+and 14.61 / 15.78 / 20.47 / 22.91 dB at the crossed points ff_rc (0 °C), ss_cold, ff_hot and
+ss_rc_cold (`python3 bench/crossed.py --crossings ff_rc,ss_cold,ff_hot,ss_rc_cold --benches driver`
+on d07b71d). With the drains off the pad the eye opened at every corner (table above).
+
+The model's step runs now drive a matched 50 ohm load, and its Norton current is sensed at the drains,
+so a channel's echoes no longer reach the step runs: the output network (T-coil and tx_term) and the
+channel enter only through its linear run. Every window follows the channel's own delay (the model's
+pulses are kept 4 ns past the channel's line delay; its pattern waveform runs 1 ns past the main
+pulse's peak; the lane's channel pulse runs 1.5 ns past the line delay). The channel with echoes,
+`ch14echo`, is the project's own (`bench/channel/gen.py`): a package, 95 mm of line card, a
+connector (40 fF via, 40 ps of 70 ohm pins, 40 fF via), 255 mm of backplane, a connector, a line
+card and a package; 14.20 dB at 12.5 GHz, 2.96 ns of delay, the largest echo -2.58 % of the main
+peak 3.18 ns after it, its ngspice pulse within 0.15 % of the FFT of its S21 (tests/test_channel.py).
+`make echo` runs the lane over it at tt and ss; both runs by hand on the tree of d07b71d (2026-12-21):
+
+| over ch14echo | tt | ss |
+|---|---|---|
+| trained taps main / pre / post, duty code | 40 / 3 / 31, 42 | 40 / 3 / 31, 42 |
+| bit errors / bits checked | 0 / 160 | 0 / 160 |
+| far-end eye height, mV / width, UI | 66.54 / 0.867 | 60.03 / 0.861 |
+| model eye of the same pattern, mV (agreement) | 64.87 (2.51 %) | 59.29 (1.25 %) |
 
 ### The output stage at its drawn loads
 The retimer's nine latch clocks come from their own buffer off the taper stage (clk_front's `ckr`,
@@ -193,7 +224,7 @@ ss_cold (slow devices at 0 °C, 0.665 V, R +15 %, C +10 %), ff_hot (fast at 105 
 C −10 %), ff_rc (fast at 0 °C, 0.735 V, R +15 %, C +10 %), and, for the bias, ff_rc_hot (the locked
 fast crossing) and ss_rc_cold (slow at 0 °C, R −15 %, C −10 %).
 
-On the final design `make crossed` ran to its end at the four crossings that no row locks
+On the design of fd8b132 (before the pad's T-coils) `make crossed` ran to its end at the four crossings that no row locks
 (`python3 bench/crossed.py --crossings X` for each, 2026-12-21, on fd8b132: driver, dcc, model,
 timing and lane with the serializer's block bench). The clock front, divider chain and retimer block
 benches then moved onto the bias cell's nb_ck and nb_rt, as the lane has them, and ran again at all
@@ -221,9 +252,9 @@ figures are the CI run's (Results above). Misses in bold:
 | divider chain, failed checks | 0 | 0 | **3** | 0 | **3** | **3** |
 | retimer errors / least swing, mV | 0 / 304 | 0 / **285** | 0 / **276** | 0 / 320 | 0 / 301 | 0 / 309 |
 
-Every row the specification locks is met at these crossings but the return loss at ff_rc, the fast
-devices at 0 C with R +15 %, C +10 %: 9.69 dB, the same pad as the locked ff_rc_hot (9.50 dB,
-pending, the issue of the pad at the fast crossing). The block benches' misses are theirs:
+Every row the specification locks is met at these crossings. The return loss at ff_rc (the fast
+devices at 0 C with R +15 %, C +10 %) read 9.69 dB in the table's run, before the pad's T-coils, and
+14.61 dB with them (the T-coils above). The block benches' misses are theirs:
 - The divider chain's por check wants the first ck6 edge within 2 ps over eight por releases swept
   across a ck12 period. Released 4 ps before a ck12 edge (at ss_rc), the master resolves slowly and
   the first ck6 edge comes 5.6 ps late, on the same ck12 cycle as the other seven. The lane releases
@@ -377,7 +408,7 @@ move the model's eye and runs only with `--release`, as does fault_capture_phase
 (its three timing runs would take CI past its CPU budget). Both are listed in `signoff/pending`.
 There is no layout fault: on ASAP7 nothing analog is drawn.
 
-Release check: `signoff run signoff/sprtx.toml --release` by hand on a clean clone of 218e7c5 with
+Release check (before the T-coils): `signoff run signoff/sprtx.toml --release` by hand on a clean clone of 218e7c5 with
 the shared files beside it (2026-12-21, after the CI run, the machine to itself) ended **SIGNOFF FAIL**
 after 64.1 minutes wall and 261.2 CPU-minutes. Lock PASS. Spec FAIL, 34 of 55 items met, every figure
 as in the CI run; a release takes no pending item, and the 21 that failed are the 20 receiver rows (not

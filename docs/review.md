@@ -27,8 +27,8 @@ lane at its drawn loads, each with the test or run that covers it here and its s
 | L5 wire-load conventions not held everywhere | every net by cells/README.md | files mended: cells/cml_div2.sp (its clock, bias and por pins' gate loads), cells/predrv.sp (the last stage's gate fins on a1p/a1n and its tail's on nb under wire_out), cells/tail_dac.sp (every net under wire_out), lane/tx_lane.sp (5 fF each on ck1g56 and ckword for the logic's clock-tree input: the kit's BUFx12f root buffer, 2.3 fF in its TT Liberty, and about 25 um of wire; an estimate until the logic's flow reports its own) | done here (commit 0f3474a); every bench of the CI runs of df1e22f and 89a84fc ran on them; the clock-tree load waits for the flow's figure (issue of the logic's flow) |
 | L6 the timing bench repeats the lane's stimulus | one module of bench stimuli | bench/stimuli.py: the bench clock, supplies and package, reference, por and dp_rst, code lines, logic inputs, far end and the tap search's preset table (the RTL's table is generated from it); lane, timing, driver, dcc, model and the clk_front block bench import it; the timing bench prints the tap and duty codes it ran | done here; the other block benches under bench/unit keep their own ideal clocks (development benches, not signoff's) |
 | T1 the lane stops at ss with R -15 %, C -10 % | constant-swing bias, headroom in the stacks | bias bench `python3 bench/unit/bias.py` (each loop's nb, error, amplifier range, phase margin at six points); bias-point bench `python3 bench/unit/headroom.py --all` (every CML cell's nb, tail drain and swing at speed at six points); locked rows at ss_rc: lane, dcc, model, timing (CI); `make crossed` at the other crossings | built: replica loops for nb_ck, nb_rt, nb_pd; cml_div2 on latch stacks; three-stage predrivers; phase margin 50.8-97.4 degrees; every CML swing at least 0.3 V at speed but the dcc's linear first stage (0.247-0.292 V on its 1.16 k loads, bias-point bench of fd8b132; pending review_T1_dcc_stage1_swing); every ss_rc row met (README results, CI run); lane, driver, dcc, model and timing rows met at ss_cold, ff_hot, ff_rc and ss_rc_cold but the return loss at ff_rc (README, crossed corners) |
-| T2 return loss at ff, 105 C, R +15 %, C +10 % | 70 fF a side off the pad or behind a T-coil | driver bench at that point (`signoff sim ... driver --corner ff --at temp=105 --at rfac=1.15 --at cfac=1.10`); locked rows `*_ff_rc` (CI) | not built: 9.492 dB against 10 (pending, return_loss_ff_rc); post, pre, step, reversals met there |
+| T2 return loss at ff, 105 C, R +15 %, C +10 % | 70 fF a side off the pad or behind a T-coil | driver bench prints pad_cap_ff beside return_loss_db at every point; locked rows `*_ff_rc` (CI); the tcoil cell (0.50 nH, k = 0.5, Q = 8 at 6.25 GHz, series resistance with rfac, area printed) | met: 14.65 dB at ff_rc, 19.99 / 15.83 / 21.83 dB at tt / ss / ff, the pad showing 193 fF at 6.25 GHz (clean-clone CI run of a8dcf56, 2026-12-21); 14.61 dB at the crossed ff_rc, 0 C (crossed.py on d07b71d); every driver and emphasis row still met, and the eye and the model's width improved at every corner |
 | T3 a dead circuit crashes its bench | dead output read as a closed eye, every bit an error | tests/test_lane.py (flat far end through the lane's figure path, stuck ck1g56), tests/test_measure.py; fault_predrv_load on model_eye_width (CI); the dcc bench reads a clock that never crosses zero as 0 % or 100 % | done: fault_predrv_load caught in CI at tt, ss and ff; a swallowed clock at code -64 at ss with every wire load doubled (peaks at -6 mV) now reads 0 % where it stopped the bench (make wire2, 2026-12-21) |
-| T4 the model refuses a channel with connector echoes | echo-free step runs, windows on the channel's delay | none yet | not built (the issue of the pad at the fast crossing and the echo channel) |
+| T4 the model refuses a channel with connector echoes | echo-free step runs, windows on the channel's delay | the model's step runs into a matched 50 ohm load, its Norton current sensed at the drains, the output network and the channel only in its linear run (pad_check_mv checks that run against the step run); ch14echo (bench/channel/gen.py: 14.20 dB, 2.96 ns, echo -2.58 % at 3.18 ns; tests/test_channel.py); `make echo` | met: the lane over ch14echo trains and runs error-free at tt (0 in 160 bits, 66.54 mV, model within 2.51 %) and ss (0 in 160, 60.03 mV, 1.25 %), by hand on the tree of d07b71d; the model builds over ch14 and ch17 (CI run of a8dcf56) |
 | T5 por released before the bias settles | por after every nb is within 1 % | `python3 bench/unit/startup.py --all` (from zero, uic, supplies and iref ramped; settle times, divider phase against an operating-point start) | done: settled by 5.2 / 6.5 / 4.2 / 14.5 / 5.5 / 5.1 ns at tt / ss / ff / ss_rc / ff_rc_hot / ss_rc_cold; por from zero at 16.048 ns keeps every phase (bench/stimuli.py POR_FROM_ZERO); run on 5a8da56, 2026-12-21, PASS |
 | T6 the crossings' rows take CI past its budget | doubled-wire sensitivity out of CI | `make wire2` (recorded in the README); fault_predrv_cap and fault_capture_phase at --release; CI prints its wall and CPU time | met: the clean-clone CI run of dffcf87 took 33.3 minutes wall and 190.3 CPU-minutes (51.2 and 282.0 on bb6070b), after the driver's and the duty DAC's DC sweeps held the bias lines at the bias cell's operating point and the dcc's duty transients went to 1 ps steps; after the flow joined CI (47.2 minutes and 307.9 CPU-minutes on 31faf53) the clean-clone CI run of 218e7c5 took 26.9 minutes and 185.0 CPU-minutes, with the de-emphasis sweeps on their own bench |

@@ -583,3 +583,7 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   12.5 GHz) is periodic before and after the steps, and the model keeps it as its mean level v0.
   Fix: the check takes the first period's difference off as a periodic waveform, not as its mean
   (1.06 mV at tt, by hand on the same runs).
+- **fault_pre_sign stopped in the first CI run with the T-coils.** Its patch still named txp and txn
+  as the pre slice's drains, so it no longer applied to lane/tx_out.sp (clean-clone CI run of
+  d07b71d: faults ERROR, 5 of 6). Fix: the patch on the drain nets dp and dn (a8dcf56, caught in its
+  CI run).
