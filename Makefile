@@ -12,8 +12,8 @@ deps:
 
 # the whole lane at one corner, with its training trace and far-end eye
 lane:
-	$(PY) bench/lane.py --corner $(CORNER) --plot docs/eye_$(CORNER).png \
-	    --plot-training docs/training_$(CORNER).png
+	$(PY) bench/lane.py --corner $(CORNER) --plot doc/eye_$(CORNER).png \
+	    --plot-training doc/training_$(CORNER).png
 
 # the same lane at tt over the 17 dB channel (stretch row lane17_errors; signoff's bench lane17)
 lane17:
@@ -46,7 +46,7 @@ flow:
 	$(PY) flow/flow.py
 
 model:
-	$(PY) bench/model.py --corner $(CORNER) --plot docs/bathtub_$(CORNER).png
+	$(PY) bench/model.py --corner $(CORNER) --plot doc/bathtub_$(CORNER).png
 
 dcc:
 	SPRTX_CORNER=$(CORNER) $(PY) bench/dcc.py
@@ -58,7 +58,7 @@ emphasis:
 	$(PY) bench/emphasis.py --corner $(CORNER)
 
 timing:
-	$(PY) bench/timing.py --corner $(CORNER) --plot docs/margins.png
+	$(PY) bench/timing.py --corner $(CORNER) --plot doc/margins.png
 
 # the decap's droop sweep (lane review L2): replays the lane's own supply current (from lane runs at
 # tt, ff and ss made first, e.g. `make lane CORNER=ff`) into the package and the decap
@@ -93,12 +93,12 @@ window:
 # the committed plots: training trace at tt, eyes at tt, ss and ff, bathtub at ss, margin scan and
 # de-emphasis per code at tt
 docs:
-	$(PY) bench/lane.py --corner tt --plot docs/eye_tt.png --plot-training docs/training_tt.png
-	$(PY) bench/lane.py --corner ss --plot docs/eye_ss.png
-	$(PY) bench/lane.py --corner ff --plot docs/eye_ff.png
-	$(PY) bench/model.py --corner ss --plot docs/bathtub_ss.png
-	$(PY) bench/timing.py --corner tt --plot docs/margins.png
-	$(PY) bench/emphasis.py --corner tt --plot docs/deemphasis.png
+	$(PY) bench/lane.py --corner tt --plot doc/eye_tt.png --plot-training doc/training_tt.png
+	$(PY) bench/lane.py --corner ss --plot doc/eye_ss.png
+	$(PY) bench/lane.py --corner ff --plot doc/eye_ff.png
+	$(PY) bench/model.py --corner ss --plot doc/bathtub_ss.png
+	$(PY) bench/timing.py --corner tt --plot doc/margins.png
+	$(PY) bench/emphasis.py --corner tt --plot doc/deemphasis.png
 
 clean:
 	rm -rf build

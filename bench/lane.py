@@ -1,7 +1,7 @@
 """lane: the whole sprtx transistor lane at one corner, PRBS7 through the channel to the far end.
 
 Run by signoff as a command bench (every leaf cell listed in `cell`), or by hand:
-    python3 bench/lane.py [--corner tt] [--channel ch14] [--behav ser_mux2,...] [--plot docs/eye_tt.png]
+    python3 bench/lane.py [--corner tt] [--channel ch14] [--behav ser_mux2,...] [--plot doc/eye_tt.png]
 Signoff runs it twice: bench `lane` over the 14 dB channel (ch14) and bench `lane17` with
 `--channel ch17`, the 17 dB channel of the stretch row. Everything below takes the channel named.
 
@@ -41,6 +41,7 @@ here, at this corner, in this run):
 from __future__ import annotations
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -55,6 +56,7 @@ from stimuli import UI, WORD16, POR_END, DPRST_END, LAUNCH_PS, CKIN_DUTY  # noqa
 import measure  # noqa: E402
 import channel  # noqa: E402
 import train  # noqa: E402
+import rxlane  # noqa: E402
 
 
 def _bench_module(name: str):
@@ -74,9 +76,15 @@ DIE_LATENCY = 1.0e-9                  # the run ends this long after the last wo
                                       # bit at the far end, less the channel (0.70 ns at tt, lane17 run
                                       # of 2026-12-20), half a UI of eye fold, DECIDE_BEFORE_END and
                                       # about 2 UI to spare (with 0.9 ns that run had none: spare_ui 0)
+RX_LATENCY = 2.0e-9                   # with the receiver as the far end the run ends this much later:
+                                      # the deserializer's 1.4 ck1g56 periods from the samplers to
+                                      # q[15:0] and a word's read; with 4 ns its last word was read
+                                      # 3.2 ns before the run's end at tt (by hand, 2026-12-21)
+RX_PHASE = 0.0                        # the receiver's I against the transmitter's bench clock, s
 DECIDE_BEFORE_END = 0.2e-9            # the last decision this long before the run's end
 DECAP_DENSITY = 10e-15                # on-die decoupling, F per um2: 10 fF/um2 (architecture, Leaf blocks)
 LEVELS = ("clk_front", "div_chain", "ser16to2", "retimer", "tx_out", "tx_lane")
+RX_LEVELS = ("rx_clk", "rx_des", "rx_lane")
 BLOCKS = {"ck": "12.5 GHz clock", "div": "dividers", "ser": "16:2 tree", "rt": "retimer",
           "out": "predrivers + output stage", "bia": "bias"}
 BUDGET_MA = {"ck": 9.0, "div": None, "ser": None, "rt": 3.0, "out": 18.5, "bia": 0.5}
@@ -197,7 +205,7 @@ def channel_delay(name: str, wd: Path) -> float:
 
 
 def plot_eye(t, vd, te0, nui, phase, path, title):
-    """The far-end eye over two UIs around the decision phase (small PNG for docs/)."""
+    """The far-end eye over two UIs around the decision phase (small PNG for doc/)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -260,6 +268,133 @@ def plot_training(res: dict, path: str, title: str) -> None:
     plt.close(fig)
 
 
+def rx_nodesets(deck: str, far: str, ideal_far: str, hdr: str, net: str, vdd: float, codes: dict,
+                wd: Path) -> str:
+    """The whole lane's operating point from its two dies': gmin and source stepping fail on the
+    lane with the receiver, so the transmitter's point is found with the ideal far end (the receiver's
+    termination is the same at DC) and the receiver's with its pads held at the levels that gives.
+    Both go in as .ic lines, which hold every node at its die's point while the lane's transient
+    solves for the rest (branch currents, device nodes) and release it at t = 0; with KLU that holds
+    (ngspice's default solver stepped gmin on the held deck for minutes and did not converge)."""
+    tx = spice.nodesets(deck.replace(far, ideal_far, 1), wd, "lane_op_tx")
+    lv = {}
+    for ln in tx.splitlines():
+        m = re.match(r"\.nodeset v\((rx[pn])\)\s*=\s*(\S+)", ln)
+        if m:
+            lv[m.group(1)] = float(m.group(2))
+    if set(lv) != {"rxp", "rxn"}:
+        raise spice.SimError("lane: the transmitter's operating point has no far-end pad levels")
+    body = (f"* receiver alone, pads held\n{hdr}\n{net}\n{spice.levels(*RX_LEVELS)}"
+            + rxlane.alone(vdd, codes, RX_PHASE, (lv["rxp"], lv["rxn"]))
+            + ".option rshunt=1e9\n.tran 1p 1p\n.end\n")
+    rxn = spice.nodesets(body, wd, "lane_op_rx")
+    clocks = {f"xrx.{n}" for n in ("ckd", "ckd_b", "cke", "cke_b")}
+    keep = []
+    for ln in rxn.splitlines():
+        m = re.match(r"\.nodeset v\((xrx\.[^)]+)\)", ln)
+        if m and m.group(1) not in clocks:
+            keep.append(ln.replace(".nodeset ", ".ic ", 1))
+    tx_ic = [ln.replace(".nodeset ", ".ic ", 1) for ln in tx.splitlines() if ln.startswith(".nodeset ")]
+    return ".option klu\n" + "\n".join(tx_ic + keep) + "\n"
+
+
+def rx_training(mdl, preset: dict, hdr: str, net: str, vdd: float, a, corner: dict,
+                wd: Path) -> tuple[dict, object]:
+    """The receiver's model at this corner and its logic on it: the codes the transistor lane runs
+    at, the rows cdr_lock and cdr_slips, and the model itself (None where there is none). Without a
+    transmitter model, or where the receiver's training ends in ERROR, the lane runs at the codes
+    given by hand (data PI 0 by default, the edge PI 16 codes later, CTLE 31) and says so."""
+    import ctle as ctle_bench
+    import rxclk
+    import rxtrain
+    pid = 0 if a.pi_code is None else a.pi_code
+    codes = {"pid": pid, "pie": (pid + rxlane.EDGE_CODES) % rxlane.PI_CODES, "ctle": a.ctle_code}
+    if mdl is None or a.pi_code is not None:
+        print("lane: receiver: no training (" + ("no transmitter model" if mdl is None else
+              "codes given by hand") + f"): codes {codes}", file=sys.stderr)
+        return codes, None
+    rx = _rx_model_module()
+    name = a.corner or spice.corner_name()
+    ac = ctle_bench.ac_run(ctle_bench.Deck(hdr, net, vdd), spice.workdir(f"{wd.name}/ctle"))
+    ctle_bench.write_table(wd / "ctle.json", name, corner, ac["f"], ac["h"])
+    text, tstop = rxclk.deck(hdr, net, vdd, False)
+    cwd = wd / "rxclk"
+    spice.run(text, cwd, "rxclk")
+    w = spice.read_raw(cwd / "rxclk.raw")
+    spice.require_end(w["time"], tstop, "rxclk")
+    (wd / "pi.json").write_text(json.dumps({"format": "sprtx-pi-1", "corner": name,
+                                            "period_s": stimuli.PER12,
+                                            **rxclk.phase_table(w["time"], w, vdd)}) + "\n")
+    rxm = rx.RxModel(tx=mdl, tx_preset=dict(preset), ctle=rx.Ctle.load(wd / "ctle.json"),
+                     pi=rx.PhaseTable.load(wd / "pi.json"), rx_clock_s=RX_PHASE,
+                     meta={"corner": name, "made_by": "python3 bench/lane.py (rx_training)"})
+    rxm.save(wd / "rx_model.json", tx_model="model.json")
+    tr = rxtrain.train_rx(wd / "rx_model.json", wd / "rxtrain")
+    rows = rxtrain.cdr_rows(wd / "rx_model.json", wd / "rxcdr")
+    spice.figure("cdr_lock_failures", rows["lock_failures"], "{:d}")
+    spice.figure("cdr_slips", rows["slips"], "{:d}")
+    for ln in rows["details"]["lock_misses"] + rows["details"]["track"]:
+        print(f"lane: cdr: {ln}", file=sys.stderr)
+    spice.figure("rx_train_state_mission", int(tr["state"] == "MISSION"), "{:d}")
+    if tr["state"] != "MISSION":
+        print(f"lane: receiver training ended in {tr['state']} (error code {tr['error_code']}): "
+              f"the lane runs at codes {codes}", file=sys.stderr)
+        return codes, rxm
+    codes = {"pid": int(tr["data_code"]), "pie": int(tr["edge_code"]), "ctle": int(tr["ctle"])}
+    spice.figure("rx_trained_offset", int(tr["offset"]), "{:d}")
+    spice.figure("rx_model_phase_margin_ui", rxm.phase_margin(codes["ctle"], codes["pid"]), "{:.3f}")
+    return codes, rxm
+
+
+def _rx_model_module():
+    """model/rx.py by its path, as the transmitter's pdm is loaded."""
+    import importlib.util
+    if "sprtx_rx" in sys.modules:
+        return sys.modules["sprtx_rx"]
+    spec = importlib.util.spec_from_file_location("sprtx_rx", spice.ROOT / "model" / "rx.py")
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules["sprtx_rx"] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def rx_figures(t, w, vdd: float, sent, codes: dict, t0: float, n: int, tstop: float,
+               w0: float, w1: float, rxm=None) -> None:
+    """The receiver's rows from the lane run: bits at the deserializer, the eye at the sampler
+    inputs and the sampling instant in it, energy and each block's current, its codes, and the
+    model's eye of the same pattern at the samplers against the transistors'."""
+    for k, v in codes.items():
+        spice.figure(f"rx_{k}_code", v, "{:d}")
+    got = rxlane.check_bits(t, w, vdd, sent, stimuli.DPRST_END, tstop)
+    if got["why"]:
+        print(f"lane: receiver: {got['why']}: every sent bit counts as an error, none as checked",
+              file=sys.stderr)
+    spice.figure("rx_bit_errors", got["errors"], "{:d}")
+    spice.figure("rx_bits_checked", got["checked"], "{:d}")
+    if got["latency"] is not None:
+        spice.figure("rx_latency_bits", got["latency"], "{:d}")
+    eye = rxlane.sampler_eye(t, w, vdd, sent, t0, n, tstop)
+    if eye["why"]:
+        print(f"lane: receiver: sampler-input eye {eye['why']}: height, width and margin read "
+              "as closed", file=sys.stderr)
+    spice.figure("rx_eye_height_mv", eye["height"] * 1e3, "{:.2f}")
+    meye = None
+    if rxm is not None and eye.get("n_ui"):
+        try:
+            meye = float(rxm.pattern_eye(sent, codes["ctle"], n=eye["n_ui"])["height_mv"])
+            spice.figure("rx_model_eye_height_mv", meye, "{:.2f}")
+        except measure.NoLock:
+            meye = None
+    spice.figure("rx_model_error_pct", model_error_pct(meye, eye["height"] * 1e3), "{:.2f}")
+    spice.figure("rx_eye_width_ui", eye["width"], "{:.3f}")
+    spice.figure("rx_phase_margin_ui", eye["margin"], "{:.3f}")
+    en = rxlane.energy(t, w, vdd, w0, w1, RATE)
+    spice.figure("rx_power_mw", en["power_mw"], "{:.3f}")
+    spice.figure("rx_energy_pj", en["energy_pj"], "{:.4f}")
+    for b, ma in en["i_ma"].items():
+        spice.figure(f"rx_i_{b}_ma", ma, "{:.3f}")
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None)
@@ -269,6 +404,11 @@ def main() -> int:
     ap.add_argument("--wire", type=float, default=None, help="every wire load times this (by hand)")
     ap.add_argument("--plot", default=None, help="write the far-end eye to this PNG")
     ap.add_argument("--plot-training", default=None, help="write the training trace to this PNG")
+    ap.add_argument("--far-end", choices=("ideal", "rx"), default="ideal",
+                    help="the channel's far end: 150 fF and 50 ohm a side, or the receiver slice")
+    ap.add_argument("--pi-code", type=int, default=None,
+                    help="by hand: the data PI's code (the edge PI 16 codes later)")
+    ap.add_argument("--ctle-code", type=int, default=31, help="by hand: the CTLE's code")
     ap.add_argument("--launch-ps", type=float, default=LAUNCH_PS,
                     help="ck1g56 rising to d (by hand: the ends of the 16:8 stage's window)")
     a = ap.parse_args()
@@ -322,6 +462,13 @@ def main() -> int:
                           f"python3 bench/lane.py --corner {a.corner or spice.corner_name()}: "
                           f"training on the model, {a.channel}")
 
+    # 3b. the receiver: its model at this corner (the CTLE's .ac table, the PI's phase table from
+    # rx_clk, on the transmitter's model at the trained preset) and its logic trained on it
+    rx = a.far_end == "rx"
+    rxm = None
+    if rx:
+        codes, rxm = rx_training(mdl, preset, hdr, net, vdd, a, corner, wd)
+
     # 4. ck1g56 edges at the dcc code the lane runs with
     rise, why = clock_prerun(hdr, net, vdd, wd, dcc)
     if why:
@@ -340,19 +487,26 @@ def main() -> int:
     dlines = "".join(
         stimuli.pwl_logic(f"d{i}", f"d{i}", launch, [(w >> i) & 1 for w in words16], vdd) for i in range(16))
     t_data_end = launch[-1] + per
-    tstop = float(f"{t_data_end + t_ch + DIE_LATENCY:.4e}")   # as written in the deck
+    tstop = float(f"{t_data_end + t_ch + DIE_LATENCY + (RX_LATENCY if rx else 0.0):.4e}")
     stim = (stimuli.supplies(vdd) + stimuli.clock_source(CKIN_DUTY) + stimuli.code_lines(preset, dcc)
             + dlines + stimuli.por_source(vdd) + stimuli.dprst_source(vdd))
-    far = stimuli.far_end(a.channel)
+    if rx:
+        far = rxlane.far_end(a.channel, vdd, codes, RX_PHASE)
+    else:
+        far = stimuli.far_end(a.channel)
     lane = ("Xlane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g56 ckword ckin_p ckin_n iref por "
             "dp_rst main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 post0 post1 post2 post3 post4 "
             "dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc_up txp txn vdd vss tx_lane\n")
     sense = " ".join(f"i(v.xlane.v{b})" for b in BLOCKS)
     vecs = (f"v(rxp) v(rxn) v(txp) v(txn) v(vdd) v(vss) v(ck1g56) v(ckword) v(xlane.ck12p) v(xlane.ck12n) "
-            f"i(vsup) i(vterm) i(vref) {sense}")
-    deck = (f"* sprtx lane, {a.channel}\n{hdr}\n{net}\n{spice.levels(*LEVELS)}{stim}{lane}{far}"
+            f"i(vsup) i(vref) {sense} " + (rxlane.vectors() if rx else "i(vterm)"))
+    deck = (f"* sprtx lane, {a.channel}\n{hdr}\n{net}\n{spice.levels(*LEVELS, *(RX_LEVELS if rx else ()))}{stim}{lane}{far}"
             f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n.control\nsave {vecs}\nrun\nwrite lane.raw {vecs}\n.endc\n.end\n")
-    deck = deck.replace(".tran", spice.nodesets(deck, wd, "lane_op") + ".tran", 1)
+    if rx:
+        deck = deck.replace(".tran", rx_nodesets(deck, far, stimuli.far_end(a.channel), hdr, net,
+                                                 vdd, codes, wd) + ".tran", 1)
+    else:
+        deck = deck.replace(".tran", spice.nodesets(deck, wd, "lane_op") + ".tran", 1)
     spice.run(deck, wd, "lane")
     w = spice.read_raw(wd / "lane.raw")
     t = w["time"]
@@ -377,8 +531,11 @@ def main() -> int:
     win = (t >= w0) & (t <= w1)
     spice.figure("droop_mv", measure.droop(t, w["v(vdd)"] - w["v(vss)"], w0, w1), "{:.2f}")
     dur = t[win][-1] - t[win][0]
-    mean = {k: -np.trapezoid(w[k][win], t[win]) / dur for k in ("i(vsup)", "i(vterm)", "i(vref)")}
-    power = mean["i(vsup)"] * vdd + mean["i(vterm)"] * 0.70 + mean["i(vref)"] * vdd
+    mean = {k: -np.trapezoid(w[k][win], t[win]) / dur for k in ("i(vsup)", "i(vref)")}
+    # the far end's termination: a bench source into it, or the receiver's own sense out of its vdd
+    mean["i(vterm)"] = (np.trapezoid(w["i(v.xrx.vtrm)"][win], t[win]) / dur if rx
+                        else -np.trapezoid(w["i(vterm)"][win], t[win]) / dur)
+    power = mean["i(vsup)"] * vdd + mean["i(vterm)"] * (vdd if rx else 0.70) + mean["i(vref)"] * vdd
     spice.figure("power_mw", power * 1e3, "{:.3f}")
     spice.figure("energy_pj", power / RATE * 1e12, "{:.4f}")
     for b in BLOCKS:
@@ -398,6 +555,8 @@ def main() -> int:
     if meye is not None:
         spice.figure("model_eye_height_mv", meye, "{:.2f}")
     spice.figure("model_error_pct", model_error_pct(meye, fe["height"] * 1e3), "{:.2f}")
+    if rx:
+        rx_figures(t, w, vdd, sent, codes, t0, n, tstop, w0, w1, rxm)
     if a.plot:
         plot_eye(t, vd, t0 + fe["k0"] * UI, fe["k1"] - fe["k0"], fe["phase"], a.plot,
                  f"python3 bench/lane.py --corner {a.corner or spice.corner_name()}\nfar-end eye, "

@@ -21,13 +21,18 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import train  # noqa: E402  (the build and run helpers)
 
-# (top, cocotb module): the RTL modules alone, then tx_logic in the lane's clock model
+# (top, cocotb module): the RTL modules alone, then tx_logic in the lane's clock model and
+# rx_logic in the receiver's
 SUITES = [
     ("tx_fold", "tb_fold"),
     ("prbs_tb", "tb_prbs"),
     ("dcc_loop", "tb_dcc"),
     ("tap_search", "tb_tap"),
     ("lane_tb", "tb_lane"),
+    ("rx_unfold", "tb_unfold"),
+    ("bbpd", "tb_bbpd"),
+    ("pi_code", "tb_pi_code"),
+    ("rx_tb", "tb_rx"),
 ]
 
 

@@ -135,8 +135,14 @@ def workdir(sub: str) -> Path:
     return d
 
 
+# ngspice runs at once in one bench: signoff runs up to eight benches side by side, so a bench whose
+# thread pools are wider still waits here (architecture, Simulation cost)
+RUNS_AT_ONCE = threading.BoundedSemaphore(2)
+
+
 def run(deck: str, wd: Path, name: str = "run", timeout: int = 7200) -> str:
-    """Run one deck in batch mode in wd; return its log text or raise SimError."""
+    """Run one deck in batch mode in wd (at most two at once in a bench); return its log text or
+    raise SimError."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     init = f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n"
@@ -149,9 +155,10 @@ def run(deck: str, wd: Path, name: str = "run", timeout: int = 7200) -> str:
     (wd / f"{name}.sp").write_text(deck)
     log = wd / f"{name}.log"
     try:
-        p = subprocess.run(["ngspice", "-b", "-o", str(log), f"{name}.sp"], cwd=wd,
-                           stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                           timeout=timeout, env={**os.environ, "HOME": str(wd)})
+        with RUNS_AT_ONCE:
+            p = subprocess.run(["ngspice", "-b", "-o", str(log), f"{name}.sp"], cwd=wd,
+                               stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                               timeout=timeout, env={**os.environ, "HOME": str(wd)})
     except subprocess.TimeoutExpired as e:
         raise SimError(f"{name}: ngspice ran past {timeout} s") from e
     text = log.read_text(errors="replace") if log.exists() else ""
@@ -199,13 +206,16 @@ def nodesets(deck: str, wd: Path, name: str = "op") -> str:
     """
     body = deck[:deck.index(".tran")]
     ns = Path(wd) / f"{name}.ns"
+    # a deck with .ic lines: ngspice holds those nodes for a transient's operating point only, so the
+    # point comes from a transient of one step
+    point = "tran 1p 1p\n" if re.search(r"^\.ic\s", body, re.M | re.I) else "op\n"
     tries = ((".option klu\n", NO_OPTRAN + "\n"), (".option gmin=1e-10\n", ""))
     for k, (opt, ctl) in enumerate(tries):
         ns.unlink(missing_ok=True)
         try:
             # the op command, not a .op card with run: in batch mode ngspice also ran the card's
             # analysis before the control section's run, so every point was found twice
-            run(body + opt + f".control\n{ctl}op\nwrnodev {name}.ns\n.endc\n.end\n", wd, name)
+            run(body + opt + f".control\n{ctl}{point}wrnodev {name}.ns\n.endc\n.end\n", wd, name)
             break
         except SimError:
             if k == len(tries) - 1:
@@ -214,6 +224,8 @@ def nodesets(deck: str, wd: Path, name: str = "op") -> str:
         raise SimError(f"{name}: no node voltages written")
     lines = [ln.replace(".ic ", ".nodeset ", 1) for ln in ns.read_text().splitlines()
              if ln.startswith(".ic ")]
+    if any("nan" in ln.lower() for ln in lines):
+        raise SimError(f"{name}: the operating point holds nan (the search failed)")
     if len(lines) < 100:
         raise SimError(f"{name}: only {len(lines)} node voltages")
     return "\n".join(lines) + "\n"

@@ -1,7 +1,7 @@
 """timing: the half-rate hand-offs of the lane on transistors (design review R2 and R5).
 
 Run by signoff as a command bench, once per corner, or by hand:
-    python3 bench/timing.py [--corner tt] [--plot docs/margins.png] [--wire W [--wire-out W]]
+    python3 bench/timing.py [--corner tt] [--plot doc/margins.png] [--wire W [--wire-out W]]
 --wire W sets wire = W and wire_out = W (or --wire-out) through spice.header(), as bench/driver.py's
 flag does: `--corner ss --wire 2 --wire-out 1` is the stretch rows' every-wire-doubled case.
 

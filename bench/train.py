@@ -30,9 +30,11 @@ RTL = ROOT / "rtl"
 TBDIR = ROOT / "tests" / "rtl"
 # the logic's sources, leaves first
 RTL_SOURCES = ["prbs_gen.sv", "prbs_chk.sv", "tx_fold.sv", "regs.sv", "dcc_loop.sv",
-               "tap_search.sv", "seq.sv", "tx_logic.sv"]
+               "tap_search.sv", "seq.sv", "tx_logic.sv",
+               "rx_unfold.sv", "bbpd.sv", "cdr_loop.sv", "pi_code.sv", "ctle_search.sv", "rx_seq.sv",
+               "rx_logic.sv"]
 # test harness tops (tests/rtl/) beside the RTL modules used as tops on their own
-TB_SOURCES = {"lane_tb": ["lane_tb.sv"], "prbs_tb": ["prbs_tb.sv"]}
+TB_SOURCES = {"lane_tb": ["lane_tb.sv"], "prbs_tb": ["prbs_tb.sv"], "rx_tb": ["rx_tb.sv"]}
 SIM_WALL_S = 600          # a simulator run longer than this is killed (and fails)
 
 
@@ -75,7 +77,7 @@ def run_module(r, top: str, bdir: Path, module: str, env: dict | None = None,
     log = bdir / f"{tag}.log"
     try:
         r.test(test_module=module, hdl_toplevel=top, build_dir=bdir, test_dir=bdir,
-               results_xml=xml.name, testcase=testcase, seed=1, log_file=log,
+               results_xml=str(xml.resolve()), testcase=testcase, seed=1, log_file=log,
                extra_env=env or {}, timescale=("1ps", "1ps"))
     except (RuntimeError, SystemExit) as e:
         if not xml.is_file():

@@ -17,7 +17,11 @@ Bits. b[n] (n = 2k even, 2k + 1 odd) rides main in slot n, pre in slot n - 1 and
     h_O(tau) = p_main_o(tau) + p_pre_e(tau) + p_post_e(tau - T)       odd bit of period k      (2)
 The far-end waveform of any pattern is the sum of shifted pulses:
     v(t) = v0 + sum_k b[2k] h_E(t - kT) + b[2k+1] h_O(t - kT)                                (3)
-with v0 the far-end level with every stream at 0.
+with v0 the far-end level with every stream at 0. A stream at 0 steers its tap's current to the other
+pad, so that level scales with the taps too: with D_s = sum_k p_s(tau + kT) a stream's settled step
+and a_s its scale (1),
+    v0(main, pre, post) = v0 + sum_s (1 - a_s) D_s / 2                                       (3a)
+(the level at the runs' codes is v0; all ones and all zeros then lie symmetric about the offset).
 
 Peak distortion. Every bit is sampled at n UI + x (one phase x for all bits, UI = T / 2). For an
 even bit the cursor is h_E(x) and the others are h_E(x + iT), i != 0, and h_O(x + iT); for an odd
@@ -233,6 +237,16 @@ class Model:
             out[key] = h
         return start, out["E"], out["O"]
 
+    def level0(self, main: int, pre: int, post: int) -> float:
+        """Equation (3a): the far-end level with every stream at 0, at these codes."""
+        a = {"main": self.scale("main", main), "pre": self.scale("pre", pre),
+             "post": self.scale("post", post)}
+        out = self.v0
+        for s in STREAMS:
+            step = float(np.sum(self.pulses[s][1])) * DT / T     # D_s
+            out += (1.0 - a[s.split("_")[0]]) * step / 2
+        return out
+
     def delay_s(self) -> float:
         """The main even pulse's peak from its period start: the die's and the channel's delay."""
         tau0, v = self.pulses["main_e"]
@@ -260,7 +274,7 @@ class Model:
         t = np.arange(0.0, b.size * UI + tail, dt)
         if t[-1] > g[-1]:
             raise ModelError("wave: the pulses are shorter than the requested tail")
-        return t, self.v0 + np.interp(t, g, v, left=0.0)
+        return t, self.level0(main, pre, post) + np.interp(t, g, v, left=0.0)
 
     # ---------------------------------------------------------------- peak distortion
     def opening(self, main: int, pre: int, post: int) -> tuple[np.ndarray, np.ndarray]:

@@ -143,3 +143,102 @@ Bc code vss V = (v(c0,vss)>0.35?1:0) + 2*(v(c1,vss)>0.35?1:0) + 4*(v(c2,vss)>0.3
 + + 8*(v(c3,vss)>0.35?1:0) + 16*(v(c4,vss)>0.35?1:0) + 32*(v(c5,vss)>0.35?1:0) - 64*(v(c6,vss)>0.35?1:0)
 Bi ip in I = 1u*v(code,vss)
 .ends dcc_dac
+
+* ---- RECEIVER ----
+
+.subckt rx_term rxp rxn vdd vss
+Rp rxp vdd 50
+Rn rxn vdd 50
+Cp rxp vss 150f
+Cn rxn vss 150f
+.ends rx_term
+
+.subckt ctle inp inn outp outn c0 c1 c2 r0 r1 nb vdd vss
+* flat gain plus a high-pass path whose weight follows the capacitor code: a zero near 3 GHz, poles
+* at the output near 20 GHz
+Ed d vss inp inn 1
+Rz d z 1k
+Cz z hp 50f
+Rh hp vss 1k
+Bc cw vss V = (v(c0,vss)>0.35?1:0) + 2*(v(c1,vss)>0.35?1:0) + 4*(v(c2,vss)>0.35?1:0)
+Bx x vss V = 0.8*v(d,vss) + (0.4 + 0.3*v(cw,vss))*v(hp,vss)
+Bp op0 vss V = v(vdd,vss) - 0.15 + 0.5*0.3*tanh(v(x,vss)/0.3)
+Bn on0 vss V = v(vdd,vss) - 0.15 - 0.5*0.3*tanh(v(x,vss)/0.3)
+Rp op0 outp 100
+Rn on0 outn 100
+Cp outp vss 60f
+Cn outn vss 60f
+.ends ctle
+
+.subckt samp inp inn ck q qb vdd vss
+* tracks while ck is low, holds from its rising edge; q follows the held sign
+Bckb ckb vss V = v(vdd,vss) - v(ck,vss)
+Ed d vss inp inn 1
+S1 d h ckb ck bsw
+C1 h vss 2f
+Eh h_b vss h vss 1
+S2 h_b k ck ckb bsw
+C2 k vss 2f
+Bq q0 vss V = v(vdd,vss)*0.5*(1 + tanh(v(k,vss)/0.002))
+Bqb qb0 vss V = v(vdd,vss)*0.5*(1 - tanh(v(k,vss)/0.002))
+Rq q0 q 100
+Rqb qb0 qb 100
+Cq q vss 10f
+Cqb qb vss 10f
+.ends samp
+
+.subckt rx_pi ip in qp qn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 si sq outp outn nb vdd vss
+* I weight (16 - n)/16 and Q weight n/16, n the count of t bits high; si, sq flip each side's sign
+Bn nq vss V = (v(t0)>0.35?1:0)+(v(t1)>0.35?1:0)+(v(t2)>0.35?1:0)+(v(t3)>0.35?1:0)
++ +(v(t4)>0.35?1:0)+(v(t5)>0.35?1:0)+(v(t6)>0.35?1:0)+(v(t7)>0.35?1:0)
++ +(v(t8)>0.35?1:0)+(v(t9)>0.35?1:0)+(v(t10)>0.35?1:0)+(v(t11)>0.35?1:0)
++ +(v(t12)>0.35?1:0)+(v(t13)>0.35?1:0)+(v(t14)>0.35?1:0)+(v(t15)>0.35?1:0)
+Bs x vss V = (v(si)>0.35?-1:1)*(16-v(nq))/16*v(ip,in) + (v(sq)>0.35?-1:1)*v(nq)/16*v(qp,qn)
+Bp op0 vss V = v(vdd,vss) - 0.2 + 0.2*tanh(v(x,vss)/0.2)
+Bm on0 vss V = v(vdd,vss) - 0.2 - 0.2*tanh(v(x,vss)/0.2)
+Rp op0 outp 100
+Rm on0 outn 100
+Cp outp vss 30f
+Cm outn vss 30f
+.ends rx_pi
+
+.subckt cml2cmos_12 inp inn y yb nb vdd vss
+By y0 vss V = v(vdd,vss)*0.5*(1 + tanh(v(inp,inn)/0.03))
+Byb yb0 vss V = v(vdd,vss)*0.5*(1 - tanh(v(inp,inn)/0.03))
+Ry y0 y 100
+Ryb yb0 yb 100
+Cy y vss 20f
+Cyb yb vss 20f
+.ends cml2cmos_12
+
+.subckt des_demux2 d ck ckb qa qb rst vdd vss
+* qb takes d on ck rising; qa takes d on ck falling and is retimed to ck rising, so both change on
+* ck rising
+Bdd dd vss V = v(d,vss) - v(vdd,vss)/2
+S1 dd la ckb ck bsw
+C1 la vss 2f
+Ea la_b vss la vss 1
+S2 la_b lb ck ckb bsw
+C2 lb vss 2f
+Eb lb_b vss lb vss 1
+S3 dd lc ck ckb bsw
+C3 lc vss 2f
+Ec lc_b vss lc vss 1
+S4 lc_b ld ckb ck bsw
+C4 ld vss 2f
+Ed ld_b vss ld vss 1
+S5 ld_b le ckb ck bsw
+C5 le vss 2f
+Ee le_b vss le vss 1
+S6 le_b lf ck ckb bsw
+C6 lf vss 2f
+Vlo lo vss -1
+S7 lb lo rst vss bsw
+S8 lf lo rst vss bsw
+Bqa qa0 vss V = v(vdd,vss)*0.5*(1 + tanh(v(lf,vss)*5))
+Bqb qb0 vss V = v(vdd,vss)*0.5*(1 + tanh(v(lb,vss)*5))
+Rqa qa0 qa 100
+Rqb qb0 qb 100
+Cqa qa vss 10f
+Cqb qb vss 10f
+.ends des_demux2

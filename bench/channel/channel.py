@@ -10,7 +10,7 @@
     include(name)               the .include line a lane deck uses
 
     python3 bench/channel/channel.py loss    prints the loss of every channel at 12.5 GHz
-    python3 bench/channel/channel.py plot    writes docs/channel_loss.png from ngspice runs
+    python3 bench/channel/channel.py plot    writes doc/channel_loss.png from ngspice runs
 
 S21 = 2 v(out) / v(source, open circuit) with 50 ohm source and load, so a matched lossless channel
 has S21 = 1 and passes the source pulse unchanged. A missing channel file, a failed or short run, or
@@ -209,8 +209,8 @@ def cursors(t: np.ndarray, p: np.ndarray, ui: float = UI, pre: int = 1, post: in
 
 
 # --------------------------------------------------------------------------- plot and figures
-def plot(out: Path = ROOT / "docs" / "channel_loss.png") -> Path:
-    """docs/channel_loss.png: |S21| of every channel, their pulse responses and ch14echo's echo, all
+def plot(out: Path = ROOT / "doc" / "channel_loss.png") -> Path:
+    """doc/channel_loss.png: |S21| of every channel, their pulse responses and ch14echo's echo, all
     from ngspice runs."""
     import matplotlib
     matplotlib.use("Agg")

@@ -1,0 +1,248 @@
+"""rxlane: the receiver slice as the lane bench's far end (design review X5).
+
+The lane deck ends in the channel and rx_lane on its own die: its own package (0.3 nH and 0.1 ohm a
+rail), decap and 100 uA iref, I and Q at 12.5 GHz from the bench through 50 ohm a side (400 mVppd at
+the pins, Q lagging I by 90 degrees, at a fixed phase to the transmitter's bench clock), static PI
+and CTLE codes, por and dp_rst as the transmitter's. The figures read the deserializer's q outputs on
+ck1g56_rx, the sampler inputs and the sampler clocks of that run.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import stimuli  # noqa: E402
+from stimuli import UI, PER12, WORD16  # noqa: E402
+
+PI_CODES = 64                 # 1.25 ps a code, 80 ps a turn
+EDGE_CODES = 16               # the edge PI half a UI after the data PI
+CTLE_BITS = 5                 # c2 c1 c0, then r1 r0: code = c + 8 r
+CK_VPP = 0.40                 # differential pk-pk at the matched pins
+CK_VCM_BELOW = 0.10           # the I/Q source's common mode below the receiver's vdd
+CK_TR = 20e-12                # I/Q trapezoid edges, 0-100 %: close to a sine's slope
+BLOCKS = {"fe": "CTLE", "ck": "I/Q stages, PIs, limiting stages, CMOS drivers",
+          "sa": "samplers", "des": "deserializer and dividers", "bia": "bias"}
+BUDGET_MA = {"fe": 2.5, "ck": 10.0, "sa": 0.4, "des": 2.0, "bia": 0.5}
+
+
+class RxError(measure.MeasureError):
+    """The receiver's figures cannot be read from the run."""
+
+
+# ---- CODES ----
+
+
+def pi_bits(code: int) -> tuple[list[int], int, int]:
+    """Thermometer bits t0..t15 (t high: that unit on the Q side) and the sign bits of a PI code.
+
+    Quadrant q = code // 16 and n = code % 16: the Q side carries n units in quadrants 0 and 2 and
+    16 - n in 1 and 3; si is set in quadrants 1 and 2, sq in 2 and 3, so each side's sign changes
+    only while that side carries no unit."""
+    if not 0 <= code < PI_CODES:
+        raise ValueError(f"PI code {code} outside 0..63")
+    quad, n = divmod(code, 16)
+    count = n if quad in (0, 2) else 16 - n
+    return [1 if k < count else 0 for k in range(16)], int(quad in (1, 2)), int(quad in (2, 3))
+
+
+def pi_lines(prefix: str, code: int, vdd: float) -> str:
+    t, si, sq = pi_bits(code)
+    lines = [f"V{prefix}_t{k} {prefix}_t{k} 0 {vdd if b else 0}" for k, b in enumerate(t)]
+    lines += [f"V{prefix}_si {prefix}_si 0 {vdd if si else 0}",
+              f"V{prefix}_sq {prefix}_sq 0 {vdd if sq else 0}"]
+    return "\n".join(lines) + "\n"
+
+
+def ctle_lines(code: int, vdd: float) -> str:
+    if not 0 <= code < 1 << CTLE_BITS:
+        raise ValueError(f"CTLE code {code} outside 0..31")
+    names = ("c0", "c1", "c2", "r0", "r1")
+    return "".join(f"Vrx_{n} rx_{n} 0 {vdd if (code >> i) & 1 else 0}\n" for i, n in enumerate(names))
+
+
+# ---- DECK ----
+
+
+def supplies(vdd: float) -> str:
+    return f"""
+* receiver die: its own package and bump, 0.3 nH + 0.1 ohm a rail, and its own reference
+Vsup_rx vddr_b 0 {vdd}
+Lpv_rx vddr_b vddr_p 0.3n
+Rpv_rx vddr_p vdd_rx 0.1
+Lps_rx 0 vssr_p 0.3n
+Rps_rx vssr_p vss_rx 0.1
+Vref_rx vrefr_b 0 {vdd}
+Iref_rx vrefr_b iref_rx {stimuli.IREF}
+"""
+
+
+def clock_lines(vdd: float, phase: float) -> str:
+    """I and Q through 50 ohm a side, 50 % duty, I's rising crossing at phase (mod 80 ps) of the
+    transmitter's bench clock, Q 20 ps later."""
+    vcm = vdd - CK_VCM_BELOW
+    lo, hi = vcm - CK_VPP / 2, vcm + CK_VPP / 2
+    pw = PER12 / 2 - CK_TR
+    out = ["* receiver's I and Q: 12.5 GHz, 400 mVppd at the pins, Q 90 degrees after I"]
+    for name, delay in (("i", phase), ("q", phase + PER12 / 4)):
+        d = (delay - CK_TR / 2) % PER12
+        out += [f"Vck{name}p ck{name}p_s 0 pulse({lo:.4f} {hi:.4f} {d:.5e} {CK_TR} {CK_TR} {pw:.5e} {PER12})",
+                f"Vck{name}n ck{name}n_s 0 pulse({hi:.4f} {lo:.4f} {d:.5e} {CK_TR} {CK_TR} {pw:.5e} {PER12})",
+                f"Rck{name}p ck{name}p_s ck{name}_p 50",
+                f"Rck{name}n ck{name}n_s ck{name}_n 50"]
+    return "\n".join(out) + "\n"
+
+
+def clock_ic(codes: dict, vdd: float) -> str:
+    """.ic lines for the four sampler clocks at the start: the operating point with the dividers
+    driven from rx_clk does not converge (gmin and source stepping fail on the toggle flops), but it
+    does with those four nodes held, as a transient's .ic holds them for its operating point. Each
+    is held where the PI puts it with I and Q at their sources' initial levels (both low)."""
+    out = []
+    for pi, (ck, ckb) in (("pid", ("ckd", "ckd_b")), ("pie", ("cke", "cke_b"))):
+        t, si, sq = pi_bits(codes[pi])
+        wq = sum(t) / 16
+        level = -((1 - wq) * (-1 if si else 1) + wq * (-1 if sq else 1))
+        hi = level > 0
+        out.append(f"v(xrx.{ck})={vdd if hi else 0} v(xrx.{ckb})={0 if hi else vdd}")
+    return ".ic " + " ".join(out) + "\n"
+
+
+def instance() -> str:
+    t = lambda p: " ".join(f"{p}_t{k}" for k in range(16))  # noqa: E731
+    q = " ".join(f"rq{k}" for k in range(16))
+    e = " ".join(f"re{k}" for k in range(16))
+    return (f"Xrx rxp rxn cki_p cki_n ckq_p ckq_n iref_rx por_rx dp_rst_rx\n+ {t('pid')} pid_si pid_sq\n"
+            f"+ {t('pie')} pie_si pie_sq\n+ rx_c0 rx_c1 rx_c2 rx_r0 rx_r1\n+ {q}\n+ {e}\n"
+            "+ ck1g56_rx ckword_rx vdd_rx vss_rx rx_lane\n")
+
+
+def receiver(vdd: float, codes: dict, phase: float) -> str:
+    """rx_lane on its die at the codes {pid, pie, ctle}: supplies, clocks, codes, por and dp_rst."""
+    return (supplies(vdd) + clock_lines(vdd, phase)
+            + pi_lines("pid", codes["pid"], vdd) + pi_lines("pie", codes["pie"], vdd)
+            + ctle_lines(codes["ctle"], vdd)
+            + f"Vpor_rx por_rx vss_rx pwl(0 {vdd} {stimuli.POR_END:.4e} {vdd} "
+              f"{stimuli.POR_END + 10e-12:.4e} 0)\n"
+            + f"Vdprst_rx dp_rst_rx vss_rx pwl(0 {vdd} {stimuli.DPRST_END:.4e} {vdd} "
+              f"{stimuli.DPRST_END + 10e-12:.4e} 0)\n"
+            + instance() + clock_ic(codes, vdd))
+
+
+def far_end(channel_name: str, vdd: float, codes: dict, phase: float) -> str:
+    """The channel a side, then the receiver."""
+    import channel
+    return (f"\n* channel a side, then the receiver\n{channel.include(channel_name).strip()}\n"
+            f"Xchp txp rxp {channel_name}\nXchn txn rxn {channel_name}\n"
+            + receiver(vdd, codes, phase))
+
+
+def alone(vdd: float, codes: dict, phase: float, pads: tuple[float, float]) -> str:
+    """The receiver with its pads held at the given levels: the deck body whose operating point
+    starts the lane's (the whole lane's own search does not converge from cold)."""
+    return (receiver(vdd, codes, phase)
+            + f"Vpadp rxp 0 {pads[0]:.6f}\nVpadn rxn 0 {pads[1]:.6f}\n")
+
+
+def vectors() -> str:
+    sense = " ".join(f"i(v.xrx.v{b})" for b in (*BLOCKS, "trm"))
+    q = " ".join(f"v(rq{k})" for k in range(16))
+    return (f"v(xrx.sp) v(xrx.sn) v(xrx.ckd) v(xrx.ckd_b) v(ck1g56_rx) v(vdd_rx) v(vss_rx) "
+            f"i(vsup_rx) i(vref_rx) {sense} {q}")
+
+
+# ---- FIGURES ----
+
+
+def word_bits(t, w: dict, vdd: float, t_start: float, t_end: float) -> np.ndarray:
+    """The deserializer's q[15:0] read half a word after each ck1g56_rx rising crossing from
+    t_start, q0 first in time: the received bit stream."""
+    ck = w["v(ck1g56_rx)"] - vdd / 2
+    rise, _ = measure.crossings(t, ck)
+    rise = rise[(rise > t_start) & (rise + WORD16 < t_end)]
+    if rise.size < 2:
+        raise RxError(f"rx: ck1g56_rx rose {rise.size} times after {t_start * 1e9:.2f} ns: the "
+                      "receiver's dividers do not run")
+    per = np.diff(rise)
+    if np.any(np.abs(per - WORD16) > 0.05 * WORD16):
+        raise RxError(f"rx: ck1g56_rx periods {per.min() * 1e12:.0f}..{per.max() * 1e12:.0f} ps, not "
+                      f"{WORD16 * 1e12:.0f}")
+    ts = rise + WORD16 / 2
+    out = np.zeros((ts.size, 16), dtype=np.int8)
+    for k in range(16):
+        out[:, k] = np.interp(ts, t, w[f"v(rq{k})"]) > vdd / 2
+    return out.reshape(-1)
+
+
+def check_bits(t, w: dict, vdd: float, sent, t_start: float, t_end: float) -> dict:
+    """Received bits against the sent sequence (R6: latency by correlation, only bits after lock;
+    no lock, all-zero or all-one reads as every bit an error and none checked)."""
+    try:
+        got = word_bits(t, w, vdd, t_start, t_end)
+        chk = measure.compare(got, sent)
+    except measure.NoLock as e:
+        return {"errors": len(sent), "checked": 0, "latency": None, "why": str(e)}
+    except RxError as e:
+        return {"errors": len(sent), "checked": 0, "latency": None, "why": str(e)}
+    return {"errors": chk.errors, "checked": chk.bits_checked, "latency": chk.latency, "why": ""}
+
+
+def sampler_eye(t, w: dict, vdd: float, sent, t0: float, n: int, tstop: float) -> dict:
+    """The eye at the sampler inputs (the CTLE's outputs) over the UIs that carry sent bits, and the
+    data sampling instant's margin to either edge of it: ckd and ckd_b rising crossings (D0, D1)
+    folded onto the eye's phase grid. A closed or unlocked eye reads height 0, width 0, margin 0."""
+    v = w["v(xrx.sp)"] - w["v(xrx.sn)"]
+    try:
+        phase, chk = measure.find_phase(t, v, UI, t0, n, sent, tstop=tstop)
+    except measure.NoLock as e:
+        return {"height": 0.0, "width": 0.0, "margin": 0.0, "why": str(e)}
+    k0 = max(chk.latency, 0)
+    k1 = min(n, chk.latency + len(sent))
+    lab = measure.labels(sent, chk.latency - k0, k1 - k0)
+    te0 = t0 + k0 * UI
+    e = measure.eye(t, v, UI, te0, te0 + (k1 - k0) * UI, lab, centre=phase, tstop=tstop)
+    if e.height <= 0:
+        return {"height": e.height, "width": 0.0, "margin": 0.0, "why": "closed"}
+    ckd = w["v(xrx.ckd)"] - w["v(xrx.ckd_b)"]
+    rise, fall = measure.crossings(t, ckd)
+    inst = np.concatenate([rise, fall])
+    inst = inst[(inst > te0) & (inst < te0 + (k1 - k0) * UI)]
+    if inst.size < 4:
+        raise RxError(f"rx: {inst.size} sampler clock edges inside the eye's window")
+    # each instant as a phase on the eye's grid: phases run centre - UI .. centre + UI
+    ph = (inst - te0 - e.phase + UI / 2) % UI - UI / 2 + e.phase
+    op = np.interp(ph, e.phases, e.opening)
+    margin = min(_to_edge(e, p) for p in ph)
+    return {"height": e.height, "width": e.width, "margin": margin / UI if np.all(op > 0) else 0.0,
+            "phase_spread_ps": float(np.ptp(ph)) * 1e12, "n_ui": k1 - k0, "why": ""}
+
+
+def _to_edge(e, p: float) -> float:
+    """Distance in s from phase p to the nearer zero crossing of the eye's opening."""
+    x, op = e.phases, e.opening
+    if np.interp(p, x, op) <= 0:
+        return 0.0
+    i = int(np.searchsorted(x, p))
+    hi = next((j for j in range(i, x.size) if op[j] <= 0), None)
+    lo = next((j for j in range(i - 1, -1, -1) if op[j] <= 0), None)
+    if hi is None or lo is None:
+        raise RxError("rx: the sampler-input eye does not close within the two-UI fold")
+    right = x[hi - 1] + op[hi - 1] / (op[hi - 1] - op[hi]) * (x[hi] - x[hi - 1])
+    left = x[lo] + op[lo] / (op[lo] - op[lo + 1]) * (x[lo + 1] - x[lo])
+    return float(min(p - left, right - p))
+
+
+def energy(t, w: dict, vdd: float, t0: float, t1: float, rate: float) -> dict:
+    """Mean supply current of each receiver block over the window, and the receiver's energy per
+    bit: every block's supply and the reference, the termination left out (the transmitter's
+    energy counts it)."""
+    win = (t >= t0) & (t <= t1)
+    dur = t[win][-1] - t[win][0]
+    mean = {b: np.trapezoid(w[f"i(v.xrx.v{b})"][win], t[win]) / dur for b in (*BLOCKS, "trm")}
+    iref = -np.trapezoid(w["i(vref_rx)"][win], t[win]) / dur
+    power = (sum(mean[b] for b in BLOCKS) + iref) * vdd
+    return {"i_ma": {b: m * 1e3 for b, m in mean.items()}, "power_mw": power * 1e3,
+            "energy_pj": power / rate * 1e12}

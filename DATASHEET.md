@@ -43,7 +43,7 @@ jitter, 1 mV rms noise, the duty residual and the supply-induced term). The logi
 
 The model's droop carries the clock front, output stage and bias only, the blocks of its own runs;
 the transistor lane measures 1.88 / 1.38 / 2.12 / 1.16 mV (listed in `signoff/pending`). Bathtub at
-ss: `docs/bathtub_ss.png`.
+ss: `doc/bathtub_ss.png`.
 
 ## Transmitter figures (CI run)
 
@@ -144,10 +144,10 @@ on ckword (the lane carries these loads). Logic tests: 36 cocotb cases, 0 failur
 - iref 100 uA; por and dp_rst active high. The logic's registers and error codes: `rtl/README.md`.
 
 ## Plots (small PNGs from committed scripts)
-- `docs/eye_tt.png`, `docs/eye_ss.png`, `docs/eye_ff.png`: the far-end eyes; `docs/training_tt.png`:
-  the duty loop's code from power-up and every preset's score at tt; `docs/bathtub_ss.png`: the
-  model's bathtub at ss; `docs/margins.png`: the capture sweep and slot margins at tt. All from the
+- `doc/eye_tt.png`, `doc/eye_ss.png`, `doc/eye_ff.png`: the far-end eyes; `doc/training_tt.png`:
+  the duty loop's code from power-up and every preset's score at tt; `doc/bathtub_ss.png`: the
+  model's bathtub at ss; `doc/margins.png`: the capture sweep and slot margins at tt. All from the
   commands of `make docs`, by hand on aa1d508 (2026-12-21), whose lanes gave the CI run's figures.
-- `docs/channel_loss.png`: the channel's insertion loss (`make channel`); `docs/deemphasis.png`:
-  de-emphasis per code (`python3 bench/driver.py --corner tt --plot docs/deemphasis.png` on the output
+- `doc/channel_loss.png`: the channel's insertion loss (`make channel`); `doc/deemphasis.png`:
+  de-emphasis per code (`python3 bench/driver.py --corner tt --plot doc/deemphasis.png` on the output
   stage of df1e22f, 2026-12-20).

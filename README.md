@@ -169,7 +169,7 @@ every stream within 1 ps, and every light run's clocks within 0.5 ps of the whol
 fails. At tt its margins lie within 0.35 ps of the whole-deck search's (36.41 / 37.78 ps early /
 late in the CI run of 89a84fc against 36.10 / 38.10 in that of df1e22f); at ss_cold, ff_hot
 and ff_rc the first light deck (predriver outputs open) and the final one gave the same margins to
-the last digit. `notes/failures.md` (Timing bench) has the steps that got there. Its margin scan at tt: `docs/margins.png` (`python3 bench/timing.py --corner tt --plot docs/margins.png` on 1da7b57, 2026-12-20; the same margins as the CI run).
+the last digit. `notes/failures.md` (Timing bench) has the steps that got there. Its margin scan at tt: `doc/margins.png` (`python3 bench/timing.py --corner tt --plot doc/margins.png` on 1da7b57, 2026-12-20; the same margins as the CI run).
 
 The doubled-wire sensitivity left CI for `make wire2` (lane, driver, timing, dcc and model at ss
 with `wire = 2, wire_out = 1`). `signoff sim` also runs each locked crossing row's own point, so the
@@ -370,12 +370,12 @@ With d at each end of the 16:8 stage's window the lane at tt is error-free (seco
 checked, 70.68 mV, 0.839 UI; d at +275 ps, 0 errors in 160 bits, 70.68 mV, 0.839 UI.
 
 ### Other results
-Plots: the far-end eyes at tt, ss and ff (`docs/eye_tt.png`, `docs/eye_ss.png`, `docs/eye_ff.png`),
-the training trace at tt (`docs/training_tt.png`), the bathtub at ss (`docs/bathtub_ss.png`) and the
-margin scan at tt (`docs/margins.png`), each from the commands of `make docs`, run by hand side by side
+Plots: the far-end eyes at tt, ss and ff (`doc/eye_tt.png`, `doc/eye_ss.png`, `doc/eye_ff.png`),
+the training trace at tt (`doc/training_tt.png`), the bathtub at ss (`doc/bathtub_ss.png`) and the
+margin scan at tt (`doc/margins.png`), each from the commands of `make docs`, run by hand side by side
 on aa1d508 (2026-12-21; the lanes gave the CI run's eyes to the last digit: 70.68 / 54.82 / 79.79 mV);
-the channel's loss `docs/channel_loss.png` (`make channel`); de-emphasis per code `docs/deemphasis.png`
-(`python3 bench/emphasis.py --corner tt --plot docs/deemphasis.png` on 46b0643, 2026-12-21). The model's timing
+the channel's loss `doc/channel_loss.png` (`make channel`); de-emphasis per code `doc/deemphasis.png`
+(`python3 bench/emphasis.py --corner tt --plot doc/deemphasis.png` on 46b0643, 2026-12-21). The model's timing
 budget at ss (model bench, CI run): inter-symbol interference 13.0 ps, noise (1 mV rms at Q = 7.03)
 6.1 ps, random jitter 4.2 ps pk-pk at 1e-12 (0.3 ps rms), duty residual 0.45 ps, supply-induced
 0.006 ps (droop 0.61 mV in the model times 0.009 ps/mV); the model's droop carries the clock front,
@@ -423,4 +423,4 @@ can be cut.
 
 What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.
 Design failures met on the way: `notes/failures.md`. The design review's findings and the tests that
-cover them: `docs/review.md`. Datasheet: `DATASHEET.md`.
+cover them: `doc/design_review.rst`. Datasheet: `DATASHEET.md`.

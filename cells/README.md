@@ -61,3 +61,20 @@ drains' capacitance behind the pad, so the pad shows its own 165 fF (ff_rc) and 
 
 The kit has no inductor model: the halves are ideal inductors with their series resistance, and the
 area comes from the modified Wheeler formula for the spiral's turns, width and space.
+
+## Receiver
+The receiver's cells take the same conventions. Its CML tails sit on its own bias cell (nb_ck for the
+clock path, nb_pd for the CTLE), and its sampler clocks are CMOS.
+
+| cell | ports | note |
+|---|---|---|
+| rx_term | rxp rxn vdd vss | 150 fF (x cfac) pad and ESD and 50 ohm (x rfac) to vdd a side; no T-coil (14.05 dB at ff, 105 C, R +15 %, C +10 %, with the CTLE's input) |
+| ctle | inp inn outp outn c0 c1 c2 r0 r1 nb vdd vss | two CML stages on nb_pd; code 16 r1 + 8 r0 + 4 c2 + 2 c1 + c0 (static CMOS), 31 the most peaking; outputs common mode about vdd - 0.19 V |
+| rx_pi | ip in qp qn t0..t15 si sq outp outn nb vdd vss | 64 codes a 12.5 GHz period: t high puts a unit on Q, si and sq invert I and Q; each unit has its own pair slices on nb_ck; 2 k and 2 fF on each input |
+| cml2cmos_12 | inp inn y yb nb vdd vss | 12.5 GHz CML (0.3 V a side or more) to CMOS, true and complement, into about 5 fF a side |
+| samp | inp inn ck q qb vdd vss | StrongARM and NAND SR latch: samples on ck rising, q high for inp above inn, q and qb held through the precharge |
+| des_demux2 | d ck ckb qa qb rst vdd vss | CMOS 1:2: qa = d at ck falling, qb = d at the next ck rising, both change after ck rising; rst clears it while the clocks run |
+
+The PI code c (0..63) steps 1.25 ps later per code: quadrant c / 16 and n = c % 16 put n units on Q
+in quadrants 0 and 2 and 16 - n in 1 and 3; si is set in quadrants 1 and 2, sq in 2 and 3, so a
+side's sign changes only while that side carries no unit.

@@ -1,4 +1,4 @@
-# sprtx logic (tx_logic)
+# sprtx logic (tx_logic, rx_logic)
 
 Synthesisable SystemVerilog, one module a file, for Icarus (-g2012), Verilator and Yosys (read_slang
 or read_verilog -sv). The word clock ckword (781.25 MHz) clocks everything except the fold's output
@@ -64,6 +64,78 @@ d is zero. A duty loop or search still running when the sequencer enters ERROR, 
 stopped; the taps in ERROR are the best found, which is the nominal preset after no score, flat
 scores or an abandoned search (R9).
 
+## Receiver logic (rx_logic)
+
+rx_logic runs on the receiver's recovered clocks ck1g56_rx and ckword_rx, which only por_rx resets.
+The votes, the CDR loop and the PI codes run on ck1g56_rx, and the checker, the CTLE search and
+rx_seq on ckword_rx. ckword_rx is taken to toggle on ck1g56_rx's falling edge, as in the
+transmitter, so the signals between the two domains have half a cycle (320 ps).
+
+| file | what |
+|---|---|
+| rx_logic.sv | the top: reset release, sample registers, votes, loop, PI codes, checker, CTLE search, sequencer |
+| rx_unfold.sv | 16 bits at ck1g56 to 32 at ckword, the earlier half in bits 15:0 |
+| bbpd.sv | Alexander votes, early minus late for the 16 transitions of a word |
+| cdr_loop.sv | second-order loop, PI codes one step a cycle, vote balance for the lock |
+| pi_code.sv | PI code to thermometer and quadrant signs |
+| ctle_search.sv | CTLE code search on scores, with a time-out on each score |
+| rx_seq.sv | RESET -> CTLE -> CDR -> OFFSET -> MISSION, ERROR with a code |
+
+q[i] is the i-th data bit of a word in time, and e[i] is sampled between q[i] and q[i + 1], so e[15]
+lies before the next word's q[0]. The first transition of a word therefore uses the previous word's
+q[15] and e[15]. A transition is early when its edge sample equals the bit before it, and the clock
+then moves later. A higher PI code samples 1.25 ps later.
+
+The loop takes the sign of each cycle's votes. Its latency from sampler to PI code is 8 ck1g56
+cycles (cdr_loop's LATENCY): 3 in the deserializer, taken as given, and 5 registers in rx_logic
+(samples in, votes, phase, code, thermometer). The proportional step is 1/16 code a cycle, below
+1/(LATENCY + 1). The frequency register moves 2^-11 code a cycle each cycle and stops at 0.25 code a
+cycle (488 ppm), where 200 ppm needs 200e-6 x 16 UI x 32 codes = 0.1024 code a cycle. The phase
+accumulator holds the edge phase with 12 fractional bits. The edge code follows its integer part and
+the data code is the edge code - 16 - offset (mod 64), each moving one code a cycle at most.
+
+Code 16 k + n drives n units (k even) or 16 - n units (k odd) on the Q side, t = 2^units - 1. si is
+set in quadrants 1 and 2, and sq in quadrants 2 and 3. The signs are registered on the falling edge
+from the new code, half a cycle ahead of the units, and only when that code puts units on their
+side. A sign therefore flips only while its side carries no unit.
+
+In RESET dp_rst_rx is held for 64 words and the codes return to 0 (data) and 16 (edge). CTLE scores
+the 32 codes {r, c} in order, the request registered with the code. In CDR the loop runs and locks
+after 256 words in a row with the checker locked, no new error and the votes balanced over the last
+256 ck1g56 cycles (signs summing to 32 or less). OFFSET then steps the data offset 1, 2, ... and -1,
+-2, ... up to 15 each side. At each offset the loop coasts on its frequency (the data samples'
+errors would corrupt the votes), the checker is cleared and must lock within 8 words and count no
+error in the next 32, and 16 words at offset 0 follow with the loop closed. Each side ends at its
+first failing offset, and the offset halfway between the two is kept. MISSION follows once the
+checker locks again.
+
+| error code | cause |
+|---|---|
+| 1 | no score within 1023 words (the nominal code r 2, c 4 is driven) |
+| 2 | flat scores, every score equal or the best 0 (nominal code) |
+| 3 | no transitions, fewer than 16 words of 64 with a transition in CDR or OFFSET |
+| 4 | no lock within 8192 words of CDR, or no checker lock at the trained offset within 64 words |
+| 5 | no eye, an error at offset 0 |
+
+## Ports of rx_logic
+
+| port | dir | what |
+|---|---|---|
+| ck1g56_rx, ckword_rx | in | recovered clocks from the receiver's dividers |
+| por_rx | in | power-on reset, active high, released through two ckword_rx flops |
+| q[15:0], e[15:0] | in | data and edge samples launched on ck1g56_rx rising, bit order above |
+| dp_rst_rx | out | deserializer reset, held in RESET |
+| pid_t[15:0], pid_si, pid_sq | out | data PI: thermometer (units on the Q side) and quadrant signs |
+| pie_t[15:0], pie_si, pie_sq | out | edge PI, edge code = data code + 16 + offset (mod 64) |
+| c[2:0], r[1:0] | out | CTLE capacitor and resistor codes: the code under test in CTLE, then the best |
+| score_req | out | a score is wanted for the code on c and r |
+| score_valid, score[11:0] | in | one cycle: the eye height at the samplers in 0.1 mV, clamped at 0 |
+| prbs31 | in | checker pattern, 0 PRBS7, 1 PRBS31 |
+| chk_locked, chk_errors[15:0] | out | the checker's lock and saturating error count |
+| state[2:0] | out | 0 RESET, 1 CTLE, 2 CDR, 3 OFFSET, 4 MISSION, 5 ERROR |
+| error_code[3:0] | out | above |
+| offset[5:0] | out | trained data-to-edge offset, signed |
+
 ## Benches
 - `python3 bench/rtl.py` (signoff bench `rtl`, no corners): builds each top with Icarus and runs the
   cocotb cases in tests/rtl/tb_*.py: the fold; PRBS7 against bench/measure.py and PRBS31 against its
@@ -75,16 +147,29 @@ scores or an abandoned search (R9).
   dividers that only por resets (R1); no X or Z on any output from the first word-clock edge after
   por; PRBS7 words in MISSION; PRBS31 through a bit-level loopback with 37 bits of latency into the
   checker, 100000 bits or more after lock with no error; training on the stand-in and on the
-  committed model tests/cases/model_tt.json (train_model_tt). Each case ends within its own cycle limit
-  and each simulator run within 600 s of wall time.
+  committed model tests/cases/model_tt.json (train_model_tt). For the receiver: the unfold's bit
+  order; the votes against a reference of the rule; pi_code through all 64 codes both ways, with the
+  signs' timing; rx_logic in the receiver's clock model (tests/rtl/rx_tb.sv) with its loop closed on
+  a crossing-time model of the front end (tests/rtl/rxfront.py): lock from 16 phases at 0, +200 and
+  -200 ppm with no slip and a dither of 2 codes or less over 512 cycles, 100000 bits tracked at
+  +-200 ppm, the trained offset against a 5 ps skew between the clock chains, the loop's latency and
+  sign, no transitions, no lock at 1000 ppm, the CTLE search and its errors, and no X or Z on any
+  output from the first word-clock edge after por. Each case ends within its own cycle limit and
+  each simulator run within 600 s of wall time.
 - `bench/train.py`: the training harness. `train(model_path, wd, words=N)` runs tx_logic in the
   lane's clock model (tests/rtl/lane_tb.sv) with the peak-distortion model answering scores and
   dcc_up, and returns the codes, the scores, the duty trace and the first N half words of PRBS7
   in MISSION. `dcc_loop(up_table, wd, start, delay_words)` runs dcc_loop alone on a table of dcc_up
   per code (the dcc bench's transistor-measured table). Hand use: `python3 bench/train.py MODEL.json OUTDIR`.
+- `bench/rxtrain.py`: rx_logic in `rx_tb` on the receiver's model (`tests/rtl/tb_rxtrain.py`):
+  `train_rx` trains from power-up at 0 ppm and returns the codes; `cdr_rows` runs the rows cdr_lock
+  and cdr_slips (the lane bench calls both at each corner). Hand use:
+  `python3 bench/rxtrain.py RX_MODEL.json OUTDIR`.
 - Planted faults: tests/faults/prbs_poly.patch (PRBS31 tap 27 for 28) and
   tests/faults/no_score_timeout.patch (the search's time-out removed) each make the rtl bench report
   failures (2 and 3 of 36 cases in their runs of 2026-12-20, each on a patched copy of the tree).
+  tests/faults/cdr_sign.patch (early and late swapped in bbpd) makes it report 10 of 53 in its run
+  of 2026-12-21 (91 s CPU).
 
 Runs of 2026-12-20 (`python3 bench/rtl.py`, cocotb 2.1): tests = 36, failures = 0 with Icarus 13.0
 and with Icarus 12.0 (the distribution's package), each about 12 s wall and 13 s CPU. Yosys 0.69
@@ -94,3 +179,12 @@ tests/cases/model_tt.json build/train_tt --words 20` (the model file of 2026-12-
 duty data its meta marks as a stand-in) reached MISSION with main 40, pre 3, post 31 (preset 21,
 score 63.4 mV), duty code 39 (the model's flip lies between 38 and 39), and the 20 half words equal
 to PRBS7 folded; 3.9 s wall.
+
+Run of 2026-12-21 with the receiver (`python3 bench/rtl.py`, cocotb 2.1): tests = 53, failures = 0
+with Icarus 13.0 (51 s wall, 52 s CPU, 39 s of it in the receiver's 17 cases) and with Icarus 12.0.
+Lock took 384 to 768 words from entering CDR, with a dither of 0 to 1.71 codes peak to peak. Both
+100032-bit runs at +-200 ppm had no slip and no error. Their edge samples spanned 2.18 codes (+200
+ppm, the widest in the first cycles after OFFSET) and 1.61 codes (-200 ppm) peak to peak, the code
+step included. The trained offset left the data samples 0.8 codes from the eye's middle. Yosys 0.69
+synthesised rx_logic from both front ends with `check -assert` passing and no latch, and `verilator
+--lint-only -Wall` reports only unused bits.
