@@ -131,6 +131,26 @@ window), hold slack 11.08 ps (fast corner), 0 DRC markers and 0 antenna nets; d 
 a 1111.9 um2 core. Clock-tree input 1.6 fF on ck1g56 and 6.5 fF
 on ckword (the lane carries these loads). Logic tests: 36 cocotb cases, 0 failures (rtl bench).
 
+## Receiver (lane with the receiver as its far end)
+
+| figure | tt | kind | bench |
+|---|---|---|---|
+| trained CTLE code, data PI code, edge PI code, offset | 2, 15, 31, 0 | logic on the model | lane |
+| PRBS7 errors / bits checked at the deserializer (rows: 0 / >= 127) | 0 / 160 | schematic | lane |
+| eye at the sampler inputs, mV / UI (rows: >= 60 / >= 0.6) | 173.39 / 0.835 | schematic | lane |
+| data sampling instant to the eye's nearer edge, UI (row: >= 0.2) | 0.281 | schematic | lane |
+| model's eye at the samplers, mV (row: within 20 %) | 182.92 (5.50 %) | model | lane |
+| CDR lock failures of 48, slips in 2 x 100000 bits (rows: 0, 0) | 0, 0 | model | lane |
+| receiver energy, pJ/bit, termination excluded (row: <= 0.8; stretch 0.5) | 0.320 | schematic | lane |
+| CTLE peaking at the top code, dB (row: >= 6) | 9.41 | schematic (.ac) | ctle |
+| receiver pad return loss, dB (row: >= 10) | 16.03 | schematic (.ac) | ctle |
+| PI reversals / DNL / INL, codes, worst of 3 seeds (rows: 0 / 0.5 / 2) | 0 / 0.19 / 0.24 | schematic | rxpi |
+| sampler offset, worst of 5 seeds, mV (row: <= 8) | 3.38 | schematic | samp |
+
+By hand on the tree of 49b5bce (2026-12-21): the lane with its run ending 4 ns after the data (the
+committed bench ends 2 ns after), the block benches as committed. The figures at every corner are in
+the README (The receiver slice) and CI's.
+
 ## Interfaces
 - d0..d15: CMOS from the logic's fold, launched on ck1g56 rising; accepted ck1g56-to-d delay
   -100..+275 ps at tt (serializer block bench; the lane error-free at both ends, by hand); the flow
@@ -147,7 +167,8 @@ on ckword (the lane carries these loads). Logic tests: 36 cocotb cases, 0 failur
 - `doc/eye_tt.png`, `doc/eye_ss.png`, `doc/eye_ff.png`: the far-end eyes; `doc/training_tt.png`:
   the duty loop's code from power-up and every preset's score at tt; `doc/bathtub_ss.png`: the
   model's bathtub at ss; `doc/margins.png`: the capture sweep and slot margins at tt. All from the
-  commands of `make docs`, by hand on aa1d508 (2026-12-21), whose lanes gave the CI run's figures.
+  commands of `make docs`, by hand on aa1d508 (2026-12-21), before the pad's T-coils: the eyes
+  have opened since (the tables above) and these plots were not made again.
 - `doc/channel_loss.png`: the channel's insertion loss (`make channel`); `doc/deemphasis.png`:
   de-emphasis per code (`python3 bench/driver.py --corner tt --plot doc/deemphasis.png` on the output
   stage of df1e22f, 2026-12-20).

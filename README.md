@@ -1,13 +1,17 @@
 # sprtx
 
-sprtx is a 25 Gb/s NRZ current-mode transmitter slice for the line ports of a switch ASIC, driving a
-retimer across the line card. It is a pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V
-±5 %, 0 to 105 °C: the logic side (up to 1.5625 GHz) is SystemVerilog, everything from the 16:2
-serializer to the pad is hand-written SPICE transistors simulated in ngspice, and the link budget is a
-Python peak-distortion model. Each port takes a 32-bit word at 781.25 MHz, folds it to 16 bits, serialises
-it through a CMOS latch tree to two half-rate streams, retimes them into main, pre- and post-cursor
-streams, and sends them through tapered CML predrivers to an output-multiplexed current-mode driver with
-3-tap FIR de-emphasis set by binary tail DACs, clocked at 12.5 GHz from a duty-corrected bench clock.
+sprtx is a 25 Gb/s NRZ current-mode transmitter slice for the line ports of a switch ASIC and its
+matching receiver slice. It is a pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V ±5 %,
+0 to 105 °C: the logic on both sides (up to 1.5625 GHz) is SystemVerilog, everything from the 16:2
+serializer to the pad and from the pad to the 1:16 deserializer is hand-written SPICE transistors
+simulated in ngspice, and the link budget is a Python peak-distortion model. The transmitter takes a
+32-bit word at 781.25 MHz, folds it to 16 bits, serialises it through a CMOS latch tree to two
+half-rate streams, retimes them into main, pre- and post-cursor streams, and sends them through
+tapered CML predrivers to an output-multiplexed current-mode driver with 3-tap FIR de-emphasis set by
+binary tail DACs, clocked at 12.5 GHz from a duty-corrected bench clock, with a T-coil at each pad.
+The receiver terminates the channel, equalises it with a two-stage CTLE, samples data and edges with
+four StrongARM samplers on clocks from two phase interpolators on the bench's I and Q, recovers the
+clock with a bang-bang CDR in its logic and deserialises to 16 bits at 1.5625 GHz.
 
 ## Block diagram
 
@@ -23,21 +27,38 @@ streams, and sends them through tapered CML predrivers to an output-multiplexed 
                                                                                            |
  bias <-- iref (bench)     por (bench) sets the dividers once       ckin_p/n --> dcc <-- dcc_dac
  decap on vdd/vss, package 0.3 nH + 0.1 ohm per rail         dcc_up <-- dcc_cmp (RC of ck12 at the select buffer)
+
+ channel: ch14 (14.2 dB at 12.5 GHz, packages included), one per side
+                                                                                            receiver die (rx_lane)
+ rxp/rxn --rx_term--> ctle (2 stages, code) --+--> samp D0 (ckd)   --+
+  150 fF, 50 ohm to vdd                       +--> samp D1 (ckd_b) --+--> rx_des: each stream's 1:2 on its own
+                                              +--> samp E0 (cke)   --+    clock's divider, joined at 3.125 GHz,
+                                              +--> samp E1 (cke_b) --+    1:2 to q[15:0], e[15:0] at ck1g56_rx
+ cki/ckq (bench, 12.5 GHz) --> rx_clk: 2 gain stages each --> rx_pi data / edge --> 2 limiting stages
+                                       --> cml2cmos_12 --> ckd, ckd_b / cke, cke_b
+ rx_logic (SV, rtl/, on ck1g56_rx): unfold, bang-bang votes, CDR loop -> PI codes, data-to-edge
+ offset, CTLE search, PRBS checker, rx_seq; its own bias, iref, package and decap
 ```
 
 The lane trains itself: the logic's sequencer runs the duty loop (dcc_up from the comparator, the
 signed 7-bit code to the duty DAC) and then the tap search (a preset table of constant total current,
 each preset scored by the far-end eye that the peak-distortion model gives), and goes to MISSION with
-the best preset. In the benches the logic runs in Icarus under cocotb and the model answers for the
-comparator and for the far end (`bench/train.py`); the transistor lane then runs at the codes it found.
+the best preset. The receiver trains after it: its sequencer searches the CTLE codes on the model's
+eye at the samplers, closes the CDR on the votes, trains the data-to-edge offset and goes to MISSION.
+In the benches both logics run in Icarus under cocotb and the model answers for the comparator, the
+far end and the samplers (`bench/train.py`, `bench/rxtrain.py`); the transistor lane then runs at the
+codes they found.
 
 Leaf cells, one a file: `cells/` (conventions in `cells/README.md`). Levels above: `lane/` (`tx_lane`
-is the top). Logic: `rtl/` (`tx_logic` is the top; ports and registers in `rtl/README.md`). Model:
-`model/pdm.py` (the peak-distortion equations). Benches: `bench/` (`lane.py` the whole lane trained on
+and `rx_lane` are the tops). Logic: `rtl/` (`tx_logic` and `rx_logic`; ports and registers in
+`rtl/README.md`). Model: `model/pdm.py` (the peak-distortion equations) and `model/rx.py` (the
+receiver's part). Benches: `bench/` (`lane.py` the whole lane trained on
 the model, `model.py` the model's transistor runs, `dcc.py` the duty loop over mismatch seeds,
 `driver.py` the pad's return loss at the clock front's select levels, `emphasis.py` the output stage's
 de-emphasis from DC levels, `timing.py` the half-rate hand-offs, `rtl.py` the logic's cocotb cases,
-`train.py` the logic in Icarus answering the model, `stimuli.py` the stimuli every bench shares,
+`train.py` the logic in Icarus answering the model, `ctle.py`, `samp.py` and `rxpi.py` the receiver's
+block benches, `rxclk.py` the receiver's clocks over all 64 PI codes, `rxlane.py` the receiver as the
+lane's far end, `rxtrain.py` the receiver's logic on the model, `stimuli.py` the stimuli every bench shares,
 `channel/` the channel and its generator, `measure.py` the measurements, `spice.py` the ngspice runner,
 `unit/` the blocks' development benches and the decap's droop sweep, `behav/` the behavioural stand-ins
 that closed the lane first). Tests: `tests/` (pytest; cocotb cases under `tests/rtl/`; planted faults
@@ -145,6 +166,58 @@ peak 3.18 ns after it, its ngspice pulse within 0.15 % of the FFT of its S21 (te
 | bit errors / bits checked | 0 / 160 | 0 / 160 |
 | far-end eye height, mV / width, UI | 66.54 / 0.867 | 60.03 / 0.861 |
 | model eye of the same pattern, mV (agreement) | 64.87 (2.51 %) | 59.29 (1.25 %) |
+
+### The receiver slice
+The receiver is the lane bench's far end: its own die with its own package (0.3 nH and 0.1 ohm a
+rail), decap and 100 uA reference, the bench's I and Q at 12.5 GHz through 50 ohm a side (400 mVppd
+at the pins, Q 90 degrees after I, I's rising crossing at a fixed 0 ps of the transmitter's bench
+clock), and static PI and CTLE codes from its training. One transistor run a corner carries the
+transmitter's far-end rows at the receiver's pads and the receiver's rows at its samplers and
+deserializer. Before that run the bench builds the receiver's model at the corner: the CTLE's
+response for every code from one .ac deck (`bench/ctle.py`), the PI's phase table from one transient
+of rx_clk through all 64 codes (`bench/rxclk.py`), both on the transmitter's model at its trained
+preset (`model/rx.py`). rx_logic then trains on it in Icarus (`bench/rxtrain.py`): CTLE search, CDR
+lock, data-to-edge offset, MISSION; the same harness runs the rows cdr_lock (16 starting phases at
+0, +200 and -200 ppm) and cdr_slips (100000 bits at +-200 ppm with 0.3 ps rms jitter and 1 mV rms
+noise).
+
+The whole lane's operating point is found from its two dies': ngspice's gmin and source stepping
+did not converge on the lane with the receiver (the toggle flops of the deserializer's dividers, fed
+from rx_clk, left it singular), so the transmitter's point comes from its own deck with the ideal far
+end and the receiver's with its pads held at the levels that gives, both held by .ic lines while the
+lane's transient solves the rest with KLU (`notes/failures.md`).
+
+The receiver by hand at tt, ss and ff (`python3 bench/lane.py --corner C --far-end rx`, 2026-12-21,
+on the tree of 49b5bce with the run ending 4 ns after the data where the committed bench ends 2 ns
+after):
+
+| receiver | limit | tt | ss | ff |
+|---|---|---|---|---|
+| CTLE code, data PI code, edge PI code, offset (trained) | | 2, 15, 31, 0 | 2, 9, 25, 0 | 3, 49, 1, 0 |
+| PRBS7 errors / bits checked at the deserializer | 0 / >= 127 | 0 / 160 | 0 / 160 | 0 / 160 |
+| eye at the sampler inputs, mV / UI | >= 60 / >= 0.6 | 173.39 / 0.835 | 114.83 / 0.810 | 203.73 / 0.826 |
+| sampling instant to the eye's nearer edge, UI | >= 0.2 | 0.281 | 0.221 | 0.332 |
+| model's eye at the samplers, mV (agreement) | within 20 % | 182.92 (5.50 %) | 122.71 (6.86 %) | 212.02 (4.07 %) |
+| CDR on the model: lock failures of 48 / slips | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| receiver energy, pJ/bit (termination excluded) | <= 0.8 (tt); stretch 0.5 | 0.320 | 0.258 | 0.408 |
+| far-end eye at the receiver's pads, mV / UI | >= 40 / >= 0.5 | 80.26 / 0.857 | 67.03 / 0.848 | 80.78 / 0.848 |
+
+Supply current at tt against the plan's budget: CTLE 2.44 mA (2.5), I/Q stages, PIs, limiting stages
+and CMOS drivers 6.57 (10.0), samplers 0.68 (0.4), deserializer and dividers 0.97 (2.0), bias 0.66
+(0.5). The lane's transistor run with the receiver took 27 minutes at tt (28.9 CPU-minutes with the
+model and training), against about 5 for the transmitter alone.
+
+Every divider counts at all 64 PI codes at tt (`python3 bench/rxclk.py --corner tt --dividers` on
+the tree of 49b5bce, 2026-12-21): both PIs step through every code two periods each, and each of the
+four 6.25 GHz dividers toggles every 79.0 to 82.5 ps throughout while ck3, ck1g56_rx and ckword_rx
+hold 322.3-322.9, 644.7-645.4 and 1289.1-1290.1 ps (the phase moves 1.25 ps a code); the data PI
+steps 0.55 to 1.67 codes a code without mismatch. The block benches by hand (2026-12-21): the PI's
+reversals, DNL and INL 0 / 0.19 / 0.24 codes at tt, 0 / 0.17 / 0.22 at ss, 0 / 0.28 / 0.30 at ff over
+seeds 0-2 (rxpi); the CTLE's peaking at its top code 9.41 / 8.50 / 9.12 dB and the receiver pad's
+return loss 16.03 / 14.12 / 16.25 dB, 14.05 dB at the fast crossing (ctle); the samplers' offset
+3.38 / 3.48 / 3.48 mV worst of seeds 0-4 (samp). The deserializer's block bench
+(`python3 bench/unit/rx_des.py`, by hand only: about 290 CPU-s a corner) read 128 bits without error
+at tt, ss and ff, each first 1:2 capturing with 25 to 45 ps to spare on either side (X1).
 
 ### The output stage at its drawn loads
 The retimer's nine latch clocks come from their own buffer off the taper stage (clk_front's `ckr`,

@@ -587,3 +587,21 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   as the pre slice's drains, so it no longer applied to lane/tx_out.sp (clean-clone CI run of
   d07b71d: faults ERROR, 5 of 6). Fix: the patch on the drain nets dp and dn (a8dcf56, caught in its
   CI run).
+
+## The receiver slice (rx_lane, bench/lane.py --far-end rx)
+- **The lane with the receiver found no operating point.** gmin and source stepping and ngspice's
+  transient operating point all failed on the lane with rx_lane (SPARSE and KLU), and on rx_clk with
+  rx_des alone, while rx_des alone with ideal clocks, rx_clk alone and the transmitter alone each
+  converged. Cause: the deserializer's dividers and flops driven from rx_clk's CMOS drivers left the
+  matrix singular on the way (ngspice named the flops' internal nodes). Holding the four sampler
+  clocks with .ic made the receiver alone converge, not the whole lane; .nodeset lines from each die's
+  own point did not either. Fix: each die's point found on its own (the transmitter with the ideal far
+  end, the receiver with its pads held at the levels that gives), every node held with .ic while the
+  lane's transient solves the rest with KLU (rx_nodesets in bench/lane.py).
+- **The CDR did not lock on the first receiver model.** 33 of 48 lock cases failed and training
+  stopped in CDR at tt. Cause: rxclk's phase table indexed the edge PI's delays by the data PI's code,
+  16 codes off, so the model put the edge samples in the eye. Fix: the edge delays indexed by the edge
+  PI's own code; 0 lock failures and 0 slips at tt, ss and ff (by hand).
+- **rxclk's first divider check reported a stop at one code a divider.** Each code's window was one
+  6.25 GHz period while the phase moves 1.25 ps a code, so a window sometimes held one edge. Fix: the
+  check reads every half period of each divider through the stepping (79.0-82.5 ps at tt).
