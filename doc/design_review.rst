@@ -167,35 +167,39 @@ a row names another run. Open items stand in ``signoff/pending``.
      - --
      - doubled wires to a make target; listed faults at release only
      - CI prints its times
-     - met, 25.4 minutes and 122.8 CPU-minutes (CI)
+     - met for the transmitter, 25.4 minutes and 122.8 CPU-minutes (CI); with the receiver 42.5
+       minutes and 235.1 CPU-minutes (CI of 93fc4a1, pending ci_time)
    * - X1
      - no single clock phase captures all four sampler outputs
      - high
      - each stream's first 1:2 on a clock divided from its own sampler clock; the trees join at
        3.125 GHz
      - bench/unit/rx_des.py (captures and margins at tt, ss, ff); the lane's rx rows
-     - built; see the README for the runs
+     - met by hand: 0 errors in 128 bits, 25-45 ps either side at tt, ss, ff; block bench by hand
+       only (pending rx_des_bench_ci)
    * - X2
      - the divider on the PI stops at mid-quadrant codes
      - high
      - gain stages on I and Q, two limiting stages after each PI, the dividers fed from them
      - ``python3 bench/rxclk.py --corner tt --dividers``
-     - every divider counts at all 64 codes at tt (README)
+     - met at tt: every divider toggles every 79.0-82.5 ps through all 64 codes (49b5bce)
    * - X3
      - the sampling-instant budget does not close
      - high
      - the logic trains the data-to-edge offset after lock
      - rtl bench offset case; lane rx_phase_margin
-     - built; see the README for the runs
+     - met: 0.281 / 0.221 / 0.332 / 0.321 UI at tt / ss / ff / ss_rc (CI of 93fc4a1)
    * - X4
      - with its latency the CDR dithers over 5 to 6 codes
      - medium
      - latency stated (8 cycles); proportional step 1/16 code a cycle
      - rtl bench ``rx_loop_latency`` and tracking cases; lane cdr_lock, cdr_slips
-     - built; see the README for the runs
+     - met on the model: 0 of 48 lock failures, 0 slips at every corner (CI of 93fc4a1); dither 2.18 codes at +200 ppm
+       on the rtl bench's front-end model (pending review_X4_dither)
    * - X5
      - the receiver's runs do not fit in CI
      - medium
      - the receiver is the lane's far end; the CTLE in the model from one .ac deck
      - the lane with the receiver; CI's times
-     - built; see the README for the runs
+     - built: 0 errors in 160 bits at tt, ss, ff and ss_rc (CI of 93fc4a1); the lane with the
+       receiver costs about 29 CPU-minutes a corner (pending ci_time)

@@ -80,42 +80,45 @@ signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit a8dcf56 with an empty
+All figures below come from one run of `.ci/run` on a clean clone of commit 93fc4a1 with an empty
 HOME and the shared files beside it on 2026-12-21 (`signoff run signoff/sprtx.toml`, the same run CI
 makes), unless the row names another run. The locked corners carry the output stage and its last
 predrivers at twice their wire estimate (`wire_out = 2`, the one layout step on ASAP7). The crossings
 are locked too: the lane's, duty loop's, model's and timing rows at ss with R −15 %, C −10 % (ss_rc)
-and the driver's and emphasis rows at ff, 105 °C with R +15 %, C +10 % (ff_rc). **schematic**: ngspice
-on the transistor netlists; **model**: the peak-distortion model (`model/pdm.py`) built from
-transistor runs at that corner. Bits simulated: 160 PRBS7 bits a corner through the whole transistor
-lane, from the logic's own generator and fold after it trained (160 checked after lock at tt, ss, ff
-and ss_rc); the logic's PRBS31 checker ran 100000 bits through a bit-level loopback (rtl bench).
-The run ended SIGNOFF OPEN: lock PASS, every planted fault of CI caught (6 of 6), and 35 of 55 spec
-items met; the 20 that failed are the receiver's rows (no receiver is built yet), listed in
-`signoff/pending`. It took 25.4 minutes wall on 8 cores and 122.8 CPU-minutes (user and system time
-of everything it ran, as `.ci/run` prints at its end), inside CI's 45 minutes and 200 CPU-minutes;
-other work shared the machine during the run. The run before it, on d07b71d, printed the same
-figures but stopped fault_pre_sign, whose patch still named the pads as the slices' drains.
-Against the CI run of 218e7c5 the pad's T-coils (below) moved the far-end eye up at every corner
-(tt 70.68 to 80.33 mV, ss 54.82 to 64.85, ff 79.79 to 87.01, ss_rc 54.83 to 57.35), the model's
-width at 1e-12 (0.4588 / 0.4064 / 0.4901 / 0.4229 to 0.4885 / 0.4476 / 0.5149 / 0.4498 UI) and the
-return loss (11.20 / 10.49 / 11.36 / 9.50 to 19.99 / 15.83 / 21.83 / 14.65 dB); the training took
-other presets, and the timing, duty and de-emphasis rows moved by at most 0.1 ps, 0 % and 0.007 dB.
+and the driver's, emphasis and receiver pad's rows at ff, 105 °C with R +15 %, C +10 % (ff_rc).
+**schematic**: ngspice on the transistor netlists; **model**: the peak-distortion model (`model/pdm.py`,
+`model/rx.py`) built from transistor runs at that corner. Bits simulated: 160 PRBS7 bits a corner
+through the whole transistor lane, transmitter, channel and receiver, from the logic's own generator
+and fold after both sides trained (160 checked after lock at the receiver's pads and 160 at its
+deserializer at tt, ss, ff and ss_rc); the receiver's CDR on the model over 2 x 100000 bits a corner;
+the logic's PRBS31 checker ran 100000 bits through a bit-level loopback (rtl bench).
+Every one of the specification's 55 items was met in that run, and every planted fault of CI caught
+(9 of 9: the six before and fault_pi_quadrant, fault_ctle_cap, fault_cdr_sign; fault_capture_phase and fault_predrv_cap run at --release only). The run still ended **SIGNOFF FAIL**: three rows of `signoff/pending` (the receiver at
+the slow crossing, kept open until a run showed it) had nothing failing under them, which signoff
+refuses; they left the list in the next commit, and `.ci/run` was not rerun on it before this
+README was written. It took 42.5 minutes wall on 8 cores and 235.1 CPU-minutes (user and system time of everything it ran, as `.ci/run` prints at its end): inside the 45 minutes, over the 200 CPU-minutes, so ci_time stands in `signoff/pending`; the four lane runs with the receiver are most of it (about 29 CPU-minutes each). The transmitter's far-end rows are now taken at the receiver's
+pads (rx_term and the CTLE's input in place of the ideal 150 fF and 50 ohm): against the CI run of
+a8dcf56 the far-end eye moved from 80.33 / 64.85 / 87.01 / 57.35 to 80.26 / 67.03 / 80.78 / 52.46 mV
+(tt / ss / ff / ss_rc), its width from 0.858 / 0.849 / 0.847 / 0.847 to 0.857 / 0.848 / 0.848 /
+0.845 UI, the model's agreement from 2.71 / 0.38 / 3.47 / 1.59 to 2.63 / 3.61 / 3.98 / 7.58 %, the
+droop from 1.88 / 1.38 / 2.12 / 1.16 to 2.53 / 3.03 / 3.43 / 5.67 mV and the energy from 0.9697 /
+0.7721 / 1.2171 / 0.9540 to 0.9690 / 0.7663 / 1.2206 / 0.9524 pJ/bit, with the same trained presets;
+every other transmitter figure is the one a8dcf56's run printed.
 
 | row | limit | tt | ss | ff | crossing | kind | bench |
 |---|---|---|---|---|---|---|---|
 | trained taps main / pre / post, duty code | (trained) | 42 / 3 / 28, 42 | 40 / 3 / 31, 42 | 42 / 0 / 31, 34 | 40 / 3 / 31, 37 (ss_rc) | logic on the model | lane |
 | bit errors (lane_errors) | 0 | 0 | 0 | 0 | 0 (ss_rc) | schematic | lane |
 | bits checked (lane_bits) | >= 127 | 160 | 160 | 160 | 160 (ss_rc) | schematic | lane |
-| far-end eye height, mV | >= 40 | 80.33 | 64.85 | 87.01 | 57.35 (ss_rc) | schematic | lane |
-| far-end eye width, UI | >= 0.5 | 0.858 | 0.849 | 0.847 | 0.847 (ss_rc) | schematic | lane |
-| model eye of the same pattern, mV (model_agreement) | within 20 % | 78.16 (2.71 %) | 64.61 (0.38 %) | 83.99 (3.47 %) | 56.44 (1.59 %) (ss_rc) | model | lane |
+| far-end eye height at the receiver's pads, mV | >= 40 | 80.26 | 67.03 | 80.78 | 52.46 (ss_rc) | schematic | lane |
+| far-end eye width, UI | >= 0.5 | 0.857 | 0.848 | 0.848 | 0.845 (ss_rc) | schematic | lane |
+| model eye of the same pattern, mV (model_agreement) | within 20 % | 78.16 (2.63 %) | 64.61 (3.61 %) | 83.99 (3.98 %) | 56.44 (7.58 %) (ss_rc) | model | lane |
 | model eye width at 1e-12, UI | >= 0.25 | 0.4885 | 0.4476 | 0.5149 | 0.4498 (ss_rc) | model | model |
 | model worst-case eye height, mV | (budget) | 68.00 | 53.58 | 73.32 | 51.95 (ss_rc) | model | model |
 | channel loss at 12.5 GHz, dB | >= 14 | 14.20 | 14.20 | 14.20 | 14.20 (ss_rc) | schematic (.ac) | lane |
-| die droop pk-pk, mV | <= 35 | 1.88 | 1.38 | 2.12 | 1.16 (ss_rc) | schematic | lane |
-| energy, pJ/bit | <= 1.4 (tt); stretch 1.0 | 0.970 | 0.772 | 1.217 | 0.954 (ss_rc) | schematic | lane |
-| ck12 duty at the select buffer, % | (L3) | 50.09 | 50.16 | 50.09 | 50.13 (ss_rc) | schematic | lane |
+| die droop pk-pk, mV | <= 35 | 2.53 | 3.03 | 3.43 | 5.67 (ss_rc) | schematic | lane |
+| energy, pJ/bit | <= 1.4 (tt); stretch 1.0 | 0.969 | 0.766 | 1.221 | 0.952 (ss_rc) | schematic | lane |
+| ck12 duty at the select buffer, % | (L3) | 50.13 | 50.16 | 50.12 | 50.18 (ss_rc) | schematic | lane |
 | duty after correction from 45 %, worst of 5 seeds, % error | <= 1.5 | 0.57 | 0.67 | 0.59 | 0.46 (ss_rc) | schematic | dcc |
 | duty before correction, worst of 5 seeds, % error | reported | 6.55 | 7.05 | 6.26 | 6.05 (ss_rc) | schematic | dcc |
 | duty per code, worst of 5 seeds, % (R8: 0.25) | (L1) | 0.195 | 0.205 | 0.243 | 0.235 (ss_rc) | schematic | dcc |
@@ -126,7 +129,18 @@ other presets, and the timing, duty and de-emphasis rows moved by at most 0.1 ps
 | return loss to 6.25 GHz, dB (pad at 6.25 GHz, fF a side) | >= 10 | 19.99 (103) | 15.83 (155) | 21.83 (32) | 14.65 (193) (ff_rc) | schematic | driver |
 | capture margin (early / late), ps | >= 10 | 32.56 (40.66 / 32.56) | 10.83 (60.74 / 10.83) | 29.10 (29.10 / 45.70) | 20.82 (51.86 / 20.82) (ss_rc) | schematic | timing |
 | slot margin (early / late), ps | >= 10 | 13.77 (15.08 / 13.77) | 10.95 (10.95 / 15.07) | 12.24 (17.96 / 12.24) | 11.28 (16.01 / 11.28) (ss_rc) | schematic | timing |
-| logic tests / failures | >= 7 / 0 | 36 / 0 | | | | RTL (Icarus) | rtl |
+| receiver: CTLE, data PI, edge PI codes (trained) | (trained) | 2, 15, 31 | 2, 9, 25 | 3, 49, 1 | 1, 7, 23 (ss_rc) | logic on the model | lane |
+| receiver: PRBS7 errors / bits at the deserializer | 0 / >= 127 | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 (ss_rc) | schematic | lane |
+| receiver: eye at the sampler inputs, mV / UI | >= 60 / >= 0.6 | 173.39 / 0.835 | 114.83 / 0.810 | 203.73 / 0.826 | 75.93 / 0.839 (ss_rc) | schematic | lane |
+| receiver: sampling instant to the eye's edge, UI | >= 0.2 | 0.281 | 0.221 | 0.332 | 0.321 (ss_rc) | schematic | lane |
+| receiver: model's eye at the samplers, mV (agreement) | within 20 % | 182.92 (5.50 %) | 122.71 (6.86 %) | 212.02 (4.07 %) | 90.81 (19.60 %) (ss_rc) | model | lane |
+| receiver: CDR lock failures of 48 / slips | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 (ss_rc) | model | lane |
+| receiver energy, pJ/bit | <= 0.8 (tt); stretch 0.5 | 0.320 | 0.258 | 0.408 | 0.326 (ss_rc) | schematic | lane |
+| CTLE peaking at the top code, dB | >= 6 | 9.41 | 8.50 | 9.12 | | schematic (.ac) | ctle |
+| receiver pad return loss, dB | >= 10 | 16.03 | 14.12 | 16.25 | 14.05 (ff_rc) | schematic (.ac) | ctle |
+| PI reversals / DNL / INL, codes, worst of 3 seeds | 0 / 0.5 / 2 | 0 / 0.19 / 0.24 | 0 / 0.17 / 0.22 | 0 / 0.28 / 0.30 | | schematic | rxpi |
+| sampler offset, worst of 5 seeds, mV | <= 8 | 3.38 | 3.48 | 3.48 | | schematic | samp |
+| logic tests / failures | >= 7 / 0 | 53 / 0 | | | | RTL (Icarus) | rtl |
 | routed logic: setup / hold slack, ps; DRC markers | >= 0 / >= 0; 0 | 39.76 / 11.08; 0 (worst of the flow's slow and fast corners) | | | | flow (OpenROAD, asap7 Liberty) | flow |
 | stretch: lane over the 17 dB channel, errors | 0 | 0 in 160 bits (17.20 dB; taps 38 / 5 / 31; 52.37 mV, 0.811 UI) | | | | schematic | lane17 |
 
@@ -201,6 +215,11 @@ after):
 | CDR on the model: lock failures of 48 / slips | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | receiver energy, pJ/bit (termination excluded) | <= 0.8 (tt); stretch 0.5 | 0.320 | 0.258 | 0.408 |
 | far-end eye at the receiver's pads, mV / UI | >= 40 / >= 0.5 | 80.26 / 0.857 | 67.03 / 0.848 | 80.78 / 0.848 |
+
+The CI run of 93fc4a1 printed the same receiver figures at tt, ss and ff, and at ss_rc 0 errors in
+160 bits, 75.93 mV and 0.839 UI at the samplers, 0.321 UI to the eye's edge and the model within
+19.60 % (that agreement is a row at tt, ss and ff only; at ss_rc the model reads 90.81 mV where the
+transistors read 75.93).
 
 Supply current at tt against the plan's budget: CTLE 2.44 mA (2.5), I/Q stages, PIs, limiting stages
 and CMOS drivers 6.57 (10.0), samplers 0.68 (0.4), deserializer and dividers 0.97 (2.0), bias 0.66

@@ -605,3 +605,8 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
 - **rxclk's first divider check reported a stop at one code a divider.** Each code's window was one
   6.25 GHz period while the phase moves 1.25 ps a code, so a window sometimes held one edge. Fix: the
   check reads every half period of each divider through the stepping (79.0-82.5 ps at tt).
+- **The first CI run with the receiver ended FAIL on three pending rows.** The receiver's rows at the
+  slow crossing stayed in `signoff/pending` until a run showed them; in the clean-clone run of
+  93fc4a1 they were met (0 errors, 75.93 mV, 0.321 UI) and signoff refused the rows with nothing
+  failing under them. Every one of the 55 spec items and 9 faults passed in that run. Fix: the rows
+  left the list.
