@@ -378,23 +378,30 @@ class Model:
         transistor one (bench/measure.py find_phase, labels, eye): bits are sent from t = 0, the
         decisions start at t0 = 0; UIs k0 .. k0 + n of the window (default: every UI carrying a
         sent bit). Returns height_mv, width_ui, latency_ui, phase_s and the waveform (t, v)."""
-        import sys
-        sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-        import measure
         sent = np.asarray(bits, dtype=int)
         t, v = self.wave(sent, main, pre, post, tail=self.delay_s() + PATTERN_TAIL)
-        nd = int((t[-1] - UI) / UI)
-        phase, chk = measure.find_phase(t, v, UI, 0.0, nd, sent)
-        lo = max(chk.latency, 0) if k0 is None else k0
-        hi = min(nd, chk.latency + sent.size) if n is None else lo + n
-        lab = measure.labels(sent, chk.latency - lo, hi - lo)
-        e = measure.eye(t, v, UI, lo * UI, hi * UI, lab, centre=phase)
-        return {"height_mv": e.height * 1e3, "width_ui": e.width, "latency_ui": chk.latency,
-                "errors": chk.errors, "phase_s": e.phase, "t": t, "v": v}
+        return wave_eye(t, v, sent, k0, n)
 
 
 # ---------------------------------------------------------------------------------------------
 # eye geometry and jitter
+
+
+def wave_eye(t, v, sent, k0: int | None = None, n: int | None = None) -> dict:
+    """The eye of a modelled waveform of the bits sent from t = 0, measured as bench/lane.py measures
+    a transistor one (bench/measure.py find_phase, labels, eye); UIs k0 .. k0 + n of the window
+    (default: every UI carrying a sent bit)."""
+    import sys
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+    import measure
+    nd = int((t[-1] - UI) / UI)
+    phase, chk = measure.find_phase(t, v, UI, 0.0, nd, sent)
+    lo = max(chk.latency, 0) if k0 is None else k0
+    hi = min(nd, chk.latency + sent.size) if n is None else lo + n
+    lab = measure.labels(sent, chk.latency - lo, hi - lo)
+    e = measure.eye(t, v, UI, lo * UI, hi * UI, lab, centre=phase)
+    return {"height_mv": e.height * 1e3, "width_ui": e.width, "latency_ui": chk.latency,
+            "errors": chk.errors, "phase_s": e.phase, "t": t, "v": v}
 
 
 def span(x: np.ndarray, h: np.ndarray, k: int, level: float, edges: bool = False):

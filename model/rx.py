@@ -720,18 +720,9 @@ class RxModel:
         """The sampler-input eye of a pattern, measured as the lane measures the transistor one
         (bench/measure.py find_phase, labels, eye; decisions from t0 = 0, UIs k0 .. k0 + n, default
         every UI carrying a sent bit): height_mv, width_ui, latency_ui, errors, phase_s, t, v."""
-        sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-        import measure
         sent = np.asarray(bits, dtype=int)
         t, v = self.wave(sent, ctle_code, tail=self.delay_s(ctle_code) + pdm.PATTERN_TAIL)
-        nd = int((t[-1] - UI) / UI)
-        phase, chk = measure.find_phase(t, v, UI, 0.0, nd, sent)
-        lo = max(chk.latency, 0) if k0 is None else k0
-        hi = min(nd, chk.latency + sent.size) if n is None else lo + n
-        lab = measure.labels(sent, chk.latency - lo, hi - lo)
-        e = measure.eye(t, v, UI, lo * UI, hi * UI, lab, centre=phase)
-        return {"height_mv": e.height * 1e3, "width_ui": e.width, "latency_ui": chk.latency,
-                "errors": chk.errors, "phase_s": e.phase, "t": t, "v": v}
+        return pdm.wave_eye(t, v, sent, k0, n)
 
     # ---------------------------------------------------------------- sampling instants
     def data_instant(self, code: int) -> float:
