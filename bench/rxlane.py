@@ -26,7 +26,6 @@ CK_VCM_BELOW = 0.10           # the I/Q source's common mode below the receiver'
 CK_TR = 20e-12                # I/Q trapezoid edges, 0-100 %: close to a sine's slope
 BLOCKS = {"fe": "CTLE", "ck": "I/Q stages, PIs, limiting stages, CMOS drivers",
           "sa": "samplers", "des": "deserializer and dividers", "bia": "bias"}
-BUDGET_MA = {"fe": 2.5, "ck": 10.0, "sa": 0.4, "des": 2.0, "bia": 0.5}
 
 
 class RxError(measure.MeasureError):

@@ -224,7 +224,7 @@ def nodesets(deck: str, wd: Path, name: str = "op") -> str:
         raise SimError(f"{name}: no node voltages written")
     lines = [ln.replace(".ic ", ".nodeset ", 1) for ln in ns.read_text().splitlines()
              if ln.startswith(".ic ")]
-    if any("nan" in ln.lower() for ln in lines):
+    if any(ln.rsplit("=", 1)[-1].strip().lower() in ("nan", "-nan") for ln in lines):
         raise SimError(f"{name}: the operating point holds nan (the search failed)")
     if len(lines) < 100:
         raise SimError(f"{name}: only {len(lines)} node voltages")
