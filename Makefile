@@ -1,7 +1,3 @@
-# sprtx: the project's commands. `make lane` runs the lane at tt (it trains itself on the model first)
-# and prints its figures; `make test` runs the tests; `make signoff` is the sign-off (only a last line
-# SIGNOFF PASS signs off). The other targets are the benches by hand and the longer sweeps whose
-# results the README records.
 PY ?= python3
 CORNER ?= tt
 
@@ -20,7 +16,7 @@ lane17:
 	$(PY) bench/lane.py --corner tt --channel ch17
 
 # the lane at tt and ss over the channel with connector echoes (design review T4), outside CI; the
-# README records both runs
+# datasheet records both runs
 echo:
 	mkdir -p build
 	$(PY) bench/lane.py --corner tt --channel ch14echo > build/echo_tt.log 2>&1; \
@@ -75,14 +71,14 @@ crossed:
 	$(PY) bench/crossed.py $(if $(CROSSED_SKIP),--skip $(CROSSED_SKIP))
 
 # every wire load at twice its estimate (wire = 2, wire_out = 1) at ss: lane, driver, emphasis,
-# timing, dcc and model, outside CI; the README's three-column margin table names this run
+# timing, dcc and model, outside CI; the datasheet's three wire loadings name this run
 wire2:
 	mkdir -p build
 	signoff sim signoff/sprtx.toml lane driver emphasis timing dcc model --corner ss --at wire=2 --at wire_out=1 \
 	    --out build/wire2 2>&1 | tee build/wire2.log
 
 # the lane at tt with d[15:0] at each end of the 16:8 stage's window after ck1g56 rising (-100 and
-# +275 ps; the logic's flow holds d inside it), outside CI; the README records both runs
+# +275 ps; the logic's flow holds d inside it), outside CI; the datasheet records both runs
 window:
 	mkdir -p build
 	$(PY) bench/lane.py --corner tt --launch-ps -100 > build/window_early.log 2>&1; \

@@ -1,45 +1,9 @@
-"""crossed: each block's shortest bench once at the crossed corners (`make crossed`, outside CI).
+"""crossed: each block's shortest bench once at each crossed corner (`make crossed`, outside CI).
 
-The locked corners move process, supply, temperature and the passives together. The specification's
-ranges (supply 0.7 V +-5 %, 0 to 105 C junction, resistors +-15 %, capacitors +-10 %) also allow
-them crossed; bench/crossed_corners.toml names four crossings, each at wire = 1, wire_out = 2:
-    ss_cold  ss, 0 C, 0.665 V, R +15 %, C +10 %      slow and cold
-    ff_hot   ff, 105 C, 0.665 V, R -15 %, C -10 %    fast and hot at low supply
-    ss_rc    ss, 105 C, 0.665 V, R -15 %, C -10 %    passives crossed against transistors
-    ff_rc    ff, 0 C, 0.735 V, R +15 %, C +10 %      passives crossed against transistors
-A bench gets its crossing through $SPRTX_CORNER (bench/spice.py reads the crossed table by hand
-only; under signoff it is never consulted). The locked corners stay as they are.
-
-The benches, one after another, each at most two ngspice runs at once (their own limit), each in its
-own folder build/crossed/<crossing>/<bench> (given to the bench as its work folder, $SIGNOFF_DIR,
-which bench/spice.py's workdir() reads; every other $SIGNOFF_* is removed from its environment):
-    driver     bench/driver.py: the pad's return loss (rows of the limits)
-    emphasis   bench/emphasis.py: the output stage's de-emphasis (rows of the limits)
-    clk_front  bench/unit/clk_front.py point (45 % in, code 0): the 12.5 GHz path runs, and ck12's
-               single-ended swing against the 0.3 V of a CML net (the cells' conventions); 30 fF a
-               side of load, lighter than the select net (the model bench's ck12_swing_v is on the
-               select net's own load, printed beside its eye)
-    div_chain  bench/unit/div_chain.py: its own checks (chain and por decks), failed checks = 0
-    ser16to2   bench/unit/ser16to2.py --words 16 (two PRBS7 periods; 192 bits checked after reset
-               and fill, the default is 56 words): errors = 0 and the outputs cleared during rst
-    retimer    bench/unit/retimer.py --offset 40 (the capture window's centre, one run, no sweep):
-               errors = 0 and the worst single-ended swing at slot centre >= 0.3 V (cml_latch's
-               output, its header)
-    dcc        bench/dcc.py, whole: it has no cheaper mode that gives duty_error (its importable
-               flip_code_offset gives one seed without the settling correction, another figure)
-    model      bench/model.py: model.eye_width_ui
-    timing     bench/timing.py: capture and slot margins
-    lane       bench/lane.py: the lane's rows
-Rows come from the locked limits (signoff/sprtx.limits.toml, read here, never changed): each figure
-that a row names is judged against that row's limit; a row that holds only at tt (energy) and the
-stretch rows are printed as reported. The block benches have no rows: their checks are the blocks'
-own stated targets, named in the table.
-
-A bench that exits non-zero, or whose figure is missing or not a number, gives a FAIL line with its
-message, never a skip; a bench left out with --skip is written as NOT RUN with that reason. The
-table goes to build/crossed/results.md (or to --out's folder) and to stdout, with each run's CPU
-time (its child processes', ngspice included) and the whole target's. Exit 0 only if every line was
-run and met.
+Writes every figure against its row of the limits or its block's own target (met, MISSED, FAIL,
+reported or NOT RUN), with each bench's CPU time, to build/crossed/results.md (or --out) and to
+stdout. A bench that exits non-zero or leaves a figure out gives a FAIL line, never a skip. Exits 0
+only if every line was run and met.
 
     python3 bench/crossed.py [--crossings ss_cold,ff_hot,ss_rc,ff_rc] [--benches driver,...]
                              [--skip timing,lane] [--out build/crossed]
@@ -125,6 +89,9 @@ def _parse_retimer(text: str, crossing: str) -> dict[str, str]:
 
 
 def benches(crossing: str) -> list[Bench]:
+    # One after another, each at most two ngspice runs at once (its own limit), in its own folder
+    # given as $SIGNOFF_DIR. The block benches have no rows: their checks are the blocks' own
+    # stated targets.
     rep = Check
     return [
         Bench("driver", ["bench/driver.py"],
@@ -134,6 +101,8 @@ def benches(crossing: str) -> list[Bench]:
                Check("de_step_db", "emphasis.de_step_db"),
                Check("de_reversals", "emphasis.de_reversals"), rep("tail_min_v"),
                rep("pad_low_min_v")]),
+        # 30 fF a side is lighter than the select net (the model bench prints ck12_swing_v on the
+        # select net's own load)
         Bench("clk_front", ["bench/unit/clk_front.py", "point", "--corner", crossing, "--duty", "45",
                             "--code", "0"],
               [Check("swing", op=">=", value=0.30,
@@ -144,17 +113,21 @@ def benches(crossing: str) -> list[Bench]:
               [Check("failed_checks", op="<=", value=0, source="the block bench's own checks"),
                rep("i_div_chain_ua")],
               parse=_parse_div_chain, ok_exit=(0, 1)),
+        # 16 words are two PRBS7 periods, 192 bits checked after reset and fill (the default is 56)
         Bench("ser16to2", ["bench/unit/ser16to2.py", crossing, "--words", "16"],
               [Check("bit_errors", op="<=", value=0, source="the block bench's bit check"),
                Check("reset_cleared", op=">=", value=1, source="the block bench's rst check"),
                rep("bits_checked"), rep("level_margin_mv")],
               parse=_parse_ser16to2, ok_exit=(0, 1), note="16 words"),
+        # one run at the capture window's centre, no sweep
         Bench("retimer", ["bench/unit/retimer.py", "--corner", crossing, "--offset", "40"],
               [Check("bit_errors", op="<=", value=0, source="the block bench's bit check"),
                Check("swing_min_mv", op=">=", value=300,
                      source="cml_latch output, >= 0.3 V single-ended (its header)"),
                rep("bits_checked"), rep("diff_min_mv"), rep("tcq_max_ps"), rep("idd_ma")],
               parse=_parse_retimer, note="offset 40 ps only"),
+        # whole: its importable flip_code_offset gives one seed without the settling correction,
+        # which is another figure than duty_error
         Bench("dcc", ["bench/dcc.py"],
               [Check("duty_error_pct", "dcc.duty_error_pct"),
                Check("duty_error_raw_pct", "dcc.duty_error_raw_pct"),
@@ -195,7 +168,10 @@ def rows() -> dict[str, dict]:
 
 
 def judge(c: Check, raw: str | None, row: dict | None) -> tuple[str, str, str]:
-    """(value, limit, result) of one figure."""
+    """(value, limit, result) of one figure.
+
+    A figure with a row is judged against that row's limit; a row that holds only at tt (energy) and
+    the stretch rows are reported. A missing figure or one that is not a number fails."""
     if raw is None:
         return "-", "-", "FAIL: not printed"
     try:

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""ctle: the receiver's front end, rx_term and the CTLE into four samplers' input pairs.
+"""ctle: the CTLE's gain per code and the receiver pad's return loss, from one .ac deck.
 
-Responses are from the pads' differential voltage to the CTLE's differential output, so the pad's
-own RC, which the model's far-end pulse already holds, is not counted twice. Codes are numbered
-16 r1 + 8 r0 + 4 c2 + 2 c1 + c0; the top code is 31.
+Prints peaking_db (top code, 12.5 GHz over DC) and return_loss_db (worst over every code from 0.1
+to 6.25 GHz), with each code's peaking, the DC gains, pad_cap_ff, a check transient's departure
+from the .ac response, the linearity to 0.3 Vppd in and the operating point. --table writes every
+code's response as JSON for the receiver's model.
 
     python3 bench/ctle.py [--corner tt|ss|ff|CROSSING] [--table FILE.json]
 """
@@ -26,7 +27,8 @@ import spice  # noqa: E402
 CELLS = ("rx_term", "ctle", "bias")
 CODES = 32
 TOP = CODES - 1
-CODE_PINS = ("c0", "c1", "c2", "r0", "r1")        # bit k of the code drives CODE_PINS[k]
+CODE_PINS = ("c0", "c1", "c2", "r0", "r1")        # bit k of the code drives CODE_PINS[k]: 16 r1 + 8 r0
+                                                  # + 4 c2 + 2 c1 + c0, top code 31
 IREF = 100e-6
 TX_DC = 2.2e-3                 # the transmitter's mean current a termination: pads at vdd - 0.11 V
 # four samplers' input pairs and their wire: each a 12-fin slvt gate a side, its channel held
@@ -56,7 +58,9 @@ LINEAR_CODES = (TOP, 0)
 
 
 class Deck:
-    """Header, cells and the bench around rx_term and the CTLE."""
+    """Header, cells and the bench around rx_term and the CTLE, which drives four samplers' input
+    pairs. Responses run from the pads' differential voltage to the CTLE's differential output, so
+    the pad's own RC, which the model's far-end pulse already holds, is not counted twice."""
 
     def __init__(self, hdr: str, net: str, vdd: float):
         self.hdr, self.net, self.vdd = hdr, net, vdd

@@ -1,51 +1,12 @@
-"""dcc bench: the duty loop on transistors (design review R3, R8, L1).
+"""dcc: the duty loop on transistors over fixed mismatch seeds, with its comparator, filter and DAC.
 
-The clock front (lane/clk_front.sp: dcc, dcc_dac, the ck_buf chain, the select buffer and dcc_cmp on
-its output) from the bias cell's nb_ck, ideal supply, the bench's 45 % clock through 50 ohm per side
-(bench/stimuli.py). ck12p/ck12n carry a stand-in of the select net's other load, 70 fF a side (the
-three select pairs at wire_out = 2: 84 fF with ck12p high, 56 fF low, by .ac on tx_out at tt), and
-ckr_p/ckr_n one of the retimer's nine latch clocks, 21 fF a side (28 and 15 fF the same way).
+Prints duty_error_pct (worst distance from 50 % at the codes the loop ends on, 45 % in) and
+duty_error_raw_pct (the same at code 0), both in %, with each seed's offset, DAC steps in LSB and
+range, tau_ns, the settling correction, the known answer's shift (ka_offset_shift_mv) and the RTL
+loop's end codes from 45 % and 55 % in. The model, lane and timing benches import duty_per_code,
+flip_code, flip_code_offset, cmp_offset_pct and cmp_tau_s.
 
-Per fixed mismatch seed (every device of the bench's cells gets delvtrand, bench/mismatch.py):
-  * the DAC's differential current for all 128 codes, an operating point a code in one ngspice run,
-    with the dcc's stage 1 at its own operating point: the largest and smallest step between
-    adjacent codes in LSB (LSB = the mean step over the whole range);
-  * the comparator's offset by .dc on dcc_cmp alone (same devices, same draws), read as duty:
-    Voffset / (2 x the differential peak swing of ck12 at code 0), and the sign of its decision;
-  * short transients (3 periods to settle, 5 measured) of ck12p duty at the select buffer and of the
-    mean of ck12p - ck12n (what the comparator's filter keeps) at code 0 (the raw error), -64 and 63
-    (the range) and where needed;
-  * the codes the loop ends on: the comparator decides on that mean against its offset; the mean per
-    code is interpolated through the measured codes, linear in the DAC current; the loop's rule
-    (up = 1: code down) is walked from code 0 and transients replace the interpolation until both
-    end codes are measured. The loop ends on either, so the error is the worse of the two (and of a
-    third code when a decision lies within 0.05 % of duty plus the in-circuit gap below). With an
-    inverted sign the walk runs to a rail.
-Once a corner, on seed 0:
-  * long runs (5 ns a code) of the clock front at the end codes: the comparator's own dcc_up must
-    read 0 then 1 (else the codes move by one and the run repeats). They give the settling correction
-    (long minus short runs: the bias line nb settles over ~6 ns once the clock runs), added to every
-    short run of every seed, and the gap between the .dc offset and the in-circuit decision;
-  * the filter's time constant: dcc_cmp alone, a 45 -> 55 % duty step on ideal clocks, 63 % of the
-    change of fp - fn averaged over whole periods;
-  * a known answer (R8): 9 mV in series with inp moves the .dc offset by -9 mV (the bench fails
-    beyond 0.3 mV);
-  * the RTL dcc_loop (bench/train.py, Icarus) on seed 0's decisions per code from a 45 % and a 55 %
-    input, its filter delay ceil(3 tau / ckword period) word cycles; the duty at the code it ends on.
-A clock that never crosses zero in the whole window (an extreme code at a slow corner) reads 0 % or
-100 %.
-
-Importable (the model and lane benches use them):
-    duty_per_code(hdr, net, vdd, wd, codes, duty_in=45.0, seed=None) -> {code: duty_pct}
-    flip_code(hdr, net, vdd, wd, duty_in=45.0, seed=None) -> (code, {code: duty_pct})
-    flip_code_offset(...same...) -> (code, {code: duty_pct}, offset_pct): both from one set of runs
-    cmp_offset_pct(hdr, net, vdd, wd, seed=None) -> float
-    cmp_tau_s(hdr, net, vdd, wd) -> float
-These use short transients without the settling correction (at tt they read ~0.09 % low).
-hdr: the corner header (text, or a path to it); net: the leaf cells (text, or a path); wd: a work
-folder. A failed simulation or measurement raises; it never gives a number.
-
-    python3 bench/dcc.py                  (signoff runs it; else the corner from $SPRTX_CORNER or tt)
+    python3 bench/dcc.py            (the corner is signoff's, else $SPRTX_CORNER or tt)
 """
 from __future__ import annotations
 
@@ -66,8 +27,10 @@ import stimuli  # noqa: E402
 
 CELLS = ("bias", "dcc", "dcc_dac", "ck_buf", "dcc_cmp")
 SEEDS = (0, 1, 2, 3, 4)     # fixed mismatch seeds; seed 0 also carries the once-a-corner checks
-CLOAD = 70e-15              # stand-in for the select net's other load (three select pairs), per side
-CRLOAD = 21e-15             # stand-in for the retimer clock's load (nine latch clocks), per side
+CLOAD = 70e-15              # stand-in for the select net's other load (three select pairs), per side:
+                            # 84 fF with ck12p high and 56 fF low at wire_out = 2, by .ac on tx_out at tt
+CRLOAD = 21e-15             # stand-in for the retimer clock's load (nine latch clocks), per side:
+                            # 28 and 15 fF the same way
 T = stimuli.PER12
 STEP = 1.0e-12              # largest time step of the duty transients: against 0.5 ps at ff every
                             # seed's duty per code moved by at most 0.0001 % and duty_error by
@@ -187,6 +150,9 @@ def _pmap(fn, items):
 
 # ---------------------------------------------------------------------------------------------
 # the importable measurements
+# hdr and net may be text or a path, wd is a work folder, and every device of CELLS gets the seed's
+# mismatch. These use short transients without the settling correction, so at tt they read about
+# 0.09 % low.
 
 def duty_per_code(hdr, net, vdd, wd, codes, duty_in=45.0, seed=None) -> dict[int, float]:
     """ck12p duty (%) at the select buffer for each code: one transient a code."""
@@ -205,11 +171,9 @@ def dac_table(hdr, net, vdd, wd, seed=None) -> np.ndarray:
 
     The dcc's stage 1 carries the DAC at its own operating point (inputs at the clock's common mode).
     Two runs: the deck's operating point at code 0 with the bias cell in it gives nb_ck, then one
-    operating point a code with nb_ck held there. nb_ck ends on gates only, and the held level
-    leaves out how the gates' tunnelling current moves with the code: against the whole deck at
-    every code the table agreed within 1.3 ppm at tt, seed 0 (by hand, 2026-12-21), and both runs
-    took 13 CPU-s where the whole deck's 128 operating points took 57 (the bias cell's loops out of
-    Newton's matrix)."""
+    operating point a code with nb_ck held there. nb_ck ends on gates only, so the held level
+    leaves out only how the gates' tunnelling current moves with the code, a negligible change, and
+    the bias cell's loops stay out of Newton's matrix, which makes the runs much faster."""
     top = (stimuli.ideal_supplies(vdd) + "{bias}" + stimuli.dcc_lines(0)
            + f"Vcp ckin_p vss {stimuli.CKIN_VCM}\nVcn ckin_n vss {stimuli.CKIN_VCM}\n"
            + "Xdcc ckin_p ckin_n ip in d2p d2n nb_ck vdd vss dcc\n"
@@ -385,8 +349,9 @@ def settle(hdr, net, vdd, wd, duty_in, seed, dI, vos, sign, known=None, corr=(0.
     ck12p - ck12n (its filter's output) against its .dc offset vos, with its sign: the mean per code
     is interpolated through the measured points (linear in the DAC current), the loop's rule is
     walked on those decisions, and transients replace the interpolation until both end codes are
-    measured. corr = (duty %, mean V) added to every short transient (the bias network's settling,
-    measured on seed 0 by long runs)."""
+    measured. Codes -64, 0 and 63 are always run (the range and the raw error). With an inverted
+    sign the walk runs to a rail. corr = (duty %, mean V) added to every short transient (the bias
+    network's settling, measured on seed 0 by long runs)."""
     known = dict(known or {})
     need = [c for c in (-64, 0, 63) if c not in known]
     known.update(_points(hdr, net, vdd, wd, need, duty_in, seed))
@@ -485,7 +450,7 @@ def one_seed(hdr, net, vdd, wd, seed) -> dict:
     vos, sign = _cmp_dc(hdr, net, vdd, wd, ref["vcm"], seed)
     off = 100.0 * vos / (2 * ref["apk"])
     s = settle(hdr, net, vdd, wd, 45.0, seed, dI, vos, sign, known={0: ref})
-    lsb = (dI[-1] - dI[0]) / 127
+    lsb = (dI[-1] - dI[0]) / 127            # the mean step over the whole range
     steps = np.diff(dI) / lsb
     return {"ref": ref, "dI": dI, "vos": vos, "sign": sign, "off": off, "settle": s, "lsb_a": lsb,
             "step_max": float(steps.max()), "step_min": float(steps.min()),
@@ -549,7 +514,8 @@ def main() -> int:
     # seed 0 on transistors: the comparator in the clock front at the end codes, long runs
     s0 = SEEDS[0]
     chk, corr, short0 = verify_walk(hdr, net, vdd, wd, s0, res[s0]["settle"])
-    # every seed walked again with the short runs' duty moved by that settling correction
+    # every seed walked again with the short runs' duty moved by that settling correction: the bias
+    # line nb settles over about 6 ns once the clock runs, longer than a short run
     with ThreadPoolExecutor(len(SEEDS)) as ex:
         futs = {s: ex.submit(settle, hdr, net, vdd, wd, 45.0, s, res[s]["dI"], res[s]["vos"],
                              res[s]["sign"], res[s]["settle"]["known"], corr) for s in SEEDS}
@@ -593,6 +559,8 @@ def main() -> int:
                     st["also"].append(n)
         need = [c for c in st["also"] if c not in st["known"]]
         st["known"].update(_points(hdr, net, vdd, wd, need, 45.0, s))
+    # the loop may end on either code, so the error is the worse of the two (and of a third code
+    # within the tolerance)
     for s in SEEDS:
         st = res[s]["settle"]
         k = st["known"]

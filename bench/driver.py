@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
-"""driver: the output stage's select clock and its pad (design review R7, T2, lane review L4).
+"""driver: the pad's return loss and capacitance, at the select levels the clock front gives tx_out.
 
-The clock front on transistors drives tx_out's select pairs at this corner; its ck12 levels are
-measured and held for the .ac run, which gives the differential return loss at the pad and the
-capacitance the pad shows at 6.25 GHz (pad_cap_ff, Im(Y) / omega per side: behind the T-coils the
-drains no longer add to it one for one). Prints return_loss_db (worst from 0.1 to 6.25 GHz),
-return_loss_ghz, pad_cap_ff, each T-coil's inductance and the two coils' area from the tcoil cell
-(tcoil_nh, tcoil_area_um2) and the select levels (ck12_high_v, ck12_low_v, ck12_swing_mv,
-ck12_{e,o}_{p,n}_v). The de-emphasis sweeps are the emphasis bench's.
+Prints return_loss_db (worst from 0.1 to 6.25 GHz, dB), return_loss_ghz, pad_cap_ff (Im(Y) / omega
+per side at 6.25 GHz), each T-coil's inductance and the two coils' area (tcoil_nh, tcoil_area_um2)
+and the select levels (ck12_high_v, ck12_low_v, ck12_swing_mv, ck12_{e,o}_{p,n}_v).
 
     python3 bench/driver.py [--corner tt|ss|ff] [--wire W [--wire-out W]]
 """
@@ -221,7 +217,10 @@ def front_run(hdr: str, net: str, vdd: float, wd: Path) -> dict:
 
 
 def ac_run(base: str, lv: dict, tag: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    """Frequencies, the driver's de-embedded differential impedance, and the reference port's."""
+    """Frequencies, the driver's de-embedded differential impedance, and the reference port's.
+
+    ck12 is held at the levels the clock front on transistors gave the select pairs. Behind the
+    T-coils the drains no longer add to the pad's capacitance one for one."""
     d = base + code_sources(MAIN, 0, 0) + stream_sources({"main_e": 1}) + clock_sources(lv, "e")
     d += f"""* differential 1 A test current into the pads, in parallel with the load
 Iacp 0 txp dc 0 ac 1

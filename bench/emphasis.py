@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""emphasis: the output stage's de-emphasis from DC operating points (design review R4).
+"""emphasis: the output stage's de-emphasis per code over mismatch seeds, from DC operating points.
 
-Per mismatch seed, sweep (post 0..31 and pre 0..15 at main 45) and slot, every code's settled pad
-levels for the four patterns of the main and cursor bits, with the select pairs held at the levels
-the clock front gives them at this corner (lane review L4). Prints post_de_db, pre_de_db,
-de_step_db and de_reversals (worst over the seeds), the DACs' carry steps, every code's levels, and
-the lowest tail and pad voltages.
+Prints post_de_db and pre_de_db (largest de-emphasis, dB), de_step_db (largest step between
+adjacent codes, dB) and de_reversals (code steps that do not increase it), worst over the seeds,
+with the DACs' carry steps, every code's levels and the lowest tail and pad voltages.
 
     python3 bench/emphasis.py [--corner tt|ss|ff] [--wire W [--wire-out W]] [--plot FILE.png]
 """
@@ -224,6 +222,10 @@ _DC_ABORT = re.compile(r"^dc simulation\(s\) aborted", re.MULTILINE)
 
 def run_sweep(job) -> tuple[tuple, dict]:
     """{(code, b, c): [v(txp), v(txn), tail_m, tail_r, tail_p]} of one (seed, tap, slot).
+
+    A sweep is post 0..31 or pre 0..15 at main 45; every code's settled pad levels are taken for the
+    four patterns of the main and cursor bits, with the select pairs held at the levels the clock
+    front gives them at this corner.
 
     First without ngspice's transient operating point; a group whose .dc aborts there (its file is
     missing or short) runs again in a second ngspice run with ngspice's whole operating-point

@@ -1,42 +1,12 @@
-"""lane: the whole sprtx transistor lane at one corner, PRBS7 through the channel to the far end.
+"""lane: the whole transistor lane at one corner, trained on its own model, PRBS7 through the channel.
 
-Run by signoff as a command bench (every leaf cell listed in `cell`), or by hand:
-    python3 bench/lane.py [--corner tt] [--channel ch14] [--behav ser_mux2,...] [--plot doc/eye_tt.png]
-Signoff runs it twice: bench `lane` over the 14 dB channel (ch14) and bench `lane17` with
-`--channel ch17`, the 17 dB channel of the stretch row. Everything below takes the channel named.
+Prints bit_errors and bits_checked, eye_height_mv and eye_width_ui at the far end, channel_loss_db
+(at 12.5 GHz), droop_mv (peak to peak), energy_pj (pJ/bit) and model_error_pct (%), with the trained
+codes, each block's current and the decap's area. --far-end rx puts the receiver slice at the far
+end and adds its figures: rx_bit_errors, rx_bits_checked, rx_eye_height_mv, rx_eye_width_ui,
+rx_phase_margin_ui, rx_energy_pj, rx_model_error_pct, cdr_lock_failures and cdr_slips.
 
-The lane trains itself. What it does, in order (benches share nothing, so each step is simulated
-here, at this corner, in this run):
- 1. the channel's insertion loss at 12.5 GHz from an .ac run of the channel subcircuit, and its
-    delay from a transient: the peak of its one-UI pulse response between 50 ohm ports, less the
-    source pulse's centre (about 0.92 ns for ch14, 1.13 ns for ch17);
- 2. the peak-distortion model at this corner over the same channel: bench/model.py's build() makes
-    its transistor runs (pulse responses of tx_out through the channel, DAC currents, the clock
-    front's duty per code and the comparator, supply sensitivity and droop) and the model is written
-    to model.json here;
- 3. training: the logic (rtl/, tx_logic in Icarus under cocotb, bench/train.py) runs from power-up
-    through its sequencer: the duty loop reads dcc_up from the model of the clock front, the tap
-    search asks the model for each preset's score; in MISSION its PRBS7 generator and fold give the
-    16-bit words that the lane sends. Training that ends in ERROR, or a model bench that finds the
-    output stage dead (no model to train on), leaves the lane at the nominal preset and dcc code 0,
-    sending PRBS7, and says so on stderr;
- 4. a short clock-only run (bias, 12.5 GHz path at the trained dcc code, dividers, package, decap) to
-    find the ck1g56 rising edges after por, so that the bench can launch d[15:0] on them as the logic
-    does; where ck1g56 does not run at 640 ps the lane runs at the nominal preset and dcc code 0 with
-    its words on a 640 ps grid (stderr says so);
- 5. the lane: package 0.3 nH + 0.1 ohm per rail, 12.5 GHz clock through 50 ohm at 45 % duty with the
-    trained dcc code, 100 uA iref, por and dp_rst from the bench, the logic's words on d[15:0]
-    launched LAUNCH_PS after ck1g56 rising, the trained taps, the channel, 150 fF and 50 ohm per side
-    to 0.70 V at the far end; the run ends the channel's delay plus DIE_LATENCY after the last
-    word's period, so that the last bit reaches the far end however long the channel;
- 6. bits decided at the far end and compared with the transmitted sequence (latency by correlation,
-    only bits after lock count: design review R6) over decisions that end DECIDE_BEFORE_END before
-    the run does, and the eye; decisions that never lock (a dead or stuck far end) are a closed eye,
-    height 0 and width 0, with every sent bit an error and none checked, and a short run fails the
-    bench; then the droop, energy from every supply (the far-end termination's too), each block's
-    supply current (R10), the decap's area (L2), ck12's duty at the select buffer (L3), and the
-    model's eye of the same pattern, codes and window against the transistors' (model_error_pct:
-    100 or more where either eye is closed).
+    python3 bench/lane.py [--corner tt] [--channel ch14|ch17] [--far-end ideal|rx] [--plot FILE.png]
 """
 from __future__ import annotations
 
@@ -192,7 +162,8 @@ def model_error_pct(model_mv: float | None, lane_mv: float) -> float:
 
 def channel_delay(name: str, wd: Path) -> float:
     """The channel's delay in s, from a run: the peak of its one-UI pulse response between 50 ohm
-    ports (bench/channel/channel.py, an ngspice transient), less the centre of the source pulse."""
+    ports (bench/channel/channel.py, an ngspice transient), less the centre of the source pulse:
+    about 0.92 ns for ch14 and 1.13 ns for ch17."""
     t0, tr = 20e-12, 2e-12
     t, p = channel.pulse_response(name, ui=UI, tr=tr, t0=t0, tstop=channel.line_delay(name) + 1.5e-9,
                                   wd=wd)
@@ -483,6 +454,8 @@ def main() -> int:
     per = WORD16
 
     # 5. the lane, the logic's words on d[15:0]
+    # The run ends the channel's delay plus DIE_LATENCY after the last word's period, so that the
+    # last bit reaches the far end however long the channel.
     launch = [t_first + k * per + a.launch_ps * 1e-12 for k in range(len(words16))]
     dlines = "".join(
         stimuli.pwl_logic(f"d{i}", f"d{i}", launch, [(w >> i) & 1 for w in words16], vdd) for i in range(16))

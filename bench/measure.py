@@ -1,30 +1,12 @@
-"""Measurements on sprtx waveforms: far-end eye, bit decisions against the transmitted sequence,
-duty cycle, supply droop, de-emphasis and return loss.
+"""measure: the eye, bit decisions, duty, droop, de-emphasis and return loss of sprtx waveforms.
 
 Pure numpy, no simulation. Every measurement checks its waveform first and raises MeasureError,
-never returns a number, when the waveform cannot carry the figure: no samples or too few, NaN or
-inf, a time base that is not strictly increasing, a window that the waveform does not cover, a run
-that stopped short of its stated end time (`tstop`) or ran past it (a time base in other units),
-or samples too coarse for the measurement. A closed eye is a figure (height <= 0, width 0), not an error.
-Two kinds of MeasureError come from waveforms that were read whole: NoLock (decisions that never
-lock to the sent sequence) and NoClock (a clock that does not run at its period). A bench may read
-them as a circuit that does not work, and print failing figures.
+never a number, when the waveform cannot carry the figure (NoLock and NoClock for decisions or a
+clock that never fit); a closed eye is a figure (height <= 0, width 0), not an error. The command
+line reads a CSV of `# key = value` header lines, a column line and numbers, prints `name = value`
+lines, and exits 1 on a MeasureError and 2 on bad usage (the known-answer cases in tests/cases).
 
-Conventions (design review R6, R7, R8):
-  * Differential waveforms, decision threshold 0 V; UI = 40 ps at 25 Gb/s.
-  * bits(): decision k is v(t0 + k*ui + phase) > threshold.
-  * compare(): decided[i] carries sent[i - latency]; so the first transmitted bit is decided at
-    t0 + latency*ui + phase. Errors and bits checked count from the lock point on (the first run of
-    `nlock` agreeing bits at the correlation peak); the bits before it are neither.
-  * eye(): `labels[k]` is the bit decided at t0 + k*ui + centre; find_phase() gives centre and
-    the latency when the bit boundaries are not known, and labels() the bits from the latency.
-  * PRBS7: x^7 + x^6 + 1, seed all ones; the seed leaves first, so a period reads
-    1111111 0000001 0000011 0000101 ... (127 bits, 64 ones).
-
-Command line (the known-answer cases in tests/cases go through it):
-  python3 bench/measure.py FILE [--measure eye|bits|duty|droop|de|rl] [--ui S] [--t0 S] ...
-FILE is CSV: `# key = value` header lines (measure, tstart, tstop and the measure's parameters),
-a column line, then numbers. Prints `name = value` lines; exits 1 on a MeasureError, 2 on bad usage.
+    python3 bench/measure.py FILE [--measure eye|bits|duty|droop|de|rl] [--ui S] [--t0 S] ...
 """
 from __future__ import annotations
 
@@ -62,7 +44,9 @@ class NoClock(MeasureError):
 
 
 def prbs7(n: int) -> np.ndarray:
-    """First n bits of PRBS7 (x^7 + x^6 + 1, seed all ones, seed bits out first): b[k] = b[k-6] ^ b[k-7]."""
+    """First n bits of PRBS7 (x^7 + x^6 + 1, seed all ones, seed bits out first): b[k] = b[k-6] ^ b[k-7].
+
+    A period reads 1111111 0000001 0000011 0000101 ... (127 bits, 64 ones)."""
     if n < 0:
         raise MeasureError("prbs7: negative length")
     out = np.empty(n, dtype=np.int8)

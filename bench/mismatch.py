@@ -1,22 +1,11 @@
-"""Device mismatch for the sprtx benches: a netlist rewrite over fixed seeds.
+"""mismatch: each device's threshold shift over fixed seeds, written into a bench's netlist.
 
-Each transistor of the named cells gets its own threshold shift, the BSIM-CMG instance parameter
-delvtrand = sigvt x z / sqrt(nfin): sigvt is the locked corner parameter (the deck's header carries
-it), nfin the device's own fin count and z a standard normal drawn from (seed, the device's
-hierarchical path). The same device in two decks of a bench gets the same z when its path is the
-same, so a DC deck and a transient deck of one seed see the same circuit (`prefix` names the path of
-a deck's top instance inside the other deck, e.g. prefix={"xcmp": "xf.xcmp"} for a dcc_cmp placed
-alone that sits at xf.xcmp in the clock front, while the bias cell keeps its own xbias).
-
-Subcircuits are instantiated many times (ck_buf four times in the clock front), and a .subckt
-holds one set of values: every subcircuit instance on a path to a mismatched device becomes its own
-copy, named NAME__path, with its devices' values written in. Cells not named keep their nominal
-devices and their one definition.
+Every transistor of the named cells gets the BSIM-CMG instance parameter delvtrand = sigvt x z /
+sqrt(nfin), with sigvt the locked corner parameter (the deck's header carries it) and z a standard
+normal drawn from the seed and the device's hierarchical path. A device line that is not understood
+(no nfin, a continuation that cannot be joined) raises MismatchError, never a nominal device.
 
     text = mismatch.apply(netlist, seed, cells=("dcc", "dcc_dac"), prefix="")
-
-`netlist` is the whole deck body (cells, levels and top lines). A device line that is not understood
-(no nfin, a continuation that cannot be joined) raises MismatchError: never a silently nominal device.
 """
 from __future__ import annotations
 
@@ -108,8 +97,13 @@ def _device(ln: str, seed: int, path: str) -> str:
 def apply(netlist: str, seed: int, cells, prefix: str | dict = "") -> str:
     """The netlist with every device of `cells` (and only those) given its own delvtrand.
 
-    prefix: a string put before every top-level instance's name in the paths, or a dict
-    {top-level instance name: its path} (other instances keep their own name)."""
+    netlist is the whole deck body (cells, levels and top lines). The same device in two decks of a
+    bench gets the same z when its path is the same, so a DC deck and a transient deck of one seed
+    see the same circuit. prefix: a string put before every top-level instance's name in the paths,
+    or a dict {top-level instance name: its path} (other instances keep their own name), e.g.
+    {"xcmp": "xf.xcmp"} for a dcc_cmp placed alone that sits at xf.xcmp in the clock front.
+    A .subckt holds one set of values, so every subcircuit instance on a path to a mismatched
+    device becomes its own copy, NAME__path; cells not named keep their one definition."""
     cells = {c.lower() for c in cells}
     lines = _join(netlist)
     subs, top = _split_deck(lines)

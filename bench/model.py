@@ -1,64 +1,13 @@
 #!/usr/bin/env python3
-"""model: the peak-distortion model of the lane, built from transistor runs at one corner.
+"""model: the peak-distortion model of the lane, built from its own transistor runs at one corner.
 
-Run by signoff as a command bench (cell: every leaf of tx_out and clk_front, and the decap), or by hand:
+Prints eye_width_ui (width at 1e-12, UI) with the eye heights (mV), the budget's timing and noise
+terms, the duty loop's end codes, the preset the tap search takes and every preset's score, each
+tap's delivered current and the runs' CPU time. An output stage that never switches builds no
+model and reads as a closed eye (eye_width_ui = 0). The lane bench imports build().
+
     python3 bench/model.py [--corner tt] [--channel ch14] [--plot FILE.png] [--save FILE.json]
                            [--linearity] [--dcc-standin]
-The lane bench imports build(hdr, net, params, wd) -> model.pdm.Model and makes the same runs in its
-own run (benches share nothing, and nothing here writes a cache).
-
-Transistor runs, all at the corner (header and leaf cells from $SIGNOFF_HEADER/$SIGNOFF_NETLIST under
-signoff, else spice.header()/spice.cells()), ideal die supply with one 0 V sense a block, each run in
-its own folder, at most two at a time:
- 0. duty: bench/dcc.py's flip_code_offset (the code the duty loop settles to, the duty of every code
-    it measured on the way, and the comparator's offset from the same runs) and cmp_tau_s. The
-    runs below use that flip code, so the pulses carry the select clock's duty at the code the
-    loop ends on.
- 1. select path, two short transients at the die supply vdd and vdd - DV_SUPPLY: the bench clock
-    (stimuli.clock_source, 45 %) through clk_front on transistors to ck12, loaded by tx_out's three
-    select pairs and a stand-in of the retimer's nine latch clocks (one nmos_rvt of 9 x 40 fins a
-    side, source and drain at 0.15 V, as the latches' clock switches; cml_latch is not a cell of
-    this bench; the divider clock ckd is left unloaded, cml_div2 not being one either); static
-    streams main_e = 1, main_o = 0 make the pads toggle every UI. Gives ck12's
-    crossings, levels and duty at the select net, and the shift of the pad crossings against the
-    bench clock per mV of supply (sens_ps_per_mv, the select path's delay per mV).
- 2. steps: one transient of the same circuit into a matched load (50 ohm per side: the pads, then
-    a line that returns no echo), the taps at the nominal preset. The six streams (ideal CML from
-    die vdd, STREAM_SWING, STREAM_TR edges) step from 0 to 1 one at a time, STEP_GAP apart; each
-    crosses STREAM_TCQ after the ck12 crossing that opens the other slot, as a retimer latch
-    launches it (lane/retimer.sp). A 0 V sense between the slices' drains and the T-coils' centre
-    taps gives the driver's Norton current j = i_s + C dv_d/dt (C the drains' wire load, the
-    devices' own capacitance staying in i_s); the pulse of a stream is the difference of step
-    responses: d(t) = j(t) minus the periodic (80 ps) j just before its step, p(t) = d(t) - d(t -
-    80 ps), the stream at 1 for one period. The block supply currents of this run feed the droop.
- 3. channel: the six current pulses into the output network as a linear circuit (the drains' wire
-    load, the tcoil and tx_term cells) and the channel with its far end (one linear ngspice run):
-    the far-end pulses, kept TAIL past the channel's line delay. The channel, echoes and all,
-    enters only here. The same run drives copies into a matched line, for the pad check.
- 4. tail DACs: operating points (one ngspice run, `alter` per code) of tx_out with ck12 held at its
-    measured levels, the channel and far end at DC: each DAC's delivered current at the codes of
-    dac_codes(), as the change of tx_out's vss current from that DAC at 0 (the others at the
-    nominal), mean of a transition and a steady pattern. The model scales each tap's pulses by it.
- 5. droop: the summed block currents of run 2 through the package (stimuli.supplies) and the decap
-    cell (one linear run): peak-to-peak die droop over the step window.
-The model (model/pdm.py) holds the equations. pad_check_mv compares the step run's own pads on
-transistors with the sum of the pad pulses of the linear run for the same steps. --linearity
-reruns the steps at the presets LIN_PRESETS and compares each stream's pulse with the scaled
-nominal one (equation 1).
---dcc-standin (by hand only; signoff never passes it) takes the duty inputs from two select-path
-runs at codes 0 and 32 (linear), offset 0 and a 1 ns filter, and says so.
-
-Printed (name = number): eye_width_ui (width at 1e-12), eye_height_mv (worst case at the best
-phase), eye_height_1e12_mv, eye_width_wc_ui, the timing terms rj_ps, duty_ps, supply_ps, isi_ps,
-noise_width_ps, the noise term noise_mv, droop_mv, sens_ps_per_mv, duty_residual_pct and the loop's
-end codes dcc_code_lo/hi, the runs' dcc code and duty, the comparator's offset and tau, ck12's swing,
-pad_check_mv, the preset the tap search takes on the model's scores (preset_index, main, pre, post,
-score_mv) and every preset's score (score_<i>, 0.1 mV as the logic reads it), each tap's delivered
-current at the nominal (i_<tap>_ma), this bench's own ngspice runs, and the CPU seconds of all
-child processes (bench/dcc.py's runs included). An output stage whose pads never cross in the
-select-path runs does not switch: no model is built, eye_width_ui and eye_width_wc_ui read 0 (a
-closed eye) and the reason goes to stderr. Any other failed run or measurement exits 1 and prints
-the reason; no figure is printed then.
 """
 from __future__ import annotations
 
@@ -142,7 +91,10 @@ class Runs:
 def die(vdd: float, vdd_die: float, dcc: int, preset: dict, clock: bool = True) -> str:
     """Ideal die supply at vdd_die with a sense a block, bias, clock front, ck12 loads, codes.
 
-    clock=False leaves the bench clock and the clock front out (ck12 is then the caller's)."""
+    ck12 carries tx_out's three select pairs, and ckr a stand-in for the retimer's nine latch clocks
+    (cml_latch is not a cell of this bench). The divider clock ckd is left unloaded, since cml_div2
+    is not one either. clock=False leaves the bench clock and the clock front out (ck12 is then the
+    caller's)."""
     ck = f"""{stimuli.clock_source()}
 {stimuli.clk_front(vdd="vdd_ck")}{stimuli.dcc_lines(dcc)}""" if clock else ""
     return f"""
@@ -202,7 +154,10 @@ def cphase(times: np.ndarray, per: float) -> float:
 
 def select_runs(hdr, net, vdd, wd, runs, dcc, supply: bool = True) -> dict:
     """ck12 crossings and levels, duty, and (supply=True) the pad crossings' shift per mV of supply
-    from a second run DV_SUPPLY lower (two runs side by side)."""
+    from a second run DV_SUPPLY lower (two runs side by side).
+
+    The bench clock runs through clk_front on transistors, and static streams main_e = 1, main_o = 0
+    make the pads toggle every UI."""
     tstop = 1.2e-9
     vecs = "v(ck12p) v(ck12n) v(txp) v(txn)"
     decks = {}
@@ -449,7 +404,12 @@ def dac_codes() -> dict:
 
 
 def dac_run(hdr, net, vdd, wd, runs, dcc, sel, chname) -> dict:
-    """{tap: (codes, delivered mA)} from operating points: change of tx_out's vss current."""
+    """{tap: (codes, delivered mA)} from operating points: change of tx_out's vss current.
+
+    One ngspice run, `alter` per code, with ck12 held at its measured levels and the channel and far
+    end at DC. A DAC's current at a code is the change from that DAC at 0 (the others at the
+    nominal), the mean of a transition and a steady pattern. The model scales each tap's pulses by
+    it."""
     codes = dac_codes()
     ckp, ckn = sel["ck_hi"], sel["ck_lo"]
     deck = (f"* model: tail DAC currents by operating point\n{hdr}\n{net}\n{spice.levels('tx_out')}"
@@ -643,7 +603,14 @@ def check_linearity(hdr, net, params, wd, m, presets, chname="ch14") -> list[dic
 
 def build(hdr: str, net: str, params: dict, wd, chname: str = "ch14", log=None,
           use_dcc: bool = True) -> "pdm.Model":
-    """Every transistor run at the corner, then the model (at most two ngspice runs at a time)."""
+    """Every transistor run at the corner, then the model (at most two ngspice runs at a time).
+
+    Each run has its own folder, an ideal die supply and one 0 V sense a block. duty_inputs comes
+    first (bench/dcc.py's flip code, duty per code, comparator offset and tau), and every run after
+    it uses that flip code, so the pulses carry the select clock's duty at the code the loop ends
+    on. Then select_runs, step_run (the six stream steps into a matched load), far_pulses (the
+    channel enters only there), dac_run and droop_run. The lane bench calls this in its own run:
+    benches share nothing, and nothing here writes a cache."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     vdd = float(params["vdd"])
@@ -744,6 +711,7 @@ def main() -> int:
                 ("pad_check_mv", m.meta["pad_check_mv"], "{:.3f}"),
                 ("preset_index", idx, "{:d}"), ("main", p["main"], "{:d}"), ("pre", p["pre"], "{:d}"),
                 ("post", p["post"], "{:d}"), ("score_mv", sc, "{:.2f}")]
+        # every preset's score in 0.1 mV, as the logic reads it
         figs += [(f"score_{i}", round(m.score(**q) * 10), "{:d}") for i, q in enumerate(m.presets)]
         figs += [(f"i_{tap}_ma", m.current_ma(tap, m.run_codes[tap]), "{:.4f}") for tap in pdm.TAPS]
         figs += [("runs", m.meta["runs"], "{:d}"), ("cpu_s", m.meta["cpu_s"], "{:.1f}"),

@@ -1,16 +1,11 @@
-"""preset_sweep: the short driver-and-channel sweep behind the lane's fixed tap preset.
+"""preset_sweep: each tap preset's peak-distortion eye height, on an ideal driver and the channel.
 
-Until the logic trains the taps (pending: lane_training), the lane bench uses one fixed preset. This
-script chose it: an ideal current-mode driver (one UI of 1 mA into 50 ohm pull-up and 150 fF per side)
-drives the channel into the far end's 150 fF and 50 ohm per side, in ngspice; the one-UI pulse response
-is sampled at its cursors, and every (main, pre, post) code of the tail DACs is scored by its
-peak-distortion eye height: the main cursor times the net current less the sum of the other cursors'
-magnitudes. Codes: main 6 bits x 0.16 mA, pre 4 bits and post 5 bits x 0.12 mA (architecture, Leaf
-blocks). The total tail current is held at or below the trained budget of the output stage (10.5 mA).
+An ideal current-mode driver (one UI of 1 mA into 50 ohm pull-up and 150 fF per side) drives the
+channel into the far end's 150 fF and 50 ohm per side, in ngspice. Prints the pulse's cursors and
+the eight best presets with their scores (mV) and tail currents. It is a linear estimate; the lane
+checks its preset on transistors.
 
     python3 bench/preset_sweep.py [ch14]
-prints the best presets and their scores. It is a linear estimate: the lane checks the preset on
-transistors, and the peak-distortion model of the next issue replaces this sweep.
 """
 from __future__ import annotations
 
@@ -25,7 +20,7 @@ import spice  # noqa: E402
 import channel  # noqa: E402
 
 UI = 40e-12
-I_MAX_MA = 10.5
+I_MAX_MA = 10.5        # the output stage's trained budget of tail current
 
 
 def pulse(name: str) -> tuple[np.ndarray, np.ndarray]:
@@ -48,7 +43,9 @@ def pulse(name: str) -> tuple[np.ndarray, np.ndarray]:
 
 
 def score(cur: dict, main: int, pre: int, post: int) -> float:
-    """Peak-distortion eye height (mV) of a preset from the 1 mA pulse cursors (V)."""
+    """Peak-distortion eye height (mV) of a preset from the 1 mA pulse cursors (V): the main cursor
+    times the net current less the sum of the other cursors' magnitudes. Main is 6 bits of 0.16 mA,
+    pre 4 bits and post 5 bits of 0.12 mA (the architecture, Leaf blocks)."""
     im, ipre, ipost = 0.16 * main, 0.12 * pre, 0.12 * post
     # y[n] = im*h(n) - ipre*h(n+1) - ipost*h(n-1): the equalised cursors
     ks = range(min(cur) - 1, max(cur) + 2)

@@ -1,12 +1,11 @@
-"""rtl: the logic's cocotb cases on Icarus (a command bench with no corners).
+"""rtl: the logic's cocotb cases on Icarus, every top built from rtl/ (a command bench with no corners).
+
+Prints one line a case, then tests = N and failures = M. Every case checks itself within a bounded
+number of cycles and a wall-clock limit a simulator run. A build that fails or a module that cannot
+run exits non-zero, since a case that did not run is never a pass. Works in $SIGNOFF_DIR under
+signoff, else in build/rtl.
 
     python3 bench/rtl.py [--only MODULE]
-
-Builds rtl/ for each top, runs every cocotb case (tests/rtl/tb_*.py), each self-checking within a
-bounded number of cycles and under a wall-clock limit per simulator run, and prints one line per case,
-then `tests = N` and `failures = M`. Exits non-zero when a build fails or a module cannot run (a case
-that did not run is never a pass); failing cases are counted in failures.
-Works in $SIGNOFF_DIR when signoff runs it, else in build/rtl.
 """
 from __future__ import annotations
 

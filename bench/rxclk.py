@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-"""rxclk: the receiver's sampler clocks over all 64 PI codes, from the I/Q pins (design review X2).
+"""rxclk: the receiver's sampler clock phases over all 64 PI codes, from the I/Q pins.
 
-One transient of rx_clk at the corner, both PIs stepping together through every code (the edge PI
-16 codes after the data PI), each code held two periods: the data and edge clocks' rising crossings
-after the I pins' rising crossing, per code, are the model's phase table. With --dividers the run
-also carries rx_des, and every 6.25 GHz divider must toggle inside every code's window while ck3,
-ck1g56_rx and ckword_rx keep their periods.
+Prints data_delay_code0_ps, edge_delay_code16_ps and step_min_codes and step_max_codes (the data
+clock's smallest and largest phase step, in codes). --table writes the phase table, each code's
+data and edge clock crossings after the I pins', as JSON for the receiver's model. --dividers also
+runs rx_des and prints, per divider, the codes it stopped at and its period range.
 
     python3 bench/rxclk.py [--corner tt] [--table FILE.json] [--dividers]
 """
@@ -81,7 +80,8 @@ def deck(hdr: str, net: str, vdd: float, dividers: bool) -> tuple[str, float]:
 
 def phase_table(t, w: dict, vdd: float) -> dict:
     """Per code of each PI: its clock's last rising crossing in the hold of that code, after the I
-    pins' rising crossing before it, mod the period."""
+    pins' rising crossing before it, mod the period. Both PIs step together through every code (the
+    edge PI 16 codes after the data PI), each code held two periods."""
     ti, _ = measure.crossings(t, w["v(cki_p)"] - w["v(cki_n)"])
     td, _ = measure.crossings(t, w["v(ckd)"] - w["v(ckd_b)"])
     te, _ = measure.crossings(t, w["v(cke)"] - w["v(cke_b)"])

@@ -1,10 +1,8 @@
-"""rxlane: the receiver slice as the lane bench's far end (design review X5).
+"""rxlane: the receiver slice's deck and figures as the lane bench's far end (design review X5).
 
-The lane deck ends in the channel and rx_lane on its own die: its own package (0.3 nH and 0.1 ohm a
-rail), decap and 100 uA iref, I and Q at 12.5 GHz from the bench through 50 ohm a side (400 mVppd at
-the pins, Q lagging I by 90 degrees, at a fixed phase to the transmitter's bench clock), static PI
-and CTLE codes, por and dp_rst as the transmitter's. The figures read the deserializer's q outputs on
-ck1g56_rx, the sampler inputs and the sampler clocks of that run.
+The lane bench adds receiver() after the channel and prints the receiver's figures from the same
+run: the deserializer's q outputs on ck1g56_rx (check_bits), the eye at the sampler inputs and the
+sampler clocks' phase in it (sampler_eye), and the receiver's energy (energy).
 """
 from __future__ import annotations
 
@@ -120,7 +118,12 @@ def instance() -> str:
 
 
 def receiver(vdd: float, codes: dict, phase: float) -> str:
-    """rx_lane on its die at the codes {pid, pie, ctle}: supplies, clocks, codes, por and dp_rst."""
+    """rx_lane on its die at the codes {pid, pie, ctle}: supplies, clocks, codes, por and dp_rst.
+
+    Its own package (0.3 nH and 0.1 ohm a rail), decap and 100 uA iref; I and Q at 12.5 GHz from
+    the bench through 50 ohm a side (400 mVppd at the pins, Q lagging I by 90 degrees, at a fixed
+    phase to the transmitter's bench clock); static PI and CTLE codes; por and dp_rst as the
+    transmitter's."""
     return (supplies(vdd) + clock_lines(vdd, phase)
             + pi_lines("pid", codes["pid"], vdd) + pi_lines("pie", codes["pie"], vdd)
             + ctle_lines(codes["ctle"], vdd)

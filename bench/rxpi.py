@@ -1,17 +1,10 @@
 #!/usr/bin/env python3
 """rxpi: the receiver's phase interpolator over its 64 codes, per fixed mismatch seed.
 
-I and Q start as ideal 400 mVppd sines (common mode vdd - 0.1 V, Q 90 degrees behind I) at the first
-of two gain stages each, ck_buf at m = 1 as lane/rx_clk.sp has them; the PI's outputs drive a
-limiting stage, which drives a second. The code steps every two periods in one transient and the
-sign lines follow the units half a period later, while their side is empty. A code's phase is the
-mean of the last rising and the last falling crossing of outp - outn before the next code, taken
-against the rising crossing of the ideal I (the falling one half a period off).
-
-Figures, worst over the seeds and per seed: reversals (steps that do not advance), dnl_lsb (largest
-step error, in codes of 1.25 ps), inl_lsb (largest error from a line of one code a code, offset
-placed midway between the extremes: 64 codes make one period, so the slope is fixed). Swings are
-half the peak-to-peak of outp - outn over a code's second period.
+Prints reversals (steps that do not advance), dnl_lsb (largest step error) and inl_lsb (largest
+error from a line of one code a code), in codes of 1.25 ps and worst over the seeds, with each
+seed's figures, the output swings and levels, the two limiting stages' own linearity, the current
+and every code's phase.
 
     python3 bench/rxpi.py [--corner tt|ss|ff] [--wire W [--wire-out W]]
 """
@@ -120,8 +113,9 @@ def circular_mean(x, period: float) -> float:
 
 def code_phases(t, v, ref: float, starts, ends, period: float = T,
                 tstop: float | None = None, what: str = "PI output") -> np.ndarray:
-    """Each code's phase in [0, period): the last rising and the last falling crossing before its
-    end (within one and a half periods of it), against ref (the falling one half a period off).
+    """Each code's phase in [0, period): the mean of the last rising and the last falling crossing
+    before its end (within one and a half periods of it), against ref, the ideal I's rising
+    crossing (the falling one half a period off).
     A code without both crossings there is an unreadable waveform."""
     t, v = measure.check_wave(t, v, start=min(starts), end=max(ends), tstop=tstop, what=what)
     rise, fall = measure.crossings(t, v)
@@ -140,7 +134,8 @@ def code_phases(t, v, ref: float, starts, ends, period: float = T,
 def linearity(phases, period: float = T) -> dict:
     """Steps (the last one wraps from the last code to the first), reversals, DNL and INL in codes,
     and the turns the table makes (one for a working PI). INL is taken from a line of one code a
-    code, its offset midway between the largest and smallest error."""
+    code, its offset midway between the largest and smallest error (64 codes make one period, so
+    the slope is fixed)."""
     ph = np.asarray(phases, dtype=float)
     n = ph.size
     if n < 2 or not np.all(np.isfinite(ph)):
@@ -232,6 +227,11 @@ def pi_devices(net: str) -> int:
 
 
 def deck(hdr: str, net: str, vdd: float, seed: int) -> tuple[str, float]:
+    """I and Q as ideal 400 mVppd sines (common mode vdd - 0.1 V, Q 90 degrees behind I) into the
+    first of two gain stages each, ck_buf at m = 1 as lane/rx_clk.sp has them; the PI's outputs
+    drive a limiting stage, which drives a second. The code steps every two periods in one
+    transient, and the sign lines follow the units half a period later, while their side is
+    empty."""
     tstop = code_end(CODES - 1)
     text = mismatch.apply(hdr + net + top(vdd), seed, MISMATCH_CELLS)
     want = pi_devices(net)

@@ -1,25 +1,12 @@
-"""rxtrain: the receiver's logic trains and tracks on the receiver's model (architecture, Receiver
-slice (rx_lane): Model), and the model rows cdr_lock and cdr_slips.
+"""rxtrain: the receiver's logic training and tracking on the receiver's model, for cdr_lock and cdr_slips.
 
-rx_logic (rtl/, in the receiver's clock model tests/rtl/rx_tb.sv) runs in Icarus under cocotb; the
-harness tests/rtl/tb_rxtrain.py answers it from model/rx.py: each score request with the CTLE code's
-score, round(10 * max(score, 0)) clamped to 12 bits, and q, e each ck1g56_rx cycle from
-Stream.decide on PRBS7 at the PI codes rx_logic drives, three cycles later (the deserializer's share
-of the loop's stated latency). The model's instants carry the lane's fixed I/Q phase.
+train_rx() runs rx_logic in Icarus under cocotb from power-up to MISSION or ERROR, and cdr_rows()
+gives lock_failures and slips, which the lane bench prints as cdr_lock_failures and cdr_slips. The
+harness answers the logic from model/rx.py with the noise budget of 0.3 ps rms random jitter and
+1 mV rms noise at the samplers. A run that fails raises TrainError, while ERROR with its error code
+is a result of training.
 
-    train_rx(rx_model, wd, seed=1) -> dict(state, error_code, ctle, data_code, edge_code, offset,
-                                           chk_locked, chk_errors, words, scores, data_trace, cpu_s)
-    cdr_rows(rx_model, wd, seed=1) -> dict(lock_failures, slips, details)
-
-rx_model is a model/rx.py RxModel or the path of its saved file; an RxModel is saved into wd/model
-first, and the simulator's Python answers from that file (pdm's file format resamples the pulses to
-1 ps, so its scores may differ from the object's by a few uV). Both run from power-up with the
-noise budget: 0.3 ps rms random jitter and 1 mV rms noise at the samplers.
-
-Hand use:  python3 bench/rxtrain.py RX_MODEL.json OUTDIR
-
-A run that fails (build, simulator, a cocotb case, a missing result, a model that cannot answer)
-raises TrainError. ERROR with its error code is a result of training, returned as such.
+    python3 bench/rxtrain.py RX_MODEL.json OUTDIR
 """
 from __future__ import annotations
 
@@ -57,7 +44,10 @@ def _cpu() -> float:
 
 
 def _model_file(rx_model, wd: Path) -> Path:
-    """The receiver's model as a file the simulator's Python can load."""
+    """The receiver's model as a file the simulator's Python can load.
+
+    An RxModel is saved into wd/model first. pdm's file format resamples the pulses to 1 ps, so the
+    file's scores may differ from the object's by a few uV."""
     if isinstance(rx_model, (str, os.PathLike)):
         p = Path(rx_model).resolve()
         if not p.is_file():
@@ -76,6 +66,11 @@ def _model_file(rx_model, wd: Path) -> Path:
 
 
 def _run(rx_model, wd, seed: int, cases: list, tag: str) -> dict:
+    # rx_logic in tests/rtl/rx_tb.sv; tests/rtl/tb_rxtrain.py answers each score request with the
+    # CTLE code's score, round(10 * max(score, 0)) clamped to 12 bits, and q, e each ck1g56_rx
+    # cycle from Stream.decide on PRBS7 at the PI codes rx_logic drives, three cycles later (the
+    # deserializer's share of the loop's latency). The model's instants carry the lane's fixed I/Q
+    # phase.
     wd = Path(wd).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     model = _model_file(rx_model, wd)

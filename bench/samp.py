@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""samp bench: the sampler's input offset over mismatch seeds, its resolution time and loads."""
+"""samp: the sampler's input offset over mismatch seeds, its resolution time and its loads.
+
+Prints offset_mv (worst threshold over the seeds, mV) with each seed's offset and memory_mv,
+resolve_ps (the time to resolve 5 mV in, ps), ck_load_ff, in_cap_ff and supply_ua.
+
+    python3 bench/samp.py [--corner tt|ss|ff] [--wire W]
+"""
 from __future__ import annotations
 
 import argparse

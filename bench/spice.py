@@ -1,14 +1,10 @@
-"""Running ngspice for the sprtx benches.
+"""spice: the corner header, the leaf cells and ngspice runs that fail loudly, for every bench.
 
-One place for the three things every bench needs:
-  * the corner header (models, temperature, the locked corner parameters): $SIGNOFF_HEADER when
-    signoff runs the bench, else built from the locked limits for a corner named on the command
-    line or in $SPRTX_CORNER (tt by default), with the same .param lines signoff writes;
-  * the leaf cells: $SIGNOFF_NETLIST when signoff runs the bench, else every cells/*.sp;
-  * a run that fails loudly: a non-zero exit, an ngspice error, an abort, a missing or short
-    waveform all raise SimError, never give a number.
-
-Benches run one ngspice thread each; parallelism comes from running benches side by side.
+The header is $SIGNOFF_HEADER under signoff, else built from the locked limits for the corner named
+on the command line or in $SPRTX_CORNER (tt by default), with the same .param lines signoff writes.
+The cells are $SIGNOFF_NETLIST under signoff, else every cells/*.sp. A non-zero exit, an ngspice
+error, an abort or a missing or short waveform raises SimError, never gives a number. Each run is
+one ngspice thread; parallelism comes from running benches side by side.
 """
 from __future__ import annotations
 

@@ -1,10 +1,9 @@
-"""Bench stimuli of sprtx: one module for every bench (lane review L6).
+"""stimuli: the sources every bench shares, so that the lane and block benches drive the lane alike.
 
 The bench clock, the supplies and package, the reference current, por and dp_rst, the static code
-lines, the logic's CMOS inputs and the far end are written here once, so that the lane, timing,
-driver, dcc and model benches and the block benches drive the lane alike. The tap search's preset
-table lives here too: the RTL's table (rtl/tap_presets.svh) is generated from it by
-rtl/gen_presets.py, so the logic, the model and the benches score and run the same presets.
+lines, the logic's CMOS inputs and the far end are written here once (lane review L6). The tap
+search's preset table lives here too: rtl/gen_presets.py generates the RTL's table from it, so the
+logic, the model and the benches score and run the same presets.
 """
 from __future__ import annotations
 

@@ -1,81 +1,11 @@
-"""timing: the half-rate hand-offs of the lane on transistors (design review R2 and R5).
+"""timing: the retimer's capture margin and the streams' slot margins, on transistors at one corner.
 
-Run by signoff as a command bench, once per corner, or by hand:
+Prints capture_late_ps, capture_early_ps and capture_margin_ps (the delay that can be added to or
+taken from the 4:2 stage's clock before the capture pair fails, ps) and slot_early_ps, slot_late_ps
+and slot_margin_ps (each stream's valid interval at the slices against its select slot, worst of
+six, ps), with capture_runs, bits_checked, dcc_code, tap_<tap> and ck12_duty_pct.
+
     python3 bench/timing.py [--corner tt] [--plot doc/margins.png] [--wire W [--wire-out W]]
---wire W sets wire = W and wire_out = W (or --wire-out) through spice.header(), as bench/driver.py's
-flag does: `--corner ss --wire 2 --wire-out 1` is the stretch rows' every-wire-doubled case.
-
-Circuit, every block on transistors from the leaf cells and the lane's levels:
-  bias (100 uA iref) -> clk_front (bench clock 12.5 GHz, 45 % duty, through 50 ohm per side, the
-  duty code the loop settles to) -> ck12p/ck12n (select net), ckr_p/ckr_n (the retimer's clock) and
-  ckd_p/ckd_n (divider clock) -> div_chain (por released mid-way through the ckd-high phase nearest
-  0.38 ns, found by a short clock-path run) -> ck6/ck6b -> [added delay] -> the 4:2 stage of
-  ser16to2 (two ser_mux2, as X4_e and X4_o in the lane) -> E, O -> retimer (on ckr) -> six tap
-  streams -> tx_out (main 43, pre 5, post 25; select pairs on ck12) -> pads into 50 ohm per side
-  to vdd with 150 fF.
-  The 4:2 stage's a/b inputs are ideal CMOS PWL sources carrying PRBS7 on the 8:4 stage's timing:
-  each changes LAUNCH_PS after every falling edge of the undelayed ck6 (the 8:4 stage's ck3 toggles
-  on those edges); their times come from a clock-only pre-run and are checked in every run.
-  Two load twins (ser_mux2, inputs at vss) keep the 4:2 stage's clock load on the undelayed ck6.
-  Left out: the package and the decap (ideal supply), the 16:8 and 8:4 stages, the channel.
-
-Added delay d on the 4:2 stage's clock: ck6/ck6b -> VCVS (gain 2) -> 50 ohm -> ideal T line of
-delay d -> 50 ohm -> VCVS (gain 1) -> the two ser_mux2; at d = 0 the T line is a short.
-
-Two decks. The whole deck above runs at d = 0 (and, where the capture fails there, once more at the
-delay the slot margin is taken from). The search's other runs use a lighter deck that decides bits
-only: tx_out's six predrivers, their lines read from lane/tx_out.sp, on the retimer's outputs as in
-the lane, each output loaded by a capacitor for its slice's data gate (GATE_F_FIN a fin of the slice's
-data device, plus that net's wire load as tx_slice states it), and the select pairs' clock load as the
-pre-runs' stand-in (select_load()); slices, tail DACs, termination and pads left out (at tt a light run
-took 78 s where a whole one took 132). The added delay moves only the 4:2 stage, so what fails at the
-capture pair shows on these streams as in the whole deck. Each light run's ck6, ckr and ck12
-crossings must lie within CLOCK_TOL_PS of the whole d = 0 run's; and a light run beside a whole one
-at the same delay (d = 0, run side by side; or, where the capture fails there, the delay the slot
-margin comes from) must pass or fail alike, with each stream's crossings, as a phase of ck12, within
-STREAM_TOL_PS of the whole run's (median over the window), or the bench fails: the stand-ins would
-then not be the loads they stand for. (Near a capture edge the streams cross later, in both decks:
-the capture pair resolves slowly there; so the streams are compared at one delay, not across.)
-Time step: at most 2 ps (the lane's); against 1 ps, crossings moved by less than 0.4 ps at tt.
-
-Figures (name = number; a failed simulation or measurement exits non-zero and prints none for it,
-but a clock pre-run that finds no ckd or ck6 clock prints every margin as NO_CLOCK_PS and exits 0):
-  capture_late_ps   largest added delay, from 0 up, at which every tap stream still carries the
-                    transmitted sequence with the latency of d = 0 and no error (the delay the
-                    lane can add before the capture pair fails);
-  capture_early_ps  80 ps minus the smallest added delay from which every stream carries it again
-                    error-free, one ck12 period later (the delay the lane can lose before failing);
-  capture_margin_ps the smaller of the two. When the capture already fails with no added delay the
-                    failing window holds d = 0 (and d = 80, the same delay one period later): then
-                    capture_late_ps = the largest passing delay - 80 and capture_early_ps = - the
-                    smallest passing delay, both negative (the delay the lane must lose or gain).
-                    The search (search()) runs d = 0 alone, predicts both edges of the failing
-                    window from the E/O crossings' phase against the retimer clock in that run
-                    (predict_window), then brackets each edge between a run that passed and a run
-                    that failed at most RES_PS (1 ps) apart: one probe an edge a round, first at the
-                    prediction, then stepping 1, 2, 4 ps in from the nearer known run, then bisecting.
-                    Each figure is a delay that was run and passed. The edge that sets the margin
-                    lies within RES_PS beyond its figure, so capture_margin_ps errs low by less than
-                    RES_PS; the other edge is bracketed only until its figure reaches the first
-                    one's failing bound (it cannot set the margin), so its figure may err low by
-                    more. capture_runs counts the runs of the search with the whole d = 0 run (the
-                    light d = 0 run beside it, a check, is not counted): 8 to 9 a corner at tt, ss,
-                    ff in the CI run of 29dece5, before that rule; more when the prediction misses.
-                    With d = 0 failing the passes may carry two latencies one period apart (a second
-                    failing window between them, not searched); the edges nearest d = 0 are searched
-                    and d = 80 is the late edge's failing end.
-  slot_early_ps, slot_late_ps, slot_margin_ps
-                    from the waveforms of the d = 0 run (or, when the capture fails there, of the
-                    smallest passing delay: the added delay moves only the 4:2 stage, and there
-                    the E/O change just after the capture pair closes, so its output and every
-                    stream after it run on the retimer clock alone), at the slices: each stream's
-                    valid interval (from settling past 80 % of its settled swing to leaving it
-                    again) against its select slot (the zero crossings of ck12p - ck12n); early =
-                    slot opening - valid start, late = valid end - slot closing; worst over the six
-                    streams and every slot of the window. The worst stream is named on stderr.
-Bits: each of the six streams at the slice inputs (predriver outputs), decided at each slot's
-centre, compared with the transmitted E or O sequence by bench/measure.py's compare (latency by
-correlation); the six latencies must keep the tap relation of the architecture (Tap generation).
 """
 from __future__ import annotations
 
@@ -119,7 +49,8 @@ CKIN_DUTY = stimuli.CKIN_DUTY
 PRESET = stimuli.NOMINAL    # the tap search's nominal preset
 MIN_CHECKED = 48            # bits a stream must have checked after lock
 SETTLE = 0.8                # valid: past 80 % of the settled swing
-TMAX = "2p"                 # largest time step of every deck here (the lane's)
+TMAX = "2p"                 # largest time step of every deck here (the lane's); against 1 ps the
+                            # crossings moved by less than 0.4 ps at tt
 CLOCK_TOL_PS = 0.5          # a light run's clock crossings against the whole d = 0 run's
 STREAM_TOL_PS = 1.0         # a passing light run's stream crossings (median phase) against the whole's
 GATE_F_FIN = 0.03e-15       # light deck: a slice data device's gate, per fin (farad). At tt the light
@@ -235,7 +166,11 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, por_end: float, dcc_c
 
 
 def stimulus(sent: np.ndarray, launch: np.ndarray, vdd: float) -> str:
-    """a/b of the two 4:2 cells: in ck6 period j, E shows b[4j] then b[4j+2], O b[4j+1], b[4j+3]."""
+    """a/b of the two 4:2 cells: in ck6 period j, E shows b[4j] then b[4j+2], O b[4j+1], b[4j+3].
+
+    Ideal CMOS PWL sources on the 8:4 stage's timing: each changes LAUNCH_PS after a falling edge of
+    the undelayed ck6 (the 8:4 stage's ck3 toggles on those edges). The times come from the clock
+    pre-run, and every run checks them against its own ck6."""
     src = {"ae": 0, "be": 2, "ao": 1, "bo": 3}
     out = []
     for name, k in src.items():
@@ -290,8 +225,17 @@ def light_nodesets(ns: str) -> str:
 
 def deck(hdr: str, net: str, vdd: float, stim: str, d_ps: float | None, tstop: float,
          vecs: str, por_end: float, dcc_code: int, light: bool = False) -> str:
-    """The timing deck at added delay d_ps (None: the operating-point deck): the whole deck, or the
-    light one (the predrivers alone after the retimer; see the module's note)."""
+    """The timing deck at added delay d_ps (None: the operating-point deck), whole or light.
+
+    The whole deck: bias, clk_front at the settled duty code, div_chain, the 4:2 stage of ser16to2
+    (X4_e, X4_o) on the delayed ck6, the retimer on ckr and tx_out at the nominal preset into 50 ohm
+    and 150 fF per side to vdd. The package, the decap, the 16:8 and 8:4 stages and the channel are
+    left out. It runs at d = 0, and again at the slot margin's delay when the capture fails there.
+    The light deck decides bits only and is cheaper: tx_out's six predrivers read from
+    lane/tx_out.sp, each output loaded by a capacitor for its slice's data gate (GATE_F_FIN a fin
+    plus the net's wire load as tx_slice states it), and select_load() on ck12. The added delay moves
+    only the 4:2 stage, so a capture failure shows on the light deck's streams as on the whole's
+    (check_clocks and check_pair hold the stand-ins to that)."""
     if d_ps is None or d_ps > 0:
         td = 10.0 if d_ps is None else d_ps
         # rel=10: fewer breakpoints from the line (the project's tools notes set it on T lines);
@@ -425,7 +369,8 @@ def check_pair(pt: Point, ref: Point) -> None:
     """A light run against the whole run at the same delay (ref): both pass or both fail, and when
     they pass each stream's crossings, as a phase of the ck12 period, have their median within
     STREAM_TOL_PS of the whole run's (the slices' gate-load stand-ins must load the predrivers
-    alike)."""
+    alike). The streams are compared at one delay only, because near a capture edge they cross later
+    in both decks while the capture pair resolves slowly."""
     if pt.d_ps != ref.d_ps or pt.full or not ref.full:
         raise spice.SimError("check_pair: a light and a whole run at one delay are compared")
     if pt.ok != ref.ok:
@@ -449,6 +394,9 @@ def check_pair(pt: Point, ref: Point) -> None:
 
 
 def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, pt: Point) -> None:
+    """Each stream at the slice inputs decided at its slots' centres and compared with the sent E or
+    O sequence (measure.compare, latency by correlation); the six latencies must keep the tap
+    relation of STREAMS."""
     t = w["time"]
     pfx = stream_prefix(pt.full)
     spice.require_end(t, tstop, f"timing d={pt.d_ps}")
@@ -559,7 +507,11 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
     negative, each a delay that was run and passed.
     run_many(list of d) -> Points. Returns late, early, every run, and the run for the slot margin
     (d = 0, or when it fails the smallest passing delay, whose E/O change just after the capture
-    pair's hold and long before it opens again)."""
+    pair's hold and long before it opens again).
+
+    Each figure is a delay that was run and passed. The edge that sets the margin lies within RES_PS
+    beyond its figure, so capture_margin_ps errs low by less than RES_PS. The other edge is bracketed
+    only until its figure reaches the first one's failing bound, so its figure may err low by more."""
     per = PER * 1e12
     pts: dict[float, Point] = {0.0: p0}
     wrap = not p0.ok
@@ -729,7 +681,11 @@ def capture_sweep(ctx: dict, pool: ThreadPoolExecutor) -> tuple[float, float, di
 
 def slot_margins(pt: Point) -> tuple[float, float, str, str, dict]:
     """Early and late margins of every stream against its select slot, from one passing run's
-    waveforms (capture_sweep says which)."""
+    waveforms (capture_sweep says which).
+
+    A stream is valid from settling past SETTLE of its swing to leaving it again. Its slot runs
+    between zero crossings of ck12p - ck12n: early = slot opening - valid start, late = valid end -
+    slot closing, worst over the six streams and every slot of the window."""
     w = pt.wave
     t = w["t"]
     worst_e, worst_l, who_e, who_l = np.inf, np.inf, "", ""
@@ -910,6 +866,7 @@ def main() -> int:
     spice.figure("slot_late_ps", sl * 1e12, "{:.2f}")
     spice.figure("slot_margin_ps", min(se, sl) * 1e12, "{:.2f}")
     spice.figure("bits_checked", sum(ps.checked.values()), "{:d}")
+    # the whole d = 0 run counts, the light one beside it (a check) does not
     spice.figure("capture_runs", len(pts), "{:d}")
     spice.figure("dcc_code", dcc_code, "{:d}")
     for k in ("main", "pre", "post"):

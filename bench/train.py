@@ -1,21 +1,13 @@
-"""train: the logic trains the lane on the model (architecture, Model: Training).
+"""train: the logic trains the lane on the peak-distortion model (architecture, Model: Training).
 
-The RTL itself (rtl/, top tx_logic in the lane's clock model tests/rtl/lane_tb.sv) runs in Icarus
-under cocotb; the peak-distortion model answers its requests: each score request with
-round(10 * max(score, 0)) clamped to 12 bits, dcc_up with the model's comparator after the
-filter's delay. The codes it ends with, and the first words the fold sends in MISSION, come back to
-the caller in the same run.
+train() runs tx_logic in Icarus under cocotb, in the lane's clock model tests/rtl/lane_tb.sv, and
+returns the codes it ends with and the first words the fold sends in MISSION. The model answers
+each score request with round(10 * max(score, 0)) clamped to 12 bits, and dcc_up with its
+comparator after the filter's delay. dcc_loop() runs the RTL duty loop alone on a table of dcc_up
+per code. A run that fails raises TrainError and never returns made-up codes; ERROR with its error
+code is a result of training.
 
-    train(model_path, wd, words=N) -> dict(main, pre, post, dcc, state, error_code, scores,
-                                           dcc_trace, dcc_locked, dcc_sat, words16)
-    dcc_loop(up_table, wd, start=0, delay_words=D, wait_words=None)
-                                   -> dict(code, locked, sat, trace): the RTL dcc_loop alone on a
-                                      table of dcc_up per signed code (up_table[c + 64])
-
-Hand use:  python3 bench/train.py MODEL.json OUTDIR [--words N]
-
-A run that fails (build, simulator, a cocotb case, a missing result) raises TrainError: it never
-returns made-up codes. ERROR with its error code is a result of training, returned as such.
+    python3 bench/train.py MODEL.json OUTDIR [--words N]
 """
 from __future__ import annotations
 
@@ -105,7 +97,8 @@ def _one(r, top, bdir, module, env, out: Path) -> dict:
 
 
 def train(model_path, wd, words: int = 10) -> dict:
-    """Train on the model at model_path (pdm.Model.save's JSON); work in wd."""
+    """Train on the model at model_path (pdm.Model.save's JSON); work in wd. Returns main, pre,
+    post, dcc, state, error_code, scores, dcc_trace, dcc_locked, dcc_sat and words16."""
     model_path = Path(model_path).resolve()
     if not model_path.is_file():
         raise TrainError(f"no model file {model_path}")
@@ -130,7 +123,7 @@ def dcc_loop(up_table, wd, start: int = 0, delay_words: int = 0, wait_words: int
 
     dcc_up follows the code delay_words word-clock cycles after each change (the filter's delay);
     the loop waits wait_words cycles after each step (default 3 * delay_words + 2: the RTL's
-    register is set to >= 3 tau by the sequencer's caller)."""
+    register is set to >= 3 tau by the sequencer's caller). Returns code, locked, sat and trace."""
     table = [int(u) for u in up_table]
     if len(table) != 128 or any(u not in (0, 1) for u in table):
         raise TrainError("up_table: 128 entries of 0 or 1, index code + 64")

@@ -1,14 +1,9 @@
-* bias: constant-swing bias for the CML tails, and a mirror of iref for the output stage's DACs.
-* nb_ck, nb_rt and nb_pd each come from a replica loop: an amplifier drives the tail gate of a scaled
-* copy of one stack (load resistor of the same kind and rfac, switches fully on) until the copy's
-* load drop equals a fixed fraction of vdd, taken from a resistor ladder. Tail current then follows
-* 1/R and the devices' corner, and every CML swing on that nb holds over the resistor spread.
-* The drop is sensed at the middle of the replica's split load, so that the amplifier's inputs sit
-* near vdd - 0.2 V, where an NMOS pair has room at 0.665 V. nb_dac and nb_dcc stay on the iref
-* mirror at 10 uA a fin: the pad swing follows the termination, as the far end sees it.
+* bias: constant-swing bias for the CML tails, and a mirror of iref for the output stage's DACs
 .subckt bias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss
 
 * ---- REFERENCE MIRROR ----
+* nb_dac and nb_dcc stay on the iref mirror at 10 uA a fin, not on a replica loop, so that the pad
+* swing follows the termination as the far end sees it.
 N0   iref iref vss vss nmos_lvt l=20n nfin=10     $ 100 uA from the bench at 10 uA a fin
 N1   pref iref vss vss nmos_lvt l=20n nfin=5      $ 50 uA into the PMOS diode
 NP1  pref pref vdd vdd pmos_lvt l=20n nfin=5      $ 10 uA a fin, 0.3 V of drain room left
@@ -30,11 +25,10 @@ RL3  trt tck {1.45k*rfac}                         $ to 0.2045 / 0.7
 RL4  tck vss {49.55k*rfac}                        $ 70 k in all: 10 uA at tt
 
 * ---- AMPLIFIERS ----
-* Two stages a loop: at 20 nm one stage gives a gain of only about 5, and the offset it needs to
-* move nb across the corners put the swings 15 to 50 mV off. The first stage is an NMOS pair with
-* the ladder tap on the side of its slvt mirror and the replica tap on the output side; the second
-* a PMOS common source that drives the tail gate against a sink from iref. A replica tap that sits
-* too high (too little drop) pulls the first stage down and nb up.
+* Two stages a loop, because one stage at 20 nm gives a gain of only about 5 and the offset it needs
+* to move nb across the corners put the swings 15 to 50 mV off. The ladder tap sits on the mirror
+* side of the NMOS pair and the replica tap on its output side, so a replica with too little drop
+* pulls the first stage down and nb up through the PMOS common source.
 Nck1 ack  tck ack_s vss nmos_slvt l=20n nfin=4    $ 5 uA a fin: source near 0.2 V with the inputs near vdd - 0.2 V
 Nck2 gck  rck ack_s vss nmos_slvt l=20n nfin=4    $ as Nck1
 Nck3 ack  ack vdd vdd pmos_slvt l=20n nfin=8      $ slvt at 2.5 uA a fin: 0.25 V of gate drive leaves the pair 0.2 V
@@ -61,6 +55,9 @@ Npd7 opd  iref vss vss nmos_lvt l=20n nfin=6
 Cpd  opd  gpd {200f*cfac}
 
 * ---- REPLICAS ----
+* Each replica is a scaled copy of one stack with a load of the same kind and rfac and its switches
+* fully on. Its drop is sensed at the middle of the split load, so that the amplifier's inputs sit
+* near vdd - 0.2 V, where an NMOS pair still has room at 0.665 V.
 * ck_buf at m = 1/8: 7.2 k split at its middle, 5-fin lvt switch, 7-fin tail (62 uA at tt)
 RRck1 vdd rck {3.6k*rfac}
 RRck2 rck xck {3.6k*rfac}
@@ -79,7 +76,7 @@ NRpd1 xpd vdd spd vss nmos_slvt l=20n nfin=6      $ switch fully on
 NRpd2 spd opd vss vss nmos_lvt l=20n nfin=9       $ tail at the last stage's density
 
 * ---- GATE FILTERS ----
-* the replica sits on the amplifier's output, inside the loop; each nb line is filtered outside it
+* The replica sits on the amplifier's output inside the loop, and each nb line is filtered outside it.
 R2   ock nb_ck {1k*rfac}
 R3   ort nb_rt {1k*rfac}
 R4   opd nb_pd {1k*rfac}

@@ -1,36 +1,36 @@
-* cml2cmos: 6.25 GHz CML to rail-to-rail CMOS clock.
-*   inp/inn  CML in (high = vdd, >= 0.3 V single-ended swing) or full CMOS
-*   y        CMOS, in phase with inp;  yb  its complement
-*   nb       tail bias, gate of an nmos_lvt diode at 10 uA/fin
-* A differential pair compares inp with inn; its two currents are mirrored into two push-pull
-* outputs (PMOS mirror up, NMOS double mirror down), so each output decides at the differential
-* zero crossing whatever the input common mode, and swings rail to rail. ob follows inp, oa
-* follows inn. Each goes through two inverters; weak cross-coupled inverters between the first
-* inverters' outputs pull y and yb complementary, which averages the rise/fall delay difference
-* of the mirrors and keeps the duty near 50 % and the y/yb skew small.
-* Supply: 100 uA tail + 4 mirror branches (average 50, 100, 50, 100 uA) = 0.4 mA static.
+* cml2cmos: 6.25 GHz CML to rail-to-rail CMOS clock
 .subckt cml2cmos inp inn y yb nb vdd vss
-* ---- input pair ----
+
+* ---- INPUT PAIR ----
+* The pair's two currents are mirrored into two push-pull outputs, so each output decides at the
+* differential zero crossing whatever the input common mode.
 N1 a1 inp cs vss nmos_slvt l=20n nfin=4     $ slvt, 4 fins: 100 uA switches fully with 0.3 V in; Vds stays >0.1 V at the crossing
 N2 a2 inn cs vss nmos_slvt l=20n nfin=4
 Ntl cs nb vss vss nmos_lvt l=20n nfin=10    $ tail: 10 fins x 10 uA/fin = 100 uA
 Np1 a1 a1 vdd vdd pmos_slvt l=20n nfin=4     $ diode loads: 4 fins keep a1/a2 near 0.4 V (pair in saturation at the crossing)
 Np2 a2 a2 vdd vdd pmos_slvt l=20n nfin=4
-* ---- ob: pulled up by I1 (x2), down by I2 (x2 through N5/N6): follows inp ----
+
+* ---- OB, FOLLOWING INP ----
+* up 2 x I1, down 2 x I2 through N5 and N6
 Np5 b2 a2 vdd vdd pmos_slvt l=20n nfin=4     $ 1:1 copy of I2 into the NMOS diode
 N5 b2 b2 vss vss nmos_slvt l=20n nfin=2     $ NMOS diode, 2 fins (low gate load, fast mirror pole)
 Np6 ob a1 vdd vdd pmos_slvt l=20n nfin=8     $ 2 x I1 up: 200 uA peak into the first inverter's gate
 N6 ob b2 vss vss nmos_slvt l=20n nfin=4     $ 2 x I2 down, matched to P6
-* ---- oa: pulled up by I2 (x2), down by I1 (x2 through N3/N4): follows inn ----
+
+* ---- OA, FOLLOWING INN ----
+* up 2 x I2, down 2 x I1 through N3 and N4
 Np3 b1 a1 vdd vdd pmos_slvt l=20n nfin=4     $ as P5
 N3 b1 b1 vss vss nmos_slvt l=20n nfin=2     $ as N5
 Np4 oa a2 vdd vdd pmos_slvt l=20n nfin=8     $ as P6
 N4 oa b1 vss vss nmos_slvt l=20n nfin=4     $ as N6
-* ---- CMOS restore ----
+
+* ---- CMOS RESTORE ----
 Npi1 obb ob vdd vdd pmos_slvt l=20n nfin=2   $ first inverter: 2 fins, small load on the mirror output
 Ni1 obb ob vss vss nmos_slvt l=20n nfin=2
 Npi2 oab oa vdd vdd pmos_slvt l=20n nfin=2
 Ni2 oab oa vss vss nmos_slvt l=20n nfin=2
+* The weak cross-coupled pair averages the mirrors' rise and fall delays, which keeps the duty near
+* 50 % and the y/yb skew small.
 Npx1 obb oab vdd vdd pmos_slvt l=20n nfin=1  $ cross-coupled keepers, 1 fin: pull obb and oab complementary, weak enough to be overdriven
 Nx1 obb oab vss vss nmos_slvt l=20n nfin=1
 Npx2 oab obb vdd vdd pmos_slvt l=20n nfin=1
@@ -39,7 +39,8 @@ Npo1 y obb vdd vdd pmos_slvt l=20n nfin=6    $ output drivers: 6 fins give ~10 p
 No1 y obb vss vss nmos_slvt l=20n nfin=6
 Npo2 yb oab vdd vdd pmos_slvt l=20n nfin=6
 No2 yb oab vss vss nmos_slvt l=20n nfin=6
-* ---- wire loads: (cnet + cdfin x drain fins + cgfin x gate fins) x wire ----
+
+* ---- WIRE LOADS ----
 Ca1 a1 vss {(cnet + cdfin*8 + cgfin*16)*wire}
 Ca2 a2 vss {(cnet + cdfin*8 + cgfin*16)*wire}
 Ccs cs vss {(cnet + cdfin*18)*wire}

@@ -1,18 +1,10 @@
-* cml_div2: CML master-slave divide-by-2, 12.5 GHz select clock in, 6.25 GHz CML out.
-*   ckp/ckn  CML clock from the divider's own buffers (high = vdd, 0.35-0.45 V single-ended swing)
-*   qp/qn    CML out, high = vdd, swing = Rl x Itail >= 0.3 V at every corner
-*   por      CMOS, active high: pulls mp low and mn up (the master's outputs are never both low,
-*            whatever it is tracking), and qp low (the slave copies or holds mp low, so qn is
-*            high): one defined state in either clock phase. After por falls the master takes
-*            mp high in the first ckp-low phase, and qp first rises on the ckp rising edge after it
-*            (por falling within a few ps before a ckp rising edge may start one period later).
-*   nb       the latch stacks' bias (bias cell nb_rt)
-* Master (m*) is transparent while ckp is low, the slave (q*) while ckp is high: qp and qn
-* change only after ckp rising edges. Master input is the slave output crossed (d = qn, qp).
-* Each latch is a half-size cml_latch stack (same densities, 2.9 k loads, 16-fin tail), so the
-* latch replica of the bias (nb_rt) holds its swing: about 130 uA a latch at tt.
+* cml_div2: CML master-slave divide-by-2, 12.5 GHz select clock in, 6.25 GHz CML out
 .subckt cml_div2 ckp ckn qp qn por nb vdd vss
-* ---- master latch: transparent while ckn high ----
+
+* ---- MASTER LATCH ----
+* Each latch is a half-size cml_latch stack at the same densities, so that nb_rt's latch replica holds
+* its swing (about 130 uA a latch at tt).
+* transparent while ckn high, d = (qn, qp)
 Rmp mp vdd {2.9k*rfac}                    $ twice cml_latch's 1.45 k at half its current: the same 0.38 V drop
 Rmn mn vdd {2.9k*rfac}
 Nmt1 mn qn mta vss nmos_slvt l=20n nfin=12  $ track pair: half of cml_latch's 24, its density keeps the tail's drain where the replica's is
@@ -22,11 +14,14 @@ Nmh2 mp mn mha vss nmos_slvt l=20n nfin=12
 Nmc1 mta ckn mt vss nmos_rvt l=20n nfin=20   $ clock switch: rvt, so the off side is off with the tail's drain 0.2 V under the clock's low (slvt hung the divider half-steered at ss, R -15 %)
 Nmc2 mha ckp mt vss nmos_rvt l=20n nfin=20
 Nmtl mt nb vss vss nmos_lvt l=20n nfin=16   $ tail: half of cml_latch's 33 on the same nb
+* por pulls mp low and mn up, so the master's outputs are never both low whatever it is tracking.
 Nmr mp por vss vss nmos_slvt l=20n nfin=2   $ por pull-down of mp: 2 fins hold mp low against the 3 k load, off (0 V gate) in operation
 Npmu mn porb vdd vdd pmos_slvt l=20n nfin=4  $ por pull-up of mn: 4 fins carry the whole tail near vdd, so mn stays high above mp
 Npi porb por vdd vdd pmos_lvt l=20n nfin=1    $ por inverter, static: minimum size
 Ni porb por vss vss nmos_lvt l=20n nfin=1
-* ---- slave latch: transparent while ckp high ----
+
+* ---- SLAVE LATCH ----
+* transparent while ckp high
 Rqp qp vdd {2.9k*rfac}                    $ as the master
 Rqn qn vdd {2.9k*rfac}
 Nst1 qn mp sta vss nmos_slvt l=20n nfin=12  $ track pair, as the master
@@ -37,7 +32,8 @@ Nsc1 sta ckp st vss nmos_rvt l=20n nfin=20   $ clock switch, as the master
 Nsc2 sha ckn st vss nmos_rvt l=20n nfin=20
 Nstl st nb vss vss nmos_lvt l=20n nfin=16   $ tail, as the master
 Nsr qp por vss vss nmos_slvt l=20n nfin=2   $ por pull-down of qp, as the master's
-* ---- wire loads: (cnet + cdfin x drain fins + cgfin x gate fins) x wire ----
+
+* ---- WIRE LOADS ----
 Cmp mp vss {(cnet + cdfin*26 + cgfin*24)*wire}
 Cmn mn vss {(cnet + cdfin*28 + cgfin*24)*wire}
 Cqp qp vss {(cnet + cdfin*26 + cgfin*24)*wire}
@@ -49,7 +45,7 @@ Csha sha vss {(cnet + cdfin*44)*wire}
 Cmt mt vss {(cnet + cdfin*56)*wire}
 Cst st vss {(cnet + cdfin*56)*wire}
 Cporb porb vss {(cnet + cdfin*2 + cgfin*4)*wire}
-* input pins (lane review L5): both clock switches of a phase, both tails, the por devices
+* input pins: both clock switches of a phase, both tails, the por devices
 Cckp ckp vss {(cnet + cgfin*40)*wire}
 Cckn ckn vss {(cnet + cgfin*40)*wire}
 Cnb nb vss {(cnet + cgfin*32)*wire}

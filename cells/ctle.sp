@@ -1,14 +1,10 @@
-* ctle: two-stage CML equalizer for the receiver's samplers.
-* The code is r1 r0 c2 c1 c0, the top code the most peaking. Each r bit's branch sits in parallel
-* with the top-code degeneration resistor and is switched in while that bit is low, so r = 3 leaves
-* the largest resistance. The capacitors go to vss, a side each, through switches whose gates see
-* the full supply; between the sources the switches would see only vdd - 0.3 V.
-* Tails on nb_pd, not nb_ck: the clock buffers' tails sit on nb_ck, and their ripple there would
-* reach the data path. nb_pd's replica holds its tail at 0.27 V of drain at tt, near both tails
-* here (nb_ck's at 0.20 V).
+* ctle: two-stage CML equalizer for the receiver's samplers
 .subckt ctle inp inn outp outn c0 c1 c2 r0 r1 nb vdd vss params: unit=30f
 
 * ---- STAGE 1 ----
+* Both stages' tails sit on nb_pd, not nb_ck, because the clock buffers' ripple on nb_ck would reach
+* the data path. nb_pd's replica holds its tail at 0.27 V of drain at tt, near both tails here
+* (nb_ck's at 0.20 V).
 N1p a1n inp s1p vss nmos_lvt l=20n nfin=200   $ 3.8 uA a fin, gm/Id 16 at tt; lvt: its sources sit 60 mV below slvt's, out of triode with the gates at vdd - 0.11 V
 N1n a1p inn s1n vss nmos_lvt l=20n nfin=200
 N1tp s1p nb vss vss nmos_lvt l=20n nfin=88    $ 0.75 mA at nb_pd's 8.5 uA a fin
@@ -17,6 +13,8 @@ R1p a1p vdd {267*rfac}                        $ 0.2 V drop; more puts the input 
 R1n a1n vdd {267*rfac}
 
 * ---- DEGENERATION RESISTOR ----
+* Each r branch is in parallel with Rs and switched in while its bit is low, so r = 3 leaves the
+* largest resistance.
 Rs s1p s1n {740*rfac}                         $ r = 3: the top code's DC gain 1.9 dB at ss and 0.8 at ss_rc, peaking 8.5 and 7.0 dB there
 Rap s1p xap {1140*rfac}                       $ r0 low: 2.39 k with its switch, 565 ohm in all
 Nsa xap r0b xan vss nmos_slvt l=20n nfin=60   $ 113 ohm at tt, 150 at ss, with 0.4 V of gate drive
@@ -30,6 +28,8 @@ Ni1 r1b r1 vss vss nmos_lvt l=20n nfin=2
 Npi1 r1b r1 vdd vdd pmos_lvt l=20n nfin=2
 
 * ---- DEGENERATION CAPACITOR BANK ----
+* Each side's capacitors switch to vss, so that the switches get the full supply as gate drive.
+* Between the sources they would get only vdd - 0.3 V.
 * each switch 60 fins a unit: 82 ohm against 30 fF, 2.5 ps, far above 12.5 GHz
 Cc0p s1p xc0p {unit*cfac}                     $ all on: 7 units, 210 fF a side, zero near 2 GHz at r = 3
 Nc0p xc0p c0 vss vss nmos_slvt l=20n nfin=60

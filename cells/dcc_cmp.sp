@@ -1,26 +1,8 @@
-* dcc_cmp: the duty loop's sense: a low-pass of ck12 on each side and a static comparator.
-*
-* Each side of ck12 (taken at the select buffer's output) goes through a two-pole RC ladder; what is
-* left is the clock's mean, so fp - fn = A x (2 D - 1) for a differential swing of +-A and a duty D of
-* inp. up = 1 when fp > fn, i.e. when the duty of inp is above 50 % (the loop then steps the code
-* down, design review R3). A comparator offset Vos reads as a duty offset of Vos / (2 A): with A about
-* 0.3 V at ss, 1 % of duty is 6 mV.
-*
-* Offset: the kit's mismatch is a threshold shift of sigvt/sqrt(nfin) on each device; the first two
-* stages are resistor-loaded pairs (no mirror devices to mismatch), the first with 96 fins a side so
-* that its own sigma is 11 mV x sqrt(2/96) = 1.6 mV (0.27 % of duty at A = 0.3 V). The third stage,
-* a mirror-loaded pair, sees its offset divided by the gain of the two in front (about 40).
-* Ripple: each pole at about 0.5 ns leaves 1/39 of the 12.5 GHz fundamental; both, about 1/1500:
-* a few tenths of a mV on the comparator's input, under 0.1 % of duty.
-* The dcc bench read: filter tau 1.43 ns (ff) to 2.14 ns (ss) to 63 % of a 45 -> 55 % duty step,
-* fp - fn ripple 0.84-1.02 mV pk-pk, offsets -0.49 to +0.21 % of duty over its five seeds at tt, ss, ff.
-*
-* Ports: inp inn  ck12p ck12n at the select buffer's output (in phase: inp)
-*        up       CMOS, 1 when the duty of inp is above 50 %
-*        nb       bias: gate of an nmos_lvt diode at 10 uA a fin
+* dcc_cmp: the duty loop's sense, a low-pass of ck12 on each side and a static comparator
 .subckt dcc_cmp inp inn up nb vdd vss
 
-* ---- two-pole RC low-pass of each side: no DC current from the select net ----
+* ---- LOW-PASS FILTERS ----
+* two poles a side, no DC current from the select net
 R1p inp m1p {10k*rfac}          $ 10 k: loads the 75 ohm select net by 1/130 of its conductance at 12.5 GHz
 R1n inn m1n {10k*rfac}          $ same as R1p
 C1p m1p vss {50f*cfac}          $ first pole 0.5 ns: 1/39 of the fundamental left
@@ -29,35 +11,44 @@ R2p m1p fp {10k*rfac}           $ second pole, same impedance level
 R2n m1n fn {10k*rfac}           $ same as R2p
 C2p fp vss {50f*cfac}           $ second pole ~0.55 ns with the pair's gate load
 C2n fn vss {50f*cfac}           $ same as C2p
+* Both poles leave about 1/1500 of the fundamental, a few tenths of a mV (under 0.1 % of duty). The
+* dcc bench read 0.84-1.02 mV pk-pk on fp - fn and a tau of 1.43 ns (ff) to 2.14 ns (ss) to 63 % of a
+* 45 -> 55 % duty step.
 
-* ---- stage 1: resistor-loaded pair, the offset-setting stage ----
+* ---- STAGE 1 ----
+* An offset Vos reads as a duty offset of Vos / 2A for a swing of +-A, so 1 % of duty is 6 mV at ss
+* (A about 0.3 V). The first two stages have resistor loads, which leave no mirror device to
+* mismatch, and this pair's 11 mV x sqrt(2/96) = 1.6 mV is 0.27 % of duty. The dcc bench read
+* offsets of -0.49 to +0.21 % of duty over five seeds at tt, ss and ff.
 Ra1p vdd a1p {20k*rfac}         $ 10 uA x 20 k = 0.2 V: output common mode ~0.5 V, gain ~6 at gm 0.3 mS
 Ra1n vdd a1n {20k*rfac}         $ same as Ra1p
 N1a a1n fp t1 vss nmos_lvt l=20n nfin=96       $ 96 fins: sigma 1.6 mV a pair; 0.1 uA a fin, weak inversion: highest gm/Id
 N1b a1p fn t1 vss nmos_lvt l=20n nfin=96       $ same as N1a
 N1t t1 nb vss vss nmos_lvt l=20n nfin=2        $ 20 uA tail: nb's 10 uA a fin
 
-* ---- stage 2: resistor-loaded pair, more gain before the mirror stage ----
+* ---- STAGE 2 ----
+* resistor-loaded, more gain before the mirror
 Ra2p vdd a2p {20k*rfac}         $ as stage 1: 0.2 V drop, output common mode ~0.5 V
 Ra2n vdd a2n {20k*rfac}         $ same as Ra2p
 N2a a2n a1p t2 vss nmos_lvt l=20n nfin=32      $ 32 fins: sigma 2.8 mV, 0.45 mV at the input after stage 1's gain
 N2b a2p a1n t2 vss nmos_lvt l=20n nfin=32      $ same as N2a
 N2t t2 nb vss vss nmos_lvt l=20n nfin=2        $ 20 uA tail
 
-* ---- stage 3: mirror-loaded pair to a single-ended output ----
+* ---- STAGE 3 ----
+* mirror-loaded pair to a single-ended output
 N3a x a2p t3 vss nmos_lvt l=20n nfin=8         $ 8 fins: its offset is divided by ~40 of gain in front
 N3b o3 a2n t3 vss nmos_lvt l=20n nfin=8        $ same as N3a
 N3pa x x vdd vdd pmos_lvt l=20n nfin=4         $ mirror diode: 5 uA on 4 fins, near strong inversion
 N3pb o3 x vdd vdd pmos_lvt l=20n nfin=4        $ mirror output, as N3pa
 N3t t3 nb vss vss nmos_lvt l=20n nfin=1        $ 10 uA tail
 
-* ---- CMOS output: two static inverters restore the rails and drive the logic's input ----
+* ---- CMOS OUTPUT ----
 Ni1p o4 o3 vdd vdd pmos_lvt l=20n nfin=1       $ minimum size: DC decision, a light load on o3
 Ni1n o4 o3 vss vss nmos_lvt l=20n nfin=1       $ minimum size
 Ni2p up o4 vdd vdd pmos_lvt l=20n nfin=2       $ drives the synchroniser's input and its wire
 Ni2n up o4 vss vss nmos_lvt l=20n nfin=2       $ same as Ni2p
 
-* ---- wire loads: (cnet + cdfin x drain fins + cgfin x gate fins) x wire ----
+* ---- WIRE LOADS ----
 Cw_inp inp vss {cnet*wire}
 Cw_inn inn vss {cnet*wire}
 Cw_m1p m1p vss {cnet*wire}

@@ -1,40 +1,11 @@
-* dcc_dac: signed 7-bit current DAC into the dcc's offset nodes ip/in (lane review L1).
-*
-* Code c6..c0 is two's complement (c6 weighs -64), static CMOS; higher code = higher duty of ck12p.
-* The DAC sinks
-*     I(in) - I(ip) = code x Ic          (1 LSB = Ic: 1.05-1.36 uA at tt over the dcc bench's seeds)
-* so a higher code pulls `in` lower, ip - in rises, and ck12p stays high longer. Code 0 sinks nothing.
-* Sign and magnitude, from the two's complement code as one's complement plus one unit (as before):
-*   each cell steers its current by its code bit: bit 1 to node p, bit 0 to node q;
-*   c6 = 0: p goes to `in` (the cells whose bits are 1: +code), q is left open;
-*   c6 = 1: q goes to `ip` (the cells whose bits are 0: the one's complement) plus a +1 unit on q;
-* so code -1 -> 0 moves one unit only. A cell routed to the open node is starved (static codes).
-* Segments (L1): the lower four bits are binary cells of 1, 2, 4 and 8 Ic; c5 c4 are decoded to three
-* equal thermometer cells of 16 Ic. A carry (every 16 codes) trades the 15 Ic of the binary cells
-* for one 16 Ic cell: 31 units of mismatch, where the old binary DAC's 31 -> 32 carry traded a
-* 32-unit device against five others and stepped -0.9 to +5.7 LSB over eight seeds.
-*
-* Mismatch: the units run in weak inversion, where a fin's current varies by sigvt/(n kT/q), about
-* 0.33 a fin at tt; 48 fins an Ic give a carry a sigma of 0.33 x sqrt(31/48) = 0.27 LSB and a 16 Ic
-* cell 0.07 LSB. The reference that sets Ic for all cells only scales the whole range.
-* Corners: the dcc's stage 1 turns an offset current into a duty shift dI/gm, and gm of its
-* near-weak-inversion pair falls as the temperature rises: with a fixed current the duty per LSB was
-* 0.28 % at ss (105 C) against 0.19 % at ff (0 C), too wide a spread for both the 0.25 % LSB and the
-* +-10 % range. The units are slvt fins on the gate of an lvt diode at ~1.3 nA a fin: their current
-* ratio to the diode, about exp(dVt / (n kT/q)), falls as the temperature rises, so Ic falls at the
-* hot corner and rises at the cold one (seed 0: 1.10 uA tt, 0.87 ss, 1.50 ff) and the duty per LSB
-* read 0.164-0.200 % (tt), 0.200-0.224 % (ss), 0.187-0.237 % (ff) over the dcc bench's five seeds.
-* Below ~1 nA a fin the diode's ss current is leakage (its gate near 13 mV) and the ratio turns.
-* Cascodes hold every unit's drain at one voltage whatever the switches do, and keep the units'
-* drain capacitance (up to 20 fF a cell) off ip/in.
-*
-* Reference: nb (10 uA a fin) on a stack of eight 8-fin lvt devices (a long device: ~9 uA, 2.5 %
-* sigma where one 2-fin device has 10 %), into a PMOS mirror at ~0.1 uA a fin, into the units' diode.
-* With the bias cell's own mismatch on nb, Ic still spread 1.05-1.36 uA over five seeds at tt: the
-* range (>= +-10 %) and the LSB (<= 0.25 %) are both met there with little to spare.
+* dcc_dac: signed 7-bit current DAC into the dcc's offset nodes
 .subckt dcc_dac c0 c1 c2 c3 c4 c5 c6 ip in nb vdd vss
 
-* ---- reference: nb -> long stack -> PMOS mirror -> the units' lvt diode ----
+* ---- REFERENCE ----
+* nb, a long stack, a PMOS mirror at ~0.1 uA a fin, the units' lvt diode
+* Eight 8-fin devices in series make one long device of ~9 uA and 2.5 % sigma, where one 2-fin device
+* has 10 %. With the bias cell's own mismatch on nb, Ic still spread 1.05-1.36 uA over five seeds at
+* tt, which meets the range (+-10 % or more) and the LSB (0.25 % or less) there with little to spare.
 Nr1a pb nb r1 vss nmos_lvt l=20n nfin=8        $ stack of eight on nb: a long device, ~9 uA, low mismatch
 Nr1b r1 nb r2 vss nmos_lvt l=20n nfin=8        $ stack, as Nr1a
 Nr1c r2 nb r3 vss nmos_lvt l=20n nfin=8        $ stack, as Nr1a
@@ -45,9 +16,21 @@ Nr1g r6 nb r7 vss nmos_lvt l=20n nfin=8        $ stack, as Nr1a
 Nr1h r7 nb vss vss nmos_lvt l=20n nfin=8       $ stack, as Nr1a
 Nrp1 pb pb vdd vdd pmos_lvt l=20n nfin=128     $ PMOS diode: 128 fins in weak inversion, ~3 % sigma
 Nrp2 nbu pb vdd vdd pmos_lvt l=20n nfin=64     $ half the reference (~4.4 uA) into the units' diode, ~4 % sigma
+* Ic must fall at the hot corner, because the dcc's near-weak-inversion gm falls with temperature.
+* With a fixed current the duty per LSB was 0.28 % at ss (105 C) and 0.19 % at ff (0 C). The slvt
+* units on an lvt diode carry about exp(dVt / (n kT/q)) its density, a ratio that falls as the
+* temperature rises (seed 0: Ic 1.10 uA tt, 0.87 ss, 1.50 ff). The dcc bench's five seeds then read
+* 0.164-0.200 % (tt), 0.200-0.224 % (ss) and 0.187-0.237 % (ff) a step. Below ~1 nA a fin the
+* diode's ss current is leakage (its gate near 13 mV) and the ratio turns.
 Nr2 nbu nbu vss vss nmos_lvt l=20n nfin=3456   $ lvt diode at ~1.3 nA a fin: the slvt units on its gate carry ~12x its density; sets Ic
 
-* ---- unit cells: slvt on nbu, 48 fins an Ic (~23 nA a fin at tt) ----
+* ---- UNIT CELLS ----
+* slvt on nbu, 48 fins an Ic (~23 nA a fin at tt)
+* The lower four bits are binary cells and c5 c4 drive three equal cells of 16 Ic, so a carry trades
+* the binary cells' 15 Ic for one 16 Ic cell, 31 units of mismatch. A plain binary DAC's 31 -> 32
+* carry traded a 32-unit device against five others and stepped -0.9 to +5.7 LSB over eight seeds.
+* In weak inversion a fin's current varies by sigvt/(n kT/q), about 0.33 at tt, so 48 fins an Ic give
+* a carry 0.33 x sqrt(31/48) = 0.27 LSB of sigma and a 16 Ic cell 0.07 LSB.
 Nb0 ks0 nbu vss vss nmos_slvt l=20n nfin=48     $ bit 0: 1 Ic
 Nb1 ks1 nbu vss vss nmos_slvt l=20n nfin=96     $ bit 1: 2 Ic
 Nb2 ks2 nbu vss vss nmos_slvt l=20n nfin=192    $ bit 2: 4 Ic
@@ -57,7 +40,10 @@ Nt2 ku2 nbu vss vss nmos_slvt l=20n nfin=768    $ thermometer cell 2: 16 Ic
 Nt3 ku3 nbu vss vss nmos_slvt l=20n nfin=768    $ thermometer cell 3: 16 Ic
 Nx  kx nbu vss vss nmos_slvt l=20n nfin=48      $ the +1 unit of a negative code (one's to two's complement)
 
-* ---- cascodes: slvt, one fin an Ic, gate at nb (~0.38 V): every unit's drain near 0.2 V ----
+* ---- CASCODES ----
+* slvt, one fin an Ic, gate at nb (~0.38 V): every unit's drain near 0.2 V
+* They hold every unit's drain at one voltage whatever the switches do, and keep the units' drain
+* capacitance (up to 20 fF a cell) off ip/in.
 Ncb0 s0 nb ks0 vss nmos_slvt l=20n nfin=1      $ 1 Ic: one density in every cell, so one drain voltage for every unit
 Ncb1 s1 nb ks1 vss nmos_slvt l=20n nfin=2      $ 2 Ic, as Ncb0
 Ncb2 s2 nb ks2 vss nmos_slvt l=20n nfin=4      $ 4 Ic, as Ncb0
@@ -67,7 +53,8 @@ Nct2 u2 nb ku2 vss nmos_slvt l=20n nfin=16     $ 16 Ic, as Ncb0
 Nct3 u3 nb ku3 vss nmos_slvt l=20n nfin=16     $ 16 Ic, as Ncb0
 Ncx q nb kx vss nmos_slvt l=20n nfin=1         $ 1 Ic, as Ncb0; the +1 unit always on q
 
-* ---- cell switches: bit 1 to p, bit 0 to q; lvt, ~1 uA a fin or less (the cascode takes their drop) ----
+* ---- CELL SWITCHES ----
+* bit 1 to p, bit 0 to q, lvt at ~1 uA a fin or less (the cascode takes their drop)
 Nb0p p c0 s0 vss nmos_lvt l=20n nfin=1         $ c0 = 1: to p
 Nb0q q c0b s0 vss nmos_lvt l=20n nfin=1        $ c0 = 0: to q
 Nb1p p c1 s1 vss nmos_lvt l=20n nfin=1         $ as Nb0p
@@ -83,18 +70,21 @@ Nt2q q c5b u2 vss nmos_lvt l=20n nfin=8        $ as Nt1q
 Nt3p p t3 u3 vss nmos_lvt l=20n nfin=8         $ t3 = c5 and c4
 Nt3q q t3b u3 vss nmos_lvt l=20n nfin=8        $ as Nt1q
 
-* ---- sign: p to `in` (c6 = 0) or q to `ip` (c6 = 1) ----
+* ---- SIGN ----
+* A positive code sinks from `in` through p the cells whose bits are 1, and q is left open. A negative
+* code is its one's complement plus one: q sinks from `ip` the cells whose bits are 0 and the +1 unit,
+* so code -1 -> 0 moves one unit only. A cell routed to the open node is starved (static codes).
 Ngp in c6b p vss nmos_lvt l=20n nfin=16        $ up to ~125 uA (ff, code 63) with the cascodes still saturated; lvt: off, it leaks well under a unit
 Ngq ip c6 q vss nmos_lvt l=20n nfin=16         $ as Ngp
-* load twins: the side that the sign does not select sees a copy of the sign switch and of the idle
-* network's switch drains, so ip and in carry the same load at codes -1 and 0 (the old DAC moved the
-* duty by ~1.2 LSB at -1 -> 0 without them)
+* The side that the sign does not select sees a copy of the sign switch and of the idle network's
+* switch drains, so that ip and in carry the same load at codes -1 and 0. Without them the duty moved
+* by ~1.2 LSB at -1 -> 0.
 Ngpd ip c6b pd vss nmos_lvt l=20n nfin=16      $ twin of Ngp, on the other side
 Ndp pd vss vss vss nmos_lvt l=20n nfin=32      $ twin of p's 32 switch fins (carries only leakage)
 Ngqd in c6 qd vss nmos_lvt l=20n nfin=16       $ twin of Ngq, on the other side
 Ndq qd vss vss vss nmos_lvt l=20n nfin=32      $ twin of q's 32 switch fins and the +1 cascode
 
-* ---- code complements (static CMOS inverters, minimum size: static codes) ----
+* ---- CODE COMPLEMENTS ----
 Ni0p c0b c0 vdd vdd pmos_lvt l=20n nfin=1      $ static code: minimum size
 Ni0n c0b c0 vss vss nmos_lvt l=20n nfin=1      $ static code: minimum size
 Ni1p c1b c1 vdd vdd pmos_lvt l=20n nfin=1      $ static code: minimum size
@@ -108,7 +98,8 @@ Ni5n c5b c5 vss vss nmos_lvt l=20n nfin=1      $ static code: minimum size
 Ni6p c6b c6 vdd vdd pmos_lvt l=20n nfin=1      $ static code: minimum size
 Ni6n c6b c6 vss vss nmos_lvt l=20n nfin=1      $ static code: minimum size
 
-* ---- thermometer of c5 c4: t1 = c5 or c4, t2 = c5, t3 = c5 and c4 (static, minimum size) ----
+* ---- THERMOMETER OF C5 C4 ----
+* t1 = c5 or c4, t2 = c5, t3 = c5 and c4
 Nn1p1 t1a c5 vdd vdd pmos_lvt l=20n nfin=1     $ t1b = nor(c5, c4): static, minimum size
 Nn1p2 t1b c4 t1a vdd pmos_lvt l=20n nfin=1     $ nor, series pmos
 Nn1n1 t1b c5 vss vss nmos_lvt l=20n nfin=1     $ nor, parallel nmos
@@ -122,7 +113,7 @@ Nn3n2 t3a c4 vss vss nmos_lvt l=20n nfin=1     $ nand, series nmos
 Ne3p t3 t3b vdd vdd pmos_lvt l=20n nfin=1      $ t3 = not t3b
 Ne3n t3 t3b vss vss nmos_lvt l=20n nfin=1      $ t3 = not t3b
 
-* ---- wire loads: (cnet + cdfin x drain fins + cgfin x gate fins) x wire ----
+* ---- WIRE LOADS ----
 Cw_nb  nb vss {cgfin*128*wire}
 Cw_r1  r1 vss {(cnet + cdfin*16)*wire}
 Cw_r2  r2 vss {(cnet + cdfin*16)*wire}

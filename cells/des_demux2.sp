@@ -1,16 +1,4 @@
-* des_demux2: CMOS 1:2 deserializer stage; qa and qb change together after each ck rising edge.
-* qa holds d as sampled at ck falling, qb d at the ck rising edge half a period later, so qa is the
-* earlier bit in time. d -> L1 (transparent ck high) -> L2 (ck low) -> L3 (ck high) -> qa;
-* d -> L4 (ck low) -> L5 (ck high) -> qb. L1 and L4 close on opposite edges; L3 and L5 both open on ck
-* rising and hold through ck low.
-* Static latches as in ser_mux2 (clocked NAND(d, rstb), inverter, clocked keeper), not C2MOS: the last
-* stage holds for 320 ps at 1.5625 GHz, and por stops the clocks for as long as it lasts, too long for a
-* floating node at ff and 105 C. rst clears every latch (qa = qb = 0) within one clock period while the
-* clocks run; it stops no clock.
-* The latches take their clocks through three inverters from the opposite pin. In the first stage the
-* clock pin switches about 20 ps after the opposite sampler-clock edge, so without this delay the capture
-* fell 10 to 20 ps ahead of the middle of the sampler's bit; in the later stages launch and capture
-* both carry it. Latch sizes are ser_mux2's, whose 4:2 stage meets the same 6.25 GHz clock at ss.
+* des_demux2: CMOS 1:2 deserializer stage
 .subckt des_demux2 d ck ckb qa qb rst vdd vss
 
 * ---- RESET POLARITY ----
@@ -18,6 +6,10 @@ NR0p rstb rst vdd vdd pmos_slvt l=20n nfin=1   $ static net: minimum size
 NR0n rstb rst vss vss nmos_slvt l=20n nfin=1
 
 * ---- LOCAL CLOCK ----
+* The latches take their clocks through three inverters from the opposite pin. In the first stage
+* the clock pin switches about 20 ps after the opposite sampler-clock edge, and without this delay
+* the capture fell 10 to 20 ps ahead of the middle of the sampler's bit (in the later stages launch
+* and capture both carry it).
 NC1p ckb_1 ckb vdd vdd pmos_slvt l=20n nfin=1  $ three inverters a side, 1-1-2 fins: about 20 ps at tt, see above
 NC1n ckb_1 ckb vss vss nmos_slvt l=20n nfin=1
 NC2p ckb_2 ckb_1 vdd vdd pmos_slvt l=20n nfin=1
@@ -32,6 +24,10 @@ NC6p ckb_i ck_2 vdd vdd pmos_slvt l=20n nfin=2
 NC6n ckb_i ck_2 vss vss nmos_slvt l=20n nfin=2
 
 * ---- L1: D, TRANSPARENT CK HIGH ----
+* Static latches as in ser_mux2 (clocked NAND of d and rstb, inverter, clocked keeper), not C2MOS,
+* because the last stage holds for 320 ps at 1.5625 GHz and por stops the clocks for as long as it
+* lasts, too long for a floating node at ff and 105 C. Latch sizes are ser_mux2's, whose 4:2 stage
+* meets the same 6.25 GHz clock at ss.
 N11p p1 d vdd vdd pmos_slvt l=20n nfin=2       $ clocked NAND as ser_mux2's latch: 2 series P ~ 1 fin
 N12p p1 rstb vdd vdd pmos_slvt l=20n nfin=1    $ reset pull-up, not timing critical: minimum
 N13p x1 ckb_i p1 vdd pmos_slvt l=20n nfin=2    $ clock switch next to x: no charge sharing at the edge

@@ -1,17 +1,10 @@
-* predrv: tapered three-stage CML predriver for one data stream into its tx_slice data pair.
-* In: CML from a cml_latch (high = vdd, >= 0.3 V single-ended swing). Out: CML, high = vdd, 0.31 to
-* 0.38 V single-ended at speed over the six bias points (bias-point bench), which cuts the off data
-* device off. Tails on nb_pd, which the bias sets from a replica of the last stage, so every swing
-* here holds over the resistor spread.
-* m scales the whole chain (currents, fins, load conductance): pre m = 0.4 and post m = 0.65 drive
-* data pairs of 0.18 and 0.36 of main's. i1, i2 and i3 raise one stage's current and load
-* conductance at the same swing; w1, w2 and w3 widen one stage's pair at the same current.
-* Three stages because the main chain grows from a light load on its latch to 572 data-pair fins. In
-* two, the main first stage (44 fins at 1.08 mA) left its tail 0.13 V and its swing 0.26 V at ss_rc
-* (bias-point bench), and the main streams had the narrowest slot windows (timing bench).
+* predrv: tapered three-stage CML predriver for one data stream into its tx_slice data pair
 .subckt predrv inp inn outp outn nb vdd vss params: m=1 i1=1 i2=1 i3=1 w1=1 w2=1 w3=1
 
 * ---- STAGE 1 ----
+* Three stages, because the main chain grows from a light load on its latch to 572 data-pair fins. In
+* two, the main first stage (44 fins at 1.08 mA) left its tail 0.13 V and its swing 0.26 V at ss_rc
+* (bias-point bench), and the main streams had the narrowest slot windows (timing bench).
 * 0.36 mA x i1 at m = 1; its pair is the latch's load
 N1p a1n inp s1 vss nmos_slvt l=20n nfin={ceil(44*m*w1)}
 N1n a1p inn s1 vss nmos_slvt l=20n nfin={ceil(44*m*w1)}
@@ -38,7 +31,7 @@ R3n outn vdd {250/(m*i3)*rfac}
 
 * ---- WIRE LOADS ----
 * stage 1 and 2 nets x wire, last-stage nets x wire x wire_out; on the nets it shares (a2p/a2n, nb)
-* the last stage's gate fins are under wire_out too (lane review L5)
+* the last stage's gate fins are under wire_out too
 Cinp inp vss {(cnet + cgfin*ceil(44*m*w1))*wire}
 Cinn inn vss {(cnet + cgfin*ceil(44*m*w1))*wire}
 Cs1 s1 vss {(cnet + cdfin*(2*ceil(44*m*w1)+ceil(36*m*i1)))*wire}

@@ -1,12 +1,4 @@
-* rx_pi: CML phase interpolator on 16 thermometer units of tail current.
-* Each unit has its own slice of the four pairs (+I, -I, +Q, -Q) on its own tail, all slices at one
-* density, so a unit weighs the same whether the slices limit or not. Four shared pairs ran at a
-* density that followed the code, and their steps spread from 0.7 to 1.9 codes between ss and ff.
-* The three units at each end carry 4/3 of the others' current, between equal units (0.64 to 1.27
-* codes a step on sine inputs) and a full arctangent correction: of the sets tried, the one with
-* the most even steps at tt, ss and ff. Mid-quadrant swing is 0.74 to 0.83 of the quadrant ends.
-* Each tail gate switches between a sign rail and vss, each rail between nb and vss, so the stack is
-* slice and tail with no series switch.
+* rx_pi: CML phase interpolator on 16 thermometer units of tail current
 .subckt rx_pi ip in qp qn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 si sq outp outn nb vdd vss
 
 * ---- LOADS ----
@@ -26,6 +18,8 @@ Rfqn qn fqn {2k*rfac}                            $ as Rfip
 Cfqn fqn vss {2f*cfac}                           $ as Cfip
 
 * ---- SIGN RAILS ----
+* Each rail switches between nb and vss, and each unit's tail gate between a rail and vss, so a
+* unit's stack is only its pair and its tail, with no series switch.
 Nsibp sib si vdd vdd pmos_lvt l=20n nfin=1       $ static inverter: minimum
 Nsibn sib si vss vss nmos_lvt l=20n nfin=1       $ static inverter: minimum
 Nripu rip si nb vdd pmos_lvt l=20n nfin=8        $ nb while si is low: a unit's tail gate within 4 mV of nb in 80 ps at ss
@@ -40,6 +34,12 @@ Nrqnu rqn sqb nb vdd pmos_lvt l=20n nfin=8       $ as Nripu
 Nrqnd rqn sqb vss vss nmos_lvt l=20n nfin=2      $ as Nripd
 
 * ---- UNIT 0 ----
+* Every unit has its own slice of the four pairs on its own tail, all at one density, so a unit
+* weighs the same whether the slices limit or not (four shared pairs ran at a density that followed
+* the code, and their steps spread from 0.7 to 1.9 codes between ss and ff).
+* The three units at each end carry 4/3 of a middle unit's current. This lies between equal units
+* (0.64 to 1.27 codes a step on sine inputs) and a full arctangent correction, and of the sets tried
+* it gave the most even steps at tt, ss and ff.
 Nb0p tb0 t0 vdd vdd pmos_lvt l=20n nfin=1        $ static inverter: minimum
 Nb0n tb0 t0 vss vss nmos_lvt l=20n nfin=1        $ static inverter: minimum
 Npip0 gip0 tb0 rip vss nmos_slvt l=20n nfin=1    $ rail to the tail gate while t0 is low; slvt: 0.28 V of drive at nb at ss

@@ -1,9 +1,9 @@
-* rx_term: the receiver's pads, their ESD and the 50 ohm terminations to the receiver's supply.
-* No T-coil: the CTLE's input pair adds about 13 fF beside the pad's 165 fF at the fast crossing,
-* where the pad still returns 14 dB to 6.25 GHz (CTLE bench).
+* rx_term: the receiver's pads, their ESD and the 50 ohm terminations to the receiver's supply
 .subckt rx_term rxp rxn vdd vss
 
 * ---- PAD AND ESD ----
+* No T-coil: the CTLE's input pair adds only about 13 fF beside the pad's 165 fF at the fast
+* crossing, and the pad still returns 14 dB to 6.25 GHz there (ctle bench).
 Cpadp rxp vss {150f*cfac}
 Cpadn rxn vss {150f*cfac}
 Cwp rxp vss {cnet*wire}

@@ -1,34 +1,19 @@
-* ser_mux2: CMOS latch-based 2:1 serializer stage (one of 14 in ser16to2).
-* a and b are sampled on the rising edge of ck; y = a while ck is high, y = b while ck is low; yb is
-* the complement of y. rst high clears every latch (y low, yb high) within one clock period; the
-* clocks keep running through rst (design review R1).
-*
-*   a --[LA: transparent ck low ]-- xa/qa ----------------------------+
-*   b --[LB: transparent ck low ]-- qb1 --[LC: transparent ck high]-- xc/qc
-*   mux m  = not(qa) while ck high, not(qc) while ck low -> y  = not(m)  = a | b
-*   mux mb = not(xa) while ck high, not(xc) while ck low -> yb = not(mb) = complement
-* The late input b passes one extra latch (LC), so both halves are stable for the whole half period
-* that the mux shows them. y and yb come from twin muxes fed by the true (q) and complement (x) latch
-* nodes, each followed by one inverter: equal depth from the clock edge, so the y/yb skew is only the
-* mismatch of two equal paths (they drive a CML latch's differential input in the 4:2 stage).
-*
-* Latch: a clocked NAND(d, rstb) writes x = not d while transparent; q = not x; a clocked inverter
-* from q holds x while opaque. Under rst the NAND's rstb device pulls x high in the transparent phase
-* and the keeper writes it back in the opaque phase, so x = 1, q = 0 with no ratioed fight.
-*
-* Sizing target: the 4:2 stage at 6.25 GHz (12.5 Gb/s out) at ss, 0.665 V, 105 C. The critical path
-* is ck3 edge (15-25 ps after ck6 falling) -> 8:4 clock-to-y -> setup of LA/LB in the 4:2 stage before
-* ck6 rising, inside one 80 ps half period. All devices slvt for that path. The same cell serves 16:8
-* (1.5625 GHz) and 8:4 (3.125 GHz) with slack to spare.
-* Wire loads: every net carries {(cnet + cdfin*D + cgfin*G)*wire}, D = diffusion fins of the device
-* terminals on the net (drain or source, rails excluded), G = gate fins on the net (cells/README.md).
+* ser_mux2: CMOS latch-based 2:1 serializer stage
 .subckt ser_mux2 a b ck ckb y yb rst vdd vss
 
-* ---- reset polarity: one small inverter, rstb is static during operation
+* ---- RESET INVERTER ----
+* rstb is static during operation
 NR0p rstb rst vdd vdd pmos_slvt l=20n nfin=1  $ static net, drives 3 reset gates; minimum size
 NR0n rstb rst vss vss nmos_slvt l=20n nfin=1  $ static net; minimum size
 
-* ---- LA: latch of a, transparent while ck low (ck low: PMOS gate ck on, NMOS gate ckb on)
+* ---- LATCH LA ----
+* Every device is slvt for the 4:2 stage at ss (0.665 V, 105 C), where a ck3 edge (15-25 ps after ck6
+* falling), the 8:4 stage's clock-to-y and the setup of LA/LB must fit one 80 ps half period before
+* ck6 rises. The 16:8 and 8:4 stages have slack to spare.
+* Each latch is a clocked NAND(d, rstb) with a clocked keeper from q. Under rst the NAND pulls x high
+* in the transparent phase and the keeper writes it back in the opaque one, so x = 1 and q = 0 with no
+* ratioed fight.
+* a, transparent while ck low
 NA1p  pa   a    vdd  vdd pmos_slvt l=20n nfin=2  $ data pull-up of the clocked NAND: 2 series P (with NA3p) ~ 1 fin to charge xa
 NA2p  pa   rstb vdd  vdd pmos_slvt l=20n nfin=1  $ reset pull-up in parallel; not timing critical, minimum
 NA3p  xa   ck   pa   vdd pmos_slvt l=20n nfin=2  $ clock switch next to the output (no charge sharing at the edge); matches NA1p
@@ -42,7 +27,8 @@ NA6p  xa   ckb  ka   vdd pmos_slvt l=20n nfin=1  $ keeper clock switch, on while
 NA6n  xa   ck   kna  vss nmos_slvt l=20n nfin=1  $ keeper clock switch, on while ck high; minimum
 NA5n  kna  qa   vss  vss nmos_slvt l=20n nfin=1  $ keeper data device; minimum
 
-* ---- LB: first latch of b, transparent while ck low (same sizes as LA for equal setup time)
+* ---- LATCH LB ----
+* first latch of b, transparent while ck low, sized as LA for equal setup time
 NB1p  pb   b    vdd  vdd pmos_slvt l=20n nfin=2  $ as NA1p
 NB2p  pb   rstb vdd  vdd pmos_slvt l=20n nfin=1  $ as NA2p
 NB3p  xb   ck   pb   vdd pmos_slvt l=20n nfin=2  $ as NA3p
@@ -56,7 +42,10 @@ NB6p  xb   ckb  kb   vdd pmos_slvt l=20n nfin=1  $ keeper clock switch, on while
 NB6n  xb   ck   knb  vss nmos_slvt l=20n nfin=1  $ keeper clock switch, on while ck high; minimum
 NB5n  knb  qb   vss  vss nmos_slvt l=20n nfin=1  $ keeper, minimum
 
-* ---- LC: second latch of b, transparent while ck high (clock gates swapped against LA/LB)
+* ---- LATCH LC ----
+* The late input b passes this extra latch, so both halves are stable for the whole half period
+* that the mux shows them.
+* second latch of b, transparent while ck high (clock gates swapped against LA/LB)
 NC1p  pc   qb   vdd  vdd pmos_slvt l=20n nfin=2  $ same NAND as LA: LC must settle within the high half before the mux shows it
 NC2p  pc   rstb vdd  vdd pmos_slvt l=20n nfin=1  $ reset pull-up, minimum
 NC3p  xc   ckb  pc   vdd pmos_slvt l=20n nfin=2  $ clock switch, on while ck high
@@ -70,9 +59,10 @@ NC6p  xc   ck   kc   vdd pmos_slvt l=20n nfin=1  $ keeper clock switch, on while
 NC6n  xc   ckb  knc  vss nmos_slvt l=20n nfin=1  $ keeper clock switch, on while ck low; minimum
 NC5n  knc  qc   vss  vss nmos_slvt l=20n nfin=1  $ keeper, minimum
 
-* ---- mux m (true path): two clocked inverters on one node; clock devices next to m so that the
-* selected branch's inner node is already at its rail when the clock edge arrives (clock-to-m is one
-* switch turning on); 2 fins each drive m's ~9 fins of load in ~FO2
+* ---- MUX M ----
+* two clocked inverters on one node, 2 fins each into m's ~9 fins (~FO2)
+* The clock devices sit next to m, so that the selected branch's inner node is already at its rail
+* when the clock edge arrives and clock-to-m is one switch turning on.
 NM1p  m1p  qa   vdd  vdd pmos_slvt l=20n nfin=2  $ shows a while ck high; 2+2 series P ~ 1 fin
 NM2p  m    ckb  m1p  vdd pmos_slvt l=20n nfin=2  $ clock switch, on while ck high
 NM2n  m    ck   m1n  vss nmos_slvt l=20n nfin=2  $ clock switch, on while ck high
@@ -81,7 +71,10 @@ NM3p  m2p  qc   vdd  vdd pmos_slvt l=20n nfin=2  $ shows b while ck low
 NM4p  m    ck   m2p  vdd pmos_slvt l=20n nfin=2  $ clock switch, on while ck low
 NM4n  m    ckb  m2n  vss nmos_slvt l=20n nfin=2  $ clock switch, on while ck low
 NM3n  m2n  qc   vss  vss nmos_slvt l=20n nfin=2  $ data
-* ---- mux mb (complement path): the same from the latches' x nodes
+
+* ---- MUX MB ----
+* y and yb come from twin muxes on the latches' q and x nodes, each followed by one inverter, so their
+* skew is only the mismatch of two equal paths. They drive a CML latch's differential input.
 NN1p  n1p  xa   vdd  vdd pmos_slvt l=20n nfin=2  $ twin of NM1p
 NN2p  mb   ckb  n1p  vdd pmos_slvt l=20n nfin=2  $ twin of NM2p
 NN2n  mb   ck   n1n  vss nmos_slvt l=20n nfin=2  $ twin of NM2n
@@ -91,14 +84,15 @@ NN4p  mb   ck   n2p  vdd pmos_slvt l=20n nfin=2  $ twin of NM4p
 NN4n  mb   ckb  n2n  vss nmos_slvt l=20n nfin=2  $ twin of NM4n
 NN3n  n2n  xc   vss  vss nmos_slvt l=20n nfin=2  $ twin of NM3n
 
-* ---- output inverters: 3 fins each drive the next stage's latch inputs (2 x 5 fins) or, in the
-* 4:2 stage, one CML input device with its wire, in ~10 ps at ss; equal for y and yb (skew)
+* ---- OUTPUT INVERTERS ----
+* 3 fins each drive the next stage's latch inputs (2 x 5 fins) or, in the 4:2 stage, one CML input
+* device with its wire, in ~10 ps at ss; equal for y and yb (skew)
 NY1p  y    m    vdd  vdd pmos_slvt l=20n nfin=3  $ y driver
 NY1n  y    m    vss  vss nmos_slvt l=20n nfin=3  $ y driver
 NY2p  yb   mb   vdd  vdd pmos_slvt l=20n nfin=3  $ yb driver, twin of NY1p
 NY2n  yb   mb   vss  vss nmos_slvt l=20n nfin=3  $ yb driver, twin of NY1n
 
-* ---- wire loads: (cnet + cdfin*D + cgfin*G)*wire, D and G counted from the devices above
+* ---- WIRE LOADS ----
 Cw_a    a    vss {(cnet + cdfin*0  + cgfin*5 )*wire}
 Cw_b    b    vss {(cnet + cdfin*0  + cgfin*5 )*wire}
 Cw_ck   ck   vss {(cnet + cdfin*0  + cgfin*18)*wire}

@@ -1,11 +1,9 @@
-* tail_dac: plain binary tail DAC for one tx_slice.
-* Bit i sinks 2^i units from `tail` when b_i (static CMOS) is high. A unit is `unit` fins of nmos_lvt
-* at nb (10 uA a fin: main unit 16 fins = 0.16 mA, 6 bits; post and pre 12 fins = 0.12 mA, 5 and 4
-* bits, the upper bits tied to vss). Each bit switches its source's gate between nb and vss, so no
-* switch sits in series with the tail: the sources keep all of the stack's headroom (R4).
-* The DACs belong to the output stage: every wire load is x wire x wire_out (lane review L5).
+* tail_dac: plain binary tail DAC for one tx_slice
 .subckt tail_dac b0 b1 b2 b3 b4 b5 tail nb vdd vss params: unit=16
-* bit 0: one unit
+
+* ---- BIT 0 ----
+* Each bit switches its source's gate between nb and vss, so that no switch sits in series with the
+* tail and the sources keep all of the stack's headroom.
 Ni0p b0x b0 vdd vdd pmos_lvt l=20n nfin=2 $ inverter for the gate switch: static, minimum
 Ni0n b0x b0 vss vss nmos_lvt l=20n nfin=2 $ inverter: static, minimum
 Nt0n g0 b0 nb vss nmos_lvt l=20n nfin=2 $ pass gate nb -> g0: carries no dc current
@@ -15,7 +13,8 @@ Ns0 tail g0 vss vss nmos_lvt l=20n nfin={1*unit} $ one unit of 10 uA a fin, mirr
 Cg0 g0 vss {(cnet + cdfin*6 + cgfin*1*unit)*wire*wire_out}
 Cb0 b0 vss {(cnet + cgfin*6)*wire*wire_out}
 Cbx0 b0x vss {(cnet + cdfin*4 + cgfin*4)*wire*wire_out}
-* bit 1: 2 units
+
+* ---- BIT 1 ----
 Ni1p b1x b1 vdd vdd pmos_lvt l=20n nfin=2 $ inverter for the gate switch: static, minimum
 Ni1n b1x b1 vss vss nmos_lvt l=20n nfin=2 $ inverter: static, minimum
 Nt1n g1 b1 nb vss nmos_lvt l=20n nfin=2 $ pass gate nb -> g1: carries no dc current
@@ -25,7 +24,8 @@ Ns1 tail g1 vss vss nmos_lvt l=20n nfin={2*unit} $ 2 units of 10 uA a fin, mirro
 Cg1 g1 vss {(cnet + cdfin*6 + cgfin*2*unit)*wire*wire_out}
 Cb1 b1 vss {(cnet + cgfin*6)*wire*wire_out}
 Cbx1 b1x vss {(cnet + cdfin*4 + cgfin*4)*wire*wire_out}
-* bit 2: 4 units
+
+* ---- BIT 2 ----
 Ni2p b2x b2 vdd vdd pmos_lvt l=20n nfin=2 $ inverter for the gate switch: static, minimum
 Ni2n b2x b2 vss vss nmos_lvt l=20n nfin=2 $ inverter: static, minimum
 Nt2n g2 b2 nb vss nmos_lvt l=20n nfin=2 $ pass gate nb -> g2: carries no dc current
@@ -35,7 +35,8 @@ Ns2 tail g2 vss vss nmos_lvt l=20n nfin={4*unit} $ 4 units of 10 uA a fin, mirro
 Cg2 g2 vss {(cnet + cdfin*6 + cgfin*4*unit)*wire*wire_out}
 Cb2 b2 vss {(cnet + cgfin*6)*wire*wire_out}
 Cbx2 b2x vss {(cnet + cdfin*4 + cgfin*4)*wire*wire_out}
-* bit 3: 8 units
+
+* ---- BIT 3 ----
 Ni3p b3x b3 vdd vdd pmos_lvt l=20n nfin=2 $ inverter for the gate switch: static, minimum
 Ni3n b3x b3 vss vss nmos_lvt l=20n nfin=2 $ inverter: static, minimum
 Nt3n g3 b3 nb vss nmos_lvt l=20n nfin=2 $ pass gate nb -> g3: carries no dc current
@@ -45,7 +46,8 @@ Ns3 tail g3 vss vss nmos_lvt l=20n nfin={8*unit} $ 8 units of 10 uA a fin, mirro
 Cg3 g3 vss {(cnet + cdfin*6 + cgfin*8*unit)*wire*wire_out}
 Cb3 b3 vss {(cnet + cgfin*6)*wire*wire_out}
 Cbx3 b3x vss {(cnet + cdfin*4 + cgfin*4)*wire*wire_out}
-* bit 4: 16 units
+
+* ---- BIT 4 ----
 Ni4p b4x b4 vdd vdd pmos_lvt l=20n nfin=2 $ inverter for the gate switch: static, minimum
 Ni4n b4x b4 vss vss nmos_lvt l=20n nfin=2 $ inverter: static, minimum
 Nt4n g4 b4 nb vss nmos_lvt l=20n nfin=2 $ pass gate nb -> g4: carries no dc current
@@ -55,7 +57,8 @@ Ns4 tail g4 vss vss nmos_lvt l=20n nfin={16*unit} $ 16 units of 10 uA a fin, mir
 Cg4 g4 vss {(cnet + cdfin*6 + cgfin*16*unit)*wire*wire_out}
 Cb4 b4 vss {(cnet + cgfin*6)*wire*wire_out}
 Cbx4 b4x vss {(cnet + cdfin*4 + cgfin*4)*wire*wire_out}
-* bit 5: 32 units
+
+* ---- BIT 5 ----
 Ni5p b5x b5 vdd vdd pmos_lvt l=20n nfin=2 $ inverter for the gate switch: static, minimum
 Ni5n b5x b5 vss vss nmos_lvt l=20n nfin=2 $ inverter: static, minimum
 Nt5n g5 b5 nb vss nmos_lvt l=20n nfin=2 $ pass gate nb -> g5: carries no dc current
@@ -65,7 +68,9 @@ Ns5 tail g5 vss vss nmos_lvt l=20n nfin={32*unit} $ 32 units of 10 uA a fin, mir
 Cg5 g5 vss {(cnet + cdfin*6 + cgfin*32*unit)*wire*wire_out}
 Cb5 b5 vss {(cnet + cgfin*6)*wire*wire_out}
 Cbx5 b5x vss {(cnet + cdfin*4 + cgfin*4)*wire*wire_out}
-* wire loads: the tail net carries every source's drain (63 units), nb every pass gate
+
+* ---- SHARED WIRE LOADS ----
+* tail carries every source's drain (63 units), nb every pass gate
 Ctail tail vss {(cnet + cdfin*63*unit)*wire*wire_out}
 Cnb nb vss {(cnet + cdfin*24)*wire*wire_out}
 .ends tail_dac

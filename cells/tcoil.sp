@@ -1,6 +1,4 @@
-* tcoil: bridged T-coil of one pad, hiding the driver's drains behind the pad.
-* a is the pad, ct the drains at the centre tap, b the 50 ohm pull-up. Drawn as one centre-tapped
-* square spiral of turns, width and space below; the driver bench prints its area.
+* tcoil: bridged T-coil of one pad, hiding the driver's drains behind the pad
 .subckt tcoil a ct b vss params: l=167p k=0.5 cb=16f turns=3 width=3u space=1.5u
 * Each half 167 pH, k = 0.5: L1 + L2 + 2M = 0.50 nH = C R^2 for the 200 fF the drains carry at
 * ff_rc (pad reads 363 fF without the coil) against 50 ohm. k = 0.5 flattens the pad's response.

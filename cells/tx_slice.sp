@@ -1,28 +1,24 @@
-* tx_slice: one tap of the output-multiplexed driver.
-* A clocked select pair steers the tail current (sunk by tail_dac) to the even data pair while ck is
-* high and to the odd data pair while ckb is high; the data pairs' drains sit on the pads, pulled up
-* by tx_term. ep high pulls txn low (txp - txn > 0). Pre and post slices are instantiated with txp and
-* txn crossed (negative taps).
-* m: size in units of 0.45 mA of tap full scale (main m=22: 9.9 mA, post m=8: 3.6 mA, pre m=4:
-* 1.8 mA); each device is sized for its own tap's full scale only (design review R7).
-* Ports: ep en op on: data-pair gates from the predrivers (high = vdd, swing 0.30 to 0.34 V);
-*        ck ckb: ck12p/ck12n select clock from the select buffer: high 0.62-0.70 V, single-ended
-*        swing 0.31-0.34 V at ss..ff (driver bench's clock-front run, 2026-12-20), 0.27 V at ss with
-*        every wire load doubled; tail: to tail_dac.
+* tx_slice: one tap of the output-multiplexed driver
 .subckt tx_slice ep en op on ck ckb tail txp txn vss params: m=1
-* Data devices: 26 fins a unit, slvt, sized for the tap's full scale only: 2 x (572+208+104) drain
+
+* ---- DATA PAIRS ----
+* 26 fins a unit, slvt, sized for the tap's full scale only: 2 x (572+208+104) drain
 * fins on each pad, ~0.04 fF a fin at wire = 1. The on pair runs in triode (gate at vdd, source near
 * 0.25 V), so its source node and the tail also show at the pad; the return loss is set by these.
 Nep txn ep xe vss nmos_slvt l=20n nfin={26*m}
 Nen txp en xe vss nmos_slvt l=20n nfin={26*m}
 Nop txn op xo vss nmos_slvt l=20n nfin={26*m}
 Non txp on xo vss nmos_slvt l=20n nfin={26*m}
-* Select switches: 26 fins a unit, as large as the data devices. Off the pads, but in triode the
+
+* ---- SELECT SWITCHES ----
+* 26 fins a unit, as large as the data devices. Off the pads, but in triode the
 * on side shows its drain and the tail at the pad: 36 fins a unit gave 9 % more current at ss and
 * 10 fF more on each pad and twice the load on ck12; 20 a unit loses 9 % of the current.
 Nse xe ck tail vss nmos_slvt l=20n nfin={26*m}
 Nso xo ckb tail vss nmos_slvt l=20n nfin={26*m}
-* Wire loads (cnet + cdfin*drain fins + cgfin*gate fins) x wire x wire_out on every net of the stage.
+
+* ---- WIRE LOADS ----
+* x wire x wire_out on every net
 Ctxp txp vss {(cnet + cdfin*2*26*m)*wire*wire_out}
 Ctxn txn vss {(cnet + cdfin*2*26*m)*wire*wire_out}
 Cxe xe vss {(cnet + cdfin*(2*26+26)*m)*wire*wire_out}

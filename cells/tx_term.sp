@@ -1,11 +1,13 @@
-* tx_term: the pads' capacitance and their back-termination at the far ends of the T-coils.
+* tx_term: the pads' capacitance and their back-termination at the far ends of the T-coils
 .subckt tx_term txp txn tp tn vdd vss
-* pad and ESD on the pads themselves, in front of the T-coils
+
+* ---- PAD AND ESD ----
 Cpadp txp vss {150f*cfac}
 Cpadn txn vss {150f*cfac}
 Cwp txp vss {cnet*wire*wire_out}
 Cwn txn vss {cnet*wire*wire_out}
-* 50 ohm pull-ups at the T-coils' far ends
+
+* ---- PULL-UPS ----
 Rp tp vdd {50*rfac}
 Rn tn vdd {50*rfac}
 Cwtp tp vss {cnet*wire*wire_out}

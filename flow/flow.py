@@ -1,13 +1,12 @@
 """flow: tx_logic routed through the kit's stock ORFS flow on asap7, then timed and checked.
 
-    python3 flow/flow.py [--reuse]
+Prints setup_slack_ps and hold_slack_ps (worst of the slow and fast corners, each timed alone with
+the flow's own parasitics) and drc_violations (the router's DRC and antenna counts), with the
+window that d[15:0] keeps against ck1g56 and the clock tree's input load on ck1g56 and ckword. A
+failed step, a missing report or an unparsed line exits non-zero. Works in $SIGNOFF_DIR under
+signoff, else in build/flow.
 
-Runs ORFS with flow/config.mk and flow/constraint.sdc, then times the routed logic with one corner
-loaded at a time (flow/report.tcl, the flow's own parasitics) and reads the router's DRC and antenna
-counts. Prints setup_slack_ps and hold_slack_ps (worst of slow and fast) and drc_violations, with the
-window that d[15:0] keeps against ck1g56 and the clock-tree input load on ck1g56 and ckword.
-A failed step, a missing report or an unparsed line exits non-zero.
-Works in $SIGNOFF_DIR when signoff runs it, else in build/flow.
+    python3 flow/flow.py [--reuse]
 """
 from __future__ import annotations
 

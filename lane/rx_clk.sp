@@ -1,4 +1,4 @@
-* rx_clk: the receiver's sampler clocks from the bench's I and Q, through a data PI and an edge PI.
+* rx_clk: the receiver's sampler clocks from the bench's I and Q, through a data PI and an edge PI
 .subckt rx_clk cki_p cki_n ckq_p ckq_n pid_t0 pid_t1 pid_t2 pid_t3 pid_t4 pid_t5 pid_t6 pid_t7 pid_t8 pid_t9 pid_t10 pid_t11 pid_t12 pid_t13 pid_t14 pid_t15
 + pid_si pid_sq pie_t0 pie_t1 pie_t2 pie_t3 pie_t4 pie_t5 pie_t6 pie_t7 pie_t8 pie_t9 pie_t10 pie_t11 pie_t12 pie_t13 pie_t14 pie_t15
 + pie_si pie_sq nb ckd ckd_b cke cke_b vdd vss
@@ -24,8 +24,8 @@ Xpid ip in qp qn pid_t0 pid_t1 pid_t2 pid_t3 pid_t4 pid_t5 pid_t6 pid_t7 pid_t8 
 Xpie ip in qp qn pie_t0 pie_t1 pie_t2 pie_t3 pie_t4 pie_t5 pie_t6 pie_t7 pie_t8 pie_t9 pie_t10 pie_t11 pie_t12 pie_t13 pie_t14 pie_t15 pie_si pie_sq ep en nb vdd vss rx_pi
 
 * ---- LIMITING STAGES ----
-* from 0.707 of the PI's quadrant-end swing at mid-quadrant back to a full swing; the dividers and
-* the CMOS drivers take only these, never the PI itself
+* Two stages bring the PI's mid-quadrant swing (0.707 of its quadrant-end swing) back to full.
+* The CMOS drivers, and so the dividers behind them, take only these, never the PI itself.
 Xld1 dp dn d1p d1n nb vdd vss ck_buf m=1
 Xld2 d1p d1n d2p d2n nb vdd vss ck_buf m=1
 Xle1 ep en e1p e1n nb vdd vss ck_buf m=1

@@ -1,6 +1,4 @@
-* rx_lane: the sprtx receiver slice, from the pads to q[15:0] and e[15:0] at 1.5625 GHz.
-* Each block takes vdd through its own 0 V source so that the lane bench prints each block's supply
-* current; the termination's current is sensed on its own, since the transmitter's energy counts it.
+* rx_lane: the sprtx receiver slice, from the pads to q[15:0] and e[15:0] at 1.5625 GHz
 .subckt rx_lane rxp rxn cki_p cki_n ckq_p ckq_n iref por dp_rst
 + pid_t0 pid_t1 pid_t2 pid_t3 pid_t4 pid_t5 pid_t6 pid_t7 pid_t8 pid_t9 pid_t10 pid_t11 pid_t12 pid_t13 pid_t14 pid_t15 pid_si pid_sq
 + pie_t0 pie_t1 pie_t2 pie_t3 pie_t4 pie_t5 pie_t6 pie_t7 pie_t8 pie_t9 pie_t10 pie_t11 pie_t12 pie_t13 pie_t14 pie_t15 pie_si pie_sq
@@ -10,6 +8,8 @@
 + ck1g56_rx ckword_rx vdd vss
 
 * ---- SUPPLY SENSES ----
+* Each block takes vdd through its own 0 V source so that the lane bench can print its supply
+* current. The termination's is sensed on its own because the transmitter's energy counts it.
 Vtrm vdd vdd_trm 0
 Vfe  vdd vdd_fe  0
 Vck  vdd vdd_ck  0

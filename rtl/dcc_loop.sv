@@ -1,34 +1,29 @@
-// dcc_loop: the duty-cycle loop (design review R3, R8, second review S3).
-// dcc_up = 1 means the sensed duty of ck12p is above 50 %: the code steps DOWN (a higher code gives
-// a higher duty, cells/README.md). dcc_up is asynchronous to the word clock: two flops. After each
-// step the loop waits `wait_cycles` word-clock cycles (set to >= 3 tau of the comparator filter)
-// plus the synchroniser's two, then decides the next step. The code is signed 7-bit, two's
-// complement, the same bits the dcc_dac reads. `lock_n` reversals of the step direction lock the
-// loop, which then holds its code. Saturation: at -64 still told to go down, or at +63 still told to
-// go up, the duty error is beyond the DAC's range: sat is set and the loop stops (the sequencer goes
-// to ERROR with its code).
+// Duty-cycle loop from the comparator's decisions to the signed DAC code.
 module dcc_loop (
     input  logic        clk,          // word clock
     input  logic        rst_n,
     input  logic        start,        // one-cycle pulse: begin at start_code
     input  logic        stop,         // end a walk (sequencer ERROR or restart): the code holds
     input  logic [6:0]  start_code,   // signed
-    input  logic        dcc_up,       // asynchronous comparator output
-    input  logic [15:0] wait_cycles,
-    input  logic [3:0]  lock_n,
-    output logic [6:0]  code,         // signed, two's complement
+    input  logic        dcc_up,       // 1: duty above 50 %, asynchronous
+    input  logic [15:0] wait_cycles,  // settling wait after each step
+    input  logic [3:0]  lock_n,       // reversals that lock the loop
+    output logic [6:0]  code,         // signed, two's complement, the DAC's own bits
     output logic        busy,
     output logic        locked,
-    output logic        sat
+    output logic        sat           // duty error beyond the DAC's range
 );
     localparam logic [6:0] CODE_MAX = 7'sd63;
     localparam logic [6:0] CODE_MIN = -7'sd64;
 
-    logic       up_s1, up_s2;         // synchroniser
-    logic [16:0] wcnt;                // wait counter (wait_cycles + 2)
+    logic       up_s1, up_s2;
+    logic [16:0] wcnt;                // wait_cycles plus the synchroniser's two
     logic [3:0] rev;                  // reversals seen
     logic       last_dn, have_last;   // direction of the last step
 
+    // SYNCHRONISER
+    // dcc_up comes from the comparator with no relation to the word clock, so it passes two flops
+    // before any decision reads it.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             up_s1 <= 1'b0;
@@ -39,6 +34,10 @@ module dcc_loop (
         end
     end
 
+    // WALK
+    // A higher code gives a higher duty, so the code steps against dcc_up. A step wanted past
+    // either end of the range sets sat and stops the loop with its code held, and the sequencer
+    // then goes to ERROR.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code <= '0; busy <= 1'b0; locked <= 1'b0; sat <= 1'b0;

@@ -1,9 +1,9 @@
-"""Generate rtl/tap_presets.svh from the one preset table, bench/stimuli.py (PRESETS, NOMINAL_INDEX).
+"""gen_presets: rtl/tap_presets.svh, written from the one preset table (bench/stimuli.py).
+
+The tap search (rtl/tap_search.sv) and the top (rtl/tx_logic.sv) include the result. Taps are
+packed {post[4:0], pre[3:0], main[5:0]}, the layout of the TAPS register.
 
     python3 rtl/gen_presets.py [OUT]        (default OUT: rtl/tap_presets.svh)
-
-The tap search (rtl/tap_search.sv) and the top (rtl/tx_logic.sv) include the result. Taps are packed
-{post[4:0], pre[3:0], main[5:0]}, the layout of the TAPS register.
 """
 from __future__ import annotations
 

@@ -1,13 +1,4 @@
-// prbs_chk: PRBS7 / PRBS31 checker, 32 bits a word, bit 0 first in time.
-// HUNT: the received bits seed a predictor (each bit foretold from the bits received before it);
-//   LOCK_BITS correct predictions in a row from a non-zero state lock it. An all-zero state resets
-//   the run, so all-zero input never locks (design review R6); all ones and inverted PRBS foretell
-//   wrong bits and never lock.
-// LOCKED: the predictor runs free from its own state, so one flipped bit counts one error; errors
-//   saturate at 16'hffff; a word with LOSS_BITS or more errors drops back to HUNT (count kept).
-// The run count follows the predictor by one word and the error count by two, so lock comes a word
-// and loss two words later than the word that caused them; words predicted free after a loss are
-// not counted.
+// PRBS7 and PRBS31 checker on 32-bit words, bit 0 first in time.
 module prbs_chk #(
     parameter int LOCK_BITS = 64,    // two words of correct prediction before lock
     parameter int LOSS_BITS = 16     // half a word wrong: the pattern is gone
@@ -86,6 +77,9 @@ module prbs_chk #(
             if (v[i]) after_last32 = 6'(31 - i);
     endfunction
 
+    // PREDICTOR
+    // While hunting, the received bits seed the predictor. Once locked it runs free from its own
+    // state, so one flipped bit counts as exactly one error.
     logic [62:0] ck;
     logic [31:0] bad, zero;
     assign ck        = check32(h, word, sel31, locked);
@@ -96,6 +90,8 @@ module prbs_chk #(
     assign run_ok    = after_last32(bad_q | zero_q);
     assign zero_seen = |zero_q;
 
+    // An all-zero state breaks a run like a wrong prediction, so all-zero input never locks. All
+    // ones and inverted PRBS foretell wrong bits and never lock either.
     always_comb begin
         // HUNT run length: a clean word adds 32, otherwise the trailing clean bits start a new run
         if (bad_q == '0 && !zero_seen) run_next = (run > 8'd200) ? run : run + 8'd32;
@@ -103,7 +99,7 @@ module prbs_chk #(
         err_next = (errors > 16'hffff - {10'd0, wrong_q}) ? 16'hffff : errors + {10'd0, wrong_q};
     end
 
-    // predictor
+    // PREDICTOR REGISTERS
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             h <= '0; bad_q <= '0; zero_q <= '0; seen_q <= 1'b0; free_q <= 1'b0;
@@ -120,7 +116,10 @@ module prbs_chk #(
         end
     end
 
-    // run and lock, one word behind
+    // RUN AND LOCK
+    // The run count follows the predictor by one word and the error count by two, so lock comes a
+    // word and loss two words after the word that caused them. Words predicted free after a loss
+    // are not counted.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             run <= '0; locked <= 1'b0; errors <= '0; wrong_q <= '0; count_q <= 1'b0;
@@ -134,7 +133,7 @@ module prbs_chk #(
                 if (run_next >= 8'(LOCK_BITS)) locked <= 1'b1;
             end
 
-            // errors and loss, two words behind
+            // errors and loss, the count kept
             if (count_q && locked) begin
                 errors <= err_next;
                 if (wrong_q >= 6'(LOSS_BITS)) begin

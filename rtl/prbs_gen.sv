@@ -1,7 +1,4 @@
-// prbs_gen: PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1), 32 bits a word, bit 0 first in time.
-// st[k] holds the bit k places ahead of the next one to leave, so the seed (all ones) is sent first:
-// PRBS7 b[n] = b[n-6] ^ b[n-7] gives b[n+7] = b[n+1] ^ b[n]; PRBS31 b[n] = b[n-28] ^ b[n-31] gives
-// b[n+31] = b[n+3] ^ b[n]. The PRBS7 sequence is that of the lane's reference (seed bits out first).
+// PRBS7 and PRBS31 generator, 32 bits a word, bit 0 first in time.
 module prbs_gen (
     input  logic        clk,     // word clock
     input  logic        rst_n,   // asynchronous reset, active low
@@ -13,9 +10,11 @@ module prbs_gen (
     localparam int P7_TAP  = 6;    // x^7 + x^6 + 1
     localparam int P31_TAP = 28;   // x^31 + x^28 + 1
 
-    logic [30:0] st;
+    logic [30:0] st;               // st[k] goes out k bits after st[0]
 
     // 32 steps of the generator from state s: {next state, word}
+    // The state holds bits still to be sent, so the recurrence runs forward: b[n+7] = b[n+1] ^ b[n]
+    // for PRBS7 and b[n+31] = b[n+3] ^ b[n] for PRBS31.
     function automatic logic [62:0] step32(input logic [30:0] s0, input logic sel);
         logic [30:0] s;
         logic [31:0] w;
@@ -32,6 +31,7 @@ module prbs_gen (
     assign nx   = step32(st, sel31);
     assign word = nx[31:0];
 
+    // The seed (all ones) is sent first, which gives the lane's reference PRBS7.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)      st <= '1;
         else if (load)   st <= sel31 ? 31'h7fff_ffff : 31'h0000_007f;

@@ -1,25 +1,4 @@
-// regs: synchronous register block on the word clock (addr[3:0], wdata[15:0], we, rdata[15:0]).
-// Any write restarts the sequencer from RESET (restart pulse, one cycle after the write).
-//   0 CTRL      rw  [1:0] pattern: 0 PRBS7, 1 PRBS31, 2 fixed word (FIXED), 3 zeros
-//                   [2] tap override (skip TRAIN, taps from TAPS), [3] dcc override (skip DCC, code
-//                   from DCC_SET); reset 0
-//   1 TAPS      rw  [5:0] main, [9:6] pre, [14:10] post: the override taps; reset the nominal preset
-//   2 DCC_SET   rw  [6:0] signed duty code: the override code, and the loop's start code; reset 0
-//   3 DCC_WAIT  rw  word-clock cycles the loop waits after each step (>= 3 tau of the comparator
-//                   filter, design review R3); reset DCC_WAIT_RST
-//   4 DCC_LOCK  rw  [3:0] reversals that lock the duty loop; reset 4
-//   5 SCORE_TO  rw  word-clock cycles a score may take before ERROR "no score"; reset 1023
-//   6 SETTLE    rw  word-clock cycles of RESET (dp_rst held, bias settling); reset 64
-//   7 DCC_TO    rw  DCC state time-out in units of 16 word-clock cycles; reset 4095
-//   8 TRAIN_TO  rw  TRAIN state time-out in units of 16 word-clock cycles; reset 4095
-//   9 FIXED     rw  the fixed pattern's 16 bits (sent twice a word); reset 16'haaaa
-//   A STATUS    ro  [2:0] state, [7:4] error code, [8] dcc locked, [9] dcc saturated,
-//                   [10] checker locked
-//   B TAPS_NOW  ro  [5:0] main, [9:6] pre, [14:10] post as driven
-//   C DCC_NOW   ro  [6:0] duty code as driven
-//   D CHK_ERR   ro  the checker's saturating error count
-//   E BEST      ro  [4:0] preset index chosen by the tap search
-//   F ID        ro  16'h5e71
+// Register block on the word clock, with a registered read port.
 module regs #(
     parameter logic [15:0] TAPS_RST     = 16'd0,
     parameter logic [15:0] DCC_WAIT_RST = 16'd64
@@ -30,7 +9,7 @@ module regs #(
     input  logic [15:0] wdata,
     input  logic        we,
     output logic [15:0] rdata,
-    output logic        restart,
+    output logic        restart,      // sequencer to RESET, the cycle after any write
     // control
     output logic [1:0]  pattern,
     output logic        tap_ovr,

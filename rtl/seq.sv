@@ -1,8 +1,4 @@
-// seq: bring-up sequencer on the word clock (design review R1, R3, R9).
-// RESET: dp_rst held while the bias settles (settle cycles); the clocks run throughout, since the
-// sequencer holds only dp_rst and never a clock (R1). DCC: the duty loop runs (skipped under dcc
-// override); TRAIN: the tap search runs (skipped under tap override); MISSION: data out. A time-out
-// or a range error goes to ERROR with its code; a register write restarts from RESET.
+// Transmitter bring-up sequencer on the word clock.
 module seq (
     input  logic        clk,          // word clock
     input  logic        rst_n,
@@ -46,6 +42,9 @@ module seq (
             tap_start <= 1'b0;
             cnt <= cnt + 20'd1;
             case (state)
+                // dp_rst is held while the bias settles, and it is the only reset driven here. A
+                // clock is never stopped or reset, because the sequencer runs on the word clock
+                // from the lane's dividers and RESET would then never end.
                 S_RESET: begin
                     dp_rst <= 1'b1;
                     if (cnt >= {4'd0, settle}) begin

@@ -1,11 +1,4 @@
-// tap_search: picks the tap preset with the best far-end eye (design review R9).
-// The table (rtl/tap_presets.svh, generated) holds presets of nearly constant total tail current
-// (its header gives the range). For each entry in turn the search drives the preset under test,
-// raises score_req and waits for score_valid with score[11:0] = eye height in 0.1 mV, clamped at 0
-// by whoever answers. No score_valid within score_to cycles: done with no_score (the sequencer's
-// ERROR "no score"). A higher score wins; a tie goes to the nominal entry; a zero score is never
-// chosen. Best score 0, or every score equal: done with flat, and the nominal preset is driven (the
-// sequencer's ERROR with the default preset).
+// Tap preset search for the best far-end eye, with a time-out on each score.
 module tap_search (
     input  logic        clk,          // word clock
     input  logic        rst_n,
@@ -13,7 +6,7 @@ module tap_search (
     input  logic        stop,         // abandon a search (sequencer ERROR or restart): nominal best
     input  logic [15:0] score_to,     // cycles a score may take
     input  logic        score_valid,
-    input  logic [11:0] score,
+    input  logic [11:0] score,        // eye height, 0.1 mV, clamped at 0
     output logic        score_req,
     output logic [4:0]  idx,          // preset under test
     output logic [14:0] taps_test,    // {post[4:0], pre[3:0], main[5:0]} of the preset under test
@@ -24,6 +17,7 @@ module tap_search (
     output logic [4:0]  best_idx,
     output logic [14:0] best_taps
 );
+    // presets of nearly constant total tail current
 `include "tap_presets.svh"
 
     typedef enum logic [1:0] {S_IDLE, S_REQ, S_GAP} st_t;
@@ -55,13 +49,14 @@ module tap_search (
                         score_req <= 1'b0;
                         if (idx == 5'd0)               first_score <= score;
                         else if (score != first_score) differ <= 1'b1;
+                        // ties go to the nominal entry, and a zero score never wins
                         if (score > best_score ||
                             (score == best_score && score != '0 && idx == 5'(NOMINAL_INDEX))) begin
                             best_score <= score;
                             best_idx   <= idx;
                         end
                         st <= S_GAP;
-                    end else if (tcnt >= score_to) begin
+                    end else if (tcnt >= score_to) begin   // ERROR "no score" in the sequencer
                         score_req <= 1'b0; busy <= 1'b0; done <= 1'b1; no_score <= 1'b1;
                         best_idx <= 5'(NOMINAL_INDEX);
                         st <= S_IDLE;
@@ -73,6 +68,8 @@ module tap_search (
                     tcnt <= '0;
                     if (idx == 5'(N_PRESETS - 1)) begin
                         busy <= 1'b0; done <= 1'b1;
+                        // Equal or zero scores say nothing about the eye, so the search ends
+                        // flat on the nominal preset and the sequencer goes to ERROR.
                         if (best_score == '0 || !differ) begin
                             flat <= 1'b1;
                             best_idx <= 5'(NOMINAL_INDEX);

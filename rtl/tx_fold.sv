@@ -1,9 +1,4 @@
-// tx_fold: 32-bit words at ckword to 16-bit words at ck1g56, lower half first.
-// ckword = div(ck1g56b) in the lane, so its edges sit on ck1g56's falling edges. Sampled on ck1g56
-// rising it is stable either way, and high means a new word arrived on the ckword edge just before.
-// The word is taken on the falling ck1g56 edge after that, 640 ps after ckword rose, which leaves the
-// longer ckword tree out of the budget; the lower half goes out on the next rising edge and the upper
-// half one cycle later. No reset: the phase comes from ckword itself (design review R1).
+// 32-bit words at ckword folded to 16-bit words at ck1g56, lower half first.
 module tx_fold (
     input  logic        ck1g56,
     input  logic        ckword,
@@ -16,15 +11,21 @@ module tx_fold (
     logic [31:0] held;
     logic        held_valid;
 
+    // PHASE
+    // ckword toggles on ck1g56's falling edges and is stable at a rising edge, where high means a
+    // word arrived just before. The fold needs no reset because its phase comes from ckword itself.
     always_ff @(posedge ck1g56)
         fresh <= ckword;
 
+    // The word is taken 640 ps after ckword rose, which leaves the longer ckword tree out of the
+    // timing budget.
     always_ff @(negedge ck1g56)
         if (fresh) begin
             held       <= word;
             held_valid <= word_valid;
         end
 
+    // HALVES
     // fresh still high here: the held word has just arrived
     always_ff @(posedge ck1g56) begin
         d       <= fresh ? held[15:0] : held[31:16];

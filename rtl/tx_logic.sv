@@ -1,11 +1,7 @@
-// tx_logic: the sprtx lane's logic (architecture, Logic). Word clock ckword (781.25 MHz) for all but
-// the fold's output flops, which run on ck1g56 (1.5625 GHz). Both clocks come from the lane's
-// dividers, which por alone resets; the logic never stops them (design review R1): it holds only
-// dp_rst. por resets the logic asynchronously (the word clock may be stopped while por is high) and
-// is released through two word-clock flops.
+// Transmitter logic: registers, sequencer, duty loop, tap search, pattern generator and fold.
 module tx_logic (
-    input  logic        ckword,
-    input  logic        ck1g56,
+    input  logic        ckword,       // word clock, 781.25 MHz
+    input  logic        ck1g56,       // fold output clock, 1.5625 GHz
     input  logic        por,
     // to the serializer
     output logic [15:0] d,            // launched on ck1g56 rising
@@ -36,14 +32,16 @@ module tx_logic (
 );
     localparam logic [2:0] S_TRAIN = 3'd2, S_MISSION = 3'd3, S_ERROR = 3'd4;
 
-    // ---- reset: asynchronous assert, released on the word clock
+    // RESET
+    // por resets asynchronously because the word clock may be stopped while por is high, and it is
+    // released through two word-clock flops.
     logic rs1, rst_n;
     always_ff @(posedge ckword or posedge por) begin
         if (por) begin rs1 <= 1'b0; rst_n <= 1'b0; end
         else     begin rs1 <= 1'b1; rst_n <= rs1;  end
     end
 
-    // ---- registers
+    // REGISTERS AND CONTROL
     logic        restart, tap_ovr, dcc_ovr;
     logic [1:0]  pattern;
     logic [14:0] taps_set, taps_q;
@@ -83,14 +81,14 @@ module tx_logic (
         .idx(preset_idx), .taps_test, .busy(tap_busy), .done(tap_done), .no_score(tap_no_score),
         .flat(tap_flat), .best_idx, .best_taps);
 
-    // ---- static codes, registered
+    // STATIC CODES
     always_ff @(posedge ckword or negedge rst_n) begin
         if (!rst_n) begin
             taps_q <= preset_taps(5'(NOMINAL_INDEX));
             dcc    <= '0;
         end else begin
-            // TRAIN: the preset under test, then the best; ERROR: the best so far, which is the
-            // nominal preset after no score, flat scores or an abandoned search (R9)
+            // In ERROR the taps are the best so far, which is the nominal preset after no score,
+            // flat scores or an abandoned search.
             if (state == S_TRAIN || state == S_ERROR) begin
                 if (tap_ovr)       taps_q <= taps_set;
                 else if (tap_busy) taps_q <= taps_test;
@@ -103,8 +101,9 @@ module tx_logic (
     assign pre  = taps_q[9:6];
     assign post = taps_q[14:10];
 
-    // ---- data: PRBS or fixed words in MISSION, zeros otherwise; the generator restarts from its
-    // seed on entry to MISSION, so the first word sent is the sequence's first
+    // DATA
+    // The generator restarts from its seed on entry to MISSION, so the first word sent is the
+    // sequence's first.
     logic        mission;
     logic [31:0] gen_word, word;
     logic        word_valid;

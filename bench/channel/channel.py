@@ -1,20 +1,12 @@
 #!/usr/bin/env python3
-"""The sprtx channel as the benches and tests see it: ngspice runs of ch14.sp, ch17.sp and ch14echo.sp.
+"""channel: the loss, S21 and pulse response of ch14, ch17 and ch14echo, from ngspice runs.
 
-    loss_db(name, f)            insertion loss in dB from an ngspice .ac between 50 ohm ports
-    s21(name, freqs)            complex S21 on a uniform frequency grid, from the same kind of run
-    pulse_response(name, ...)   2 v(out) for a one-UI trapezoid of 1 V open-circuit from a 50 ohm source,
-                                from an ngspice transient
-    pulse_from_s21(f, s, ...)   the same pulse response from S21 by inverse FFT (scikit-rf Network,
-                                extended to DC by its extrapolate_to_dc; numpy's irfft)
-    include(name)               the .include line a lane deck uses
+loss prints <name>_loss_db (insertion loss at 12.5 GHz between 50 ohm ports, dB) for every channel,
+and plot writes doc/channel_loss.png. The benches and tests import loss_db, s21, pulse_response,
+pulse_from_s21, cursors and include. A missing channel file, a failed or short run, or a missing
+vector raises spice.SimError, never gives a number.
 
-    python3 bench/channel/channel.py loss    prints the loss of every channel at 12.5 GHz
-    python3 bench/channel/channel.py plot    writes doc/channel_loss.png from ngspice runs
-
-S21 = 2 v(out) / v(source, open circuit) with 50 ohm source and load, so a matched lossless channel
-has S21 = 1 and passes the source pulse unchanged. A missing channel file, a failed or short run, or
-a missing vector raises spice.SimError: never a number.
+    python3 bench/channel/channel.py loss|plot
 """
 from __future__ import annotations
 
@@ -86,7 +78,9 @@ def _grid(freqs) -> tuple[float, float, int]:
 
 
 def s21(name: str, freqs, wd: Path | None = None, file: Path | str | None = None) -> np.ndarray:
-    """Complex S21 of the channel on a uniform grid, from one ngspice .ac run."""
+    """Complex S21 of the channel on a uniform grid, from one ngspice .ac run. S21 = 2 v(out) /
+    v(source, open circuit) with 50 ohm source and load, so a matched lossless channel has S21 = 1
+    and passes the source pulse unchanged."""
     f0, f1, n = _grid(freqs)
     if n < 3:
         raise ValueError("s21 needs at least three frequencies (ngspice 45 gives one point for 'ac lin 2')")
@@ -143,7 +137,8 @@ def source_spectrum(f: np.ndarray, ui: float = UI, tr: float = 2e-12, t0: float 
 def pulse_response(name: str, ui: float = UI, tr: float = 2e-12, t0: float = 20e-12, tstop: float = 3e-9,
                    tstep: float = 0.5e-12, wd: Path | None = None,
                    file: Path | str | None = None) -> tuple[np.ndarray, np.ndarray]:
-    """Transient response of the channel to one UI pulse: (t, 2 v(out)) from ngspice.
+    """Transient response of the channel to one UI pulse: (t, 2 v(out)) from ngspice, for a
+    trapezoid of 1 V open-circuit from a 50 ohm source.
 
     The time step is capped at tstep (the lane's order of step); the run must reach tstop.
     """
@@ -171,7 +166,8 @@ def pulse_from_s21(f: np.ndarray, s: np.ndarray, ui: float = UI, tr: float = 2e-
                    dt: float = 0.25e-12) -> tuple[np.ndarray, np.ndarray]:
     """Pulse response by inverse FFT of S21 x the source spectrum.
 
-    f must be the grid df, 2 df, ... (an .ac lin from df); scikit-rf adds the DC point by extrapolation.
+    f must be the grid df, 2 df, ... (an .ac lin from df); scikit-rf (Network.extrapolate_to_dc)
+    adds the DC point, and numpy's irfft gives the response.
     The period 1/df must hold the whole response; zero padding to dt gives the fine time grid.
     """
     import skrf

@@ -1,58 +1,13 @@
 #!/usr/bin/env python3
-"""Generator of the sprtx channel subcircuits: bench/channel/ch14.sp, ch17.sp and ch14echo.sp.
+"""gen: the channel subcircuits ch14.sp, ch17.sp and ch14echo.sp, written from a physical line model.
+
+Each file is one side of the channel from die bump to die bump, packages included. Every lossy
+line is fitted, with its delay taken out, to a 50 ohm ladder of T-sections and an ideal T line, and
+the line card's length (ch14echo: the backplane's width) is solved for the target loss at 12.5 GHz.
+The figures of each file go into its header and are printed.
 
     python3 bench/channel/gen.py           write the three files next to this script
-    python3 bench/channel/gen.py --check   recompute and compare with the files on disk (exit 1 if they differ)
-
-One side of the differential channel (the lane instantiates one per pad, uncoupled), from the
-near-end die bump to the far-end die bump:
-
-    in - package ladder - T - line-card ladder - T - T - package ladder - out
-         (near-end package)   (line card: loss, then its delay)   (far-end package, mirrored)
-
-Pads (150 fF each end) and the far-end 50 ohm are not inside: the near-end pad is in tx_term, the
-far-end pad and termination are in the lane bench.
-
-The physical line, per unit length of a 50 ohm stripline:
-  series  Z'(w) = R_dc' + j w L' + rough (ret / 2 w_trace) sqrt(mu0 / sigma) sqrt(j w)   (skin effect)
-  shunt   Y'(w) = j w C_vac' eps(w),
-          eps(w) = eps_inf + d_eps / (m2 - m1) log10((w2 + j w) / (w1 + j w))          (Djordjevic-Sarkar)
-  gamma = sqrt(Z' Y'); S21 of a length l between matched ports is exp(-gamma l).
-
-Fit with the delay taken out: an ideal lossless 50 ohm T line (rel=10) carries td of the delay, and
-the ladder carries the rest of gamma l, all the loss and its dispersion:
-  series arm of the whole ladder  z(w) = Z0 (gamma(w) l - j w td) ~ R0 + j w L0 + sum_k R_k || L_k,
-fitted by non-negative least squares on fixed poles p_k = R_k / L_k (parallel R-L branches: the
-skin effect's rising resistance and falling internal inductance, and the dielectric's loss). The
-shunt arm is its dual, y = z / Z0^2: a conductance, a capacitor and series G-C branches with
-R/G = L/C = Z0^2 branch by branch (Heaviside's condition). The ladder then stays 50 ohm at every
-frequency however little delay it keeps, and its propagation is z / Z0 = gamma l - j w td: skin and
-dielectric loss are each shared half and half between the R-L branches of the series arm and the
-G-C branches of the shunt arm. (The physical split, skin only in the series arm and dielectric only
-in the shunt arm, left a ladder keeping a tenth of the line's delay at 55 ohm: the skin effect's
-internal inductance then weighs ten times more against the inductance the ladder keeps.)
-
-The ladder is cut into T-sections of 2.5 ps; every branch is passive, so the channel is passive and
-causal, and every branch's resistance (conductance) rises with frequency, so the loss rises
-monotonically (checked here from 10 MHz to 25 GHz). The line-card length is solved so that |S21| of
-the whole subcircuit between 50 ohm ports at 12.5 GHz is the target, computed from the ladder exactly
-as netlisted (ABCD matrices, element values rounded as written); channel.py measures the same figure
-with ngspice.
-
-The channel and its packages are board and package parts, not die parts: they take no rfac or cfac.
-
-ch14echo has connector echoes and about 3 ns of delay, built from the same ladders and T lines:
-
-    in - package - line card - connector - backplane - connector - line card - package - out
-
-The line cards are a mid-loss laminate and the backplane an ultra-low-loss one; the backplane's
-trace width is solved for the target loss, so that the lengths, and with them the echo's time, stay
-as set. Each connector is a 70 ohm section of 40 ps (its pins) between two via capacitances. A
-pulse bounces once off each connector and reaches the far end a round trip of the backplane after
-the main pulse. The generator states the largest echo of the pulse response (inverse FFT of S21
-times the source pulse's spectrum, as channel.py does) about the response's running mean over 1 ns,
-and the ripple of the loss about its running mean over one echo period. The test measures both
-again from ngspice.
+    python3 bench/channel/gen.py --check   compare with the files on disk (exit 1 if they differ)
 """
 from __future__ import annotations
 
@@ -139,7 +94,10 @@ def rdc(med: dict) -> float:
 
 
 def zy_exact(med: dict, f: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """Z' and Y' of the physical line (the reference the ladder is checked against)."""
+    """Z' and Y' of the physical line (the reference the ladder is checked against).
+
+    Z'(w) = R_dc' + j w L' + A sqrt(j w) (skin_coef) and Y'(w) = j w C_vac' eps(w) (ds_eps);
+    gamma = sqrt(Z' Y'), and S21 of a length l between matched ports is exp(-gamma l)."""
     w = 2 * np.pi * np.asarray(f, dtype=float)
     lp, cvac = geometry(med)
     z = rdc(med) + 1j * w * lp + skin_coef(med) * np.sqrt(1j * w)
@@ -160,8 +118,10 @@ def fit_grid() -> np.ndarray:
 def fit_arm(med: dict, length: float, td: float) -> dict:
     """Series arm of the whole ladder: Z0 (gamma length - j w td) ~ R0 + s L + sum R_k || L_k.
 
-    Non-negative least squares on the fixed poles, real part weighted by the loss and imaginary part
-    by the remaining phase, so both are fitted to a relative error. td is the delay taken out.
+    Non-negative least squares on the fixed poles p_k = R_k / L_k, real part weighted by the loss
+    and imaginary part by the remaining phase, so both are fitted to a relative error. The parallel
+    R-L branches carry the skin effect's rising resistance and falling internal inductance, and the
+    dielectric's loss. td is the delay taken out, which an ideal T line carries.
     """
     f = fit_grid()
     s = 2j * np.pi * f
@@ -184,7 +144,10 @@ def section(arm: dict, n: int) -> dict:
     """One of n equal sections: the series arm over n, and the shunt arm its dual (y = z / Z0^2).
 
     R/G = L/C = Z0^2 in every branch (Heaviside's condition), so the ladder is 50 ohm at every
-    frequency even with its delay taken out; each arm carries half the line's loss.
+    frequency even with its delay taken out, and its propagation is z / Z0 = gamma l - j w td. Skin
+    and dielectric loss are each shared half and half between the two arms. Skin loss only in the
+    series arm and dielectric loss only in the shunt arm would leave the ladder off 50 ohm, because
+    the skin effect's internal inductance weighs heavily against the little inductance it keeps.
     """
     z02 = Z0 * Z0
     sec = {"r0": rnd(arm["r0"] / n), "l": rnd(arm["l"] / n), "rl": [], "gc": []}
@@ -298,7 +261,11 @@ def reference_loss_db(line_len: float, f) -> np.ndarray:
 
 
 def solve(target_db: float) -> dict:
-    """Bisect the line-card length for the target loss at 12.5 GHz."""
+    """Bisect the line-card length for the target loss at 12.5 GHz.
+
+    The loss is |S21| of the whole subcircuit between 50 ohm ports, from the ladder exactly as
+    netlisted (ABCD matrices, element values rounded as written). channel.py measures the same
+    figure with ngspice."""
     lo, hi = 0.03, 0.30
     if not (loss_db(design(lo), F_SPEC)[0] < target_db < loss_db(design(hi), F_SPEC)[0]):
         raise ValueError(f"target {target_db} dB outside the length range")
@@ -312,7 +279,10 @@ def solve(target_db: float) -> dict:
 
 
 def checks(d: dict) -> dict:
-    """Figures the file header records; raises if the loss is not monotonic."""
+    """Figures the file header records; raises if the loss is not monotonic.
+
+    Every branch is passive, so the channel is passive and causal, and every branch's resistance
+    (conductance) rises with frequency, so the loss should rise monotonically."""
     f = np.linspace(10e6, 25e9, 2500)
     il = loss_db(d, f)
     if np.any(np.diff(il) <= 0):
@@ -474,7 +444,10 @@ def abcd_connector(f) -> np.ndarray:
 
 
 def echo_chain(d: dict, f) -> np.ndarray:
-    """ABCD of ch14echo exactly as netlisted (f may hold 0)."""
+    """ABCD of ch14echo exactly as netlisted (f may hold 0).
+
+    Each connector is a 70 ohm section between two via capacitances. A pulse bounces once off each
+    connector and reaches the far end a round trip of the backplane after the main pulse."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
     s = 2j * np.pi * f
     pk, cd, bp = d["pkg"], d["card"], d["back"]
@@ -576,7 +549,11 @@ def ripple(f: np.ndarray, il: np.ndarray, n: int) -> dict:
 
 
 def echo_checks(d: dict) -> dict:
-    """Figures the echo channel's header records."""
+    """Figures the echo channel's header records.
+
+    The largest echo of the pulse response (inverse FFT of S21 times the source pulse's spectrum, as
+    channel.py does) about the response's running mean over 1 ns, and the ripple of the loss about
+    its running mean over one echo period. The test measures both again from ngspice."""
     t, p = echo_pulse(d)
     e = echo(t, p)
     f = ripple_grid()

@@ -1,16 +1,12 @@
 #!/usr/bin/env python3
-"""Unit bench of the constant-swing bias (cells/bias.sp): its three replica loops at one or more points.
+"""bias: the constant-swing bias cell's three replica loops, their errors and stability, per point.
 
-At each point, from one operating point: every nb, each loop's error (replica tap against ladder tap,
-in mV of swing: twice the tap difference, since the taps sit at half the drop), the replica's drop
-and its target, the amplifier's output range with its loop opened and its inputs 50 mV apart either
-way, and the bias cell's supply current. From an .ac run with the loop broken at the replica's tail
-gate: the loop's DC gain, crossover and phase margin. Each nb line carries a lumped stand-in for the
-tail gates it drives (GATE_LOAD) behind the cell's own 1 k filter.
+Prints, per point and loop, nb, the loop's error (mV of swing), the replica's drop and its target,
+the amplifier's output range, the loop's DC gain, crossover (MHz) and phase margin (degrees), with
+the cell's supply current, then phase_margin_min and a table. It exits 1 when a margin is below 45
+degrees. Points are the locked corners and, by hand, the crossed corners.
 
     python3 bench/unit/bias.py [--points tt,ss,ff,ss_rc,ff_rc_hot,ss_rc_cold]
-
-Points are the locked corners and the crossed corners of bench/crossed_corners.toml (by hand only).
 """
 from __future__ import annotations
 
@@ -43,6 +39,7 @@ def cells(edit=None) -> str:
 
 
 def load_lines() -> str:
+    """A lumped stand-in for the tail gates on each nb line, behind the cell's own 1 k filter."""
     return "".join(f"Cg{tag} nb_{tag} 0 {c}\n" for tag, c in GATE_LOAD.items())
 
 
@@ -59,6 +56,8 @@ def read_prints(log: str) -> dict[str, float]:
 
 
 def operating_point(point: str, wd: Path) -> dict[str, float]:
+    # every nb, each loop's replica and ladder taps (the taps sit at half the drop, so the error in
+    # swing is twice the tap difference) and the cell's supply current
     nodes = ["v(vdd)", "i(vdd)"] + [f"v(nb_{t})" for t in LOOPS] + [
         f"v(xb.{k}{t})" for t in LOOPS for k in ("r", "t", "x")]
     deck = (f"* bias operating point\n{spice.header(point)}{cells()}{supplies()}{load_lines()}"

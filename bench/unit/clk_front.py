@@ -1,22 +1,12 @@
-"""clk_front development bench: duty per code, swing, edges and current of the 12.5 GHz clock path.
+"""clk_front: the 12.5 GHz clock path's duty per code, swing, edges and current.
 
-The bench's clock: 12.5 GHz per side from a source of 50 ohm, common mode 0.50 V, 400 mVppd at the
-pins into the dcc's matched 50 ohm termination (so each side's source swings 400 mV pk-pk open),
-trapezoid edges of 25 ps (0-100 %), duty set at the crossing. nb: the bias cell's nb_ck
-(cells/bias.sp from an ideal 100 uA on its own supply, as in the lane). Load: a stand-in of 30 fF
-per side on ck12p/ck12n and of 21 fF per side on the retimer clock ckr_p/ckr_n (its nine latch
-clocks, as bench/dcc.py has them); ckd_p/ckd_n unloaded. The select buffer and the taper at the
-level's own sizes (msel 9, mb1 4).
+point prints one code's duty at each stage and ck12's swing, levels, edges and current. sweep
+prints the duty every --step codes, bisect the code the loop settles to and stages each stage's
+current, and all runs them at every corner with the duty per LSB and the range. Duty is the part of
+each whole period in which ck12p > ck12n, averaged over the measured periods.
 
-    python3 bench/unit/clk_front.py point  [--corner tt] [--duty 45] [--code 0]
-    python3 bench/unit/clk_front.py sweep  [--corner tt] [--duty 45] [--step 8]
-    python3 bench/unit/clk_front.py bisect [--corner tt] [--duty 45]
-    python3 bench/unit/clk_front.py stages [--corner tt]
-    python3 bench/unit/clk_front.py all    [--corners tt,ss,ff]
-
-Duty is the fraction of each whole period in which ck12p > ck12n (differential crossings, linear
-interpolation), averaged over the periods of the measuring window. A missing or garbled waveform,
-a run short of its end time, or too few crossings raises SimError: never a number.
+    python3 bench/unit/clk_front.py point|sweep|bisect|stages [--corner tt] [--duty 45] [--code 0]
+    python3 bench/unit/clk_front.py all [--corners tt,ss,ff]
 """
 from __future__ import annotations
 
@@ -62,6 +52,10 @@ def codes(code: int) -> str:
 
 
 def deck(corner: str, duty: float, code: int, msel: int = MSEL, save: str = "all") -> str:
+    # The bench's clock: 12.5 GHz from 50 ohm a side, common mode 0.50 V, 400 mVppd at the pins into
+    # the dcc's matched termination (each side's source swings 400 mV open), 25 ps edges (0-100 %),
+    # duty set at the crossing. nb is the bias cell's nb_ck from an ideal 100 uA on its own supply.
+    # ckd_p/ckd_n are left unloaded; the select buffer and taper run at the level's own sizes.
     tstop = NPER * T
     vecs = " ".join(f"v({a}) v({b})" for a, b in NODES.values())
     return (spice.header(corner) + spice.cells() + spice.levels("clk_front")

@@ -1,30 +1,13 @@
-"""decap unit bench: the droop sweep that sizes the on-die decoupling (design review L2).
+"""decap: the die supply's droop against the decap cell's C and R, the lane's supply currents replayed.
 
-    python3 bench/unit/decap.py --raw tt build/decap/lane_tt.raw --raw ff build/decap/lane_ff.raw \
+Reads the lane bench's waveform, one a corner (build/runs/lane_ch14_<corner>/lane.raw), and replays
+its block currents into the package and decap over a grid of C and R. Prints a table a corner and,
+for the cell as it stands, droop_replay_<corner>_mv, sij_<corner>_ps, droop_step_<corner>_mv,
+z_res_<corner>_mhz, z_res_<corner>_ohm, decap_pf and decap_area_um2. It fails when the replay and
+the lane differ by more than 25 %, or the cell's droop is over 35 mV or its jitter over 3.5 ps.
+
+    python3 bench/unit/decap.py --raw tt build/decap/lane_tt.raw --raw ff build/decap/lane_ff.raw
         [--lane-decap 1n,0.3] [--c 30p,50p,...] [--r 0.3,1,2,3] [--plot build/decap/decap_sweep.png]
-
-Input: the waveform that the lane bench writes (build/runs/lane_ch14_<corner>/lane.raw), one a
-corner. It holds each block's supply current i(v.xlane.v<block>) (vdd side, behind the package),
-the far-end termination's and the reference's currents i(vterm), i(vref), the die supply v(vdd),
-v(vss) and ck1g56.
-
-What it does, per corner:
- 1. the lane's load: the sum of the block currents, drawn from die vdd into die vss; the current
-    that enters die vss from outside (the far-end termination through the pads, and iref) is added
-    into vss. Both are replayed as PWL sources into the package (0.3 nH + 0.1 ohm per rail, as the
-    lane bench has it) and the decap cell (cells/decap.sp, its Cd and Rd values swept). The replay
-    is linear: a corner's whole grid (60 values) takes about 20 CPU-seconds, most of it loading decks.
- 2. droop pk-pk of v(vdd) - v(vss) in the lane bench's own window (1 ns after the first word's launch
-    to the end of the data), by measure.droop, for every decap value C and series resistance R;
-    beside it the supply-induced jitter at the budget's 0.1 ps/mV.
- 3. the check: the replay at the decap that the lane ran with (--lane-decap, the cell's own values
-    by default) against the lane's own droop in the same window.
- 4. an .ac of the supply impedance seen by the lane (package + decap) for each C and R: its peak
-    (the resonance) and its value at the lane's lines, PRBS7 at 25 Gb/s / 127 = 197 MHz and the
-    dividers' 781 MHz and 1.5625 GHz; beside it the load current's amplitude on those lines.
-Prints tables and `name = number` lines for the cell as it stands; exits non-zero when a run fails,
-when the replay and the lane differ by more than 25 %, or when the cell's droop or its supply-induced
-jitter is over the row (35 mV) or the budget (3.5 ps).
 """
 from __future__ import annotations
 
@@ -47,6 +30,7 @@ BLOCKS = ("ck", "div", "ser", "rt", "out", "bia")      # the lane's supply sense
 DPRST_END = 0.90e-9
 LAUNCH = 120e-12
 WORD16 = 640e-12
+# the lane's current lines: PRBS7's period (197 MHz) and the dividers' 781 MHz and 1.5625 GHz
 LINES = {"prbs7": 25e9 / 127, "ck781m": 1.5625e9 / 2, "ck1g56": 1.5625e9}
 PS_PER_MV = 0.1                                         # supply sensitivity of the budget (Timing)
 SIJ_BUDGET_PS = 3.5
@@ -118,7 +102,11 @@ def package(k: str, ac: bool = False) -> str:
 
 
 def replay(corner: str, lane: dict, cell: str, cs, rs, wd: Path, name: str = "replay") -> np.ndarray:
-    """Droop (mV) for every (C, R), one deck: each value a separate copy of package + decap."""
+    """Droop (mV) for every (C, R), one deck: each value a separate copy of package + decap.
+
+    The lane's block currents are drawn from die vdd into die vss, and the current that enters die
+    vss from outside (the far-end termination through the pads, and iref) is added into vss. The
+    droop is measured in the lane bench's own window."""
     hdr = spice.header(corner)
     # the lane's currents on a 1 ps grid (the lane's own steps are at most 2 ps; its first steps are
     # far finer, and PWL corners that close stop ngspice's time step)

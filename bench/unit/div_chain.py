@@ -1,17 +1,10 @@
-"""div_chain unit bench: cml_div2 -> cml2cmos -> three clk_div2, at one or more corners.
+"""div_chain: the divider chain's clocks, delays, currents and phase after por, per corner.
 
-    python3 bench/unit/div_chain.py [tt ss ff]      (default: tt ss ff; two runs at a time)
+Prints "name = number" lines for the chain (cml_div2, cml2cmos and three clk_div2 on an ideal
+12.5 GHz CML clock) and a FAIL line for every check not met, then "div_chain: PASS" or the count of
+failed checks, which also makes it exit non-zero. Two runs go at a time.
 
-Stimulus: ck12 from an ideal CML source (high = vdd, 0.4 V single-ended swing, 12.5 GHz, 8 ps
-edges); nb is the bias cell's nb_rt (cells/bias.sp from an ideal 100 uA, as in the lane); por high
-for the first 300 ps, then low for good. Loads: 3 fF on ck6 and ck6b (the 4:2 stage's clock pins),
-6 fF on every slower output (ser_mux2 pins and a port).
-
-Deck 'chain' holds two copies driven alike: the div_chain level as the lane uses it (every check
-is made on it) and the same four cells on separate supplies (the current of each cell).
-Deck 'por' applies eight por pulses whose falling edges sweep one ck12 period in 10 ps steps, and
-checks that ck6 keeps its phase against ck12 and each slower clock its phase against ck6.
-Prints "name = number" lines; a failed check prints FAIL and the script exits non-zero.
+    python3 bench/unit/div_chain.py [tt ss ff]      (default: tt ss ff)
 """
 from __future__ import annotations
 
@@ -50,6 +43,10 @@ Vpor por 0 pwl({por_pwl})
 
 
 def chain_deck(corner: str) -> str:
+    """Two copies driven alike: the div_chain level as the lane uses it, on which every check is
+    made, and the same four cells on separate supplies for each cell's current. por is high for the
+    first 300 ps, then low for good. ck6 and ck6b carry 3 fF (the 4:2 stage's clock pins), every
+    slower output 6 fF (ser_mux2 pins and a port)."""
     return (spice.header(corner) + spice.cells() + spice.levels("div_chain")
             + sources(f"0 {{vdd}} {TPOR*1e12:.0f}p {{vdd}} {TPOR*1e12+5:.0f}p 0")
             + f"""
@@ -278,6 +275,8 @@ def check_chain(corner: str) -> list[str]:
 
 
 def check_por(corner: str) -> list[str]:
+    """Eight por pulses whose falls sweep one ck12 period in 10 ps steps: ck6 must keep its phase
+    against ck12, and each slower clock its phase against ck6."""
     c = Checks(corner)
     wd = spice.workdir(f"div_chain/{corner}")
     deck, falls, tstop = por_deck(corner)

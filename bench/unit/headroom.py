@@ -1,4 +1,13 @@
 #!/usr/bin/env python3
+"""headroom: every CML cell's swing, nb and tail voltage at speed, on the lane's own bias cell.
+
+Prints <point>_<cell>_swing, _nb, _tail_mean and _tail_min (V), each block's supply current
+(<point>_idd_<block>_ma) and <point>_data_after_ckr_ps, then a table that marks every swing under
+0.3 V. The figures come from the last ns of a 2 ns run of the lane's clock front, dividers, retimer
+and output stage, with E/O from PWL sources on an ideal supply.
+
+    python3 bench/unit/headroom.py --point tt|ss|ff|ss_rc|ff_rc_hot|ss_rc_cold | --all [--out DIR]
+"""
 from __future__ import annotations
 
 import argparse

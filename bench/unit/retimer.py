@@ -1,44 +1,13 @@
 #!/usr/bin/env python3
-"""Unit bench of the retimer (lane/retimer.sp, nine cells/cml_latch.sp), design review R2.
+"""retimer: the retimer's capture window, clock-to-q, swings and bits, from an ideal clock and streams.
 
-Stimulus, all ideal: ck12p/ck12n CML (the retimer clock, clk_front's ckr; high = vdd, single-ended
-swing --ckswing, 0.35 V by default, about the least its buffer gives: 0.36 V at ss), 80 ps period,
-rising crossings at T0 + 80 ps n. E and O are rail-to-rail CMOS streams from a PRBS7 (even bits to
-E, odd to O), crossing together at T0 + off + 80 ps j. Each retimer copy in a deck gets its own
-offset `off` and its own supply source; the six stream outputs are loaded by 1.5 fF per side (one
-predriver input; the latch input of the next stage is inside the retimer).
+Prints, per corner, capture_early_ps, capture_late_ps and capture_window_ps (the E/O crossing's
+passing offsets after the ck12p rising crossing, ps) and, at the centre offset of 40 ps,
+bits_checked, bit_errors, tcq_mean_ps, tcq_max_ps, each stream's phase range, clear_after_slot_ps,
+clear_before_slot_ps, swing_min_mv, swing_median_mv, diff_min_mv and idd_ma. --offset runs only the
+offsets given (ps), one line each, with no sweep.
 
-With 0 < off < 80 ps an ideal capture pair holds E[n+1], O[n+1] through H_n (the architecture's
-naming, "Tap generation"), so in slot n the streams must carry
-    H_n: main_e = E[n], pre_e = O[n], post_e = O[n-1]
-    L_n: main_o = O[n], pre_o = E[n+1], post_o = E[n]
-Each stream is decided by the sign of p - n at its slot centre (H_n: T0 + 80n + 20 ps, L_n: + 60 ps)
-for every slot after the pipeline fills (n >= NFILL), 64 periods = 128 PRBS7 bits a copy.
-The capture window is the range of offsets over which every stream carries the right bit with this
-fixed latency: coarse 5 ps steps from -15 to 95 ps, then 1 ps steps beside each edge of the window.
-
-Printed (name = number), per corner:
-  capture_early_ps, capture_late_ps  earliest and latest passing offset of the E/O crossing after the
-                                     ck12p rising crossing (the capture pair's closing edge)
-  capture_window_ps                  their difference
-  tcq_mean_ps, tcq_max_ps            clock-to-q of the stream latches: stream crossing minus the
-                                     crossing of the clock edge that opened its latch
-  <stream>_phase_min/max_ps          stream crossings, in ps after the ck12p rising crossing (mod 80)
-  clear_after_slot_ps                least time from the end of a stream's slot to its next crossing
-  clear_before_slot_ps               least time from a stream's crossing to the start of its slot
-                                     (both at the retimer, against its own ck12; the predrivers and
-                                     the select path are the timing bench's, design review R5)
-  swing_min_mv                       least single-ended swing at slot centre (lowest high of the 1s
-                                     minus highest low of the 0s), with the kicks of the latch
-                                     inputs that change while it holds
-  swing_median_mv                    the same from median levels
-  diff_min_mv                        least |p - n| at slot centre
-  bits_checked, bit_errors           stream-slot decisions (6 streams x 64 periods) and their errors
-  idd_ma                             supply current of one retimer (nine latches), mean over the check
-at the centre offset (off = 40 ps) unless stated. A run that fails, stops short, or misses a node
-raises SimError: no figure is printed from it.
-
-Usage: python3 bench/unit/retimer.py [--corner tt ss ff] [--ckswing 0.35]
+    python3 bench/unit/retimer.py [--corner tt ss ff] [--ckswing 0.35] [--offset 40]
 """
 from __future__ import annotations
 
@@ -84,6 +53,8 @@ E, O = BITS[0::2], BITS[1::2]
 
 
 def expected(stream: str, n: int) -> int:
+    """The bit a stream must carry in slot n. With 0 < off < 80 ps an ideal capture pair holds
+    E[n+1], O[n+1] through H_n (the architecture's naming, Tap generation)."""
     return {"main_e": E[n], "pre_e": O[n], "post_e": O[n - 1],
             "main_o": O[n], "pre_o": E[n + 1], "post_o": E[n]}[stream]
 
@@ -104,6 +75,9 @@ def pwl(bits: np.ndarray, off: float, vdd: float, invert: bool) -> str:
 
 
 def deck(offs: list[float], corner: str, ckswing: float) -> tuple[str, list[str]]:
+    """One retimer copy an offset, each on its own supply source, on one ideal CML ck12 (high =
+    vdd, ckswing below). E and O are rail-to-rail PRBS7 streams (even bits to E, odd to O) crossing
+    together at T0 + off + 80 ps j."""
     vdd = float(spice.corner_params(corner)["vdd"])
     lo = vdd - ckswing
     d = [spice.header(corner), spice.cells(), spice.levels("retimer")]
@@ -144,7 +118,16 @@ def crossings(t: np.ndarray, x: np.ndarray, rising: bool | None = None) -> np.nd
 
 
 def measure(w: dict, i: int) -> dict:
-    """Figures of copy i from its waveforms."""
+    """Figures of copy i from its waveforms.
+
+    Each stream is decided by the sign of p - n at its slot centre (H: 20 ps after the ck12p rising
+    crossing, L: 60 ps) for every slot after NFILL. tcq is a stream's crossing less the clock
+    crossing that opened its latch; the phases are stream crossings after ck12p rising, mod 80 ps.
+    clear_after and clear_before are the least times from a slot's end to the stream's next crossing
+    and from a crossing to its slot's start, at the retimer against its own ck12. The swing is the
+    lowest high of the 1s less the highest low of the 0s at slot centre, single-ended, so it holds
+    the kicks of latch inputs that change during hold (settled: from median levels). idd is one
+    retimer's mean supply current over the check."""
     t = w["time"]
     ck = w["v(ck12p)"] - w["v(ck12n)"]
     rises = crossings(t, ck, True)
@@ -206,6 +189,8 @@ def run_offsets(offs: list[float], corner: str, ckswing: float, tag: str) -> dic
 
 
 def sweep(corner: str, ckswing: float, jobs: int) -> dict[float, dict]:
+    """Offsets in 5 ps steps from -15 to 95 ps, then 1 ps steps beside each edge of the window: the
+    offsets at which every stream carries the right bit with the fixed latency."""
     coarse = [x * 1e-12 for x in range(-15, 96, 5)]
     halves = [coarse[0::2], coarse[1::2]]
     res: dict[float, dict] = {}
@@ -275,6 +260,7 @@ def report(corner: str, res: dict[float, dict]) -> None:
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", nargs="+", default=[spice.corner_name()])
+    # 0.35 V is about the least the clock's buffer gives (0.36 V at ss)
     ap.add_argument("--ckswing", type=float, default=0.35, help="ck12 single-ended swing, V")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (one thread each)")
     ap.add_argument("--offset", type=float, nargs="+", help="only these offsets (ps), no sweep")

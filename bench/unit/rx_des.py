@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Block bench of rx_des and cml2cmos_12 on transistors, one corner a run (by hand).
+"""rx_des: the deserializer's bits, order, reset and capture margins, and cml2cmos_12's duty.
+
+Prints des_bits_checked, des_bit_errors, des_capture_margin_ps (the first 1:2 stages' least
+margin, ps, with each stage's late and early margins), the later stages' setup and hold, the
+latencies, des_supply_ua and c2c12_<corner>_duty_{y,yb}_pct, then "rx_des: PASS" or the count of
+failed checks. One corner a run; a part left out with --no-* is a failed check, not a pass.
 
     python3 bench/unit/rx_des.py [tt|ss|ff] [--no-main] [--no-sweep] [--no-duty]
 """

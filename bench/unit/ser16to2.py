@@ -1,22 +1,13 @@
 #!/usr/bin/env python3
-"""Unit bench of ser16to2 (14 ser_mux2) on transistors, one corner a run.
+"""ser16to2: PRBS7 words through the 16:2 tree on transistors, checked bit by bit, one corner a run.
 
-    python3 bench/unit/ser16to2.py [tt|ss|ff]        PRBS7 words through the tree, checked bit by bit
-    python3 bench/unit/ser16to2.py tt --dsweep        range of the ck1g56-to-d delay D the 16:8 accepts
-    python3 bench/unit/ser16to2.py ss --ck3sweep      range of the ck6-to-ck3 delay the 4:2 accepts
+Prints the bits checked and errors, whether rst cleared the outputs, each stage's clock-to-y delay,
+the setup and hold seen at the 4:2 inputs, the y/yb skew, the tree's supply current and the clock
+pins' load. It exits 1 on an error, on outputs not cleared during rst, or on wire loads in ser_mux2
+that do not match its fin counts. --dsweep and --ck3sweep print the ranges of the ck1g56-to-d delay
+the 16:8 accepts and of the ck6-to-ck3 delay the 4:2 accepts.
 
-Clocks are ideal CMOS pulses (8 ps edges) in the relation the divider chain gives: ck3 edges DLY3
-after ck6 falling edges, ck1g56 edges DLY1 after ck3 falling edges; complements exact. d_i carries
-bit b_i of a PRBS7 word (x^7 + x^6 + 1, 16 bits a word, b0 first in time), launched D after ck1g56
-rising with 10 ps edges. rst is held for the first two words (with data running), then released.
-E (ep, en) and O (op, on) drive one CML input pair each (the retimer's capture pair, 6 slvt fins a
-side, 100 uA tail) and 1 fF of route.
-
-Checks, each a failure when not met (exit 1): the wire loads in ser_mux2 match its fin counts; the
-run reaches its end; during rst ep = op = 0 and en = on = 1; after the pipeline fills, E and O
-sampled at each bit's centre equal b0 b2 .. b14 and b1 b3 .. b15 of each word, true and complement.
-Prints the bits checked and errors, the clock-to-y delay of each stage, the setup and hold window
-seen at the 4:2 inputs, the y/yb skew and the supply current (tree) and clock-pin power (sources).
+    python3 bench/unit/ser16to2.py [tt|ss|ff] [--words 56] [--d 100] [--dsweep | --ck3sweep]
 """
 from __future__ import annotations
 
@@ -132,6 +123,11 @@ def pwl(times: list[float], vals: list[int], edge: float) -> str:
 
 
 def deck(words: np.ndarray, d_delay: float, tstop: float, dly3: float, dly1: float) -> str:
+    # Clocks are ideal CMOS pulses (8 ps edges) in the divider chain's relation: ck3 edges dly3
+    # after ck6 falling edges, ck1g56 edges dly1 after ck3 falling edges, complements exact. d_i
+    # carries bit b_i of a word (b0 first in time), launched d_delay after ck1g56 rising with 10 ps
+    # edges, and rst is held through RST_WORDS with data running. E and O each drive one CML input
+    # pair (the retimer's capture pair, 6 slvt fins a side, 100 uA tail) and 1 fF of route.
     nw = len(words)
     r0 = T0 + T6 / 2 + dly3 + T6 + dly1
     t_rel = r0 + (RST_WORDS - 1) * 4 * T6 + 0.45 * 4 * T6
@@ -203,6 +199,8 @@ def clk_to_y(t, ck, y, vh, t_from):
 
 def run_once(corner: str, words: np.ndarray, d_delay: float, tag: str,
              dly3: float = DLY3, dly1: float = DLY1, full: bool = True) -> dict:
+    # After the pipeline fills, E and O sampled at each bit's centre must equal b0 b2 .. b14 and
+    # b1 b3 .. b15 of each word, true and complement; during rst ep = op = 0 and en = on = 1.
     nw = len(words)
     r0 = T0 + T6 / 2 + dly3 + T6 + dly1
     # E shows b0 of word w from the ck6 rising edge 520 ps (= 3.25 ck6 periods) after the ck1g56

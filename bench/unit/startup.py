@@ -1,12 +1,12 @@
-"""Start-up from zero: the bias and the blocks on its nb lines, from a cold supply.
+"""startup: the bias and its nb lines from a cold supply, and the dividers' phase after por.
 
-The supplies, iref, the logic's static lines and the bench clock rise together from 0 V in a `uic`
-run, and por from the shared stimuli is high from the start. The deck holds the lane's own instance
-lines of the bias, the clock front at dcc code 0, the dividers, the retimer and the output stage at
-the nominal taps, so every nb line carries its own load. The serializer's outputs are held static and
-the supply is ideal. Each nb must be within 1 % of its final value before por falls, and the dividers
-must come out of por with the phase that the same por gives in a run started from the DC operating
-point.
+Prints each nb's final value and settling time, settle_ns, por_margin_ns (por's fall less the last
+nb's settling), the ck6 and ck1g56 phases from zero and from the operating point with their errors,
+and phase_kept, then PASS or the count of failed checks. Each nb must be within 1 % of its final
+value before por falls, and the dividers must come out of por with the phase of a run started from
+the DC operating point.
+
+    python3 bench/unit/startup.py [--corner tt | --all] [--por-end NS] [--length NS]
 """
 from __future__ import annotations
 
@@ -103,6 +103,10 @@ def static_lines(vdd: float, cold: bool) -> str:
 
 
 def deck(corner: str, por_end: float, cold: bool, tstop: float) -> str:
+    # Cold: the supplies, iref, the logic's static lines and the bench clock rise together from 0 V
+    # in a `uic` run, with por high from the start. The lane's own instance lines of the bias, the
+    # clock front at dcc code 0, the dividers, the retimer and the output stage at the nominal taps
+    # give every nb line its own load; the serializer's outputs are static and the supply ideal.
     vdd = float(spice.corner_params(corner)["vdd"])
     start = " uic" if cold else ""
     return (f"* start-up {'from zero' if cold else 'from the operating point'}, {corner}\n"

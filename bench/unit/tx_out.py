@@ -1,26 +1,12 @@
 #!/usr/bin/env python3
-"""Development bench of tx_out (predrivers, slices, tail DACs, termination).
+"""tx_out: the output stage's levels, de-emphasis, pad return loss and eye, between ideal sources.
 
-Ideal sources around the block: six CML streams (high = vdd, low = vdd - 0.3 V, the least swing a
-cml_latch gives), an ideal 12.5 GHz CML select clock ck12 (high = vdd, low = vdd - 0.45 V), nb_pd
-and nb_dac each from an ideal 100 uA into a 10-fin nmos_lvt diode, static CMOS tap codes, and the
-pads into an ideal 50 ohm per side to a supply at vdd with 150 fF per side.
+Prints, per corner, each pad's levels and swing at main 45 and 63 and the lowest tail voltages, the
+de-emphasis over the post and pre sweeps with the largest step and the reversals in both slots, the
+return loss from 0.1 to 6.25 GHz and the pad capacitance, the select gates' load on ck12, each
+block's supply current, and a 25 Gb/s PRBS7 transient's errors, eye and select-to-output delay.
 
-Per corner it prints:
-  * levels at main 45 / pre 0 / post 0 and at main 63 (each pad's low and high, differential swing)
-    and the lowest tail-node voltage of each slice, from operating points;
-  * de-emphasis (steady and transition levels from operating points) over the post sweep 0..31 and
-    the pre sweep 0..15 at main 45, with the largest step and the count of reversals, in both slots;
-  * the pad capacitance Im(Y)/omega at 6.25 GHz and the differential return loss from 0.1 to
-    6.25 GHz from an .ac run (the bench's ideal load taken out of Y);
-  * the gate capacitance the select switches present on ck12p and ck12n (.ac);
-  * supply current per block (6 predriver chains, output stage, DAC logic);
-  * a 25 Gb/s transient of PRBS7 (two periods) into the ideal load: errors, eye height and width at
-    the pad, delay from the select edge to the output crossing. The width is counted over sampling
-    phases 0..40 ps after each slot's select edge, so an opening that runs past the next edge is
-    cut there (the figure is a lower bound).
-
-Usage: tx_out.py [tt|ss|ff ...] [--wire W] [--wire-out W] [--skip-tran]
+    python3 bench/unit/tx_out.py [tt|ss|ff ...] [--wire W] [--wire-out W] [--skip-tran]
 """
 from __future__ import annotations
 
@@ -60,6 +46,10 @@ def prbs7(n: int, seed: int = 0x7F) -> np.ndarray:
 
 
 def common(corner: str, wire: float, wire_out: float) -> tuple[str, float]:
+    # Ideal sources around the block: six CML streams (high = vdd, low = vdd - 0.3 V, the least
+    # swing a cml_latch gives), a 12.5 GHz CML ck12 (high = vdd, low = vdd - 0.45 V), nb_pd and
+    # nb_dac each from 100 uA into a 10-fin nmos_lvt diode, static CMOS tap codes, and the pads
+    # into 50 ohm per side to vdd with 150 fF per side.
     p = spice.corner_params(corner, wire=wire, wire_out=wire_out)
     vdd = float(p["vdd"])
     deck = spice.header(corner, wire=wire, wire_out=wire_out)
@@ -215,7 +205,8 @@ def de_emphasis(de: np.ndarray, tap_is_post: int, even: int):
 
 # ---------------------------------------------------------------------------------------------
 def ac_pad(corner, wire, wire_out):
-    """Differential pad admittance of tx_out (ideal load taken out) and the select gate load."""
+    """Differential pad admittance of tx_out (ideal load taken out) and the select gate load.
+    The pad capacitance is Im(Y) / omega at 6.25 GHz."""
     deck, vdd = common(corner, wire, wire_out)
     deck += code_sources(vdd, 45, 0, 0) + static_streams(vdd)
     deck += f"Vck12p ck12p 0 dc {vdd} ac 0\nVck12n ck12n 0 dc {vdd - CK_SWING} ac 0\n"
@@ -260,7 +251,9 @@ def read_wrdata(path: Path, ncols: int) -> np.ndarray:
 
 # ---------------------------------------------------------------------------------------------
 def tran_eye(corner, wire, wire_out, main=45, pre=2, post=8, nbits=254):
-    """PRBS7 at 25 Gb/s into the ideal load: errors and eye at the pad."""
+    """PRBS7 at 25 Gb/s into the ideal load: errors and eye at the pad. The width is counted over
+    sampling phases 0..40 ps after each slot's select edge, so an opening that runs past the next
+    edge is cut there (the figure is a lower bound)."""
     deck, vdd = common(corner, wire, wire_out)
     deck += code_sources(vdd, main, pre, post)
     deck += "Cfp txp 0 150f\nCfn txn 0 150f\n"

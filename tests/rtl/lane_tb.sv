@@ -1,12 +1,7 @@
-// lane_tb: test harness around tx_logic with a model of the lane's clock dividers (design review R1).
-// ck3 (3.125 GHz) comes from the bench. As in the lane (cells/README.md, Clocks and timing):
-// ck1g56 = div(ck3b) toggles on ck3's falling edge, ckword = div(ck1g56b) toggles on ck1g56's
-// falling edge, and por alone holds both dividers (q low). Nothing from the logic reaches them: if the
-// logic ever needed its clocks stopped or reset to leave RESET, the cases on this harness would hang
-// on their cycle limits. Test code only (not synthesised).
+// tx_logic beside a model of the lane's clock dividers (test code only).
 `timescale 1ps/1ps
 module lane_tb (
-    input  logic        ck3,
+    input  logic        ck3,          // 3.125 GHz from the bench
     input  logic        por,
     output logic        ck1g56,
     output logic        ckword,
@@ -30,6 +25,9 @@ module lane_tb (
     output logic [2:0]  state,
     output logic [3:0]  error_code
 );
+    // ck1g56 = div(ck3 inverted) and ckword = div(ck1g56 inverted) as in the lane, and por alone
+    // holds both. Nothing from the logic reaches them, so if the logic ever needed its clocks
+    // stopped or reset to leave RESET, every case on this harness would hang on its cycle limit.
     always @(negedge ck3 or posedge por)
         if (por) ck1g56 <= 1'b0; else ck1g56 <= ~ck1g56;
     always @(negedge ck1g56 or posedge por)

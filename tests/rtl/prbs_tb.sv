@@ -1,4 +1,4 @@
-// prbs_tb: the generator and the checker side by side, each with its own ports (test code only).
+// The generator and the checker side by side, each with its own ports (test code only).
 `timescale 1ps/1ps
 module prbs_tb (
     input  logic        clk,

@@ -1,4 +1,4 @@
-// rx_tb: rx_logic beside a model of the receiver's clock dividers (test code only).
+// rx_logic beside a model of the receiver's clock dividers (test code only).
 `timescale 1ps/1ps
 module rx_tb (
     input  logic              ck3,

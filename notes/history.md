@@ -1,0 +1,102 @@
+# Run history
+
+The runs that gave the project's figures over time, and the figures that later designs replaced.
+The design failures themselves, with cause and fix, are in `failures.md` next to this note. Current
+figures are in the README and the datasheet.
+
+## CI time
+
+Each row is a run of `.ci/run` on a clean clone with an empty HOME and the shared files beside it.
+CPU-minutes are the user and system time of everything the run started, as `.ci/run` prints it. CI's
+budget is 45 minutes wall and 200 CPU-minutes.
+
+| commit | wall, min | CPU-min | what changed, what the run showed |
+|---|---|---|---|
+| bb6070b | 51.2 | 282.0 | driver sweeps with the bias cell in the deck, the dcc's DAC table from scratch |
+| df1e22f | 53.2 | 249.3 | the timing bench about half of it (68.6 and 339.7 on the landing machine) |
+| 29dece5 | 37.8 | 221.9 | timing at a 2 ps step, light decks for the search |
+| fd8b132 | 38.8 | 222.1 | bias held at its operating point in the driver sweeps and the DAC table; crossed-corner runs beside it |
+| c575c17 | 34.5 | 209.0 | the same, crossed-corner runs beside it |
+| 1da7b57 | 31.4 | 180.8 | the lane's operating point without the transient fallback |
+| 89a84fc | 31.7 | 180.8 | the same benches |
+| dffcf87 | 33.3 | 190.3 | duty transients at 1 ps, the machine to itself |
+| 064a61b | 53.1 | 289.4 | the logic's flow new in CI (39.7 CPU-minutes, 26.2 minutes wall) |
+| 31faf53 | 47.2 | 307.9 | routing on four threads; every ngspice run slower beside the router |
+| 46b0643 | | | stopped: KLU at ff (every ff run that used it) |
+| 218e7c5 | 26.9 | 185.0 | de-emphasis on its own short bench, the flow first on two routing threads |
+| d9dd78d | 23.8 | 160.3 | the same benches, the same figures |
+| d07b71d | | | stopped: fault_pre_sign's patch still named the pads after the T-coils |
+| a8dcf56 | 25.4 | 122.8 | the pad's T-coils; SIGNOFF OPEN, 35 of 55 items (the receiver not built), faults 6 of 6 |
+| 93fc4a1 | 42.5 | 235.1 | the receiver; 55 of 55 items, faults 9 of 9, SIGNOFF FAIL on three stale pending rows |
+| 04824b4 | 41.0 | 214.1 | the same design; SIGNOFF PASS, 55 of 55 items, faults 9 of 9 |
+
+With the receiver the four lane runs take about 29 CPU-minutes each (27 minutes wall at tt by hand),
+against about 5 for the transmitter alone. ci_time stands in `signoff/pending` with the latest run.
+
+## Release check of 218e7c5
+
+`signoff run signoff/sprtx.toml --release` on a clean clone of 218e7c5 with the shared files beside
+it (2026-12-21, the machine to itself) ended SIGNOFF FAIL after 64.1 minutes wall and 261.2
+CPU-minutes. Lock PASS. Spec FAIL, 34 of 55 items met: the 20 receiver rows (not built then) and
+return_loss_ff_rc (9.499 dB against 10). Faults FAIL, 7 of 8 caught: fault_capture_phase on
+capture_margin at tt (7.93 ps) and ff (-5.00 ps; at ss the patched copy read 27.00 ps, its slot
+margin 4.94 ps); fault_predrv_cap not caught (model eye width 0.4857 / 0.4467 / 0.4787 UI at tt / ss
+/ ff with it, 0.4588 / 0.4064 / 0.4901 without).
+
+## Figures the T-coils replaced
+
+Before the pad's T-coils (CI run of 218e7c5) the pad read 363 fF a side and the return loss 9.50 dB
+at ff_rc (9.499 in the release check). The CI run of a8dcf56, the first with the T-coils, gave a
+far-end eye of 80.33 / 64.85 / 87.01 / 57.35 mV at tt / ss / ff / ss_rc at the ideal far end (150 fF
+and 50 ohm). From 93fc4a1 the far-end rows are taken at the receiver's pads; against a8dcf56 the eye
+moved to 80.26 / 67.03 / 80.78 / 52.46 mV, its width from 0.858 / 0.849 / 0.847 / 0.847 to 0.857 /
+0.848 / 0.848 / 0.845 UI, the model's agreement from 2.71 / 0.38 / 3.47 / 1.59 to 2.63 / 3.61 / 3.98 /
+7.58 %, the droop from 1.88 / 1.38 / 2.12 / 1.16 to 2.53 / 3.03 / 3.43 / 5.67 mV and the energy from
+0.9697 / 0.7721 / 1.2171 / 0.9540 to 0.9690 / 0.7663 / 1.2206 / 0.9524 pJ/bit, with the same trained
+presets.
+
+The plots of eyes, training and margins in `doc/` were made by the commands of `make docs` on
+aa1d508 (2026-12-21), before the T-coils, when the CI run's eyes were 70.68 / 54.82 / 79.79 mV at tt
+/ ss / ff. They were not made again.
+
+## The receiver by hand before CI
+
+The first receiver figures came from `python3 bench/lane.py --corner C --far-end rx` on the tree of
+49b5bce (2026-12-21) with the run ending 4 ns after the data where the committed bench ends 2 ns
+after. They equal the CI run of 93fc4a1 at tt, ss and ff, and the slow crossing's rows stayed in
+`signoff/pending` until that run showed them.
+
+## Timing bench's light deck
+
+At tt the light deck's margins lay within 0.35 ps of the whole-deck search's (36.41 / 37.78 ps early
+/ late in the CI run of 89a84fc against 36.10 / 38.10 in that of df1e22f); at ss_cold, ff_hot and
+ff_rc the first light deck (predriver outputs open) and the final one gave the same margins to the
+last digit.
+
+## Crossings before the T-coils
+
+The pad's return loss at the crossings that no row locks, from the crossed-corner runs on fd8b132
+(2026-12-21), before the T-coils: 10.81 dB (289 fF a side) at ss_cold, 10.95 (309) at ff_hot, 9.69
+(344) at ff_rc and 12.47 (253) at ss_rc_cold. With the T-coils the driver bench reads 15.78 / 20.47 /
+14.61 / 22.91 dB there (the datasheet, Beyond the locked corners).
+
+## Benches
+
+- timing: a light run, which decides bits on the predrivers alone, took 78 s at tt where a run of the
+  whole deck took 132 s. The search took 8 to 9 runs a corner at tt, ss and ff in the CI run of
+  29dece5 (capture_runs, the whole d = 0 run included), before the rule that leaves an edge alone
+  once its figure reaches the other edge's failing bound.
+- decap: the replay is linear, so a corner's grid of 60 values took about 20 CPU-seconds, most of it
+  spent loading decks.
+- preset_sweep: until the logic trained the taps, the lane bench ran one fixed preset, which this
+  sweep chose. The model's training then replaced it.
+- dcc: the DAC table with nb_ck held at its code-0 level agreed within 1.3 ppm with the whole deck at
+  every code (tt, seed 0, by hand, 2026-12-21), in 13 CPU-s where the whole deck's 128 operating
+  points took 57.
+
+## The samplers' clock load
+
+cml2cmos_12's output stage was sized for one sampler clock pin of 26 gate fins (2.6 to 3.2 fF) and
+the deserializer's clock pin, with their route: 5 fF assumed. The sampler as built puts 68 gate fins
+on ck, and the samp bench read ck_load_ff = 5.50 at tt (by hand, 2026-12-21). The rxclk bench loads
+each output with 8 fF, and the lane runs carry the real pins.
