@@ -86,13 +86,14 @@ corners are in `DATASHEET.md`.
 
 signoff judges the specification's rows and planted faults, and every one of them passed in that
 run. What the project still counts as unmet or not built stands in `signoff/pending`, each row with
-its reason and best figure, and CI prints it after the run: CI's CPU time (214.1 CPU-minutes against
-200), the sampler's resolution time at ss, the CTLE's linearity at the fast crossing, the CDR's dither
-on the rtl bench, the deserializer's block bench outside CI, the model's ideal far end, the lane and
-the duty DAC's step with every wire load doubled, the dcc's linear first stage at 0.25-0.29 V of
-swing, two block-bench misses at the crossings, the model's droop term and the two planted faults that
-run at `--release` only. No release can be cut while the list holds a row that is not shown out of
-reach.
+its reason and best figure, and CI prints it after the run: CI's time (214.1 CPU-minutes against 200
+in the run above, 47.7 minutes and 262.4 CPU-minutes in the clean-clone run of 9cdd846, the same
+design with these documents), the sampler's resolution time at ss, the CTLE's linearity at the fast
+crossing, the CDR's dither on the rtl bench, the deserializer's block bench outside CI, the model's
+ideal far end, the lane and the duty DAC's step with every wire load doubled, the dcc's linear first
+stage at 0.25-0.29 V of swing, two block-bench misses at the crossings, the model's droop term and
+the two planted faults that run at `--release` only. No release can be cut while the list holds a
+row that is not shown out of reach.
 
 ## Set-up
 

@@ -29,6 +29,7 @@ budget is 45 minutes wall and 200 CPU-minutes.
 | a8dcf56 | 25.4 | 122.8 | the pad's T-coils; SIGNOFF OPEN, 35 of 55 items (the receiver not built), faults 6 of 6 |
 | 93fc4a1 | 42.5 | 235.1 | the receiver; 55 of 55 items, faults 9 of 9, SIGNOFF FAIL on three stale pending rows |
 | 04824b4 | 41.0 | 214.1 | the same design; SIGNOFF PASS, 55 of 55 items, faults 9 of 9 |
+| 9cdd846 | 47.7 | 262.4 | documents only; every figure the same, every bench 10 to 40 % more CPU on the same host |
 
 With the receiver the four lane runs take about 29 CPU-minutes each (27 minutes wall at tt by hand),
 against about 5 for the transmitter alone. ci_time stands in `signoff/pending` with the latest run.
