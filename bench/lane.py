@@ -270,7 +270,7 @@ def rx_nodesets(deck: str, far: str, ideal_far: str, hdr: str, net: str, vdd: fl
 
 
 def rx_training(mdl, preset: dict, hdr: str, net: str, vdd: float, a, corner: dict,
-                wd: Path) -> tuple[dict, object]:
+                wd: Path, ph: spice.Phases) -> tuple[dict, object]:
     """The receiver's model at this corner and its logic on it: the codes the transistor lane runs
     at, the rows cdr_lock and cdr_slips, and the model itself (None where there is none). Without a
     transmitter model, or where the receiver's training ends in ERROR, the lane runs at the codes
@@ -288,6 +288,7 @@ def rx_training(mdl, preset: dict, hdr: str, net: str, vdd: float, a, corner: di
     name = a.corner or spice.corner_name()
     ac = ctle_bench.ac_run(ctle_bench.Deck(hdr, net, vdd), spice.workdir(f"{wd.name}/ctle"))
     ctle_bench.write_table(wd / "ctle.json", name, corner, ac["f"], ac["h"])
+    ph.lap("ctle .ac")
     text, tstop = rxclk.deck(hdr, net, vdd, False)
     cwd = wd / "rxclk"
     spice.run(text, cwd, "rxclk")
@@ -296,12 +297,16 @@ def rx_training(mdl, preset: dict, hdr: str, net: str, vdd: float, a, corner: di
     (wd / "pi.json").write_text(json.dumps({"format": "sprtx-pi-1", "corner": name,
                                             "period_s": stimuli.PER12,
                                             **rxclk.phase_table(w["time"], w, vdd)}) + "\n")
+    ph.lap("rx_clk 64-code run")
     rxm = rx.RxModel(tx=mdl, tx_preset=dict(preset), ctle=rx.Ctle.load(wd / "ctle.json"),
                      pi=rx.PhaseTable.load(wd / "pi.json"), rx_clock_s=RX_PHASE,
                      meta={"corner": name, "made_by": "python3 bench/lane.py (rx_training)"})
     rxm.save(wd / "rx_model.json", tx_model="model.json")
+    ph.lap("receiver model")
     tr = rxtrain.train_rx(wd / "rx_model.json", wd / "rxtrain")
+    ph.lap("receiver training")
     rows = rxtrain.cdr_rows(wd / "rx_model.json", wd / "rxcdr")
+    ph.lap("cdr lock and track cases")
     spice.figure("cdr_lock_failures", rows["lock_failures"], "{:d}")
     spice.figure("cdr_slips", rows["slips"], "{:d}")
     for ln in rows["details"]["lock_misses"] + rows["details"]["track"]:
@@ -383,6 +388,7 @@ def main() -> int:
     ap.add_argument("--launch-ps", type=float, default=LAUNCH_PS,
                     help="ck1g56 rising to d (by hand: the ends of the 16:8 stage's window)")
     a = ap.parse_args()
+    ph = spice.Phases("lane")
     if a.corner:
         spice.os.environ.setdefault("SPRTX_CORNER", a.corner)
     over = {} if a.wire is None else {"wire": a.wire}
@@ -399,6 +405,7 @@ def main() -> int:
     spice.figure("channel_loss_db", loss, "{:.3f}")
     t_ch = channel_delay(a.channel, wd / "channel_pulse")
     spice.figure("channel_delay_ps", t_ch * 1e12, "{:.1f}")
+    ph.lap("channel")
 
     # 2. the model at this corner, from its own transistor runs
     model_bench = _bench_module("model")
@@ -407,6 +414,7 @@ def main() -> int:
     except model_bench.DeadOutput as e:
         print(f"lane: model: {e}: its eye is closed, and there is nothing to train on", file=sys.stderr)
         mdl = None
+    ph.lap("transmitter model build")
 
     # 3. training: the logic on the model, from power-up to MISSION; without a model, or where it
     # ends in ERROR, the lane runs at the nominal preset and dcc code 0 and prints what it gives
@@ -432,16 +440,18 @@ def main() -> int:
             plot_training(res, a.plot_training,
                           f"python3 bench/lane.py --corner {a.corner or spice.corner_name()}: "
                           f"training on the model, {a.channel}")
+    ph.lap("transmitter training")
 
     # 3b. the receiver: its model at this corner (the CTLE's .ac table, the PI's phase table from
     # rx_clk, on the transmitter's model at the trained preset) and its logic trained on it
     rx = a.far_end == "rx"
     rxm = None
     if rx:
-        codes, rxm = rx_training(mdl, preset, hdr, net, vdd, a, corner, wd)
+        codes, rxm = rx_training(mdl, preset, hdr, net, vdd, a, corner, wd, ph)
 
     # 4. ck1g56 edges at the dcc code the lane runs with
     rise, why = clock_prerun(hdr, net, vdd, wd, dcc)
+    ph.lap("clock pre-run")
     if why:
         print(f"lane: clock pre-run: {why}: the lane runs at the nominal preset and dcc code 0, its "
               f"words launched every 640 ps from {rise[0] * 1e9:.2f} ns", file=sys.stderr)
@@ -480,7 +490,15 @@ def main() -> int:
                                                  vdd, codes, wd) + ".tran", 1)
     else:
         deck = deck.replace(".tran", spice.nodesets(deck, wd, "lane_op") + ".tran", 1)
-    spice.run(deck, wd, "lane")
+    ph.lap("operating points")
+    dev = spice.device_count(deck)
+    log = spice.run(deck.replace("\nrun\n", "\nrun\nrusage all\n", 1), wd, "lane")
+    ru = spice.rusage(log)
+    ph.lap("transient")
+    print(f"lane: transient: {tstop * 1e9:.3f} ns, {ru['timepoints']:.0f} time points "
+          f"({ru['accepted']:.0f} accepted, {ru['rejected']:.0f} rejected), {ru['iterations']:.0f} "
+          f"iterations, {ru['equations']:.0f} equations, {ru['tran_s']:.1f} s of analysis; devices "
+          + ", ".join(f"{k} {v}" for k, v in sorted(dev.items())), file=sys.stderr, flush=True)
     w = spice.read_raw(wd / "lane.raw")
     t = w["time"]
     spice.require_end(t, tstop, "lane")
@@ -535,6 +553,8 @@ def main() -> int:
                  f"python3 bench/lane.py --corner {a.corner or spice.corner_name()}\nfar-end eye, "
                  f"{a.channel}, taps {preset['main']}/{preset['pre']}/{preset['post']}, "
                  f"{fe['checked']} bits checked")
+    ph.lap("figures")
+    ph.report()
     return 0
 
 

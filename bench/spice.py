@@ -12,6 +12,7 @@ import os
 import re
 import struct
 import subprocess
+import sys
 import threading
 import tomllib
 from pathlib import Path
@@ -289,3 +290,102 @@ def figure(name: str, value: float, fmt: str = "{:.6g}") -> None:
     if value is None or not np.isfinite(value):
         raise SimError(f"figure {name} is not a number ({value})")
     print(f"{name} = " + fmt.format(value), flush=True)
+
+
+def cpu_s() -> float:
+    """CPU-seconds of this process and of every child it has waited for (ngspice, Icarus)."""
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
+class Phases:
+    """CPU- and wall-seconds of a bench's phases, one line each to stderr as each ends, and the
+    table at the end (notes/history.md, Simulation cost)."""
+
+    def __init__(self, bench: str):
+        import time
+        self._time = time.monotonic
+        self.bench = bench
+        self.rows: list[tuple[str, float, float]] = []
+        self._cpu, self._wall = cpu_s(), self._time()
+
+    def lap(self, name: str) -> None:
+        cpu, wall = cpu_s(), self._time()
+        self.rows.append((name, cpu - self._cpu, wall - self._wall))
+        self._cpu, self._wall = cpu, wall
+        print(f"{self.bench}: cpu: {name}: {self.rows[-1][1]:.1f} CPU-s, {self.rows[-1][2]:.1f} s",
+              file=sys.stderr, flush=True)
+
+    def report(self) -> None:
+        total = sum(r[1] for r in self.rows)
+        print(f"{self.bench}: cpu: total {total:.1f} CPU-s, "
+              f"{sum(r[2] for r in self.rows):.1f} s wall", file=sys.stderr, flush=True)
+
+
+RUSAGE = {"timepoints": "Transient timepoints", "accepted": "Accepted timepoints",
+          "rejected": "Rejected timepoints", "equations": "Circuit Equations",
+          "iterations": "Transient iterations", "tran_s": "Transient analysis time"}
+
+
+def rusage(log: str) -> dict[str, float]:
+    """ngspice's `rusage all` of a transient, from its log: time points (all, accepted, rejected),
+    the circuit's equations, Newton iterations and the analysis time; a missing line raises."""
+    out = {}
+    for k, label in RUSAGE.items():
+        m = re.findall(rf"^{re.escape(label)}\s*=\s*(\S+)", log, re.M)
+        if not m:
+            raise SimError(f"rusage: no '{label}' in the log")
+        out[k] = float(m[-1])
+    return out
+
+
+def device_count(deck: str) -> dict[str, int]:
+    """Devices of a deck once flat, by first letter (N: transistors, R, C, L, V, ...): every
+    .subckt's own lines, each X instance expanded, the .include'd levels read."""
+    def text_of(d: str) -> str:
+        out = []
+        for ln in d.splitlines():
+            m = re.match(r"\.include\s+(\S+)", ln, re.I)
+            if m and Path(m.group(1)).suffix == ".sp" and Path(m.group(1)).is_file():
+                out.append(text_of(Path(m.group(1)).read_text()))
+            else:
+                out.append(ln)
+        return "\n".join(out)
+    lines = []
+    for ln in text_of(deck).splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    subs: dict[str, list[str]] = {}
+    top: list[str] = []
+    cur = None
+    for ln in lines:
+        s = ln.strip()
+        low = s.lower()
+        if low.startswith(".subckt"):
+            cur = s.split()[1].lower()
+            subs[cur] = []
+        elif low.startswith(".ends"):
+            cur = None
+        elif s and s[0].isalpha():
+            (subs[cur] if cur else top).append(s)
+    memo: dict[str, dict[str, int]] = {}
+
+    def count(body: list[str]) -> dict[str, int]:
+        n: dict[str, int] = {}
+        for s in body:
+            k = s[0].upper()
+            if k == "X":
+                toks = [t for t in s.split() if "=" not in t]
+                sub = next((t.lower() for t in reversed(toks) if t.lower() in subs), None)
+                if sub is None:
+                    raise SimError(f"device_count: no .subckt for {toks[0]}")
+                if sub not in memo:
+                    memo[sub] = count(subs[sub])
+                for kk, v in memo[sub].items():
+                    n[kk] = n.get(kk, 0) + v
+            else:
+                n[k] = n.get(k, 0) + 1
+        return n
+    return count(top)
