@@ -101,3 +101,37 @@ cml2cmos_12's output stage was sized for one sampler clock pin of 26 gate fins (
 the deserializer's clock pin, with their route: 5 fF assumed. The sampler as built puts 68 gate fins
 on ck, and the samp bench read ck_load_ff = 5.50 at tt (by hand, 2026-12-21). The rxclk bench loads
 each output with 8 fF, and the lane runs carry the real pins.
+
+## Where the link run's CPU goes (2026-12-22)
+
+We timed the lane bench with the receiver as its far end (`python3 bench/lane.py --far-end rx`) at
+tt and ss, side by side on one 8-core host, on the tree of 4a54b3c (the phase laps and ngspice's
+`rusage all` that the bench now prints to stderr). Both runs gave the figures of the CI run of
+04824b4 to the printed digit.
+
+| phase | tt, CPU-s | ss, CPU-s |
+|---|---|---|
+| channel (loss, pulse) | 0.7 | 0.6 |
+| transmitter model build (its own transistor runs) | 71.0 | 61.1 |
+| transmitter training (Icarus) | 3.1 | 3.1 |
+| CTLE .ac | 6.5 | 4.0 |
+| rx_clk 64-code run (PI table) | 107.7 | 98.3 |
+| receiver training (Icarus) | 4.1 | 4.0 |
+| 48 CDR lock cases and 2 x 100000 tracked bits (Icarus) | 73.0 | 71.1 |
+| clock pre-run | 14.0 | 11.4 |
+| operating points (transmitter, receiver alone) | 94.7 | 78.7 |
+| transient | 953.9 | 1045.5 |
+| figures | 18.6 | 0.9 |
+| total | 1347.4 (22.5 min) | 1378.8 (23.0 min) |
+
+The transient covers 11.72 ns at tt (11.74 at ss): 9234 time points, 23 rejected (9284 and 14 at
+ss), 14055 equations, about 0.10 CPU-s a point. The deck holds 4799 transistors, 3657 capacitors,
+1187 resistors and 534 inductors. With the largest step at 2 ps the window needs at least 5861
+points, so the step control sets about 63 % of them and the truncation error the rest. The
+transient is 71 to 76 % of the run; everything before it is 6 to 6.5 CPU-minutes, of which the
+PI table, the operating points and the CDR cases are three quarters.
+
+Not done yet: a run with the largest step at 3 and 4 ps on the same deck was started and stopped
+unfinished at the end of the session, so no step-control figure exists. No change to the run was
+made. On this host the run takes 22.5 CPU-minutes, against about 29 on the host of the earlier CI
+runs; the target of half stands against this table.
