@@ -416,18 +416,13 @@ def read_table(path: Path) -> tuple[np.ndarray, np.ndarray]:
 # ---- MAIN ----
 
 
-def _cpu() -> float:
-    t = os.times()
-    return t.user + t.system + t.children_user + t.children_system
-
-
 def main() -> int:
     ap = argparse.ArgumentParser(description="CTLE bench (rx_term, ctle, bias)")
     ap.add_argument("--corner", help="tt, ss, ff; by hand also a crossing of "
                                      "bench/crossed_corners.toml")
     ap.add_argument("--table", type=Path, help="every code's response as JSON")
     a = ap.parse_args()
-    start = _cpu()
+    start = spice.cpu_s()
     if a.corner and os.environ.get("SIGNOFF_HEADER") and a.corner != spice.corner_name():
         print(f"ctle: FAIL: --corner {a.corner} contradicts SIGNOFF_CORNER", file=sys.stderr)
         return 2
@@ -478,7 +473,7 @@ def main() -> int:
     except (spice.SimError, measure.MeasureError) as e:
         print(f"ctle: FAIL: {e}", file=sys.stderr)
         return 1
-    spice.figure("cpu_s", _cpu() - start, "{:.1f}")
+    spice.figure("cpu_s", spice.cpu_s() - start, "{:.1f}")
     return 0
 
 

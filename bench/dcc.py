@@ -10,7 +10,6 @@ flip_code, flip_code_offset, cmp_offset_pct and cmp_tau_s.
 """
 from __future__ import annotations
 
-import os
 import re
 import sys
 import threading
@@ -487,16 +486,10 @@ def verify_walk(hdr, net, vdd, wd, seed, st: dict) -> tuple[list[dict], tuple[fl
     return chk, corr, short
 
 
-def _cpu() -> float:
-    """CPU seconds of this process and of its finished children (the ngspice and Icarus runs)."""
-    t = os.times()
-    return t.user + t.system + t.children_user + t.children_system
-
-
 def main() -> int:
     import train
 
-    t_start = _cpu()
+    t_start = spice.cpu_s()
     hdr = spice.header()
     net = spice.cells()
     vdd = _param(hdr, "vdd")
@@ -637,7 +630,7 @@ def main() -> int:
         p(f"loop{tag}_locked", int(bool(lp["locked"])))
         p(f"loop{tag}_sat", int(bool(lp["sat"])))
         p(f"loop{tag}_steps", len(lp["trace"]))
-    p("cpu_s", _cpu() - t_start)
+    p("cpu_s", spice.cpu_s() - t_start)
     return 0
 
 

@@ -17,6 +17,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
 import train  # noqa: E402  (build, run_module, TrainError)
 from train import TrainError  # noqa: E402
 
@@ -36,11 +37,6 @@ LOCK_WORDS = 2048
 SCAN_WORDS = 2400
 # training waits for the logic's own time-outs: 32 scores of up to 1023 words, CDR's 8192, the scan
 TRAIN_WORDS = 64 + 32 * (1023 + 8) + 8192 + SCAN_WORDS + 200
-
-
-def _cpu() -> float:
-    t = os.times()
-    return t.user + t.system + t.children_user + t.children_system
 
 
 def _model_file(rx_model, wd: Path) -> Path:
@@ -96,7 +92,7 @@ def _run(rx_model, wd, seed: int, cases: list, tag: str) -> dict:
 def train_rx(rx_model, wd, seed: int = 1) -> dict:
     """rx_logic from power-up on the model at 0 ppm from the model's own phase, to MISSION or
     ERROR."""
-    cpu0 = _cpu()
+    cpu0 = spice.cpu_s()
     case = {"name": "train", "ppm": 0.0, "phase_s": 0.0, "stages": [[S_MISSION, TRAIN_WORDS]],
             "track_bits": 0, "trace": True}
     c = _run(rx_model, wd, seed, [case], "train")["cases"][0]
@@ -107,7 +103,7 @@ def train_rx(rx_model, wd, seed: int = 1) -> dict:
     return {"state": c["state"], "error_code": c["error_code"], "ctle": c["ctle"],
             "data_code": c["data_code"], "edge_code": c["edge_code"], "offset": c["offset"],
             "chk_locked": bool(c["chk_locked"]), "chk_errors": c["chk_errors"], "words": c["words"],
-            "scores": c["scores"], "data_trace": c["trace"], "cpu_s": _cpu() - cpu0}
+            "scores": c["scores"], "data_trace": c["trace"], "cpu_s": spice.cpu_s() - cpu0}
 
 
 def _row_cases() -> list:
@@ -130,7 +126,7 @@ def cdr_rows(rx_model, wd, seed: int = 1) -> dict:
     MISSION: changes of the decided bit's index against the UI (slips) plus bit errors (the model's
     count against the sent PRBS7 or the checker's, the larger). A case that never tracks, or whose
     checker drops lock, counts at least 1."""
-    cpu0 = _cpu()
+    cpu0 = spice.cpu_s()
     cases = _row_cases()
     res = _run(rx_model, wd, seed, cases, "cdr")["cases"]
     misses = [f"{c['name']}: {c['fault']}" for c in res if c["fault"]]
@@ -156,7 +152,7 @@ def cdr_rows(rx_model, wd, seed: int = 1) -> dict:
                "lock_words": [min(words), max(words)] if words else None,
                "track": lines,
                "cases": [{k: v for k, v in c.items() if k != "scores"} for c in res],
-               "cpu_s": _cpu() - cpu0}
+               "cpu_s": spice.cpu_s() - cpu0}
     return {"lock_failures": len(misses), "slips": slips, "details": details}
 
 
