@@ -94,6 +94,16 @@ def _finite(name, a) -> np.ndarray:
     return a
 
 
+def superpose(b, pulse, npair: int) -> np.ndarray:
+    """One stream's pulses, pulse shifted by k periods and scaled by b[k], summed on the DT grid
+    (npair * M + pulse.size samples). Added pulse by pulse: np.convolve of the sparse train gives
+    the same sums at a thousand times the cost."""
+    v = np.zeros(npair * M + pulse.size)
+    for k in np.flatnonzero(np.asarray(b)[:npair]):
+        v[k * M:k * M + pulse.size] += pulse
+    return v
+
+
 @dataclass
 class Model:
     """The model at one corner. Units: s, V, mA, %; codes are the DACs' integer codes."""
@@ -264,12 +274,7 @@ class Model:
         be = b[0::2]
         bo = np.zeros(npair, dtype=int)
         bo[:b[1::2].size] = b[1::2]
-        n = npair * M + he.size
-        te = np.zeros(npair * M)
-        to = np.zeros(npair * M)
-        te[::M] = be
-        to[::M] = bo
-        v = np.convolve(te, he)[:n] + np.convolve(to, ho)[:n]
+        v = superpose(be, he, npair) + superpose(bo, ho, npair)
         g = start + np.arange(v.size) * DT
         t = np.arange(0.0, b.size * UI + tail, dt)
         if t[-1] > g[-1]:

@@ -438,11 +438,7 @@ def wave(start: float, he, ho, v0: float, bits, dt: float = 0.25e-12,
     if b.ndim != 1 or b.size < 2 or not np.all((b == 0) | (b == 1)):
         raise ModelError("wave: bits must be a sequence of 0 and 1")
     npair = (b.size + 1) // 2
-    te, to = np.zeros(npair * M), np.zeros(npair * M)
-    te[::M] = b[0::2]
-    to[:b[1::2].size * M:M] = b[1::2]
-    n = npair * M + he.size
-    v = np.convolve(te, he)[:n] + np.convolve(to, ho)[:n]
+    v = pdm.superpose(b[0::2], he, npair) + pdm.superpose(b[1::2], ho, npair)
     g = start + np.arange(v.size) * DT
     t = np.arange(0.0, b.size * UI + tail, dt)
     if t[-1] > g[-1]:
