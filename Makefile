@@ -1,5 +1,7 @@
 PY ?= python3
 CORNER ?= tt
+# numpy's BLAS on one thread: benches run side by side, and its idle threads spin on the shared cores
+export OPENBLAS_NUM_THREADS = 1
 
 .PHONY: deps lane lane17 echo test signoff channel rtl flow model dcc driver emphasis timing decap-sweep crossed wire2 window docs clean
 
