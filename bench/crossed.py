@@ -126,7 +126,7 @@ def benches(crossing: str) -> list[Bench]:
                      source="cml_latch output, >= 0.3 V single-ended (its header)"),
                rep("bits_checked"), rep("diff_min_mv"), rep("tcq_max_ps"), rep("idd_ma")],
               parse=_parse_retimer, note="offset 40 ps only"),
-        # whole: its importable flip_code_offset gives one seed without the settling correction,
+        # whole: the importable flip_code_offset gives one seed without the settling correction,
         # which is another figure than duty_error
         Bench("dcc", ["bench/dcc.py"],
               [Check("duty_error_pct", "dcc.duty_error_pct"),

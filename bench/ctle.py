@@ -13,14 +13,12 @@ from __future__ import annotations
 import argparse
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import driver  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -37,8 +35,8 @@ SAMPLERS, SAMPLER_FINS, SAMPLER_SOURCE = 4, 12, 0.2
 F_STEP, F_MAX = 0.125e9, 100e9  # the response grid: an 8 ns period, sampled every 5 ps
 F_POINTS = int(round(F_MAX / F_STEP)) + 1
 F_PEAK = 12.5e9
-F_LO, F_HI = driver.F_LO, driver.F_HI
-RL_POINTS = driver.AC_POINTS
+F_LO, F_HI = measure.RL_LO, measure.RL_HI
+RL_POINTS = measure.RL_POINTS
 # the check transient: PRBS7 bits at 25 Gb/s between two idle stretches, as currents into the pads
 UI = 40e-12
 CHECK_BITS = 24
@@ -100,14 +98,6 @@ def alter_code(code: int, vdd: float) -> str:
     return "".join(f"alter v{pin} dc = {vdd if b else 0:g}\n" for pin, b in code_bits(code).items())
 
 
-def need_cells(net: str) -> None:
-    have = {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", net,
-                                                     re.MULTILINE | re.IGNORECASE)}
-    missing = [n for n in CELLS if n not in have]
-    if missing:
-        raise spice.SimError(f"the leaf netlist lacks {', '.join(missing)}")
-
-
 # ---- RESPONSES AND RETURN LOSS ----
 
 
@@ -118,11 +108,11 @@ Itxn rxn 0 dc {TX_DC}
 * pads' impedance is read as it is
 Iacp 0 rxp dc 0 ac 1
 Iacn 0 rxn dc 0 ac -1
-* reference port: {driver.R_REF} ohm || {driver.C_REF * 1e15:g} fF a side, the driver's known answer
-Rkp kp vdd {driver.R_REF}
-Rkn kn vdd {driver.R_REF}
-Ckp kp 0 {driver.C_REF}
-Ckn kn 0 {driver.C_REF}
+* reference port: {spice.R_REF} ohm || {spice.C_REF * 1e15:g} fF a side, the driver's known answer
+Rkp kp vdd {spice.R_REF}
+Rkn kn vdd {spice.R_REF}
+Ckp kp 0 {spice.C_REF}
+Ckn kn 0 {spice.C_REF}
 Ikp 0 kp dc 0 ac 1
 Ikn 0 kn dc 0 ac -1
 """
@@ -141,7 +131,7 @@ OP_NODES = ("i(vddc)", "s1p", "s1n", "s2p", "a1p", "a1n", "outp", "outn", "rxp",
 
 
 def read_op(path: Path) -> dict[str, float]:
-    a = driver.read_table(path, (1, 2 * len(OP_NODES)), f"{path}: no operating point written")
+    a = spice.read_wrdata(path, (1, 2 * len(OP_NODES)), f"{path}: no operating point written")
     return {n: float(a[0, 2 * i + 1]) for i, n in enumerate(OP_NODES)}
 
 
@@ -193,13 +183,13 @@ def ac_run(d: Deck, wd: Path) -> dict:
     hs, zs = [], []
     f_h = f_z = z_ref = None
     for c in range(CODES):
-        a = driver.read_table(wd / f"h{c:02d}.txt", (F_POINTS, 6), f"code {c}: no response written")
+        a = spice.read_wrdata(wd / f"h{c:02d}.txt", (F_POINTS, 6), f"code {c}: no response written")
         f, h = response(a, f"code {c} response")
         if f_h is not None and not np.array_equal(f, f_h):
             raise spice.SimError(f"code {c}: response grid differs from code 0's")
         f_h = f
         hs.append(h)
-        a = driver.read_table(wd / f"z{c:02d}.txt", (RL_POINTS, 6),
+        a = spice.read_wrdata(wd / f"z{c:02d}.txt", (RL_POINTS, 6),
                               f"code {c}: no impedance written")
         f, z, zr = two_vectors(a, f"code {c} impedance")
         if f_z is None:
@@ -207,7 +197,7 @@ def ac_run(d: Deck, wd: Path) -> dict:
         zs.append(z)
     if not np.allclose(f_h, np.arange(F_POINTS) * F_STEP, rtol=1e-9, atol=1.0):
         raise spice.SimError("response grid is not the stated one")
-    driver.check_reference(f_z, z_ref)
+    spice.check_reference(f_z, z_ref)
     return {"op": op, "f": f_h, "h": np.array(hs), "f_z": f_z, "z": np.array(zs)}
 
 
@@ -343,7 +333,7 @@ def tran_run(d: Deck, ac: dict, wd: Path) -> dict:
     for c in LINEAR_CODES:
         p = wd / f"lin{c:02d}.txt"
         n = int(round(2 * LINEAR_IMAX / LINEAR_STEP)) + 1
-        a = driver.read_table(p, (n, 6), f"{p}: the linearity sweep wrote no data")
+        a = spice.read_wrdata(p, (n, 6), f"{p}: the linearity sweep wrote no data")
         out[f"lin{c}"] = linear_error_pct(a[:, 1], a[:, 3])
         out[f"lin1_{c}"] = linear_error_pct(a[:, 1], a[:, 5])
     p = wd / "tran.txt"
@@ -431,8 +421,8 @@ def main() -> int:
         p = spice.corner_params(corner)
         hdr = spice.header(corner)
         net = spice.cells()
-        need_cells(net)
-        d = Deck(hdr, net, driver.param(hdr, "vdd"))
+        spice.need_cells(net, CELLS)
+        d = Deck(hdr, net, spice.param(hdr, "vdd"))
         tag = f"{corner}_r{float(p['rfac']):g}_c{float(p['cfac']):g}_t{float(p['temp']):g}"
         ac = ac_run(d, spice.workdir(f"ctle/{tag}/ac"))
         tr = tran_run(d, ac, spice.workdir(f"ctle/{tag}/tran"))
@@ -468,7 +458,7 @@ def main() -> int:
                                  f".ac response (limit {CHECK_MAX_PCT:g} %)")
         if a.table:
             write_table(a.table, corner, p, f, hs)
-        if not driver.print_figures(figs, "ctle"):
+        if not spice.print_figures(figs, "ctle"):
             return 1
     except (spice.SimError, measure.MeasureError) as e:
         print(f"ctle: FAIL: {e}", file=sys.stderr)

@@ -3,387 +3,32 @@
 Prints duty_error_pct (worst distance from 50 % at the codes the loop ends on, 45 % in) and
 duty_error_raw_pct (the same at code 0), both in %, with each seed's offset, DAC steps in LSB and
 range, tau_ns, the settling correction, the known answer's shift (ka_offset_shift_mv) and the RTL
-loop's end codes from 45 % and 55 % in. The model, lane and timing benches import duty_per_code,
-flip_code, flip_code_offset, cmp_offset_pct and cmp_tau_s.
+loop's end codes from 45 % and 55 % in. The runs it shares with the model and timing benches (duty
+per code, the DAC table, the comparator, the loop's settled code) are in bench/clockfront.py.
 
     python3 bench/dcc.py            (the corner is signoff's, else $SPRTX_CORNER or tt)
 """
 from __future__ import annotations
 
-import re
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import clockfront  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 import spice  # noqa: E402
 import stimuli  # noqa: E402
 
-CELLS = ("bias", "dcc", "dcc_dac", "ck_buf", "dcc_cmp")
 SEEDS = (0, 1, 2, 3, 4)     # fixed mismatch seeds; seed 0 also carries the once-a-corner checks
-CLOAD = 70e-15              # stand-in for the select net's other load (three select pairs), per side:
-                            # 84 fF with ck12p high and 56 fF low at wire_out = 2, by .ac on tx_out at tt
-CRLOAD = 21e-15             # stand-in for the retimer clock's load (nine latch clocks), per side:
-                            # 28 and 15 fF the same way
-T = stimuli.PER12
-STEP = 1.0e-12              # largest time step of the duty transients: against 0.5 ps at ff every
-                            # seed's duty per code moved by at most 0.0001 % and duty_error by
-                            # 0.002 % (0.5888 against 0.5908), at 65 % of the CPU time
-NSKIP = 3                   # periods left for the clock path to settle from its operating point
-NMEAS = 5                   # periods measured
-WORKERS = 2                 # ngspice runs at once (the bench's share of the machine)
-LEVEL = spice.ROOT / "lane" / "clk_front.sp"
 TOL_PCT = 0.05              # a decision this close to the comparator's offset (duty %) may go either way
 GAP_MAX = 2e-3              # largest in-circuit vs .dc threshold difference the bench accepts (V)
 KA_MV = 9.0                 # known answer: a 9 mV source at the comparator's input
 T_WORD = 2 * stimuli.WORD16  # the duty loop's clock, ckword (781.25 MHz)
-_SLOTS = threading.BoundedSemaphore(WORKERS)
-
-
-def _run(deck: str, wd: Path, name: str) -> str:
-    """spice.run with at most WORKERS ngspice processes at once over all of the bench's threads."""
-    with _SLOTS:
-        return spice.run(deck, wd, name)
-
-
-# ---------------------------------------------------------------------------------------------
-# decks
-
-def _text(x) -> str:
-    """Header or netlist given as text or as a path."""
-    if isinstance(x, Path) or (isinstance(x, str) and "\n" not in x and Path(x).is_file()):
-        return Path(x).read_text()
-    return x
-
-
-def _param(hdr: str, name: str) -> float:
-    m = re.search(rf"^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)", hdr, re.MULTILINE | re.IGNORECASE)
-    if not m:
-        raise spice.SimError(f"corner header has no .param {name}")
-    return float(m.group(1))
-
-
-def _body(hdr, net, top: str, seed, prefix: str | dict = "") -> str:
-    """Header, cells, the clock front's level text and the top lines; mismatched for a seed."""
-    text = _text(hdr) + _text(net) + "\n" + LEVEL.read_text() + "\n" + top
-    if seed is None:
-        return text
-    out = mismatch.apply(text, seed, CELLS, prefix=prefix)
-    if mismatch.count_devices(out) < 10:
-        raise spice.SimError("mismatch: too few devices rewritten")
-    return out
-
-
-def _bias() -> str:
-    return "Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias\n"
-
-
-def _front(code_lines: str, duty_in: float, vdd: float) -> str:
-    return (stimuli.ideal_supplies(vdd) + _bias() + stimuli.clock_source(duty_in / 100.0) + code_lines
-            + stimuli.clk_front("Xf")
-            + f"Cl_p ck12p vss {CLOAD:.4g}\nCl_n ck12n vss {CLOAD:.4g}\n"
-            + f"Cr_p ckr_p vss {CRLOAD:.4g}\nCr_n ckr_n vss {CRLOAD:.4g}\n")
-
-
-def _duty_run(hdr, net, vdd, wd: Path, code: int, duty_in: float, seed, step: float = STEP) -> dict:
-    """One short transient at one code: ck12p duty, swing and common mode. Where a pulse is too
-    narrow for the time step (measure.duty wants two samples a pulse: runt pulses of an extreme code
-    at a slow corner), the run is made again at half the step, down to STEP / 4."""
-    tstop = (NSKIP + NMEAS) * T
-    deck = _body(hdr, net, _front(stimuli.dcc_lines(code), duty_in, vdd)
-                 + f".tran {step:.4g} {tstop:.6g} 0 {step:.4g}\n.control\nrun\n"
-                   "write out.raw v(ck12p) v(ck12n)\n.endc\n.end\n", seed)
-    sub = Path(wd) / f"s{seed}_d{duty_in:g}_c{code}"
-    _run(deck, sub, "duty")
-    r = spice.read_raw(sub / "out.raw")
-    t, vp, vn = r["time"], r.get("v(ck12p)"), r.get("v(ck12n)")
-    if vp is None or vn is None:
-        raise spice.SimError(f"{sub}: no ck12 waveform")
-    vd = vp - vn
-    t0 = NSKIP * T
-    m = t >= t0
-    stopped = 0
-    try:
-        d = measure.duty(t, vd, 0.0, t0=t0, t1=tstop, tstop=tstop)
-    except measure.StepTooCoarse:
-        if step / 2 < STEP / 4:
-            raise
-        return _duty_run(hdr, net, vdd, wd, code, duty_in, seed, step / 2)
-    except measure.MeasureError:
-        # a clock that never crosses zero over the whole window (an extreme code at a slow corner,
-        # its pulses swallowed on the way) is 0 % or 100 % duty, however close to zero its peaks
-        # come (-6 mV at code -64 at ss with every wire load doubled); any other waveform that
-        # gives no duty fails
-        measure.check_wave(t, vd, start=t0, end=tstop, tstop=tstop, what=f"{sub} ck12")
-        if np.max(vd[m]) < 0.0:
-            d, stopped = 0.0, -1
-        elif np.min(vd[m]) > 0.0:
-            d, stopped = 100.0, 1
-        else:
-            raise
-    hi, lo = np.percentile(vd[m], 99), np.percentile(vd[m], 1)
-    return {"duty": d, "stopped": stopped, "apk": float((hi - lo) / 2),
-            "vcm": float(np.mean((vp[m] + vn[m]) / 2)),
-            "vmean": _mean(t, vd, t0, tstop),
-            "mp": float(np.mean(vp[m])), "mn": float(np.mean(vn[m]))}
-
-
-def _mean(t, v, a: float, b: float) -> float:
-    """Time average of v over a..b (whole clock periods): what the comparator's filter keeps."""
-    m = (t >= a) & (t <= b)
-    if m.sum() < 20:
-        raise spice.SimError("mean: too few samples in the window")
-    return float(np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
-
-
-def _pmap(fn, items):
-    items = list(items)
-    with ThreadPoolExecutor(max(1, len(items))) as ex:
-        return list(ex.map(fn, items))
-
-
-# ---------------------------------------------------------------------------------------------
-# the importable measurements
-# hdr and net may be text or a path, wd is a work folder, and every device of CELLS gets the seed's
-# mismatch. These use short transients without the settling correction, so at tt they read about
-# 0.09 % low.
-
-def duty_per_code(hdr, net, vdd, wd, codes, duty_in=45.0, seed=None) -> dict[int, float]:
-    """ck12p duty (%) at the select buffer for each code: one transient a code."""
-    return {c: r["duty"] for c, r in _points(hdr, net, vdd, wd, codes, duty_in, seed).items()}
-
-
-def _points(hdr, net, vdd, wd, codes, duty_in, seed) -> dict[int, dict]:
-    """One short transient a code: {code: duty, swing, means}."""
-    codes = list(codes)
-    res = _pmap(lambda c: _duty_run(hdr, net, vdd, wd, c, duty_in, seed), codes)
-    return dict(zip(codes, res))
-
-
-def dac_table(hdr, net, vdd, wd, seed=None) -> np.ndarray:
-    """I(in) - I(ip) sunk by the DAC (A) for codes -64..63 (index code + 64), settled.
-
-    The dcc's stage 1 carries the DAC at its own operating point (inputs at the clock's common mode).
-    Two runs: the deck's operating point at code 0 with the bias cell in it gives nb_ck, then one
-    operating point a code with nb_ck held there. nb_ck ends on gates only, so the held level
-    leaves out only how the gates' tunnelling current moves with the code, a negligible change, and
-    the bias cell's loops stay out of Newton's matrix, which makes the runs much faster."""
-    top = (stimuli.ideal_supplies(vdd) + "{bias}" + stimuli.dcc_lines(0)
-           + f"Vcp ckin_p vss {stimuli.CKIN_VCM}\nVcn ckin_n vss {stimuli.CKIN_VCM}\n"
-           + "Xdcc ckin_p ckin_n ip in d2p d2n nb_ck vdd vss dcc\n"
-           + "Vmp ip ipd 0\nVmn in ind 0\n"
-           + "Xdac dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 ipd ind nb_ck vdd vss dcc_dac\n")
-    prefix = {"xdcc": "xf.xdcc", "xdac": "xf.xdac"}
-    sub = Path(wd) / f"s{seed}_dac"
-    # nb_ck at code 0 with the bias cell in the deck
-    with _SLOTS:
-        nb = spice.op_values(_body(hdr, net, top.replace("{bias}", _bias()), seed, prefix),
-                             ("nb_ck",), sub, "nb")["nb_ck"]
-    # one operating point a code, all in one run. (A .dc sweep of a code variable and a transient
-    # through the codes both stopped on "timestep too small" at a code change; KLU failed to converge
-    # at some codes.)
-    codes = np.arange(-64, 64)
-    ctl = [".control"]
-    for c in codes:
-        for i, bit in enumerate(stimuli.dcc_bits(int(c))):
-            ctl.append(f"alter vdcc{i} dc = {vdd * bit:.6g}")
-        ctl.append("op")
-        ctl.append(f"echo DACROW {c} $&vmp#branch $&vmn#branch")
-        ctl.append("destroy all")
-    ctl += [".endc", ".end"]
-    deck = _body(hdr, net, top.replace("{bias}", f"Vnb nb_ck vss dc {nb:.9g}\n")
-                 + "\n".join(ctl) + "\n", seed, prefix)
-    log = _run(deck, sub, "dac")
-    got = {}
-    for m in re.finditer(r"^DACROW\s+(-?\d+)\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE):
-        got[int(m.group(1))] = float(m.group(3)) - float(m.group(2))
-    if sorted(got) != codes.tolist():
-        raise spice.SimError(f"{sub}: DAC table has {len(got)} of 128 codes")
-    vals = np.array([got[int(c)] for c in codes])
-    rows = dict(zip(codes.tolist(), vals.tolist()))
-    return np.array([rows[c] for c in range(-64, 64)])
-
-
-def _cmp_dc(hdr, net, vdd, wd, vcm: float, seed, ka_mv: float = 0.0) -> tuple[float, int]:
-    """dcc_cmp alone at DC: (input difference where `up` crosses vdd/2, +1 if up rises with it).
-
-    ka_mv > 0 puts a source of that many mV in series with inp (the known answer)."""
-    top = (f"Vsup vdd 0 {vdd}\nVss vss 0 0\nVref vref 0 {vdd}\nIref vref iref {stimuli.IREF}\n"
-           + _bias()
-           + f"Vcm cm vss {vcm:.6g}\nEp pp cm vd 0 0.5\nEn nn cm vd 0 -0.5\nVd vd 0 0\n"
-           + (f"Vka inp pp {ka_mv * 1e-3:.6g}\n" if ka_mv else "Rka inp pp 1m\n")
-           + "Rkb inn nn 1m\n"
-           + "Xcmp inp inn up nb_ck vdd vss dcc_cmp\n"
-           + ".dc Vd -0.06 0.06 0.0002\n.control\nrun\nwrite out.raw v(up) v(vd)\n.endc\n.end\n")
-    deck = _body(hdr, net, top, seed, prefix={"xcmp": "xf.xcmp"})
-    sub = Path(wd) / f"s{seed}_cmpdc{'_ka' if ka_mv else ''}"
-    _run(deck, sub, "cmpdc")
-    r = spice.read_raw(sub / "out.raw")
-    x, up = r.get("v(vd)"), r.get("v(up)")
-    if x is None or up is None or len(x) < 500:
-        raise spice.SimError(f"{sub}: no .dc sweep of up")
-    hi = up > vdd / 2
-    k = np.flatnonzero(hi[1:] != hi[:-1])
-    if len(k) != 1:
-        raise spice.SimError(f"{sub}: up crosses vdd/2 {len(k)} times in +-60 mV (no single decision)")
-    i = int(k[0])
-    xc = x[i] + (vdd / 2 - up[i]) * (x[i + 1] - x[i]) / (up[i + 1] - up[i])
-    return float(xc), (1 if hi[i + 1] else -1)
-
-
-def cmp_offset_pct(hdr, net, vdd, wd, seed=None) -> float:
-    """The comparator's offset as duty (%): Voffset / (2 x ck12's differential peak swing) x 100.
-
-    The swing and common mode come from one transient of the clock front at code 0."""
-    ref = _duty_run(hdr, net, vdd, wd, 0, 45.0, seed)
-    vos, _ = _cmp_dc(hdr, net, vdd, wd, ref["vcm"], seed)
-    return 100.0 * vos / (2 * ref["apk"])
-
-
-def _tau_deck(hdr, net, vdd, t_step: float, tstop: float) -> str:
-    """dcc_cmp alone on ideal ck12 clocks whose duty steps from 45 % to 55 % at t_step."""
-    hi, lo, tr = vdd, vdd - 0.35, 10e-12
-    pts_p, pts_n = [], []
-    n = int(tstop / T) + 1
-    for k in range(n):
-        d = 0.45 if k * T < t_step else 0.55
-        t0 = k * T
-        t1 = t0 + d * T
-        pts = ((t0, lo), (t0 + tr, hi), (t1, hi), (t1 + tr, lo))
-        if k == 0:
-            # start at the 45 % clock's mean, so that the filter starts near its settled point
-            pts = ((0.0, lo + 0.45 * (hi - lo)), (t0 + tr, hi), (t1, hi), (t1 + tr, lo))
-        for (ta, va) in pts:
-            pts_p.append(f"{ta:.5e} {va:.4g}")
-            pts_n.append(f"{ta:.5e} {hi + lo - va:.4g}")
-    top = (f"Vsup vdd 0 {vdd}\nVss vss 0 0\nVref vref 0 {vdd}\nIref vref iref {stimuli.IREF}\n"
-           + _bias()
-           + "Vp inp 0 pwl(" + " ".join(pts_p) + ")\n"
-           + "Vn inn 0 pwl(" + " ".join(pts_n) + ")\n"
-           + "Xcmp inp inn up nb_ck vdd vss dcc_cmp\n"
-           + f".tran 1p {tstop:.4g} 0 2p\n.control\nrun\nwrite out.raw v(xcmp.fp) v(xcmp.fn) v(up)\n"
-             ".endc\n.end\n")
-    return _body(hdr, net, top, None)
-
-
-def cmp_tau_s(hdr, net, vdd, wd) -> float:
-    """The filter's time constant (s): from a 45 -> 55 % duty step, the time to 63 % of the change of
-    fp - fn (the period-averaged filter output), nominal devices."""
-    return _tau(hdr, net, vdd, wd)["tau"]
-
-
-def _tau(hdr, net, vdd, wd) -> dict:
-    t_step, tstop = 2e-9, 10e-9
-    sub = Path(wd) / "tau"
-    _run(_tau_deck(_text(hdr), _text(net), vdd, t_step, tstop), sub, "tau")
-    r = spice.read_raw(sub / "out.raw")
-    t = r["time"]
-    spice.require_end(t, tstop)
-    fp, fn, up = r.get("v(xcmp.fp)"), r.get("v(xcmp.fn)"), r.get("v(up)")
-    if fp is None or fn is None or up is None:
-        raise spice.SimError(f"{sub}: no filter waveform")
-    # average over whole periods to take the ripple out
-    edges = np.arange(0.0, tstop - T / 2, T)
-    tg = np.linspace(0, tstop, int(tstop / 0.25e-12) + 1)
-    v = np.interp(tg, t, fp - fn)
-    avg = np.array([v[(tg >= a) & (tg < a + T)].mean() for a in edges])
-    tc = edges + T / 2
-    before = avg[(tc > t_step - 0.6e-9) & (tc < t_step)].mean()
-    after = avg[tc > tstop - 1.0e-9].mean()
-    if not abs(after - before) > 0.02:
-        raise spice.SimError(f"{sub}: filter output moved {after - before:.4g} V on a 10 % duty step")
-    sgn = 1.0 if after > before else -1.0
-    target = before + 0.632 * (after - before)
-    k = np.flatnonzero((tc > t_step) & (sgn * avg >= sgn * target))
-    if len(k) == 0:
-        raise spice.SimError(f"{sub}: filter never reached 63 %")
-    i = int(k[0])
-    tx = tc[i - 1] + (target - avg[i - 1]) * (tc[i] - tc[i - 1]) / (avg[i] - avg[i - 1])
-    # the comparator's own decision after the step (0 -> 1, or 1 -> 0 with the sign inverted)
-    uh = up > vdd / 2
-    u0 = uh[(t > t_step - 0.5e-9) & (t < t_step)]
-    if u0.size == 0 or u0.min() != u0.max() or uh[-1] == u0[0]:
-        raise spice.SimError(f"{sub}: up did not change once after the 45 -> 55 % step")
-    j = np.flatnonzero((t > t_step) & (uh != u0[0]))
-    ripple = float(np.ptp(v[tg > tstop - 1.0e-9]))
-    return {"tau": float(tx - t_step), "up_delay": float(t[j[0]] - t_step), "ripple_v": ripple,
-            "swing_v": float(after - before), "up_rises": int(uh[-1])}
-
-
-# ---------------------------------------------------------------------------------------------
-# the loop's settled code
-
-def _interp(dI: np.ndarray, known: dict[int, dict], key: str) -> np.ndarray:
-    """known[code][key] for every code (index code + 64) through the measured points, linear in the
-    DAC current."""
-    cs = sorted(known, key=lambda c: dI[c + 64])
-    x = np.array([dI[c + 64] for c in cs])
-    y = np.array([known[c][key] for c in cs])
-    return np.interp(dI, x, y, left=None, right=None)
-
-
-def walk(up_of, start: int = 0, max_steps: int = 400) -> tuple[int, int, bool]:
-    """The loop's rule on a decision per code: up = 1 steps the code down. Returns (lo, hi, sat):
-    the two codes it dithers between (up(lo) = 0, up(hi) = 1, hi = lo + 1), or a rail twice."""
-    c = start
-    for _ in range(max_steps):
-        u = up_of(c)
-        n = c - 1 if u else c + 1
-        if n < -64 or n > 63:
-            return c, c, True
-        if up_of(n) != u:
-            lo, hi = (n, c) if u else (c, n)
-            return lo, hi, False
-        c = n
-    raise spice.SimError("walk: no end in 400 steps")
-
-
-def settle(hdr, net, vdd, wd, duty_in, seed, dI, vos, sign, known=None, corr=(0.0, 0.0)) -> dict:
-    """The codes the loop ends on and their measured duty. The comparator decides on the mean of
-    ck12p - ck12n (its filter's output) against its .dc offset vos, with its sign: the mean per code
-    is interpolated through the measured points (linear in the DAC current), the loop's rule is
-    walked on those decisions, and transients replace the interpolation until both end codes are
-    measured. Codes -64, 0 and 63 are always run (the range and the raw error). With an inverted
-    sign the walk runs to a rail. corr = (duty %, mean V) added to every short transient (the bias
-    network's settling, measured on seed 0 by long runs)."""
-    known = dict(known or {})
-    need = [c for c in (-64, 0, 63) if c not in known]
-    known.update(_points(hdr, net, vdd, wd, need, duty_in, seed))
-    for _ in range(12):
-        v = _interp(dI, known, "vmean") + corr[1]
-        up_of = lambda c: int((v[c + 64] > vos) == (sign > 0))  # noqa: E731
-        lo, hi, sat = walk(up_of)
-        need = [c for c in {lo, hi} if c not in known]
-        if not need:
-            return {"lo": lo, "hi": hi, "sat": sat, "duty_lo": known[lo]["duty"] + corr[0],
-                    "duty_hi": known[hi]["duty"] + corr[0], "known": known, "up_of": up_of,
-                    "runs": len(known), "corr": corr}
-        known.update(_points(hdr, net, vdd, wd, need, duty_in, seed))
-    raise spice.SimError("settle: the end codes did not converge in 12 rounds")
-
-
-def flip_code(hdr, net, vdd, wd, duty_in=45.0, seed=None) -> tuple[int, dict[int, float]]:
-    """The code the loop settles to (the last code with up = 0, next to the flip) and the duty of
-    every code measured on the way (short transients)."""
-    code, table, _ = flip_code_offset(hdr, net, vdd, wd, duty_in, seed)
-    return code, table
-
-
-def flip_code_offset(hdr, net, vdd, wd, duty_in=45.0, seed=None) -> tuple[int, dict[int, float], float]:
-    """flip_code and, from the same code-0 transient and comparator .dc, the comparator's offset as
-    duty (%) that cmp_offset_pct gives at that input duty: one run of each instead of two."""
-    hdr, net = _text(hdr), _text(net)
-    ref = _duty_run(hdr, net, vdd, wd, 0, duty_in, seed)
-    vos, sign = _cmp_dc(hdr, net, vdd, wd, ref["vcm"], seed)
-    dI = dac_table(hdr, net, vdd, wd, seed)
-    s = settle(hdr, net, vdd, wd, duty_in, seed, dI, vos, sign, known={0: ref})
-    return (s["lo"], {c: r["duty"] for c, r in s["known"].items()},
-            100.0 * vos / (2 * ref["apk"]))
+T = stimuli.PER12
 
 
 # ---------------------------------------------------------------------------------------------
@@ -411,12 +56,14 @@ def verify(hdr, net, vdd, wd, codes: list[int], ref: dict, seed, duty_in=45.0) -
                   + (f" {tstop:.5e} {vdd * pts[-1][1]:.4g}" if len(pts) == 1 else "") + ")\n")
     ic = (f".ic v(xf.xcmp.m1p)={ref['mp']:.5f} v(xf.xcmp.fp)={ref['mp']:.5f} "
           f"v(xf.xcmp.m1n)={ref['mn']:.5f} v(xf.xcmp.fn)={ref['mn']:.5f}\n")
-    deck = _body(hdr, net, _front(lines, duty_in, vdd) + ic
-                 + f".tran {STEP:.4g} {tstop:.6g} 0 {STEP:.4g}\n.control\nrun\n"
-                   "write out.raw v(ck12p) v(ck12n) v(dcc_up) v(xf.xcmp.fp) v(xf.xcmp.fn)\n.endc\n.end\n",
-                 seed)
+    step = clockfront.STEP
+    deck = clockfront.body(hdr, net, clockfront.front_lines(lines, duty_in, vdd) + ic
+                           + f".tran {step:.4g} {tstop:.6g} 0 {step:.4g}\n.control\nrun\n"
+                             "write out.raw v(ck12p) v(ck12n) v(dcc_up) v(xf.xcmp.fp) v(xf.xcmp.fn)\n"
+                             ".endc\n.end\n",
+                           seed)
     sub = Path(wd) / f"s{seed}_verify_d{duty_in:g}"
-    _run(deck, sub, "verify")
+    clockfront.run(deck, sub, "verify")
     r = spice.read_raw(sub / "out.raw")
     t = r["time"]
     spice.require_end(t, tstop)
@@ -435,7 +82,7 @@ def verify(hdr, net, vdd, wd, codes: list[int], ref: dict, seed, duty_in=45.0) -
         # walk counts as either decision (None), never as one of them
         tie = bool(np.any((u_end > 0.2 * vdd) & (u_end < 0.8 * vdd))
                    or len(set((u_end > vdd / 2).tolist())) > 1)
-        out.append({"code": c, "duty": d, "vmean": _mean(t, vd, b - 12 * T, b - T),
+        out.append({"code": c, "duty": d, "vmean": clockfront.window_mean(t, vd, b - 12 * T, b - T),
                     "up": None if tie else int(u_end[-1] > vdd / 2)})
     return out
 
@@ -444,11 +91,11 @@ def verify(hdr, net, vdd, wd, codes: list[int], ref: dict, seed, duty_in=45.0) -
 # the bench
 
 def one_seed(hdr, net, vdd, wd, seed) -> dict:
-    ref = _duty_run(hdr, net, vdd, wd, 0, 45.0, seed)
-    dI = dac_table(hdr, net, vdd, wd, seed)
-    vos, sign = _cmp_dc(hdr, net, vdd, wd, ref["vcm"], seed)
+    ref = clockfront.duty_run(hdr, net, vdd, wd, 0, 45.0, seed)
+    dI = clockfront.dac_table(hdr, net, vdd, wd, seed)
+    vos, sign = clockfront.cmp_dc(hdr, net, vdd, wd, ref["vcm"], seed)
     off = 100.0 * vos / (2 * ref["apk"])
-    s = settle(hdr, net, vdd, wd, 45.0, seed, dI, vos, sign, known={0: ref})
+    s = clockfront.settle(hdr, net, vdd, wd, 45.0, seed, dI, vos, sign, known={0: ref})
     lsb = (dI[-1] - dI[0]) / 127            # the mean step over the whole range
     steps = np.diff(dI) / lsb
     return {"ref": ref, "dI": dI, "vos": vos, "sign": sign, "off": off, "settle": s, "lsb_a": lsb,
@@ -463,8 +110,8 @@ def verify_walk(hdr, net, vdd, wd, seed, st: dict) -> tuple[list[dict], tuple[fl
     runs', averaged over the segments) and the short runs at the last run's codes."""
     codes = [st["lo"]] if st["sat"] else [st["lo"], st["hi"]]
     for _ in range(4):
-        chk = verify(hdr, net, vdd, wd, codes, _duty_run(hdr, net, vdd, wd, codes[0], 45.0, seed),
-                     seed)
+        ref = clockfront.duty_run(hdr, net, vdd, wd, codes[0], 45.0, seed)
+        chk = verify(hdr, net, vdd, wd, codes, ref, seed)
         ups = [c["up"] for c in chk]
         # a tie beside the other code's expected decision is the flip itself
         if st["sat"] or ups in ([0, 1], [0, None], [None, 1], [None, None]):
@@ -480,7 +127,7 @@ def verify_walk(hdr, net, vdd, wd, seed, st: dict) -> tuple[list[dict], tuple[fl
             raise spice.SimError(f"seed {seed}: the comparator's flip is outside the codes")
     else:
         raise spice.SimError(f"seed {seed}: the end codes moved four times on transistors")
-    short = _points(hdr, net, vdd, wd, [c["code"] for c in chk], 45.0, seed)
+    short = clockfront.duty_points(hdr, net, vdd, wd, [c["code"] for c in chk], 45.0, seed)
     corr = (float(np.mean([c["duty"] - short[c["code"]]["duty"] for c in chk])),
             float(np.mean([c["vmean"] - short[c["code"]]["vmean"] for c in chk])))
     return chk, corr, short
@@ -492,14 +139,14 @@ def main() -> int:
     t_start = spice.cpu_s()
     hdr = spice.header()
     net = spice.cells()
-    vdd = _param(hdr, "vdd")
+    vdd = spice.param(hdr, "vdd")
     wd = spice.workdir("dcc")
 
     def p(k, v):
         print(f"{k} = {v:.6g}", flush=True)
 
     with ThreadPoolExecutor(len(SEEDS) + 1) as ex:
-        ftau = ex.submit(_tau, hdr, net, vdd, wd)
+        ftau = ex.submit(clockfront.tau_run, hdr, net, vdd, wd)
         fseeds = {s: ex.submit(one_seed, hdr, net, vdd, wd, s) for s in SEEDS}
         tau = ftau.result()
         res = {s: f.result() for s, f in fseeds.items()}
@@ -510,8 +157,9 @@ def main() -> int:
     # every seed walked again with the short runs' duty moved by that settling correction: the bias
     # line nb settles over about 6 ns once the clock runs, longer than a short run
     with ThreadPoolExecutor(len(SEEDS)) as ex:
-        futs = {s: ex.submit(settle, hdr, net, vdd, wd, 45.0, s, res[s]["dI"], res[s]["vos"],
-                             res[s]["sign"], res[s]["settle"]["known"], corr) for s in SEEDS}
+        futs = {s: ex.submit(clockfront.settle, hdr, net, vdd, wd, 45.0, s, res[s]["dI"],
+                             res[s]["vos"], res[s]["sign"], res[s]["settle"]["known"], corr)
+                for s in SEEDS}
         for s, f in futs.items():
             res[s]["settle"] = f.result()
     st0 = res[s0]["settle"]
@@ -551,7 +199,7 @@ def main() -> int:
                 if c["up"] is None and -64 <= n <= 63 and n not in st["also"]:
                     st["also"].append(n)
         need = [c for c in st["also"] if c not in st["known"]]
-        st["known"].update(_points(hdr, net, vdd, wd, need, 45.0, s))
+        st["known"].update(clockfront.duty_points(hdr, net, vdd, wd, need, 45.0, s))
     # the loop may end on either code, so the error is the worse of the two (and of a third code
     # within the tolerance)
     for s in SEEDS:
@@ -606,7 +254,7 @@ def main() -> int:
 
     # known answer (R8): 9 mV in series with inp moves the flip point by -9 mV
     r0 = res[s0]
-    vka, _ = _cmp_dc(hdr, net, vdd, wd, r0["ref"]["vcm"], s0, ka_mv=KA_MV)
+    vka, _ = clockfront.cmp_dc(hdr, net, vdd, wd, r0["ref"]["vcm"], s0, ka_mv=KA_MV)
     shift = (vka - r0["vos"]) * 1e3
     p("ka_offset_shift_mv", shift)
     p("ka_offset_shift_pct", 100 * (vka - r0["vos"]) / (2 * r0["ref"]["apk"]))
@@ -615,7 +263,7 @@ def main() -> int:
                              f"expected {-KA_MV:.3f} mV")
 
     # the RTL loop (bench/train.py, Icarus) on seed 0's decisions per code, from 45 % and 55 %
-    s55 = settle(hdr, net, vdd, wd, 55.0, s0, r0["dI"], r0["vos"], r0["sign"], corr=corr)
+    s55 = clockfront.settle(hdr, net, vdd, wd, 55.0, s0, r0["dI"], r0["vos"], r0["sign"], corr=corr)
     delay = int(np.ceil(3 * tau["tau"] / T_WORD))
     p("loop_delay_words", delay)
     for tag, s in (("45", st0), ("55", s55)):
@@ -624,7 +272,7 @@ def main() -> int:
         c = int(lp["code"])
         c = c - 128 if c > 63 else c
         d = s["known"][c]["duty"] if c in s["known"] else \
-            _duty_run(hdr, net, vdd, wd, c, float(tag), s0)["duty"]
+            clockfront.duty_run(hdr, net, vdd, wd, c, float(tag), s0)["duty"]
         p(f"loop{tag}_code", c)
         p(f"loop{tag}_duty_pct", d + corr[0])
         p(f"loop{tag}_locked", int(bool(lp["locked"])))

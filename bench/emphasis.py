@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import driver  # noqa: E402
+import clockfront  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 import spice  # noqa: E402
@@ -54,7 +54,7 @@ def bias_levels(hdr: str, net: str, seed: int, wd: Path) -> dict:
     text = mismatch.apply(hdr + net + f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Iref vdd iref {driver.IREF}
+Iref vdd iref {stimuli.IREF}
 Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias
 """, seed, MISMATCH_CELLS)
     return spice.op_values(text, ("nb_pd", "nb_dac"), wd, "nb")
@@ -62,14 +62,14 @@ Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias
 
 def held_deck(hdr: str, net: str, nb: dict) -> str:
     """Header, cells, tx_out, supplies, nb_pd and nb_dac held at one seed's bias levels, load."""
-    return hdr + net + "\n" + driver.level("tx_out") + f"""
+    return hdr + net + "\n" + spice.level_text("tx_out") + f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 * nb_pd, nb_dac: the bias cell's levels at this seed (bias_levels)
 Vnb_pd nb_pd 0 dc {nb['nb_pd']:.9g}
 Vnb_dac nb_dac 0 dc {nb['nb_dac']:.9g}
 * ideal far-end load
-{driver.load_lines()}Xdut {driver.PORTS} tx_out
+{stimuli.ideal_load()}Xdut {stimuli.TX_OUT_PORTS} tx_out
 .option rshunt=1e9
 """
 
@@ -86,24 +86,24 @@ Vnb_dac nb_dac 0 dc {nb['nb_dac']:.9g}
 def slice_inputs() -> dict[str, str]:
     """Each stream's slice-input net pair, as tx_out's predriver lines wire them (main_e: me)."""
     out = {}
-    for ln in driver.level("tx_out").splitlines():
+    for ln in spice.level_text("tx_out").splitlines():
         if ln.startswith("Xpd_"):
             f = ln.split()
             out[f[1].rsplit("_", 1)[0]] = f[3].rsplit("_", 1)[0]
-    if sorted(out) != sorted(driver.STREAMS):
+    if sorted(out) != sorted(stimuli.STREAMS):
         raise spice.SimError(f"lane/tx_out.sp: predriver lines for {sorted(out)}")
     return out
 
 
 SLICE = slice_inputs()
-CORE_PORTS = (" ".join(f"{SLICE[st]}_{p}" for st in driver.STREAMS for p in "pn")
+CORE_PORTS = (" ".join(f"{SLICE[st]}_{p}" for st in stimuli.STREAMS for p in "pn")
               + " ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 pre1 pre2 pre3 "
                 "post0 post1 post2 post3 post4 nb_dac txp txn vdd vss")
 
 
 def core_text() -> str:
     """tx_out without its predrivers, its slice inputs brought out: subckt tx_core."""
-    lines = driver.level("tx_out").splitlines()
+    lines = spice.level_text("tx_out").splitlines()
     head = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
     body = head + 1
     while lines[body].startswith("+"):
@@ -114,14 +114,14 @@ def core_text() -> str:
 
 def predriver_levels(hdr: str, net: str, nb: dict, lv: dict, seed: int, wd: Path) -> dict:
     """{stream: {bit: (p, n)}}: every slice input with all streams high, then all low."""
-    nodes = [f"xdut.{SLICE[st]}_{p}" for st in driver.STREAMS for p in "pn"]
-    out: dict = {st: {} for st in driver.STREAMS}
+    nodes = [f"xdut.{SLICE[st]}_{p}" for st in stimuli.STREAMS for p in "pn"]
+    out: dict = {st: {} for st in stimuli.STREAMS}
     for bit in (1, 0):
-        deck = (held_deck(hdr, net, nb) + driver.code_sources(driver.MAIN, 0, 0)
-                + driver.stream_sources({st: bit for st in driver.STREAMS})
-                + driver.clock_sources(lv, "e"))
+        deck = (held_deck(hdr, net, nb) + stimuli.tap_sources(stimuli.MAIN_CODE, 0, 0)
+                + stimuli.stream_sources({st: bit for st in stimuli.STREAMS})
+                + stimuli.select_sources(lv, "e"))
         v = spice.op_values(mismatch.apply(deck, seed, MISMATCH_CELLS), nodes, wd, f"pd{bit}")
-        for st in driver.STREAMS:
+        for st in stimuli.STREAMS:
             out[st][bit] = (v[f"xdut.{SLICE[st]}_p"], v[f"xdut.{SLICE[st]}_n"])
     return out
 
@@ -134,7 +134,7 @@ Vss vss 0 0
 * nb_dac: the bias cell's level at this seed (bias_levels)
 Vnb_dac nb_dac 0 dc {nb['nb_dac']:.9g}
 * ideal far-end load
-{driver.load_lines()}Xdut {CORE_PORTS} tx_core
+{stimuli.ideal_load()}Xdut {CORE_PORTS} tx_core
 .option rshunt=1e9
 """
 
@@ -142,7 +142,7 @@ Vnb_dac nb_dac 0 dc {nb['nb_dac']:.9g}
 def slice_sources(pd: dict) -> str:
     """Every slice input at its stream's low level."""
     return "".join(f"V{SLICE[st]}_{p} {SLICE[st]}_{p} 0 dc {pd[st][0][i]:.6f}\n"
-                   for st in driver.STREAMS for i, p in enumerate("pn"))
+                   for st in stimuli.STREAMS for i, p in enumerate("pn"))
 
 
 # ---- OPERATING POINTS ----
@@ -191,8 +191,8 @@ def sweep_deck(base: str, seed: int, tap: str, slot: str, lv: dict, pd: dict, vd
     point is a full operating point; the others start from their neighbour's solution."""
     rows, _ = sweep_rows(tap, slot, vdd, pd, 1 if first else RETRY_FINE)
     top = ""
-    static = (driver.code_sources(driver.MAIN, 0, 0) + slice_sources(pd)
-              + driver.clock_sources(lv, slot))
+    static = (stimuli.tap_sources(stimuli.MAIN_CODE, 0, 0) + slice_sources(pd)
+              + stimuli.select_sources(lv, slot))
     for ln in static.splitlines():
         name = ln.split()[0][1:]
         if name in rows[0]:
@@ -263,7 +263,7 @@ def run_sweep(job) -> tuple[tuple, dict]:
         n = len(rows)
         # wrdata: (sweep, value) per vector: v(idx), then the probes
         out = wd / f"g{g0:02d}.txt"
-        a = driver.read_table(out, (n, 2 * (1 + len(PROBE))),
+        a = spice.read_wrdata(out, (n, 2 * (1 + len(PROBE))),
                               f"{wd.name}: codes {g0}..{g0 + GROUP - 1} wrote no data")
         if not (np.all(np.abs(a[:, 0::2] - np.arange(n)[:, None]) < 1e-9)
                 and np.all(np.abs(a[:, 1] - np.arange(n)) < 1e-9)):
@@ -324,11 +324,11 @@ def carries(n: int) -> list[int]:
 
 
 def main() -> int:
-    ap = driver.parser("emphasis bench (DC levels of the output stage)")
+    ap = clockfront.parser("emphasis bench (DC levels of the output stage)")
     ap.add_argument("--plot", type=Path)
     a = ap.parse_args()
     try:
-        run = driver.start("emphasis", a)
+        run = clockfront.start("emphasis", a)
         if run is None:
             return 2
         corner, p, tag, hdr, net, vdd, lv = (run[k] for k in ("corner", "p", "tag", "hdr", "net",
@@ -361,7 +361,7 @@ def main() -> int:
         print(f"emphasis: {dead} of {sum(len(t) for t in tables.values())} codes (every sweep, slot "
               f"and seed) do not switch the output: their de-emphasis reads 0 dB", file=sys.stderr)
 
-    figs = driver.select_figures(lv)
+    figs = clockfront.select_figures(lv)
     per_seed = {}
     for seed in SEEDS:
         steps = np.concatenate([np.diff(tables[(seed, tap, s)][:, 3])
@@ -398,7 +398,7 @@ def main() -> int:
             figs += [(f"{tap}_{slot}_{int(code)}_s{seed}_tr_mv", tr * 1e3, "{:.2f}"),
                      (f"{tap}_{slot}_{int(code)}_s{seed}_st_mv", st * 1e3, "{:.2f}"),
                      (f"{tap}_{slot}_{int(code)}_s{seed}_de_db", de, "{:.3f}")]
-    if not driver.print_figures(figs, "emphasis"):
+    if not spice.print_figures(figs, "emphasis"):
         return 1
     if a.plot:
         plot(a.plot, tables,

@@ -279,7 +279,7 @@ def rx_training(mdl, preset: dict, hdr: str, net: str, vdd: float, a, corner: di
     import rxclk
     import rxtrain
     pid = 0 if a.pi_code is None else a.pi_code
-    codes = {"pid": pid, "pie": (pid + rxlane.EDGE_CODES) % rxlane.PI_CODES, "ctle": a.ctle_code}
+    codes = {"pid": pid, "pie": (pid + stimuli.EDGE_CODES) % stimuli.PI_CODES, "ctle": a.ctle_code}
     if mdl is None or a.pi_code is not None:
         print("lane: receiver: no training (" + ("no transmitter model" if mdl is None else
               "codes given by hand") + f"): codes {codes}", file=sys.stderr)

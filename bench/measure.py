@@ -417,6 +417,9 @@ def de_levels(t, v, ui: float, t0: float, tend: float, run: int = 8,
 # ---------------------------------------------------------------------------------------------
 # Return loss and pad capacitance (R7)
 
+RL_LO, RL_HI = 0.1e9, 6.25e9     # the return-loss band
+RL_POINTS = 124                  # an .ac sweep of the band in 50 MHz steps
+
 
 def check_freq(f, z, fmin: float, fmax: float) -> tuple[np.ndarray, np.ndarray]:
     """Return f, z (complex), or raise: finite, increasing, and covering fmin .. fmax."""
@@ -445,14 +448,14 @@ def return_loss(f, z_diff, z0: float = 100.0) -> np.ndarray:
         return -20.0 * np.log10(gamma)
 
 
-def return_loss_db(f, z_diff, z0: float = 100.0, fmin: float = 0.1e9,
-                   fmax: float = 6.25e9) -> float:
+def return_loss_db(f, z_diff, z0: float = 100.0, fmin: float = RL_LO,
+                   fmax: float = RL_HI) -> float:
     """Worst (lowest) differential return loss in fmin..fmax, in dB."""
     return worst_return_loss(f, z_diff, z0, fmin, fmax)[0]
 
 
-def worst_return_loss(f, z_diff, z0: float = 100.0, fmin: float = 0.1e9,
-                      fmax: float = 6.25e9) -> tuple[float, float]:
+def worst_return_loss(f, z_diff, z0: float = 100.0, fmin: float = RL_LO,
+                      fmax: float = RL_HI) -> tuple[float, float]:
     """Worst (lowest) differential return loss in fmin..fmax, in dB, and the frequency of it.
 
     The band edges are included by linear interpolation of Z between sweep points.

@@ -487,31 +487,32 @@ def droop_run(hdr: str, net: str, st: dict, wd, runs, vdd: float) -> float:
 
 
 # ---------------------------------------------------------------------------------------------
-# 6. duty: bench/dcc.py, or a stand-in
+# 6. duty: the duty loop's runs (bench/clockfront.py), or a stand-in
 
 
 def duty_inputs(hdr, net, vdd, wd, runs, use_dcc: bool = True) -> dict:
-    """Flip code, duty per code, comparator offset and tau from bench/dcc.py when it has them
-    (use_dcc=False: the stand-in, for development runs by hand)."""
+    """Flip code, duty per code, comparator offset and tau from bench/clockfront.py when it has
+    them (use_dcc=False: the stand-in, for development runs by hand)."""
     try:
         if not use_dcc:
             raise ImportError("stand-in asked for")
-        import dcc as dccb  # bench/dcc.py
-        have = all(hasattr(dccb, f) for f in ("flip_code_offset", "cmp_tau_s"))
+        import clockfront
+        have = all(hasattr(clockfront, f) for f in ("flip_code_offset", "cmp_tau_s"))
     except ImportError:
         have = False
     if have:
         d = Path(wd) / "dcc"
         d.mkdir(parents=True, exist_ok=True)
-        code, table, trip = dccb.flip_code_offset(hdr, net, vdd, d, duty_in=100 * stimuli.CKIN_DUTY)
-        # bench/dcc.py gives the comparator's trip point as duty (up = 1 above 50 % + trip); the
+        code, table, trip = clockfront.flip_code_offset(hdr, net, vdd, d,
+                                                         duty_in=100 * stimuli.CKIN_DUTY)
+        # clockfront gives the comparator's trip point as duty (up = 1 above 50 % + trip); the
         # model's offset is what the comparator adds to the duty it reads: its negative
         return {"code": int(code), "table": {int(k): float(v) for k, v in table.items()},
                 "offset": -float(trip),
-                "tau": float(dccb.cmp_tau_s(hdr, net, vdd, d)), "source": "bench/dcc.py"}
+                "tau": float(clockfront.cmp_tau_s(hdr, net, vdd, d)), "source": "bench/clockfront.py"}
     # stand-in: duty at codes 0 and 32 from this bench's select-path deck, linear between them;
     # comparator offset 0 and a 1 ns filter (dcc_cmp's header: two poles near 0.5 ns)
-    print("model: bench/dcc.py has no flip_code_offset/cmp_tau_s: duty inputs are a "
+    print("model: bench/clockfront.py has no flip_code_offset/cmp_tau_s: duty inputs are a "
           "stand-in (two select-path runs, offset 0, tau 1 ns)", file=sys.stderr)
     with ThreadPoolExecutor(2) as ex:
         r = list(ex.map(lambda c: select_runs(hdr, net, vdd, wd, runs, c, supply=False), (0, 32)))
@@ -606,11 +607,11 @@ def build(hdr: str, net: str, params: dict, wd, chname: str = "ch14", log=None,
     """Every transistor run at the corner, then the model (at most two ngspice runs at a time).
 
     Each run has its own folder, an ideal die supply and one 0 V sense a block. duty_inputs comes
-    first (bench/dcc.py's flip code, duty per code, comparator offset and tau), and every run after
-    it uses that flip code, so the pulses carry the select clock's duty at the code the loop ends
-    on. Then select_runs, step_run (the six stream steps into a matched load), far_pulses (the
-    channel enters only there), dac_run and droop_run. The lane bench calls this in its own run:
-    benches share nothing, and nothing here writes a cache."""
+    first (bench/clockfront.py's flip code, duty per code, comparator offset and tau), and every
+    run after it uses that flip code, so the pulses carry the select clock's duty at the code the
+    loop ends on. Then select_runs, step_run (the six stream steps into a matched load),
+    far_pulses (the channel enters only there), dac_run and droop_run. The lane bench calls this in
+    its own run: benches share nothing, and nothing here writes a cache."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     vdd = float(params["vdd"])
@@ -674,8 +675,8 @@ def main() -> int:
     ap.add_argument("--plot", help="write the bathtub of the chosen preset to this PNG")
     ap.add_argument("--save", help="write the model (JSON) to this file")
     ap.add_argument("--dcc-standin", action="store_true",
-                    help="by hand only: duty inputs from the stand-in, not bench/dcc.py (stated in "
-                         "the model's meta, on stderr and in the plot's title)")
+                    help="by hand only: duty inputs from the stand-in, not bench/clockfront.py "
+                         "(stated in the model's meta, on stderr and in the plot's title)")
     ap.add_argument("--linearity", action="store_true",
                     help="also rerun the steps at presets LIN_PRESETS and compare (equation 1)")
     a = ap.parse_args()
@@ -745,8 +746,9 @@ def main() -> int:
     except (spice.SimError, measure.MeasureError, pdm.ModelError) as e:
         print(f"model: FAILED: {e}", file=sys.stderr)
         return 1
-    if m.meta["dcc_source"] != "bench/dcc.py":
-        print("model: duty inputs are a stand-in (no bench/dcc.py functions yet)", file=sys.stderr)
+    if m.meta["dcc_source"] != "bench/clockfront.py":
+        print("model: duty inputs are a stand-in (no bench/clockfront.py functions yet)",
+              file=sys.stderr)
     for k, v, fmt in figs:
         spice.figure(k, v, fmt)
     return 0

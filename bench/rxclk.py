@@ -22,7 +22,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 import stimuli  # noqa: E402
 import measure  # noqa: E402
-import rxlane  # noqa: E402
 from stimuli import PER12  # noqa: E402
 
 HOLD = 2 * PER12              # each code: the first period settles, the second is measured
@@ -34,7 +33,7 @@ DIVIDERS = ("c6d0", "c6e0", "c6d1", "c6e1")
 
 def code_lines(prefix: str, codes: list[int], vdd: float) -> str:
     """PWL code lines stepping through codes[k] from T_FIRST + k HOLD (codes[0] before that)."""
-    bits = [rxlane.pi_bits(c) for c in codes]
+    bits = [stimuli.pi_bits(c) for c in codes]
     names = [f"t{k}" for k in range(16)] + ["si", "sq"]
     out = []
     for j, n in enumerate(names):
@@ -50,8 +49,8 @@ def code_lines(prefix: str, codes: list[int], vdd: float) -> str:
 
 
 def deck(hdr: str, net: str, vdd: float, dividers: bool) -> tuple[str, float]:
-    data = list(range(rxlane.PI_CODES))
-    edge = [(c + rxlane.EDGE_CODES) % rxlane.PI_CODES for c in data]
+    data = list(range(stimuli.PI_CODES))
+    edge = [(c + stimuli.EDGE_CODES) % stimuli.PI_CODES for c in data]
     tstop = T_FIRST + len(data) * HOLD + PER12
     t = lambda p: " ".join(f"{p}_t{k}" for k in range(16))  # noqa: E731
     q = " ".join(f"q{k}" for k in range(16))
@@ -59,7 +58,7 @@ def deck(hdr: str, net: str, vdd: float, dividers: bool) -> tuple[str, float]:
     d = (f"* rxclk: 64 PI codes\n{hdr}\n{net}\n{spice.levels('rx_clk', 'rx_des')}"
          + stimuli.ideal_supplies(vdd)
          + "Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias\n"
-         + rxlane.clock_lines(vdd, 0.0)
+         + stimuli.rx_clock_lines(vdd, 0.0)
          + code_lines("pid", data, vdd) + code_lines("pie", edge, vdd)
          + f"Xclk cki_p cki_n ckq_p ckq_n {t('pid')} pid_si pid_sq {t('pie')} pie_si pie_sq nb_ck "
            "ckd ckd_b cke cke_b vdd vss rx_clk\n"
@@ -72,7 +71,7 @@ def deck(hdr: str, net: str, vdd: float, dividers: bool) -> tuple[str, float]:
     if dividers:
         vecs += " " + " ".join(f"v(xdes.{n})" for n in DIVIDERS) + " v(xdes.ck3) v(ck1g56_rx) v(ckword_rx)"
     codes0 = {"pid": data[0], "pie": edge[0]}
-    ic = rxlane.clock_ic(codes0, vdd).replace("xrx.", "")
+    ic = stimuli.rx_clock_ic(codes0, vdd).replace("xrx.", "")
     d += (ic + f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n.control\nsave {vecs}\nrun\n"
           f"write rxclk.raw {vecs}\n.endc\n.end\n")
     return d, tstop
@@ -86,7 +85,7 @@ def phase_table(t, w: dict, vdd: float) -> dict:
     td, _ = measure.crossings(t, w["v(ckd)"] - w["v(ckd_b)"])
     te, _ = measure.crossings(t, w["v(cke)"] - w["v(cke_b)"])
     out = {"data_s": [], "edge_s": []}
-    for k in range(rxlane.PI_CODES):
+    for k in range(stimuli.PI_CODES):
         a = T_FIRST + k * HOLD + PER12 / 2
         b = T_FIRST + (k + 1) * HOLD
         ref = ti[(ti >= a - PER12) & (ti < b)]
@@ -100,7 +99,7 @@ def phase_table(t, w: dict, vdd: float) -> dict:
                 raise measure.MeasureError(f"rxclk: code {k}: no I crossing before its clock edge")
             out[key].append(float((x[0] - r[-1]) % PER12))
     # the edge PI ran 16 codes after the data PI: index its delays by its own code
-    shift = rxlane.EDGE_CODES
+    shift = stimuli.EDGE_CODES
     out["edge_s"] = out["edge_s"][-shift:] + out["edge_s"][:-shift]
     return out
 
@@ -110,7 +109,7 @@ def divider_check(t, w: dict, vdd: float) -> dict:
     code's hold, and ck3, ck1g56_rx and ckword_rx keep their periods over the whole stepping.
     Returns, per divider, the codes in whose hold a half period fell outside that range."""
     stopped = {}
-    t_end = T_FIRST + rxlane.PI_CODES * HOLD
+    t_end = T_FIRST + stimuli.PI_CODES * HOLD
     for n in DIVIDERS:
         r, f = measure.crossings(t, w[f"v(xdes.{n})"] - vdd / 2)
         edges = np.sort(np.concatenate([r, f]))
@@ -119,8 +118,8 @@ def divider_check(t, w: dict, vdd: float) -> dict:
         bad = set()
         for k, g in enumerate(gaps):
             if not 0.85 * PER12 <= g <= 1.15 * PER12:
-                bad.add(int(np.clip((edges[k] - T_FIRST) // HOLD, 0, rxlane.PI_CODES - 1)))
-        if edges.size < 2 * rxlane.PI_CODES:
+                bad.add(int(np.clip((edges[k] - T_FIRST) // HOLD, 0, stimuli.PI_CODES - 1)))
+        if edges.size < 2 * stimuli.PI_CODES:
             raise measure.MeasureError(f"rxclk: {n} toggled {edges.size} times over the 64 codes")
         stopped[n] = sorted(bad)
     periods = {}

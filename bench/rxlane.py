@@ -14,14 +14,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import stimuli  # noqa: E402
-from stimuli import UI, PER12, WORD16  # noqa: E402
+from stimuli import UI, WORD16, pi_bits  # noqa: E402
 
-PI_CODES = 64                 # 1.25 ps a code, 80 ps a turn
-EDGE_CODES = 16               # the edge PI half a UI after the data PI
 CTLE_BITS = 5                 # c2 c1 c0, then r1 r0: code = c + 8 r
-CK_VPP = 0.40                 # differential pk-pk at the matched pins
-CK_VCM_BELOW = 0.10           # the I/Q source's common mode below the receiver's vdd
-CK_TR = 20e-12                # I/Q trapezoid edges, 0-100 %: close to a sine's slope
 BLOCKS = {"fe": "CTLE", "ck": "I/Q stages, PIs, limiting stages, CMOS drivers",
           "sa": "samplers", "des": "deserializer and dividers", "bia": "bias"}
 
@@ -31,19 +26,6 @@ class RxError(measure.MeasureError):
 
 
 # ---- CODES ----
-
-
-def pi_bits(code: int) -> tuple[list[int], int, int]:
-    """Thermometer bits t0..t15 (t high: that unit on the Q side) and the sign bits of a PI code.
-
-    Quadrant q = code // 16 and n = code % 16: the Q side carries n units in quadrants 0 and 2 and
-    16 - n in 1 and 3; si is set in quadrants 1 and 2, sq in 2 and 3, so each side's sign changes
-    only while that side carries no unit."""
-    if not 0 <= code < PI_CODES:
-        raise ValueError(f"PI code {code} outside 0..63")
-    quad, n = divmod(code, 16)
-    count = n if quad in (0, 2) else 16 - n
-    return [1 if k < count else 0 for k in range(16)], int(quad in (1, 2)), int(quad in (2, 3))
 
 
 def pi_lines(prefix: str, code: int, vdd: float) -> str:
@@ -77,37 +59,6 @@ Iref_rx vrefr_b iref_rx {stimuli.IREF}
 """
 
 
-def clock_lines(vdd: float, phase: float) -> str:
-    """I and Q through 50 ohm a side, 50 % duty, I's rising crossing at phase (mod 80 ps) of the
-    transmitter's bench clock, Q 20 ps later."""
-    vcm = vdd - CK_VCM_BELOW
-    lo, hi = vcm - CK_VPP / 2, vcm + CK_VPP / 2
-    pw = PER12 / 2 - CK_TR
-    out = ["* receiver's I and Q: 12.5 GHz, 400 mVppd at the pins, Q 90 degrees after I"]
-    for name, delay in (("i", phase), ("q", phase + PER12 / 4)):
-        d = (delay - CK_TR / 2) % PER12
-        out += [f"Vck{name}p ck{name}p_s 0 pulse({lo:.4f} {hi:.4f} {d:.5e} {CK_TR} {CK_TR} {pw:.5e} {PER12})",
-                f"Vck{name}n ck{name}n_s 0 pulse({hi:.4f} {lo:.4f} {d:.5e} {CK_TR} {CK_TR} {pw:.5e} {PER12})",
-                f"Rck{name}p ck{name}p_s ck{name}_p 50",
-                f"Rck{name}n ck{name}n_s ck{name}_n 50"]
-    return "\n".join(out) + "\n"
-
-
-def clock_ic(codes: dict, vdd: float) -> str:
-    """.ic lines for the four sampler clocks at the start: the operating point with the dividers
-    driven from rx_clk does not converge (gmin and source stepping fail on the toggle flops), but it
-    does with those four nodes held, as a transient's .ic holds them for its operating point. Each
-    is held where the PI puts it with I and Q at their sources' initial levels (both low)."""
-    out = []
-    for pi, (ck, ckb) in (("pid", ("ckd", "ckd_b")), ("pie", ("cke", "cke_b"))):
-        t, si, sq = pi_bits(codes[pi])
-        wq = sum(t) / 16
-        level = -((1 - wq) * (-1 if si else 1) + wq * (-1 if sq else 1))
-        hi = level > 0
-        out.append(f"v(xrx.{ck})={vdd if hi else 0} v(xrx.{ckb})={0 if hi else vdd}")
-    return ".ic " + " ".join(out) + "\n"
-
-
 def instance() -> str:
     t = lambda p: " ".join(f"{p}_t{k}" for k in range(16))  # noqa: E731
     q = " ".join(f"rq{k}" for k in range(16))
@@ -124,14 +75,14 @@ def receiver(vdd: float, codes: dict, phase: float) -> str:
     the bench through 50 ohm a side (400 mVppd at the pins, Q lagging I by 90 degrees, at a fixed
     phase to the transmitter's bench clock); static PI and CTLE codes; por and dp_rst as the
     transmitter's."""
-    return (supplies(vdd) + clock_lines(vdd, phase)
+    return (supplies(vdd) + stimuli.rx_clock_lines(vdd, phase)
             + pi_lines("pid", codes["pid"], vdd) + pi_lines("pie", codes["pie"], vdd)
             + ctle_lines(codes["ctle"], vdd)
             + f"Vpor_rx por_rx vss_rx pwl(0 {vdd} {stimuli.POR_END:.4e} {vdd} "
               f"{stimuli.POR_END + 10e-12:.4e} 0)\n"
             + f"Vdprst_rx dp_rst_rx vss_rx pwl(0 {vdd} {stimuli.DPRST_END:.4e} {vdd} "
               f"{stimuli.DPRST_END + 10e-12:.4e} 0)\n"
-            + instance() + clock_ic(codes, vdd))
+            + instance() + stimuli.rx_clock_ic(codes, vdd))
 
 
 def far_end(channel_name: str, vdd: float, codes: dict, phase: float) -> str:

@@ -295,13 +295,6 @@ def input_cap(hdr, net, vdd, base: Path) -> float:
     return max(-rows[f][2] / (2 * np.pi * AC_FREQ) for f in ("low.txt", "high.txt"))
 
 
-def param(hdr: str, name: str) -> float:
-    m = re.search(rf"^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)", hdr, re.MULTILINE | re.IGNORECASE)
-    if not m:
-        raise spice.SimError(f"corner header has no .param {name}")
-    return float(m.group(1))
-
-
 def main() -> int:
     ap = argparse.ArgumentParser(description="sampler bench: offset, resolution time, clock load")
     ap.add_argument("--corner", choices=("tt", "ss", "ff"))
@@ -319,7 +312,7 @@ def main() -> int:
         net = spice.cells()
         if not re.search(rf"^\s*\.subckt\s+{CELL}\s", net, re.MULTILINE | re.IGNORECASE):
             raise spice.SimError(f"no .subckt {CELL} in the cells")
-        vdd = param(hdr, "vdd")
+        vdd = spice.param(hdr, "vdd")
         base = spice.workdir(f"samp/{corner}_w{float(p['wire']):g}")
         nom = nominal_run(hdr, net, vdd, base)
         cin = input_cap(hdr, net, vdd, base)

@@ -3,8 +3,9 @@
 The header is $SIGNOFF_HEADER under signoff, else built from the locked limits for the corner named
 on the command line or in $SPRTX_CORNER (tt by default), with the same .param lines signoff writes.
 The cells are $SIGNOFF_NETLIST under signoff, else every cells/*.sp. A non-zero exit, an ngspice
-error, an abort or a missing or short waveform raises SimError, never gives a number. Each run is
-one ngspice thread; parallelism comes from running benches side by side.
+error, an abort or a missing or short waveform raises SimError, never gives a number, and so does an
+.ac run whose reference port misses its known answer. Each run is one ngspice thread; parallelism
+comes from running benches side by side.
 """
 from __future__ import annotations
 
@@ -18,6 +19,8 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
+
+import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -112,6 +115,13 @@ def header(name: str | None = None, **over) -> str:
     return "\n".join(lines) + "\n"
 
 
+def param(hdr: str, name: str) -> float:
+    m = re.search(rf"^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)", hdr, re.MULTILINE | re.IGNORECASE)
+    if not m:
+        raise SimError(f"corner header has no .param {name}")
+    return float(m.group(1))
+
+
 def cells() -> str:
     """The leaf cells: signoff's netlist when it runs us, else cells/*.sp."""
     net = os.environ.get("SIGNOFF_NETLIST")
@@ -123,6 +133,21 @@ def cells() -> str:
 def levels(*names: str) -> str:
     """The levels above the leaves (lane/NAME.sp), as .include lines."""
     return "".join(f".include {ROOT / 'lane' / (n + '.sp')}\n" for n in names)
+
+
+def level_text(name: str) -> str:
+    """A level above the leaves (lane/NAME.sp) as text, for a deck that rewrites it."""
+    return (ROOT / "lane" / f"{name}.sp").read_text() + "\n"
+
+
+def need_cells(net: str, names, what: str = "") -> None:
+    """Every named cell is a .subckt of the leaf netlist, or SimError (saying what cannot run)."""
+    have = {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", net,
+                                                     re.MULTILINE | re.IGNORECASE)}
+    missing = [n for n in names if n not in have]
+    if missing:
+        raise SimError(f"the leaf netlist lacks {', '.join(missing)}"
+                       + (f": {what} cannot run" if what else ""))
 
 
 def workdir(sub: str) -> Path:
@@ -228,6 +253,19 @@ def nodesets(deck: str, wd: Path, name: str = "op") -> str:
     return "\n".join(lines) + "\n"
 
 
+def read_wrdata(out: Path, shape: tuple, missing: str) -> np.ndarray:
+    """A wrdata table that must exist, parse, have this shape and hold only finite numbers."""
+    if not out.exists():
+        raise SimError(missing)
+    try:
+        a = np.loadtxt(out, ndmin=2)
+    except ValueError as e:
+        raise SimError(f"{out}: unparsed ({e})") from e
+    if a.shape != shape or not np.all(np.isfinite(a)):
+        raise SimError(f"{out}: garbled, shape {a.shape} where {shape} was written")
+    return a
+
+
 def read_raw(path: Path) -> dict[str, np.ndarray]:
     """Read an ngspice raw file (binary or ascii, real data) into {name: array}."""
     path = Path(path)
@@ -290,6 +328,31 @@ def figure(name: str, value: float, fmt: str = "{:.6g}") -> None:
     if value is None or not np.isfinite(value):
         raise SimError(f"figure {name} is not a number ({value})")
     print(f"{name} = " + fmt.format(value), flush=True)
+
+
+def print_figures(figs: list, bench: str) -> bool:
+    """Every figure, or none where one is not a number."""
+    bad = [k for k, v, _ in figs if not np.isfinite(v)]
+    if bad:
+        print(f"{bench}: FAIL: not a number: {', '.join(bad)}", file=sys.stderr)
+        return False
+    for k, v, fm in figs:
+        figure(k, v, fm)
+    return True
+
+
+# the return-loss reference port, per side: R7's known answer, 10.2 dB
+R_REF, C_REF = 57.5, 300e-15
+
+
+def check_reference(f: np.ndarray, z_ref: np.ndarray) -> None:
+    """The reference port, de-embedded as the pad is, must read its closed form."""
+    z_exact = 2 / (1 / R_REF + 2j * np.pi * f * C_REF)
+    got = measure.return_loss_db(f, z_ref)
+    want = measure.return_loss_db(f, z_exact)
+    if abs(got - want) > 0.02 or abs(want - 10.2) > 0.1:
+        raise SimError(f"return-loss reference reads {got:.3f} dB against {want:.3f} dB "
+                       "(R7's known answer 10.2 dB): the de-embedding is wrong")
 
 
 def cpu_s() -> float:

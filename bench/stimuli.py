@@ -1,7 +1,8 @@
 """stimuli: the sources every bench shares, so that the lane and block benches drive the lane alike.
 
 The bench clock, the supplies and package, the reference current, por and dp_rst, the static code
-lines, the logic's CMOS inputs and the far end are written here once (lane review L6). The tap
+lines, the logic's CMOS inputs and the far end are written here once (lane review L6), as are the
+receiver's I/Q clocks and PI codes and the static sources of the tx_out block benches. The tap
 search's preset table lives here too: rtl/gen_presets.py generates the RTL's table from it, so the
 logic, the model and the benches score and run the same presets.
 """
@@ -32,6 +33,8 @@ VTERM = 0.70                  # far-end termination supply
 CODEBITS = {"main": 6, "pre": 4, "post": 5}
 DCC_BITS = 7
 UNIT_MA = {"main": 0.16, "pre": 0.12, "post": 0.12}   # tail DAC units (architecture, Leaf blocks)
+PI_CODES = 64                 # 1.25 ps a code, 80 ps a turn
+EDGE_CODES = 16               # the edge PI half a UI after the data PI
 
 # ---- the tap search's preset table: constant total tail current ----
 # Every entry draws about the nominal's 10.48 mA (main 43 x 0.16 + (pre 5 + post 25) x 0.12 mA):
@@ -70,6 +73,19 @@ def dcc_bits(code: int) -> list[int]:
     if not -64 <= code <= 63:
         raise ValueError(f"dcc code {code} out of -64..63")
     return bits_to_code(code & 0x7F, DCC_BITS)
+
+
+def pi_bits(code: int) -> tuple[list[int], int, int]:
+    """Thermometer bits t0..t15 (t high: that unit on the Q side) and the sign bits of a PI code.
+
+    Quadrant q = code // 16 and n = code % 16: the Q side carries n units in quadrants 0 and 2 and
+    16 - n in 1 and 3; si is set in quadrants 1 and 2, sq in 2 and 3, so each side's sign changes
+    only while that side carries no unit."""
+    if not 0 <= code < PI_CODES:
+        raise ValueError(f"PI code {code} outside 0..63")
+    quad, n = divmod(code, 16)
+    count = n if quad in (0, 2) else 16 - n
+    return [1 if k < count else 0 for k in range(16)], int(quad in (1, 2)), int(quad in (2, 3))
 
 
 def static(node: str, level: int, ref: str = "vss") -> str:
@@ -131,6 +147,44 @@ Rckn ckn_s ckin_n 50
 """
 
 
+RX_CK_VPP = 0.40              # the receiver's I/Q: differential pk-pk at the matched pins
+RX_CK_VCM_BELOW = 0.10        # the I/Q source's common mode below the receiver's vdd
+RX_CK_TR = 20e-12             # I/Q trapezoid edges, 0-100 %: close to a sine's slope
+
+
+def rx_clock_lines(vdd: float, phase: float) -> str:
+    """The receiver's I and Q through 50 ohm a side, 50 % duty, I's rising crossing at phase
+    (mod 80 ps) of the transmitter's bench clock, Q 20 ps later."""
+    vcm = vdd - RX_CK_VCM_BELOW
+    lo, hi = vcm - RX_CK_VPP / 2, vcm + RX_CK_VPP / 2
+    pw = PER12 / 2 - RX_CK_TR
+    out = ["* receiver's I and Q: 12.5 GHz, 400 mVppd at the pins, Q 90 degrees after I"]
+    for name, delay in (("i", phase), ("q", phase + PER12 / 4)):
+        d = (delay - RX_CK_TR / 2) % PER12
+        timing = f"{d:.5e} {RX_CK_TR} {RX_CK_TR} {pw:.5e} {PER12}"
+        out += [f"Vck{name}p ck{name}p_s 0 pulse({lo:.4f} {hi:.4f} {timing})",
+                f"Vck{name}n ck{name}n_s 0 pulse({hi:.4f} {lo:.4f} {timing})",
+                f"Rck{name}p ck{name}p_s ck{name}_p 50",
+                f"Rck{name}n ck{name}n_s ck{name}_n 50"]
+    return "\n".join(out) + "\n"
+
+
+def rx_clock_ic(codes: dict, vdd: float) -> str:
+    """.ic lines for the receiver's four sampler clocks at the start: the operating point with the
+    dividers driven from rx_clk does not converge (gmin and source stepping fail on the toggle
+    flops), but it does with those four nodes held, as a transient's .ic holds them for its
+    operating point. Each is held where the PI puts it with I and Q at their sources' initial
+    levels (both low)."""
+    out = []
+    for pi, (ck, ckb) in (("pid", ("ckd", "ckd_b")), ("pie", ("cke", "cke_b"))):
+        t, si, sq = pi_bits(codes[pi])
+        wq = sum(t) / 16
+        level = -((1 - wq) * (-1 if si else 1) + wq * (-1 if sq else 1))
+        hi = level > 0
+        out.append(f"v(xrx.{ck})={vdd if hi else 0} v(xrx.{ckb})={0 if hi else vdd}")
+    return ".ic " + " ".join(out) + "\n"
+
+
 def clk_front(name: str = "Xck", nb: str = "nb_ck", vdd: str = "vdd", vss: str = "vss",
               params: str = "") -> str:
     """The clock front's instance line, ports as lane/clk_front.sp and lane/tx_lane.sp wire them:
@@ -177,3 +231,38 @@ Vterm vterm 0 {VTERM}
 Rfp rxp vterm 50
 Rfn rxn vterm 50
 """
+
+
+# ---- the tx_out block benches: static streams and codes, select clock held, ideal load ----
+STREAM_SWING = 0.35              # ideal CML streams: high = vdd, low = vdd - 0.35 V
+R_LOAD, C_LOAD = 50.0, 150e-15   # ideal far-end load per side
+MAIN_CODE = 45                   # the main code of the return-loss and de-emphasis runs
+STREAMS = ("main_e", "main_o", "pre_e", "pre_o", "post_e", "post_o")
+TX_OUT_PORTS = ("main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p pre_o_n post_e_p "
+                "post_e_n post_o_p post_o_n ck12p ck12n main0 main1 main2 main3 main4 main5 pre0 "
+                "pre1 pre2 pre3 post0 post1 post2 post3 post4 nb_pd nb_dac txp txn vdd vss")
+
+
+def ideal_load() -> str:
+    """Ideal far-end load: 50 ohm and 150 fF per side, to a supply at vdd."""
+    return (f"Vfe vfe 0 {{vdd}}\nRlp txp vfe {R_LOAD}\nRln txn vfe {R_LOAD}\n"
+            f"Clp txp 0 {C_LOAD}\nCln txn 0 {C_LOAD}\n")
+
+
+def tap_sources(main: int, pre: int, post: int) -> str:
+    return tap_lines({"main": main, "pre": pre, "post": post}, ref="0")
+
+
+def stream_sources(bits: dict) -> str:
+    s = ""
+    for st in STREAMS:
+        b = bits.get(st, 0)
+        hi, lo = "{vdd}", f"{{vdd-{STREAM_SWING}}}"
+        s += f"V{st}_p {st}_p 0 {hi if b else lo}\nV{st}_n {st}_n 0 {lo if b else hi}\n"
+    return s
+
+
+def select_sources(lv: dict, slot: str) -> str:
+    """ck12p/ck12n held at the measured levels of a slot (e: ck12p high, o: ck12p low)."""
+    return (f"Vck12p ck12p 0 dc {lv[slot + '_p']:.6f}\n"
+            f"Vck12n ck12n 0 dc {lv[slot + '_n']:.6f}\n")

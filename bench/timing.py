@@ -21,7 +21,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 import stimuli  # noqa: E402
-import dcc  # noqa: E402
+import clockfront  # noqa: E402
 import measure  # noqa: E402
 
 UI = 40e-12
@@ -828,7 +828,7 @@ def main() -> int:
     # the duty code: where the duty loop settles on this clock path at this corner (bench/dcc.py's
     # flip_code: comparator decision per code from transistor runs, the loop's rule walked on it);
     # the taps: the tap search's nominal preset (lane review L3, L6)
-    dcc_code, _ = dcc.flip_code(hdr, net, vdd, spice.workdir(f"timing/{tag}/dcc"))
+    dcc_code, _ = clockfront.flip_code(hdr, net, vdd, spice.workdir(f"timing/{tag}/dcc"))
     print(f"# {corner}: dcc code {dcc_code}; taps main {PRESET['main']} pre {PRESET['pre']} "
           f"post {PRESET['post']}", file=sys.stderr)
     try:

@@ -10,7 +10,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 import ctle  # noqa: E402
-import driver  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -141,10 +140,10 @@ def test_pad_figures_take_the_worst_code():
 
 def test_reference_port_known_answer():
     f = np.linspace(ctle.F_LO, ctle.F_HI, ctle.RL_POINTS)
-    z_ref = 2 / (1 / driver.R_REF + 2j * np.pi * f * driver.C_REF)
-    driver.check_reference(f, z_ref)
+    z_ref = 2 / (1 / spice.R_REF + 2j * np.pi * f * spice.C_REF)
+    spice.check_reference(f, z_ref)
     with pytest.raises(spice.SimError):
-        driver.check_reference(f, z_ref / 2)          # single-ended read as differential
+        spice.check_reference(f, z_ref / 2)          # single-ended read as differential
 
 
 # ---- CHECK TRANSIENT ----

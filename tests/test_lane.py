@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "bench" / "channel"))
+import driver  # noqa: E402
 import emphasis  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
@@ -158,7 +159,7 @@ def test_de_table_reads_a_dead_output_as_0_db():
 
 
 def test_tx_core_is_tx_out_without_its_predrivers():
-    out = [ln for ln in emphasis.driver.level("tx_out").splitlines() if ln.startswith("X")]
+    out = [ln for ln in spice.level_text("tx_out").splitlines() if ln.startswith("X")]
     core = emphasis.core_text().splitlines()
     assert core[0].split()[:2] == [".subckt", "tx_core"]
     assert [ln for ln in core if ln.startswith("X")] == [ln for ln in out
@@ -173,21 +174,21 @@ def test_tx_core_is_tx_out_without_its_predrivers():
 def test_spiral_known_answer():
     # 2 turns, 60 um outer, 2 um wide, 1 um apart: d_in 50 um, d_avg 55 um, rho 1/11,
     # 2.34 mu0 4 (55 um) / (1 + 2.75 / 11) = 0.5175 nH
-    assert emphasis.driver.spiral_l(2, 60e-6, 2e-6, 1e-6) == pytest.approx(0.5175e-9, rel=1e-3)
-    assert emphasis.driver.spiral_l(3, 10e-6, 3e-6, 1.5e-6) == 0.0
+    assert driver.spiral_l(2, 60e-6, 2e-6, 1e-6) == pytest.approx(0.5175e-9, rel=1e-3)
+    assert driver.spiral_l(3, 10e-6, 3e-6, 1.5e-6) == 0.0
 
 
 def test_tcoil_area_from_the_cell():
     net = spice.cells()
-    area, l_total = emphasis.driver.tcoil_area(net)
+    area, l_total = driver.tcoil_area(net)
     side = math.sqrt(area / 2) * 1e-6
-    assert emphasis.driver.spiral_l(3, side, 3e-6, 1.5e-6) == pytest.approx(l_total, rel=1e-6)
+    assert driver.spiral_l(3, side, 3e-6, 1.5e-6) == pytest.approx(l_total, rel=1e-6)
     assert 1000 < area < 20000
-    assert emphasis.driver.tcoil_area(net.replace("params: ", "")) == (area, l_total)  # signoff's form
+    assert driver.tcoil_area(net.replace("params: ", "")) == (area, l_total)  # signoff's form
     with pytest.raises(spice.SimError):
-        emphasis.driver.tcoil_area(net.replace(".subckt tcoil", ".subckt tcoil_gone"))
+        driver.tcoil_area(net.replace(".subckt tcoil", ".subckt tcoil_gone"))
     with pytest.raises(spice.SimError):
-        emphasis.driver.tcoil_area(net.replace(" k=0.5", ""))
+        driver.tcoil_area(net.replace(" k=0.5", ""))
 
 
 def test_model_senses_the_drains():

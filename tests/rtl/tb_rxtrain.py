@@ -8,7 +8,7 @@ within its own bound. The results go to $out. A case that misses a bound is a re
 anything else that breaks (the model, the harness) fails the cocotb test, and rxtrain raises.
 
 Each ck1g56_rx cycle the data and edge PI codes are decoded from the thermometer and sign outputs
-(bench/rxlane.py pi_bits), the model decides that cycle's 16 UIs at them (Stream.decide on PRBS7),
+(bench/stimuli.py pi_bits), the model decides that cycle's 16 UIs at them (Stream.decide on PRBS7),
 and the words reach q and e TREE cycles later, the deserializer's share of the loop's stated
 latency. Up to TREE windows are decided in one call, each before its launch. Scores are answered
 SCORE_LATENCY words after a request with round(10 * max(score, 0)) clamped to 12 bits.
@@ -52,10 +52,10 @@ def rx_module():
 def pi_decoder() -> dict:
     """(t, si, sq) -> code for every output the PI code logic may drive: pi_bits, and either sign
     on a side that carries no unit (a sign flips only then)."""
-    import rxlane
+    import stimuli
     table = {}
-    for code in range(rxlane.PI_CODES):
-        bits, si, sq = rxlane.pi_bits(code)
+    for code in range(stimuli.PI_CODES):
+        bits, si, sq = stimuli.pi_bits(code)
         t = sum(b << k for k, b in enumerate(bits))
         keys = [(si, sq)]
         if sum(bits) == 16:
