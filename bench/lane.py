@@ -4,7 +4,8 @@ Prints bit_errors and bits_checked, eye_height_mv and eye_width_ui at the far en
 (at 12.5 GHz), droop_mv (peak to peak), energy_pj (pJ/bit) and model_error_pct (%), with the trained
 codes, each block's current and the decap's area. --far-end rx puts the receiver slice at the far
 end and adds its figures: rx_bit_errors, rx_bits_checked, rx_eye_height_mv, rx_eye_width_ui,
-rx_phase_margin_ui, rx_energy_pj, rx_model_error_pct, cdr_lock_failures and cdr_slips.
+rx_phase_margin_ui (with rx_d0_from_centre_ui and rx_d1_from_centre_ui), rx_energy_pj,
+rx_model_error_pct, cdr_lock_failures and cdr_slips.
 
     python3 bench/lane.py [--corner tt] [--channel ch14|ch17] [--far-end ideal|rx] [--plot FILE.png]
 """
@@ -52,6 +53,8 @@ RX_LATENCY = 2.0e-9                   # with the receiver as the far end the run
                                       # 3.2 ns before the run's end at tt (by hand, 2026-12-21)
 RX_PHASE = 0.0                        # the receiver's I against the transmitter's bench clock, s
 DECIDE_BEFORE_END = 0.2e-9            # the last decision this long before the run's end
+SENT_FROM = 0                         # the first sent bit that the lane's start-up lets through, at
+                                      # either far end: every bit from it on is counted
 DECAP_DENSITY = 10e-15                # on-die decoupling, F per um2: 10 fF/um2 (architecture, Leaf blocks)
 LEVELS = ("clk_front", "div_chain", "ser16to2", "retimer", "tx_out", "tx_lane")
 RX_LEVELS = ("rx_clk", "rx_des", "rx_lane")
@@ -93,6 +96,7 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, dcc: int) -> tuple[np
             + stimuli.dcc_lines(dcc) + stimuli.por_source(vdd)
             + f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n.control\nsave v(ck1g56) v(vss)\nrun\n"
             f"write clk.raw v(ck1g56) v(vss)\n.endc\n.end\n")
+    (wd / "clk.raw").unlink(missing_ok=True)
     spice.run(deck, wd, "clk")
     w = spice.read_raw(wd / "clk.raw")
     t = w["time"]
@@ -120,12 +124,12 @@ def prbs7_words(n: int) -> list[int]:
 def far_end(t, vd, t0: float, n: int, sent, tstop: float) -> dict:
     """Bits decided at the far end against the transmitted sequence (R6) and the eye over the UIs
     that carry them. Decisions that lock to the sent sequence at no phase (a dead, stuck or
-    scrambled lane) give a closed eye: height 0, width 0, every sent bit an error and none checked
-    (as counted: checking starts at lock). Keys: errors, checked, latency and spare (None without
-    lock), height (V), width (UI), phase, k0, k1 (the UIs of the eye) and why (the reason there was
-    no lock, else "")."""
+    scrambled lane) give a closed eye: height 0, width 0, every sent bit an error and none checked.
+    Otherwise every sent bit from SENT_FROM on that the decisions hold is checked. Keys: errors,
+    checked, latency and spare (None without lock), height (V), width (UI), phase, k0, k1 (the UIs
+    of the eye) and why (the reason there was no lock, else "")."""
     try:
-        phase, chk = measure.find_phase(t, vd, UI, t0, n, sent, tstop=tstop)
+        phase, chk = measure.find_phase(t, vd, UI, t0, n, sent, tstop=tstop, start=SENT_FROM)
     except measure.NoLock as e:
         return dict(errors=len(sent), checked=0, latency=None, spare=None, height=0.0,
                     width=0.0, phase=UI / 2, k0=0, k1=min(n, len(sent)), why=str(e))
@@ -291,6 +295,7 @@ def rx_training(mdl, preset: dict, hdr: str, net: str, vdd: float, a, corner: di
     ph.lap("ctle .ac")
     text, tstop = rxclk.deck(hdr, net, vdd, False)
     cwd = wd / "rxclk"
+    (cwd / "rxclk.raw").unlink(missing_ok=True)
     spice.run(text, cwd, "rxclk")
     w = spice.read_raw(cwd / "rxclk.raw")
     spice.require_end(w["time"], tstop, "rxclk")
@@ -341,7 +346,7 @@ def rx_figures(t, w, vdd: float, sent, codes: dict, t0: float, n: int, tstop: fl
     model's eye of the same pattern at the samplers against the transistors'."""
     for k, v in codes.items():
         spice.figure(f"rx_{k}_code", v, "{:d}")
-    got = rxlane.check_bits(t, w, vdd, sent, stimuli.DPRST_END, tstop)
+    got = rxlane.check_bits(t, w, vdd, sent, stimuli.DPRST_END, tstop, SENT_FROM)
     if got["why"]:
         print(f"lane: receiver: {got['why']}: every sent bit counts as an error, none as checked",
               file=sys.stderr)
@@ -352,7 +357,7 @@ def rx_figures(t, w, vdd: float, sent, codes: dict, t0: float, n: int, tstop: fl
     eye = rxlane.sampler_eye(t, w, vdd, sent, t0, n, tstop)
     if eye["why"]:
         print(f"lane: receiver: sampler-input eye {eye['why']}: height, width and margin read "
-              "as closed", file=sys.stderr)
+              "as closed, and D0's and D1's distances from its centre are not printed", file=sys.stderr)
     spice.figure("rx_eye_height_mv", eye["height"] * 1e3, "{:.2f}")
     meye = None
     if rxm is not None and eye.get("n_ui"):
@@ -364,7 +369,12 @@ def rx_figures(t, w, vdd: float, sent, codes: dict, t0: float, n: int, tstop: fl
     spice.figure("rx_model_error_pct", model_error_pct(meye, eye["height"] * 1e3), "{:.2f}")
     spice.figure("rx_eye_width_ui", eye["width"], "{:.3f}")
     spice.figure("rx_phase_margin_ui", eye["margin"], "{:.3f}")
+    if "d0_from_centre_ui" in eye:
+        spice.figure("rx_d0_from_centre_ui", eye["d0_from_centre_ui"], "{:.3f}")
+        spice.figure("rx_d1_from_centre_ui", eye["d1_from_centre_ui"], "{:.3f}")
     en = rxlane.energy(t, w, vdd, w0, w1, RATE)
+    print(f"lane: receiver supply: the sensed blocks {en['miss_pct']:+.2f} % against the die's "
+          f"{en['total_ma']:.3f} mA", file=sys.stderr)
     spice.figure("rx_power_mw", en["power_mw"], "{:.3f}")
     spice.figure("rx_energy_pj", en["energy_pj"], "{:.4f}")
     for b, ma in en["i_ma"].items():
@@ -492,6 +502,7 @@ def main() -> int:
         deck = deck.replace(".tran", spice.nodesets(deck, wd, "lane_op") + ".tran", 1)
     ph.lap("operating points")
     dev = spice.device_count(deck)
+    (wd / "lane.raw").unlink(missing_ok=True)
     log = spice.run(deck.replace("\nrun\n", "\nrun\nrusage all\n", 1), wd, "lane")
     ru = spice.rusage(log)
     ph.lap("transient")
@@ -526,11 +537,17 @@ def main() -> int:
     # the far end's termination: a bench source into it, or the receiver's own sense out of its vdd
     mean["i(vterm)"] = (np.trapezoid(w["i(v.xrx.vtrm)"][win], t[win]) / dur if rx
                         else -np.trapezoid(w["i(vterm)"][win], t[win]) / dur)
+    blocks = {b: np.trapezoid(w[f"i(v.xlane.v{b})"][win], t[win]) / dur for b in BLOCKS}
+    miss = measure.supply_sum(mean["i(vsup)"], blocks, "tx energy")
+    measure.loads({"the reference": mean["i(vref)"], "the far end's termination": mean["i(vterm)"]},
+                  "tx energy")
+    print(f"lane: transmitter supply: the sensed blocks {miss * 100:+.2f} % against the die's "
+          f"{mean['i(vsup)'] * 1e3:.3f} mA", file=sys.stderr)
     power = mean["i(vsup)"] * vdd + mean["i(vterm)"] * (vdd if rx else 0.70) + mean["i(vref)"] * vdd
     spice.figure("power_mw", power * 1e3, "{:.3f}")
     spice.figure("energy_pj", power / RATE * 1e12, "{:.4f}")
     for b in BLOCKS:
-        spice.figure(f"i_{b}_ma", np.trapezoid(w[f"i(v.xlane.v{b})"][win], t[win]) / dur * 1e3, "{:.3f}")
+        spice.figure(f"i_{b}_ma", blocks[b] * 1e3, "{:.3f}")
     spice.figure("i_term_ma", mean["i(vterm)"] * 1e3, "{:.3f}")
     spice.figure("decap_area_um2", decap_area_um2(net), "{:.0f}")
     # ck12's duty at the select buffer, over the same window (L3); a select clock that does not

@@ -150,14 +150,16 @@ class Check(NamedTuple):
     latency: int
 
 
-def compare(decided, sent, nlock: int = 16) -> Check:
+def compare(decided, sent, start: int = 0, nlock: int = 16) -> Check:
     """Compare decisions with the transmitted sequence; return (errors, bits_checked, latency).
 
     latency: decided[i] carries sent[i - latency], found as the unique peak of the +-1
-    correlation over every shift with any overlap. Lock: the first run of nlock agreeing bits at
-    that shift; from its first bit on, every compared bit is checked and every disagreement is an
-    error. Raises NoLock on an all-zero or all-one decision stream, a peak that is not unique or not
-    positive, and no lock; MeasureError on bits that are not 0 and 1 or a constant sent sequence.
+    correlation over every shift with any overlap. Every sent bit from sent[start] on that falls
+    inside the decisions is checked, and every disagreement is an error: start is the bits that a
+    bench's fixed start-up does not let through, never where the decisions happen to agree. A run
+    of nlock agreeing bits among the checked ones is required as the proof of lock. Raises NoLock
+    on an all-zero or all-one decision stream, a peak that is not unique or not positive, and no
+    lock; MeasureError on bits that are not 0 and 1, a constant sent sequence or a start outside it.
     """
     d = _bits01(decided, "compare: decisions")
     s = _bits01(sent, "compare: sent sequence")
@@ -169,6 +171,8 @@ def compare(decided, sent, nlock: int = 16) -> Check:
         raise MeasureError("compare: the sent sequence is constant; no latency can be found")
     if nlock < 1 or d.size < nlock or s.size < nlock:
         raise MeasureError(f"compare: fewer bits than the lock length {nlock}")
+    if not 0 <= start < s.size:
+        raise MeasureError(f"compare: start {start} outside the {s.size} sent bits")
     dp = 2.0 * d - 1.0
     sp = 2.0 * s - 1.0
     # corr[L + len(s) - 1] = sum_i dp[i] * sp[i - L], every L with overlap.
@@ -179,16 +183,15 @@ def compare(decided, sent, nlock: int = 16) -> Check:
     if peak <= 0:
         raise NoLock("compare: no lock (no positive correlation with the sent sequence)")
     lat = int(np.argmax(corr)) - (s.size - 1)
-    i0, i1 = max(0, lat), min(d.size, lat + s.size)
+    i0, i1 = max(0, lat + start), min(d.size, lat + s.size)
     agree = d[i0:i1] == s[i0 - lat:i1 - lat]
     if agree.size < nlock:
-        raise NoLock("compare: no lock (overlap shorter than the lock length)")
+        raise NoLock(f"compare: no lock (fewer than {nlock} sent bits from bit {start} inside "
+                     f"the decisions at latency {lat})")
     runs = np.convolve(agree.astype(int), np.ones(nlock, dtype=int), mode="valid")
-    hit = np.flatnonzero(runs == nlock)
-    if hit.size == 0:
+    if not np.any(runs == nlock):
         raise NoLock(f"compare: no lock ({nlock} agreeing bits never seen at latency {lat})")
-    j = int(hit[0])
-    return Check(int(np.count_nonzero(~agree[j:])), int(agree.size - j), lat)
+    return Check(int(np.count_nonzero(~agree)), int(agree.size), lat)
 
 
 def labels(sent, latency: int, n: int) -> np.ndarray:
@@ -281,11 +284,13 @@ def _centre_of_longest_run(mask: np.ndarray) -> int:
 
 
 def find_phase(t, v, ui: float, t0: float, n: int, sent, nphase: int = 16,
-               threshold: float = 0.0, tstop: float | None = None) -> tuple[float, Check]:
+               threshold: float = 0.0, tstop: float | None = None,
+               start: int = 0) -> tuple[float, Check]:
     """Decision phase and comparison for a waveform whose bit boundaries are not known.
 
-    Decides at nphase phases across the UI; keeps the phases whose comparison succeeds with the
-    fewest errors and returns the centre of the longest (circular) run of them with its Check.
+    Decides at nphase phases across the UI; keeps the phases whose comparison (compare(), from
+    sent[start] on) succeeds with the fewest errors and returns the centre of the longest
+    (circular) run of them with its Check.
     Raises if no phase gives a comparison (each phase's reason is in the message): NoLock when
     every phase was decided and failed to lock, MeasureError when a phase could not be decided.
     """
@@ -295,7 +300,7 @@ def find_phase(t, v, ui: float, t0: float, n: int, sent, nphase: int = 16,
     for j in range(nphase):
         ph = j * ui / nphase
         try:
-            results.append(compare(bits(t, v, ui, ph, t0, n, threshold, tstop), sent))
+            results.append(compare(bits(t, v, ui, ph, t0, n, threshold, tstop), sent, start))
         except MeasureError as e:
             results.append(None)
             why.append(f"{ph * 1e12:.1f} ps: {e}")
@@ -315,7 +320,7 @@ def find_phase(t, v, ui: float, t0: float, n: int, sent, nphase: int = 16,
 
 
 # ---------------------------------------------------------------------------------------------
-# Duty cycle (R8), droop, de-emphasis
+# Duty cycle (R8), droop, supply currents, de-emphasis
 
 
 def crossings(t, v, threshold: float = 0.0) -> tuple[np.ndarray, np.ndarray]:
@@ -377,6 +382,28 @@ def droop(t, vdd_minus_vss, t0: float, t1: float, tstop: float | None = None) ->
     ends = np.interp([t0, t1], t, v)
     allv = np.concatenate([inside, ends])
     return float(1e3 * (allv.max() - allv.min()))
+
+
+def loads(currents: dict, what: str) -> None:
+    """Every current (A, positive into its block) must be a load's: finite and above zero. A sense
+    wired backwards reads negative and would take its block off the energy."""
+    for name, i in currents.items():
+        if not (np.isfinite(i) and i > 0):
+            raise MeasureError(f"{what}: {name} reads {i * 1e3:.4g} mA, not a load's current")
+
+
+def supply_sum(total: float, parts: dict, what: str, tol: float = 0.01) -> float:
+    """The sensed block currents (A) against the die's total supply current; returns their sum's
+    miss as a fraction of the total. Each part and the total must be a load, and the sum must
+    meet the total within tol, else a block fed outside its sense, or a sense left out, would
+    pass unseen."""
+    loads({**parts, "the total supply current": total}, what)
+    miss = (sum(parts.values()) - total) / total
+    if not abs(miss) <= tol:
+        raise MeasureError(f"{what}: the sensed blocks draw {sum(parts.values()) * 1e3:.4f} mA, "
+                           f"{miss * 100:+.2f} % against the die's {total * 1e3:.4f} mA "
+                           f"(at most {tol * 100:g} %)")
+    return float(miss)
 
 
 def de_db(transition_level: float, steady_level: float) -> float:

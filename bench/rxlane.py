@@ -179,12 +179,13 @@ def word_bits(t, w: dict, vdd: float, t_start: float, t_end: float) -> np.ndarra
     return out.reshape(-1)
 
 
-def check_bits(t, w: dict, vdd: float, sent, t_start: float, t_end: float) -> dict:
-    """Received bits against the sent sequence (R6: latency by correlation, only bits after lock;
-    no lock, all-zero or all-one reads as every bit an error and none checked)."""
+def check_bits(t, w: dict, vdd: float, sent, t_start: float, t_end: float, start: int = 0) -> dict:
+    """Received bits against the sent sequence (R6: latency by correlation over the whole record,
+    then every sent bit from sent[start] on that the record holds; no lock, all-zero or all-one
+    reads as every bit an error and none checked)."""
     try:
         got = word_bits(t, w, vdd, t_start, t_end)
-        chk = measure.compare(got, sent)
+        chk = measure.compare(got, sent, start)
     except measure.NoLock as e:
         return {"errors": len(sent), "checked": 0, "latency": None, "why": str(e)}
     except RxError as e:
@@ -193,9 +194,17 @@ def check_bits(t, w: dict, vdd: float, sent, t_start: float, t_end: float) -> di
 
 
 def sampler_eye(t, w: dict, vdd: float, sent, t0: float, n: int, tstop: float) -> dict:
-    """The eye at the sampler inputs (the CTLE's outputs) over the UIs that carry sent bits, and the
-    data sampling instant's margin to either edge of it: ckd and ckd_b rising crossings (D0, D1)
-    folded onto the eye's phase grid. A closed or unlocked eye reads height 0, width 0, margin 0."""
+    """The eye at the sampler inputs (the CTLE's outputs) over the UIs that carry sent bits, and
+    where each data sampler samples in it.
+
+    A StrongARM decides as its clock rises (its tail turns on), so D0 samples at ckd's rising
+    crossing of vdd/2 and D1 at ckd_b's, each read on its own pin against the die's vss: a skew
+    between the two clocks shows in full. The instant is the clock pin's crossing; the sampler's
+    own delay from it to its decision is not added. Keys: height (V), width (UI), margin (UI, the
+    smaller of the two samplers' distances to the nearer edge of the eye, 0 where one samples
+    outside it), d0_from_centre_ui and d1_from_centre_ui (each sampler's mean distance from the
+    middle of the eye's open span, positive when later), phase_spread_ps, n_ui and why. A closed or
+    unlocked eye reads height 0, width 0, margin 0 and no distances."""
     v = w["v(xrx.sp)"] - w["v(xrx.sn)"]
     try:
         phase, chk = measure.find_phase(t, v, UI, t0, n, sent, tstop=tstop)
@@ -205,46 +214,57 @@ def sampler_eye(t, w: dict, vdd: float, sent, t0: float, n: int, tstop: float) -
     k1 = min(n, chk.latency + len(sent))
     lab = measure.labels(sent, chk.latency - k0, k1 - k0)
     te0 = t0 + k0 * UI
-    e = measure.eye(t, v, UI, te0, te0 + (k1 - k0) * UI, lab, centre=phase, tstop=tstop)
+    te1 = te0 + (k1 - k0) * UI
+    e = measure.eye(t, v, UI, te0, te1, lab, centre=phase, tstop=tstop)
     if e.height <= 0:
         return {"height": e.height, "width": 0.0, "margin": 0.0, "why": "closed"}
-    ckd = w["v(xrx.ckd)"] - w["v(xrx.ckd_b)"]
-    rise, fall = measure.crossings(t, ckd)
-    inst = np.concatenate([rise, fall])
-    inst = inst[(inst > te0) & (inst < te0 + (k1 - k0) * UI)]
-    if inst.size < 4:
-        raise RxError(f"rx: {inst.size} sampler clock edges inside the eye's window")
-    # each instant as a phase on the eye's grid: phases run centre - UI .. centre + UI
-    ph = (inst - te0 - e.phase + UI / 2) % UI - UI / 2 + e.phase
-    op = np.interp(ph, e.phases, e.opening)
-    margin = min(_to_edge(e, p) for p in ph)
-    return {"height": e.height, "width": e.width, "margin": margin / UI if np.all(op > 0) else 0.0,
-            "phase_spread_ps": float(np.ptp(ph)) * 1e12, "n_ui": k1 - k0, "why": ""}
+    left, right = _open_edges(e)
+    centre = (left + right) / 2
+    out = {"height": e.height, "width": e.width, "n_ui": k1 - k0, "why": ""}
+    margins, folded = [], []
+    for name, pin in (("d0", "ckd"), ("d1", "ckd_b")):
+        rise, _ = measure.crossings(t, w[f"v(xrx.{pin})"] - w["v(vss_rx)"], vdd / 2)
+        inst = rise[(rise > te0) & (rise < te1)]
+        if inst.size < 2:
+            raise RxError(f"rx: {pin} rose {inst.size} times inside the eye's window")
+        # each instant as a phase within half a UI of the eye's centre
+        ph = (inst - te0 - centre + UI / 2) % UI - UI / 2 + centre
+        margins.append(float(np.min(np.minimum(ph - left, right - ph))))
+        out[f"{name}_from_centre_ui"] = float(np.mean(ph) - centre) / UI
+        folded.append(ph)
+    out["margin"] = max(min(margins), 0.0) / UI
+    out["phase_spread_ps"] = float(np.ptp(np.concatenate(folded))) * 1e12
+    return out
 
 
-def _to_edge(e, p: float) -> float:
-    """Distance in s from phase p to the nearer zero crossing of the eye's opening."""
+def _open_edges(e) -> tuple[float, float]:
+    """The phases (s) where the eye's opening falls to zero either side of its best phase."""
     x, op = e.phases, e.opening
-    if np.interp(p, x, op) <= 0:
-        return 0.0
-    i = int(np.searchsorted(x, p))
+    i = int(np.argmin(np.abs(x - e.phase)))
     hi = next((j for j in range(i, x.size) if op[j] <= 0), None)
-    lo = next((j for j in range(i - 1, -1, -1) if op[j] <= 0), None)
+    lo = next((j for j in range(i, -1, -1) if op[j] <= 0), None)
     if hi is None or lo is None:
         raise RxError("rx: the sampler-input eye does not close within the two-UI fold")
     right = x[hi - 1] + op[hi - 1] / (op[hi - 1] - op[hi]) * (x[hi] - x[hi - 1])
     left = x[lo] + op[lo] / (op[lo] - op[lo + 1]) * (x[lo + 1] - x[lo])
-    return float(min(p - left, right - p))
+    return float(left), float(right)
 
 
 def energy(t, w: dict, vdd: float, t0: float, t1: float, rate: float) -> dict:
     """Mean supply current of each receiver block over the window, and the receiver's energy per
     bit: every block's supply and the reference, the termination left out (the transmitter's
-    energy counts it)."""
+    energy counts it). The sensed blocks and the termination must each draw a load's current and
+    add up to the die's total (vsup_rx) within 1 %, and the reference must be a load, else RxError."""
     win = (t >= t0) & (t <= t1)
     dur = t[win][-1] - t[win][0]
     mean = {b: np.trapezoid(w[f"i(v.xrx.v{b})"][win], t[win]) / dur for b in (*BLOCKS, "trm")}
+    total = -np.trapezoid(w["i(vsup_rx)"][win], t[win]) / dur
     iref = -np.trapezoid(w["i(vref_rx)"][win], t[win]) / dur
+    try:
+        miss = measure.supply_sum(total, mean, "rx energy")
+        measure.loads({"the reference": iref}, "rx energy")
+    except measure.MeasureError as e:
+        raise RxError(str(e)) from e
     power = (sum(mean[b] for b in BLOCKS) + iref) * vdd
     return {"i_ma": {b: m * 1e3 for b, m in mean.items()}, "power_mw": power * 1e3,
-            "energy_pj": power / rate * 1e12}
+            "energy_pj": power / rate * 1e12, "total_ma": total * 1e3, "miss_pct": miss * 100}

@@ -77,6 +77,27 @@ def test_ideal_far_end_is_measured():
     assert (one["errors"], one["checked"]) == (1, 254)
 
 
+def test_far_end_reads_early_errors():
+    """Sent bits flipped on the line before the first 16 agreeing ones (0, 15 and 30; 6, 7, 13 and
+    29) are errors, and every sent bit is checked: the transmitter's count starts at lane.SENT_FROM,
+    not at lock."""
+    sent = measure.prbs7(254)
+    lead = 5
+    t = np.arange(0, (lead + sent.size + 2) * UI + 0.5e-12, 1e-12)
+    for flips in ((0, 15, 30), (6, 7, 13, 29)):
+        line = sent.copy()
+        line[list(flips)] ^= 1
+        level = 0.1 * (2.0 * np.r_[np.zeros(lead), line, line[-1:], line[-1:]] - 1.0)
+        corners_t = np.r_[0.0, np.repeat(np.arange(1, level.size) * UI, 2) + np.tile([-5e-12, 5e-12],
+                                                                                      level.size - 1),
+                          level.size * UI]
+        corners_v = np.r_[level[0], np.column_stack([level[:-1], level[1:]]).ravel(), level[-1]]
+        v = np.interp(t, corners_t, corners_v)
+        fe = lane.far_end(t, v, 0.0, lead + sent.size, sent, float(t[-1]))
+        assert (fe["errors"], fe["checked"], fe["latency"]) == (len(flips), 254, lead), flips
+    assert lane.SENT_FROM == 0
+
+
 def test_unreadable_far_end_still_fails():
     """A far end that cannot be read is an error, never a closed eye."""
     t, v, m = wave("flat")

@@ -205,10 +205,29 @@ def test_compare_flip_after_and_before_lock():
     d = s.copy()
     d[100] ^= 1
     assert tuple(m.compare(d, s)) == (1, 254, 0)
+    # flips before the first 16 agreeing bits count as errors like any other
     d = s.copy()
-    d[3] ^= 1  # inside the first 16 bits: the lock starts after it, the bits before are not counted
-    e, n, lat = m.compare(d, s)
-    assert (e, lat) == (0, 0) and n == 254 - 4
+    d[[0, 3, 15, 30]] ^= 1
+    assert tuple(m.compare(d, s)) == (4, 254, 0)
+    d = np.r_[np.zeros(9, dtype=np.int8), s, s[:3]]
+    d[9 + 6] ^= 1
+    d[9 + 7] ^= 1
+    assert tuple(m.compare(d, s)) == (2, 254, 9)
+
+
+def test_compare_from_a_stated_start():
+    """start: the sent bits that a bench's start-up never lets through are left out, and only those."""
+    s = m.prbs7(254)
+    d = s.copy()
+    d[:5] = 1 - d[:5]
+    assert tuple(m.compare(d, s, start=5)) == (0, 249, 0)
+    assert tuple(m.compare(d, s, start=3)) == (2, 251, 0)
+    # decisions starting inside the sequence: the bits before them are not in the record
+    assert tuple(m.compare(s[20:200], s, start=5)) == (0, 180, -20)
+    assert tuple(m.compare(s[20:200], s, start=30)) == (0, 170, -20)
+    for bad in (-1, 254):
+        with pytest.raises(m.MeasureError, match="start"):
+            m.compare(s, s, start=bad)
 
 
 def test_compare_fails():
@@ -355,6 +374,21 @@ def test_droop_window():
                                       (10 ** (0.75 / 20), 1.0, 0.75), (0.1, 0.2, -20 * np.log10(2))])
 def test_de_db_pairs(tr, st, db):
     assert m.de_db(tr, st) == pytest.approx(db, abs=1e-12)
+
+
+def test_supply_sum():
+    parts = {"ck": 9e-3, "out": 18e-3, "bia": 0.5e-3}
+    assert m.supply_sum(27.5e-3, parts, "tx") == pytest.approx(0.0, abs=1e-12)
+    assert m.supply_sum(27.5e-3 * 1.009, parts, "tx") == pytest.approx(1 / 1.009 - 1)
+    for total in (27.5e-3 * 1.02, 27.5e-3 / 1.02, np.nan):
+        with pytest.raises(m.MeasureError):
+            m.supply_sum(total, parts, "tx")
+    with pytest.raises(m.MeasureError, match="out reads"):
+        m.supply_sum(-8.5e-3, {**parts, "out": -18e-3}, "tx")
+    with pytest.raises(m.MeasureError, match="out reads"):
+        m.supply_sum(9.5e-3, {**parts, "out": 0.0}, "tx")
+    with pytest.raises(m.MeasureError, match="total supply current"):
+        m.loads({"the total supply current": -1e-3}, "tx")
 
 
 def test_de_fails():
