@@ -33,4 +33,11 @@ module rx_tb (
         if (por_rx) ckword_rx <= 1'b0; else ckword_rx <= ~ckword_rx;
 
     rx_logic u_logic (.*);
+
+    // The bench reads the PI outputs and dp_rst_rx on the falling edge of ck1g56_rx, where the
+    // signs and dp_rst_rx (with ckword_rx) change. Those five are held from the rising edge before,
+    // so every simulator hands the bench the same values there.
+    logic [4:0] held;
+    always @(posedge ck1g56_rx) held <= {pid_si, pid_sq, pie_si, pie_sq, dp_rst_rx};
+    wire [36:0] line_view = {pid_t, pie_t, held};
 endmodule

@@ -103,11 +103,11 @@ class Line:
             self.streams[ctle] = s
         return s
 
-    def read(self, pins) -> tuple[int, int]:
-        """The data and edge codes that the PI outputs stand for."""
+    def read(self, view: int) -> tuple[int, int]:
+        """The data and edge codes that the PI outputs stand for, from rx_tb's line_view."""
         out = []
-        for name, (t, si, sq) in (("data", pins[:3]), ("edge", pins[3:])):
-            key = (fast(t), fast(si), fast(sq))
+        for name, key in (("data", (view >> 21 & 0xFFFF, view >> 4 & 1, view >> 3 & 1)),
+                          ("edge", (view >> 5 & 0xFFFF, view >> 2 & 1, view >> 1 & 1))):
             code = self.decode.get(key)
             if code is None:
                 raise AssertionError(f"{name} PI outputs t {key[0]:#06x} si {key[1]} sq {key[2]}: "
@@ -154,11 +154,10 @@ class Line:
     async def run(self, dut):
         """Each ck1g56_rx cycle, on its falling edge: launch the window of TREE cycles before on q
         and e (the logic takes them on the next rising edge, as it would from a launch on this
-        cycle's rising edge), then read the PI codes that the rising edge set (a sign that the
-        falling edge flips lies on a side with no unit, so the code reads the same). The windows
-        not yet decided are decided when the oldest of them is due at the next falling edge."""
-        clk, q_pin, e_pin, dp_rst = dut.ck1g56_rx, dut.q, dut.e, dut.dp_rst_rx
-        pins = [dut.pid_t, dut.pid_si, dut.pid_sq, dut.pie_t, dut.pie_si, dut.pie_sq]
+        cycle's rising edge), then read the PI codes and dp_rst_rx as the rising edge left them
+        (rx_tb's line_view). The windows not yet decided are decided when the oldest of them is due
+        at the next falling edge."""
+        clk, q_pin, e_pin, view = dut.ck1g56_rx, dut.q, dut.e, dut.line_view
         ready = deque()
         waiting = []
         cycle = 0
@@ -166,8 +165,9 @@ class Line:
             await FallingEdge(clk)
             if cycle >= TREE:
                 q_pin.value, e_pin.value = ready.popleft()
-            data, edge = self.read(pins)
-            waiting.append((data, edge, self.ctle, fast(dp_rst)))
+            v = fast(view)
+            data, edge = self.read(v)
+            waiting.append((data, edge, self.ctle, v & 1))
             if cycle + 1 - TREE >= 0 and not ready:
                 ready.extend(self.decide(waiting))
                 waiting = []
@@ -185,11 +185,14 @@ class Answers:
         return val(self.dut.c) | val(self.dut.r) << 3
 
     async def run(self):
+        """Each ckword_rx falling edge while the logic is in RESET or CTLE. The line takes the new
+        CTLE code once that step has settled, so its window launched on the same edge keeps the
+        old code whichever edge's callback runs first."""
         dut = self.dut
         wait, pending = 0, False
         while fast(dut.state) <= S_CTLE:
             await FallingEdge(dut.ckword_rx)
-            self.line.ctle = code = self.code()
+            code = self.code()
             dut.score_valid.value = 0
             req = fast(dut.score_req)
             if req and not pending:
@@ -204,7 +207,10 @@ class Answers:
                     dut.score.value = self.scores[code]
                     dut.score_valid.value = 1
                     self.asked.append([code, self.scores[code]])
+            await ReadOnly()
+            self.line.ctle = code
         await FallingEdge(dut.ckword_rx)
+        await ReadOnly()
         self.line.ctle = self.code()
 
 

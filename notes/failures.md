@@ -610,3 +610,12 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   93fc4a1 they were met (0 errors, 75.93 mV, 0.321 UI) and signoff refused the rows with nothing
   failing under them. Every one of the 55 spec items and 9 faults passed in that run. Fix: the rows
   left the list.
+- **The CDR cases came out differently in Verilator.** On the same receiver model and seeds, Verilator's
+  run of the 48 cases ended with other codes and MISSION word counts than Icarus's, though the printed
+  rows agreed. Cause: the harness read the PI signs and dp_rst_rx on the falling edge of ck1g56_rx,
+  where both change (dp_rst_rx with ckword_rx), and took the CTLE code in a ckword_rx callback of the
+  same step. Icarus hands a callback the values from before that edge's updates and Verilator those
+  after, and the order of the two callbacks set the code a window was decided at. Fix: rx_tb holds
+  the signs and dp_rst_rx from the rising edge (line_view) and the line takes the CTLE code once the
+  step settles. Both simulators then gave every case of the Icarus run before the change, field for
+  field (tt model of a lane run, by hand, 2026-12-22).
