@@ -10,6 +10,7 @@ flip_code, flip_code_offset, cmp_offset_pct and cmp_tau_s.
 """
 from __future__ import annotations
 
+import json
 import re
 import sys
 import threading
@@ -21,6 +22,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import mismatch  # noqa: E402
+import rtlsim  # noqa: E402
 import spice  # noqa: E402
 import stimuli  # noqa: E402
 
@@ -486,9 +488,37 @@ def verify_walk(hdr, net, vdd, wd, seed, st: dict) -> tuple[list[dict], tuple[fl
     return chk, corr, short
 
 
-def main() -> int:
-    import train
+# ---------------------------------------------------------------------------------------------
+# the RTL loop
 
+def dcc_loop(up_table, wd, start: int = 0, delay_words: int = 0, wait_words: int | None = None,
+             lock_n: int = 4) -> dict:
+    """The RTL duty loop alone in Icarus on a table of dcc_up per signed code (up_table[c + 64]).
+
+    dcc_up follows the code delay_words word-clock cycles after each change (the filter's delay);
+    the loop waits wait_words cycles after each step (default 3 * delay_words + 2: the RTL's
+    register is set to >= 3 tau by the sequencer's caller). Returns code, locked, sat and trace."""
+    table = [int(u) for u in up_table]
+    if len(table) != 128 or any(u not in (0, 1) for u in table):
+        raise rtlsim.RtlError("up_table: 128 entries of 0 or 1, index code + 64")
+    if not -64 <= start <= 63 or delay_words < 0:
+        raise rtlsim.RtlError("start in -64..63, delay_words >= 0")
+    if wait_words is None:
+        wait_words = 3 * delay_words + 2
+    wd = Path(wd).resolve()
+    r, bdir = rtlsim.build("dcc_loop", wd)
+    out = bdir / "dcc_run.json"
+    cfg = bdir / "dcc_cfg.json"
+    cfg.write_text(json.dumps({"up_table": table, "start": start, "delay_words": delay_words,
+                               "wait_words": wait_words, "lock_n": lock_n}))
+    res = rtlsim.run_json(r, "dcc_loop", bdir, "tb_dccrun",
+                          {"SPRTX_DCC_CFG": str(cfg), "SPRTX_OUT": str(out)}, out)
+    if set(res) != {"code", "locked", "sat", "trace"}:
+        raise rtlsim.RtlError(f"tb_dccrun result keys {sorted(res)}")
+    return res
+
+
+def main() -> int:
     t_start = spice.cpu_s()
     hdr = spice.header()
     net = spice.cells()
@@ -614,13 +644,13 @@ def main() -> int:
         raise spice.SimError(f"known answer: {KA_MV} mV at inp moved the offset by {shift:.3f} mV, "
                              f"expected {-KA_MV:.3f} mV")
 
-    # the RTL loop (bench/train.py, Icarus) on seed 0's decisions per code, from 45 % and 55 %
+    # the RTL loop (dcc_loop, Icarus) on seed 0's decisions per code, from 45 % and 55 %
     s55 = settle(hdr, net, vdd, wd, 55.0, s0, r0["dI"], r0["vos"], r0["sign"], corr=corr)
     delay = int(np.ceil(3 * tau["tau"] / T_WORD))
     p("loop_delay_words", delay)
     for tag, s in (("45", st0), ("55", s55)):
         table = [s["up_of"](c) for c in range(-64, 64)]
-        lp = train.dcc_loop(table, wd / f"rtl{tag}", start=0, delay_words=delay)
+        lp = dcc_loop(table, wd / f"rtl{tag}", start=0, delay_words=delay)
         c = int(lp["code"])
         c = c - 128 if c > 63 else c
         d = s["known"][c]["duty"] if c in s["known"] else \

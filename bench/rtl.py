@@ -18,7 +18,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import train  # noqa: E402  (the build and run helpers)
+import rtlsim  # noqa: E402
 
 # (top, cocotb module): the RTL modules alone, then tx_logic in the lane's clock model and
 # rx_logic in the receiver's
@@ -39,7 +39,7 @@ def main() -> int:
     ap = argparse.ArgumentParser(description="the logic's cocotb cases")
     ap.add_argument("--only", help="one cocotb module (while working)")
     a = ap.parse_args()
-    wd = Path(os.environ.get("SIGNOFF_DIR") or train.ROOT / "build" / "rtl").resolve()
+    wd = Path(os.environ.get("SIGNOFF_DIR") or rtlsim.ROOT / "build" / "rtl").resolve()
     wd.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
     try:
@@ -53,9 +53,9 @@ def main() -> int:
         if a.only and mod != a.only:
             continue
         try:
-            r, bdir = train.build(top, wd)
-            cases = train.run_module(r, top, bdir, mod)
-        except train.TrainError as e:
+            r, bdir = rtlsim.build(top, wd)
+            cases = rtlsim.run_module(r, top, bdir, mod)
+        except rtlsim.RtlError as e:
             print(f"rtl: {e}", file=sys.stderr)
             print(f"ERROR {mod}: could not run")
             return 1

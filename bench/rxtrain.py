@@ -2,9 +2,11 @@
 
 train_rx() runs rx_logic in Icarus under cocotb from power-up to MISSION or ERROR, and cdr_rows()
 gives lock_failures and slips, which the lane bench prints as cdr_lock_failures and cdr_slips. The
-harness answers the logic from model/rx.py with the noise budget of 0.3 ps rms random jitter and
-1 mV rms noise at the samplers. A run that fails raises TrainError, while ERROR with its error code
-is a result of training.
+rows' 48 cases run in Verilator, while training stays in Icarus because its one case takes less time
+than Verilator's build. The harness reads the logic only where no edge races it, so both simulators
+give the same cases. It answers the logic from model/rx.py with the noise budget of 0.3 ps rms
+random jitter and 1 mV rms noise at the samplers. A run that fails raises TrainError, while ERROR
+with its error code is a result of training.
 
     python3 bench/rxtrain.py RX_MODEL.json OUTDIR
 """
@@ -17,9 +19,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rtlsim  # noqa: E402
 import spice  # noqa: E402
-import train  # noqa: E402  (build, run_module, TrainError)
-from train import TrainError  # noqa: E402
+
+TrainError = rtlsim.RtlError
 
 T = 80e-12                     # the PI's turn, 64 codes
 SIGMA_RJ = 0.3e-12             # model/pdm.py's noise budget
@@ -61,7 +64,7 @@ def _model_file(rx_model, wd: Path) -> Path:
     return d / "rx.json"
 
 
-def _run(rx_model, wd, seed: int, cases: list, tag: str) -> dict:
+def _run(rx_model, wd, seed: int, cases: list, tag: str, simulator: str) -> dict:
     # rx_logic in tests/rtl/rx_tb.sv; tests/rtl/tb_rxtrain.py answers each score request with the
     # CTLE code's score, round(10 * max(score, 0)) clamped to 12 bits, and q, e each ck1g56_rx
     # cycle from Stream.decide on PRBS7 at the PI codes rx_logic drives, three cycles later (the
@@ -70,20 +73,14 @@ def _run(rx_model, wd, seed: int, cases: list, tag: str) -> dict:
     wd = Path(wd).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     model = _model_file(rx_model, wd)
-    r, bdir = train.build("rx_tb", wd)
+    r, bdir = rtlsim.build("rx_tb", wd, simulator)
     out = bdir / f"{tag}.json"
-    out.unlink(missing_ok=True)
     cfg = bdir / f"{tag}_cfg.json"
     cfg.write_text(json.dumps({"model": str(model), "seed": int(seed), "rj_s": SIGMA_RJ,
                                "noise_v": SIGMA_N, "out": str(out), "cases": cases}))
     # pytest's assertion rewriting of every module imported (numpy, scipy) costs seconds a run
     env = {"SPRTX_RXTRAIN_CFG": str(cfg), "COCOTB_REWRITE_ASSERTION_FILES": "tb_rxtrain.py"}
-    got = train.run_module(r, "rx_tb", bdir, "tb_rxtrain", env, tag=tag)
-    if not all(c["ok"] for c in got):
-        raise TrainError("tb_rxtrain: " + "; ".join(f"{c['name']}: {c['message']}" for c in got))
-    if not out.is_file():
-        raise TrainError(f"tb_rxtrain: no result file {out}")
-    res = json.loads(out.read_text())
+    res = rtlsim.run_json(r, "rx_tb", bdir, "tb_rxtrain", env, out, tag=tag)
     if len(res.get("cases", [])) != len(cases):
         raise TrainError(f"tb_rxtrain: {len(res.get('cases', []))} results for {len(cases)} cases")
     return res
@@ -95,7 +92,7 @@ def train_rx(rx_model, wd, seed: int = 1) -> dict:
     cpu0 = spice.cpu_s()
     case = {"name": "train", "ppm": 0.0, "phase_s": 0.0, "stages": [[S_MISSION, TRAIN_WORDS]],
             "track_bits": 0, "trace": True}
-    c = _run(rx_model, wd, seed, [case], "train")["cases"][0]
+    c = _run(rx_model, wd, seed, [case], "train", "icarus")["cases"][0]
     if c["state"] not in ("MISSION", "ERROR"):
         raise TrainError(f"training undecided: {c['fault']}")
     if c.get("pi_faults"):
@@ -128,7 +125,7 @@ def cdr_rows(rx_model, wd, seed: int = 1) -> dict:
     checker drops lock, counts at least 1."""
     cpu0 = spice.cpu_s()
     cases = _row_cases()
-    res = _run(rx_model, wd, seed, cases, "cdr")["cases"]
+    res = _run(rx_model, wd, seed, cases, "cdr", "verilator")["cases"]
     misses = [f"{c['name']}: {c['fault']}" for c in res if c["fault"]]
     slips = 0
     lines = []

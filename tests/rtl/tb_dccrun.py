@@ -1,4 +1,4 @@
-"""Harness module for bench/train.py dcc_loop(): the RTL dcc_loop on a table read from
+"""Harness module for bench/dcc.py dcc_loop(): the RTL dcc_loop on a table read from
 $SPRTX_DCC_CFG; result JSON to $SPRTX_OUT. Not a test case of its own."""
 import json
 import os

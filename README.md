@@ -157,8 +157,9 @@ late on each transition and runs a second-order bang-bang CDR loop onto the two 
 cycles, proportional step 1/16 code a cycle). Its sequencer searches the CTLE codes on the model's
 eye at the samplers, locks the CDR, trains the data-to-edge offset and goes to MISSION, where the
 PRBS checker counts errors. Every wait has its time-out into ERROR with a code. In the benches both
-logics run in Icarus under cocotb with the model answering for the comparator, the far end and the
-samplers; the transistor lane then runs at the codes they found. tx_logic closes timing in the kit's
+logics run in Icarus under cocotb (the receiver's 48 CDR cases in Verilator) with the model
+answering for the comparator, the far end and the samplers; the transistor lane then runs at the
+codes they found. tx_logic closes timing in the kit's
 stock OpenROAD flow at its slow and fast corners. Ports and registers: `rtl/README.md`.
 
 ### Receiver

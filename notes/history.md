@@ -135,3 +135,9 @@ Not done yet: a run with the largest step at 3 and 4 ps on the same deck was sta
 unfinished at the end of the session, so no step-control figure exists. No change to the run was
 made. On this host the run takes 22.5 CPU-minutes, against about 29 on the host of the earlier CI
 runs; the target of half stands against this table.
+
+The 48 CDR cases then moved to Verilator 5.046. On the tt receiver model of a lane run on e343d16,
+`python3 bench/rxtrain.py` gave every case the same, field for field, and cdr_rows took 45.8 CPU-s
+against 74.2 in Icarus, of which about 14.5 are Verilator's build. Of the rest, the model's
+decisions (Stream.decide, 90821 calls of 48 UIs) take about 11 CPU-s and cocotb's callbacks and
+the harness most of what remains. Receiver training stays in Icarus at 4 CPU-s.

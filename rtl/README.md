@@ -212,16 +212,24 @@ checker locks again.
   transitions, no lock at 1000 ppm, the CTLE search and its errors, and no X or Z on any output from
   the first word-clock edge after por. Each case ends within its own cycle limit and each simulator
   run within 600 s of wall time.
+- `bench/rtlsim.py` holds the sources list and the cocotb runner that every bench shares: `build`
+  compiles rtl/ with one top in Icarus or Verilator (5.036 or later, cocotb's floor), `run_module`
+  runs one cocotb module and returns its cases, and every simulator run is killed after 600 s of
+  wall time.
 - `bench/train.py` is the training harness. `train(model_path, wd, words=N)` runs tx_logic in the
   lane's clock model (tests/rtl/lane_tb.sv) with the peak-distortion model answering scores and
   dcc_up, and returns the codes, the scores, the duty trace and the first N half words of PRBS7 in
-  MISSION. `dcc_loop(up_table, wd, start, delay_words)` runs dcc_loop alone on a table of dcc_up per
-  code (the dcc bench's transistor-measured table). Hand use:
-  `python3 bench/train.py MODEL.json OUTDIR`.
+  MISSION. Hand use: `python3 bench/train.py MODEL.json OUTDIR`. `dcc_loop(up_table, wd, start,
+  delay_words)` in bench/dcc.py runs dcc_loop alone on a table of dcc_up per code (the dcc bench's
+  transistor-measured table).
 - `bench/rxtrain.py` runs rx_logic in `rx_tb` on the receiver's model (`tests/rtl/tb_rxtrain.py`).
-  `train_rx` trains from power-up at 0 ppm and returns the codes, and `cdr_rows` runs the rows
-  cdr_lock and cdr_slips (the lane bench calls both at each corner). Hand use:
+  `train_rx` trains from power-up at 0 ppm in Icarus and returns the codes, and `cdr_rows` runs the
+  rows cdr_lock and cdr_slips in Verilator (the lane bench calls both at each corner). Hand use:
   `python3 bench/rxtrain.py RX_MODEL.json OUTDIR`.
+- The harness reads the PI outputs and dp_rst_rx on the falling edge of ck1g56_rx through rx_tb's
+  line_view, whose signs and dp_rst_rx are held from the rising edge, and the CTLE code reaches the
+  line only after its step settles. Nothing it reads changes on the edge it reads at, so Icarus and
+  Verilator give the same cases cycle for cycle.
 
 ## Results
 
