@@ -58,6 +58,11 @@ def runner(simulator: str = "icarus"):
     r = get_runner(simulator)
     # every simulator run under a wall-clock limit: a hang ends as a failure, never as a wait
     r._get_sim_cmd_prefix = lambda: ["timeout", "-s", "KILL", str(SIM_WALL_S)]
+    if simulator == "verilator":
+        # OBJCACHE set to empty on make's command line, so that no compiler cache (ccache from the
+        # environment) hands a build objects from an earlier run
+        commands = r._build_command
+        r._build_command = lambda: [c + ["OBJCACHE="] if c[0] == "make" else c for c in commands()]
     return r
 
 

@@ -137,7 +137,7 @@ made. On this host the run takes 22.5 CPU-minutes, against about 29 on the host 
 runs; the target of half stands against this table.
 
 The 48 CDR cases then moved to Verilator 5.046. On the tt receiver model of a lane run on e343d16,
-`python3 bench/rxtrain.py` gave every case the same, field for field, and cdr_rows took 45.8 CPU-s
-against 74.2 in Icarus, of which about 14.5 are Verilator's build. Of the rest, the model's
+`python3 bench/rxtrain.py` gave every case the same, field for field, and cdr_rows took 40.6 and
+45.8 CPU-s in two runs against 74.2 in Icarus, of which about 14.5 are Verilator's build. Of the rest, the model's
 decisions (Stream.decide, 90821 calls of 48 UIs) take about 11 CPU-s and cocotb's callbacks and
 the harness most of what remains. Receiver training stays in Icarus at 4 CPU-s.
