@@ -47,10 +47,11 @@ DIE_LATENCY = 1.0e-9                  # the run ends this long after the last wo
                                       # bit at the far end, less the channel (0.70 ns at tt, lane17 run
                                       # of 2026-12-20), half a UI of eye fold, DECIDE_BEFORE_END and
                                       # about 2 UI to spare (with 0.9 ns that run had none: spare_ui 0)
-RX_LATENCY = 2.0e-9                   # with the receiver as the far end the run ends this much later:
+RX_LATENCY = 1.5e-9                   # with the receiver as the far end the run ends this much later:
                                       # the deserializer's 1.4 ck1g56 periods from the samplers to
-                                      # q[15:0] and a word's read; with 4 ns its last word was read
-                                      # 3.2 ns before the run's end at tt (by hand, 2026-12-21)
+                                      # q[15:0] and a word's read; with 2 ns its last word was read
+                                      # 1.2 ns before the run's end at tt and ss (lane runs of
+                                      # 2026-12-22), so 1.5 ns leaves more than a word (0.64 ns)
 RX_PHASE = 0.0                        # the receiver's I against the transmitter's bench clock, s
 DECIDE_BEFORE_END = 0.2e-9            # the last decision this long before the run's end
 SENT_FROM = 0                         # the first sent bit that the lane's start-up lets through, at
@@ -88,7 +89,7 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, dcc: int) -> tuple[np
     a step, as the lane's own run), by launch_edges()."""
     tstop = 4.0e-9
     deck = (f"* lane clock pre-run\n{hdr}\n{net}\n{spice.levels('clk_front', 'div_chain')}"
-            f"{stimuli.supplies(vdd)}{stimuli.clock_source(CKIN_DUTY)}"
+            f"{stimuli.supplies(vdd)}{stimuli.clock_source(CKIN_DUTY, breaks=False)}"
             f"Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias\n"
             + stimuli.clk_front()
             + f"Xdiv ckd_p ckd_n por nb_rt ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain\n"
@@ -481,10 +482,10 @@ def main() -> int:
         stimuli.pwl_logic(f"d{i}", f"d{i}", launch, [(w >> i) & 1 for w in words16], vdd) for i in range(16))
     t_data_end = launch[-1] + per
     tstop = float(f"{t_data_end + t_ch + DIE_LATENCY + (RX_LATENCY if rx else 0.0):.4e}")
-    stim = (stimuli.supplies(vdd) + stimuli.clock_source(CKIN_DUTY) + stimuli.code_lines(preset, dcc)
+    stim = (stimuli.supplies(vdd) + stimuli.clock_source(CKIN_DUTY, breaks=False) + stimuli.code_lines(preset, dcc)
             + dlines + stimuli.por_source(vdd) + stimuli.dprst_source(vdd))
     if rx:
-        far = rxlane.far_end(a.channel, vdd, codes, RX_PHASE)
+        far = rxlane.far_end(a.channel, vdd, codes, RX_PHASE, breaks=False)
     else:
         far = stimuli.far_end(a.channel)
     lane = ("Xlane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g56 ckword ckin_p ckin_n iref por "

@@ -68,14 +68,14 @@ def instance() -> str:
             "+ ck1g56_rx ckword_rx vdd_rx vss_rx rx_lane\n")
 
 
-def receiver(vdd: float, codes: dict, phase: float) -> str:
+def receiver(vdd: float, codes: dict, phase: float, breaks: bool = True) -> str:
     """rx_lane on its die at the codes {pid, pie, ctle}: supplies, clocks, codes, por and dp_rst.
 
     Its own package (0.3 nH and 0.1 ohm a rail), decap and 100 uA iref; I and Q at 12.5 GHz from
     the bench through 50 ohm a side (400 mVppd at the pins, Q lagging I by 90 degrees, at a fixed
     phase to the transmitter's bench clock); static PI and CTLE codes; por and dp_rst as the
-    transmitter's."""
-    return (supplies(vdd) + stimuli.rx_clock_lines(vdd, phase)
+    transmitter's. breaks=False: I and Q without breakpoints (stimuli.trapezoid_b)."""
+    return (supplies(vdd) + stimuli.rx_clock_lines(vdd, phase, breaks)
             + pi_lines("pid", codes["pid"], vdd) + pi_lines("pie", codes["pie"], vdd)
             + ctle_lines(codes["ctle"], vdd)
             + f"Vpor_rx por_rx vss_rx pwl(0 {vdd} {stimuli.POR_END:.4e} {vdd} "
@@ -85,12 +85,12 @@ def receiver(vdd: float, codes: dict, phase: float) -> str:
             + instance() + stimuli.rx_clock_ic(codes, vdd))
 
 
-def far_end(channel_name: str, vdd: float, codes: dict, phase: float) -> str:
+def far_end(channel_name: str, vdd: float, codes: dict, phase: float, breaks: bool = True) -> str:
     """The channel a side, then the receiver."""
     import channel
     return (f"\n* channel a side, then the receiver\n{channel.include(channel_name).strip()}\n"
             f"Xchp txp rxp {channel_name}\nXchn txn rxn {channel_name}\n"
-            + receiver(vdd, codes, phase))
+            + receiver(vdd, codes, phase, breaks))
 
 
 def alone(vdd: float, codes: dict, phase: float, pads: tuple[float, float]) -> str:

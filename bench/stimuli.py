@@ -133,18 +133,34 @@ Iref vref iref {IREF}
 """
 
 
-def clock_source(duty: float = CKIN_DUTY) -> str:
+def trapezoid_b(name: str, node: str, v1: float, v2: float, td: float, tr: float, pw: float,
+                per: float) -> str:
+    """pulse(v1 v2 td tr tr pw per) from node to ground as a B source on the time variable: the
+    same waveform without a breakpoint at each corner.
+
+    ngspice stops at every corner of a pulse and restarts with a tenth of the gap to the next
+    corner, in first order. With the transmitter's clock and the receiver's I and Q that is eight
+    corners every 80 ps, 5 to 15 ps apart, and most of a lane run's time points."""
+    phase = f"(time-{td:.6e})-{per:.6e}*floor((time-{td:.6e})/{per:.6e})"
+    corners = [(0.0, v1), (tr, v2), (tr + pw, v2), (2 * tr + pw, v1), (per, v1)]
+    body = ", ".join(f"{t:.6e}, {v:.6g}" for t, v in corners)
+    return f"B{name} {node} 0 V = time < {td:.6e} ? {v1:.6g} : pwl({phase}, {body})\n"
+
+
+def clock_source(duty: float = CKIN_DUTY, breaks: bool = True) -> str:
     """12.5 GHz through 50 ohm per side: each source swings 400 mV pk-pk open circuit about 0.5 V, so
-    the pins see 400 mVppd into the dcc's 50 ohm terminations; trapezoid edges of CKIN_TR."""
+    the pins see 400 mVppd into the dcc's 50 ohm terminations; trapezoid edges of CKIN_TR.
+    breaks=False: the same sources from trapezoid_b."""
     pw = duty * PER12 - CKIN_TR
     lo, hi = CKIN_VCM - CKIN_VPP / 2, CKIN_VCM + CKIN_VPP / 2
-    return f"""
-* bench clock: 12.5 GHz, {duty*100:.1f} % duty, 400 mVppd at the pins, through 50 ohm per side
-Vckp ckp_s 0 pulse({lo} {hi} 0 {CKIN_TR} {CKIN_TR} {pw} {PER12})
-Vckn ckn_s 0 pulse({hi} {lo} 0 {CKIN_TR} {CKIN_TR} {pw} {PER12})
-Rckp ckp_s ckin_p 50
-Rckn ckn_s ckin_n 50
-"""
+    if breaks:
+        src = (f"Vckp ckp_s 0 pulse({lo} {hi} 0 {CKIN_TR} {CKIN_TR} {pw} {PER12})\n"
+               f"Vckn ckn_s 0 pulse({hi} {lo} 0 {CKIN_TR} {CKIN_TR} {pw} {PER12})\n")
+    else:
+        src = (trapezoid_b("ckp", "ckp_s", lo, hi, 0.0, CKIN_TR, pw, PER12)
+               + trapezoid_b("ckn", "ckn_s", hi, lo, 0.0, CKIN_TR, pw, PER12))
+    return (f"\n* bench clock: 12.5 GHz, {duty*100:.1f} % duty, 400 mVppd at the pins, through 50 ohm "
+            f"per side\n{src}Rckp ckp_s ckin_p 50\nRckn ckn_s ckin_n 50\n")
 
 
 RX_CK_VPP = 0.40              # the receiver's I/Q: differential pk-pk at the matched pins
@@ -152,19 +168,24 @@ RX_CK_VCM_BELOW = 0.10        # the I/Q source's common mode below the receiver'
 RX_CK_TR = 20e-12             # I/Q trapezoid edges, 0-100 %: close to a sine's slope
 
 
-def rx_clock_lines(vdd: float, phase: float) -> str:
+def rx_clock_lines(vdd: float, phase: float, breaks: bool = True) -> str:
     """The receiver's I and Q through 50 ohm a side, 50 % duty, I's rising crossing at phase
-    (mod 80 ps) of the transmitter's bench clock, Q 20 ps later."""
+    (mod 80 ps) of the transmitter's bench clock, Q 20 ps later. breaks=False: the same sources
+    from trapezoid_b."""
     vcm = vdd - RX_CK_VCM_BELOW
     lo, hi = vcm - RX_CK_VPP / 2, vcm + RX_CK_VPP / 2
     pw = PER12 / 2 - RX_CK_TR
     out = ["* receiver's I and Q: 12.5 GHz, 400 mVppd at the pins, Q 90 degrees after I"]
     for name, delay in (("i", phase), ("q", phase + PER12 / 4)):
         d = (delay - RX_CK_TR / 2) % PER12
-        timing = f"{d:.5e} {RX_CK_TR} {RX_CK_TR} {pw:.5e} {PER12}"
-        out += [f"Vck{name}p ck{name}p_s 0 pulse({lo:.4f} {hi:.4f} {timing})",
-                f"Vck{name}n ck{name}n_s 0 pulse({hi:.4f} {lo:.4f} {timing})",
-                f"Rck{name}p ck{name}p_s ck{name}_p 50",
+        if breaks:
+            timing = f"{d:.5e} {RX_CK_TR} {RX_CK_TR} {pw:.5e} {PER12}"
+            out += [f"Vck{name}p ck{name}p_s 0 pulse({lo:.4f} {hi:.4f} {timing})",
+                    f"Vck{name}n ck{name}n_s 0 pulse({hi:.4f} {lo:.4f} {timing})"]
+        else:
+            out += [trapezoid_b(f"ck{name}p", f"ck{name}p_s", lo, hi, d, RX_CK_TR, pw, PER12).rstrip(),
+                    trapezoid_b(f"ck{name}n", f"ck{name}n_s", hi, lo, d, RX_CK_TR, pw, PER12).rstrip()]
+        out += [f"Rck{name}p ck{name}p_s ck{name}_p 50",
                 f"Rck{name}n ck{name}n_s ck{name}_n 50"]
     return "\n".join(out) + "\n"
 
