@@ -3,7 +3,8 @@ sprtx design review
 
 Each finding of the design reviews, with its failing case, severity, fix and the test or run that
 covers it. R are the plan's findings, S its second pass, L the first transistor lane's, T the trained
-lane's at its drawn loads and X the receiver plan's. Only the receiver's findings were graded. A
+lane's at its drawn loads, X the receiver plan's, Y the review of the link and Z the second reading
+of its plan changes. Only the receiver's and the link's findings were graded. A
 figure in the status column comes from the clean-clone CI run of 04824b4 (2026-12-22) unless the cell names another run. Open items stand
 in ``signoff/pending``.
 
@@ -197,3 +198,75 @@ in ``signoff/pending``.
      - the receiver is the lane's far end; the CTLE in the model from one .ac deck
      - the lane with the receiver; CI's times
      - built; CPU budget open (T6)
+   * - Y1
+     - bits before the first 16 agreeing bits are never counted
+     - medium
+     - latency from the whole record's correlation; every sent bit counted from the lane's start-up (SENT_FROM)
+     - tests/test_rxlane.py, test_measure.py and test_lane.py early-flip cases
+     - done; 160 of 160 bits at both ends, tt (lane run by hand)
+   * - Y2
+     - the phase margin would hide a skew between the two data-sampler clocks
+     - low
+     - each data sampler's margin at its own clock pin (D0 on ckd, D1 on ckd_b)
+     - tests/test_rxlane.py skew cases; lane rx_phase_margin, rx_d0/d1_from_centre_ui
+     - done; 0.287 UI at tt (lane run by hand)
+   * - Y3
+     - the model samples 1 to 5 ps away from where the transistors sample
+     - high
+     - the sampler's decision delay and its clock path in the model's instant
+     - lane rx_instant_error_ps
+     - open (review_Y3_sampling_instant)
+   * - Y4
+     - the model's far end and its samplers are ideal
+     - medium
+     - rx_term and the CTLE's input in the model; the samplers' worst-seed offsets
+     - lane rx_model_error_pct at every corner
+     - open (rx_model_far_end)
+   * - Y5
+     - the receiver's energy is never held against its die's total current
+     - low
+     - every sensed current a load, their sum within 1 % of the die's supply, both dies
+     - tests/test_rxlane.py energy cases, test_measure.py supply_sum cases
+     - done; within 0.12 % at tt (lane run by hand)
+   * - Y6
+     - CI's cost with the receiver is twice the plan's
+     - high
+     - the link run without the clock sources' breakpoints, the model's waves without np.convolve, source stepping first, the CDR cases in Verilator; the timing search in fewer runs
+     - CI's printed times; ci_time
+     - see ci_time
+   * - Y7
+     - the transmitter's hand-off has no margin beyond its row at ss
+     - high
+     - a trimmed launch chosen at bring-up
+     - timing capture_margin; make wire2
+     - open (review_Y7_capture_trim, wire2_lane_ss)
+   * - Z1
+     - the CPU plan does not add up
+     - high
+     - one table of CPU a bench in the run history; the deserializer's margins from the lane's run
+     - CI's printed times
+     - see ci_time
+   * - Z2
+     - a capture trim cannot give the slot margin at doubled wires
+     - high
+     - the trim on the 4:2 stage's clock, the slot margin reported
+     - make wire2
+     - open (wire2_lane_ss)
+   * - Z3
+     - two capture phases, chosen before the duty loop, fail rows
+     - medium
+     - a trimmed delay in steps of at most 8 ps chosen after the duty loop
+     - timing capture_margin at the chosen setting
+     - open (review_Y7_capture_trim)
+   * - Z4
+     - a bound on the sampling instant's distance from the eye's centre cannot be met
+     - medium
+     - the model's instant against the transistors' in the same eye; D0, D1 and their spacing printed
+     - lane rx_instant_error_ps
+     - D0 and D1 printed; the rest open (review_Y3_sampling_instant)
+   * - Z5
+     - the sampler's input-referred noise cannot come from .noise
+     - medium
+     - a transient S-curve with a seeded noise source, its fit with a known answer
+     - make rxnoise
+     - open (review_Z5_sampler_noise)
