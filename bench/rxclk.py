@@ -25,14 +25,16 @@ import measure  # noqa: E402
 from stimuli import PER12  # noqa: E402
 
 HOLD = 2 * PER12              # each code: the first period settles, the second is measured
-T_FIRST = 1.2e-9              # the first code change: bias, clocks and por settled
+T_FIRST = 0.4e-9              # the first code change: bias and clocks settled (with 1.2 ns the
+                              # table at tt was the same to 0.01 ps, by hand 2026-12-22)
+T_FIRST_DIVIDERS = 1.2e-9     # with --dividers: por (released at 0.4 ns) and the dividers settled
 EDGE_TR = 10e-12              # code lines' edges
 CK_LOAD = 8e-15               # a sampler's clock pin and the deserializer's, with their wire, a side
 DIVIDERS = ("c6d0", "c6e0", "c6d1", "c6e1")
 
 
-def code_lines(prefix: str, codes: list[int], vdd: float) -> str:
-    """PWL code lines stepping through codes[k] from T_FIRST + k HOLD (codes[0] before that)."""
+def code_lines(prefix: str, codes: list[int], vdd: float, first: float = T_FIRST) -> str:
+    """PWL code lines stepping through codes[k] from first + k HOLD (codes[0] before that)."""
     bits = [stimuli.pi_bits(c) for c in codes]
     names = [f"t{k}" for k in range(16)] + ["si", "sq"]
     out = []
@@ -41,7 +43,7 @@ def code_lines(prefix: str, codes: list[int], vdd: float) -> str:
         pts = [(0.0, lv[0])]
         for k in range(1, len(lv)):
             if lv[k] != lv[k - 1]:
-                t = T_FIRST + k * HOLD
+                t = first + k * HOLD
                 pts += [(t - EDGE_TR, lv[k - 1]), (t, lv[k])]
         body = " ".join(f"{a:.5e} {vdd * b:.4f}" for a, b in pts)
         out.append(f"V{prefix}_{n} {prefix}_{n} 0 pwl({body})")
@@ -51,7 +53,8 @@ def code_lines(prefix: str, codes: list[int], vdd: float) -> str:
 def deck(hdr: str, net: str, vdd: float, dividers: bool) -> tuple[str, float]:
     data = list(range(stimuli.PI_CODES))
     edge = [(c + stimuli.EDGE_CODES) % stimuli.PI_CODES for c in data]
-    tstop = T_FIRST + len(data) * HOLD + PER12
+    first = T_FIRST_DIVIDERS if dividers else T_FIRST
+    tstop = first + len(data) * HOLD + PER12
     t = lambda p: " ".join(f"{p}_t{k}" for k in range(16))  # noqa: E731
     q = " ".join(f"q{k}" for k in range(16))
     e = " ".join(f"e{k}" for k in range(16))
@@ -59,7 +62,7 @@ def deck(hdr: str, net: str, vdd: float, dividers: bool) -> tuple[str, float]:
          + stimuli.ideal_supplies(vdd)
          + "Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias\n"
          + stimuli.rx_clock_lines(vdd, 0.0)
-         + code_lines("pid", data, vdd) + code_lines("pie", edge, vdd)
+         + code_lines("pid", data, vdd, first) + code_lines("pie", edge, vdd, first)
          + f"Xclk cki_p cki_n ckq_p ckq_n {t('pid')} pid_si pid_sq {t('pie')} pie_si pie_sq nb_ck "
            "ckd ckd_b cke cke_b vdd vss rx_clk\n"
          + "".join(f"C{n} {n} vss {CK_LOAD:.3e}\n" for n in ("ckd", "ckd_b", "cke", "cke_b")))
@@ -77,7 +80,7 @@ def deck(hdr: str, net: str, vdd: float, dividers: bool) -> tuple[str, float]:
     return d, tstop
 
 
-def phase_table(t, w: dict, vdd: float) -> dict:
+def phase_table(t, w: dict, vdd: float, first: float = T_FIRST) -> dict:
     """Per code of each PI: its clock's last rising crossing in the hold of that code, after the I
     pins' rising crossing before it, mod the period. Both PIs step together through every code (the
     edge PI 16 codes after the data PI), each code held two periods."""
@@ -86,8 +89,8 @@ def phase_table(t, w: dict, vdd: float) -> dict:
     te, _ = measure.crossings(t, w["v(cke)"] - w["v(cke_b)"])
     out = {"data_s": [], "edge_s": []}
     for k in range(stimuli.PI_CODES):
-        a = T_FIRST + k * HOLD + PER12 / 2
-        b = T_FIRST + (k + 1) * HOLD
+        a = first + k * HOLD + PER12 / 2
+        b = first + (k + 1) * HOLD
         ref = ti[(ti >= a - PER12) & (ti < b)]
         for key, tc in (("data_s", td), ("edge_s", te)):
             x = tc[(tc >= a) & (tc < b)][-1:]
@@ -104,28 +107,28 @@ def phase_table(t, w: dict, vdd: float) -> dict:
     return out
 
 
-def divider_check(t, w: dict, vdd: float) -> dict:
+def divider_check(t, w: dict, vdd: float, first: float = T_FIRST_DIVIDERS) -> dict:
     """Every 6.25 GHz divider keeps toggling every half period (80 ps, within 15 %) through every
     code's hold, and ck3, ck1g56_rx and ckword_rx keep their periods over the whole stepping.
     Returns, per divider, the codes in whose hold a half period fell outside that range."""
     stopped = {}
-    t_end = T_FIRST + stimuli.PI_CODES * HOLD
+    t_end = first + stimuli.PI_CODES * HOLD
     for n in DIVIDERS:
         r, f = measure.crossings(t, w[f"v(xdes.{n})"] - vdd / 2)
         edges = np.sort(np.concatenate([r, f]))
-        edges = edges[(edges > T_FIRST - PER12) & (edges < t_end + PER12)]
+        edges = edges[(edges > first - PER12) & (edges < t_end + PER12)]
         gaps = np.diff(edges)
         bad = set()
         for k, g in enumerate(gaps):
             if not 0.85 * PER12 <= g <= 1.15 * PER12:
-                bad.add(int(np.clip((edges[k] - T_FIRST) // HOLD, 0, stimuli.PI_CODES - 1)))
+                bad.add(int(np.clip((edges[k] - first) // HOLD, 0, stimuli.PI_CODES - 1)))
         if edges.size < 2 * stimuli.PI_CODES:
             raise measure.MeasureError(f"rxclk: {n} toggled {edges.size} times over the 64 codes")
         stopped[n] = sorted(bad)
     periods = {}
     for n, per in (("xdes.ck3", 4 * PER12), ("ck1g56_rx", 8 * PER12), ("ckword_rx", 16 * PER12)):
         r, _ = measure.crossings(t, w[f"v({n})"] - vdd / 2)
-        r = r[r > T_FIRST]
+        r = r[r > first]
         if r.size < 2:
             raise measure.MeasureError(f"rxclk: {n} does not run")
         d = np.diff(r)
@@ -151,7 +154,7 @@ def main() -> int:
         spice.run(text, wd, "rxclk")
         w = spice.read_raw(wd / "rxclk.raw")
         spice.require_end(w["time"], tstop, "rxclk")
-        tab = phase_table(w["time"], w, vdd)
+        tab = phase_table(w["time"], w, vdd, T_FIRST_DIVIDERS if a.dividers else T_FIRST)
         div = divider_check(w["time"], w, vdd) if a.dividers else None
     except (spice.SimError, measure.MeasureError) as e:
         print(f"rxclk: FAIL: {e}", file=sys.stderr)
