@@ -13,6 +13,8 @@ import argparse
 import os
 import re
 import sys
+import threading
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -52,10 +54,15 @@ SETTLE = 0.8                # valid: past 80 % of the settled swing
 TMAX = "2p"                 # largest time step of every deck here (the lane's); against 1 ps the
                             # crossings moved by less than 0.4 ps at tt
 CLOCK_TOL_PS = 0.5          # a light run's clock crossings against the whole d = 0 run's
-STREAM_TOL_PS = 1.0         # a passing light run's stream crossings (median phase) against the whole's
+STREAM_TOL_PS = 1.0         # a passing light or replay run's stream crossings (median phase)
+                            # against the whole's
 GATE_F_FIN = 0.03e-15       # light deck: a slice data device's gate, per fin (farad). At tt the light
                             # run's six streams crossed -0.09..+0.43 ps from the whole run's with 0.03,
                             # +1.3..+2.0 with 0.06 and +2.6..+3.6 with 0.09 fF a fin
+REPLAY_START = RST_END - 50e-12  # replay decks start here, their 4:2 stage still in reset: the
+                            # retimer's latches flush long before the first decision
+REPLAY_TOL_PS = 0.3         # a replay run's earliest and latest E/O crossing against the whole run's
+                            # at one delay (0.05 ps apart at tt, d = 0)
 PRE_EDGES = 6               # ck6 periods after DATA_START that the clock pre-run simulates; the
                             # later edges follow at T6 (each run checks its own launches)
 
@@ -223,6 +230,78 @@ def light_nodesets(ns: str) -> str:
     return "\n".join(keep) + "\n"
 
 
+# replay deck node: (the whole d = 0 run's vector it replays, later by the added delay)
+REPLAYED = {"ck6d": ("ck6", True), "ck6bd": ("ck6b", True), "ckr_p": ("ckr_p", False),
+            "ckr_n": ("ckr_n", False), "nb_rt": ("nb_rt", False), "nb_pd": ("nb_pd", False)}
+REPLAY_PARTS = ("x4_e.", "x4_o.", "xrt.", "xpd_")
+REPLAY_NETS = {"ep", "en", "op", "on", "rst"} | {f"{s}_{p}" for s in STREAMS for p in "pn"} | {
+    f"{n}_{p}" for n, *_ in STREAMS.values() for p in "pn"}
+
+
+def pwl_source(name: str, node: str, t: np.ndarray, v: np.ndarray, shift: float) -> str:
+    """A behavioural source on node replaying a recorded waveform moved by shift (s) in time, from
+    the value it has at time 0 then. It is a B source's pwl() of time: a V source's pwl sets a
+    breakpoint at every point, one every 2 ps or less here, and the replay runs then took four to
+    eight times as long (tt)."""
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    t, v = t[keep] + shift, v[keep]
+    pts = [(0.0, float(np.interp(0.0, t, v)))] + list(zip(t[t > 0], v[t > 0]))
+    rows = [" ".join(f"{a:.7e},{b:.6g}," for a, b in pts[i:i + 6]) for i in range(0, len(pts), 6)]
+    return f"{name} {node} 0 V = pwl(time,\n+ " + "\n+ ".join(rows).rstrip(",") + ")\n"
+
+
+def replay_nodesets(ns: str) -> str:
+    """The whole deck's .nodeset lines for the nodes of the replay deck that no source drives."""
+    keep = []
+    for ln in ns.splitlines():
+        m = re.match(r"\.nodeset v\(([^)]*)\)", ln)
+        if not m:
+            continue
+        node = m.group(1)
+        if node.startswith("xout."):
+            node = node[len("xout."):]
+            if not node.startswith("xpd_") and "." in node:
+                continue
+        if node.startswith(REPLAY_PARTS) or node in REPLAY_NETS:
+            keep.append(f".nodeset v({node}) =" + ln.split("=", 1)[1])
+    return "\n".join(keep) + "\n"
+
+
+def replay_deck(ctx: dict, d_ps: float, vecs: str) -> str:
+    """The replay deck at added delay d_ps: the 4:2 stage, the retimer and tx_out's predrivers into
+    the light deck's gate loads, on sources that replay the whole d = 0 run's own ck6 and ck6b (later
+    by d_ps, as the whole deck's delay line has them), ckr and the retimer's and predrivers' bias.
+    The clock front, the dividers and the slices are left out, and the run starts at REPLAY_START
+    of the whole run's time (its own time 0)."""
+    ref, t0 = ctx["ref_wave"], REPLAY_START
+    src = "".join(pwl_source(f"Br_{node}", node, ref["time"], ref[f"v({vec})"],
+                             (d_ps * 1e-12 if later else 0.0) - t0)
+                  for node, (vec, later) in REPLAYED.items())
+    vdd = ctx["vdd"]
+    return f"""* sprtx timing replay deck, added delay {d_ps} ps on the 4:2 stage's clock, time from
+* {t0 * 1e12:.0f} ps of the whole run
+{ctx["hdr"]}
+{ctx["net"]}
+{spice.levels("retimer")}Vsup vdd 0 {vdd}
+Vss vss 0 0
+* the whole d = 0 run's clocks and biases
+{src}{stimulus(ctx["sent"], ctx["launch"] - t0, vdd)}
+Vrst rst vss pwl(0 {vdd} {RST_END - t0:.4e} {vdd} {RST_END - t0 + 10e-12:.4e} 0)
+X4_e ae be ck6d ck6bd ep en rst vdd vss ser_mux2
+X4_o ao bo ck6d ck6bd op on rst vdd vss ser_mux2
+Xrt ep en op on ckr_p ckr_n nb_rt main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p
++ pre_o_n post_e_p post_e_n post_o_p post_o_n vdd vss retimer
+{predriver_lines()}{slice_gate_loads()}{ctx["ns_replay"]}.option rshunt=1e9
+.tran 1p {(ctx["tstop"] - t0) * 1e12:.0f}p 0 {TMAX}
+.control
+save {vecs}
+run
+write rep.raw {vecs}
+.endc
+.end
+"""
+
+
 def deck(hdr: str, net: str, vdd: float, stim: str, d_ps: float | None, tstop: float,
          vecs: str, por_end: float, dcc_code: int, light: bool = False) -> str:
     """The timing deck at added delay d_ps (None: the operating-point deck), whole or light.
@@ -235,7 +314,8 @@ def deck(hdr: str, net: str, vdd: float, stim: str, d_ps: float | None, tstop: f
     lane/tx_out.sp, each output loaded by a capacitor for its slice's data gate (GATE_F_FIN a fin
     plus the net's wire load as tx_slice states it), and select_load() on ck12. The added delay moves
     only the 4:2 stage, so a capture failure shows on the light deck's streams as on the whole's
-    (check_clocks and check_pair hold the stand-ins to that)."""
+    (check_clocks and check_pair hold the stand-ins to that). The search runs on the still smaller
+    replay deck (replay_deck) and falls back to the light one."""
     if d_ps is None or d_ps > 0:
         td = 10.0 if d_ps is None else d_ps
         # rel=10: fewer breakpoints from the line (the project's tools notes set it on T lines);
@@ -303,9 +383,11 @@ class Point:
         self.lat = {}              # stream: compare()'s latency
         self.seqlen = {}           # stream: length of the sequence it carries
         self.phase = None          # E/O crossings after the capture clock closes (min, max), ps
-        self.full = False          # the whole deck (else the light one)
+        self.full = False          # the whole deck (else the light or replay one)
         self.clocks = None         # ck6 falling, ckr and ck12 rising crossings after the first launch
         self.phases = {}           # stream: its crossings' phases after the ck12 rising crossing, s
+        self.replay = False        # a replay run (replay_deck)
+        self.raw = None            # the whole run's waveforms, for the replay deck
 
 
 def slot_edges(t, ck):
@@ -373,12 +455,16 @@ def check_pair(pt: Point, ref: Point) -> None:
     in both decks while the capture pair resolves slowly."""
     if pt.d_ps != ref.d_ps or pt.full or not ref.full:
         raise spice.SimError("check_pair: a light and a whole run at one delay are compared")
+    kind = "replay" if pt.replay else "light"
     if pt.ok != ref.ok:
-        raise spice.SimError(f"timing d={pt.d_ps}: the light deck {'passes' if pt.ok else 'fails'} "
+        raise spice.SimError(f"timing d={pt.d_ps}: the {kind} deck {'passes' if pt.ok else 'fails'} "
                              f"where the whole one {'passes' if ref.ok else 'fails'} "
                              f"({pt.why or ref.why})")
     if not pt.ok:
         return
+    if pt.base != ref.base:
+        raise spice.SimError(f"timing d={pt.d_ps}: the {kind} deck passes with latency {pt.base}, the "
+                             f"whole one with {ref.base}")
     per = PER
     for s, ph in ref.phases.items():
         mine = pt.phases.get(s)
@@ -388,7 +474,7 @@ def check_pair(pt: Point, ref: Point) -> None:
         c = float(np.median(ph))
         dev = float(np.median((mine - c + per / 2) % per - per / 2)) * 1e12
         if abs(dev) > STREAM_TOL_PS:
-            raise spice.SimError(f"timing d={pt.d_ps}: the light deck's {s} crosses {dev:+.2f} ps from "
+            raise spice.SimError(f"timing d={pt.d_ps}: the {kind} deck's {s} crosses {dev:+.2f} ps from "
                                  f"the whole deck's (tolerance {STREAM_TOL_PS} ps): its slice gate-load "
                                  f"stand-ins do not match the slices")
 
@@ -457,20 +543,34 @@ def evaluate(w: dict, tstop: float, launch: np.ndarray, seq: dict, vdd: float, p
             pt.base = next(iter(lat.values()))
 
 
+RUNS = Counter()            # deck runs of the capture and slot search, by deck
+RUNS_LOCK = threading.Lock()
+
+
+def count_run(kind: str) -> None:
+    with RUNS_LOCK:
+        RUNS[kind] += 1
+
+
 def run_point(d_ps: float, ctx: dict, full: bool = False, check: bool = True) -> Point:
     """One run at added delay d_ps: the whole deck (full) or the light one, whose clocks are then
     checked against the whole d = 0 run's (ctx["ref"]) unless check is False."""
     wd = spice.workdir(f"timing/{ctx['tag']}/d{d_ps:07.3f}" + ("_whole" if full else ""))
     vecs = ctx["vecs"] + " " + " ".join(f"v({stream_prefix(full)}{n}_{p})"
                                         for n, *_ in STREAMS.values() for p in "pn")
+    if full:
+        vecs += " " + " ".join(f"v({v})" for v, _ in REPLAYED.values() if f"v({v})" not in vecs)
     text = deck(ctx["hdr"], ctx["net"], ctx["vdd"], ctx["stim"], d_ps, ctx["tstop"], vecs,
                 ctx["por"], ctx["dcc"], light=not full)
     text = text.replace(".tran", (ctx["ns"] if full else ctx["ns_light"]) + ".tran", 1)
     spice.run(text, wd, "tim")
+    count_run("whole" if full else "light")
     w = spice.read_raw(wd / "tim.raw")
     pt = Point(d_ps)
     pt.full = full
     evaluate(w, ctx["tstop"], ctx["launch"], ctx["seq"], ctx["vdd"], pt)
+    if full:
+        pt.raw = w
     if not full and check:
         check_clocks(pt, ctx["ref"].clocks)
     status = "pass" if pt.ok else f"FAIL ({pt.why})"
@@ -480,6 +580,40 @@ def run_point(d_ps: float, ctx: dict, full: bool = False, check: bool = True) ->
     if not pt.ok:
         pt.wave = None          # the waveforms of passing runs are kept (slot margin, plot)
     return pt
+
+
+def run_replay(d_ps: float, ctx: dict) -> Point:
+    """One replay run at added delay d_ps (replay_deck), its bits decided as a light run's against the
+    whole d = 0 run's ck12, ck6 and ckr."""
+    wd = spice.workdir(f"timing/{ctx['tag']}/r{d_ps:07.3f}")
+    vecs = "v(ep) v(en) v(op) v(on) " + " ".join(f"v({n}_{p})" for n, *_ in STREAMS.values()
+                                                  for p in "pn")
+    spice.run(replay_deck(ctx, d_ps, vecs), wd, "rep")
+    count_run("replay")
+    w = spice.read_raw(wd / "rep.raw")
+    w["time"] = w["time"] + REPLAY_START
+    ref = ctx["ref_wave"]
+    for k in ("v(ck12p)", "v(ck12n)", "v(ck6)", "v(ckr_p)", "v(ckr_n)"):
+        w[k] = np.interp(w["time"], ref["time"], ref[k])
+    pt = Point(d_ps)
+    pt.replay = True
+    evaluate(w, ctx["tstop"], ctx["launch"], ctx["seq"], ctx["vdd"], pt)
+    status = "pass" if pt.ok else f"FAIL ({pt.why})"
+    print(f"# d = {d_ps:6.2f} ps (replay): {status}; base {pt.base}", file=sys.stderr, flush=True)
+    if not pt.ok:
+        pt.wave = None
+    return pt
+
+
+def check_replay(pt: Point, ref: Point) -> None:
+    """A replay run against the whole run at the same delay: the E/O crossings' phases after the
+    capture clock (earliest, latest) within REPLAY_TOL_PS of the whole run's, then as check_pair."""
+    dev = max(abs(a - b) for a, b in zip(pt.phase, ref.phase))
+    if dev > REPLAY_TOL_PS:
+        raise spice.SimError(f"timing d={pt.d_ps}: the replay deck's E/O cross {pt.phase[0]:.2f}.."
+                             f"{pt.phase[1]:.2f} ps after the capture clock, the whole one's "
+                             f"{ref.phase[0]:.2f}..{ref.phase[1]:.2f} (tolerance {REPLAY_TOL_PS} ps)")
+    check_pair(pt, ref)
 
 
 def predict_window(phase: tuple[float, float]) -> tuple[float, float]:
@@ -494,8 +628,11 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
     """Both edges of the capture's failing window, each bracketed by a run that passed and a run that
     failed at most RES_PS apart: first a probe at the predicted edge, then probes stepping RES_PS, 2,
     4.. in from the bracket's end nearer the prediction, then bisection once the bracket is 4 RES_PS
-    or less; one probe an edge a round, the two edges' probes side by side (one run when they meet);
-    with d = 0 failing, an edge left alone gets a second probe in the same round (see the loop).
+    or less; one probe an edge a round, the two edges' probes side by side (one run when they meet).
+    Where d = 0 passes and both first probes pass on one side of the window, the prediction missed
+    it: the span between the passes of the two latencies is halved until a run fails, and both edges
+    are then bisected. Where d = 0 fails and the predicted window does not hold it, the first probes
+    go to the ends of a window of the predicted width centred on d = 0.
 
     d = 0 passes (base A): the late edge lies between the last delay that passes with base A and the
     first that does not; the early edge between the last that fails and the first that passes one
@@ -517,6 +654,11 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
     wrap = not p0.ok
     g_late, g_early = guess
     if wrap:                        # the window holds d = 0: its start near 80, its end near 0
+        if not (g_late <= 0.0 <= g_early or g_late <= per <= g_early):
+            # the predicted window misses d = 0, which failed: one of the predicted width is
+            # centred on d = 0 instead
+            half = max(g_early - g_late, 2 * RES_PS) / 2
+            g_late, g_early = per - half, half
         g_late = g_late + per if g_late < per / 2 else g_late
         g_early = g_early - per if g_early > per / 2 else g_early
         g_late = min(max(g_late, per / 2), per - RES_PS)
@@ -594,9 +736,30 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
                                  "latency and passes one period later: "
                                  + " ".join(f"{d:.2f}:{label(d)}" for d in ds))
 
+    def missed() -> bool:
+        """d = 0 passes, no run has failed yet, and both first probes passed on one side of the
+        window: the prediction missed it."""
+        if wrap or any(not p.ok for p in pts.values()):
+            return False
+        if any(st["last"] is None for st in state.values()):
+            return False
+        firsts = {round(st["guess"], 3) for st in state.values()}
+        return firsts <= set(pts) and len({label(d) for d in firsts}) == 1
+
     for _ in range(MAX_ROUNDS):
         check()
-        want, spans = [], []
+        if missed():
+            # the span between the last delay that passes with d = 0's latency and the first that
+            # passes one period later is halved until a run fails, then each edge is bisected
+            lo = max(d for d in pts if label(d) == "A")
+            hi = min((d for d in pts if label(d) == "B"), default=per)
+            if hi - lo > RES_PS + 1e-9:
+                for st in state.values():
+                    st["bis"] = True
+                x = round((lo + hi) / 2, 3)
+                pts[x] = run_many([x])[0]
+                continue
+        want = []
         figs = {e: figure_bounds(e) for e in state}
         for edge, st in state.items():
             lo, hi = bracket(edge)
@@ -638,15 +801,6 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
                 continue
             st["last"] = x
             want.append(x)
-            spans.append((lo_b, hi_b))
-        if wrap and len(want) == 1 and len(spans) == 1:
-            # d = 0 failing: the edges lie far from the prediction and one is often left alone; it
-            # gets a second probe beside the first (two runs a round, as the pool allows), in the
-            # middle of the wider side of the first probe's bracket
-            (lo_b, hi_b), x = spans[0], want[0]
-            y = round((x + hi_b) / 2 if hi_b - x >= x - lo_b else (lo_b + x) / 2, 3)
-            if lo_b < y < hi_b and y not in pts and abs(y - x) > RES_PS / 2:
-                want.append(y)
         if not want:
             break
         for p in run_many(want):
@@ -663,20 +817,43 @@ def search(run_many, p0: Point, guess: tuple[float, float]) -> tuple[float, floa
 
 
 def capture_sweep(ctx: dict, pool: ThreadPoolExecutor) -> tuple[float, float, dict, Point]:
-    """The whole and the light d = 0 runs side by side (the light one checked against the whole:
-    check_clocks, check_pair), then the search for both edges of the failing window (search(), light
-    runs)."""
-    f_whole = pool.submit(run_point, 0.0, ctx, True)
-    f_light = pool.submit(run_point, 0.0, ctx, False, False)
-    p0, pl = f_whole.result(), f_light.result()
-    ctx["ref"] = p0
-    check_clocks(pl, p0.clocks)
-    check_pair(pl, p0)
+    """The whole d = 0 run, then the search for both edges of the failing window (search()) on replay
+    runs once the replay d = 0 run agrees with the whole one (check_replay). Where d = 0 fails, the
+    whole deck runs again at the smallest passing delay for the slot margin, and the replay is
+    checked against it there instead. Where the replay is undecided (a check fails, or its runs show
+    no single window), the search is made again on light runs, the light d = 0 run checked against
+    the whole one (check_clocks, check_pair)."""
+    p0 = run_point(0.0, ctx, True)
+    ctx["ref"], ctx["ref_wave"] = p0, p0.raw
     guess = predict_window(p0.phase)
     print(f"# capture: E/O cross {p0.phase[0]:.1f}..{p0.phase[1]:.1f} ps after the capture clock "
           f"closes; window expected at {guess[0]:.1f}..{guess[1]:.1f} ps of added delay",
           file=sys.stderr, flush=True)
-    return search(lambda ds: list(pool.map(lambda d: run_point(d, ctx), ds)), p0, guess)
+    whole = {0.0: p0}
+
+    def slot_run(pts: dict, ps: Point) -> Point:
+        if ps.full:
+            return ps
+        if ps.d_ps not in whole:
+            whole[ps.d_ps] = run_point(ps.d_ps, ctx, True)
+        check = check_replay if ps.replay else check_pair
+        check(pts[ps.d_ps], whole[ps.d_ps])
+        return whole[ps.d_ps]
+
+    try:
+        if p0.ok:
+            check_replay(run_replay(0.0, ctx), p0)
+        late, early, pts, ps = search(lambda ds: list(pool.map(lambda d: run_replay(d, ctx), ds)),
+                                      p0, guess)
+        return late, early, pts, slot_run(pts, ps)
+    except (spice.SimError, measure.MeasureError) as e:
+        print(f"# capture: the replay is undecided ({e}); the search again on light runs",
+              file=sys.stderr, flush=True)
+    pl = run_point(0.0, ctx, False, False)
+    check_clocks(pl, p0.clocks)
+    check_pair(pl, p0)
+    late, early, pts, ps = search(lambda ds: list(pool.map(lambda d: run_point(d, ctx), ds)), p0, guess)
+    return late, early, pts, slot_run(pts, ps)
 
 
 def slot_margins(pt: Point) -> tuple[float, float, str, str, dict]:
@@ -802,8 +979,8 @@ def prepare(tag: str, hdr: str, net: str, vdd: float, dcc_code: int) -> dict:
     opwd = spice.workdir(f"timing/{tag}/op")
     ns = spice.nodesets(deck(hdr, net, vdd, stim, None, tstop, vecs, por_end, dcc_code), opwd)
     return dict(tag=tag, hdr=hdr, net=net, vdd=vdd, stim=stim, tstop=tstop, vecs=vecs, ns=ns,
-                ns_light=light_nodesets(ns),
-                launch=launch, seq=seq, por=por_end, dcc=dcc_code)
+                ns_light=light_nodesets(ns), ns_replay=replay_nodesets(ns),
+                launch=launch, sent=sent, seq=seq, por=por_end, dcc=dcc_code)
 
 
 def main() -> int:
@@ -825,10 +1002,13 @@ def main() -> int:
     tag = f"{corner}_w{float(p['wire']):g}_{float(p['wire_out']):g}" if over else corner
     print(f"# {corner}: wire {float(p['wire']):g}, wire_out {float(p['wire_out']):g}", file=sys.stderr)
 
+    ph = spice.Phases("timing")
+
     # the duty code: where the duty loop settles on this clock path at this corner (bench/dcc.py's
     # flip_code: comparator decision per code from transistor runs, the loop's rule walked on it);
     # the taps: the tap search's nominal preset (lane review L3, L6)
     dcc_code, _ = dcc.flip_code(hdr, net, vdd, spice.workdir(f"timing/{tag}/dcc"))
+    ph.lap("duty code")
     print(f"# {corner}: dcc code {dcc_code}; taps main {PRESET['main']} pre {PRESET['pre']} "
           f"post {PRESET['post']}", file=sys.stderr)
     try:
@@ -842,12 +1022,12 @@ def main() -> int:
         spice.figure("bits_checked", 0, "{:d}")
         spice.figure("dcc_code", dcc_code, "{:d}")
         return 0
+    ph.lap("pre-runs and operating point")
     with ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 2))) as pool:
         late, early, pts, ps = capture_sweep(ctx, pool)
-    if not ps.full:
-        # the slot margin needs the slices: the whole deck at the delay the light one passed at
-        ps = run_point(ps.d_ps, ctx, full=True)
-        check_pair(pts[ps.d_ps], ps)
+    ph.lap("capture and slot runs")
+    runs = ", ".join(f"{RUNS[k]} {k}" for k in ("whole", "replay", "light"))
+    print(f"# {corner}: deck runs: {runs}", file=sys.stderr)
     lats = sorted({p.base for p in pts.values() if p.ok})
     if len(lats) > 1:
         print(f"# {corner}: the passing delays carry two latencies {lats}: a second failing window lies "
@@ -866,7 +1046,7 @@ def main() -> int:
     spice.figure("slot_late_ps", sl * 1e12, "{:.2f}")
     spice.figure("slot_margin_ps", min(se, sl) * 1e12, "{:.2f}")
     spice.figure("bits_checked", sum(ps.checked.values()), "{:d}")
-    # the whole d = 0 run counts, the light one beside it (a check) does not
+    # the whole d = 0 run and the search's runs count, not the check run at d = 0
     spice.figure("capture_runs", len(pts), "{:d}")
     spice.figure("dcc_code", dcc_code, "{:d}")
     for k in ("main", "pre", "post"):
@@ -876,6 +1056,8 @@ def main() -> int:
                  "{:.3f}")
     if a.plot:
         plot(pts, late, early, per, a.plot, corner, p)
+    ph.lap("figures")
+    ph.report()
     return 0
 
 

@@ -168,6 +168,23 @@ Each entry: what failed, its cause, its fix. Newest last.
   whole run at one delay (d = 0, or the slot margin's delay where d = 0 fails) must agree in pass or
   fail and in each stream's median crossing phase within 1 ps; the light runs' clocks within 0.5 ps
   of the whole d = 0 run's.
+- **The timing bench cost 5 to 6 CPU-minutes a corner (about 10 on CI's host)** against the plan's 3,
+  so the planted capture-phase fault ran at --release only. Cause: each of the search's 5 to 9
+  probes was a light run (34-48 CPU-s, the clock front and dividers most of it), with a light check
+  run beside the whole one at d = 0. Fix: the search runs on a replay deck, the 4:2 stage, retimer
+  and predrivers on sources that replay the whole d = 0 run's own ck6 and ck6b (later by the added
+  delay), ckr, nb_rt and nb_pd (10-16 CPU-s a run). The replay at d = 0 must agree with the whole
+  run (E/O crossings within 0.3 ps, streams within 1 ps, the same pass and latency), or the search
+  is made again on light runs.
+- **The first replay deck ran slower than the light one** (58 CPU-s at d = 0 and 104-113 at other
+  delays, tt). Cause: a V source's pwl sets a breakpoint at every recorded point. Fix: B sources with
+  pwl() of time (13 CPU-s).
+- **The search took 12 to 15 runs a corner on the capture-phase fault.** Cause: the predicted window
+  lay 30-40 ps from the real one, and the probes stepped out from it 1, 2, 4, 8 ps at a time. Fix:
+  where both first probes pass on one side of the window, the span between the passes of the two
+  latencies is halved until a run fails; where d = 0 fails outside the predicted window, the first
+  probes go either side of d = 0. At the four locked corners the first probes never miss, so their
+  probes are as before. The fault still costs about 11 CPU-minutes at its three corners (pending).
 
 ## Doubled wire loads (stretch rows)
 - **At ss with every wire load doubled the lane makes 5 errors in 160 bits and its eye is closed**

@@ -74,6 +74,16 @@ At tt the light deck's margins lay within 0.35 ps of the whole-deck search's (36
 ff_rc the first light deck (predriver outputs open) and the final one gave the same margins to the
 last digit.
 
+## Timing bench's replay deck
+
+The replay deck and the light deck were bisected to 0.06 ps at the late capture edge by hand
+(2026-12-22, on the tree of e343d16 with the replay added). At tt both put it at 32.871-32.934 ps.
+At ss the light deck put it at 11.705-11.768 ps and the replay at 11.830-11.893 ps. The light deck's
+E/O crossed 0.11 ps later than the whole deck's at d = 0 there, the replay's 0.03 ps. The whole deck
+passed at 11.83 ps and failed at 19.26 ps, as the replay did and the light deck did not, so the ss
+search moved by one 1 ps step: capture late 10.83 to 11.83 ps and early 60.74 to 59.74 ps against
+the CI run of 04824b4.
+
 ## Crossings before the T-coils
 
 The pad's return loss at the crossings that no row locks, from the crossed-corner runs on fd8b132
