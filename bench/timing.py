@@ -81,7 +81,7 @@ CAPTURE_CK = ("ckr_p", "ckr_n")     # the retimer's clock: its capture pair hold
 # and +0.41 ps from the whole d = 0 run's with 70, 76 and 82 fF in all (ck12 -0.18, +0.13, +0.42), so
 # 75 fF puts both within 0.1 ps; at ss with wire_out = 1 a fixed 75 fF put ck6 1.3 ps off, hence the
 # wire part. The light runs' clock check holds it at each corner. The retimer's nine latch clocks
-# as bench/dcc.py has them (21 fF).
+# as bench/clockfront.py has them (21 fF).
 SELECT_OWN_F = 38.8e-15
 NO_CLOCK_PS = -40.0         # the margins of a lane whose clock pre-run finds no clock: no run is made
                             # and each margin reads minus one UI (half a ck12 period), that of a bit
