@@ -56,6 +56,11 @@ RX_PHASE = 0.0                        # the receiver's I against the transmitter
 DECIDE_BEFORE_END = 0.2e-9            # the last decision this long before the run's end
 SENT_FROM = 0                         # the first sent bit that the lane's start-up lets through, at
                                       # either far end: every bit from it on is counted
+# the transient's step control: at most 2 ps a step, truncation error at trtol 3 (ngspice's default 7)
+# With the clock sources' breakpoints gone (stimuli.trapezoid_b) the default let the far-end eye at
+# ss fall 1.2 mV below a 1 ps run; trtol 3 holds it within 0.3 mV at the same 6000 points, where 3 or
+# 4 ps steps lose 0.7 to 1.2 mV whatever trtol (trial runs on the decks of e343d16, 2026-12-22).
+TRAN = ".option trtol=3\n.tran 1p {tstop:.4e} 0 2p\n"
 DECAP_DENSITY = 10e-15                # on-die decoupling, F per um2: 10 fF/um2 (architecture, Leaf blocks)
 LEVELS = ("clk_front", "div_chain", "ser16to2", "retimer", "tx_out", "tx_lane")
 RX_LEVELS = ("rx_clk", "rx_des", "rx_lane")
@@ -95,7 +100,7 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, dcc: int) -> tuple[np
             + f"Xdiv ckd_p ckd_n por nb_rt ck6 ck6b ck3 ck3b ck1g56 ck1g56b ckword ckwordb vdd vss div_chain\n"
             f"Xdec vdd vss decap\n"
             + stimuli.dcc_lines(dcc) + stimuli.por_source(vdd)
-            + f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n.control\nsave v(ck1g56) v(vss)\nrun\n"
+            + ".option rshunt=1e9\n" + TRAN.format(tstop=tstop) + ".control\nsave v(ck1g56) v(vss)\nrun\n"
             f"write clk.raw v(ck1g56) v(vss)\n.endc\n.end\n")
     (wd / "clk.raw").unlink(missing_ok=True)
     spice.run(deck, wd, "clk")
@@ -495,7 +500,8 @@ def main() -> int:
     vecs = (f"v(rxp) v(rxn) v(txp) v(txn) v(vdd) v(vss) v(ck1g56) v(ckword) v(xlane.ck12p) v(xlane.ck12n) "
             f"i(vsup) i(vref) {sense} " + (rxlane.vectors() if rx else "i(vterm)"))
     deck = (f"* sprtx lane, {a.channel}\n{hdr}\n{net}\n{spice.levels(*LEVELS, *(RX_LEVELS if rx else ()))}{stim}{lane}{far}"
-            f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n.control\nsave {vecs}\nrun\nwrite lane.raw {vecs}\n.endc\n.end\n")
+            ".option rshunt=1e9\n" + TRAN.format(tstop=tstop)
+            + f".control\nsave {vecs}\nrun\nwrite lane.raw {vecs}\n.endc\n.end\n")
     if rx:
         deck = deck.replace(".tran", rx_nodesets(deck, far, stimuli.far_end(a.channel), hdr, net,
                                                  vdd, codes, wd) + ".tran", 1)
