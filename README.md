@@ -104,8 +104,13 @@ in `$FLOW_HOME` and `signoff` installed (`.ci/run` installs the rest):
     make deps test       # Python packages, then the tests (pytest)
 
 `make lane` runs the transmitter into the ideal far end (150 fF and 50 ohm a side) in about 5 minutes.
-With the receiver as the far end, as CI runs it, the lane takes about 27 minutes at tt:
-`python3 bench/lane.py --corner tt --far-end rx`.
+With the receiver as the far end, as CI runs it, the lane takes about 16 CPU-minutes at tt (958.5
+CPU-s on an 8-core host, 2026-12-22): `python3 bench/lane.py --corner tt --far-end rx`. Its transient
+is 70 % of that. The bench clock and the receiver's I and Q are B sources of the same trapezoids,
+since a pulse source's corners, eight every 80 ps, each restart ngspice's step small and in first
+order, and the transient runs at trtol 3 to keep the eye within 0.3 mV of a 1 ps run (run history,
+Step control). Verilator (5.036 or later, on PATH) runs the receiver's 48 CDR cases; every other
+logic run stays in Icarus.
 
 `make signoff` runs `signoff run signoff/sprtx.toml`. **signoff** is a tool this project needs: it
 judges every row of the specification at every corner. Only a last line of **SIGNOFF PASS** is signed

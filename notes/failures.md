@@ -636,3 +636,19 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   the signs and dp_rst_rx from the rising edge (line_view) and the line takes the CTLE code once the
   step settles. Both simulators then gave every case of the Icarus run before the change, field for
   field (tt model of a lane run, by hand, 2026-12-22).
+- **The lane without the clocks' breakpoints read the eye at ss 1.2 mV low.** With the bench clock and
+  the receiver's I and Q as B sources (no breakpoint at their corners) and ngspice's default
+  truncation tolerance (trtol 7), the far-end eye at ss read 66.13 mV and the receiver's 113.53 mV,
+  against 67.32 and 115.21 in a 1 ps run and 67.03 and 114.83 before. Cause: each breakpoint had
+  restarted the integration in first order with small steps at every clock corner, which is where
+  the lane switches; without them the step was set by a truncation error seven times looser than
+  its estimate. Fix: trtol 3 in the lane's transient, 67.05 and 114.81 mV at ss at 5986 time points.
+- **The link run did not reach half its CPU.** 2 ps steps without breakpoints bring the transient from
+  about 9200 time points to about 6000 and the run to 61-66 % of its CPU (before and after side by
+  side, tt and ss). Attempts at fewer points, each against a 1 ps run (run history, Step control):
+  3 and 4 ps steps with breakpoints (the receiver's eye 1.4 mV high at tt at 4 ps), without them at
+  trtol 7 and 3 (0.7 to 1.2 mV low at ss), trtol 1 at 4 ps (1488 of 6019 points rejected, more CPU),
+  gear integration (1.7 mV low at ss) and looser abstol and vntol (the same iterations). Cause:
+  device evaluation is 90 % of the transient and every iteration evaluates all 4799 transistors;
+  the receiver's eye carries about 1 mV of step error at 2 ps, so coarser steps move it past the
+  0.5 mV that the issue allows. Open: pending lane_cpu_half.

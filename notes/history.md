@@ -141,10 +141,66 @@ points, so the step control sets about 63 % of them and the truncation error the
 transient is 71 to 76 % of the run; everything before it is 6 to 6.5 CPU-minutes, of which the
 PI table, the operating points and the CDR cases are three quarters.
 
-Not done yet: a run with the largest step at 3 and 4 ps on the same deck was started and stopped
-unfinished at the end of the session, so no step-control figure exists. No change to the run was
-made. On this host the run takes 22.5 CPU-minutes, against about 29 on the host of the earlier CI
-runs; the target of half stands against this table.
+### Before and after (2026-12-22)
+
+The same bench on e343d16 (before) and on 726e2ca (after: the changes below but trtol), side by side
+on this 8-core host with four lane runs and other benches beside them, numpy's BLAS on one thread in
+both. The after run's final step control (trtol 3, bbc5f93) adds 1 to 4 % of time points.
+
+| phase | before tt | after tt | before ss | after ss | change that attacks it |
+|---|---|---|---|---|---|
+| transmitter model build | 73.2 | 73.3 | 63.1 | 63.9 | none |
+| rx_clk 64-code run | 114.3 | 114.3 | 108.7 | 106.4 | first code at 0.4 ns (bbc5f93 only: 7 % of its window) |
+| CDR lock and track cases | 73.6 | 43.3 | 74.1 | 43.6 | Verilator |
+| operating points | 99.8 | 12.3 | 82.2 | 10.8 | source stepping first |
+| transient | 1071.7 | 693.6 | 1228.4 | 715.1 | clock sources without breakpoints; run ends 0.5 ns earlier |
+| figures | 0.2 | 0.0 | 0.1 | 0.0 | model waves by superposition |
+| the rest | 27.4 | 21.7 | 19.5 | 19.4 | |
+| total | 1460.2 | 958.5 | 1576.1 | 958.7 | |
+
+The link run takes 66 % of its CPU at tt and 61 % at ss: not the half that the issue asks for.
+
+- Transient: 9234 time points became 5719 at tt (9284 and 5718 at ss), with the same 29 ms an
+  iteration; 600 of its 664 s of analysis are device evaluation (ngspice's matrix load), so CPU
+  follows the count of Newton iterations. ngspice stops at every corner of a pulse source and restarts
+  in first order with a tenth of the gap to the next corner: the bench clock and the receiver's I
+  and Q put eight corners 5 to 15 ps apart in every 80 ps. The same trapezoids from B sources on the
+  time variable (stimuli.trapezoid_b) set no breakpoints.
+- Operating points: gmin stepping failed on both dies at tt before source stepping found the point
+  (38 CPU-s on the transmitter, 48 on the receiver); source stepping alone finds the same point to
+  22 uV in 7 and 11.
+- Figures: numpy's direct convolution of the model's sparse bit train (pdm.wave, rx.wave) took 251 and
+  28 CPU-s on the in-memory models of a tt build, on BLAS threads that spun beside other runs
+  (672 CPU-s in 302 s wall in a run beside three others); adding each bit's pulse gives the same
+  heights to the last digit.
+
+### Step control against a 1 ps run
+
+Trial decks from the lane runs of e343d16, transient only, figures read by the bench's own code
+(rx_phase_margin by the reading before Y2).
+
+| deck | tt points | tt eye, mV | tt rx eye, mV | ss points | ss eye, mV | ss rx eye, mV |
+|---|---|---|---|---|---|---|
+| pulse sources, 1 ps | 15353 | 80.21 | 172.24 | 15402 | 67.32 | 115.21 |
+| B sources, 1 ps | 11812 | 80.21 | 172.27 | 11844 | 67.36 | 115.22 |
+| pulse sources, 2 ps (before) | 9234 | 80.26 | 173.39 | 9284 | 67.03 | 114.83 |
+| pulse sources, 4 ps | 7077 | 80.25 | 174.82 | | | |
+| B sources, 2 ps, trtol 7 | 5963 | 80.29 | 172.87 | | 66.13 (bench run) | 113.53 |
+| B sources, 2 ps, trtol 3 (after) | 6199 | 80.29 | 173.07 | 5986 | 67.05 | 114.81 |
+| B sources, 3 ps, trtol 7 | 4062 | 80.36 | 174.27 | | | |
+| B sources, 3 ps, trtol 3 | 5299 | 80.28 | 173.27 | 4106 | 66.36 | 114.38 |
+| B sources, 4 ps, trtol 3 | | | | 3722 | 65.87 | 113.94 |
+| B sources, 4 ps, trtol 1 | | | | 6019 (1488 rejected) | | |
+| only I and Q as B sources, 2 ps | 7485 | 80.27 | 173.41 | 7457 | 67.00 | 114.87 |
+
+Gear integration (B sources, 2 ps, ss) read 65.54 / 112.63 mV, and looser abstol and vntol left
+the iterations unchanged. The 2 ps decks sit within 0.3 mV of the 1 ps runs on the transmitter's
+eye and within 1.2 mV on the receiver's (the before deck 1.15 mV high at tt, 0.38 low at ss), so
+the receiver's eye and its model agreement carry about 1 mV of step error either way; larger steps
+lose 0.7 to 1.2 mV at ss whatever the truncation tolerance. Against the run before, the after
+deck's figures at tt and ss move by at most 0.32 mV on the receiver's eye, 0.03 mV on the
+transmitter's, 0.001 UI on either width, 0.001 UI of phase margin and 0.21 % of receiver model
+agreement (5.50 to 5.71 % at tt, against 6.21 % in the 1 ps run), with the same codes and no error.
 
 The 48 CDR cases then moved to Verilator 5.046. On the tt receiver model of a lane run on e343d16,
 `python3 bench/rxtrain.py` gave every case the same, field for field, and cdr_rows took 40.6 and
