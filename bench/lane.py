@@ -268,7 +268,7 @@ def rx_nodesets(deck: str, far: str, ideal_far: str, hdr: str, net: str, vdd: fl
     body = (f"* receiver alone, pads held\n{hdr}\n{net}\n{spice.levels(*RX_LEVELS)}"
             + rxlane.alone(vdd, codes, RX_PHASE, (lv["rxp"], lv["rxn"]))
             + ".option rshunt=1e9\n.tran 1p 1p\n.end\n")
-    rxn = spice.nodesets(body, wd, "lane_op_rx")
+    rxn = spice.nodesets(body, wd, "lane_op_rx", held=True)
     clocks = {f"xrx.{n}" for n in ("ckd", "ckd_b", "cke", "cke_b")}
     keep = []
     for ln in rxn.splitlines():

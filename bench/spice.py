@@ -196,9 +196,7 @@ def run(deck: str, wd: Path, name: str = "run", timeout: int = 7200) -> str:
 # ngspice's operating-point search with gmin and source stepping but without its transient operating
 # point (optran's last resort, which can run for tens of minutes before it fails on a large deck)
 NO_OPTRAN = "optran 1 1 1 0 0 0"
-# source stepping alone: gmin stepping fails on both of the lane's dies at tt and takes most of the
-# search's time before it does (op of the transmitter 38 CPU-s against 7, the receiver 48 against 11,
-# the same point to 22 uV); the whole search stays as the fall back
+# source stepping alone (nodesets, held=True)
 SOURCE_STEPPING = "optran 1 0 1 0 0 0"
 
 
@@ -219,23 +217,27 @@ def op_values(deck: str, nodes, wd: Path, name: str = "op") -> dict[str, float]:
     return {n: float(a[0, 2 * i + 1]) for i, n in enumerate(nodes)}
 
 
-def nodesets(deck: str, wd: Path, name: str = "op") -> str:
+def nodesets(deck: str, wd: Path, name: str = "op", held: bool = False) -> str:
     """The DC operating point of a transient deck, as .nodeset lines to start its transient from.
 
     ngspice's own cold-start search inside .tran (gmin and source stepping, then a pseudo-transient)
     fails on the lane's large decks; a separate .op finds the point and wrnodev writes it out. First
-    source stepping alone, with KLU and then with the default solver and a larger gmin; then KLU with
-    gmin and source stepping but without ngspice's transient operating point (optran): on the lane at
-    ff that last resort ran 18 minutes before failing, where KLU alone fails in under a minute; last
-    the default solver with the whole search. Either way the point is the circuit's own DC solution.
+    KLU with gmin and source stepping but without ngspice's transient operating point (optran): on
+    the lane at ff that last resort ran 18 minutes before failing, where KLU alone fails in under a
+    minute; then the default solver with a larger gmin and the whole search. Either way the point is
+    the circuit's own DC solution. A deck with latches can have more than one: at ss source stepping
+    alone put the transmitter's serializer in another state than this search (0.66 V on a flop), and
+    the lane's eye 0.9 mV lower, so it goes first only on the receiver's held deck (held=True), where
+    gmin stepping failed before source stepping found the same point (48 CPU-s against 11 at tt).
     """
     body = deck[:deck.index(".tran")]
     ns = Path(wd) / f"{name}.ns"
     # a deck with .ic lines: ngspice holds those nodes for a transient's operating point only, so the
     # point comes from a transient of one step
     point = "tran 1p 1p\n" if re.search(r"^\.ic\s", body, re.M | re.I) else "op\n"
-    tries = ((".option klu\n", SOURCE_STEPPING + "\n"), (".option gmin=1e-10 gminsteps=0\n", ""),
-             (".option klu\n", NO_OPTRAN + "\n"), (".option gmin=1e-10\n", ""))
+    tries = ((".option klu\n", NO_OPTRAN + "\n"), (".option gmin=1e-10\n", ""))
+    if held:
+        tries = ((".option klu\n", SOURCE_STEPPING + "\n"),) + tries
     for k, (opt, ctl) in enumerate(tries):
         ns.unlink(missing_ok=True)
         try:

@@ -15,8 +15,8 @@ C −10 %), the slow crossing ss_rc (ss devices, supply and temperature with R �
 fast crossing ff_rc (ff devices and supply at 105 °C with R +15 %, C +10 %).
 
 Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane, transmitter, channel and
-receiver, at the codes both logics trained, checked after lock at the receiver's pads and at its
-deserializer, 0 errors at tt, ss, ff and ss_rc; 160 bits at tt over the 17 dB stretch channel (ideal
+receiver, at the codes both logics trained, every sent bit counted at the receiver's pads and at its
+deserializer (latency from the whole record's correlation), 0 errors at tt, ss, ff and ss_rc; 160 bits at tt over the 17 dB stretch channel (ideal
 far end), 0 errors. The CDR ran on the model over 2 x 100000 bits a corner at ±200 ppm. The logic's
 PRBS31 checker ran 100000 bits through a bit-level loopback. A run of 160 bits proves no error rate:
 the eye at 1e-12 is the model's estimate from peak distortion with 0.3 ps rms random jitter, 1 mV rms
