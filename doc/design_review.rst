@@ -5,7 +5,7 @@ Each finding of the design reviews, with its failing case, severity, fix and the
 covers it. R are the plan's findings, S its second pass, L the first transistor lane's, T the trained
 lane's at its drawn loads, X the receiver plan's, Y the review of the link and Z the second reading
 of its plan changes. Only the receiver's and the link's findings were graded. A
-figure in the status column comes from the clean-clone CI run of 04824b4 (2026-12-22) unless the cell names another run. Open items stand
+figure in the status column comes from the clean-clone CI run of daa6935 (2026-12-22) unless the cell names another run. Open items stand
 in ``signoff/pending``.
 
 .. list-table::
@@ -167,7 +167,7 @@ in ``signoff/pending``.
      - --
      - doubled wires to a make target; two faults at release only
      - CI's printed times
-     - open, 214.1 CPU-minutes with the receiver
+     - open, 161.9 CPU-minutes and 30.9 minutes wall (ci_time)
    * - X1
      - no single clock phase captures all four sampler outputs
      - high
@@ -185,7 +185,7 @@ in ``signoff/pending``.
      - high
      - the logic trains the data-to-edge offset after lock
      - rtl bench offset case; lane rx_phase_margin
-     - met, 0.221 UI worst
+     - met, 0.230 UI worst (ss)
    * - X4
      - with its latency the CDR dithers over 5 to 6 codes
      - medium
@@ -203,13 +203,13 @@ in ``signoff/pending``.
      - medium
      - latency from the whole record's correlation; every sent bit counted from the lane's start-up (SENT_FROM)
      - tests/test_rxlane.py, test_measure.py and test_lane.py early-flip cases
-     - done; 160 of 160 bits at both ends, tt (lane run by hand)
+     - done; 160 of 160 bits at both ends at every corner
    * - Y2
      - the phase margin would hide a skew between the two data-sampler clocks
      - low
      - each data sampler's margin at its own clock pin (D0 on ckd, D1 on ckd_b)
      - tests/test_rxlane.py skew cases; lane rx_phase_margin, rx_d0/d1_from_centre_ui
-     - done; 0.287 UI at tt (lane run by hand)
+     - done; 0.287 / 0.230 / 0.341 / 0.330 UI at tt / ss / ff / ss_rc
    * - Y3
      - the model samples 1 to 5 ps away from where the transistors sample
      - high
@@ -227,13 +227,13 @@ in ``signoff/pending``.
      - low
      - every sensed current a load, their sum within 1 % of the die's supply, both dies
      - tests/test_rxlane.py energy cases, test_measure.py supply_sum cases
-     - done; within 0.12 % at tt (lane run by hand)
+     - done; every lane run closes within 1 % (the bench fails otherwise)
    * - Y6
      - CI's cost with the receiver is twice the plan's
      - high
      - the link run without the clock sources' breakpoints, the model's waves without np.convolve, source stepping first, the CDR cases in Verilator; the timing search in fewer runs
      - CI's printed times; ci_time
-     - see ci_time
+     - open: 161.9 CPU-minutes, 30.9 minutes wall; the link run at 61-66 % of its CPU (lane_cpu_half)
    * - Y7
      - the transmitter's hand-off has no margin beyond its row at ss
      - high
@@ -245,7 +245,7 @@ in ``signoff/pending``.
      - high
      - one table of CPU a bench in the run history; the deserializer's margins from the lane's run
      - CI's printed times
-     - see ci_time
+     - table in the run history (Simulation cost in CI); open (ci_time)
    * - Z2
      - a capture trim cannot give the slot margin at doubled wires
      - high

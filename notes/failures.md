@@ -652,3 +652,10 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   device evaluation is 90 % of the transient and every iteration evaluates all 4799 transistors;
   the receiver's eye carries about 1 mV of step error at 2 ps, so coarser steps move it past the
   0.5 mV that the issue allows. Open: pending lane_cpu_half.
+- **The first CI run of the faster lane failed rx_model_agreement_ss_rc (20.09 % against 20).** The
+  far-end eye at ss read 66.13 mV where the same deck reads 67.05. Cause: the operating-point search
+  had been changed to try source stepping first on every deck; on the transmitter's lane deck at ss it
+  found another DC state than the whole search (the serializer's flop f6b 0.66 V apart, 1424 nodes
+  more than 10 mV apart), and the lane's transient started from it. At tt both searches found the
+  same point. Fix: source stepping first only on the receiver's held deck, where it finds the whole
+  search's point to the last digit at tt; the transmitter's decks keep the whole search.

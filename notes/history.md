@@ -8,7 +8,7 @@ figures are in the README and the datasheet.
 
 Each row is a run of `.ci/run` on a clean clone with an empty HOME and the shared files beside it.
 CPU-minutes are the user and system time of everything the run started, as `.ci/run` prints it. CI's
-budget is 45 minutes wall and 200 CPU-minutes.
+budget was 45 minutes wall and 200 CPU-minutes, and is 30 and 150 from the design review of the link.
 
 | commit | wall, min | CPU-min | what changed, what the run showed |
 |---|---|---|---|
@@ -30,9 +30,37 @@ budget is 45 minutes wall and 200 CPU-minutes.
 | 93fc4a1 | 42.5 | 235.1 | the receiver; 55 of 55 items, faults 9 of 9, SIGNOFF FAIL on three stale pending rows |
 | 04824b4 | 41.0 | 214.1 | the same design; SIGNOFF PASS, 55 of 55 items, faults 9 of 9 |
 | 9cdd846 | 47.7 | 262.4 | documents only; every figure the same, every bench 10 to 40 % more CPU on the same host |
+| bbc5f93 | 33.2 | 179.1 | the lane without breakpoints, Verilator's CDR cases, the timing search on replays, fault_capture_phase in CI; SIGNOFF FAIL: rx_model_agreement_ss_rc 20.09 % (the transmitter's op at ss in another DC state) |
+| daa6935 | 30.9 | 161.9 | the transmitter's op back on the whole search; SIGNOFF PASS, 57 of 57 items, faults 10 of 10 |
 
 With the receiver the four lane runs take about 29 CPU-minutes each (27 minutes wall at tt by hand),
 against about 5 for the transmitter alone. ci_time stands in `signoff/pending` with the latest run.
+
+## Simulation cost in CI (2026-12-22)
+
+The plan's table (architecture, Simulation cost) against the clean-clone CI run of daa6935 on an
+8-core host: 30.9 minutes wall and 161.9 CPU-minutes, against 30 and 150. CPU-minutes are what a
+bench printed of its own CPU where it prints it (lane, lane17, timing, dcc, model, rxpi, ctle),
+else the sum of its runs' wall time (one ngspice or simulator thread each, so about its CPU).
+
+| bench (points) | plan, CPU-min | CI run, CPU-min | note |
+|---|---|---|---|
+| lane with the receiver (tt, ss, ff, ss_rc) | 48 | 66.9 | 969.6 / 1018.6 / 1083.8 / 943.5 CPU-s; pending lane_cpu_half |
+| lane17 (tt) | 5 | 4.3 | |
+| timing (4) | 12 | 11.7 | replay search, 158-189 CPU-s a corner |
+| dcc (4) | 20 | 13.3 | |
+| model (4) | 12 | 5.0 | |
+| emphasis (4), driver (4) | 8 | 3.1 | wall |
+| ctle (4), samp (3), rxpi (3) | 6 | 7.4 | rxpi 5.5 |
+| flow (1) | 24 | about 24 | 11.7 minutes wall on two routing threads |
+| rtl (1) | 1 | 0.8 | wall |
+| planted faults (10) | 12 | about 30 | fault_capture_phase 10.5, fault_pi_quadrant 4.8, fault_dcc_sign 4.8, the emphasis pair 7.0 (wall), fault_predrv_load 3.0 (wall), the three RTL faults 4.1 (wall), fault_ctle_cap 0.4 |
+| install and pytest | 3 | about 3 | |
+| total | about 151 | 161.9 | as `.ci/run` prints it |
+
+The spec runs took 19.8 minutes wall (the lanes the longest, 17 to 20 minutes each) and the faults
+9.9 (fault_capture_phase's three timing runs one after another). The planted faults cost more than
+twice their plan: each reruns its whole bench at every corner of its row.
 
 ## Release check of 218e7c5
 
@@ -152,7 +180,7 @@ both. The after run's final step control (trtol 3, bbc5f93) adds 1 to 4 % of tim
 | transmitter model build | 73.2 | 73.3 | 63.1 | 63.9 | none |
 | rx_clk 64-code run | 114.3 | 114.3 | 108.7 | 106.4 | first code at 0.4 ns (bbc5f93 only: 7 % of its window) |
 | CDR lock and track cases | 73.6 | 43.3 | 74.1 | 43.6 | Verilator |
-| operating points | 99.8 | 12.3 | 82.2 | 10.8 | source stepping first |
+| operating points | 99.8 | 12.3 | 82.2 | 10.8 | source stepping first (both dies here; on the receiver's only from daa6935, about 38 CPU-s more at tt) |
 | transient | 1071.7 | 693.6 | 1228.4 | 715.1 | clock sources without breakpoints; run ends 0.5 ns earlier |
 | figures | 0.2 | 0.0 | 0.1 | 0.0 | model waves by superposition |
 | the rest | 27.4 | 21.7 | 19.5 | 19.4 | |
@@ -168,7 +196,8 @@ The link run takes 66 % of its CPU at tt and 61 % at ss: not the half that the i
   time variable (stimuli.trapezoid_b) set no breakpoints.
 - Operating points: gmin stepping failed on both dies at tt before source stepping found the point
   (38 CPU-s on the transmitter, 48 on the receiver); source stepping alone finds the same point to
-  22 uV in 7 and 11.
+  22 uV in 7 and 11 at tt, but on the transmitter's deck at ss another DC state (notes, failures), so
+  from daa6935 it goes first on the receiver's held deck only.
 - Figures: numpy's direct convolution of the model's sparse bit train (pdm.wave, rx.wave) took 251 and
   28 CPU-s on the in-memory models of a tt build, on BLAS threads that spun beside other runs
   (672 CPU-s in 302 s wall in a run beside three others); adding each bit's pulse gives the same
