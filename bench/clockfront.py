@@ -426,7 +426,6 @@ def select_levels(t, vp, vn, t0: float, tstop: float) -> dict:
 
 def front_run(hdr: str, net: str, vdd: float, wd: Path) -> dict:
     raw = wd / "out.raw"
-    raw.unlink(missing_ok=True)
     spice.run(front_deck(hdr, net, vdd), wd, "ck12")
     r = spice.read_raw(raw)
     tstop = (NSKIP + NMEAS) * T

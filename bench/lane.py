@@ -102,7 +102,6 @@ def clock_prerun(hdr: str, net: str, vdd: float, wd: Path, dcc: int) -> tuple[np
             + stimuli.dcc_lines(dcc) + stimuli.por_source(vdd)
             + ".option rshunt=1e9\n" + TRAN.format(tstop=tstop) + ".control\nsave v(ck1g56) v(vss)\nrun\n"
             f"write clk.raw v(ck1g56) v(vss)\n.endc\n.end\n")
-    (wd / "clk.raw").unlink(missing_ok=True)
     spice.run(deck, wd, "clk")
     w = spice.read_raw(wd / "clk.raw")
     t = w["time"]
@@ -301,7 +300,6 @@ def rx_training(mdl, preset: dict, hdr: str, net: str, vdd: float, a, corner: di
     ph.lap("ctle .ac")
     text, tstop = rxclk.deck(hdr, net, vdd, False)
     cwd = wd / "rxclk"
-    (cwd / "rxclk.raw").unlink(missing_ok=True)
     spice.run(text, cwd, "rxclk")
     w = spice.read_raw(cwd / "rxclk.raw")
     spice.require_end(w["time"], tstop, "rxclk")
@@ -509,7 +507,6 @@ def main() -> int:
         deck = deck.replace(".tran", spice.nodesets(deck, wd, "lane_op") + ".tran", 1)
     ph.lap("operating points")
     dev = spice.device_count(deck)
-    (wd / "lane.raw").unlink(missing_ok=True)
     log = spice.run(deck.replace("\nrun\n", "\nrun\nrusage all\n", 1), wd, "lane")
     ru = spice.rusage(log)
     ph.lap("transient")

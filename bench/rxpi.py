@@ -251,7 +251,6 @@ def mean(t, y) -> float:
 def run_seed(hdr: str, net: str, vdd: float, seed: int, wd: Path) -> dict:
     text, tstop = deck(hdr, net, vdd, seed)
     raw = wd / "pi.raw"
-    raw.unlink(missing_ok=True)
     spice.run(text, wd, "pi")
     w = spice.read_raw(raw)
     for p in [f"v({p})" for p in PROBES] + ["i(vpi)"]:

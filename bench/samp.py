@@ -103,7 +103,6 @@ def deck(hdr: str, net: str, levels_mv, vdd: float, seed: int | None, clock=CLOC
 
 def transient(hdr, net, levels_mv, vdd, seed, wd: Path, clock=CLOCK) -> dict:
     text, tstop = deck(hdr, net, levels_mv, vdd, seed, clock)
-    (wd / "out.raw").unlink(missing_ok=True)
     spice.run(text, wd, "samp")
     r = spice.read_raw(wd / "out.raw")
     for k in ("time", "v(ck)", "v(q)", "v(qb)", "i(vck)", "i(vdd)"):

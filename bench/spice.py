@@ -174,6 +174,9 @@ def run(deck: str, wd: Path, name: str = "run", timeout: int = 7200) -> str:
         tmp.write_text(init)
         tmp.replace(si)
     (wd / f"{name}.sp").write_text(deck)
+    # the files the deck writes go first: a run that writes nothing is never read from an earlier one
+    for m in re.finditer(r"^\s*(?:write|wrdata|wrnodev)\s+(\S+)", deck, re.MULTILINE | re.IGNORECASE):
+        (wd / m.group(1)).unlink(missing_ok=True)
     log = wd / f"{name}.log"
     try:
         with RUNS_AT_ONCE:
@@ -205,7 +208,6 @@ def op_values(deck: str, nodes, wd: Path, name: str = "op") -> dict[str, float]:
     The wrdata file must hold one row of (scale, value) pairs, all finite, or SimError."""
     nodes = list(nodes)
     out = Path(wd) / f"{name}.txt"
-    out.unlink(missing_ok=True)
     run(deck + f".control\nop\nwrdata {name}.txt "
         + " ".join(f"v({n})" for n in nodes) + "\n.endc\n.end\n", wd, name)
     try:
@@ -239,7 +241,6 @@ def nodesets(deck: str, wd: Path, name: str = "op", held: bool = False) -> str:
     if held:
         tries = ((".option klu\n", SOURCE_STEPPING + "\n"),) + tries
     for k, (opt, ctl) in enumerate(tries):
-        ns.unlink(missing_ok=True)
         try:
             # the op command, not a .op card with run: in batch mode ngspice also ran the card's
             # analysis before the control section's run, so every point was found twice
