@@ -32,6 +32,7 @@ budget was 45 minutes wall and 200 CPU-minutes, and is 30 and 150 from the desig
 | 9cdd846 | 47.7 | 262.4 | documents only; every figure the same, every bench 10 to 40 % more CPU on the same host |
 | bbc5f93 | 33.2 | 179.1 | the lane without breakpoints, Verilator's CDR cases, the timing search on replays, fault_capture_phase in CI; SIGNOFF FAIL: rx_model_agreement_ss_rc 20.09 % (the transmitter's op at ss in another DC state) |
 | daa6935 | 30.9 | 161.9 | the transmitter's op back on the whole search; SIGNOFF PASS, 57 of 57 items, faults 10 of 10 |
+| 98cb197 | 33.5 | 175.8 | spice.run deletes a deck's own output files; SIGNOFF PASS, every lane figure as daa6935's, each lane run 5 to 12 % more CPU on the same host |
 
 With the receiver the four lane runs take about 29 CPU-minutes each (27 minutes wall at tt by hand),
 against about 5 for the transmitter alone. ci_time stands in `signoff/pending` with the latest run.
