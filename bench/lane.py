@@ -47,11 +47,13 @@ DIE_LATENCY = 1.0e-9                  # the run ends this long after the last wo
                                       # bit at the far end, less the channel (0.70 ns at tt, lane17 run
                                       # of 2026-12-20), half a UI of eye fold, DECIDE_BEFORE_END and
                                       # about 2 UI to spare (with 0.9 ns that run had none: spare_ui 0)
-RX_LATENCY = 1.5e-9                   # with the receiver as the far end the run ends this much later:
+RX_LATENCY = 1.2e-9                   # with the receiver as the far end the run ends this much later:
                                       # the deserializer's 1.4 ck1g56 periods from the samplers to
-                                      # q[15:0] and a word's read; with 2 ns its last word was read
-                                      # 1.2 ns before the run's end at tt and ss (lane runs of
-                                      # 2026-12-22), so 1.5 ns leaves more than a word (0.64 ns)
+                                      # q[15:0] and a word's read; with 1.5 ns its last word was read
+                                      # 0.69 to 0.74 ns before the run's end at tt, ss, ff and ss_rc
+                                      # (CI run of 98cb197), so 1.2 ns leaves about 0.4 ns, ten bits
+                                      # of the receiver's latency (74 to 75 bits); every figure of
+                                      # that run read the same with its last 0.3 ns cut off
 RX_PHASE = 0.0                        # the receiver's I against the transmitter's bench clock, s
 DECIDE_BEFORE_END = 0.2e-9            # the last decision this long before the run's end
 SENT_FROM = 0                         # the first sent bit that the lane's start-up lets through, at
@@ -60,7 +62,8 @@ SENT_FROM = 0                         # the first sent bit that the lane's start
 # With the clock sources' breakpoints gone (stimuli.trapezoid_b) the default let the far-end eye at
 # ss fall 1.2 mV below a 1 ps run; trtol 3 holds it within 0.3 mV at the same 6000 points, where 3 or
 # 4 ps steps lose 0.7 to 1.2 mV whatever trtol (trial runs on the decks of e343d16, 2026-12-22).
-TRAN = ".option trtol=3\n.tran 1p {tstop:.4e} 0 2p\n"
+# Newton's tolerances: spice.NEWTON
+TRAN = ".option trtol=3\n" + spice.NEWTON + ".tran 1p {tstop:.4e} 0 2p\n"
 DECAP_DENSITY = 10e-15                # on-die decoupling, F per um2: 10 fF/um2 (architecture, Leaf blocks)
 LEVELS = ("clk_front", "div_chain", "ser16to2", "retimer", "tx_out", "tx_lane")
 RX_LEVELS = ("rx_clk", "rx_des", "rx_lane")
