@@ -62,8 +62,7 @@ SENT_FROM = 0                         # the first sent bit that the lane's start
 # With the clock sources' breakpoints gone (stimuli.trapezoid_b) the default let the far-end eye at
 # ss fall 1.2 mV below a 1 ps run; trtol 3 holds it within 0.3 mV at the same 6000 points, where 3 or
 # 4 ps steps lose 0.7 to 1.2 mV whatever trtol (trial runs on the decks of e343d16, 2026-12-22).
-# Newton's tolerances: spice.NEWTON
-TRAN = ".option trtol=3\n" + spice.NEWTON + ".tran 1p {tstop:.4e} 0 2p\n"
+TRAN = ".option trtol=3\n.tran 1p {tstop:.4e} 0 2p\n"
 DECAP_DENSITY = 10e-15                # on-die decoupling, F per um2: 10 fF/um2 (architecture, Leaf blocks)
 LEVELS = ("clk_front", "div_chain", "ser16to2", "retimer", "tx_out", "tx_lane")
 RX_LEVELS = ("rx_clk", "rx_des", "rx_lane")
@@ -508,6 +507,8 @@ def main() -> int:
                                                  vdd, codes, wd) + ".tran", 1)
     else:
         deck = deck.replace(".tran", spice.nodesets(deck, wd, "lane_op") + ".tran", 1)
+    # the operating points above at ngspice's own tolerances, the transient at spice.NEWTON's
+    deck = deck.replace(".tran", spice.NEWTON + ".tran", 1)
     ph.lap("operating points")
     dev = spice.device_count(deck)
     log = spice.run(deck.replace("\nrun\n", "\nrun\nrusage all\n", 1), wd, "lane")

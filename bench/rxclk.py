@@ -61,7 +61,7 @@ def deck(hdr: str, net: str, vdd: float, dividers: bool) -> tuple[str, float]:
     d = (f"* rxclk: 64 PI codes\n{hdr}\n{net}\n{spice.levels('rx_clk', 'rx_des')}"
          + stimuli.ideal_supplies(vdd)
          + "Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias\n"
-         + stimuli.rx_clock_lines(vdd, 0.0, breaks=False)
+         + stimuli.rx_clock_lines(vdd, 0.0)
          + code_lines("pid", data, vdd, first) + code_lines("pie", edge, vdd, first)
          + f"Xclk cki_p cki_n ckq_p ckq_n {t('pid')} pid_si pid_sq {t('pie')} pie_si pie_sq nb_ck "
            "ckd ckd_b cke cke_b vdd vss rx_clk\n"
@@ -75,7 +75,7 @@ def deck(hdr: str, net: str, vdd: float, dividers: bool) -> tuple[str, float]:
         vecs += " " + " ".join(f"v(xdes.{n})" for n in DIVIDERS) + " v(xdes.ck3) v(ck1g56_rx) v(ckword_rx)"
     codes0 = {"pid": data[0], "pie": edge[0]}
     ic = stimuli.rx_clock_ic(codes0, vdd).replace("xrx.", "")
-    d += (ic + ".option rshunt=1e9\n" + spice.NEWTON + f".tran 1p {tstop:.4e} 0 2p\n.control\nsave {vecs}\nrun\n"
+    d += (ic + f".option rshunt=1e9\n.tran 1p {tstop:.4e} 0 2p\n.control\nsave {vecs}\nrun\n"
           f"write rxclk.raw {vecs}\n.endc\n.end\n")
     return d, tstop
 
