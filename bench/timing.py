@@ -53,6 +53,9 @@ MIN_CHECKED = 48            # bits a stream must have checked after lock
 SETTLE = 0.8                # valid: past 80 % of the settled swing
 TMAX = "2p"                 # largest time step of every deck here (the lane's); against 1 ps the
                             # crossings moved by less than 0.4 ps at tt
+# The bench clock without breakpoints (stimuli.trapezoid_b) and the whole, light and replay decks'
+# transients at spice.NEWTON's tolerances: at ss the capture and slot edges moved by 0.05 ps or less
+# against the CI run of 98cb197, and the capture and slot runs took about a quarter less CPU.
 CLOCK_TOL_PS = 0.5          # a light run's clock crossings against the whole d = 0 run's
 STREAM_TOL_PS = 1.0         # a passing light or replay run's stream crossings (median phase)
                             # against the whole's
@@ -122,7 +125,7 @@ def codes(dcc_code: int) -> str:
 
 def front(vdd: float, por_end: float) -> str:
     """Supply, reference, bench clock, bias, 12.5 GHz path and dividers: common to every deck."""
-    return stimuli.ideal_supplies(vdd) + stimuli.clock_source(CKIN_DUTY) + f"""
+    return stimuli.ideal_supplies(vdd) + stimuli.clock_source(CKIN_DUTY, breaks=False) + f"""
 Vpor por vss pwl(0 {vdd} {por_end * 1e12:.2f}p {vdd} {(por_end + POR_FALL) * 1e12:.2f}p 0)
 Xbias iref nb_ck nb_rt nb_pd nb_dac nb_dcc vdd vss bias
 * as lane/tx_lane.sp wires them: the dividers run from clk_front's own divider clock ckd
@@ -292,7 +295,7 @@ X4_o ao bo ck6d ck6bd op on rst vdd vss ser_mux2
 Xrt ep en op on ckr_p ckr_n nb_rt main_e_p main_e_n main_o_p main_o_n pre_e_p pre_e_n pre_o_p
 + pre_o_n post_e_p post_e_n post_o_p post_o_n vdd vss retimer
 {predriver_lines()}{slice_gate_loads()}{ctx["ns_replay"]}.option rshunt=1e9
-.tran 1p {(ctx["tstop"] - t0) * 1e12:.0f}p 0 {TMAX}
+{spice.NEWTON}.tran 1p {(ctx["tstop"] - t0) * 1e12:.0f}p 0 {TMAX}
 .control
 save {vecs}
 run
@@ -562,7 +565,8 @@ def run_point(d_ps: float, ctx: dict, full: bool = False, check: bool = True) ->
         vecs += " " + " ".join(f"v({v})" for v, _ in REPLAYED.values() if f"v({v})" not in vecs)
     text = deck(ctx["hdr"], ctx["net"], ctx["vdd"], ctx["stim"], d_ps, ctx["tstop"], vecs,
                 ctx["por"], ctx["dcc"], light=not full)
-    text = text.replace(".tran", (ctx["ns"] if full else ctx["ns_light"]) + ".tran", 1)
+    # the operating point at ngspice's own tolerances, the transient at spice.NEWTON's
+    text = text.replace(".tran", (ctx["ns"] if full else ctx["ns_light"]) + spice.NEWTON + ".tran", 1)
     spice.run(text, wd, "tim")
     count_run("whole" if full else "light")
     w = spice.read_raw(wd / "tim.raw")

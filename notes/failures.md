@@ -659,3 +659,17 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   more than 10 mV apart), and the lane's transient started from it. At tt both searches found the
   same point. Fix: source stepping first only on the receiver's held deck, where it finds the whole
   search's point to the last digit at tt; the transmitter's decks keep the whole search.
+- **The lane at ss diverged from its start with the receiver's data PI at code 10.** A trial that ran
+  rx_clk's 64-code run with I and Q as B sources (or at looser Newton tolerances) moved its phase
+  table at ss by 0.06 ps (0.4 ps), and the receiver's training on that table chose data code 10 where
+  the CI run's table gives 9 (the edge code 25 in both; `rxtrain.train_rx` on the CI run's ss model
+  with each table, 2026-12-22). The lane at ss at code 10 then read 160 receiver errors, a far-end
+  eye of 60.2 mV against 67.06 and ck1g56_rx's first period 714 ps: at 0.84 ns, before any bit
+  arrives, rx_term's current rose from 1.5 to 28 mA, rxp fell to -3.6 V and the receiver's supply to
+  0.2 V within 30 ps, and the pads' common mode took 2 ns to settle. The same deck at ngspice's
+  default tolerances did the same (60.3 mV, 160 errors). Cause: not found; rx_term is two 50 ohm
+  resistors and the pads' capacitance, so a pad 3.6 V below ground is the simulation's and not the
+  circuit's, and the training sits on the boundary between codes 9 and 10 at ss. Fix: none yet; the
+  rx_clk run keeps its pulse sources and default tolerances, so the lane at ss still trains to code
+  9. Open: pending lane_start_ss_pi10.
+
