@@ -6,7 +6,7 @@ estimate at every corner (`wire_out = 2`).
 
 Each figure is marked **schematic** (ngspice on the transistor netlists), **model** (the
 peak-distortion model, built from transistor runs at that corner) or **flow** (the logic routed by the
-kit's stock OpenROAD flow and timed on the kit's Liberty). "CI run" is the run of `.ci/run` on a clean clone of daa6935 with an empty HOME and the shared files beside it
+kit's stock OpenROAD flow and timed on the kit's Liberty). "CI run" is the run of `.ci/run` on a clean clone of 3eace7b with an empty HOME and the shared files beside it
 (2026-12-22, `signoff run signoff/sprtx.toml`, SIGNOFF PASS). Figures from other
 runs name their run under their table.
 
@@ -40,8 +40,8 @@ noise, the duty residual and the supply-induced term.
 | duty residual, ps (duty error, %) | 0.227 (0.142) | 0.246 (0.154) | 0.158 (0.099) | 0.329 (0.206) | model | model |
 | supply-induced, ps (model droop mV x select-path ps/mV) | 0.0035 (1.41 x 0.0024) | 0.0034 (0.72 x 0.0047) | 0.0007 (1.75 x 0.0004) | 0.0025 (0.71 x 0.0035) | model | model |
 | **eye width at 1e-12, UI** (row: >= 0.25) | **0.4885** | **0.4476** | **0.5149** | **0.4498** | model | model |
-| far-end eye of the lane's PRBS7, model / transistors, mV | 78.16 / 80.28 | 64.61 / 67.06 | 83.99 / 80.70 | 56.44 / 52.47 | model / schematic | lane |
-| model against transistors (row: within 20 %) | 2.64 % | 3.66 % | 4.09 % | 7.56 % | | lane |
+| far-end eye of the lane's PRBS7, model / transistors, mV | 78.16 / 80.29 | 64.61 / 67.07 | 83.99 / 80.52 | 56.44 / 52.47 | model / schematic | lane |
+| model against transistors (row: within 20 %) | 2.65 % | 3.68 % | 4.31 % | 7.56 % | | lane |
 
 The model's droop term carries the clock front, output stage and bias only, the blocks of its own
 runs; the transistor lane measures the whole die (below). Bathtub at ss: `doc/bathtub_ss.png`.
@@ -51,11 +51,11 @@ runs; the transistor lane measures the whole die (below). Bathtub at ss: `doc/ba
 | figure | tt | ss | ff | crossing | kind | bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors / bits checked at the receiver's pads | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 (ss_rc) | schematic | lane |
-| far-end eye height, mV (row: >= 40) | 80.28 | 67.06 | 80.70 | 52.47 (ss_rc) | schematic | lane |
+| far-end eye height, mV (row: >= 40) | 80.29 | 67.07 | 80.52 | 52.47 (ss_rc) | schematic | lane |
 | far-end eye width, UI (row: >= 0.5) | 0.857 | 0.848 | 0.847 | 0.844 (ss_rc) | schematic | lane |
-| die supply droop, pk-pk, mV (row: <= 35) | 2.54 | 3.03 | 3.40 | 5.68 (ss_rc) | schematic | lane |
+| die supply droop, pk-pk, mV (row: <= 35) | 2.53 | 3.03 | 3.39 | 5.68 (ss_rc) | schematic | lane |
 | power, mW / energy per bit, pJ, every supply with the far-end termination (row: <= 1.4 at tt) | 24.23 / 0.969 | 19.16 / 0.766 | 30.51 / 1.221 | 23.81 / 0.952 (ss_rc) | schematic | lane |
-| ck12 duty at the select buffer, % | 50.15 | 50.17 | 50.17 | 50.19 (ss_rc) | schematic | lane |
+| ck12 duty at the select buffer, % | 50.16 | 50.16 | 50.18 | 50.19 (ss_rc) | schematic | lane |
 | select clock the driver ran with, high / low, V | 0.660 / 0.320 | 0.617 / 0.317 | 0.703 / 0.329 | 0.674 / 0.347 (ff_rc) | schematic (clock front) | driver |
 | post-cursor de-emphasis, worst of 3 seeds, dB (row: >= 6) | 9.009 | 8.349 | 9.383 | 8.744 (ff_rc) | schematic (DC levels) | emphasis |
 | pre-cursor de-emphasis, worst of 3 seeds, dB (row: >= 3) | 4.150 | 3.903 | 4.277 | 4.062 (ff_rc) | schematic (DC levels) | emphasis |
@@ -63,9 +63,9 @@ runs; the transistor lane measures the whole die (below). Bathtub at ss: `doc/ba
 | lowest tail-node voltage over the sweeps, V | 0.165 | 0.140 | 0.209 | 0.190 (ff_rc) | schematic (DC) | emphasis |
 | differential return loss, worst 0.1-6.25 GHz, dB (row: >= 10) | 19.99 | 15.83 | 21.83 | 14.65 (ff_rc) | schematic (.ac) | driver |
 | capacitance the pad shows at 6.25 GHz, fF a side | 102.9 | 154.5 | 32.0 | 192.6 (ff_rc) | schematic (.ac) | driver |
-| retimer capture margin, early / late, ps (row: >= 10) | 40.66 / 32.56 | 59.74 / 11.83 | 29.10 / 45.70 | 51.86 / 20.82 (ss_rc) | schematic | timing |
-| slot margin at the slices, early / late, ps (row: >= 10) | 15.08 / 13.77 | 10.95 / 15.07 | 17.96 / 12.24 | 16.01 / 11.28 (ss_rc) | schematic (waveforms) | timing |
-| stretch: 17 dB channel, ideal far end: errors / bits, eye, taps | 0 / 160, 52.38 mV, 0.811 UI, 38 / 5 / 31 | | | | schematic | lane17 |
+| retimer capture margin, early / late, ps (row: >= 10) | 40.69 / 32.51 | 59.78 / 11.78 | 29.13 / 45.65 | 51.90 / 20.77 (ss_rc) | schematic | timing |
+| slot margin at the slices, early / late, ps (row: >= 10) | 15.09 / 13.73 | 10.92 / 15.06 | 17.92 / 12.25 | 16.04 / 11.29 (ss_rc) | schematic (waveforms) | timing |
+| stretch: 17 dB channel, ideal far end: errors / bits, eye, taps | 0 / 160, 52.39 mV, 0.811 UI, 38 / 5 / 31 | | | | schematic | lane17 |
 
 Each pad is a bridged T-coil, 0.50 nH end to end with k = 0.5 and Q = 8 at 6.25 GHz; the two take
 4645 um2 (3 turns of 3 um at 1.5 um space, modified Wheeler formula). The driver and emphasis benches
@@ -79,10 +79,10 @@ outputs held at each seed's levels.
 |---|---|---|---|---|---|---|
 | trained CTLE code, data PI code, edge PI code, offset | 2, 15, 31, 0 | 2, 9, 25, 0 | 3, 49, 1, 0 | 1, 7, 23, 0 (ss_rc) | logic on the model | lane |
 | PRBS7 errors / bits checked at the deserializer (rows: 0 / >= 127) | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 (ss_rc) | schematic | lane |
-| eye at the sampler inputs, mV / UI (rows: >= 60 / >= 0.6) | 172.97 / 0.835 | 114.77 / 0.809 | 202.90 / 0.827 | 76.05 / 0.838 (ss_rc) | schematic | lane |
-| data sampling instant to the eye's nearer edge, each sampler at its own clock pin, UI (row: >= 0.2) | 0.287 | 0.230 | 0.341 | 0.330 (ss_rc) | schematic | lane |
+| eye at the sampler inputs, mV / UI (rows: >= 60 / >= 0.6) | 173.11 / 0.835 | 114.79 / 0.809 | 202.78 / 0.826 | 76.05 / 0.838 (ss_rc) | schematic | lane |
+| data sampling instant to the eye's nearer edge, each sampler at its own clock pin, UI (row: >= 0.2) | 0.286 | 0.230 | 0.339 | 0.330 (ss_rc) | schematic | lane |
 | the same on the model, UI | 0.357 | 0.344 | 0.352 | 0.351 (ss_rc) | model | lane |
-| model's eye at the samplers, mV (row: within 20 %) | 182.92 (5.75 %) | 122.71 (6.92 %) | 212.02 (4.49 %) | 90.81 (19.42 %) (ss_rc) | model | lane |
+| model's eye at the samplers, mV (row: within 20 %) | 182.92 (5.67 %) | 122.71 (6.90 %) | 212.02 (4.56 %) | 90.81 (19.42 %) (ss_rc) | model | lane |
 | CDR lock failures of 48, slips in 2 x 100000 bits (rows: 0, 0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 (ss_rc) | model | lane |
 | power, mW / energy per bit, pJ, termination excluded (row: <= 0.8 at tt; stretch 0.5) | 7.99 / 0.320 | 6.45 / 0.258 | 10.21 / 0.408 | 8.14 / 0.326 (ss_rc) | schematic | lane |
 | CTLE peaking at the top code, 12.5 GHz over DC, dB (row: >= 6) | 9.41 | 8.50 | 9.12 | 9.77 (ff_rc) | schematic (.ac) | ctle |

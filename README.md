@@ -41,23 +41,23 @@ receiver's CTLE search, CDR and sampling offset.
 |---|---|---|---|---|---|---|
 | trained taps main / pre / post, duty code | (trained) | 42 / 3 / 28, 42 | 40 / 3 / 31, 42 | 42 / 0 / 31, 34 | 40 / 3 / 31, 37 | logic on the model |
 | PRBS7 errors / bits at the receiver's pads | 0 / >= 127 | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 | schematic |
-| far-end eye at the receiver's pads, mV / UI | >= 40 / >= 0.5 | 80.28 / 0.857 | 67.06 / 0.848 | 80.70 / 0.847 | 52.47 / 0.844 | schematic |
-| model against transistors, far-end eye | within 20 % | 2.64 % | 3.66 % | 4.09 % | 7.56 % | model |
+| far-end eye at the receiver's pads, mV / UI | >= 40 / >= 0.5 | 80.29 / 0.857 | 67.07 / 0.848 | 80.52 / 0.847 | 52.47 / 0.844 | schematic |
+| model against transistors, far-end eye | within 20 % | 2.65 % | 3.68 % | 4.31 % | 7.56 % | model |
 | model eye width at 1e-12, UI | >= 0.25 | 0.4885 | 0.4476 | 0.5149 | 0.4498 | model |
 | channel loss at 12.5 GHz, dB | >= 14 | 14.20 | 14.20 | 14.20 | 14.20 | schematic (.ac) |
-| die droop pk-pk, mV | <= 35 | 2.54 | 3.03 | 3.40 | 5.68 | schematic |
+| die droop pk-pk, mV | <= 35 | 2.53 | 3.03 | 3.39 | 5.68 | schematic |
 | transmitter energy, pJ/bit | <= 1.4 at tt (stretch 1.0) | 0.969 | 0.766 | 1.221 | 0.952 | schematic |
 | duty error after correction, worst of 5 seeds, % | <= 1.5 | 0.57 | 0.67 | 0.59 | 0.46 | schematic |
 | duty error before correction, worst of 5 seeds, % | reported | 6.55 | 7.05 | 6.26 | 6.05 | schematic |
 | post / pre de-emphasis, worst of 3 seeds, dB | >= 6 / >= 3 | 9.009 / 4.150 | 8.349 / 3.903 | 9.383 / 4.277 | 8.744 / 4.062 (ff_rc) | schematic (DC) |
 | largest step, dB / reversals | <= 0.75 / 0 | 0.345 / 0 | 0.346 / 0 | 0.357 / 0 | 0.338 / 0 (ff_rc) | schematic (DC) |
 | return loss to 6.25 GHz, dB | >= 10 | 19.99 | 15.83 | 21.83 | 14.65 (ff_rc) | schematic (.ac) |
-| retimer capture margin, ps | >= 10 | 32.56 | 11.83 | 29.10 | 20.82 | schematic |
-| slot margin at the slices, ps | >= 10 | 13.77 | 10.95 | 12.24 | 11.28 | schematic |
+| retimer capture margin, ps | >= 10 | 32.51 | 11.78 | 29.13 | 20.77 | schematic |
+| slot margin at the slices, ps | >= 10 | 13.73 | 10.92 | 12.25 | 11.29 | schematic |
 | receiver: PRBS7 errors / bits at the deserializer | 0 / >= 127 | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 | schematic |
-| receiver: eye at the samplers, mV / UI | >= 60 / >= 0.6 | 172.97 / 0.835 | 114.77 / 0.809 | 202.90 / 0.827 | 76.05 / 0.838 | schematic |
-| receiver: sampling instant to the eye's edge, UI | >= 0.2 | 0.287 | 0.230 | 0.341 | 0.330 | schematic |
-| receiver: model against transistors, eye at the samplers | within 20 % | 5.75 % | 6.92 % | 4.49 % | 19.42 % | model |
+| receiver: eye at the samplers, mV / UI | >= 60 / >= 0.6 | 173.11 / 0.835 | 114.79 / 0.809 | 202.78 / 0.826 | 76.05 / 0.838 | schematic |
+| receiver: sampling instant to the eye's edge, UI | >= 0.2 | 0.286 | 0.230 | 0.339 | 0.330 | schematic |
+| receiver: model against transistors, eye at the samplers | within 20 % | 5.67 % | 6.90 % | 4.56 % | 19.42 % | model |
 | receiver: CDR lock failures of 48 / slips | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model |
 | receiver energy, pJ/bit | <= 0.8 at tt (stretch 0.5) | 0.320 | 0.258 | 0.408 | 0.326 | schematic |
 | CTLE peaking at the top code, dB | >= 6 | 9.41 | 8.50 | 9.12 | | schematic (.ac) |
@@ -66,11 +66,11 @@ receiver's CTLE search, CDR and sampling offset.
 | sampler offset, worst of 5 seeds, mV | <= 8 | 3.38 | 3.48 | 3.48 | | schematic |
 | logic tests / failures | >= 7 / 0 | 53 / 0 | | | | RTL (Icarus) |
 | routed logic: setup / hold slack, ps; DRC markers | >= 0; 0 | 39.76 / 11.08; 0 | | | | flow |
-| stretch: 17 dB channel, errors in 160 bits | 0 | 0 (52.38 mV, 0.811 UI) | | | | schematic |
+| stretch: 17 dB channel, errors in 160 bits | 0 | 0 (52.39 mV, 0.811 UI) | | | | schematic |
 
-Run: `.ci/run` on a clean clone of daa6935 with an empty HOME and the shared files beside it
+Run: `.ci/run` on a clean clone of 3eace7b with an empty HOME and the shared files beside it
 (2026-12-22), which runs `signoff run signoff/sprtx.toml`: SIGNOFF PASS, 57 of 57 specification
-items and 10 of 10 planted faults, 30.9 minutes wall and 161.9 CPU-minutes. Every sent bit is
+items and 10 of 10 planted faults, 26.3 minutes wall and 144.5 CPU-minutes. Every sent bit is
 counted at both ends, and the sampling instant is read at each data sampler's own clock pin.
 
 **schematic** is ngspice on the transistor netlists, **model** the peak-distortion model built from

@@ -651,7 +651,10 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   gear integration (1.7 mV low at ss) and looser abstol and vntol (the same iterations). Cause:
   device evaluation is 90 % of the transient and every iteration evaluates all 4799 transistors;
   the receiver's eye carries about 1 mV of step error at 2 ps, so coarser steps move it past the
-  0.5 mV that the issue allows. Open: pending lane_cpu_half.
+  0.5 mV that the issue allows. Later (3e4bb68): Newton's tolerances at 0.5 % or 1 mV (spice.NEWTON)
+  cut the iterations by 24 to 28 % with every figure within 0.18 mV, and the run ends 0.3 ns sooner;
+  before and after side by side, 1414.1 -> 781.0 CPU-s at tt and 1448.1 -> 838.8 at ss (55 and 58 %).
+  Open: pending lane_cpu_half.
 - **The first CI run of the faster lane failed rx_model_agreement_ss_rc (20.09 % against 20).** The
   far-end eye at ss read 66.13 mV where the same deck reads 67.05. Cause: the operating-point search
   had been changed to try source stepping first on every deck; on the transmitter's lane deck at ss it

@@ -204,6 +204,62 @@ The link run takes 66 % of its CPU at tt and 61 % at ss: not the half that the i
   (672 CPU-s in 302 s wall in a run beside three others); adding each bit's pulse gives the same
   heights to the last digit.
 
+### Newton's tolerances and a shorter tail (2026-12-22)
+
+With the step held at 2 ps by its largest-step bound, the transient's cost is its Newton iterations:
+4.4 a time point at tt with ngspice's defaults (reltol 0.1 %, vntol 1 uV, abstol 1 pA). Trials on the
+tt deck of the CI run of 98cb197, its first 3 ns only, one after another on this 8-core host:
+
+| tolerances | iterations | time points | analysis, s |
+|---|---|---|---|
+| ngspice's defaults | 7433 | 1667 | 277.4 |
+| reltol 5e-3 | 6195 | 1541 | 230.0 |
+| vntol 1e-4, abstol 1e-9 | 6271 | 1661 | 240.3 |
+| reltol 5e-3, vntol 1e-4, abstol 1e-9 | 5516 | 1541 | 206.3 |
+| reltol 1e-2, vntol 1e-4, abstol 1e-9 | 5244 | 1539 | 181.2 |
+| reltol 5e-3, vntol 1e-3, abstol 1e-8 (spice.NEWTON) | 5004 | 1541 | 173.4 |
+
+The whole decks of that run with spice.NEWTON against the CI run's own figures (the same operating
+points, .ic lines from ngspice's default tolerances):
+
+| corner | iterations, CI run -> NEWTON | eye, mV | rx eye, mV | rx phase margin, UI | model / rx model agreement, % |
+|---|---|---|---|---|---|
+| tt | 25467 -> 19243 | 80.28 -> 80.29 | 172.97 -> 173.11 | 0.287 -> 0.286 | 2.64 -> 2.65 / 5.76 -> 5.68 |
+| ss | 23914 -> 17309 | 67.06 -> 67.07 | 114.77 -> 114.79 | 0.230 -> 0.230 | 3.68 -> 3.69 / 6.92 -> 6.91 |
+| ff | 27669 -> 21380 | 80.70 -> 80.52 | 202.90 -> 202.78 | 0.341 -> 0.339 | 4.08 -> 4.31 / 4.49 -> 4.56 |
+| ss_rc | 24005 -> 17244 | 52.47 -> 52.47 | 76.05 -> 76.05 | 0.330 -> 0.330 | 7.59 -> 7.59 / 19.44 -> 19.44 |
+
+Every error count, width and code the same. The same figures recomputed on those runs with their
+last 0.3 ns cut off read the same at all four corners, the receiver's last word then read 0.39 to
+0.44 ns before the end: RX_LATENCY went from 1.5 to 1.2 ns. NEWTON enters the lane's deck after its
+operating points, which keep ngspice's defaults.
+
+Tried and left: rx_clk's 64-code run with I and Q as B sources (115.4 -> 76.6 CPU-s at ss) or at
+NEWTON's tolerances (90.4) moved its phase table by 0.06 and 0.42 ps at ss, and the receiver's
+training on either table took data code 10 where the CI run's takes 9; the lane at ss at code 10
+diverges from its start (notes, failures; pending lane_start_ss_pi10). The table stays as it was.
+Verilator's C++ at -O0 made the CDR cases slower (73.5 against 50.6 CPU-s).
+
+The link run before (e343d16) and after (3e4bb68), side by side on this 8-core host, two of each at
+once, numpy's BLAS on one thread:
+
+| phase | before tt | after tt | before ss | after ss |
+|---|---|---|---|---|
+| transmitter model build | 76.5 | 76.6 | 65.6 | 65.3 |
+| rx_clk 64-code run | 107.1 | 99.5 | 101.4 | 96.7 |
+| CDR lock and track cases | 78.6 | 43.7 | 74.0 | 44.3 |
+| operating points | 84.2 | 23.8 | 69.7 | 31.0 |
+| transient | 1041.9 | 514.4 | 1116.9 | 583.6 |
+| the rest (channel, trainings, CTLE .ac, clock pre-run) | 25.8 | 23.0 | 20.5 | 17.9 |
+| total | 1414.1 | 781.0 | 1448.1 | 838.8 |
+
+55 % of the CPU at tt and 58 % at ss, the figures of the whole-deck trials above (tt: 80.29 mV,
+173.11 mV, 0.286 UI, 5.67 %; ss: 67.07, 114.79, 0.230, 6.90 %; codes and errors as the CI run's).
+Of the after transient, 32 CPU-s at tt and 126 at ss are its own operating point from the .ic lines:
+ngspice steps gmin there every time, at about 1 s a load against 24 ms in the transient (ss: 130
+iterations; the CI run of 98cb197 spent 37, 190, 63 and 60 CPU-s on it at tt, ss, ff and ss_rc). It is
+the next phase to attack.
+
 ### Step control against a 1 ps run
 
 Trial decks from the lane runs of e343d16, transient only, figures read by the bench's own code
