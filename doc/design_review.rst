@@ -5,7 +5,7 @@ Each finding of the design reviews, with its failing case, severity, fix and the
 covers it. R are the plan's findings, S its second pass, L the first transistor lane's, T the trained
 lane's at its drawn loads, X the receiver plan's, Y the review of the link and Z the second reading
 of its plan changes. Only the receiver's and the link's findings were graded. A
-figure in the status column comes from the clean-clone CI run of daa6935 (2026-12-22) unless the cell names another run. Open items stand
+figure in the status column comes from the clean-clone CI run of 3eace7b (2026-12-22) unless the cell names another run. Open items stand
 in ``signoff/pending``.
 
 .. list-table::
@@ -167,7 +167,7 @@ in ``signoff/pending``.
      - --
      - doubled wires to a make target; two faults at release only
      - CI's printed times
-     - open, 161.9 CPU-minutes and 30.9 minutes wall (ci_time)
+     - open, 144.5 CPU-minutes and 26.3 minutes wall; 163.7 and 29.9 in the run of 957bd2d on a slower host (ci_time)
    * - X1
      - no single clock phase captures all four sampler outputs
      - high
@@ -209,7 +209,7 @@ in ``signoff/pending``.
      - low
      - each data sampler's margin at its own clock pin (D0 on ckd, D1 on ckd_b)
      - tests/test_rxlane.py skew cases; lane rx_phase_margin, rx_d0/d1_from_centre_ui
-     - done; 0.287 / 0.230 / 0.341 / 0.330 UI at tt / ss / ff / ss_rc
+     - done; 0.286 / 0.230 / 0.339 / 0.330 UI at tt / ss / ff / ss_rc
    * - Y3
      - the model samples 1 to 5 ps away from where the transistors sample
      - high
@@ -231,9 +231,9 @@ in ``signoff/pending``.
    * - Y6
      - CI's cost with the receiver is twice the plan's
      - high
-     - the link run without the clock sources' breakpoints, the model's waves without np.convolve, source stepping first, the CDR cases in Verilator; the timing search in fewer runs
+     - the link run without the clock sources' breakpoints, at Newton's tolerances of 0.5 % or 1 mV and 0.3 ns shorter, the model's waves without np.convolve, source stepping first, the CDR cases in Verilator; the timing search in fewer runs, its decks at the same tolerances
      - CI's printed times; ci_time
-     - open: 161.9 CPU-minutes, 30.9 minutes wall; the link run at 61-66 % of its CPU (lane_cpu_half)
+     - open: 144.5 CPU-minutes and 26.3 minutes wall (3eace7b), 163.7 and 29.9 on a slower host (957bd2d); the link run at 55-58 % of its CPU (lane_cpu_half)
    * - Y7
      - the transmitter's hand-off has no margin beyond its row at ss
      - high

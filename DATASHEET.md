@@ -7,7 +7,7 @@ estimate at every corner (`wire_out = 2`).
 Each figure is marked **schematic** (ngspice on the transistor netlists), **model** (the
 peak-distortion model, built from transistor runs at that corner) or **flow** (the logic routed by the
 kit's stock OpenROAD flow and timed on the kit's Liberty). "CI run" is the run of `.ci/run` on a clean clone of 3eace7b with an empty HOME and the shared files beside it
-(2026-12-22, `signoff run signoff/sprtx.toml`, SIGNOFF PASS). Figures from other
+(2026-12-22, `signoff run signoff/sprtx.toml`, SIGNOFF PASS; the run of 957bd2d gave the same figures). Figures from other
 runs name their run under their table.
 
 Corners: tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15 %, C +10 %), ff (0.735 V, 0 °C, R −15 %,

@@ -70,7 +70,8 @@ receiver's CTLE search, CDR and sampling offset.
 
 Run: `.ci/run` on a clean clone of 3eace7b with an empty HOME and the shared files beside it
 (2026-12-22), which runs `signoff run signoff/sprtx.toml`: SIGNOFF PASS, 57 of 57 specification
-items and 10 of 10 planted faults, 26.3 minutes wall and 144.5 CPU-minutes. Every sent bit is
+items and 10 of 10 planted faults, 26.3 minutes wall and 144.5 CPU-minutes. The run of 957bd2d
+(the lane's own operating point by gmin stepping from the start) gave every figure the same. Every sent bit is
 counted at both ends, and the sampling instant is read at each data sampler's own clock pin.
 
 **schematic** is ngspice on the transistor netlists, **model** the peak-distortion model built from
@@ -87,8 +88,9 @@ corners are in `DATASHEET.md`.
 
 signoff judges the specification's rows and planted faults, and every one of them passed in that
 run. What the project still counts as unmet or not built stands in `signoff/pending`, each row with
-its reason and best figure, and CI prints it after the run: CI's time (161.9 CPU-minutes and 30.9
-minutes against 150 and 30) and the link run at 61-66 % of its former CPU against half, the
+its reason and best figure, and CI prints it after the run: CI's time (144.5 CPU-minutes and 26.3
+minutes in that run, 163.7 and 29.9 in the next on a slower host, against 150 and 30) and the link
+run at 55-58 % of its former CPU against half, the lane's start at ss at another data PI code, the
 receiver's sampling instant in the model, the trimmed capture, the receiver's own noise, the
 sampler's resolution time at ss, the CTLE's linearity at the fast crossing, the CDR's dither on the
 rtl bench, the deserializer's block bench outside CI, the model's ideal far end, the lane and the

@@ -33,35 +33,39 @@ budget was 45 minutes wall and 200 CPU-minutes, and is 30 and 150 from the desig
 | bbc5f93 | 33.2 | 179.1 | the lane without breakpoints, Verilator's CDR cases, the timing search on replays, fault_capture_phase in CI; SIGNOFF FAIL: rx_model_agreement_ss_rc 20.09 % (the transmitter's op at ss in another DC state) |
 | daa6935 | 30.9 | 161.9 | the transmitter's op back on the whole search; SIGNOFF PASS, 57 of 57 items, faults 10 of 10 |
 | 98cb197 | 33.5 | 175.8 | spice.run deletes a deck's own output files; SIGNOFF PASS, every lane figure as daa6935's, each lane run 5 to 12 % more CPU on the same host |
+| 3eace7b | 26.3 | 144.5 | the lane's and timing's transients at Newton's tolerances of 0.5 % or 1 mV, the timing bench's clock without breakpoints, the lane with the receiver 0.3 ns shorter; SIGNOFF PASS, 57 of 57 items, faults 10 of 10 (fault_capture_phase 8.7 CPU-minutes) |
+| 957bd2d | 29.9 | 163.7 | the transient's own operating point from gmin stepping (noopiter); SIGNOFF PASS, every figure as 3eace7b's; the timing bench's identical decks 175-199 CPU-s a corner against 131-157 in the run before, so the host about 30 % slower (fault_capture_phase 10.1 CPU-minutes) |
 
-With the receiver the four lane runs take about 29 CPU-minutes each (27 minutes wall at tt by hand),
-against about 5 for the transmitter alone. ci_time stands in `signoff/pending` with the latest run.
+With the receiver the four lane runs took about 29 CPU-minutes each at first (93fc4a1 to 9cdd846),
+against about 5 for the transmitter alone, and 12 to 15 in the run of 3eace7b.
 
 ## Simulation cost in CI (2026-12-22)
 
-The plan's table (architecture, Simulation cost) against the clean-clone CI run of daa6935 on an
-8-core host: 30.9 minutes wall and 161.9 CPU-minutes, against 30 and 150. CPU-minutes are what a
-bench printed of its own CPU where it prints it (lane, lane17, timing, dcc, model, rxpi, ctle),
-else the sum of its runs' wall time (one ngspice or simulator thread each, so about its CPU).
+The plan's table (architecture, Simulation cost) against two clean-clone CI runs on this 8-core
+host: 3eace7b (26.3 minutes wall, 144.5 CPU-minutes) and 957bd2d an hour later (29.9 and 163.7, every
+figure the same, the same decks about 30 % slower), against 30 and 150; the daa6935 column is the
+run before this change. CPU-minutes are what a bench printed of its own CPU where it prints it (lane,
+lane17, timing, dcc, model, rxpi, ctle), else the sum of its runs' wall time (one ngspice or
+simulator thread each, so about its CPU).
 
-| bench (points) | plan, CPU-min | CI run, CPU-min | note |
-|---|---|---|---|
-| lane with the receiver (tt, ss, ff, ss_rc) | 48 | 66.9 | 969.6 / 1018.6 / 1083.8 / 943.5 CPU-s; pending lane_cpu_half |
-| lane17 (tt) | 5 | 4.3 | |
-| timing (4) | 12 | 11.7 | replay search, 158-189 CPU-s a corner |
-| dcc (4) | 20 | 13.3 | |
-| model (4) | 12 | 5.0 | |
-| emphasis (4), driver (4) | 8 | 3.1 | wall |
-| ctle (4), samp (3), rxpi (3) | 6 | 7.4 | rxpi 5.5 |
-| flow (1) | 24 | about 24 | 11.7 minutes wall on two routing threads |
-| rtl (1) | 1 | 0.8 | wall |
-| planted faults (10) | 12 | about 30 | fault_capture_phase 10.5, fault_pi_quadrant 4.8, fault_dcc_sign 4.8, the emphasis pair 7.0 (wall), fault_predrv_load 3.0 (wall), the three RTL faults 4.1 (wall), fault_ctle_cap 0.4 |
-| install and pytest | 3 | about 3 | |
-| total | about 151 | 161.9 | as `.ci/run` prints it |
+| bench (points) | plan | daa6935 | 3eace7b | 957bd2d | note |
+|---|---|---|---|---|---|
+| lane with the receiver (tt, ss, ff, ss_rc) | 48 | 66.9 | 54.7 | 60.4 | 3eace7b: 798.8 / 842.5 / 905.2 / 733.2 CPU-s; pending lane_cpu_half |
+| lane17 (tt) | 5 | 4.3 | 3.7 | 4.9 | |
+| timing (4) | 12 | 11.7 | 9.6 | 12.5 | 131-157 CPU-s a corner in 3eace7b |
+| dcc (4) | 20 | 13.3 | 13.1 | 14.5 | |
+| model (4) | 12 | 5.0 | 5.1 | 5.1 | |
+| emphasis (4), driver (4) | 8 | 3.1 | 3.0 | 3.1 | wall |
+| ctle (4), samp (3), rxpi (3) | 6 | 7.4 | 6.5 | 8.0 | rxpi 4.8 / 6.0 |
+| flow (1) | 24 | about 24 | about 23 | about 26 | 11.3 / 12.9 minutes wall on two routing threads |
+| rtl (1) | 1 | 0.8 | 0.8 | 0.9 | wall |
+| planted faults (10) | 12 | about 30 | 33.7 | 38.8 | fault_capture_phase 8.7 / 10.1, fault_pi_quadrant 5.3 / 6.0, fault_dcc_sign 5.1 / 6.0, the emphasis pair 7.0 / 8.4 (wall), fault_predrv_load 3.1 / 3.3 (wall), the three RTL faults 4.1 / 4.6 (wall), fault_ctle_cap 0.5 |
+| install and pytest | 3 | about 3 | about 3 | about 3 | |
+| total | about 151 | 161.9 | 144.5 | 163.7 | as `.ci/run` prints it |
 
-The spec runs took 19.8 minutes wall (the lanes the longest, 17 to 20 minutes each) and the faults
-9.9 (fault_capture_phase's three timing runs one after another). The planted faults cost more than
-twice their plan: each reruns its whole bench at every corner of its row.
+In 3eace7b's run the spec runs took 16.8 minutes wall (the lanes the longest, 12 to 15 minutes each)
+and the faults 8.3; in 957bd2d's 18.9 and 9.5. The planted faults cost about three times their plan:
+each reruns its whole bench at every corner of its row.
 
 ## Release check of 218e7c5
 
@@ -257,8 +261,12 @@ once, numpy's BLAS on one thread:
 173.11 mV, 0.286 UI, 5.67 %; ss: 67.07, 114.79, 0.230, 6.90 %; codes and errors as the CI run's).
 Of the after transient, 32 CPU-s at tt and 126 at ss are its own operating point from the .ic lines:
 ngspice steps gmin there every time, at about 1 s a load against 24 ms in the transient (ss: 130
-iterations; the CI run of 98cb197 spent 37, 190, 63 and 60 CPU-s on it at tt, ss, ff and ss_rc). It is
-the next phase to attack.
+iterations; the CI run of 98cb197 spent 37, 190, 63 and 60 CPU-s on it at tt, ss, ff and ss_rc). Of
+its 130 iterations at ss, 100 are ngspice's plain Newton, which fails, before gmin stepping finds the
+point. On the deck of 3e4bb68 at ss cut to 4 ps: `.option noopiter` (straight to the stepping) 30
+CPU-s and the same initial solution to the printed digit at all 4432 entries, against 119 as it was;
+itl1 20 (plain Newton cut short) and itl1 400 each ran over 120 CPU-s. In 957bd2d's CI run it took 33,
+35, 52 and 34 CPU-s at tt, ss, ff and ss_rc: the saving is at ss and the crossing, none at tt.
 
 ### Step control against a 1 ps run
 
