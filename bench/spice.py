@@ -28,12 +28,12 @@ LIMITS = ROOT / "signoff/sprtx.limits.toml"
 CROSSED = ROOT / "bench/crossed_corners.toml"    # crossed corners, by hand only (make crossed)
 MODEL = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
-# Newton's tolerances of the lane's transient: a time point's iterations stop once every node agrees
-# within 0.5 % or 1 mV and every branch current within 0.5 % or 10 nA (ngspice's defaults: 0.1 %,
-# 1 uV, 1 pA). On the lane with the receiver, 23 to 28 % fewer iterations at the same time points,
-# every figure within 0.18 mV, 0.002 UI and 0.23 % of the default run at tt, ss, ff and ss_rc (trial
-# runs on the decks of 98cb197, 2026-12-22). Not on rx_clk's 64-code run: there the phase table moved
-# 0.42 ps at ss, and the receiver's training took another data code from it.
+# Newton's tolerances of the lane's and the timing bench's transients: a time point's iterations stop
+# once every node agrees within 0.5 % or 1 mV and every branch current within 0.5 % or 10 nA
+# (ngspice's defaults: 0.1 %, 1 uV, 1 pA). On the lane with the receiver, 23 to 28 % fewer iterations
+# at the same time points, every figure within 0.18 mV, 0.002 UI and 0.23 % of the default run at tt,
+# ss, ff and ss_rc (trial runs on the decks of 98cb197, 2026-12-22). Not on rx_clk's 64-code run: there
+# the phase table moved 0.42 ps at ss, and the receiver's training took another data code from it.
 NEWTON = ".option reltol=5e-3 vntol=1e-3 abstol=1e-8\n"
 
 # ngspice prints these on a run that must not give a figure.

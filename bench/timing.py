@@ -54,8 +54,9 @@ SETTLE = 0.8                # valid: past 80 % of the settled swing
 TMAX = "2p"                 # largest time step of every deck here (the lane's); against 1 ps the
                             # crossings moved by less than 0.4 ps at tt
 # The bench clock without breakpoints (stimuli.trapezoid_b) and the whole, light and replay decks'
-# transients at spice.NEWTON's tolerances: at ss the capture and slot edges moved by 0.05 ps or less
-# against the CI run of 98cb197, and the capture and slot runs took about a quarter less CPU.
+# transients at spice.NEWTON's tolerances: at tt, ss, ff and ss_rc the capture and slot edges moved by
+# 0.05 ps or less against the CI run of 98cb197, and the capture and slot runs took about a quarter
+# less CPU (CI run of 3eace7b).
 CLOCK_TOL_PS = 0.5          # a light run's clock crossings against the whole d = 0 run's
 STREAM_TOL_PS = 1.0         # a passing light or replay run's stream crossings (median phase)
                             # against the whole's

@@ -167,7 +167,7 @@ in ``signoff/pending``.
      - --
      - doubled wires to a make target; two faults at release only
      - CI's printed times
-     - open, 144.5 CPU-minutes and 26.3 minutes wall; 163.7 and 29.9 in the run of 957bd2d on a slower host (ci_time)
+     - open, 144.5 CPU-minutes and 26.3 minutes wall; 163.7 to 168.9 and 29.9 in the runs of 957bd2d and 8cf11c7 on a slower host (ci_time)
    * - X1
      - no single clock phase captures all four sampler outputs
      - high
@@ -233,7 +233,7 @@ in ``signoff/pending``.
      - high
      - the link run without the clock sources' breakpoints, at Newton's tolerances of 0.5 % or 1 mV and 0.3 ns shorter, the model's waves without np.convolve, source stepping first, the CDR cases in Verilator; the timing search in fewer runs, its decks at the same tolerances
      - CI's printed times; ci_time
-     - open: 144.5 CPU-minutes and 26.3 minutes wall (3eace7b), 163.7 and 29.9 on a slower host (957bd2d); the link run at 55-58 % of its CPU (lane_cpu_half)
+     - open: 144.5 CPU-minutes and 26.3 minutes wall (3eace7b), 163.7 to 168.9 and 29.9 on a slower host (957bd2d, 8cf11c7); the link run at 55-58 % of its CPU (lane_cpu_half)
    * - Y7
      - the transmitter's hand-off has no margin beyond its row at ss
      - high

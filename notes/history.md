@@ -35,6 +35,7 @@ budget was 45 minutes wall and 200 CPU-minutes, and is 30 and 150 from the desig
 | 98cb197 | 33.5 | 175.8 | spice.run deletes a deck's own output files; SIGNOFF PASS, every lane figure as daa6935's, each lane run 5 to 12 % more CPU on the same host |
 | 3eace7b | 26.3 | 144.5 | the lane's and timing's transients at Newton's tolerances of 0.5 % or 1 mV, the timing bench's clock without breakpoints, the lane with the receiver 0.3 ns shorter; SIGNOFF PASS, 57 of 57 items, faults 10 of 10 (fault_capture_phase 8.7 CPU-minutes) |
 | 957bd2d | 29.9 | 163.7 | the transient's own operating point from gmin stepping (noopiter); SIGNOFF PASS, every figure as 3eace7b's; the timing bench's identical decks 175-199 CPU-s a corner against 131-157 in the run before, so the host about 30 % slower (fault_capture_phase 10.1 CPU-minutes) |
+| 8cf11c7 | 29.9 | 168.9 | documents and one comment; SIGNOFF PASS, every figure as 3eace7b's; the timing decks 174-197 CPU-s a corner, the host still about 30 % slower (fault_capture_phase 9.2 CPU-minutes) |
 
 With the receiver the four lane runs took about 29 CPU-minutes each at first (93fc4a1 to 9cdd846),
 against about 5 for the transmitter alone, and 12 to 15 in the run of 3eace7b.
