@@ -509,9 +509,9 @@ def main() -> int:
         deck = deck.replace(".tran", spice.nodesets(deck, wd, "lane_op") + ".tran", 1)
     # the operating points above at ngspice's own tolerances, the transient at spice.NEWTON's. The
     # transient's own operating point from the .ic lines: ngspice's plain Newton failed there at every
-    # corner and spent its 100 iterations before gmin stepping found the point; noopiter starts with
-    # the stepping (at ss the same initial solution to the printed digit, 30 against 119 CPU-s; trial
-    # on the deck of 3e4bb68, 2026-12-22)
+    # corner (at ss about 100 of its 130 iterations) before gmin stepping found the point; noopiter
+    # starts with the stepping (at ss the same initial solution to the printed digit, 30 against 119
+    # CPU-s; trial on the deck of 3e4bb68, 2026-12-22)
     deck = deck.replace(".tran", spice.NEWTON + ".option noopiter\n.tran", 1)
     ph.lap("operating points")
     dev = spice.device_count(deck)

@@ -652,7 +652,7 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   device evaluation is 90 % of the transient and every iteration evaluates all 4799 transistors;
   the receiver's eye carries about 1 mV of step error at 2 ps, so coarser steps move it past the
   0.5 mV that the issue allows. Later (3e4bb68): Newton's tolerances at 0.5 % or 1 mV (spice.NEWTON)
-  cut the iterations by 24 to 28 % with every figure within 0.18 mV, and the run ends 0.3 ns sooner;
+  cut the iterations by 23 to 28 % with every figure within 0.18 mV, and the run ends 0.3 ns sooner;
   before and after side by side, 1414.1 -> 781.0 CPU-s at tt and 1448.1 -> 838.8 at ss (55 and 58 %).
   Open: pending lane_cpu_half.
 - **The first CI run of the faster lane failed rx_model_agreement_ss_rc (20.09 % against 20).** The
@@ -671,8 +671,7 @@ stacks fully steered, 2026-12-20) and the lane's clock pre-run at ss_rc.
   arrives, rx_term's current rose from 1.5 to 28 mA, rxp fell to -3.6 V and the receiver's supply to
   0.2 V within 30 ps, and the pads' common mode took 2 ns to settle. The same deck at ngspice's
   default tolerances did the same (60.3 mV, 160 errors). Cause: not found; rx_term is two 50 ohm
-  resistors and the pads' capacitance, so a pad 3.6 V below ground is the simulation's and not the
-  circuit's, and the training sits on the boundary between codes 9 and 10 at ss. Fix: none yet; the
+  resistors and the pads' capacitance, so a pad 3.6 V below ground points to the simulation rather
+  than the circuit (not shown), and the training sits on the boundary between codes 9 and 10 at ss. Fix: none yet; the
   rx_clk run keeps its pulse sources and default tolerances, so the lane at ss still trains to code
   9. Open: pending lane_start_ss_pi10.
-
