@@ -95,9 +95,8 @@ receiver's sampling instant in the model, the trimmed capture, the receiver's ow
 sampler's resolution time at ss, the CTLE's linearity at the fast crossing, the CDR's dither on the
 rtl bench, the deserializer's block bench outside CI, the model's ideal far end, the lane and the
 duty DAC's step with every wire load doubled, the dcc's linear first stage at 0.25-0.29 V of swing,
-two block-bench misses at the crossings, the model's droop term, the locked cdr_lock row's text and
-the planted fault that runs at `--release` only. No release can be cut while the list holds a row
-that is not shown out of reach.
+two block-bench misses at the crossings, the model's droop term and the planted fault that runs at
+`--release` only. No release can be cut while the list holds a row that is not shown out of reach.
 
 ## Set-up
 
