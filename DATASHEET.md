@@ -57,11 +57,11 @@ runs; the transistor lane measures the whole die (below). Bathtub at ss: `doc/ba
 | power, mW / energy per bit, pJ, every supply with the far-end termination (row: <= 1.4 at tt) | 24.23 / 0.969 | 19.16 / 0.766 | 30.51 / 1.221 | 23.81 / 0.952 (ss_rc) | schematic | lane |
 | ck12 duty at the select buffer, % | 50.16 | 50.16 | 50.18 | 50.19 (ss_rc) | schematic | lane |
 | select clock the driver ran with, high / low, V | 0.660 / 0.320 | 0.617 / 0.317 | 0.703 / 0.329 | 0.674 / 0.347 (ff_rc) | schematic (clock front) | driver |
-| post-cursor de-emphasis, worst of 3 seeds, dB (row: >= 6) | 9.009 | 8.349 | 9.383 | 8.744 (ff_rc) | schematic (DC levels) | emphasis |
-| pre-cursor de-emphasis, worst of 3 seeds, dB (row: >= 3) | 4.150 | 3.903 | 4.277 | 4.062 (ff_rc) | schematic (DC levels) | emphasis |
+| post-cursor de-emphasis at main 45, worst of 3 seeds, dB (row: >= 6) | 9.009 | 8.349 | 9.383 | 8.744 (ff_rc) | schematic (DC levels) | emphasis |
+| pre-cursor de-emphasis at main 45, worst of 3 seeds, dB (row: >= 3) | 4.150 | 3.903 | 4.277 | 4.062 (ff_rc) | schematic (DC levels) | emphasis |
 | largest step, dB / reversals, worst of 3 seeds (rows: <= 0.75 / 0) | 0.3445 / 0 | 0.3456 / 0 | 0.3571 / 0 | 0.3378 / 0 (ff_rc) | schematic (DC levels) | emphasis |
 | lowest tail-node voltage over the sweeps, V | 0.165 | 0.140 | 0.209 | 0.190 (ff_rc) | schematic (DC) | emphasis |
-| differential return loss, worst 0.1-6.25 GHz, dB (row: >= 10) | 19.99 | 15.83 | 21.83 | 14.65 (ff_rc) | schematic (.ac) | driver |
+| differential return loss at main 45, pre and post off, worst 0.1-6.25 GHz, dB (row: >= 10) | 19.99 | 15.83 | 21.83 | 14.65 (ff_rc) | schematic (.ac) | driver |
 | capacitance the pad shows at 6.25 GHz, fF a side | 102.9 | 154.5 | 32.0 | 192.6 (ff_rc) | schematic (.ac) | driver |
 | retimer capture margin, early / late, ps (row: >= 10) | 40.69 / 32.51 | 59.78 / 11.78 | 29.13 / 45.65 | 51.90 / 20.77 (ss_rc) | schematic | timing |
 | slot margin at the slices, early / late, ps (row: >= 10) | 15.09 / 13.73 | 10.92 / 15.06 | 17.92 / 12.25 | 16.04 / 11.29 (ss_rc) | schematic (waveforms) | timing |
@@ -69,7 +69,9 @@ runs; the transistor lane measures the whole die (below). Bathtub at ss: `doc/ba
 
 Each pad is a bridged T-coil, 0.50 nH end to end with k = 0.5 and Q = 8 at 6.25 GHz; the two take
 4645 um2 (3 turns of 3 um at 1.5 um space, modified Wheeler formula). The driver and emphasis benches
-take their select levels from a transient of the clock front on transistors into tx_out. The emphasis
+take their select levels from a transient of the clock front on transistors into tx_out, and the
+driver holds the select clock at one slot's levels. With the pre and post taps on, their drains add
+capacitance at the pad and the return loss is lower than the row's figures. The emphasis
 bench sweeps the DACs over mismatch seeds 0-2 on DC operating points of tx_out, with the predrivers'
 outputs held at each seed's levels.
 

@@ -49,9 +49,9 @@ receiver's CTLE search, CDR and sampling offset.
 | transmitter energy, pJ/bit | <= 1.4 at tt (stretch 1.0) | 0.969 | 0.766 | 1.221 | 0.952 | schematic |
 | duty error after correction, worst of 5 seeds, % | <= 1.5 | 0.57 | 0.67 | 0.59 | 0.46 | schematic |
 | duty error before correction, worst of 5 seeds, % | reported | 6.55 | 7.05 | 6.26 | 6.05 | schematic |
-| post / pre de-emphasis, worst of 3 seeds, dB | >= 6 / >= 3 | 9.009 / 4.150 | 8.349 / 3.903 | 9.383 / 4.277 | 8.744 / 4.062 (ff_rc) | schematic (DC) |
+| post / pre de-emphasis at main 45, worst of 3 seeds, dB | >= 6 / >= 3 | 9.009 / 4.150 | 8.349 / 3.903 | 9.383 / 4.277 | 8.744 / 4.062 (ff_rc) | schematic (DC) |
 | largest step, dB / reversals | <= 0.75 / 0 | 0.345 / 0 | 0.346 / 0 | 0.357 / 0 | 0.338 / 0 (ff_rc) | schematic (DC) |
-| return loss to 6.25 GHz, dB | >= 10 | 19.99 | 15.83 | 21.83 | 14.65 (ff_rc) | schematic (.ac) |
+| return loss to 6.25 GHz at main 45, pre and post off, dB | >= 10 | 19.99 | 15.83 | 21.83 | 14.65 (ff_rc) | schematic (.ac) |
 | retimer capture margin, ps | >= 10 | 32.51 | 11.78 | 29.13 | 20.77 | schematic |
 | slot margin at the slices, ps | >= 10 | 13.73 | 10.92 | 12.25 | 11.29 | schematic |
 | receiver: PRBS7 errors / bits at the deserializer | 0 / >= 127 | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 | schematic |
@@ -78,6 +78,8 @@ counted at both ends, and the sampling instant is read at each data sampler's ow
 transistor runs at that corner, **flow** the logic routed by the kit's stock OpenROAD flow. The
 crossing column is the slow crossing ss_rc (ss devices, supply and temperature with R −15 %, C −10 %)
 or, where marked, the fast crossing ff_rc (ff devices and supply at 105 °C with R +15 %, C +10 %).
+With the pre and post taps on, their drains add capacitance at the pad and the return loss is lower
+than the row's figures.
 Every corner carries the output stage and its last predrivers at twice their wire estimate
 (`wire_out = 2`). Bits simulated: 160 PRBS7 bits a corner through the whole transistor lane,
 transmitter, channel and receiver, after both sides trained, checked at the receiver's pads and at
