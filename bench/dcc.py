@@ -7,9 +7,18 @@ loop's end codes from 45 % and 55 % in. The runs it shares with the model and ti
 per code, the DAC table, the comparator, the loop's settled code) are in bench/clockfront.py.
 
     python3 bench/dcc.py            (the corner is signoff's, else $SPRTX_CORNER or tt)
+
+With --held, the code held from a power-up calibration: the loop calibrates at CAL_TEMP on the
+corner's process, supply and passives, and each seed's end codes are then measured at both ends of
+the specification's junction range (HELD_TEMPS), on the same mismatch sample. Prints
+duty_error_held_pct (worst over the seeds, the end codes and both temperatures), its hot and cold
+parts, the calibration's own error and each seed's codes and duties.
+
+    python3 bench/dcc.py --held
 """
 from __future__ import annotations
 
+import argparse
 import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -29,6 +38,10 @@ SEEDS = (0, 1, 2, 3, 4)     # fixed mismatch seeds; seed 0 also carries the once
 TOL_PCT = 0.05              # a decision this close to the comparator's offset (duty %) may go either way
 GAP_MAX = 2e-3              # largest in-circuit vs .dc threshold difference the bench accepts (V)
 KA_MV = 9.0                 # known answer: a 9 mV source at the comparator's input
+CAL_TEMP = 25.0            # --held: the power-up calibration's junction temperature, C
+HELD_TEMPS = (0.0, 105.0)  # --held: the specification's junction range, C
+HELD_SEEDS = tuple(range(10))  # --held: a sample fails where its comparator trips well above 50 % and
+                               # it needs many codes; seeds 0-4 held none such on the old dcc_dac
 T_WORD = 2 * stimuli.WORD16  # the duty loop's clock, ckword (781.25 MHz)
 T = stimuli.PER12
 
@@ -165,31 +178,26 @@ def dcc_loop(up_table, wd, start: int = 0, delay_words: int = 0, wait_words: int
     return res
 
 
-def main() -> int:
-    t_start = spice.cpu_s()
-    hdr = spice.header()
-    net = spice.cells()
-    vdd = spice.param(hdr, "vdd")
-    wd = spice.workdir("dcc")
-
-    def p(k, v):
-        print(f"{k} = {v:.6g}", flush=True)
-
-    with ThreadPoolExecutor(len(SEEDS) + 1) as ex:
-        ftau = ex.submit(clockfront.tau_run, hdr, net, vdd, wd)
-        fseeds = {s: ex.submit(one_seed, hdr, net, vdd, wd, s) for s in SEEDS}
-        tau = ftau.result()
+def calibrate(hdr, net, vdd, wd, seeds, extra=None) -> dict:
+    """The loop's calibration from 45 % on transistors, seed by seed, with the settling correction
+    from the first seed's long runs (the bias line nb settles over about 6 ns once the clock runs,
+    longer than a short run). extra(ex) submits more runs to the same pool and returns their future.
+    Returns res (each seed's offset, DAC table and end codes), corr, chk, gap, s0 and extra's
+    result."""
+    with ThreadPoolExecutor(len(seeds) + 1) as ex:
+        fex = extra(ex) if extra else None
+        fseeds = {s: ex.submit(one_seed, hdr, net, vdd, wd, s) for s in seeds}
         res = {s: f.result() for s, f in fseeds.items()}
+        got_extra = fex.result() if fex else None
 
-    # seed 0 on transistors: the comparator in the clock front at the end codes, long runs
-    s0 = SEEDS[0]
+    # the first seed on transistors: the comparator in the clock front at the end codes, long runs
+    s0 = seeds[0]
     chk, corr, short0 = verify_walk(hdr, net, vdd, wd, s0, res[s0]["settle"])
-    # every seed walked again with the short runs' duty moved by that settling correction: the bias
-    # line nb settles over about 6 ns once the clock runs, longer than a short run
-    with ThreadPoolExecutor(len(SEEDS)) as ex:
+    # every seed walked again with the short runs' duty moved by that settling correction
+    with ThreadPoolExecutor(len(seeds)) as ex:
         futs = {s: ex.submit(clockfront.settle, hdr, net, vdd, wd, 45.0, s, res[s]["dI"],
                              res[s]["vos"], res[s]["sign"], res[s]["settle"]["known"], corr)
-                for s in SEEDS}
+                for s in seeds}
         for s, f in futs.items():
             res[s]["settle"] = f.result()
     st0 = res[s0]["settle"]
@@ -209,12 +217,12 @@ def main() -> int:
                 f"seed {s0}: the comparator in the clock front flips between {v_lo * 1e3:.3f} and "
                 f"{v_hi * 1e3:.3f} mV, its .dc offset is {res[s0]['vos'] * 1e3:.3f} mV: the bench's "
                 "reading of the comparator does not hold")
-    # seed 0's end codes and duties are the long runs' own
+    # the first seed's end codes and duties are the long runs' own
     st0["lo"], st0["hi"] = got[0], got[-1]
     st0["duty_lo"] = chk[0]["duty"]
     st0["duty_hi"] = chk[-1]["duty"]
     # a seed whose end decision is within the tolerance may end a code further: that code counts too
-    for s in SEEDS:
+    for s in seeds:
         st, r = res[s]["settle"], res[s]
         tol = 2 * r["ref"]["apk"] * TOL_PCT / 100 + gap
         st["also"] = []
@@ -223,7 +231,7 @@ def main() -> int:
         for c, n in ((st["lo"], st["lo"] - 1), (st["hi"], st["hi"] + 1)):
             if -64 <= n <= 63 and abs(st["known"][c]["vmean"] + corr[1] - r["vos"]) < tol:
                 st["also"].append(n)
-        # seed 0's tie at an end code: the loop may step past it, so the code beyond counts too
+        # the first seed's tie at an end code: the loop may step past it, so the code beyond counts
         if s == s0:
             for c, n in ((chk[0], st["lo"] - 1), (chk[-1], st["hi"] + 1)):
                 if c["up"] is None and -64 <= n <= 63 and n not in st["also"]:
@@ -232,14 +240,32 @@ def main() -> int:
         st["known"].update(clockfront.duty_points(hdr, net, vdd, wd, need, 45.0, s))
     # the loop may end on either code, so the error is the worse of the two (and of a third code
     # within the tolerance)
-    for s in SEEDS:
+    for s in seeds:
         st = res[s]["settle"]
         k = st["known"]
+        st["ends"] = [st["lo"]] if st["sat"] else [st["lo"], st["hi"]] + st["also"]
         ends = [st["duty_lo"], st["duty_hi"]] + [k[c]["duty"] + corr[0] for c in st["also"]]
         res[s]["err"] = max(abs(d - 50) for d in ends)
         res[s]["range_lo"] = k[-64]["duty"] + (0.0 if k[-64]["stopped"] else corr[0])
         res[s]["range_hi"] = k[63]["duty"] + (0.0 if k[63]["stopped"] else corr[0])
         res[s]["duty_per_lsb"] = (k[63]["duty"] - k[-64]["duty"]) / 127
+    return {"res": res, "corr": corr, "chk": chk, "gap": gap, "s0": s0, "extra": got_extra}
+
+
+def main() -> int:
+    t_start = spice.cpu_s()
+    hdr = spice.header()
+    net = spice.cells()
+    vdd = spice.param(hdr, "vdd")
+    wd = spice.workdir("dcc")
+
+    def p(k, v):
+        print(f"{k} = {v:.6g}", flush=True)
+
+    cal = calibrate(hdr, net, vdd, wd, SEEDS,
+                    extra=lambda ex: ex.submit(clockfront.tau_run, hdr, net, vdd, wd))
+    res, corr, chk, gap, s0, tau = (cal[k] for k in ("res", "corr", "chk", "gap", "s0", "extra"))
+    st0 = res[s0]["settle"]
 
     p("tau_ns", tau["tau"] * 1e9)
     p("cmp_step_delay_ns", tau["up_delay"] * 1e9)
@@ -312,9 +338,73 @@ def main() -> int:
     return 0
 
 
+# ---------------------------------------------------------------------------------------------
+# the code held from a power-up calibration at another temperature
+
+def held_main() -> int:
+    t_start = spice.cpu_s()
+    hdr = spice.header()
+    net = spice.cells()
+    vdd = spice.param(hdr, "vdd")
+    wd = spice.workdir("dcc_held")
+
+    def p(k, v):
+        print(f"{k} = {v:.6g}", flush=True)
+
+    cal = calibrate(spice.at_temp(hdr, CAL_TEMP), net, vdd, wd / f"t{CAL_TEMP:g}", HELD_SEEDS)
+    res, s0 = cal["res"], cal["s0"]
+    ends = {s: res[s]["settle"]["ends"] for s in HELD_SEEDS}
+    held = {}
+    for temp in HELD_TEMPS:
+        h, w = spice.at_temp(hdr, temp), wd / f"t{temp:g}"
+        # each seed's end codes by short runs, moved by the settling correction of the first seed's
+        # long run through its own end codes at this temperature
+        with ThreadPoolExecutor(len(HELD_SEEDS)) as ex:
+            futs = {s: ex.submit(clockfront.duty_points, h, net, vdd, w, ends[s], 45.0, s)
+                    for s in HELD_SEEDS}
+            short = {s: f.result() for s, f in futs.items()}
+        ref = clockfront.duty_run(h, net, vdd, w, ends[s0][0], 45.0, s0)
+        chk = verify(h, net, vdd, w, ends[s0], ref, s0)
+        corr = float(np.mean([c["duty"] - short[s0][c["code"]]["duty"] for c in chk]))
+        held[temp] = {"corr": corr,
+                      "duty": {s: {c: short[s][c]["duty"] + corr for c in ends[s]} for s in HELD_SEEDS}}
+
+    p("held_cal_temp_c", CAL_TEMP)
+    p("settle_corr_pct", cal["corr"][0])
+    for temp in HELD_TEMPS:
+        p(f"held_{temp:g}c_settle_corr_pct", held[temp]["corr"])
+    worst = {temp: 0.0 for temp in HELD_TEMPS}
+    for s in HELD_SEEDS:
+        r, st = res[s], res[s]["settle"]
+        p(f"seed{s}_offset_pct", r["off"])
+        p(f"seed{s}_raw_pct", r["ref"]["duty"] + cal["corr"][0])
+        p(f"seed{s}_code", st["lo"])
+        p(f"seed{s}_code_hi", st["hi"])
+        p(f"seed{s}_sat", int(st["sat"]))
+        p(f"seed{s}_codes_within_tol", len(st["also"]))
+        p(f"seed{s}_cal_error_pct", r["err"])
+        for temp in HELD_TEMPS:
+            d = held[temp]["duty"][s]
+            p(f"seed{s}_held_{temp:g}c_duty_lo_pct", d[st["lo"]])
+            p(f"seed{s}_held_{temp:g}c_duty_hi_pct", d[st["hi"]])
+            e = max(abs(v - 50) for v in d.values())
+            p(f"seed{s}_held_{temp:g}c_error_pct", e)
+            worst[temp] = max(worst[temp], e)
+    p("duty_error_cal_pct", max(res[s]["err"] for s in HELD_SEEDS))
+    p("duty_error_held_cold_pct", worst[min(HELD_TEMPS)])
+    p("duty_error_held_hot_pct", worst[max(HELD_TEMPS)])
+    p("duty_error_held_pct", max(worst.values()))
+    p("cpu_s", spice.cpu_s() - t_start)
+    return 0
+
+
 if __name__ == "__main__":
+    ap = argparse.ArgumentParser(description="the duty loop on transistors")
+    ap.add_argument("--held", action="store_true",
+                    help=f"calibrate at {CAL_TEMP:g} C, measure the held codes at {HELD_TEMPS} C")
+    args = ap.parse_args()
     try:
-        sys.exit(main())
+        sys.exit(held_main() if args.held else main())
     except (spice.SimError, measure.MeasureError, mismatch.MismatchError) as e:
         print(f"dcc: {e}", file=sys.stderr)
         sys.exit(1)

@@ -122,6 +122,15 @@ def header(name: str | None = None, **over) -> str:
     return "\n".join(lines) + "\n"
 
 
+def at_temp(hdr: str, temp: float) -> str:
+    """The corner header with its junction temperature replaced: the same die, process, supply and
+    passives at another temperature."""
+    out, n = re.subn(r"^\s*\.temp\s+\S+\s*$", f".temp {temp:g}", hdr, flags=re.MULTILINE | re.IGNORECASE)
+    if n != 1:
+        raise SimError(f"corner header has {n} .temp lines, not one")
+    return out
+
+
 def param(hdr: str, name: str) -> float:
     m = re.search(rf"^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)", hdr, re.MULTILINE | re.IGNORECASE)
     if not m:
