@@ -15,7 +15,7 @@ Ccm cm vss {1p*cfac}            $ centre node: 13 ohm at 12.5 GHz for common-mod
 * R1 and the tail were chosen together, because the duty per code rises as this stage's edge slows
 * and falls as stage 2 gets faster. The weakest seed at tt needs 0.1575 % a step (20 % over 127
 * steps) and the strongest at ff and at ss with R -15 % at most 0.25 %, a spread of 1.59. The dcc
-* bench read 0.161 % at tt and 0.243 % at ff, a spread of 1.51.
+* bench read 0.173-0.196 % at tt, ss and ff and 0.167-0.233 % at ss with R -15 %, seeds 0-4.
 R1p vdd ip {1160*rfac}          $ 306 uA x 1.16 k: 0.28 V at speed at tt, 0.25 V at ss
 R1n vdd in {1160*rfac}          $ same as R1p
 N1a in ckin_p t1 vss nmos_slvt l=20n nfin=40   $ 3.8 uA a fin near the crossing: near weak inversion, so gm tracks best over corners

@@ -3,8 +3,9 @@ sprtx design review
 
 Each finding of the design reviews, with its failing case, severity, fix and the test or run that
 covers it. R are the plan's findings, S its second pass, L the first transistor lane's, T the trained
-lane's at its drawn loads, X the receiver plan's, Y the review of the link and Z the second reading
-of its plan changes. Only the receiver's and the link's findings were graded. A
+lane's at its drawn loads, X the receiver plan's, Y the review of the link, Z the second reading
+of its plan changes, V the review after the landings of CI's cost, W the reading of the start rule
+and S-parameter channels, and H the duty code held over temperature. Only the receiver's, the link's and the V and W findings were graded. A
 figure in the status column comes from the clean-clone CI run of 3eace7b (2026-12-22) unless the cell names another run. Open items stand
 in ``signoff/pending``.
 
@@ -270,3 +271,51 @@ in ``signoff/pending``.
      - a transient S-curve with a seeded noise source, its fit with a known answer
      - make rxnoise
      - open (review_Z5_sampler_noise)
+   * - V1
+     - the lane's start holds the channel's nodes and throws the pads outside the rails
+     - high
+     - only the dies' own nets held; the channel solved in the operating point; no figure from a run whose pads or supplies leave the rails
+     - lane start_excursion_mv; the ss data-code-10 case
+     - open (review_V1_lane_start, lane_start_ss_pi10)
+   * - V2
+     - at ss the data samplers' clocks cross 7 ps before the eye's centre
+     - medium
+     - the model's instant with the sampler's delay; the phase margin at the sampler's own instant
+     - lane rx_instant_error_ps
+     - open (review_Y3_sampling_instant)
+   * - W1
+     - the held pad levels come from the wrong far end
+     - low
+     - the transmitter's point with the receiver's own DC termination
+     - lane's largest held-to-solved pad difference
+     - open (review_V1_lane_start)
+   * - W2
+     - the channel checks see only S21's main cursor
+     - high
+     - every UI sample of the pulse within 1 % between 50 ohm ports and between the pad loads
+     - channel fit of ch14echo; swapped ports reported
+     - open (sparam_channels)
+   * - W3
+     - one delay per S entry leaves non-causal remainders
+     - high
+     - the delay bounded by the top frequency's phase delay; reflections without a delay line or split
+     - fits of ch14 and ch14echo; a file with a delay forced early refused
+     - open (sparam_channels)
+   * - W4
+     - passivity from DC refuses DC-coupled channels and checks too short a band
+     - medium
+     - at most 1 + 1e-4 from DC to 1 THz
+     - series-resistance case passes; S21 times 1.3 refused
+     - open (sparam_channels)
+   * - W5
+     - extrapolation makes an AC-coupled card DC-coupled
+     - medium
+     - each side's DC resistance stated with the file
+     - fitted DC resistance; an AC-coupled case at ss
+     - open (sparam_channels)
+   * - H1
+     - a code held from 25 C read 1.58 % at 105 C
+     - --
+     - dcc_dac's current follows stage 1's gm over temperature
+     - dcc bench ``--held``, seeds 0-9
+     - met, 0.83 % worst (by hand)

@@ -150,7 +150,9 @@ a signed 7-bit current DAC injects an offset, and a limiting stage. A chain of c
 select buffer, the retimer's buffer and the dividers' buffers. The duty comparator low-passes both
 sides of the select clock and compares their means; the logic's duty loop steps the DAC code against
 its decision, waits three filter time constants after each step and locks after a set number of
-reversals.
+reversals, and the code holds from then on. The DAC's unit current follows the linear pair's
+transconductance over temperature as well as over the corners, so a code held from a calibration at
+one junction temperature keeps the duty within the row at another.
 
 ### Bias
 The bias cell holds three replica loops. Each drives the tail gate of a scaled copy of one kind of
@@ -191,14 +193,15 @@ on the same pattern.
 
 ## Verification
 Each bench prints its figures and signoff holds them to the specification's rows at every corner.
-The lane bench trains both logics on the model, then runs the whole transistor lane at the codes they
-found and measures the eye at the receiver's pads and at its samplers, the bits at the deserializer,
-the droop and each block's supply current. The block benches measure one thing each: the duty loop
-over mismatch seeds (dcc), de-emphasis from DC levels (emphasis), the pad's return loss (driver),
-the retimer's capture and slot margins (timing), the model's eye at 1e-12 (model), the CTLE's
-response and the receiver pad (ctle), the sampler's offset (samp) and the PI's linearity (rxpi). A
-dead circuit reads as failing figures (a closed eye, every bit an error), not as a crash; only input
-that cannot be read makes a bench exit non-zero.
+The lane bench trains both logics on the model, then runs the whole transistor lane at the codes
+they found and measures the eye at the receiver's pads and at its samplers, the bits at the
+deserializer, the droop and each block's supply current. The block benches measure one thing each:
+the duty loop over mismatch seeds (dcc) and at a code held from 25 C at 0 and 105 C (dcc_held),
+de-emphasis from DC levels (emphasis), the pad's return loss (driver), the retimer's capture and
+slot margins (timing), the model's eye at 1e-12 (model), the CTLE's response and the receiver pad
+(ctle), the sampler's offset (samp) and the PI's linearity (rxpi). A dead circuit reads as failing
+figures (a closed eye, every bit an error), not as a crash; only input that cannot be read makes a
+bench exit non-zero.
 
 Planted faults are patches that signoff applies to a copy; each names the row it must fail:
 

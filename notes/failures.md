@@ -292,6 +292,21 @@ Each entry: what failed, its cause, its fix. Newest last.
   ~1.4 nA a fin (current ratio about exp(dVt / (n kT/q))); read 0.19 % (tt), 0.22-0.25 % (ss),
   0.22 % (ff) per LSB on the seeds. At 0.4 nA a fin the diode's ss current was leakage (its gate at
   13 mV) and the ratio went the wrong way.
+- **A code held from a 25 C calibration missed the duty row at 105 C** (dcc bench --held at ss,
+  seeds 0-9): 1.58 % at 105 C (seed 5, code 54) and 1.40 % at 0 C (seed 1), 0.78 % at 25 C itself.
+  Cause: the DAC's units followed the dcc's stage-1 gm across the corners, where temperature moves
+  with process, but not over temperature at one process: the duty per code rose 15 % from 25 to
+  105 C and 11 % from 25 to 0 C at ss. Its slvt units sat on an lvt diode at 1.5-3 nA a fin, the
+  diode's drain at its own gate (30-115 mV) against the units' 0.2 V, so the drain voltage and
+  leakage bent the ratio's exp(dVt / (n kT/q)) law, and the lvt reference stack and the one-device
+  PMOS mirror rose 5 and 6 % from 25 to 105 C. Fix: an slvt reference stack, a PMOS mirror of four
+  devices in series, lvt units on a diode of 240 lvt and 1040 rvt fins whose rvt share sets the
+  temperature law, and unit cascodes that hold every unit's drain at the diode's voltage: 0.83 % at
+  105 C and 0.64 % at 0 C on the same seeds. Tried on the way, as the duty per code from 25 to 105 C
+  at ss (the DAC's current at an operating point against stage 1's gm read from duty runs): the
+  diode's flavours mixed with the units' drains left at 0.2 V, +36 %; lvt units on an lvt diode,
+  +36 %; a follower lifting the diode's drain to the units' 0.2 V, +29 % (the ratio flat, the
+  one-device PMOS mirror +13 %).
 - **The DAC table would not run as one .dc sweep or one transient**: both stopped on "timestep too
   small" at a code change (also with the old DAC), KLU failed to converge at some codes. The table is
   an operating point a code in one run (about 30 s a seed).
