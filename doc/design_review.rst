@@ -6,7 +6,7 @@ covers it. R are the plan's findings, S its second pass, L the first transistor 
 lane's at its drawn loads, X the receiver plan's, Y the review of the link, Z the second reading
 of its plan changes, V the review after the landings of CI's cost, W the reading of the start rule
 and S-parameter channels, and H the duty code held over temperature. Only the receiver's, the link's and the V and W findings were graded. A
-figure in the status column comes from the clean-clone CI run of 3eace7b (2026-12-22) unless the cell names another run. Open items stand
+figure in the status column comes from the clean-clone CI run of 6964d00 (2026-12-23) unless the cell names another run. Open items stand
 in ``signoff/pending``.
 
 .. list-table::
@@ -30,13 +30,13 @@ in ``signoff/pending``.
      - --
      - capture pair on one phase of its own clock; ser_mux2 y and yb
      - timing bench capture_margin; fault_capture_phase (release only)
-     - met, 10.83 ps worst
+     - met, 11.80 ps worst
    * - R3
      - duty loop sign, settling and bench method
      - --
      - one sign convention, a wait of three filter time constants
      - dcc bench, seeds 0-4; fault_dcc_sign
-     - met, duty error 0.67 % worst; fault caught
+     - met, duty error 0.68 % worst; fault caught
    * - R4
      - post de-emphasis sweep on a 0.036 dB margin and past the headroom
      - --
@@ -48,7 +48,7 @@ in ``signoff/pending``.
      - --
      - slot margin from waveforms at the slices
      - timing bench slot_margin
-     - met, 10.95 ps worst
+     - met, 10.94 ps worst
    * - R6
      - a self-seeding PRBS checker passes a dead lane
      - --
@@ -78,7 +78,7 @@ in ``signoff/pending``.
      - --
      - budget stage by stage
      - lane prints each block's current
-     - done, clock 10.65 mA at tt against 9.0
+     - done, clock 10.66 mA at tt against 9.0
    * - S1
      - no row times the hand-off from the logic to the 16:8 stage
      - --
@@ -168,7 +168,7 @@ in ``signoff/pending``.
      - --
      - doubled wires to a make target; two faults at release only
      - CI's printed times
-     - open, 144.5 CPU-minutes and 26.3 minutes wall; 163.7 to 168.9 and 29.9 in the runs of 957bd2d and 8cf11c7 on a slower host (ci_time)
+     - open, 159.5 CPU-minutes and 28.2 minutes wall; 144.5 to 168.9 and 26.3 to 29.9 in the runs of 3eace7b, 957bd2d and 8cf11c7 (ci_time)
    * - X1
      - no single clock phase captures all four sampler outputs
      - high
@@ -186,7 +186,7 @@ in ``signoff/pending``.
      - high
      - the logic trains the data-to-edge offset after lock
      - rtl bench offset case; lane rx_phase_margin
-     - met, 0.230 UI worst (ss)
+     - met, 0.229 UI worst (ss)
    * - X4
      - with its latency the CDR dithers over 5 to 6 codes
      - medium
@@ -210,7 +210,7 @@ in ``signoff/pending``.
      - low
      - each data sampler's margin at its own clock pin (D0 on ckd, D1 on ckd_b)
      - tests/test_rxlane.py skew cases; lane rx_phase_margin, rx_d0/d1_from_centre_ui
-     - done; 0.286 / 0.230 / 0.339 / 0.330 UI at tt / ss / ff / ss_rc
+     - done; 0.290 / 0.229 / 0.321 / 0.358 UI at tt / ss / ff / ss_rc
    * - Y3
      - the model samples 1 to 5 ps away from where the transistors sample
      - high
@@ -234,7 +234,7 @@ in ``signoff/pending``.
      - high
      - the link run without the clock sources' breakpoints, at Newton's tolerances of 0.5 % or 1 mV and 0.3 ns shorter, the model's waves without np.convolve, source stepping first, the CDR cases in Verilator; the timing search in fewer runs, its decks at the same tolerances
      - CI's printed times; ci_time
-     - open: 144.5 CPU-minutes and 26.3 minutes wall (3eace7b), 163.7 to 168.9 and 29.9 on a slower host (957bd2d, 8cf11c7); the link run at 55-58 % of its CPU (lane_cpu_half)
+     - open: 159.5 CPU-minutes and 28.2 minutes wall (6964d00), 144.5 to 168.9 and 26.3 to 29.9 before it (3eace7b, 957bd2d, 8cf11c7); the link run at 55-58 % of its CPU (lane_cpu_half)
    * - Y7
      - the transmitter's hand-off has no margin beyond its row at ss
      - high
@@ -318,4 +318,4 @@ in ``signoff/pending``.
      - --
      - dcc_dac's current follows stage 1's gm over temperature
      - dcc bench ``--held``, seeds 0-9
-     - met, 0.83 % worst (by hand)
+     - met, 0.83 % worst

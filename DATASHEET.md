@@ -6,8 +6,8 @@ estimate at every corner (`wire_out = 2`).
 
 Each figure is marked **schematic** (ngspice on the transistor netlists), **model** (the
 peak-distortion model, built from transistor runs at that corner) or **flow** (the logic routed by the
-kit's stock OpenROAD flow and timed on the kit's Liberty). "CI run" is the run of `.ci/run` on a clean clone of 3eace7b with an empty HOME and the shared files beside it
-(2026-12-22, `signoff run signoff/sprtx.toml`, SIGNOFF PASS; the run of 957bd2d gave the same figures). Figures from other
+kit's stock OpenROAD flow and timed on the kit's Liberty). "CI run" is the run of `.ci/run` on a clean clone of 6964d00 with an empty HOME and the shared files beside it
+(2026-12-23, `signoff run signoff/sprtx.toml`, SIGNOFF PASS). Figures from other
 runs name their run under their table.
 
 Corners: tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R +15 %, C +10 %), ff (0.735 V, 0 °C, R −15 %,
@@ -26,22 +26,22 @@ noise, the duty residual and the supply-induced term.
 
 | item | tt | ss | ff | ss_rc | kind | bench |
 |---|---|---|---|---|---|---|
-| trained taps main / pre / post, duty code | 42 / 3 / 28, 42 | 40 / 3 / 31, 42 | 42 / 0 / 31, 34 | 40 / 3 / 31, 37 | logic on the model | lane |
+| trained taps main / pre / post, duty code | 42 / 3 / 28, 38 | 40 / 3 / 31, 40 | 42 / 0 / 31, 37 | 40 / 3 / 31, 34 | logic on the model | lane |
 | tail current at the trained preset main / pre / post, mA | 5.81 / 0.52 / 2.48 | 4.91 / 0.45 / 2.07 | 6.46 / 0.57 / 2.77 | 4.92 / 0.45 / 2.08 | schematic (DC) | model |
 | select clock ck12 swing, single-ended, V | 0.384 | 0.340 | 0.415 | 0.353 | schematic | model |
 | channel loss at 12.5 GHz, both packages, dB | 14.20 | 14.20 | 14.20 | 14.20 | schematic (.ac) | lane |
-| worst-case eye height, peak distortion, mV | 68.00 | 53.58 | 73.32 | 51.95 | model | model |
+| worst-case eye height, peak distortion, mV | 68.23 | 53.67 | 73.42 | 51.98 | model | model |
 | noise, 1 mV rms at Q = 7.03, both sides, mV | 14.07 | 14.07 | 14.07 | 14.07 | model | model |
-| eye height at 1e-12, mV | 53.93 | 39.51 | 59.25 | 37.88 | model | model |
-| worst-case eye width, no jitter, UI | 0.711 | 0.699 | 0.726 | 0.713 | model | model |
-| inter-symbol interference, ps | 11.56 | 12.03 | 10.95 | 11.47 | model | model |
+| eye height at 1e-12, mV | 54.16 | 39.60 | 59.35 | 37.91 | model | model |
+| worst-case eye width, no jitter, UI | 0.712 | 0.700 | 0.730 | 0.713 | model | model |
+| inter-symbol interference, ps | 11.51 | 12.01 | 10.80 | 11.50 | model | model |
 | width lost to noise, ps | 4.45 | 5.60 | 4.07 | 5.98 | model | model |
 | random jitter, 0.3 ps rms, pk-pk at 1e-12, ps | 4.22 | 4.22 | 4.22 | 4.22 | model | model |
-| duty residual, ps (duty error, %) | 0.227 (0.142) | 0.246 (0.154) | 0.158 (0.099) | 0.329 (0.206) | model | model |
-| supply-induced, ps (model droop mV x select-path ps/mV) | 0.0035 (1.41 x 0.0024) | 0.0034 (0.72 x 0.0047) | 0.0007 (1.75 x 0.0004) | 0.0025 (0.71 x 0.0035) | model | model |
-| **eye width at 1e-12, UI** (row: >= 0.25) | **0.4885** | **0.4476** | **0.5149** | **0.4498** | model | model |
-| far-end eye of the lane's PRBS7, model / transistors, mV | 78.16 / 80.29 | 64.61 / 67.07 | 83.99 / 80.52 | 56.44 / 52.47 | model / schematic | lane |
-| model against transistors (row: within 20 %) | 2.65 % | 3.68 % | 4.31 % | 7.56 % | | lane |
+| duty residual, ps (duty error, %) | 0.310 (0.194) | 0.252 (0.158) | 0.251 (0.157) | 0.215 (0.134) | model | model |
+| supply-induced, ps (model droop mV x select-path ps/mV) | 0.0045 (1.41 x 0.0032) | 0.0039 (0.72 x 0.0053) | 0.0022 (1.71 x 0.0013) | 0.0029 (0.71 x 0.0041) | model | model |
+| **eye width at 1e-12, UI** (row: >= 0.25) | **0.4876** | **0.4479** | **0.5164** | **0.4520** | model | model |
+| far-end eye of the lane's PRBS7, model / transistors, mV | 78.13 / 81.23 | 64.57 / 66.86 | 83.85 / 80.58 | 56.46 / 52.53 | model / schematic | lane |
+| model against transistors (row: within 20 %) | 3.81 % | 3.43 % | 4.05 % | 7.48 % | | lane |
 
 The model's droop term carries the clock front, output stage and bias only, the blocks of its own
 runs; the transistor lane measures the whole die (below). Bathtub at ss: `doc/bathtub_ss.png`.
@@ -51,11 +51,11 @@ runs; the transistor lane measures the whole die (below). Bathtub at ss: `doc/ba
 | figure | tt | ss | ff | crossing | kind | bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors / bits checked at the receiver's pads | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 (ss_rc) | schematic | lane |
-| far-end eye height, mV (row: >= 40) | 80.29 | 67.07 | 80.52 | 52.47 (ss_rc) | schematic | lane |
-| far-end eye width, UI (row: >= 0.5) | 0.857 | 0.848 | 0.847 | 0.844 (ss_rc) | schematic | lane |
-| die supply droop, pk-pk, mV (row: <= 35) | 2.53 | 3.03 | 3.39 | 5.68 (ss_rc) | schematic | lane |
-| power, mW / energy per bit, pJ, every supply with the far-end termination (row: <= 1.4 at tt) | 24.23 / 0.969 | 19.16 / 0.766 | 30.51 / 1.221 | 23.81 / 0.952 (ss_rc) | schematic | lane |
-| ck12 duty at the select buffer, % | 50.16 | 50.16 | 50.18 | 50.19 (ss_rc) | schematic | lane |
+| far-end eye height, mV (row: >= 40) | 81.23 | 66.86 | 80.58 | 52.53 (ss_rc) | schematic | lane |
+| far-end eye width, UI (row: >= 0.5) | 0.859 | 0.847 | 0.845 | 0.843 (ss_rc) | schematic | lane |
+| die supply droop, pk-pk, mV (row: <= 35) | 2.52 | 3.02 | 3.41 | 5.67 (ss_rc) | schematic | lane |
+| power, mW / energy per bit, pJ, every supply with the far-end termination (row: <= 1.4 at tt) | 24.23 / 0.969 | 19.16 / 0.767 | 30.52 / 1.221 | 23.82 / 0.953 (ss_rc) | schematic | lane |
+| ck12 duty at the select buffer, % | 50.15 | 50.18 | 50.27 | 50.22 (ss_rc) | schematic | lane |
 | select clock the driver ran with, high / low, V | 0.660 / 0.320 | 0.617 / 0.317 | 0.703 / 0.329 | 0.674 / 0.347 (ff_rc) | schematic (clock front) | driver |
 | post-cursor de-emphasis at main 45, worst of 3 seeds, dB (row: >= 6) | 9.009 | 8.349 | 9.383 | 8.744 (ff_rc) | schematic (DC levels) | emphasis |
 | pre-cursor de-emphasis at main 45, worst of 3 seeds, dB (row: >= 3) | 4.150 | 3.903 | 4.277 | 4.062 (ff_rc) | schematic (DC levels) | emphasis |
@@ -63,9 +63,9 @@ runs; the transistor lane measures the whole die (below). Bathtub at ss: `doc/ba
 | lowest tail-node voltage over the sweeps, V | 0.165 | 0.140 | 0.209 | 0.190 (ff_rc) | schematic (DC) | emphasis |
 | differential return loss at main 45, pre and post off, worst 0.1-6.25 GHz, dB (row: >= 10) | 19.99 | 15.83 | 21.83 | 14.65 (ff_rc) | schematic (.ac) | driver |
 | capacitance the pad shows at 6.25 GHz, fF a side | 102.9 | 154.5 | 32.0 | 192.6 (ff_rc) | schematic (.ac) | driver |
-| retimer capture margin, early / late, ps (row: >= 10) | 40.69 / 32.51 | 59.78 / 11.78 | 29.13 / 45.65 | 51.90 / 20.77 (ss_rc) | schematic | timing |
-| slot margin at the slices, early / late, ps (row: >= 10) | 15.09 / 13.73 | 10.92 / 15.06 | 17.92 / 12.25 | 16.04 / 11.29 (ss_rc) | schematic (waveforms) | timing |
-| stretch: 17 dB channel, ideal far end: errors / bits, eye, taps | 0 / 160, 52.39 mV, 0.811 UI, 38 / 5 / 31 | | | | schematic | lane17 |
+| retimer capture margin, early / late, ps (row: >= 10) | 40.65 / 32.55 | 59.76 / 11.80 | 29.02 / 45.76 | 51.90 / 20.73 (ss_rc) | schematic | timing |
+| slot margin at the slices, early / late, ps (row: >= 10) | 15.13 / 13.73 | 10.94 / 15.06 | 18.04 / 12.25 | 16.04 / 11.30 (ss_rc) | schematic (waveforms) | timing |
+| stretch: 17 dB channel, ideal far end: errors / bits, eye, taps | 0 / 160, 53.22 mV, 0.813 UI, 38 / 5 / 31 | | | | schematic | lane17 |
 
 Each pad is a bridged T-coil, 0.50 nH end to end with k = 0.5 and Q = 8 at 6.25 GHz; the two take
 4645 um2 (3 turns of 3 um at 1.5 um space, modified Wheeler formula). The driver and emphasis benches
@@ -79,12 +79,12 @@ outputs held at each seed's levels.
 
 | figure | tt | ss | ff | crossing | kind | bench |
 |---|---|---|---|---|---|---|
-| trained CTLE code, data PI code, edge PI code, offset | 2, 15, 31, 0 | 2, 9, 25, 0 | 3, 49, 1, 0 | 1, 7, 23, 0 (ss_rc) | logic on the model | lane |
+| trained CTLE code, data PI code, edge PI code, offset | 2, 15, 31, 0 | 2, 9, 25, 0 | 2, 49, 2, 1 | 1, 8, 23, -1 (ss_rc) | logic on the model | lane |
 | PRBS7 errors / bits checked at the deserializer (rows: 0 / >= 127) | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 (ss_rc) | schematic | lane |
-| eye at the sampler inputs, mV / UI (rows: >= 60 / >= 0.6) | 173.11 / 0.835 | 114.79 / 0.809 | 202.78 / 0.826 | 76.05 / 0.838 (ss_rc) | schematic | lane |
-| data sampling instant to the eye's nearer edge, each sampler at its own clock pin, UI (row: >= 0.2) | 0.286 | 0.230 | 0.339 | 0.330 (ss_rc) | schematic | lane |
-| the same on the model, UI | 0.357 | 0.344 | 0.352 | 0.351 (ss_rc) | model | lane |
-| model's eye at the samplers, mV (row: within 20 %) | 182.92 (5.67 %) | 122.71 (6.90 %) | 212.02 (4.56 %) | 90.81 (19.42 %) (ss_rc) | model | lane |
+| eye at the sampler inputs, mV / UI (rows: >= 60 / >= 0.6) | 174.48 / 0.838 | 114.49 / 0.808 | 185.26 / 0.835 | 76.99 / 0.840 (ss_rc) | schematic | lane |
+| data sampling instant to the eye's nearer edge, each sampler at its own clock pin, UI (row: >= 0.2) | 0.290 | 0.229 | 0.321 | 0.358 (ss_rc) | schematic | lane |
+| the same on the model, UI | 0.356 | 0.344 | 0.363 | 0.320 (ss_rc) | model | lane |
+| model's eye at the samplers, mV (row: within 20 %) | 182.83 (4.79 %) | 122.68 (7.15 %) | 212.82 (14.88 %) | 90.85 (18.00 %) (ss_rc) | model | lane |
 | CDR lock failures of 48, slips in 2 x 100000 bits (rows: 0, 0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 (ss_rc) | model | lane |
 | power, mW / energy per bit, pJ, termination excluded (row: <= 0.8 at tt; stretch 0.5) | 7.99 / 0.320 | 6.45 / 0.258 | 10.21 / 0.408 | 8.14 / 0.326 (ss_rc) | schematic | lane |
 | CTLE peaking at the top code, 12.5 GHz over DC, dB (row: >= 6) | 9.41 | 8.50 | 9.12 | 9.77 (ff_rc) | schematic (.ac) | ctle |
@@ -104,20 +104,27 @@ at the values the receiver's logic trained on the model.
 
 | figure | tt | ss | ff | ss_rc | kind |
 |---|---|---|---|---|---|
-| duty error after the loop from 45 %, worst seed, % (row: <= 1.5) | 0.57 | 0.67 | 0.59 | 0.46 | schematic |
-| duty error before correction, worst seed, % | 6.55 | 7.05 | 6.26 | 6.05 | schematic |
+| duty error after the loop from 45 %, worst seed, % (row: <= 1.5) | 0.60 | 0.65 | 0.68 | 0.58 | schematic |
+| duty error at the end codes of a 25 C calibration, at 0 / 105 C, worst of seeds 0-9, % (own row at ss: <= 1.5) | 0.72 / 0.92 (by hand) | 0.64 / 0.83 | 0.50 / 0.67 (by hand) | | schematic (dcc --held) |
+| duty error before correction, worst seed, % | 6.56 | 7.08 | 6.27 | 6.15 | schematic |
 | comparator offset over the seeds, % of duty | -0.41..+0.22 | -0.47..+0.19 | -0.43..+0.18 | -0.34..+0.24 | schematic (.dc) |
 | filter time constant, ns | 1.79 | 2.14 | 1.44 | 1.40 | schematic |
-| duty per code over the seeds, % | 0.161-0.195 | 0.183-0.205 | 0.198-0.243 | 0.163-0.235 | schematic (DC per code) |
-| step between adjacent codes over the seeds, LSB | 0.54-1.56 | 0.64-1.45 | 0.50-1.61 | 0.61-1.44 | schematic (DC per code) |
-| DAC range common to every seed, % | 34.0-53.2 | 31.8-53.3 | 31.9-55.8 | 34.3-54.0 | schematic (DC per code) |
-| RTL loop from 45 % / 55 %: end code, duty % | 39, 50.06 / -44, 49.86 | 38, 49.92 / -44, 49.77 | 31, 49.99 / -36, 49.81 | 31, 49.97 / -36, 49.79 | RTL on schematic decisions |
+| duty per code over the seeds, % | 0.174-0.192 | 0.180-0.196 | 0.173-0.194 | 0.167-0.233 | schematic (DC per code) |
+| step between adjacent codes over the seeds, LSB | 0.57-1.57 | 0.71-1.50 | 0.51-1.62 | 0.70-1.49 | schematic (DC per code) |
+| DAC range common to every seed, % | 33.0-54.5 | 32.3-53.7 | 33.4-54.9 | 34.3-55.3 | schematic (DC per code) |
+| RTL loop from 45 % / 55 %: end code, duty % | 36, 50.02 / -41, 49.88 | 36, 49.98 / -43, 49.63 | 34, 49.95 / -40, 49.75 | 28, 49.95 / -34, 49.69 | RTL on schematic decisions |
+
+The held row is the loop's code from a power-up calibration at another temperature: each seed
+calibrates at 25 C on the corner's process, supply and passives, and its end codes are measured at
+0 and 105 C on the same sample (`python3 bench/dcc.py --held`; ss in the CI run, tt and ff by hand
+on the same cells, 2026-12-23). The DAC's current follows the dcc's stage-1 transconductance over
+temperature, so the duty per code holds from 0 to 105 C at one process.
 
 ## Supply current by block (tt, CI run's lane)
 
 | transmitter block | mA | budget, mA | receiver block | mA | budget, mA |
 |---|---|---|---|---|---|
-| 12.5 GHz clock: dcc, its DAC, buffers, comparator | 10.65 | 9.0 | CTLE | 2.44 | 2.5 |
+| 12.5 GHz clock: dcc, its DAC, buffers, comparator | 10.66 | 9.0 | CTLE | 2.44 | 2.5 |
 | dividers and cml2cmos | 0.61 | 3.5 with the tree | I/Q stages, PIs, limiting stages, CMOS drivers | 6.57 | 10.0 |
 | 16:2 serializer | 0.14 | (in the line above) | samplers | 0.68 | 0.4 |
 | retimer, nine latches | 2.30 | 3.0 | deserializer and dividers | 0.97 | 2.0 |

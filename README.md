@@ -39,25 +39,26 @@ receiver's CTLE search, CDR and sampling offset.
 
 | row | limit | tt | ss | ff | crossing | kind |
 |---|---|---|---|---|---|---|
-| trained taps main / pre / post, duty code | (trained) | 42 / 3 / 28, 42 | 40 / 3 / 31, 42 | 42 / 0 / 31, 34 | 40 / 3 / 31, 37 | logic on the model |
+| trained taps main / pre / post, duty code | (trained) | 42 / 3 / 28, 38 | 40 / 3 / 31, 40 | 42 / 0 / 31, 37 | 40 / 3 / 31, 34 | logic on the model |
 | PRBS7 errors / bits at the receiver's pads | 0 / >= 127 | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 | schematic |
-| far-end eye at the receiver's pads, mV / UI | >= 40 / >= 0.5 | 80.29 / 0.857 | 67.07 / 0.848 | 80.52 / 0.847 | 52.47 / 0.844 | schematic |
-| model against transistors, far-end eye | within 20 % | 2.65 % | 3.68 % | 4.31 % | 7.56 % | model |
-| model eye width at 1e-12, UI | >= 0.25 | 0.4885 | 0.4476 | 0.5149 | 0.4498 | model |
+| far-end eye at the receiver's pads, mV / UI | >= 40 / >= 0.5 | 81.23 / 0.859 | 66.86 / 0.847 | 80.58 / 0.845 | 52.53 / 0.843 | schematic |
+| model against transistors, far-end eye | within 20 % | 3.81 % | 3.43 % | 4.05 % | 7.48 % | model |
+| model eye width at 1e-12, UI | >= 0.25 | 0.4876 | 0.4479 | 0.5164 | 0.4520 | model |
 | channel loss at 12.5 GHz, dB | >= 14 | 14.20 | 14.20 | 14.20 | 14.20 | schematic (.ac) |
-| die droop pk-pk, mV | <= 35 | 2.53 | 3.03 | 3.39 | 5.68 | schematic |
-| transmitter energy, pJ/bit | <= 1.4 at tt (stretch 1.0) | 0.969 | 0.766 | 1.221 | 0.952 | schematic |
-| duty error after correction, worst of 5 seeds, % | <= 1.5 | 0.57 | 0.67 | 0.59 | 0.46 | schematic |
-| duty error before correction, worst of 5 seeds, % | reported | 6.55 | 7.05 | 6.26 | 6.05 | schematic |
+| die droop pk-pk, mV | <= 35 | 2.52 | 3.02 | 3.41 | 5.67 | schematic |
+| transmitter energy, pJ/bit | <= 1.4 at tt (stretch 1.0) | 0.969 | 0.767 | 1.221 | 0.953 | schematic |
+| duty error after correction, worst of 5 seeds, % | <= 1.5 | 0.60 | 0.65 | 0.68 | 0.58 | schematic |
+| duty error at a code held from 25 C, at 0 / 105 C, worst of 10 seeds, % | <= 1.5 | 0.72 / 0.92 (by hand) | 0.64 / 0.83 | 0.50 / 0.67 (by hand) | | schematic |
+| duty error before correction, worst of 5 seeds, % | reported | 6.56 | 7.08 | 6.27 | 6.15 | schematic |
 | post / pre de-emphasis at main 45, worst of 3 seeds, dB | >= 6 / >= 3 | 9.009 / 4.150 | 8.349 / 3.903 | 9.383 / 4.277 | 8.744 / 4.062 (ff_rc) | schematic (DC) |
 | largest step, dB / reversals | <= 0.75 / 0 | 0.345 / 0 | 0.346 / 0 | 0.357 / 0 | 0.338 / 0 (ff_rc) | schematic (DC) |
 | return loss to 6.25 GHz at main 45, pre and post off, dB | >= 10 | 19.99 | 15.83 | 21.83 | 14.65 (ff_rc) | schematic (.ac) |
-| retimer capture margin, ps | >= 10 | 32.51 | 11.78 | 29.13 | 20.77 | schematic |
-| slot margin at the slices, ps | >= 10 | 13.73 | 10.92 | 12.25 | 11.29 | schematic |
+| retimer capture margin, ps | >= 10 | 32.55 | 11.80 | 29.02 | 20.73 | schematic |
+| slot margin at the slices, ps | >= 10 | 13.73 | 10.94 | 12.25 | 11.30 | schematic |
 | receiver: PRBS7 errors / bits at the deserializer | 0 / >= 127 | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 | schematic |
-| receiver: eye at the samplers, mV / UI | >= 60 / >= 0.6 | 173.11 / 0.835 | 114.79 / 0.809 | 202.78 / 0.826 | 76.05 / 0.838 | schematic |
-| receiver: sampling instant to the eye's edge, UI | >= 0.2 | 0.286 | 0.230 | 0.339 | 0.330 | schematic |
-| receiver: model against transistors, eye at the samplers | within 20 % | 5.67 % | 6.90 % | 4.56 % | 19.42 % | model |
+| receiver: eye at the samplers, mV / UI | >= 60 / >= 0.6 | 174.48 / 0.838 | 114.49 / 0.808 | 185.26 / 0.835 | 76.99 / 0.840 | schematic |
+| receiver: sampling instant to the eye's edge, UI | >= 0.2 | 0.290 | 0.229 | 0.321 | 0.358 | schematic |
+| receiver: model against transistors, eye at the samplers | within 20 % | 4.79 % | 7.15 % | 14.88 % | 18.00 % | model |
 | receiver: CDR lock failures of 48 / slips | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | model |
 | receiver energy, pJ/bit | <= 0.8 at tt (stretch 0.5) | 0.320 | 0.258 | 0.408 | 0.326 | schematic |
 | CTLE peaking at the top code, dB | >= 6 | 9.41 | 8.50 | 9.12 | | schematic (.ac) |
@@ -66,13 +67,14 @@ receiver's CTLE search, CDR and sampling offset.
 | sampler offset, worst of 5 seeds, mV | <= 8 | 3.38 | 3.48 | 3.48 | | schematic |
 | logic tests / failures | >= 7 / 0 | 53 / 0 | | | | RTL (Icarus) |
 | routed logic: setup / hold slack, ps; DRC markers | >= 0; 0 | 39.76 / 11.08; 0 | | | | flow |
-| stretch: 17 dB channel, errors in 160 bits | 0 | 0 (52.39 mV, 0.811 UI) | | | | schematic |
+| stretch: 17 dB channel, errors in 160 bits | 0 | 0 (53.22 mV, 0.813 UI) | | | | schematic |
 
-Run: `.ci/run` on a clean clone of 3eace7b with an empty HOME and the shared files beside it
-(2026-12-22), which runs `signoff run signoff/sprtx.toml`: SIGNOFF PASS, 57 of 57 specification
-items and 10 of 10 planted faults, 26.3 minutes wall and 144.5 CPU-minutes. The run of 957bd2d
-(the lane's own operating point by gmin stepping from the start) gave every figure the same. Every sent bit is
-counted at both ends, and the sampling instant is read at each data sampler's own clock pin.
+Run: `.ci/run` on a clean clone of 6964d00 with an empty HOME and the shared files beside it
+(2026-12-23), which runs `signoff run signoff/sprtx.toml`: SIGNOFF PASS, 58 of 58 specification
+items and 10 of 10 planted faults, 28.2 minutes wall and 159.5 CPU-minutes. Every sent bit is counted
+at both ends, and the sampling instant is read at each data sampler's own clock pin. The held-code
+figures at tt and ff are `python3 bench/dcc.py --held` by hand on the same cells (2026-12-23); the
+row holds the slow corner.
 
 **schematic** is ngspice on the transistor netlists, **model** the peak-distortion model built from
 transistor runs at that corner, **flow** the logic routed by the kit's stock OpenROAD flow. The
@@ -90,15 +92,16 @@ corners are in `DATASHEET.md`.
 
 signoff judges the specification's rows and planted faults, and every one of them passed in that
 run. What the project still counts as unmet or not built stands in `signoff/pending`, each row with
-its reason and best figure, and CI prints it after the run: CI's time (144.5 CPU-minutes and 26.3
-minutes in that run, 163.7 and 29.9 in the next on a slower host, against 150 and 30) and the link
-run at 55-58 % of its former CPU against half, the lane's start at ss at another data PI code, the
-receiver's sampling instant in the model, the trimmed capture, the receiver's own noise, the
-sampler's resolution time at ss, the CTLE's linearity at the fast crossing, the CDR's dither on the
-rtl bench, the deserializer's block bench outside CI, the model's ideal far end, the lane and the
-duty DAC's step with every wire load doubled, the dcc's linear first stage at 0.25-0.29 V of swing,
-two block-bench misses at the crossings, the model's droop term and the planted fault that runs at
-`--release` only. No release can be cut while the list holds a row that is not shown out of reach.
+its reason and best figure, and CI prints it after the run: CI's time (159.5 CPU-minutes and 28.2
+minutes in that run, against 150 and 30) and the link run at 55-58 % of its former CPU against half,
+the lane's start rule (every node held, the channels' too) and the lane at ss at another data PI
+code, channels from S-parameter files, the receiver's sampling instant in the model, the trimmed
+capture, the receiver's own noise, the sampler's resolution time at ss, the CTLE's linearity at the
+fast crossing, the CDR's dither on the rtl bench, the deserializer's block bench outside CI, the
+model's ideal far end, the lane and the duty DAC's step with every wire load doubled, the dcc's
+linear first stage at 0.25-0.29 V of swing, two block-bench misses at the crossings, the model's
+droop term and the planted fault that runs at `--release` only. No release can be cut while the list
+holds a row that is not shown out of reach.
 
 ## Set-up
 

@@ -36,6 +36,7 @@ budget was 45 minutes wall and 200 CPU-minutes, and is 30 and 150 from the desig
 | 3eace7b | 26.3 | 144.5 | the lane's and timing's transients at Newton's tolerances of 0.5 % or 1 mV, the timing bench's clock without breakpoints, the lane with the receiver 0.3 ns shorter; SIGNOFF PASS, 57 of 57 items, faults 10 of 10 (fault_capture_phase 8.7 CPU-minutes) |
 | 957bd2d | 29.9 | 163.7 | the transient's own operating point from gmin stepping (noopiter); SIGNOFF PASS, every figure as 3eace7b's; the timing bench's identical decks 175-199 CPU-s a corner against 131-157 in the run before, so the host about 30 % slower (fault_capture_phase 10.1 CPU-minutes) |
 | 8cf11c7 | 29.9 | 168.9 | documents and one comment; SIGNOFF PASS, every figure as 3eace7b's; the timing decks 174-197 CPU-s a corner, the host still about 30 % slower (fault_capture_phase 9.2 CPU-minutes) |
+| 6964d00 | 28.2 | 159.5 | dcc_dac's current following the dcc's stage-1 gm over temperature, the held-code bench dcc_held (596 CPU-s at ss); SIGNOFF PASS, 58 of 58 items, faults 10 of 10; the lanes 929.0 / 745.2 / 852.6 / 718.6 CPU-s at tt / ss / ff / ss_rc, dcc 905 CPU-s over its four corners |
 
 With the receiver the four lane runs took about 29 CPU-minutes each at first (93fc4a1 to 9cdd846),
 against about 5 for the transmitter alone, and 12 to 15 in the run of 3eace7b.
@@ -64,9 +65,23 @@ simulator thread each, so about its CPU).
 | install and pytest | 3 | about 3 | about 3 | about 3 | |
 | total | about 151 | 161.9 | 144.5 | 163.7 | as `.ci/run` prints it |
 
+The held-code bench (dcc_held, ss only, seeds 0-9), added with 6964d00, has no line in the plan:
+596 CPU-s (9.9 CPU-minutes) in that commit's CI run, which took 159.5 CPU-minutes and 28.2 minutes
+wall in all.
+
 In 3eace7b's run the spec runs took 16.8 minutes wall (the lanes the longest, 12 to 15 minutes each)
 and the faults 8.3; in 957bd2d's 18.9 and 9.5. The planted faults cost about three times their plan:
 each reruns its whole bench at every corner of its row.
+
+## The duty DAC over temperature (2026-12-23)
+
+The CI run of 6964d00 against that of 3eace7b, on the dcc_dac whose current follows the dcc's
+stage-1 gm over temperature: the trained duty codes 42 / 42 / 34 / 37 -> 38 / 40 / 37 / 34 at tt / ss
+/ ff / ss_rc, the transmitter's far-end eye 80.29 / 67.07 / 80.52 / 52.47 -> 81.23 / 66.86 / 80.58 /
+52.53 mV, the model's duty residual 0.142 / 0.154 / 0.099 / 0.206 -> 0.194 / 0.158 / 0.157 / 0.134 %.
+At ff the receiver trained CTLE code 2 for 3 (edge code 2 for 1, offset 1 for 0): its eye at the
+samplers 202.78 -> 185.26 mV and the model against it 4.56 -> 14.88 % (row: within 20 %). At ss_rc
+the data code 8 for 7 and offset -1 for 0: 76.05 -> 76.99 mV, 19.42 -> 18.00 %.
 
 ## Release check of 218e7c5
 
