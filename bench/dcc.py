@@ -252,16 +252,18 @@ def calibrate(hdr, net, vdd, wd, seeds, extra=None) -> dict:
     return {"res": res, "corr": corr, "chk": chk, "gap": gap, "s0": s0, "extra": got_extra}
 
 
-def main() -> int:
-    t_start = spice.cpu_s()
+def p(k, v):
+    print(f"{k} = {v:.6g}", flush=True)
+
+
+def start(sub: str):
+    """The bench's CPU clock, the corner's header, the cells, vdd and the work folder."""
     hdr = spice.header()
-    net = spice.cells()
-    vdd = spice.param(hdr, "vdd")
-    wd = spice.workdir("dcc")
+    return spice.cpu_s(), hdr, spice.cells(), spice.param(hdr, "vdd"), spice.workdir(sub)
 
-    def p(k, v):
-        print(f"{k} = {v:.6g}", flush=True)
 
+def main() -> int:
+    t_start, hdr, net, vdd, wd = start("dcc")
     cal = calibrate(hdr, net, vdd, wd, SEEDS,
                     extra=lambda ex: ex.submit(clockfront.tau_run, hdr, net, vdd, wd))
     res, corr, chk, gap, s0, tau = (cal[k] for k in ("res", "corr", "chk", "gap", "s0", "extra"))
@@ -342,15 +344,7 @@ def main() -> int:
 # the code held from a power-up calibration at another temperature
 
 def held_main() -> int:
-    t_start = spice.cpu_s()
-    hdr = spice.header()
-    net = spice.cells()
-    vdd = spice.param(hdr, "vdd")
-    wd = spice.workdir("dcc_held")
-
-    def p(k, v):
-        print(f"{k} = {v:.6g}", flush=True)
-
+    t_start, hdr, net, vdd, wd = start("dcc_held")
     cal = calibrate(spice.at_temp(hdr, CAL_TEMP), net, vdd, wd / f"t{CAL_TEMP:g}", HELD_SEEDS)
     res, s0 = cal["res"], cal["s0"]
     ends = {s: res[s]["settle"]["ends"] for s in HELD_SEEDS}
