@@ -244,8 +244,8 @@ def calibrate(hdr, net, vdd, wd, seeds, extra=None) -> dict:
         st = res[s]["settle"]
         k = st["known"]
         st["ends"] = [st["lo"]] if st["sat"] else [st["lo"], st["hi"]] + st["also"]
-        ends = [st["duty_lo"], st["duty_hi"]] + [k[c]["duty"] + corr[0] for c in st["also"]]
-        res[s]["err"] = max(abs(d - 50) for d in ends)
+        duties = [st["duty_lo"], st["duty_hi"]] + [k[c]["duty"] + corr[0] for c in st["also"]]
+        res[s]["err"] = max(abs(d - 50) for d in duties)
         res[s]["range_lo"] = k[-64]["duty"] + (0.0 if k[-64]["stopped"] else corr[0])
         res[s]["range_hi"] = k[63]["duty"] + (0.0 if k[63]["stopped"] else corr[0])
         res[s]["duty_per_lsb"] = (k[63]["duty"] - k[-64]["duty"]) / 127
@@ -357,8 +357,7 @@ def held_main() -> int:
             futs = {s: ex.submit(clockfront.duty_points, h, net, vdd, w, ends[s], 45.0, s)
                     for s in HELD_SEEDS}
             short = {s: f.result() for s, f in futs.items()}
-        ref = clockfront.duty_run(h, net, vdd, w, ends[s0][0], 45.0, s0)
-        chk = verify(h, net, vdd, w, ends[s0], ref, s0)
+        chk = verify(h, net, vdd, w, ends[s0], short[s0][ends[s0][0]], s0)
         corr = float(np.mean([c["duty"] - short[s0][c["code"]]["duty"] for c in chk]))
         held[temp] = {"corr": corr,
                       "duty": {s: {c: short[s][c]["duty"] + corr for c in ends[s]} for s in HELD_SEEDS}}
