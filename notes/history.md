@@ -38,6 +38,7 @@ budget was 45 minutes wall and 200 CPU-minutes, and is 30 and 150 from the desig
 | 8cf11c7 | 29.9 | 168.9 | documents and one comment; SIGNOFF PASS, every figure as 3eace7b's; the timing decks 174-197 CPU-s a corner, the host still about 30 % slower (fault_capture_phase 9.2 CPU-minutes) |
 | 6964d00 | 28.2 | 159.5 | dcc_dac's current following the dcc's stage-1 gm over temperature, the held-code bench dcc_held (596 CPU-s at ss); SIGNOFF PASS, 58 of 58 items, faults 10 of 10; the lanes 929.0 / 745.2 / 852.6 / 718.6 CPU-s at tt / ss / ff / ss_rc, dcc 905 CPU-s over its four corners |
 | 0b268ab | 30.8 | 173.8 | the dcc bench's two runs share their opening lines (no figure moves); SIGNOFF PASS, every figure as 6964d00's; the lanes 990.2 / 797.2 / 936.6 / 793.2 CPU-s and dcc_held 661 CPU-s, so the host about 7-10 % slower |
+| 2cfd2c4 | 28.6 | 160.8 | the held run's first long run starts from its short run (one duty transient fewer a temperature); SIGNOFF PASS, 58 of 58, faults 10 of 10, every figure as 6964d00's; dcc_held 605 CPU-s |
 
 With the receiver the four lane runs took about 29 CPU-minutes each at first (93fc4a1 to 9cdd846),
 against about 5 for the transmitter alone, and 12 to 15 in the run of 3eace7b.
